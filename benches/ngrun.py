@@ -1,0 +1,180 @@
+"""Run ngspice decks for the benches, by hand or under the sign-off tool."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_NETLIST = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
+LIMITS = ROOT / "signoff" / "arkclockdiv.limits.toml"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/models/osdi/bsimcmg.osdi
+"""
+
+# Lines of a log that void a run. A failed measure is caught separately.
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|could not find|unknown subckt|unknown model", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    measures: dict = field(default_factory=dict)
+    data: dict = field(default_factory=dict)
+    cpu_s: float = 0.0
+    steps: int = 0
+    log: str = ""
+
+    @property
+    def ms_per_step(self):
+        return 1e3 * self.cpu_s / self.steps if self.steps else float("nan")
+
+
+def corner(name):
+    """The corner's supply, temperature and parameters from the locked limits."""
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner named {name} in {LIMITS.name}")
+
+
+def header_text(name):
+    entry = corner(name)
+    lines = [f".include {PDK}/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_files(name, folder):
+    """Header and netlist: the sign-off tool's when it runs us, else our own for a hand run."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* hand run at {name}\n" + header_text(name))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() + "\n" for path in sorted((ROOT / "circuits").glob("*.sp"))))
+    return header, netlist
+
+
+def corner_vdd(name=None):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corner(name or corner_name())["vdd"])
+
+
+def work_folder(block):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return Path("/tmp") / block / corner_name()
+
+
+def _kit_subcircuits():
+    text = KIT_NETLIST.read_text(errors="replace")
+    parts = re.split(r"(?im)^\.subckt\s+", text)[1:]
+    return {part.split(None, 1)[0]: ".subckt " + part.split("\n.ends", 1)[0] + "\n.ends\n" for part in parts}
+
+
+def kit_cells(names, folder):
+    """A file with the named kit cells and their parasitic subcircuits, FinFETs renamed for ngspice."""
+    every = _kit_subcircuits()
+    wanted, out = list(names), []
+    for name in wanted:
+        if name not in every:
+            raise SimulationError(f"kit cell {name} is not in {KIT_NETLIST.name}")
+        body = every[name]
+        for inner in re.findall(r"(?m)^x\S+\s.*?(PM_\S+)\s*$", body.replace("\n+", " ")):
+            if inner not in wanted:
+                wanted.append(inner)
+        body = re.sub(r"(?m)^M(\S+)(.*?)\s+W=\S+", r"NM\1\2", body)
+        out.append(body)
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("".join(out))
+    return path
+
+
+CONTROL = """
+.control
+set noaskquit
+run
+let run_end = time[length(time)-1]
+print run_end
+let run_steps = length(time)
+print run_steps
+{write}
+rusage totiter
+quit
+.endc
+.end
+"""
+
+
+def run(deck, folder, stop, vectors=(), timeout_steps=None):
+    """Run a deck in batch mode and return its measures and the vectors asked for."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=PDK))
+    write = ""
+    if vectors:
+        write = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata " + str(folder / "vectors.txt") + " " + " ".join(vectors)
+    (folder / "deck.sp").write_text(deck.rstrip() + "\n" + CONTROL.format(write=write))
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    after = os.times()
+    log = done.stdout + "\n" + done.stderr
+    (folder / "run.log").write_text(log)
+    result = Result(log=log, cpu_s=(after.children_user + after.children_system) - (before.children_user + before.children_system))
+
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} in {folder}")
+    failed = [a or b for a, b in FAILED_MEASURE.findall(log)]
+    if failed:
+        raise SimulationError(f"measure {', '.join(dict.fromkeys(failed))} failed in {folder}")
+    fatal = FATAL.search(log)
+    if fatal:
+        line = log[fatal.start():].split("\n", 1)[0].strip()
+        raise SimulationError(f"ngspice reported '{line[:160]}' in {folder}/run.log")
+    values = {name.lower(): float(number) for name, number in VALUE.findall(log)}
+    if "run_end" not in values:
+        raise SimulationError(f"the run in {folder} printed no end time, so it did not finish")
+    if values["run_end"] < stop * (1 - 1e-6):
+        raise SimulationError(f"the run in {folder} stopped at {values['run_end']:.4g} s, short of {stop:.4g} s")
+    result.steps = int(values.pop("run_steps"))
+    values.pop("run_end")
+    result.measures = values
+    if vectors:
+        result.data = read_vectors(folder / "vectors.txt")
+    return result
+
+
+def read_vectors(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    rows = numpy.loadtxt(lines[1:], ndmin=2)
+    if rows.shape[1] != len(names):
+        raise SimulationError(f"{path} has {rows.shape[1]} columns for {len(names)} names")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
