@@ -1,0 +1,62 @@
+`timescale 1ps/1fs
+
+// Bench wrapper around the loop core for the closed-loop decks. It logs the captured TDC
+// word and the core's outputs once a REF cycle, and in the all-behavioural loop it takes
+// the thermometer from the behavioural TDC instead of the transistor one. Ports stay at
+// 32 bits or fewer because ngspice's Icarus bridge packs each port into one 32-bit word.
+module loop_monitor #(
+    parameter logic [11:0] G = 12'd2048,
+    parameter logic [7:0] ALPHA = 8'd36,
+    parameter logic [7:0] BETA = 8'd12,
+    parameter logic [8:0] FINE_PRESET = 9'd256,
+    parameter int SET_POINT = 24,
+    parameter logic [7:0] LOCK_COUNT = 8'd16,
+    parameter int LOCK_TOL = 4,
+    parameter logic [5:0] HALF_PERIOD = 6'd14,
+    parameter int BEHAVIOURAL_TDC = 0,
+    parameter real T_INV = 7.5,
+    parameter real LATENCY = 10.0,
+    parameter real F_PRESET = 5.0e9,
+    parameter real KDCO = 1.0e6,
+    parameter real FB_FIRST = 1000.0
+) (
+    input  wire [1:0]  control,
+    input  wire [23:0] q_high,
+    input  wire [23:0] q_low,
+    output wire [18:0] out,
+    output wire [1:0]  model_clocks
+);
+
+    wire reset_n = control[1];
+    wire ref_clk = control[0];
+    wire [47:0] q_model;
+    wire [47:0] q = BEHAVIOURAL_TDC ? q_model : {q_high, q_low};
+
+    wire fb_model, ck_model;
+    assign model_clocks = {fb_model, ck_model};
+
+    dco_divider_model #(.F_PRESET(F_PRESET), .KDCO(KDCO), .FINE_PRESET(FINE_PRESET), .FB_FIRST(FB_FIRST))
+        oscillator (.fine(out[8:0]), .fb(fb_model), .ck(ck_model));
+
+    tdc_model #(.T_INV(T_INV), .LATENCY(LATENCY)) model (.fb(fb_model), .ref_clk(ref_clk), .q(q_model));
+
+    loop_core #(
+        .G(G), .ALPHA(ALPHA), .BETA(BETA), .FINE_PRESET(FINE_PRESET), .SET_POINT(SET_POINT),
+        .LOCK_COUNT(LOCK_COUNT), .LOCK_TOL(LOCK_TOL), .HALF_PERIOD(HALF_PERIOD)
+    ) core (.in({reset_n, ref_clk, q}), .out(out));
+
+    // per-cycle log
+    integer log_file;
+    logic [47:0] q_seen;
+    initial log_file = $fopen("loop_log.txt", "w");
+
+    always @(negedge ref_clk)
+        q_seen <= q;
+
+    always @(posedge ref_clk) begin
+        #1;
+        $fdisplay(log_file, "%0t %b %0d %0d %0d %0d", $time, q_seen, $signed(out[15:9]), out[8:0], out[18], {out[17], out[16]});
+        $fflush(log_file);
+    end
+
+endmodule

@@ -1,0 +1,306 @@
+"""FDCC bench: phase counts, trim of the charge and discharge DACs, step counter."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import ngrun
+
+KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
+FINE_MID = 16
+COARSE_LOW = 40
+SETTLE_CYCLES = 4
+# coarse units that centre i = k = 10 at 5 GHz, tt
+GUESS = 104
+# A 40 ns sweep reads the trigger within about 2 mV of its static trips.
+SWEEP = 40e-9
+
+
+def units(code):
+    """Nominal DAC current of a 13-bit code, in coarse units."""
+    return (code >> 5) * (84 + (code & 31)) / 100
+
+
+def code_for(target):
+    coarse = min(255, max(1, round(target)))
+    fine = min(31, max(0, round(100 * target / coarse - 84)))
+    return coarse << 5 | fine
+
+
+def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref=1.0):
+    period = 1 / f_ck
+    edge = 0.1 * period
+    max_step = min(2e-12, period / 100)
+    bits = []
+    for name, code in (("ICHG", ichg), ("IDIS", idis)):
+        bits += ["hi" if code >> bit & 1 else "lo" for bit in range(12, -1, -1)]
+    pins = " ".join(bits)
+    enable = "hi" if count else "lo"
+    return f"""fdcc bench at {f_ck / 1e9:.3f} GHz, ICHG {ichg} IDIS {idis}
+.include {header}
+.include {netlist}
+.include {kit}
+
+* supplies ramp up from zero, the block on its own
+* Starting from rest avoids the operating point, which does not converge at -40 C.
+Vdut vdut 0 pwl(0 0 {edge} {{vdd}})
+Vbench vbench 0 pwl(0 0 {edge} {{vdd}})
+
+* clock, reset and codes through kit cells
+Vck ckp 0 pulse(0 {{vdd}} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+Xck1 0 vbench ckp ck1 INVx2_ASAP7_75t_L
+Xck2 0 vbench ck1 ck INVx4_ASAP7_75t_L
+Vrst rstp 0 pwl(0 0 {release} 0 {release + edge} {{vdd}})
+Xrst 0 vbench rstp rst INVx2_ASAP7_75t_L
+Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L
+Xlo 0 vbench lo TIELOx1_ASAP7_75t_L
+Iref vdut iref {{{iref:g}*10u/rscale}}
+
+Xdut ck rst {pins} iref {enable} fb
++ i3 i2 i1 i0 k3 k2 k1 k0 vdut 0 fdcc
+
+* loads: the TDC input inverter and a kit inverter on every count bit
+Ntp tdc fb vbench vbench pmos_lvt nfin=4 l=21n
+Ntn tdc fb 0 0 nmos_lvt nfin=4 l=21n
+Ctdc tdc 0 {{cw}}
+Xi3 0 vbench i3 i3l INVx1_ASAP7_75t_L
+Xi2 0 vbench i2 i2l INVx1_ASAP7_75t_L
+Xi1 0 vbench i1 i1l INVx1_ASAP7_75t_L
+Xi0 0 vbench i0 i0l INVx1_ASAP7_75t_L
+Xk3 0 vbench k3 k3l INVx1_ASAP7_75t_L
+Xk2 0 vbench k2 k2l INVx1_ASAP7_75t_L
+Xk1 0 vbench k1 k1l INVx1_ASAP7_75t_L
+Xk0 0 vbench k0 k0l INVx1_ASAP7_75t_L
+
+.option method=trap
+.tran {max_step / 2} {stop} 0 {max_step} uic
+"""
+
+
+VECTORS = ["v(ck)", "v(fb)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(xdut.xfbff.x)",
+           "v(i3)", "v(i2)", "v(i1)", "v(i0)", "v(k3)", "v(k2)", "v(k1)", "v(k0)"]
+
+
+def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref=1.0):
+    """Reset for a few cycles, release it in the middle of a CK high phase and run on for cycles."""
+    period = 1 / f_ck
+    release = (SETTLE_CYCLES + 1.0) * period
+    stop = release + (cycles + 1) * period
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    kit = ngrun.kit_cells(KIT, folder)
+    text = deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count, iref)
+    return ngrun.run(text, folder, stop, VECTORS)
+
+
+def _word(data, names, vdd):
+    levels = measure.logic_levels([data[f"v({name})"][-1] for name in names], vdd)
+    return int("".join(str(level) for level in levels), 2)
+
+
+def phases(result, vdd):
+    """CK edge indices of the reset release and of every FB edge, with the CK rising edges."""
+    data = result.data
+    t = data["time"]
+    ck = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
+    released = measure.crossings(t, data["v(xdut.clear)"], vdd / 2, "fall")
+    if len(released) != 1:
+        raise measure.MeasureError(f"reset fell {len(released)} times, once expected")
+    rises = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    falls = measure.crossings(t, data["v(fb)"], vdd / 2, "fall")
+    launch = lambda times: numpy.searchsorted(ck, times) - 1
+    return launch(released)[0], launch(rises), launch(falls), ck
+
+
+def periods(header, netlist, folder, f_ck, ichg, idis, cycles):
+    """FB periods and phase lengths in CK cycles from the reset release on, and the counts at the end."""
+    result = simulate(header, netlist, folder, f_ck, ichg, idis, cycles)
+    return _periods(result, ngrun.corner_vdd())
+
+
+def _periods(result, vdd):
+    start, rises, falls, ck = phases(result, vdd)
+    starts = numpy.concatenate(([start], falls[falls > start]))
+    rises = rises[rises > start]
+    charge = [int(r - s) for s, r in zip(starts, rises)]
+    discharge = [int(f - r) for r, f in zip(rises, starts[1:])]
+    return {
+        "periods": [int(n) for n in numpy.diff(starts)],
+        "charge": charge,
+        "discharge": discharge,
+        "i_count": _word(result.data, ["i3", "i2", "i1", "i0"], vdd),
+        "k_count": _word(result.data, ["k3", "k2", "k1", "k0"], vdd),
+        "result": result,
+    }
+
+
+def staircase(result, vdd, pair=1):
+    """Ramp travel after each packet of one charge and discharge phase, sampled at the deadline of each CK edge.
+
+    The deadline is the measured time the flip-flop needs after the trigger switches, so a sample at or
+    past the trip level means FB follows at that edge. Pair 0 is the first period after reset, pair 1
+    the steady state."""
+    data = result.data
+    t = data["time"]
+    ramp = data["v(xdut.ramp)"]
+    stx = data["v(xdut.stx)"]
+    start, rises, falls, ck = phases(result, vdd)
+    starts = numpy.concatenate(([start], falls[falls > start]))
+    if len(starts) < pair + 2:
+        raise measure.MeasureError(f"the run holds {len(starts) - 1} whole periods, {pair + 1} needed")
+    begin = starts[pair]
+    rise = rises[rises > begin][0]
+    end = starts[pair + 1]
+
+    # trip levels, and how long the flip-flop input stage takes to follow the trigger
+    t_high = measure.crossings(t, stx, vdd / 2, "fall", ck[begin])[0]
+    t_low = measure.crossings(t, stx, vdd / 2, "rise", ck[rise])[0]
+    t_follow = measure.crossings(t, data["v(xdut.xfbff.x)"], vdd / 2, "fall", t_high)[0]
+    resolve = t_follow - t_high
+    trip_high = numpy.interp(t_high, t, ramp)
+    trip_low = numpy.interp(t_low, t, ramp)
+    at = lambda index: numpy.interp(ck[index] - resolve, t, ramp)
+
+    # charge packets fill the low halves from the first one on, the last is cut short by the over-charge
+    ck_fall = measure.crossings(t, data["v(ck)"], vdd / 2, "fall", ck[begin])[0]
+    base = numpy.interp(ck_fall, t, ramp)
+    charge = numpy.array([at(begin + n) - base for n in range(1, rise - begin)])
+    # discharge packets wait one cycle, then fill the high halves
+    top = at(rise + 1)
+    discharge = numpy.array([top - at(rise + 1 + n) for n in range(1, end - rise - 1)])
+    return {"charge": charge, "discharge": discharge, "rise": trip_high - base, "top": top,
+            "trip_high": trip_high, "trip_low": trip_low, "resolve": resolve}
+
+
+def trips(header, netlist, folder, sweep=SWEEP):
+    """Static trip levels of the trigger alone, from a slow triangle on its input."""
+    vdd = ngrun.corner_vdd()
+    stop = 2 * sweep + 1e-9
+    text = f"""fdcc trigger trip levels, {sweep * 1e9:g} ns each way
+.include {header}
+.include {netlist}
+
+* the trigger on its own, input swept slowly enough to read its static thresholds
+Vdd vdd 0 pwl(0 0 20p {{vdd}})
+Vin in 0 pwl(0 0 1n 0 {1e-9 + sweep} {{vdd}} {stop} 0)
+Xst in stx trig vdd 0 fdcc_trigger
+Cx stx 0 {{cw}}
+Cy trig 0 {{8*cw}}
+
+.option method=gear
+.tran 1p {stop} 0 2p uic
+.meas tran trip_high find v(in) when v(stx)='vdd/2' fall=1
+.meas tran trip_low find v(in) when v(stx)='vdd/2' rise=1 td={1e-9 + sweep}
+"""
+    result = ngrun.run(text, Path(folder) / "trips", stop)
+    return result.measures["trip_high"], result.measures["trip_low"], result
+
+
+def step(samples, n):
+    """Ramp travel after n packets, extrapolated along a quadratic through the last samples if needed."""
+    if n < 1:
+        return 0.0
+    if n <= len(samples):
+        return samples[n - 1]
+    if len(samples) < 4:
+        raise measure.MeasureError(f"{len(samples)} packets before the trip, too few to extrapolate")
+    tail = numpy.arange(len(samples) - 4, len(samples))
+    fit = numpy.polyfit(tail + 1, samples[tail], 2)
+    return numpy.polyval(fit, n)
+
+
+def window(samples, travel, packets):
+    """Current range, as a ratio to the run's own, in which the trip falls on the given packet."""
+    return travel / step(samples, packets), travel / step(samples, packets - 1)
+
+
+def windows(stairs, trip_low, i, k):
+    """Charge window for i cycles and discharge window for k cycles, whose first cycle carries no packet.
+
+    The charge trips while the ramp still moves and the flip-flop samples straight after, so the level
+    the ramp passes is the dynamic one from the run. A discharge packet ends half a cycle before FB is
+    sampled, so there the level is the slow-sweep trip of the trigger."""
+    charge = window(stairs["charge"], stairs["rise"], i)
+    discharge = window(stairs["discharge"], stairs["top"] - trip_low, k - 1)
+    return charge, discharge
+
+
+def margins(low_high):
+    low, high = low_high
+    return 100 * (low - 1), 100 * (high - 1)
+
+
+def trim(header, netlist, folder, f_ck, i, k, runs=None):
+    """Codes centred in the i and k windows: one run reads the staircase and trips, a second checks the codes.
+
+    Both runs sit near the centre, so the parts of a packet that do not scale with current (the kick of
+    the over-charge switch, the charge left on the source node) move the answer very little."""
+    vdd = ngrun.corner_vdd()
+    runs = [] if runs is None else runs
+    trip_high, trip_low, swept = trips(header, netlist, folder)
+    runs.append(swept)
+    corner = ngrun.corner(ngrun.corner_name())["params"]
+    scale = GUESS * corner["rscale"] * corner["cscale"] * f_ck / 5e9
+    probe = code_for(scale * 9.5 / (i - 0.5)), code_for(scale * 8.5 / (k - 1.5))
+    first = simulate(header, netlist, Path(folder) / "trim_read", f_ck, *probe, int(2.6 * (i + k)) + 4)
+    runs.append(first)
+    charge, discharge = windows(staircase(first, vdd), trip_low, i, k)
+    ichg = code_for(units(probe[0]) * sum(charge) / 2)
+    idis = code_for(units(probe[1]) * sum(discharge) / 2)
+
+    check = simulate(header, netlist, Path(folder) / "trim_check", f_ck, ichg, idis, 8 * (i + k) + 2)
+    runs.append(check)
+    counted = _periods(check, vdd)
+    stairs = staircase(check, vdd)
+    charge, discharge = windows(stairs, trip_low, i, k)
+    return {"ichg": ichg, "idis": idis, "charge_pct": margins(charge), "discharge_pct": margins(discharge),
+            "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low}
+
+
+def main():
+    corner = ngrun.corner_name()
+    folder = ngrun.work_folder("fdcc")
+    header, netlist = ngrun.corner_files(corner, folder)
+    vdd = ngrun.corner_vdd()
+    runs = []
+
+    trimmed = trim(header, netlist, folder, 5e9, 10, 10, runs)
+    counted = trimmed["counted"]
+    lengths = counted["periods"][:8]
+    if len(lengths) < 8:
+        raise measure.MeasureError(f"only {len(lengths)} FB periods after reset, 8 expected")
+
+    # the slowest charge the trim can choose, long enough to saturate the counter
+    slowest = COARSE_LOW << 5
+    cycles = int(1.3 * 10 * units(trimmed["ichg"]) / units(slowest)) + 4
+    saturated = periods(header, netlist, folder / "saturate", 5e9, slowest, trimmed["idis"], cycles)
+    runs.append(saturated["result"])
+    if not saturated["charge"] or saturated["charge"][0] < 16:
+        raise measure.MeasureError(f"the slow charge phase lasted {saturated['charge']} cycles, 16 or more expected")
+
+    low = max(trimmed["charge_pct"][0], trimmed["discharge_pct"][0])
+    high = min(trimmed["charge_pct"][1], trimmed["discharge_pct"][1])
+    figures = {
+        "ichg_code": trimmed["ichg"],
+        "idis_code": trimmed["idis"],
+        "window_low_pct": round(low, 2),
+        "window_high_pct": round(high, 2),
+        "count_errors": sum(1 for length in lengths if length != 20),
+        "first_period_cycles": lengths[0],
+        "i_count": counted["i_count"],
+        "k_count": counted["k_count"],
+        "saturated_count": saturated["i_count"],
+        "hysteresis_mv": round(1e3 * (trimmed["trip_high"] - trimmed["trip_low"]), 1),
+        "trip_high_mv": round(1e3 * trimmed["trip_high"], 1),
+        "trip_low_mv": round(1e3 * trimmed["trip_low"], 1),
+        "cpu_s": round(sum(run.cpu_s for run in runs), 1),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
