@@ -1,6 +1,5 @@
 """FDCC bench: phase counts, trim of the charge and discharge DACs, step counter."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ import measure
 import ngrun
 
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
-FINE_MID = 16
 COARSE_LOW = 40
 SETTLE_CYCLES = 4
 # coarse units that centre i = k = 10 at 5 GHz, tt
-GUESS = 104
+GUESS = 107
 # A 40 ns sweep reads the trigger within about 2 mV of its static trips.
 SWEEP = 40e-9
 
@@ -35,10 +33,7 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref
     period = 1 / f_ck
     edge = 0.1 * period
     max_step = min(2e-12, period / 100)
-    bits = []
-    for name, code in (("ICHG", ichg), ("IDIS", idis)):
-        bits += ["hi" if code >> bit & 1 else "lo" for bit in range(12, -1, -1)]
-    pins = " ".join(bits)
+    pins = " ".join("hi" if code >> bit & 1 else "lo" for code in (ichg, idis) for bit in range(12, -1, -1))
     enable = "hi" if count else "lo"
     return f"""fdcc bench at {f_ck / 1e9:.3f} GHz, ICHG {ichg} IDIS {idis}
 .include {header}
@@ -86,7 +81,7 @@ VECTORS = ["v(ck)", "v(fb)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(
 
 
 def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref=1.0):
-    """Reset for a few cycles, release it in the middle of a CK high phase and run on for cycles."""
+    """Reset for a few cycles, release it half a cycle from the CK rising edges and run on for cycles."""
     period = 1 / f_ck
     release = (SETTLE_CYCLES + 1.0) * period
     stop = release + (cycles + 1) * period
@@ -236,14 +231,20 @@ def margins(low_high):
 def trim(header, netlist, folder, f_ck, i, k, runs=None):
     """Codes centred in the i and k windows: one run reads the staircase and trips, a second checks the codes.
 
-    Both runs sit near the centre, so the parts of a packet that do not scale with current (the kick of
-    the over-charge switch, the charge left on the source node) move the answer very little."""
+    The probe is aimed at the centre, so the parts of a packet that do not scale with current (the kick
+    of the over-charge switch, the charge left on the source node) move the answer little. A probe far
+    below the window, as at ss, leaves the charge code a few percent low because the charge current
+    sags near the upper trip."""
     vdd = ngrun.corner_vdd()
     runs = [] if runs is None else runs
     trip_high, trip_low, swept = trips(header, netlist, folder)
     runs.append(swept)
-    corner = ngrun.corner(ngrun.corner_name())["params"]
-    scale = GUESS * corner["rscale"] * corner["cscale"] * f_ck / 5e9
+    # C1 and 1/IREF both follow the passive spread, the rest is left to the probe run
+    try:
+        spread = ngrun.corner(ngrun.corner_name())["params"]
+    except ngrun.SimulationError:
+        spread = {}
+    scale = GUESS * spread.get("rscale", 1.0) * spread.get("cscale", 1.0) * f_ck / 5e9
     probe = code_for(scale * 9.5 / (i - 0.5)), code_for(scale * 8.5 / (k - 1.5))
     first = simulate(header, netlist, Path(folder) / "trim_read", f_ck, *probe, int(2.6 * (i + k)) + 4)
     runs.append(first)
@@ -264,7 +265,6 @@ def main():
     corner = ngrun.corner_name()
     folder = ngrun.work_folder("fdcc")
     header, netlist = ngrun.corner_files(corner, folder)
-    vdd = ngrun.corner_vdd()
     runs = []
 
     trimmed = trim(header, netlist, folder, 5e9, 10, 10, runs)

@@ -27,6 +27,9 @@ LOCK_COUNT = 16
 LOCK_TOLERANCE = 4
 ALPHA, BETA = 37, 12
 SPINE = "Rspine clkout spine_far {40*rscale}\nCspine_near clkout 0 {0.5p*cscale}\nCspine_far spine_far 0 {0.5p*cscale}\n"
+# The latches and flip-flops have no unique operating point at ff and -40 C, so every deck starts
+# from rest (uic) with its supplies ramped up over the first 50 ps.
+SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 
 
@@ -154,7 +157,7 @@ def settling_deck(setup, folder, mode, ref_first, stop, cycles=CYCLES):
     fine_nodes = [f"fine_pin{bit}" for bit in range(8, -1, -1)]
     q_nodes = ["0"] * 48 if mode == "model" else [f"q{bit}" for bit in range(47, -1, -1)]
     lines = [f"arkclockdiv settling run ({mode})", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {setup['kit']}", "Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}",
+             f".include {setup['kit']}", *SUPPLIES,
              ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd),
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})", cosim_lines(vdd, q_nodes, fine_nodes),
              "* FINE drives the DCO's own load, the switch gates of its capacitor DAC",
@@ -163,7 +166,7 @@ def settling_deck(setup, folder, mode, ref_first, stop, cycles=CYCLES):
         lines += ["xfbdrive1 0 vdd a_fb_model fb_bar INVx1_ASAP7_75t_L", "xfbdrive2 0 vdd fb_bar fb INVx2_ASAP7_75t_L",
                   tie("tie_sel", "sel", 0), tie("tie_ckl", "ckl", 0),
                   f"xtdc fb ckl sel ref {' '.join(q_nodes)} vdd 0 tdc"]
-    lines.append(f".tran 2p {stop:.6e} 0 5p")
+    lines.append(f".tran 2p {stop:.6e} 0 5p uic")
     return "\n".join(lines) + "\n"
 
 
@@ -177,11 +180,11 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
     q_nodes = [f"q{bit}" for bit in range(47, -1, -1)]
     counts = [f"i_count{bit}" for bit in range(3, -1, -1)] + [f"k_count{bit}" for bit in range(3, -1, -1)]
     lines = [f"arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {setup['kit']}", "Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}",
+             f".include {setup['kit']}", *SUPPLIES,
              ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd) if ref_first else "Vrefsource ref 0 0",
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})",
              "* enable and divider reset, as the sequencer's outputs through kit inverters",
-             f"Venable enable_bar 0 PWL(0 {vdd} 20p {vdd} 40p 0)", "xenable 0 vdd enable_bar en INVx1_ASAP7_75t_L",
+             f"Venable enable_bar 0 PWL(0 0 50p {vdd} 120p {vdd} 140p 0)", "xenable 0 vdd enable_bar en INVx1_ASAP7_75t_L",
              f"Vrelease rst_bar 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})",
              "xrelease 0 vdd rst_bar rst INVx1_ASAP7_75t_L",
              "* presets and static controls",
@@ -198,7 +201,7 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
              "* the logic's inputs load the counts and the prescaler",
              *[f"xload_{node} 0 vdd {node} {node}_bar INVx1_ASAP7_75t_L" for node in counts + ["prescaled"]],
              cosim_lines(vdd, q_nodes, fine_nodes),
-             f".tran 1p {stop:.6e} 0 2p"]
+             f".tran 1p {stop:.6e} 0 2p uic"]
     return "\n".join(lines) + "\n"
 
 
@@ -219,6 +222,8 @@ def corner_setup(folder):
 
     corner = ngrun.corner_name()
     header, netlist = ngrun.corner_files(corner, folder)
+    for block in ("dco", "fdcc", "tdc"):
+        (folder / block).mkdir(parents=True, exist_ok=True)
     setup = {"corner": corner, "vdd": ngrun.corner_vdd(), "header": header, "netlist": netlist,
              "kit": ngrun.kit_cells(KIT, folder)}
     band, fine, f_preset, kdco = dco.preset(header, netlist, folder / "dco", F_TARGET)
@@ -240,7 +245,7 @@ def align_settling(setup, folder):
     vdd, t_inv = setup["vdd"], setup["t_inv"]
     fb_first = 1e-9
     ref_first = fb_first + (SET_POINT + 0.5) * t_inv
-    for attempt in range(4):
+    for attempt in range(8):
         run_folder = folder / f"settle_align{attempt}"
         compile_core(run_folder, setup)
         stop = ref_first + 1.2 * T_REF

@@ -79,10 +79,10 @@ Np3 y CK VDD VDD pmos_lvt nfin=1 l=21n
 Nn2 y x b VSS nmos_lvt nfin=1 l=21n
 Nn3 b CK VSS VSS nmos_lvt nfin=1 l=21n
 Np4 Z y VDD VDD pmos_lvt nfin=1 l=21n
-Nn4 Z y c VSS nmos_lvt nfin=2 l=21n
+Nn4 Z y c VSS nmos_lvt nfin=2 l=21n $ 2 fins: three in series evaluate Z within 10 ps
 Nn5 c CK e VSS nmos_lvt nfin=2 l=21n
 Nn6 e RB VSS VSS nmos_lvt nfin=2 l=21n
-Np5 Z RB VDD VDD pmos_lvt nfin=1 l=21n
+Np5 Z RB VDD VDD pmos_lvt nfin=1 l=21n $ 1 fin: reset is static, speed does not matter
 Cw_a a VSS {cw}
 Cw_x x VSS {cw}
 Cw_y y VSS {cw}
@@ -100,10 +100,10 @@ Np3 y CK VDD VDD pmos_lvt nfin=1 l=21n
 Nn2 y x b VSS nmos_lvt nfin=1 l=21n
 Nn3 b CK VSS VSS nmos_lvt nfin=1 l=21n
 Np5 f S VDD VDD pmos_lvt nfin=2 l=21n
-Np4 Z y f VDD pmos_lvt nfin=2 l=21n
+Np4 Z y f VDD pmos_lvt nfin=2 l=21n $ 2 fins: two in series pull Z up within 10 ps
 Nn4 Z y c VSS nmos_lvt nfin=1 l=21n
 Nn5 c CK VSS VSS nmos_lvt nfin=1 l=21n
-Nn6 Z S VSS VSS nmos_lvt nfin=1 l=21n
+Nn6 Z S VSS VSS nmos_lvt nfin=1 l=21n $ 1 fin: set is static
 Cw_a a VSS {cw}
 Cw_x x VSS {cw}
 Cw_y y VSS {cw}
@@ -114,38 +114,37 @@ Cw_f f VSS {cw}
 
 * count holding latch, transparent while EN is high, O follows the inverse of D
 .subckt fdcc_hold D EN ENB RB O VDD VSS
-Nnt D EN s VSS nmos_lvt nfin=2 l=21n
+Nnt D EN s VSS nmos_lvt nfin=2 l=21n $ 2 fins: overrides the keeper within 30 ps
 Npt D ENB s VDD pmos_lvt nfin=2 l=21n
-Npo O s VDD VDD pmos_lvt nfin=2 l=21n
+Npo O s VDD VDD pmos_lvt nfin=2 l=21n $ 2 fins: drives a pin and a kit inverter
 Nno O s VSS VSS nmos_lvt nfin=2 l=21n
-* weak keeper, so the transmission gate and the clear win
-Npk s O VDD VDD pmos_lvt nfin=1 l=84n
+Npk s O VDD VDD pmos_lvt nfin=1 l=84n $ 84 nm: weak, so the gate and the clear win
 Nnk s O VSS VSS nmos_lvt nfin=1 l=84n
-Npr s RB VDD VDD pmos_lvt nfin=1 l=21n
+Npr s RB VDD VDD pmos_lvt nfin=1 l=21n $ 1 fin: beats the 84 nm keeper
 Cw_s s VSS {cw}
 .ends fdcc_hold
 
 .subckt fdcc_trigger IN X Y VDD VSS
 * Weak and strong legs swap with the state, which puts the trips about 55 mV inside the thresholds.
-Npw1 X IN VDD VDD pmos_lvt nfin=1 l=70n
+Npw1 X IN VDD VDD pmos_lvt nfin=1 l=70n $ 70 nm: weak leg sets the lower trip against the strong NMOS
 Npw2 X IN VDD VDD pmos_lvt nfin=1 l=70n
 Npw3 X IN VDD VDD pmos_lvt nfin=1 l=70n
 Npw4 X IN VDD VDD pmos_lvt nfin=1 l=70n
-Nps1 stp IN VDD VDD pmos_lvt nfin=8 l=21n
+Nps1 stp IN VDD VDD pmos_lvt nfin=8 l=21n $ 8 fins: strong leg puts the upper trip near VDD - VTp - 55 mV
 Nps2 stp IN VDD VDD pmos_lvt nfin=8 l=21n
 Nps3 stp IN VDD VDD pmos_lvt nfin=8 l=21n
 Nps4 stp IN VDD VDD pmos_lvt nfin=8 l=21n
-Npe X Y stp VDD pmos_lvt nfin=4 l=21n
-Nnw1 X IN VSS VSS nmos_lvt nfin=1 l=74n
+Npe X Y stp VDD pmos_lvt nfin=4 l=21n $ 4 fins: switch drop stays under 5 mV at the trip
+Nnw1 X IN VSS VSS nmos_lvt nfin=1 l=74n $ 74 nm: weak leg sets the upper trip against the strong PMOS
 Nnw2 X IN VSS VSS nmos_lvt nfin=1 l=74n
 Nnw3 X IN VSS VSS nmos_lvt nfin=1 l=74n
 Nnw4 X IN VSS VSS nmos_lvt nfin=1 l=74n
-Nns1 stn IN VSS VSS nmos_lvt nfin=3 l=21n
+Nns1 stn IN VSS VSS nmos_lvt nfin=3 l=21n $ 3 fins: strong leg puts the lower trip near VTn + 55 mV
 Nns2 stn IN VSS VSS nmos_lvt nfin=3 l=21n
 Nns3 stn IN VSS VSS nmos_lvt nfin=3 l=21n
 Nns4 stn IN VSS VSS nmos_lvt nfin=3 l=21n
-Nne X Y stn VSS nmos_lvt nfin=4 l=21n
-Xout X Y VDD VSS fdcc_inv nf=6
+Nne X Y stn VSS nmos_lvt nfin=4 l=21n $ 4 fins: as the PMOS switch
+Xout X Y VDD VSS fdcc_inv nf=6 $ 6 fins: drives the over-charge gates within 20 ps
 Cw_stp stp VSS {cw}
 Cw_stn stn VSS {cw}
 .ends fdcc_trigger
@@ -157,11 +156,11 @@ Cw_stn stn VSS {cw}
 * timing capacitor
 C1 ramp VSS {100f*cscale}
 
-* reference current, 0.5 uA a unit at tt
-Nref IREF IREF VSS VSS nmos_lvt nfin=20 l=42n
+* reference current
+Nref IREF IREF VSS VSS nmos_lvt nfin=20 l=42n $ 20 fins: 0.5 uA a coarse unit from 10 uA, 42 nm for matching
 
 * charge DAC, coarse part: binary NMOS sinks
-Ncsink0 csink0 IREF VSS VSS nmos_lvt nfin=1 l=42n
+Ncsink0 csink0 IREF VSS VSS nmos_lvt nfin=1 l=42n $ 1 fin a unit, 42 nm as the reference
 Ncsink1 csink1 IREF VSS VSS nmos_lvt nfin=2 l=42n
 Ncsink2 csink2 IREF VSS VSS nmos_lvt nfin=4 l=42n
 Ncsink3 csink3 IREF VSS VSS nmos_lvt nfin=8 l=42n
@@ -169,7 +168,7 @@ Ncsink4 csink4 IREF VSS VSS nmos_lvt nfin=16 l=42n
 Ncsink5 csink5 IREF VSS VSS nmos_lvt nfin=32 l=42n
 Ncsink6 csink6 IREF VSS VSS nmos_lvt nfin=64 l=42n
 Ncsink7 csink7 IREF VSS VSS nmos_lvt nfin=128 l=42n
-Nsi0 chg_sum ICHG5 csink0 VSS nmos_lvt nfin=1 l=21n
+Nsi0 chg_sum ICHG5 csink0 VSS nmos_lvt nfin=1 l=21n $ switches of about a quarter of the sink, under 20 mV drop
 Nsi1 chg_sum ICHG6 csink1 VSS nmos_lvt nfin=1 l=21n
 Nsi2 chg_sum ICHG7 csink2 VSS nmos_lvt nfin=1 l=21n
 Nsi3 chg_sum ICHG8 csink3 VSS nmos_lvt nfin=2 l=21n
@@ -179,16 +178,16 @@ Nsi6 chg_sum ICHG11 csink6 VSS nmos_lvt nfin=16 l=21n
 Nsi7 chg_sum ICHG12 csink7 VSS nmos_lvt nfin=32 l=21n
 
 * charge DAC, fine part: 100-unit NMOS reference against 84 units plus switched 1 to 16
-Npa chg_sum chg_sum VDD VDD pmos_lvt nfin=64 l=42n
-Npb chg_ref chg_sum VDD VDD pmos_lvt nfin=64 l=42n
-Nfr chg_ref chg_ref VSS VSS nmos_lvt nfin=100 l=84n
-Nfo chg_fine chg_ref VSS VSS nmos_lvt nfin=84 l=84n
-Nfl0 chg_fine chg_ref cleg0 VSS nmos_lvt nfin=1 l=84n
-Nfl1 chg_fine chg_ref cleg1 VSS nmos_lvt nfin=2 l=84n
-Nfl2 chg_fine chg_ref cleg2 VSS nmos_lvt nfin=4 l=84n
-Nfl3 chg_fine chg_ref cleg3 VSS nmos_lvt nfin=8 l=84n
-Nfl4 chg_fine chg_ref cleg4 VSS nmos_lvt nfin=16 l=84n
-Nfs0 cleg0 ICHG0 VSS VSS nmos_lvt nfin=2 l=21n
+Npa chg_sum chg_sum VDD VDD pmos_lvt nfin=32 l=42n $ 32 fins: VSG under 0.4 V at 130 uA
+Npb chg_ref chg_sum VDD VDD pmos_lvt nfin=32 l=42n
+Nfr chg_ref chg_ref VSS VSS nmos_lvt nfin=100 l=42n $ 100 fins: one fin is 1 % of the coarse current
+Nfo chg_fine chg_ref VSS VSS nmos_lvt nfin=84 l=42n $ 84 fins: fine code 16 gives the coarse current
+Nfl0 chg_fine chg_ref cleg0 VSS nmos_lvt nfin=1 l=42n
+Nfl1 chg_fine chg_ref cleg1 VSS nmos_lvt nfin=2 l=42n
+Nfl2 chg_fine chg_ref cleg2 VSS nmos_lvt nfin=4 l=42n
+Nfl3 chg_fine chg_ref cleg3 VSS nmos_lvt nfin=8 l=42n
+Nfl4 chg_fine chg_ref cleg4 VSS nmos_lvt nfin=16 l=42n
+Nfs0 cleg0 ICHG0 VSS VSS nmos_lvt nfin=2 l=21n $ twice the leg: drop under 3 mV
 Nfs1 cleg1 ICHG1 VSS VSS nmos_lvt nfin=4 l=21n
 Nfs2 cleg2 ICHG2 VSS VSS nmos_lvt nfin=8 l=21n
 Nfs3 cleg3 ICHG3 VSS VSS nmos_lvt nfin=16 l=21n
@@ -196,10 +195,10 @@ Nfs4 cleg4 ICHG4 VSS VSS nmos_lvt nfin=32 l=21n
 
 * charge output, a small mirror switched in its source so little charge follows a packet
 * The replica under the diode copies the drop of the packet switch, so the ratio holds.
-Npcr chg_top VSS VDD VDD pmos_lvt nfin=24 l=21n
-Npc chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npcr chg_top VSS VDD VDD pmos_lvt nfin=24 l=21n $ 24 fins: as the packet switch
+Npc chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n $ 24 fins: 0.2 V of headroom under the upper trip at ss
 Npo ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
-Npsw chg_src chg_off VDD VDD pmos_lvt nfin=24 l=21n
+Npsw chg_src chg_off VDD VDD pmos_lvt nfin=24 l=21n $ 24 fins: 30 mV drop at 60 uA
 
 * discharge DAC, coarse part
 Ndsink0 dsink0 IREF VSS VSS nmos_lvt nfin=1 l=42n
@@ -220,14 +219,14 @@ Nsd6 dis_ref IDIS11 dsink6 VSS nmos_lvt nfin=16 l=21n
 Nsd7 dis_ref IDIS12 dsink7 VSS nmos_lvt nfin=32 l=21n
 
 * discharge DAC, fine part on the PMOS side, then an NMOS mirror to C1
-Npdd dis_ref dis_ref VDD VDD pmos_lvt nfin=100 l=42n
-Npf dis_bias dis_ref VDD VDD pmos_lvt nfin=84 l=42n
+Npdd dis_ref dis_ref VDD VDD pmos_lvt nfin=100 l=42n $ 100 fins: one fin is 1 % of the coarse current
+Npf dis_bias dis_ref VDD VDD pmos_lvt nfin=84 l=42n $ 84 fins: fine code 16 gives the coarse current
 Npm0 dis_bias dleg0 VDD VDD pmos_lvt nfin=1 l=42n
 Npm1 dis_bias dleg1 VDD VDD pmos_lvt nfin=2 l=42n
 Npm2 dis_bias dleg2 VDD VDD pmos_lvt nfin=4 l=42n
 Npm3 dis_bias dleg3 VDD VDD pmos_lvt nfin=8 l=42n
 Npm4 dis_bias dleg4 VDD VDD pmos_lvt nfin=16 l=42n
-Ntd0 dleg0 IDIS0 dis_ref VSS nmos_lvt nfin=1 l=21n
+Ntd0 dleg0 IDIS0 dis_ref VSS nmos_lvt nfin=1 l=21n $ static gate switches, 1 fin each
 Ntd1 dleg1 IDIS1 dis_ref VSS nmos_lvt nfin=1 l=21n
 Ntd2 dleg2 IDIS2 dis_ref VSS nmos_lvt nfin=1 l=21n
 Ntd3 dleg3 IDIS3 dis_ref VSS nmos_lvt nfin=1 l=21n
@@ -237,36 +236,36 @@ Nud1 dleg1 IDIS1 VDD VDD pmos_lvt nfin=1 l=21n
 Nud2 dleg2 IDIS2 VDD VDD pmos_lvt nfin=1 l=21n
 Nud3 dleg3 IDIS3 VDD VDD pmos_lvt nfin=1 l=21n
 Nud4 dleg4 IDIS4 VDD VDD pmos_lvt nfin=1 l=21n
-Ndd dis_bias dis_bias dis_bot VSS nmos_lvt nfin=24 l=42n
-Nddr dis_bot VDD VSS VSS nmos_lvt nfin=24 l=21n
+Ndd dis_bias dis_bias dis_bot VSS nmos_lvt nfin=24 l=42n $ 24 fins: 0.2 V of headroom over the lower trip at ss
+Nddr dis_bot VDD VSS VSS nmos_lvt nfin=24 l=21n $ 24 fins: as the packet switch
 Nout ramp dis_bias dis_src VSS nmos_lvt nfin=24 l=42n
-Nnsw dis_src dis_on VSS VSS nmos_lvt nfin=24 l=21n
+Nnsw dis_src dis_on VSS VSS nmos_lvt nfin=24 l=21n $ 24 fins: 30 mV drop at 60 uA
 
 * over-charging Schmitt trigger
 Xst ramp stx trig VDD VSS fdcc_trigger
 
 * over-charge to the rail until the phase has turned
-Xpull trig fbd_n pull_up VDD VSS fdcc_nand2 nf=10
+Xpull trig fbd_n pull_up VDD VSS fdcc_nand2 nf=10 $ 10 fins: 15 ps into the 96-fin gate
 Xdrop trig fb_n drop VDD VSS fdcc_nor2 nf=10
-Npoc ramp pull_up VDD VDD pmos_lvt nfin=96 l=21n
-Nnoc ramp drop VSS VSS nmos_lvt nfin=72 l=21n
+Npoc ramp pull_up VDD VDD pmos_lvt nfin=96 l=21n $ 96 fins: within 1 % of VDD 92 ps after the trip at ss
+Nnoc ramp drop VSS VSS nmos_lvt nfin=72 l=21n $ 72 fins: within 1 % of VSS 86 ps after the trip at ss
 
 * packet timing: charge while CK is low, discharge while CK is high one cycle after FB rose
 Xchg CK FB clear chg_on VDD VSS fdcc_nor3 nf=2
-Xchgi chg_on chg_off VDD VSS fdcc_inv nf=4
+Xchgi chg_on chg_off VDD VSS fdcc_inv nf=4 $ 4 fins: 24-fin switch gate in 8 ps
 Xdis CK FB fbd dis_onb VDD VSS fdcc_nand3 nf=2
-Xdisi dis_onb dis_on VDD VSS fdcc_inv nf=4
+Xdisi dis_onb dis_on VDD VSS fdcc_inv nf=4 $ 4 fins: 24-fin switch gate in 8 ps
 
 * reset, released on a CK rising edge
 Xsync RST CK RST clear_z VDD VSS fdcc_dffs
 Xclear clear_z clear VDD VSS fdcc_inv nf=2
 Xclearn clear clear_n VDD VSS fdcc_inv nf=2
-Nclr ramp clear VSS VSS nmos_lvt nfin=4 l=21n
+Nclr ramp clear VSS VSS nmos_lvt nfin=4 l=21n $ 4 fins: nothing else drives C1 in reset
 
 * resynchroniser and its one-cycle delay
 * The delayed copy is set in reset, which keeps the over-charge off while C1 is cleared.
 Xfbff trig CK clear_n fb_z VDD VSS fdcc_dffr
-Xfb fb_z FB VDD VSS fdcc_inv nf=4
+Xfb fb_z FB VDD VSS fdcc_inv nf=4 $ 4 fins: drives the TDC input and the gating
 Xfbn FB fb_n VDD VSS fdcc_inv
 Xfbdff FB CK clear fbd_z VDD VSS fdcc_dffs
 Xfbd fbd_z fbd VDD VSS fdcc_inv nf=2
@@ -281,7 +280,7 @@ Npen3 count_off CK en_a VDD pmos_lvt nfin=1 l=21n
 Nnen3 count_off ck_n en_b VSS nmos_lvt nfin=1 l=21n
 Nnen2 en_b CNT_EN en_c VSS nmos_lvt nfin=1 l=21n
 Nnen1 en_c clear_n VSS VSS nmos_lvt nfin=1 l=21n
-Xckc ck_n count_off ckc VDD VSS fdcc_nor2 nf=2
+Xckc ck_n count_off ckc VDD VSS fdcc_nor2 nf=2 $ 2 fins: clocks five flip-flops
 * a counter that is off sits in reset, so none of its dynamic nodes floats
 Xrun count_off run VDD VSS fdcc_inv
 

@@ -18,7 +18,41 @@ low-threshold FinFET models at 0.70 V ±5 %, −40 to 125 °C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net). The
+closed-loop figures come from the loop bench (`make loop`, benches/loop.py), whose two runs are
+described below the table. The block figures come from each block's own bench, run once at each corner
+(`python3 benches/NAME.py` with SIGNOFF_CORNER set). Sign-off reprints all of them in
+build/signoff/arkclockdiv/ on every run.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest DCO frequency (GHz) | ≤ 3.5 | 2.513 | 1.931 | 3.077 | DCO bench |
+| Highest DCO frequency (GHz) | ≥ 5.0 | 7.602 | 5.967 | 9.051 | DCO bench |
+| Least overlap of adjacent bands (%) | ≥ 20 | 71.0 | 70.5 | 71.4 | DCO bench |
+| Fine step at 5 GHz, mean (MHz) | plan ≤ 2 | 1.578 | 1.574 | 1.553 | DCO bench |
+| FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
+| First FB period after RST (CK cycles) | 20 | 20 | 20 | 20 | FDCC bench |
+| Phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
+| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220 | 156 | FDCC bench |
+| TDC stage delay (ps) | plan 5.5 to 10 | 7.01 | TDC_SS | TDC_FF | TDC bench |
+| Output buffer and spine power at 5 GHz (mW) | plan 4.1 | 3.02 | 2.84 | 3.08 | output buffer bench |
+| Runt CLKOUT pulses when OUT_EN moves | 0 | 0 | 0 | 0 | output buffer bench |
+| Transistor loop locked at N = 20 | 1 | LOCKED_TT | pending | pending | loop bench, both runs |
+| Lock cycle, settling run | by 40 | LOCK_CYCLE_TT | | | loop bench, settling run |
+| Power at 5.0 GHz (mW) | ≤ 32 | POWER_TT | | | loop bench, transistor run |
+
+The loop bench runs the specification's two-run form, because the 40-cycle deck with every block on
+transistors costs about 91 CPU minutes at tt (doc/notes/loop-cpu.md). The settling run closes the loop
+for 40 REF cycles with a behavioural DCO and divider fitted to the DCO and FDCC benches at the corner,
+the TDC on transistors and the RTL loop filter in Icarus through ngspice's d_cosim. The transistor run
+puts every block on transistors, starts on the TDC set point and runs 10 REF cycles. Both apply a
+0.15 T_dco phase step at cycle 3 with LOCK_COUNT = 16. `locked` is 1 when the settling run asserts
+lock by cycle 40 and holds it with the last error within 2 TDC codes, and the transistor run counts
+exactly 20 DCO cycles in every FB period (the first one after RST included) and corrects the step in
+the right direction.
+
+Rows not listed here (jitter, bandwidth, peaking, cold start, spur, divider margins under mismatch,
+model agreement, the logic bench and the flow) are not built yet and stand on the pending list.
 
 ## Layout of the repository
 
