@@ -1,6 +1,5 @@
 """TDC bench: stage delay, transfer and DCO snapshot of the inverter-chain TDC."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ STAGES = 48
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 
 # REF runs at 625 MHz here to save run time. High and low phases of 0.8 ns still hold the
-# sampling window (0.65 ns at ss) and let the window delay line recover.
+# sampling window (0.68 ns at ss) and let the window delay line recover.
 REF_PERIOD = 1.6e-9
 
 # Each Q carries the input of a kit INVx1 (0.64 fF) in place of the logic.
@@ -23,7 +22,6 @@ Q_LOAD = 0.64e-15
 # Every step is taken at this ceiling, which sets the accuracy: against 0.5 ps, 1 ps makes t_inv
 # 0.1 % long and 3 ps makes it 1.3 % long.
 MAX_STEP = 1e-12
-OPTIONS = os.environ.get("TDC_OPTIONS", "")
 
 # The sweep steps 2.37 stage delays, so the code edges of one parity land at spread phases of
 # the step and pin the sampling instants down to about a tenth of a stage.
@@ -60,7 +58,7 @@ def deck(title, header, netlist, kit, sources, stop):
             "Vdd VDD 0 PWL(0 0 50p {vdd})\n"
             f"{sources}"
             f"Xtdc fb ckl sel ref {pins} VDD 0 tdc\n{loads}"
-            f".option method=trap {OPTIONS}\n.tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic\n")
+            f".option method=trap\n.tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic\n")
 
 
 def edges(data, node, edge, vdd, start=0.0):
@@ -134,17 +132,17 @@ def tinv(header, netlist, folder):
 def codes(header, netlist, folder, offsets):
     """Count and word for FB rising edges at each offset before the REF rising edge, all in one run.
 
-    FB runs at a period shorter than REF by the offset step. The offsets returned are
-    measured between the pins.
+    FB runs at the REF period less the offset step. The offsets returned are measured
+    between the pins and must lie within half a REF period.
     """
     offsets = numpy.asarray(offsets, dtype=float)
     if len(offsets) < 2:
         raise BenchError("two or more offsets are needed")
     step = offsets[1] - offsets[0]
-    if step <= 0 or numpy.any(numpy.abs(numpy.diff(offsets) - step) > 1e-15):
-        raise BenchError("offsets must rise in even steps, since FB runs at a period of its own")
+    if step == 0 or numpy.any(numpy.abs(numpy.diff(offsets) - step) > 1e-15):
+        raise BenchError("offsets must move in even steps, since FB runs at a period of its own")
     vdd, kit = prepare(folder)
-    first = 0.7e-9 + max(offsets[0], 0.0)
+    first = 0.7e-9 + max(offsets.max(), 0.0)
     sources = (clock("ref", "ref", first, REF_PERIOD / 2, REF_PERIOD)
                + clock("fb", "fb", first - offsets[0], REF_PERIOD / 2, REF_PERIOD - step)
                + tie("ckl", 0) + tie("sel", 0))
@@ -155,10 +153,10 @@ def codes(header, netlist, folder, offsets):
     fb = edges(result.data, "fb", "rise", vdd)
     measured = []
     for when in rises:
-        before = fb[fb < when + REF_PERIOD / 2]
-        if len(before) == 0:
-            raise BenchError("no FB edge near a REF sample")
-        measured.append(when - before[-1])
+        near = fb[(fb > when - REF_PERIOD / 2) & (fb <= when + REF_PERIOD / 2)]
+        if len(near) != 1:
+            raise BenchError(f"{len(near)} FB edges within half a REF period of a sample, 1 expected")
+        measured.append(when - near[0])
     counts = numpy.array([measure.thermometer(word) for word in words])
     return {"offsets": numpy.array(measured), "counts": counts, "words": words, "result": result}
 
@@ -197,9 +195,11 @@ def is_thermometer(word):
 
 def code_edges(offsets, words):
     """For each stage, the offsets just below and at its single 0 to 1 step, or None."""
+    order = numpy.argsort(offsets)
+    offsets = numpy.asarray(offsets)[order]
     brackets = []
     for k in range(STAGES):
-        bits = numpy.array([word[k] for word in words])
+        bits = numpy.array([words[index][k] for index in order])
         steps = numpy.nonzero(numpy.diff(bits) != 0)[0]
         if len(steps) == 1 and bits[0] == 0 and bits[-1] == 1:
             brackets.append((offsets[steps[0]], offsets[steps[0] + 1]))
@@ -209,7 +209,7 @@ def code_edges(offsets, words):
 
 
 def sampling_instants(taps, brackets, margin):
-    """Sampling instant of the even and of the odd stages, each as (low, high) after the FB edge's zero.
+    """Sampling instants of the even and the odd stages after the REF edge, each as (low, high).
 
     Stage k reads 1 once the offset reaches taps[k] - instant. Every bracket bounds the
     instant of its parity, and the intersection is kept.
@@ -249,9 +249,10 @@ def figures(header, netlist, folder):
     taps = passage["taps"]
     t_inv = (taps[-1] - taps[0]) / (STAGES - 1)
 
-    # Sweep from two stages before the first code edge to two past the last.
-    start = taps[0] - passage["close"] - 2 * t_inv
-    count = int(numpy.ceil((STAGES + 4) / SWEEP_STEP)) + 1
+    # Sweep from four stages before the first code edge to four past the last, because the
+    # sampling instant taken from the transit run is off by up to three stages at ss.
+    start = taps[0] - passage["close"] - 4 * t_inv
+    count = int(numpy.ceil((STAGES + 8) / SWEEP_STEP)) + 1
     sweep = codes(header, netlist, folder / "sweep", start + SWEEP_STEP * t_inv * numpy.arange(count))
     offsets, counts, words = sweep["offsets"], sweep["counts"], sweep["words"]
     if counts[0] != 0 or counts[-1] != STAGES:

@@ -1,8 +1,8 @@
-* Inverter-chain TDC: 48 stages sampled by pulsed latches at the end of a REF-started window
+* Inverter-chain TDC, 48 stages sampled by latches that close a fixed time after REF rises
 
 * chain stage
 .subckt tdc_inv A Y VDD VSS
-* 4 and 3 fins at 42n: 7.1 ps into the next stage, a sampler and cw at tt
+* 4 and 3 fins at 42n: 7.0 ps into the next stage, a sampler and cw at tt
 * The extra p fin evens rise and fall delays to within 0.4 ps, and 42n is kept for matching.
 Np Y A VDD VDD pmos_lvt nfin=4 l=42n
 Nn Y A VSS VSS nmos_lvt nfin=3 l=42n
@@ -41,7 +41,7 @@ Cw_qb QB VSS {cw}
 * 1 fin: static select
 Nsp sel_b SEL VDD VDD pmos_lvt nfin=1 l=21n
 Nsn sel_b SEL VSS VSS nmos_lvt nfin=1 l=21n
-* 2 fins: drive mux_b and the first stage within one stage delay
+* 2 fins: about one stage delay into the mux inverter
 Nfp1 fb_up FB VDD VDD pmos_lvt nfin=2 l=21n
 Nfp2 mux_b SEL fb_up VDD pmos_lvt nfin=2 l=21n
 Nfn2 mux_b sel_b fb_down VSS nmos_lvt nfin=2 l=21n
@@ -76,7 +76,7 @@ Nw4n delay4 delay3 VSS VSS nmos_lvt nfin=1 l=350n
 * 1 fin at 21n: sharpens the slow edge before the gate
 Nw5p delay5 delay4 VDD VDD pmos_lvt nfin=1 l=21n
 Nw5n delay5 delay4 VSS VSS nmos_lvt nfin=1 l=21n
-* 6 fins: drives the 28 fins of the splitter
+* 6 fins: drives the splitter inverter and, through the pass gate, the TRACK driver
 Ngp1 window_b REF VDD VDD pmos_lvt nfin=6 l=21n
 Ngp2 window_b delay5 VDD VDD pmos_lvt nfin=6 l=21n
 Ngn1 window_b REF nand_mid VSS nmos_lvt nfin=6 l=21n

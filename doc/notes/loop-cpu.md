@@ -3,15 +3,17 @@
 The plan asked for 40 REF cycles of the whole loop on transistors at every corner. We measured the
 decks at tt before choosing how CI runs the loop.
 
-| Deck (tt, schematic) | Run | Steps | CPU | ms a step |
-|---|---|---|---|---|
-| every block on transistors, 10 REF cycles | hand run of the loop bench's transistor run | 27,145 | 1,686 s | 56.1 |
-| behavioural DCO and divider, TDC on transistors, 40 REF cycles | hand run of the loop bench's settling run | 38,398 | about 240 s | about 6 |
-| behavioural DCO, divider and TDC, 40 REF cycles | hand run of the first swap | 39,353 | 45 s | 1.1 |
+| Deck (tt, schematic) | Run | CPU | ms a step |
+|---|---|---|---|
+| every block on transistors, 10 REF cycles and the start-up probe | `make loop`, transistor run | 1,085 s | 38.3 |
+| behavioural DCO and divider, TDC on transistors, 40 REF cycles, with the alignment runs | `make loop`, settling run | 352 s | 9.0 |
+| behavioural DCO, divider and TDC, 40 REF cycles | hand run of the first swap | 45 s | 1.1 |
+| DCO alone, one frequency point | DCO bench | 3.7 to 5.6 s | 3.1 to 5.0 |
+| FDCC alone, 8 FB periods | FDCC bench | 191 s | 10.2 |
 
-The transistor deck needs about 2,340 steps a REF cycle, so 40 cycles come to about 97,000 steps and
-91 CPU minutes at tt, three times the 30-minute budget. The slow corner costs more per step in the
-block benches (the FDCC's 8-period deck took 191 s at tt and 282 s at ss), so ss will be longer still.
+The transistor deck needs about 2,400 steps a REF cycle, so the 40-cycle deck comes to about 69 CPU
+minutes at tt (the bench prints this estimate as `full_deck_cpu_min`), more than twice the 30-minute
+budget. An earlier hand run of the same deck, on a machine loaded by other runs, took 56 ms a step. The loop bench prints the same CPU figures at ss and ff in every sign-off run.
 
 ## Choice
 
