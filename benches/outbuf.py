@@ -17,18 +17,18 @@ CYCLES_BETWEEN_TOGGLES = 4
 RUNT_FRACTION = 0.4
 
 
-def deck(header, netlist, kit, enable, start_level, stop, max_step):
+def deck(header, netlist, kit, enable, stop, max_step):
     period = 1.0 / F_CK
     edge = 10e-12
-    level = "{vdd}" if start_level else "0"
+
     return f"""output buffer bench at {F_CK / 1e9:.2f} GHz
 .include {header}
 .include {netlist}
 .include {kit}
 
 * supplies, the block on its own
-Vdut vdut 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
+Vdut vdut 0 PWL(0 0 50p {{vdd}})
+Vbench vbench 0 PWL(0 0 50p {{vdd}})
 
 * CKO through kit inverters and a 4-fin inverter that stands in for the DCO output tap
 Vck ckp 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge} {period})
@@ -46,11 +46,10 @@ Cnear clkout 0 {{0.5p*cscale}}
 Rspine clkout far {{40*rscale}}
 Cfar far 0 {{0.5p*cscale}}
 
-* The operating point of the two bistable flip-flops fails at ff, so we start them at the enable level.
-.nodeset v(out_en)={level} v(xdut.en1)={level} v(xdut.en2)={level}
-
+* The bistable flip-flops leave ngspice without an operating point at ff, so the deck starts from
+* rest with its supplies ramped up.
 .option method=trap
-.tran {max_step / 2} {stop} 0 {max_step}
+.tran {max_step / 2} {stop} 0 {max_step} uic
 """
 
 
@@ -113,7 +112,7 @@ def main():
     # enabled, at 5 GHz into the spine
     stop = SETTLE + 10 * period
     enable = "Xen 0 vbench out_en TIEHIx1_ASAP7_75t_L"
-    steady = ngrun.run(deck(header, netlist, kit, enable, 1, stop, 1e-12), folder / "power", stop,
+    steady = ngrun.run(deck(header, netlist, kit, enable, stop, 1e-12), folder / "power", stop,
                        ["v(cko)", "v(clkout)", "v(far)", "i(vdut)"])
     t = steady.data["time"]
     edges = measure.crossings(t, steady.data["v(cko)"], vdd / 2, "rise", SETTLE)
@@ -127,9 +126,11 @@ def main():
 
     # OUT_EN toggled at every sixteenth of a CKO period
     enable, stop = toggling_enable()
-    toggled = ngrun.run(deck(header, netlist, kit, enable, 0, stop, 2e-12), folder / "runts", stop, ["v(clkout)"])
+    toggled = ngrun.run(deck(header, netlist, kit, enable, stop, 2e-12), folder / "runts", stop, ["v(clkout)"])
+    # count from half the settling time on, clear of the supply ramp
     t = toggled.data["time"]
-    runt_pulses, pulses = runts(t, toggled.data["v(clkout)"], vdd, period)
+    later = t >= SETTLE / 2
+    runt_pulses, pulses = runts(t[later], toggled.data["v(clkout)"][later], vdd, period)
     if pulses < 3 * PHASES // 2:
         raise ngrun.SimulationError(f"the gate passed {pulses} pulses in {PHASES // 2} enabled windows")
 

@@ -23,9 +23,10 @@ Q_LOAD = 0.64e-15
 # 0.1 % long and 3 ps makes it 1.3 % long.
 MAX_STEP = 1e-12
 
-# The sweep steps 2.37 stage delays, so the code edges of one parity land at spread phases of
-# the step and pin the sampling instants down to about a tenth of a stage.
-SWEEP_STEP = 2.37
+# The sweep steps 2 / (1 - 1/24) stage delays. Each code edge of one parity then lands 1/24 of
+# a step further along than the last, so the 24 edges of a parity pin its sampling instant
+# to 1/24 of a step (0.09 of a stage).
+SWEEP_STEP = 2 / (1 - 1 / 24)
 
 
 class BenchError(RuntimeError):
@@ -249,10 +250,11 @@ def figures(header, netlist, folder):
     taps = passage["taps"]
     t_inv = (taps[-1] - taps[0]) / (STAGES - 1)
 
-    # Sweep from four stages before the first code edge to four past the last, because the
-    # sampling instant taken from the transit run is off by up to three stages at ss.
-    start = taps[0] - passage["close"] - 4 * t_inv
-    count = int(numpy.ceil((STAGES + 8) / SWEEP_STEP)) + 1
+    # The latches decide 2 to 4 stage delays before the window closes, so the code edges sit
+    # that far above taps - close. The sweep starts one stage below and runs seven past.
+    start = taps[0] - passage["close"] - t_inv
+    stop = taps[-1] - passage["close"] + 7 * t_inv
+    count = int(numpy.ceil((stop - start) / (SWEEP_STEP * t_inv))) + 1
     sweep = codes(header, netlist, folder / "sweep", start + SWEEP_STEP * t_inv * numpy.arange(count))
     offsets, counts, words = sweep["offsets"], sweep["counts"], sweep["words"]
     if counts[0] != 0 or counts[-1] != STAGES:

@@ -11,7 +11,8 @@ Cw_y Y VSS {cw}
 
 * latch, transparent while TRACK is high
 .subckt tdc_latch D TRACK TRACK_B Q QB VDD VSS
-* 2 fins: s follows D within a few ps, so rising and falling taps sample within 0.6 ps of each other
+* 2 fins: s follows D within a few ps, which keeps rising and falling taps sampling together
+* over corners (within 0.5 ps at tt and 1.4 ps at ss)
 Ndp up D VDD VDD pmos_lvt nfin=2 l=21n
 Ncp s TRACK_B up VDD pmos_lvt nfin=2 l=21n
 Ncn s TRACK down VSS nmos_lvt nfin=2 l=21n
@@ -60,10 +61,10 @@ Cw_mux_b mux_b VSS {cw}
 
 * sampling window
 * The latches open on the REF rising edge and sample as the window closes. The window
-* outlasts the passage of an edge through the whole chain (479 ps against 366 ps at tt,
-* 648 against 490 at ss, 368 against 290 at ff), so the charge the latches kick into the
-* chain as they open never lands on the edge being measured. With a short pulse that kick
-* moved odd taps against even ones by up to 0.8 LSB, depending on the corner.
+* closes 503 ps after REF at tt (679 at ss, 388 at ff), later than an edge takes to reach
+* the last tap (354 ps, 478 and 277), so the charge the latches kick into the chain as they
+* open never lands on the edge being measured. With a 40 ps pulse that kick moved odd taps
+* against even ones by up to 0.8 LSB, depending on the corner.
 * 1 fin at 350n: four stages set the window length and track the chain over corners
 Nw1p delay1 REF VDD VDD pmos_lvt nfin=1 l=350n
 Nw1n delay1 REF VSS VSS nmos_lvt nfin=1 l=350n
@@ -85,7 +86,7 @@ Ngn2 nand_mid delay5 VSS VSS nmos_lvt nfin=6 l=21n
 * clock split
 * An inverter and an always-on pass gate give TRACK and TRACK_B the same depth.
 * 10-fin inverter against a 4-fin pass gate: TRACK_B closes 2 ps ahead of TRACK, which
-* puts the odd and even sampling instants within 0.6 ps at every corner.
+* brings the odd and even sampling instants within 0.5 ps at tt (1.4 ps at ss, 0.1 at ff).
 Nsa window window_b VDD VDD pmos_lvt nfin=10 l=21n
 Nsb window window_b VSS VSS nmos_lvt nfin=10 l=21n
 Nta window_tg VSS window_b VDD pmos_lvt nfin=4 l=21n

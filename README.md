@@ -18,11 +18,9 @@ low-threshold FinFET models at 0.70 V ±5 %, −40 to 125 °C.
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net). The
-closed-loop figures come from the loop bench (`make loop`, benches/loop.py), whose two runs are
-described below the table. The block figures come from each block's own bench, run once at each corner
-(`python3 benches/NAME.py` with SIGNOFF_CORNER set). Sign-off reprints all of them in
-build/signoff/arkclockdiv/ on every run.
+Every figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net). Each
+figure was printed by the bench named in the last column in the sign-off run of this revision
+(`make check`), at each corner. The closed-loop bench's two runs are described below the table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -34,12 +32,12 @@ build/signoff/arkclockdiv/ on every run.
 | First FB period after RST (CK cycles) | 20 | 20 | 20 | 20 | FDCC bench |
 | Phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
 | Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220 | 156 | FDCC bench |
-| TDC stage delay (ps) | plan 5.5 to 10 | 7.01 | TDC_SS | TDC_FF | TDC bench |
+| TDC stage delay (ps) | plan 5.5 to 10 | 7.01 | 9.46 | 5.46 | TDC bench |
 | Output buffer and spine power at 5 GHz (mW) | plan 4.1 | 3.02 | 2.84 | 3.08 | output buffer bench |
 | Runt CLKOUT pulses when OUT_EN moves | 0 | 0 | 0 | 0 | output buffer bench |
-| Transistor loop locked at N = 20 | 1 | LOCKED_TT | pending | pending | loop bench, both runs |
-| Lock cycle, settling run | by 40 | LOCK_CYCLE_TT | | | loop bench, settling run |
-| Power at 5.0 GHz (mW) | ≤ 32 | POWER_TT | | | loop bench, transistor run |
+| Transistor loop locked at N = 20 | 1 | 1 | 1 | stops at start-up (pending) | loop bench, both runs |
+| Lock cycle, settling run | by 40 | 17 | 17 | | loop bench, settling run |
+| Power at 5.0 GHz (mW) | ≤ 32 at tt | 5.19 | 4.62 | | loop bench, transistor run |
 
 The loop bench runs the specification's two-run form, because the 40-cycle deck with every block on
 transistors costs about 91 CPU minutes at tt (doc/notes/loop-cpu.md). The settling run closes the loop

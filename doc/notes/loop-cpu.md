@@ -3,17 +3,18 @@
 The plan asked for 40 REF cycles of the whole loop on transistors at every corner. We measured the
 decks at tt before choosing how CI runs the loop.
 
-| Deck (tt, schematic) | Run | CPU | ms a step |
+| Deck (schematic) | Run | tt | ss |
 |---|---|---|---|
-| every block on transistors, 10 REF cycles and the start-up probe | `make loop`, transistor run | 1,085 s | 38.3 |
-| behavioural DCO and divider, TDC on transistors, 40 REF cycles, with the alignment runs | `make loop`, settling run | 352 s | 9.0 |
-| behavioural DCO, divider and TDC, 40 REF cycles | hand run of the first swap | 45 s | 1.1 |
-| DCO alone, one frequency point | DCO bench | 3.7 to 5.6 s | 3.1 to 5.0 |
-| FDCC alone, 8 FB periods | FDCC bench | 191 s | 10.2 |
+| every block on transistors, 10 REF cycles and the start-up probe | sign-off run, loop bench, transistor run | 965 s, 33.9 ms a step | 853 s, 31.7 ms a step |
+| behavioural DCO and divider, TDC on transistors, 40 REF cycles, with the alignment runs | sign-off run, loop bench, settling run | 377 s, 9.6 ms a step | 390 s, 9.9 ms a step |
+| the 40-cycle deck with every block on transistors | estimate from the transistor run (`full_deck_cpu_min`) | 61 min | 54 min |
+| behavioural DCO, divider and TDC, 40 REF cycles | hand run of the first swap | 45 s, 1.1 ms a step | |
+| DCO alone, one frequency point | DCO bench | 3.7 to 5.6 s | |
+| FDCC alone, 8 FB periods | FDCC bench | 191 s, 10.2 ms a step | |
 
-The transistor deck needs about 2,400 steps a REF cycle, so the 40-cycle deck comes to about 69 CPU
-minutes at tt (the bench prints this estimate as `full_deck_cpu_min`), more than twice the 30-minute
-budget. An earlier hand run of the same deck, on a machine loaded by other runs, took 56 ms a step. The loop bench prints the same CPU figures at ss and ff in every sign-off run.
+The 40-cycle transistor deck would cost about an hour a corner, twice the 30-minute budget. The ff
+loop run stopped at start-up in the same sign-off run (see the note on the ff start-up), so it has no
+figures yet; the block benches ran about as fast at ff as at tt.
 
 ## Choice
 
