@@ -172,7 +172,6 @@ def staircase(result, vdd, pair=1):
 
 def trips(header, netlist, folder, sweep=SWEEP):
     """Static trip levels of the trigger alone, from a slow triangle on its input."""
-    vdd = ngrun.corner_vdd()
     stop = 2 * sweep + 1e-9
     text = f"""fdcc trigger trip levels, {sweep * 1e9:g} ns each way
 .include {header}

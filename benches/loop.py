@@ -2,7 +2,6 @@
 """Closed loop at N = 20 (5.0 GHz): block presets, the settling run and the transistor run."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -151,6 +150,11 @@ def loop_figures(records, first_edge, counts):
     return locked, lock_cycle, last["decoded"], cycles
 
 
+def fine_loads():
+    """The FINE inputs of the transistor DCO, for decks where the DCO is behavioural."""
+    return [f"Cfine{bit} fine_pin{bit} 0 {{2f*cscale}}" for bit in range(9)]
+
+
 def settling_deck(setup, folder, mode, ref_first, stop, cycles=CYCLES):
     """Behavioural DCO and divider fitted at the corner; the TDC is transistors, or behavioural in mode 'model'."""
     vdd = setup["vdd"]
@@ -160,8 +164,7 @@ def settling_deck(setup, folder, mode, ref_first, stop, cycles=CYCLES):
              f".include {setup['kit']}", *SUPPLIES,
              ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd),
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})", cosim_lines(vdd, q_nodes, fine_nodes),
-             "* FINE drives the DCO's own load, the switch gates of its capacitor DAC",
-             *[f"Cfine{bit} fine_pin{bit} 0 {{2f*cscale}}" for bit in range(9)]]
+             "* FINE drives the DCO's own load, the switch gates of its capacitor DAC", *fine_loads()]
     if mode != "model":
         lines += ["xfbdrive1 0 vdd a_fb_model fb_bar INVx1_ASAP7_75t_L", "xfbdrive2 0 vdd fb_bar fb INVx2_ASAP7_75t_L",
                   tie("tie_sel", "sel", 0), tie("tie_ckl", "ckl", 0),
@@ -179,7 +182,7 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
     idis_nodes = [f"idis{bit}" for bit in range(12, -1, -1)]
     q_nodes = [f"q{bit}" for bit in range(47, -1, -1)]
     counts = [f"i_count{bit}" for bit in range(3, -1, -1)] + [f"k_count{bit}" for bit in range(3, -1, -1)]
-    lines = [f"arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
+    lines = ["arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
              f".include {setup['kit']}", *SUPPLIES,
              ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd) if ref_first else "Vrefsource ref 0 0",
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})",
@@ -209,7 +212,7 @@ def dco_lines(setup, dco, band_nodes, fine_nodes):
     if dco == "transistor":
         return f"xdco en {' '.join(band_nodes)} {' '.join(fine_nodes)} ckl cko vdd 0 dco"
     # behavioural oscillator fitted at the corner, from the cosimulation, buffered as the DCO's taps
-    return "\n".join([*[f"Cfine{bit} fine_pin{bit} 0 {{2f*cscale}}" for bit in range(9)],
+    return "\n".join([*fine_loads(),
                       "xckl1 0 vdd a_ck_model ckl_bar INVx1_ASAP7_75t_L", "xckl2 0 vdd ckl_bar ckl INVx2_ASAP7_75t_L",
                       "xcko1 0 vdd a_ck_model cko_bar INVx1_ASAP7_75t_L", "xcko2 0 vdd cko_bar cko INVx2_ASAP7_75t_L"])
 
@@ -273,6 +276,7 @@ def settling(setup, folder):
     stop = ref_first + (CYCLES + 1.6) * T_REF
     result = ngrun.run(settling_deck(setup, run_folder, "transistor", ref_first, stop), run_folder, stop)
     records = read_log(run_folder)
+    # The behavioural divider divides by exactly N, so the count check belongs to the transistor run
     locked, lock_cycle, last_error, cycles = loop_figures(records, ref_first + 0.5 * T_REF, [N])
     return {"locked": locked, "lock_cycle": lock_cycle, "last_error": last_error, "cycles": cycles,
             "cpu_s": result.cpu_s, "ms_per_step": result.ms_per_step, "steps": result.steps, "ref_first": ref_first}

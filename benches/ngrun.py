@@ -58,7 +58,7 @@ def corner(name):
 def header_text(name):
     entry = corner(name)
     lines = [f".include {PDK}/models/ngspice/7nm_{entry['process'].upper()}.pm",
-             f".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 

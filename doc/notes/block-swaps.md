@@ -2,7 +2,7 @@
 
 The loop was first closed on behavioural blocks and then each block was swapped to transistors in turn,
 at tt, N = 20, with the 0.15 T_dco phase step at cycle 3 and LOCK_COUNT = 16. Each stage is a hand run
-of the loop bench's own decks with the presets of the loop bench at tt (band 16, FINE 210, ICHG 3440,
+of the loop bench's own decks on the schematic with the presets of the loop bench at tt (band 16, FINE 210, ICHG 3440,
 IDIS 3408, t_inv 6.98 ps). Stages 3 and 4 ran 10 REF cycles, because 40 cycles of stage 4 cost about
 69 CPU minutes. `make swaps` repeats the sequence with 40 cycles in every stage.
 

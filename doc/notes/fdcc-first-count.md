@@ -1,6 +1,6 @@
 # First I_COUNT read one cycle long
 
-The first charge phase after reset read i + 1 on I_COUNT.
+In an FDCC design run at tt (schematic), the first charge phase after reset read i + 1 on I_COUNT.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # First charge packet 30 % small
 
-The first packet of every charge phase was 30 % smaller than the rest and did not scale with the DAC
+In an FDCC design run at tt (schematic), the first packet of every charge phase was 30 % smaller than the rest and did not scale with the DAC
 current, which moved the window edges.
 
 ## Cause

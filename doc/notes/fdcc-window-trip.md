@@ -1,6 +1,6 @@
 # Discharge window 4 % off its prediction
 
-The trim put the discharge code 4 % away from the centre of the window found by stepping the code.
+In FDCC design runs at tt (schematic), the trim put the discharge code 4 % away from the centre of the window found by stepping the code.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # TDC latch slow to write against its keeper
 
-The first sampler latch had a weak 200 nm keeper. Its 1 + 1 fin input stack took more than 40 ps to
+The first sampler latch had a weak 200 nm keeper. In a TDC design run at tt (schematic), its 1 + 1 fin input stack took more than 40 ps to
 write against it and could leave the stored node near mid-supply.
 
 ## Fix
