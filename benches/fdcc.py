@@ -6,27 +6,17 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure
-import ngrun
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from fdcc_dac import COARSE_CODES, code, code_for, units  # noqa: E402
 
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
-COARSE_LOW = 40
 SETTLE_CYCLES = 4
 # coarse units that centre i = k = 10 at 5 GHz, tt
 GUESS = 107
 # A 40 ns sweep reads the trigger within about 2 mV of its static trips.
 SWEEP = 40e-9
-
-
-def units(code):
-    """Nominal DAC current of a 13-bit code, in coarse units."""
-    return (code >> 5) * (84 + (code & 31)) / 100
-
-
-def code_for(target):
-    coarse = min(255, max(1, round(target)))
-    fine = min(31, max(0, round(100 * target / coarse - 84)))
-    return coarse << 5 | fine
 
 
 def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref=1.0):
@@ -273,7 +263,7 @@ def main():
         raise measure.MeasureError(f"only {len(lengths)} FB periods after reset, 8 expected")
 
     # the slowest charge the trim can choose, long enough to saturate the counter
-    slowest = COARSE_LOW << 5
+    slowest = code(COARSE_CODES[0], 0)
     cycles = int(1.3 * 10 * units(trimmed["ichg"]) / units(slowest)) + 4
     saturated = periods(header, netlist, folder / "saturate", 5e9, slowest, trimmed["idis"], cycles)
     runs.append(saturated["result"])
