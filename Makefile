@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl lint test unit rtl-test reset-test signoff loop loop-full swaps clean
+.PHONY: all rtl lint test unit rtl-test reset-test signoff loop loop-full swaps logic clean
 
 all: rtl
 
@@ -32,6 +32,10 @@ check: test signoff
 # closed loop at one corner, printing its figures
 loop: rtl
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
+
+# start-up logic around the plant model, every case, and the reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 # block-swap runs, recorded outside CI
 swaps: rtl
