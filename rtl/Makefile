@@ -1,4 +1,4 @@
-# Loop logic: cosimulation core, lint, testbenches and reset check
+# Logic: cosimulation core, lint, testbenches and reset check
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -7,6 +7,7 @@ ROOT := $(abspath $(CURDIR)/..)
 BUILD := $(ROOT)/build/rtl
 SOURCES := $(sort $(wildcard $(CURDIR)/*.sv))
 TESTBENCHES := $(ROOT)/tb
+PYTHON ?= python3
 
 # Core parameters, overridden per loop run
 G ?= 2048
@@ -23,31 +24,51 @@ COSIM_VVP ?= $(BUILD)/loop_core_cosim.vvp
 PARAMETER_NAMES := G ALPHA BETA FINE_PRESET SET_POINT LOCK_COUNT LOCK_TOL HALF_PERIOD
 PARAMETERS = $(foreach name,$(PARAMETER_NAMES),-P $(1).$(name)=$($(name)))
 
+IVERILOG := iverilog -g2012 -I$(CURDIR) -I$(TESTBENCHES)
+TESTS := loop_tb reset_tb divide_tb counter_tb band_search_tb calibration_tb run_length_tb trim_tb \
+	registers_tb pll_logic_tb
+
 .PHONY: all cosim lint test reset
 
 all:
 	mkdir -p $(dir $(VVP))
-	iverilog -g2012 -s loop_core $(call PARAMETERS,loop_core) -o $(VVP) $(SOURCES)
+	$(IVERILOG) -s loop_core $(call PARAMETERS,loop_core) -o $(VVP) $(SOURCES)
 
 # The same core under a top that d_cosim can load
 cosim:
 	mkdir -p $(dir $(COSIM_VVP))
-	iverilog -g2012 -s loop_core_cosim $(call PARAMETERS,loop_core_cosim) -o $(COSIM_VVP) $(SOURCES) $(TESTBENCHES)/loop_core_cosim.sv
+	$(IVERILOG) -s loop_core_cosim $(call PARAMETERS,loop_core_cosim) -o $(COSIM_VVP) $(SOURCES) $(TESTBENCHES)/loop_core_cosim.sv
 
+# The coarse DAC codes of the trim, written from the code map
+coarse_codes.svh: $(ROOT)/model/fdcc_dac.py
+	$(PYTHON) $< $@
+
+# Yosys prints its own warnings at the start of a line and slang's carry "warning:". ABC's notes
+# ("ABC: Warning: The network is combinational") are about its internal netlists and pass.
 lint:
 	mkdir -p $(BUILD)
-	yosys -q -l $(BUILD)/lint.log -p 'read_slang $(SOURCES) --top loop_core; synth -top loop_core; tee -o $(BUILD)/stat.txt stat' \
-		|| { grep -iE -A3 '(error|warning)' $(BUILD)/lint.log; exit 1; }
-	grep -E '^ +[0-9]+ +cells$$' $(BUILD)/stat.txt
+	@for top in pll_logic loop_core; do \
+		yosys -q -l $(BUILD)/lint_$$top.log -p "read_slang -I $(CURDIR) $(SOURCES) --top $$top; synth -top $$top; tee -o $(BUILD)/stat_$$top.txt stat" \
+			|| { grep -iE -A3 '(error|warning)' $(BUILD)/lint_$$top.log; exit 1; }; \
+		if grep -E '^Warning|: warning:' $(BUILD)/lint_$$top.log; then exit 1; fi; \
+		echo "$$top: $$(grep -E '^ +[0-9]+ +cells$$' $(BUILD)/stat_$$top.txt | head -1 | tr -s ' ')"; \
+	done
 
 # A failing testbench calls $stop, which vvp -N turns into exit code 1. vvp then prints a
 # line of its own, dropped here so that the summary stays last.
 test:
 	mkdir -p $(BUILD)
-	iverilog -g2012 -s loop_tb -o $(BUILD)/loop_tb.vvp $(SOURCES) $(TESTBENCHES)/loop_tb.sv
-	vvp -N $(BUILD)/loop_tb.vvp | grep -v '\$$stop called'
+	@failed=""; \
+	for bench in $(TESTS); do \
+		echo "== $$bench"; \
+		$(IVERILOG) -s $$bench -o $(BUILD)/$$bench.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/$$bench.sv || exit 1; \
+		vvp -N $(BUILD)/$$bench.vvp | grep -v -e '\$$stop called' -e '\$$finish called' || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "testbenches failed:$$failed"; exit 1; fi; \
+	echo "testbenches passed: $(words $(TESTS))"
 
+# Unknown outputs of the whole logic; the last line is reset_unknown = N
 reset:
 	mkdir -p $(BUILD)
-	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(SOURCES) $(TESTBENCHES)/reset_tb.sv
-	vvp -N $(BUILD)/reset_tb.vvp | grep -v '\$$stop called'
+	$(IVERILOG) -s pll_logic_reset_tb -o $(BUILD)/pll_logic_reset_tb.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/pll_logic_reset_tb.sv
+	vvp -N $(BUILD)/pll_logic_reset_tb.vvp | grep -v -e '\$$stop called' -e '\$$finish called'

@@ -1,0 +1,387 @@
+`timescale 1ps/1fs
+
+// Self-checking testbench of the whole logic around the behavioural plant: cold starts, register
+// writes, loss of lock and every FAIL cause
+
+module pll_logic_tb;
+
+    localparam int PERIOD = 4000;
+    localparam int LIMIT = 2500;
+
+    localparam int RESET = 0;
+    localparam int START = 1;
+    localparam int BAND = 2;
+    localparam int FLL = 3;
+    localparam int TDCNORM = 4;
+    localparam int TRIM = 5;
+    localparam int ALIGN = 6;
+    localparam int TRACK = 7;
+    localparam int LOCKED = 8;
+    localparam int FAIL = 15;
+
+    `include "checks.svh"
+
+    logic ref_clk = 1'b0;
+    logic rst_n;
+    logic bus_write = 1'b0;
+    logic [3:0] bus_address = '0;
+    logic [15:0] bus_write_data = '0;
+    logic [15:0] bus_read_data;
+    logic [47:0] q;
+    logic prescaled, fb, ckl;
+    logic [3:0] i_count, k_count;
+    logic dco_en, tdc_sel, prescale_en, div8, fdcc_rst, cnt_en, out_en, locked, fail;
+    logic [4:0] band;
+    logic [8:0] fine;
+    logic [12:0] ichg, idis;
+    logic [3:0] state, cause;
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    pll_logic dut (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .q(q),
+        .prescaled(prescaled),
+        .fb(fb),
+        .i_count(i_count),
+        .k_count(k_count),
+        .bus_write(bus_write),
+        .bus_address(bus_address),
+        .bus_write_data(bus_write_data),
+        .bus_read_data(bus_read_data),
+        .dco_en(dco_en),
+        .band(band),
+        .fine(fine),
+        .tdc_sel(tdc_sel),
+        .prescale_en(prescale_en),
+        .div8(div8),
+        .fdcc_rst(fdcc_rst),
+        .cnt_en(cnt_en),
+        .ichg(ichg),
+        .idis(idis),
+        .out_en(out_en),
+        .locked(locked),
+        .fail(fail),
+        .state(state),
+        .cause(cause)
+    );
+
+    plant_dco dco (
+        .en(dco_en),
+        .band(band),
+        .fine(fine),
+        .ckl(ckl)
+    );
+
+    plant_prescaler prescaler (
+        .ckl(ckl),
+        .en(prescale_en),
+        .div8(div8),
+        .prescaled(prescaled)
+    );
+
+    plant_fdcc fdcc (
+        .ck(ckl),
+        .rst(fdcc_rst),
+        .ichg(ichg),
+        .idis(idis),
+        .cnt_en(cnt_en),
+        .fb(fb),
+        .i_count(i_count),
+        .k_count(k_count)
+    );
+
+    plant_tdc tdc (
+        .ref_clk(ref_clk),
+        .sel(tdc_sel),
+        .fb(fb),
+        .ckl(ckl),
+        .q(q)
+    );
+
+    // The output gate may open only in LOCKED
+    int early_output = 0;
+
+    always @(posedge ref_clk)
+        if (out_en === 1'b1 && state !== 4'(LOCKED))
+            early_output++;
+
+    // Bus
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        bus_address = address;
+        bus_write_data = data;
+        bus_write = 1'b1;
+        @(posedge ref_clk) #1;
+        bus_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        bus_address = address;
+        @(posedge ref_clk) #1;
+        data = bus_read_data;
+    endtask
+
+    function automatic logic [15:0] modulus(input int i, input int k);
+        return 16'((i + k) | (i << 5) | (k << 9));
+    endfunction
+
+    // Runs until LOCKED or FAIL and returns the REF cycles taken
+    task automatic settle(output int cycles);
+        cycles = 0;
+        while (state != 4'(LOCKED) && state != 4'(FAIL) && cycles < LIMIT) begin
+            @(posedge ref_clk) #1;
+            cycles++;
+        end
+    endtask
+
+    task automatic write_and_settle(input logic [15:0] data, output int cycles);
+        write_register(4'd0, data);
+        @(posedge ref_clk) #1;
+        settle(cycles);
+        cycles++;
+    endtask
+
+    task automatic restart_from_reset(output int cycles);
+        rst_n = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+        settle(cycles);
+    endtask
+
+    // The plant's own loop gain at the present codes, t_inv / (T_dco K_dco T_ref), in Q4.8
+    function automatic real true_gain();
+        real period, slope;
+        period = dco.period_ps(band, fine);
+        slope = 1.0e12 / period - 1.0e12 / dco.period_ps(band, fine + 9'd1);
+        return 256.0 * tdc.stage / (period * slope * PERIOD * 1.0e-12);
+    endfunction
+
+    // A locked loop: right counts, FINE in the middle half, G near the plant's
+    task automatic expect_lock(input string name, input int i, input int k, input int cycles);
+        logic [15:0] value;
+        check({name, ": locked"}, state, LOCKED);
+        check({name, ": out_en"}, out_en, 1);
+        $display("%s: locked %0.2f us after the start", name, cycles * PERIOD * 1.0e-6);
+        check_range({name, ": lock time in ns"}, cycles * PERIOD / 1000, 1000, 6000);
+        repeat (50) @(posedge ref_clk);
+        #1;
+        check({name, ": still locked"}, state, LOCKED);
+        check({name, ": charge phase"}, fdcc.charge_length, i);
+        check({name, ": discharge phase"}, fdcc.discharge_length, k);
+        check_range({name, ": FINE in the middle half"}, fine, 128, 383);
+        read_register(4'd13, value);
+        check_range({name, ": G within 3 % of the plant's, per mille"},
+                    longint'(1000.0 * value / true_gain()), 970, 1030);
+    endtask
+
+    task automatic expect_fail(input string name, input int reason);
+        check({name, ": FAIL"}, state, FAIL);
+        check({name, ": cause"}, cause, reason);
+        check({name, ": fail output"}, fail, 1);
+        check({name, ": output gated"}, out_en, 0);
+        check({name, ": DCO off"}, dco_en, 0);
+    endtask
+
+    int cycles;
+    int track_error;
+    logic [15:0] value;
+    logic [8:0] fine_before;
+    logic [12:0] ichg_before;
+
+    // Cycle of each state's entry, printed for the cold start
+    int entered [16];
+    logic [3:0] previous_state = '0;
+    int cycle_count = 0;
+
+    always @(posedge ref_clk) begin
+        cycle_count++;
+        if (state != previous_state)
+            entered[state] = cycle_count;
+        previous_state = state;
+    end
+
+    task automatic print_timeline();
+        string names [9] = '{"RESET", "START", "BAND", "FLL", "TDCNORM", "TRIM", "ALIGN", "TRACK", "LOCKED"};
+        for (int s = 1; s < 8; s++)
+            $display("  %-8s %6.3f us", names[s], (entered[s + 1] - entered[s]) * PERIOD * 1.0e-6);
+    endtask
+
+    // Error of the first TDC sample in TRACK
+    always @(posedge ref_clk)
+        if (state == 4'(ALIGN) && dut.load)
+            track_error <= 999;
+        else if (state == 4'(TRACK) && track_error == 999)
+            track_error <= dut.sample_error;
+
+    initial begin
+        rst_n = 1'b0;
+        repeat (3) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+
+        // Cold start at the reset split, 10 + 10
+        settle(cycles);
+        expect_lock("cold start 20 = 10 + 10", 10, 10, cycles);
+        print_timeline();
+        check_range("first TRACK sample within 12 codes", track_error, -12, 12);
+        check("no early output", early_output, 0);
+
+        // N alone, or an illegal split, is refused and changes nothing
+        fine_before = fine;
+        ichg_before = ichg;
+        write_register(4'd0, 16'd14 | (16'd10 << 5) | (16'd10 << 9));
+        write_register(4'd0, modulus(6, 8));
+        write_register(4'd0, modulus(11, 9));
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check("refused writes keep LOCKED", state, LOCKED);
+        check("refused writes keep ICHG", ichg, ichg_before);
+        check_range("refused writes keep FINE", fine, fine_before - 4, fine_before + 4);
+        read_register(4'd0, value);
+        check("modulus register kept", value, modulus(10, 10));
+        read_register(4'd8, value);
+        check("refused bit set", value[10], 1);
+        write_register(4'd8, 16'h0400);
+        read_register(4'd8, value);
+        check("refused bit cleared", value[10], 0);
+
+        // A legal split restarts from BAND with the output gated, one cycle after the write
+        write_register(4'd0, modulus(7, 7));
+        @(posedge ref_clk) #1;
+        check("restart gates the output", out_en, 0);
+        check("restart enters BAND", state, BAND);
+        settle(cycles);
+        expect_lock("restart 14 = 7 + 7", 7, 7, cycles + 1);
+        write_and_settle(modulus(7, 10), cycles);
+        expect_lock("restart 17 = 7 + 10", 7, 10, cycles);
+        write_and_settle(modulus(10, 7), cycles);
+        expect_lock("restart 17 = 10 + 7", 10, 7, cycles);
+
+        // A new split in the middle of the band search, and in the middle of a count in FLL
+        write_register(4'd0, modulus(7, 7));
+        repeat (100) @(posedge ref_clk);
+        #1 check("still in BAND", state, BAND);
+        write_and_settle(modulus(10, 9), cycles);
+        expect_lock("19 = 10 + 9 written during BAND", 10, 9, cycles);
+        write_register(4'd0, modulus(7, 7));
+        while (state != 4'(FLL))
+            @(posedge ref_clk) #1;
+        repeat (60) @(posedge ref_clk);
+        #1;
+        write_and_settle(modulus(9, 10), cycles);
+        expect_lock("19 = 9 + 10 written during FLL", 9, 10, cycles);
+
+        // A TDC jump loses lock, gates the output at once and re-acquires
+        write_and_settle(modulus(10, 10), cycles);
+        expect_lock("before the jump", 10, 10, cycles);
+        tdc.shift = 140.0;
+        @(posedge ref_clk) #1;
+        tdc.shift = 0.0;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check("jump: output gated", out_en, 0);
+        check("jump: BAND again", state, BAND);
+        settle(cycles);
+        expect_lock("after the jump", 10, 10, cycles);
+        read_register(4'd10, value);
+        check("one re-acquisition counted", value[15:12], 1);
+
+        // An FDCC miscount does the same
+        fdcc.shorten = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        #1;
+        check("miscount: output gated", out_en, 0);
+        settle(cycles);
+        expect_lock("after the miscount", 10, 10, cycles);
+        check("no early output through the restarts", early_output, 0);
+
+        // Cause 10: the next loss is one too many
+        write_register(4'd3, 16'h0240);
+        tdc.shift = 140.0;
+        @(posedge ref_clk) #1;
+        tdc.shift = 0.0;
+        repeat (4) @(posedge ref_clk);
+        #1;
+        expect_fail("lock lost beyond the limit", 10);
+
+        // Cause 1: no prescaler clock
+        prescaler.dead = 1'b1;
+        restart_from_reset(cycles);
+        expect_fail("no prescaler clock", 1);
+        prescaler.dead = 1'b0;
+
+        // Cause 2: every band too slow
+        dco.scale = 0.5;
+        restart_from_reset(cycles);
+        expect_fail("target above the top band", 2);
+        dco.scale = 1.0;
+
+        // Cause 3: FINE hardly moves the DCO
+        dco.fine_span = 0.004;
+        restart_from_reset(cycles);
+        expect_fail("K_dco too small", 3);
+        dco.fine_span = 0.12;
+
+        // Cause 4: a chain too short to hold a whole run
+        tdc.stage = 1.0;
+        restart_from_reset(cycles);
+        expect_fail("no whole runs", 4);
+        tdc.stage = 7.0;
+
+        // Cause 5: IREF absent
+        fdcc.iref = 0.0;
+        restart_from_reset(cycles);
+        expect_fail("IREF absent", 5);
+        fdcc.iref = 1.0;
+
+        // Cause 6: the charge window lies beyond the lowest DAC current
+        fdcc.charge_scale = 20000.0;
+        restart_from_reset(cycles);
+        expect_fail("window beyond the DAC", 6);
+        fdcc.charge_scale = 190000.0;
+
+        // Cause 7: a count that jumps over the target on every attempt
+        fdcc.skip_count = 10;
+        restart_from_reset(cycles);
+        expect_fail("trim retries", 7);
+        fdcc.skip_count = 0;
+
+        // Cause 8: FB never reaches the TDC
+        rst_n = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+        while (state != 4'(ALIGN) && state != 4'(FAIL))
+            @(posedge ref_clk) #1;
+        tdc.fb_cut = 1'b1;
+        settle(cycles);
+        expect_fail("FB never in range", 8);
+        tdc.fb_cut = 1'b0;
+
+        // Cause 9: a TDC word stuck 16 codes off the set point never locks
+        rst_n = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+        while (state != 4'(ALIGN) && state != 4'(FAIL))
+            @(posedge ref_clk) #1;
+        tdc.frozen = (48'd1 << 40) - 48'd1;
+        tdc.freeze = 1'b1;
+        cycles = 0;
+        while (state != 4'(FAIL) && cycles < 4 * LIMIT) begin
+            @(posedge ref_clk) #1;
+            cycles++;
+        end
+        check_range("three TRACK timeouts", cycles, 3 * 512, 4 * LIMIT - 1);
+        expect_fail("no lock in TRACK", 9);
+        tdc.freeze = 1'b0;
+
+        // FAIL waits for a restart, which starts from START
+        write_register(4'd1, 16'h0001);
+        @(posedge ref_clk) #1;
+        check("restart from FAIL", state, START);
+        settle(cycles);
+        expect_lock("restart after FAIL", 10, 10, cycles);
+
+        summary();
+    end
+
+endmodule
