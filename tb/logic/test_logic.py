@@ -59,8 +59,8 @@ def split_word(split):
     return (i + k) | i << 5 | k << 9
 
 
-def parameters(case, **extra):
-    changes = {key: case[key] for key in ("iref", "c1", "dco_scale") if key in case} | extra
+def parameters(case):
+    changes = {key: case[key] for key in ("iref", "c1", "dco_scale") if key in case}
     return plant.load(ROOT / f"tests/cases/plant_{case['corner']}.toml", **changes)
 
 
@@ -102,6 +102,15 @@ async def cold_start(harness, split, outcome):
         written = await harness.read(REGISTERS["modulus"], REGISTERS["read_latency"])
         outcome.check("split written", written == split_word(split), f"reads {written:#06x}")
     return await harness.until(lambda r: r["state"] in (STATE["LOCKED"], STATE["FAIL"]), HANG_CYCLES)
+
+
+async def locked_start(harness, split, outcome, label="lock"):
+    """Cold start that must end in LOCKED, and is then left to settle."""
+    record = await cold_start(harness, split, outcome)
+    if not check_locked(outcome, harness, record, label=label):
+        return False
+    await harness.cycles(SETTLED_CYCLES)
+    return True
 
 
 def check_locked(outcome, harness, record, since=None, label="lock"):
@@ -164,23 +173,16 @@ def check_align(outcome, seen, split):
 
 # cases
 
-async def case_cold_start(dut, case, outcome):
-    harness = Harness(dut, parameters(case))
-    gate, gate_seen = gate_monitor()
+async def case_cold_start(harness, case, outcome):
     align, align_seen = align_monitor()
-    harness.hooks += [gate, align]
+    harness.hooks.append(align)
     record = await cold_start(harness, case["split"], outcome)
     if check_locked(outcome, harness, record):
         await check_settled(outcome, harness, case["split"])
         check_align(outcome, align_seen, case["split"])
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
-async def case_fail(dut, case, outcome):
-    harness = Harness(dut, parameters(case))
-    gate, gate_seen = gate_monitor()
-    harness.hooks.append(gate)
+async def case_fail(harness, case, outcome):
     record = await cold_start(harness, case["split"], outcome)
     outcome.figures["fail_us"] = round(harness.microseconds_since_reset(record["time"]), 3)
     outcome.check("ends in FAIL", record["state"] == STATE["FAIL"], f"state {record['state']}")
@@ -189,19 +191,12 @@ async def case_fail(dut, case, outcome):
     outputs = harness.outputs
     outcome.check("fail asserted, lock and out_en low", outputs["fail"] == 1 and outputs["locked"] == 0
                   and outputs["out_en"] == 0, f"fail {outputs['fail']}, locked {outputs['locked']}")
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
-async def case_wrong_window(dut, case, outcome):
+async def case_wrong_window(harness, case, outcome):
     """Locked at the first split, then the same N written with the wanted split."""
-    harness = Harness(dut, parameters(case))
-    gate, gate_seen = gate_monitor()
-    harness.hooks.append(gate)
-    record = await cold_start(harness, case["first"], outcome)
-    if not check_locked(outcome, harness, record, label="first_lock"):
+    if not await locked_start(harness, case["first"], outcome, label="first_lock"):
         return
-    await harness.cycles(SETTLED_CYCLES)
     outcome.check("first split counted", harness.plant.last_phases() == tuple(case["first"]),
                   f"{harness.plant.last_phases()}")
     written = harness.time()
@@ -210,8 +205,6 @@ async def case_wrong_window(dut, case, outcome):
     record = await harness.until(lambda r: r["state"] in (STATE["LOCKED"], STATE["FAIL"]), HANG_CYCLES)
     if check_locked(outcome, harness, record, since=written, label="relock"):
         await check_settled(outcome, harness, case["split"])
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
 def band_sweep(case):
@@ -225,10 +218,7 @@ def band_sweep(case):
                    for step in range(steps)]
 
 
-async def case_band_step(dut, case, outcome, scale):
-    harness = Harness(dut, parameters(case, dco_scale=scale))
-    gate, gate_seen = gate_monitor()
-    harness.hooks.append(gate)
+async def case_band_step(harness, case, outcome):
     record = await cold_start(harness, case["split"], outcome)
     if check_locked(outcome, harness, record):
         target = sum(case["split"]) * F_REF
@@ -241,13 +231,10 @@ async def case_band_step(dut, case, outcome, scale):
                       f"band {band} is {distance[band] / 1e6:.0f} MHz off at mid FINE, band {nearest} "
                       f"{distance[nearest] / 1e6:.0f} MHz")
         await check_settled(outcome, harness, case["split"])
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
-async def case_zero_residual(dut, case, outcome):
+async def case_zero_residual(harness, case, outcome):
     """The DCO band is retuned on entry to TDCNORM so that the FLL code runs at exactly N x REF."""
-    harness = Harness(dut, parameters(case))
     target = sum(case["split"]) * F_REF
     seen = {"retuned": None}
 
@@ -283,17 +270,11 @@ async def case_zero_residual(dut, case, outcome):
                   f"{ratio:.3f} against {truth_ratio:.3f} ({ratio_error:+.2f} %)")
     outcome.check("G from TDCNORM", abs(gain_error) <= case["gain_tolerance_pct"],
                   f"{gain:.4f} against {truth_gain:.4f} ({gain_error:+.2f} %)")
-    check_known(outcome, harness)
 
 
-async def case_refused(dut, case, outcome):
-    harness = Harness(dut, parameters(case))
-    gate, gate_seen = gate_monitor()
-    harness.hooks.append(gate)
-    record = await cold_start(harness, case["split"], outcome)
-    if not check_locked(outcome, harness, record):
+async def case_refused(harness, case, outcome):
+    if not await locked_start(harness, case["split"], outcome):
         return
-    await harness.cycles(SETTLED_CYCLES)
     before = {name: harness.outputs[name] for name in ("band", "ichg", "idis", "div8", "tdc_sel")}
     word = case["word"] if "write_split" not in case else split_word(case["write_split"])
     changes = []
@@ -315,18 +296,11 @@ async def case_refused(dut, case, outcome):
     outcome.check("refused bit set", status >> REGISTERS["refused_bit"] & 1, f"status {status:#06x}")
     outcome.check("FDCC phases unchanged", harness.plant.last_phases() == tuple(case["split"]),
                   f"{harness.plant.last_phases()}")
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
-async def case_lock_loss(dut, case, outcome):
-    harness = Harness(dut, parameters(case))
-    gate, gate_seen = gate_monitor()
-    harness.hooks.append(gate)
-    record = await cold_start(harness, case["split"], outcome)
-    if not check_locked(outcome, harness, record):
+async def case_lock_loss(harness, case, outcome):
+    if not await locked_start(harness, case["split"], outcome):
         return
-    await harness.cycles(SETTLED_CYCLES)
 
     # fault between two REF edges
     await harness.between_edges()
@@ -350,8 +324,6 @@ async def case_lock_loss(dut, case, outcome):
                                  HANG_CYCLES)
     if check_locked(outcome, harness, record, since=fault_time, label="relock"):
         await check_settled(outcome, harness, case["split"])
-    finish_gate(outcome, gate_seen)
-    check_known(outcome, harness)
 
 
 # one cocotb test a case
@@ -366,25 +338,28 @@ def cases():
         if case.get("kind") == "band_gap":
             lower, scales = band_sweep(case)
             for step, scale in enumerate(scales):
-                found.append(case | {"name": f"{case['name']}_{step + 1:02d}", "kind": "band_step", "scale": scale,
-                                     "lower": lower})
+                found.append(case | {"name": f"{case['name']}_{step + 1:02d}", "kind": "band_step",
+                                     "dco_scale": scale})
         else:
             found.append(case)
     return found
 
 
 RUNNERS = {"cold_start": case_cold_start, "fail": case_fail, "wrong_window": case_wrong_window,
-           "zero_residual": case_zero_residual, "refused": case_refused, "lock_loss": case_lock_loss}
+           "band_step": case_band_step, "zero_residual": case_zero_residual, "refused": case_refused,
+           "lock_loss": case_lock_loss}
 
 
 def make_test(case):
     async def run_case(dut):
         outcome = Outcome(case)
         try:
-            if case["kind"] == "band_step":
-                await case_band_step(dut, case, outcome, case["scale"])
-            else:
-                await RUNNERS[case["kind"]](dut, case, outcome)
+            harness = Harness(dut, parameters(case))
+            gate, gate_seen = gate_monitor()
+            harness.hooks.append(gate)
+            await RUNNERS[case["kind"]](harness, case, outcome)
+            finish_gate(outcome, gate_seen)
+            check_known(outcome, harness)
         except Hang as problem:
             outcome.status, outcome.message = "hang", str(problem)
         except Exception as problem:  # the bench reports it and exits non-zero
