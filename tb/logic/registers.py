@@ -2,6 +2,8 @@
 
 REGISTERS = {
     "modulus": 0,
+    "lock": 3,
+    "reacquire_limit_default": 3,
     "status": 8,
     "refused_bit": 10,
     "codes": 9,

@@ -298,6 +298,30 @@ async def case_refused(harness, case, outcome):
                   f"{harness.plant.last_phases()}")
 
 
+async def case_lock_after_step(harness, case, outcome):
+    """LOCK_COUNT written small, and a phase step on entry to TRACK, as in the transistor loop."""
+    await harness.start()
+    await harness.reset()
+    await harness.cycles(RESET_SYNC_CYCLES)
+    await harness.write(REGISTERS["lock"], case["lock_count"] | REGISTERS["reacquire_limit_default"] << 8)
+    seen = {"step": None}
+
+    def step(harness, record):
+        if seen["step"] is None and record["state"] == STATE["TRACK"]:
+            harness.plant.oscillator.shift(harness.time(), case["step_cycles"])
+            seen["step"] = record["cycle"]
+    harness.hooks.append(step)
+    record = await harness.until(lambda r: r["state"] in (STATE["LOCKED"], STATE["FAIL"]), HANG_CYCLES)
+    if not outcome.check("reaches LOCKED", record["state"] == STATE["LOCKED"] and seen["step"] is not None,
+                         f"ended in state {record['state']} with cause {record['cause']}"):
+        return
+    cycles = record["cycle"] - seen["step"]
+    outcome.figures["lock_cycles"] = cycles
+    outcome.check(f"lock within {case['within_cycles']} REF cycles of the step", cycles <= case["within_cycles"],
+                  f"{cycles} cycles")
+    await check_settled(outcome, harness, case["split"])
+
+
 async def case_lock_loss(harness, case, outcome):
     if not await locked_start(harness, case["split"], outcome):
         return
@@ -347,7 +371,7 @@ def cases():
 
 RUNNERS = {"cold_start": case_cold_start, "fail": case_fail, "wrong_window": case_wrong_window,
            "band_step": case_band_step, "zero_residual": case_zero_residual, "refused": case_refused,
-           "lock_loss": case_lock_loss}
+           "lock_after_step": case_lock_after_step, "lock_loss": case_lock_loss}
 
 
 def make_test(case):

@@ -152,6 +152,34 @@ split = [10, 10]
 word = 14
 write_split = [6, 8]
 
+# LOCK_COUNT = 16 and a phase step of 0.15 T_dco on entry to TRACK, as in the transistor loop
+[[case]]
+name = "lock_after_step_tt"
+kind = "lock_after_step"
+corner = "tt"
+split = [10, 10]
+lock_count = 16
+step_cycles = 0.15
+within_cycles = 24
+
+[[case]]
+name = "lock_after_step_ss"
+kind = "lock_after_step"
+corner = "ss"
+split = [10, 10]
+lock_count = 16
+step_cycles = 0.15
+within_cycles = 24
+
+[[case]]
+name = "lock_after_step_ff"
+kind = "lock_after_step"
+corner = "ff"
+split = [10, 10]
+lock_count = 16
+step_cycles = 0.15
+within_cycles = 24
+
 # loss of lock and re-acquisition
 [[case]]
 name = "tdc_jump"

@@ -81,6 +81,7 @@ synchroniser, before it writes N and its split.
 | band gap | tt scaled so 5 GHz moves from the middle of band 16 to that of band 17 in 16 steps | lock, the nearer band kept, FINE in the middle half |
 | zero FLL residual | ff, N = 14, the band retuned on entry to TDCNORM so the FLL code runs at exactly 3.5 GHz | T_dco / t_inv within 2 % and G within 5 % of the plant's t_inv / (T_dco K_dco T_ref) at the FLL code |
 | refused writes | tt, locked at N = 20 | N = 14 alone and 6 + 8 refused: state, codes and out_en unchanged for 32 cycles, register 0 kept, `refused` set |
+| lock after a step | tt, ss and ff, N = 20, LOCK_COUNT = 16, the DCO phase stepped by 0.15 cycle on entry to TRACK | LOCKED within 24 REF cycles of the step |
 | TDC jump | tt, locked, the DCO phase stepped by −0.7 cycle | out_en low within 3 REF cycles, lock lost, re-lock within 10 µs |
 | FDCC miscount | tt, locked, one FDCC phase a cycle short | the same |
 
@@ -95,7 +96,7 @@ the count's resolution adds up to 125 MHz to the half band step.
 ## Results
 
 Every figure below is from the model, the plant fitted to the schematic benches, around the RTL in
-Icarus, in the logic bench run of this revision (`make logic`, 48 s on one core).
+Icarus, in the logic bench run of this revision (`make logic`, 64 s of CPU on one core).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
@@ -112,5 +113,6 @@ Icarus, in the logic bench run of this revision (`make logic`, 48 s on one core)
 | wrong window, re-lock after 7 + 10 is written | 3.98 µs |
 | band gap | band 16 kept for steps 1 to 10 and band 17 for 11 to 16, FINE 204 to 286 |
 | zero FLL residual | G 4.410 against 4.350 (+1.4 %), T_dco / t_inv 52.56 against 52.33 (+0.4 %) |
+| lock after a step, LOCK_COUNT = 16 | 18 (tt), 21 (ss) and 20 (ff) REF cycles |
 | TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.97 and 3.98 µs |
-| every case | 38 cases, 0 failures, reset_unknown 0 |
+| every case | 41 cases, 0 failures, reset_unknown 0 |
