@@ -122,7 +122,10 @@ def reset_unknown(text):
 
 
 def reset_test():
-    done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "reset"], capture_output=True, text=True)
+    try:
+        done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "reset"], capture_output=True, text=True)
+    except OSError as problem:
+        raise BenchError(f"the reset test could not run: {problem}") from None
     return reset_unknown(done.stdout + "\n" + done.stderr), done.returncode
 
 

@@ -102,7 +102,7 @@ split = [10, 10]
 iref = 6.0
 cause = 6
 
-# Four times C1 puts the i = 7 window at 3.5 GHz near 450 units, above the DAC's top.
+# Four times C1 puts the i = 7 windows at 3.5 GHz above 560 units, against 293 at full scale.
 [[case]]
 name = "window_above_dac_c1"
 kind = "fail"
