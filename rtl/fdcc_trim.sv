@@ -46,7 +46,7 @@ module fdcc_trim #(
 
     logic charge_finished, charge_missing, charge_broken;
     logic discharge_finished, discharge_missing, discharge_broken;
-    logic changed, settled, retry;
+    logic changed, settled, agreed, retry;
     logic [4:0] seen_next;
 
     trim_search charge (
@@ -80,8 +80,11 @@ module fdcc_trim #(
     assign changed = {ichg, idis} != codes_before;
     assign seen_next = 5'(seen) + 5'(fb_edges);
     assign settled = !changed && timer >= 7'(HOLDOFF) && seen_next >= 5'(EDGES_NEEDED);
-    assign retry = charge_broken || discharge_broken;
     assign sample = {i_sync[1], k_sync[1]};
+    assign agreed = settled && sample == held;
+
+    // A reading out of order, a window with no code in it, or centred codes that miss the targets
+    assign retry = charge_broken || discharge_broken || (verifying && agreed && sample != {i_target, k_target});
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -165,27 +168,21 @@ module fdcc_trim #(
                                     timer <= timer + 7'd1;
                                 if (timer >= 7'(HOLDOFF))
                                     seen <= seen_next[4] ? 4'hf : seen_next[3:0];
-                                if (settled && sample != held) begin
+                                if (agreed) begin
+                                    timer <= '0;
+                                    seen <= '0;
+                                    disagreements <= '0;
+                                    if (verifying) begin
+                                        done <= 1'b1;
+                                        step <= FINISHED;
+                                    end else begin
+                                        reading_valid <= 1'b1;
+                                    end
+                                end else if (settled) begin
                                     disagreements <= disagreements + 4'd1;
                                     if (disagreements == 4'(DISAGREE_LIMIT - 1)) begin
                                         out_of_retries <= 1'b1;
                                         step <= FAILED;
-                                    end
-                                end else if (settled) begin
-                                    timer <= '0;
-                                    seen <= '0;
-                                    disagreements <= '0;
-                                    if (!verifying) begin
-                                        reading_valid <= 1'b1;
-                                    end else if (sample == {i_target, k_target}) begin
-                                        done <= 1'b1;
-                                        step <= FINISHED;
-                                    end else if (attempts == 2'(RETRY_LIMIT)) begin
-                                        out_of_retries <= 1'b1;
-                                        step <= FAILED;
-                                    end else begin
-                                        attempts <= attempts + 2'd1;
-                                        step <= IDLE;
                                     end
                                 end else if (timer == 7'(FB_TIMEOUT - 1)) begin
                                     no_fb <= 1'b1;

@@ -1,10 +1,9 @@
 `timescale 1ps/1fs
 
-// Frequency lock and K_dco at divide by 4 over 128 REF cycles. We count at FINE 64 and 448 and
+// Frequency lock and K_dco at divide by 4 over 128 REF cycles. We count at FINE 64 and 448,
 // interpolate the code for the target count along that chord, then count once more at the code
-// and correct it along the same slope. The chord's slope is turned into K_dco at the FLL code by
-// the factor T^2 / (c1 c2), which is exact for a period linear in FINE as the DCO's nearly is.
-// Last, the TDCNORM offset of 20 MHz is put into FINE codes with that K_dco.
+// and correct it along the same slope. The chord's slope becomes K_dco at the FLL code through the
+// factor T^2 / (c1 c2), exact for a period linear in FINE, and sets the TDCNORM offset of 20 MHz.
 
 module frequency_lock #(
     parameter int SETTLE = 4,
@@ -51,7 +50,6 @@ module frequency_lock #(
     logic [11:0] high_count;
     logic [11:0] chord;
     logic [11:0] latest;
-    logic asked;
 
     logic signed [12:0] slope;
     logic signed [12:0] miss;
@@ -106,7 +104,6 @@ module frequency_lock #(
             high_count <= '0;
             latest <= '0;
             offset <= '0;
-            asked <= 1'b0;
             count_start <= 1'b0;
             divide_start <= 1'b0;
             done <= 1'b0;
@@ -152,19 +149,17 @@ module frequency_lock #(
                             high_count <= count;
                             chord <= slope[11:0];
                             fine <= FINE_LOW;
-                            asked <= 1'b0;
-                            if (slope < SLOPE_MIN)
+                            if (slope < SLOPE_MIN) begin
                                 step <= FAILED;
-                            else
+                            end else begin
+                                divide_start <= 1'b1;
                                 step <= FIRST_GUESS;
+                            end
                         end
 
                     // Interpolate from FINE 64, then count at the clamped code
                     FIRST_GUESS:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                        if (divide_done) begin
                             if (divide_overflow) begin
                                 step <= FAILED;
                             end else begin
@@ -178,45 +173,36 @@ module frequency_lock #(
                     COUNT_GUESS:
                         if (count_done) begin
                             latest <= count;
-                            asked <= 1'b0;
+                            divide_start <= 1'b1;
                             step <= CORRECTION;
                         end
 
                     CORRECTION:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                        if (divide_done) begin
                             if (divide_overflow || moved < $signed({5'b0, FINE_MIN}) || moved > $signed({5'b0, FINE_MAX})) begin
                                 step <= FAILED;
                             end else begin
                                 fll_code <= moved[8:0];
                                 fine <= moved[8:0];
-                                asked <= 1'b0;
+                                divide_start <= 1'b1;
                                 step <= CURVATURE;
                             end
                         end
 
                     // A factor of 2 or more is no tuning curve of a DCO
                     CURVATURE:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                        if (divide_done) begin
                             if (divide_overflow) begin
                                 step <= FAILED;
                             end else begin
                                 k_count <= bent[23:10];
-                                asked <= 1'b0;
+                                divide_start <= 1'b1;
                                 step <= OFFSET;
                             end
                         end
 
                     OFFSET:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                        if (divide_done) begin
                             offset <= quotient[6:0];
                             done <= 1'b1;
                             step <= FINISHED;

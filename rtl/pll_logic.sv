@@ -1,10 +1,9 @@
 `timescale 1ps/1fs
 
 // Start-up and loop logic of the PLL. The sequencer runs the band search, frequency lock, TDC
-// normalisation and FDCC trim one after the other, each in its own module, then hands FINE to the
-// loop filter and gates the output clock with the lock detector. Everything is clocked by REF
-// except the prescaler counter and the FB edge monitor, whose results cross over by handshake
-// and Gray code.
+// normalisation and FDCC trim one after the other, then hands FINE to the loop filter and gates the
+// output clock with the lock detector. Everything is clocked by REF except the prescaler counter
+// and the FB edge monitor, whose results cross over by handshake and by Gray code.
 
 module pll_logic (
     input  logic        ref_clk,
@@ -35,16 +34,7 @@ module pll_logic (
     output logic [3:0]  cause
 );
 
-    localparam logic [3:0] RESET = 4'd0;
-    localparam logic [3:0] START = 4'd1;
-    localparam logic [3:0] BAND = 4'd2;
-    localparam logic [3:0] FLL = 4'd3;
-    localparam logic [3:0] TDCNORM = 4'd4;
-    localparam logic [3:0] TRIM = 4'd5;
-    localparam logic [3:0] ALIGN = 4'd6;
-    localparam logic [3:0] TRACK = 4'd7;
-    localparam logic [3:0] LOCKED = 4'd8;
-    localparam logic [3:0] FAIL = 4'd15;
+    `include "states.svh"
 
     // Reset synchroniser
     logic [1:0] reset_sync;

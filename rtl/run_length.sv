@@ -24,7 +24,7 @@ module run_length (
     logic any_change;
 
     // Bubble filter. The word is mirrored at its ends, so that a bubble in an end stage is removed
-    // rather than cut off as a short run; an edge between stages 0 and 1 is lost instead.
+    // and not cut off as a short run. The price is that an edge between stages 0 and 1 is lost.
     assign padded = {word[45], word[46], word, word[1], word[2]};
 
     always_comb

@@ -1,10 +1,9 @@
 `timescale 1ps/1fs
 
 // Start-up sequencer. After reset it starts by itself and walks through the band search, the
-// frequency lock, TDC normalisation and the FDCC trim, each run by its own module, then aligns
-// FB with the TDC range and hands FINE to the loop filter. Every step ends in FAIL with a cause
-// if it times out or runs out of retries. A loss of lock gates the output at once and starts
-// again from BAND, up to the re-acquisition limit.
+// frequency lock, TDC normalisation and the FDCC trim, then aligns FB with the TDC range and hands
+// FINE to the loop filter. A timeout or a spent retry limit ends in FAIL with a cause, and a loss
+// of lock gates the output at once and starts again from BAND, up to the re-acquisition limit.
 
 module sequencer #(
     parameter int START_CYCLES = 32,
@@ -40,16 +39,7 @@ module sequencer #(
     output logic       out_en
 );
 
-    localparam logic [3:0] RESET = 4'd0;
-    localparam logic [3:0] START = 4'd1;
-    localparam logic [3:0] BAND = 4'd2;
-    localparam logic [3:0] FLL = 4'd3;
-    localparam logic [3:0] TDCNORM = 4'd4;
-    localparam logic [3:0] TRIM = 4'd5;
-    localparam logic [3:0] ALIGN = 4'd6;
-    localparam logic [3:0] TRACK = 4'd7;
-    localparam logic [3:0] LOCKED = 4'd8;
-    localparam logic [3:0] FAIL = 4'd15;
+    `include "states.svh"
 
     localparam logic [3:0] NO_PRESCALER = 4'd1;
     localparam logic [3:0] BAND_RANGE = 4'd2;

@@ -2,8 +2,8 @@
 
 // TDC normalisation from 64 snapshots of CKL. FINE sits at least 20 MHz off the FLL code so that
 // the sampling phase walks through several DCO periods, and we sum the whole high and low runs of
-// every word. The mean high and low runs give the period P = T_dco / t_inv in stages (Q7.6), and
-// with the K_dco count c over 256 codes the loop gain G = 32 * 256 / (P * c) in Q4.8.
+// every word. The mean high and low runs give the period P = T_dco / t_inv in stages, and with
+// the K_dco count c over 384 codes the loop gain G = 32 * 384 / (P * c) in FINE codes a TDC code.
 
 module tdc_norm #(
     parameter int SETTLE = 4,
@@ -32,11 +32,10 @@ module tdc_norm #(
     output logic        failed
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLING, SAMPLING, MEAN_HIGH, MEAN_LOW, GAIN, FINISHED, FAILED} step_t;
+    typedef enum logic [3:0] {IDLE, SETTLING, SAMPLING, CHECKING, MEAN_HIGH, MEAN_LOW, GAIN, FINISHED, FAILED} step_t;
 
     step_t step;
     logic [6:0] timer;
-    logic asked;
     logic [11:0] high_sum;
     logic [11:0] low_sum;
     logic [10:0] high_count;
@@ -45,6 +44,8 @@ module tdc_norm #(
 
     logic [5:0] high_length, low_length;
     logic [4:0] high_runs, low_runs;
+    logic [5:0] high_length_held, low_length_held;
+    logic [4:0] high_runs_held, low_runs_held;
     logic [26:0] product;
 
     run_length runs (
@@ -71,11 +72,25 @@ module tdc_norm #(
         end
     end
 
+    // The word arrives half a cycle before the REF edge, so the runs are registered on that edge
+    // and summed on the next one.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            high_length_held <= '0;
+            low_length_held <= '0;
+            high_runs_held <= '0;
+            low_runs_held <= '0;
+        end else begin
+            high_length_held <= high_length;
+            low_length_held <= low_length;
+            high_runs_held <= high_runs;
+            low_runs_held <= low_runs;
+        end
+
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             step <= IDLE;
             timer <= '0;
-            asked <= 1'b0;
             fine <= '0;
             high_sum <= '0;
             low_sum <= '0;
@@ -117,46 +132,41 @@ module tdc_norm #(
                     end
 
                     SAMPLING: begin
-                        high_sum <= high_sum + 12'(high_length);
-                        low_sum <= low_sum + 12'(low_length);
-                        high_count <= high_count + 11'(high_runs);
-                        low_count <= low_count + 11'(low_runs);
+                        high_sum <= high_sum + 12'(high_length_held);
+                        low_sum <= low_sum + 12'(low_length_held);
+                        high_count <= high_count + 11'(high_runs_held);
+                        low_count <= low_count + 11'(low_runs_held);
                         timer <= timer + 7'd1;
-                        if (timer == 7'(SNAPSHOTS - 1)) begin
-                            asked <= 1'b0;
-                            step <= MEAN_HIGH;
-                        end
+                        if (timer == 7'(SNAPSHOTS - 1))
+                            step <= CHECKING;
                     end
 
-                    MEAN_HIGH:
+                    CHECKING:
                         if (high_count < 11'(RUNS_MIN) || low_count < 11'(RUNS_MIN)) begin
                             step <= FAILED;
-                        end else if (!asked) begin
+                        end else begin
                             divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                            step <= MEAN_HIGH;
+                        end
+
+                    MEAN_HIGH:
+                        if (divide_done) begin
                             mean_high <= quotient[11:0];
-                            asked <= 1'b0;
+                            divide_start <= 1'b1;
                             step <= MEAN_LOW;
                         end
 
                     MEAN_LOW:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
-                        end else if (divide_done) begin
+                        if (divide_done) begin
                             period <= {1'b0, mean_high} + {1'b0, quotient[11:0]};
-                            asked <= 1'b0;
+                            divide_start <= 1'b1;
                             step <= GAIN;
                         end
 
                     // G must fit Q4.8
                     GAIN:
-                        if (!asked) begin
-                            divide_start <= 1'b1;
-                            asked <= 1'b1;
+                        if (divide_done) begin
                             half_period <= period[12:7] == 6'd0 ? 6'd1 : period[12:7];
-                        end else if (divide_done) begin
                             if (divide_overflow || quotient == '0) begin
                                 step <= FAILED;
                             end else begin

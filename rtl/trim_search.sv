@@ -24,7 +24,7 @@ module trim_search (
 
     step_t step;
 
-    // The first coarse count lies in [coarse_low, coarse_high]
+    // Coarse codes counting above the target at fine 0: between coarse_low and coarse_high
     logic [5:0] coarse_low;
     logic [5:0] coarse_high;
     logic [5:0] coarse_probe;
@@ -51,32 +51,26 @@ module trim_search (
     assign fine_code = step == EDGES ? fine_probe[4:0] : centre;
     assign code = step == COARSE ? {coarse_code(coarse_probe), 5'd0} : {coarse_code(coarse_index), fine_code};
 
+    task automatic start_over();
+        step <= COARSE;
+        coarse_low <= '0;
+        coarse_high <= 6'(COARSE_COUNT);
+        coarse_index <= '0;
+        low_edge_low <= '0;
+        low_edge_high <= 6'd32;
+        high_edge_low <= '0;
+        high_edge_high <= 6'd32;
+        finished <= 1'b0;
+        missing <= 1'b0;
+        broken <= 1'b0;
+    endtask
+
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            step <= COARSE;
-            coarse_low <= '0;
-            coarse_high <= 6'(COARSE_COUNT);
-            coarse_index <= '0;
-            low_edge_low <= '0;
-            low_edge_high <= 6'd32;
-            high_edge_low <= '0;
-            high_edge_high <= 6'd32;
-            finished <= 1'b0;
-            missing <= 1'b0;
-            broken <= 1'b0;
-        end else if (clear) begin
-            step <= COARSE;
-            coarse_low <= '0;
-            coarse_high <= 6'(COARSE_COUNT);
-            coarse_index <= '0;
-            low_edge_low <= '0;
-            low_edge_high <= 6'd32;
-            high_edge_low <= '0;
-            high_edge_high <= 6'd32;
-            finished <= 1'b0;
-            missing <= 1'b0;
-            broken <= 1'b0;
-        end else begin
+        if (!rst_n)
+            start_over();
+        else if (clear)
+            start_over();
+        else begin
             case (step)
                 COARSE:
                     if (coarse_low == coarse_high) begin

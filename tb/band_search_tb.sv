@@ -13,8 +13,8 @@ module band_search_tb;
     logic rst_n;
     logic enable = 1'b0;
     logic [6:0] target = '0;
-    logic count_done = 1'b0;
-    logic [11:0] count = '0;
+    logic count_done;
+    logic [11:0] count;
     logic count_start;
     logic [4:0] band;
     logic done, out_of_range;
@@ -37,7 +37,6 @@ module band_search_tb;
     // Band frequencies at mid FINE, 3 % apart, and the count a band gives at /8 over 32 cycles
     real scale = 1.0;
     real phase = 0.0;
-    int counts_made = 0;
 
     function automatic real frequency(input int b);
         return scale * 3.2e9 * (1.03 ** b);
@@ -48,21 +47,15 @@ module band_search_tb;
     endfunction
 
     // Counter model: the count of the band in force at the start, LATENCY cycles later
-    int value;
-
-    initial
-        forever begin
-            @(posedge ref_clk);
-            if (count_start) begin
-                value = band_count(band);
-                counts_made++;
-                repeat (LATENCY) @(posedge ref_clk);
-                #1 count = 12'(value);
-                count_done = 1'b1;
-                @(posedge ref_clk) #1;
-                count_done = 1'b0;
-            end
-        end
+    plant_counter #(
+        .LATENCY(LATENCY)
+    ) counter (
+        .ref_clk(ref_clk),
+        .start(count_start),
+        .value(12'(band_count(band))),
+        .done(count_done),
+        .count(count)
+    );
 
     // The band the search should keep, from the same counts
     function automatic int expected_band(input int goal);
@@ -83,7 +76,7 @@ module band_search_tb;
     // Runs one search; outside keeps out_of_range, which clears with enable
     task automatic search_for(input int goal, output int cycles);
         target = 7'(goal);
-        counts_made = 0;
+        counter.made = 0;
         enable = 1'b1;
         cycles = 0;
         while (!done && !out_of_range && cycles < 1000) begin
@@ -118,14 +111,14 @@ module band_search_tb;
                         nearest_distance = (band_count(b) - 4 * n) ** 2;
                 check($sformatf("N = %0d, phase %0.1f: nearest count", n, phase),
                       (band_count(band) - 4 * n) ** 2, nearest_distance);
-                check_range($sformatf("N = %0d, phase %0.1f: counts", n, phase), counts_made, 5, 6);
+                check_range($sformatf("N = %0d, phase %0.1f: counts", n, phase), counter.made, 5, 6);
             end
         phase = 0.0;
 
         // A target on a band's count, and one halfway between two bands
         search_for(band_count(10), cycles);
         check("target on band 10", band, 10);
-        check("five counts when a band is below the target", counts_made, 5);
+        check("five counts when a band is below the target", counter.made, 5);
         // Each count: two settling cycles, the start, the counter and the done cycle
         check("cycles of five counts", cycles, 5 * (LATENCY + 4) + 2);
 
@@ -135,10 +128,10 @@ module band_search_tb;
         search_for(want, cycles);
         check("target at band 0", band, 0);
         check("band 0 in range", outside, 0);
-        check("six counts at the bottom", counts_made, 6);
+        check("six counts at the bottom", counter.made, 6);
         search_for(want - 1, cycles);
         check("target below band 0", outside, 1);
-        check("six counts below band 0", counts_made, 6);
+        check("six counts below band 0", counter.made, 6);
 
         // Every trial too slow
         scale = 0.5;
@@ -148,7 +141,7 @@ module band_search_tb;
         check("band 31 in range", outside, 0);
         search_for(want + 1, cycles);
         check("target above band 31", outside, 1);
-        check("five counts above band 31", counts_made, 5);
+        check("five counts above band 31", counter.made, 5);
 
         summary();
     end

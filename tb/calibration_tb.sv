@@ -16,8 +16,8 @@ module calibration_tb;
     // Frequency lock with a counter model
     logic lock_enable = 1'b0;
     logic [9:0] target = 10'd640;
-    logic count_done = 1'b0;
-    logic [11:0] count = '0;
+    logic count_done;
+    logic [11:0] count;
     logic count_start;
     logic [8:0] lock_fine, fll_code;
     logic [13:0] k_count;
@@ -104,7 +104,6 @@ module calibration_tb;
     real f_mid = 5.0e9;
     real span = 0.12;
     real bend = 0.0;
-    int counts_made = 0;
 
     function automatic real dco_frequency(input int code);
         real x;
@@ -116,21 +115,15 @@ module calibration_tb;
         return int'($floor(dco_frequency(code) * 128.0 * 4.0e-9 / 4.0 + 0.37));
     endfunction
 
-    int value;
-
-    initial
-        forever begin
-            @(posedge ref_clk);
-            if (count_start) begin
-                value = fine_count(lock_fine);
-                counts_made++;
-                repeat (133) @(posedge ref_clk);
-                #1 count = 12'(value);
-                count_done = 1'b1;
-                @(posedge ref_clk) #1;
-                count_done = 1'b0;
-            end
-        end
+    plant_counter #(
+        .LATENCY(133)
+    ) counter (
+        .ref_clk(ref_clk),
+        .start(count_start),
+        .value(12'(fine_count(lock_fine))),
+        .done(count_done),
+        .count(count)
+    );
 
     // K_dco at a code as the logic gives it: counts over 384 codes, Q12.2
     function automatic real local_count(input int code);
@@ -140,7 +133,7 @@ module calibration_tb;
     // Outcome 1 done, 2 failed, 0 neither within the limit
     task automatic run_lock(output int outcome);
         int cycles;
-        counts_made = 0;
+        counter.made = 0;
         lock_enable = 1'b1;
         cycles = 0;
         while (!lock_done && !lock_failed && cycles < 2000) begin
@@ -168,7 +161,7 @@ module calibration_tb;
                     longint'(1000.0 * k_count / local_count(fll_code)), longint'(950 - bend_error),
                     longint'(1050 + bend_error));
         check({name, ": offset"}, offset, (3933 + k_count - 1) / k_count);
-        check({name, ": three counts"}, counts_made, 3);
+        check({name, ": three counts"}, counter.made, 3);
     endtask
 
     // Snapshots of a square wave of P stages walking by a step a snapshot
@@ -244,7 +237,7 @@ module calibration_tb;
         target = 10'd640;
         run_lock(outcome);
         check("K_dco with the wrong sign fails", outcome, 2);
-        check("K_dco with the wrong sign: two counts", counts_made, 2);
+        check("K_dco with the wrong sign: two counts", counter.made, 2);
         span = 0.03;
         run_lock(outcome);
         check("K_dco of 14 counts fails", outcome, 2);

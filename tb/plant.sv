@@ -220,3 +220,130 @@ module plant_tdc #(
     end
 
 endmodule
+
+// The whole logic closed around the plant. With driving low every input of the logic is unknown.
+module logic_on_plant (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        driving,
+    input  logic        bus_write,
+    input  logic [3:0]  bus_address,
+    input  logic [15:0] bus_write_data,
+    output logic [15:0] bus_read_data,
+    output logic        dco_en,
+    output logic [4:0]  band,
+    output logic [8:0]  fine,
+    output logic        tdc_sel,
+    output logic        prescale_en,
+    output logic        div8,
+    output logic        fdcc_rst,
+    output logic        cnt_en,
+    output logic [12:0] ichg,
+    output logic [12:0] idis,
+    output logic        out_en,
+    output logic        locked,
+    output logic        fail,
+    output logic [3:0]  state,
+    output logic [3:0]  cause
+);
+
+    logic [47:0] q;
+    logic prescaled, fb, ckl;
+    logic [3:0] i_count, k_count;
+
+    pll_logic dut (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .q(driving ? q : 'x),
+        .prescaled(driving ? prescaled : 1'bx),
+        .fb(driving ? fb : 1'bx),
+        .i_count(driving ? i_count : 4'bx),
+        .k_count(driving ? k_count : 4'bx),
+        .bus_write(bus_write),
+        .bus_address(bus_address),
+        .bus_write_data(bus_write_data),
+        .bus_read_data(bus_read_data),
+        .dco_en(dco_en),
+        .band(band),
+        .fine(fine),
+        .tdc_sel(tdc_sel),
+        .prescale_en(prescale_en),
+        .div8(div8),
+        .fdcc_rst(fdcc_rst),
+        .cnt_en(cnt_en),
+        .ichg(ichg),
+        .idis(idis),
+        .out_en(out_en),
+        .locked(locked),
+        .fail(fail),
+        .state(state),
+        .cause(cause)
+    );
+
+    plant_dco dco (
+        .en(dco_en === 1'b1),
+        .band(band),
+        .fine(fine),
+        .ckl(ckl)
+    );
+
+    plant_prescaler prescaler (
+        .ckl(ckl),
+        .en(prescale_en === 1'b1),
+        .div8(div8 === 1'b1),
+        .prescaled(prescaled)
+    );
+
+    plant_fdcc fdcc (
+        .ck(ckl),
+        .rst(fdcc_rst !== 1'b0),
+        .ichg(ichg),
+        .idis(idis),
+        .cnt_en(cnt_en === 1'b1),
+        .fb(fb),
+        .i_count(i_count),
+        .k_count(k_count)
+    );
+
+    plant_tdc tdc (
+        .ref_clk(ref_clk),
+        .sel(tdc_sel === 1'b1),
+        .fb(fb),
+        .ckl(ckl),
+        .q(q)
+    );
+
+endmodule
+
+// Stand-in for the prescaler counter: the value in force at the start, LATENCY REF cycles later
+module plant_counter #(
+    parameter int LATENCY = 38
+) (
+    input  logic        ref_clk,
+    input  logic        start,
+    input  logic [11:0] value,
+    output logic        done,
+    output logic [11:0] count
+);
+
+    int made = 0;
+    logic [11:0] held;
+
+    initial begin
+        done = 1'b0;
+        count = '0;
+        forever begin
+            @(posedge ref_clk);
+            if (start) begin
+                held = value;
+                made++;
+                repeat (LATENCY) @(posedge ref_clk);
+                #1 count = held;
+                done = 1'b1;
+                @(posedge ref_clk) #1;
+                done = 1'b0;
+            end
+        end
+    end
+
+endmodule

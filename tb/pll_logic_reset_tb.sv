@@ -12,9 +12,6 @@ module pll_logic_reset_tb;
     logic bus_write = 1'bx;
     logic [3:0] bus_address = 'x;
     logic [15:0] bus_write_data = 'x;
-    logic [47:0] plant_q;
-    logic plant_prescaled, plant_fb, ckl;
-    logic [3:0] plant_i_count, plant_k_count;
 
     wire [15:0] bus_read_data;
     wire dco_en, tdc_sel, prescale_en, div8, fdcc_rst, cnt_en, out_en, locked, fail;
@@ -23,68 +20,8 @@ module pll_logic_reset_tb;
     wire [12:0] ichg, idis;
     wire [3:0] state, cause;
 
-    // Every input is unknown until reset is released
-    pll_logic dut (
-        .ref_clk(ref_clk),
-        .rst_n(rst_n),
-        .q(driving ? plant_q : 'x),
-        .prescaled(driving ? plant_prescaled : 1'bx),
-        .fb(driving ? plant_fb : 1'bx),
-        .i_count(driving ? plant_i_count : 4'bx),
-        .k_count(driving ? plant_k_count : 4'bx),
-        .bus_write(bus_write),
-        .bus_address(bus_address),
-        .bus_write_data(bus_write_data),
-        .bus_read_data(bus_read_data),
-        .dco_en(dco_en),
-        .band(band),
-        .fine(fine),
-        .tdc_sel(tdc_sel),
-        .prescale_en(prescale_en),
-        .div8(div8),
-        .fdcc_rst(fdcc_rst),
-        .cnt_en(cnt_en),
-        .ichg(ichg),
-        .idis(idis),
-        .out_en(out_en),
-        .locked(locked),
-        .fail(fail),
-        .state(state),
-        .cause(cause)
-    );
-
-    plant_dco dco (
-        .en(dco_en === 1'b1),
-        .band(band),
-        .fine(fine),
-        .ckl(ckl)
-    );
-
-    plant_prescaler prescaler (
-        .ckl(ckl),
-        .en(prescale_en === 1'b1),
-        .div8(div8 === 1'b1),
-        .prescaled(plant_prescaled)
-    );
-
-    plant_fdcc fdcc (
-        .ck(ckl),
-        .rst(fdcc_rst !== 1'b0),
-        .ichg(ichg),
-        .idis(idis),
-        .cnt_en(cnt_en === 1'b1),
-        .fb(plant_fb),
-        .i_count(plant_i_count),
-        .k_count(plant_k_count)
-    );
-
-    plant_tdc tdc (
-        .ref_clk(ref_clk),
-        .sel(tdc_sel === 1'b1),
-        .fb(plant_fb),
-        .ckl(ckl),
-        .q(plant_q)
-    );
+    // Every input of the logic is unknown until reset is released
+    logic_on_plant bench (.*);
 
     wire [72:0] outputs = {bus_read_data, dco_en, band, fine, tdc_sel, prescale_en, div8, fdcc_rst, cnt_en,
                            ichg, idis, out_en, locked, fail, state, cause};
@@ -146,7 +83,7 @@ module pll_logic_reset_tb;
         cycles(500);
 
         // IREF lost, and a restart that ends in FAIL
-        fdcc.iref = 0.0;
+        bench.fdcc.iref = 0.0;
         bus_address = 4'd1;
         bus_write_data = 16'd1;
         bus_write = 1'b1;

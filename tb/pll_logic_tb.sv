@@ -8,28 +8,16 @@ module pll_logic_tb;
     localparam int PERIOD = 4000;
     localparam int LIMIT = 2500;
 
-    localparam int RESET = 0;
-    localparam int START = 1;
-    localparam int BAND = 2;
-    localparam int FLL = 3;
-    localparam int TDCNORM = 4;
-    localparam int TRIM = 5;
-    localparam int ALIGN = 6;
-    localparam int TRACK = 7;
-    localparam int LOCKED = 8;
-    localparam int FAIL = 15;
-
+    `include "states.svh"
     `include "checks.svh"
 
     logic ref_clk = 1'b0;
     logic rst_n;
+    logic driving = 1'b1;
     logic bus_write = 1'b0;
     logic [3:0] bus_address = '0;
     logic [15:0] bus_write_data = '0;
     logic [15:0] bus_read_data;
-    logic [47:0] q;
-    logic prescaled, fb, ckl;
-    logic [3:0] i_count, k_count;
     logic dco_en, tdc_sel, prescale_en, div8, fdcc_rst, cnt_en, out_en, locked, fail;
     logic [4:0] band;
     logic [8:0] fine;
@@ -38,73 +26,13 @@ module pll_logic_tb;
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
 
-    pll_logic dut (
-        .ref_clk(ref_clk),
-        .rst_n(rst_n),
-        .q(q),
-        .prescaled(prescaled),
-        .fb(fb),
-        .i_count(i_count),
-        .k_count(k_count),
-        .bus_write(bus_write),
-        .bus_address(bus_address),
-        .bus_write_data(bus_write_data),
-        .bus_read_data(bus_read_data),
-        .dco_en(dco_en),
-        .band(band),
-        .fine(fine),
-        .tdc_sel(tdc_sel),
-        .prescale_en(prescale_en),
-        .div8(div8),
-        .fdcc_rst(fdcc_rst),
-        .cnt_en(cnt_en),
-        .ichg(ichg),
-        .idis(idis),
-        .out_en(out_en),
-        .locked(locked),
-        .fail(fail),
-        .state(state),
-        .cause(cause)
-    );
-
-    plant_dco dco (
-        .en(dco_en),
-        .band(band),
-        .fine(fine),
-        .ckl(ckl)
-    );
-
-    plant_prescaler prescaler (
-        .ckl(ckl),
-        .en(prescale_en),
-        .div8(div8),
-        .prescaled(prescaled)
-    );
-
-    plant_fdcc fdcc (
-        .ck(ckl),
-        .rst(fdcc_rst),
-        .ichg(ichg),
-        .idis(idis),
-        .cnt_en(cnt_en),
-        .fb(fb),
-        .i_count(i_count),
-        .k_count(k_count)
-    );
-
-    plant_tdc tdc (
-        .ref_clk(ref_clk),
-        .sel(tdc_sel),
-        .fb(fb),
-        .ckl(ckl),
-        .q(q)
-    );
+    logic_on_plant bench (.*);
 
     // The output gate may open only in LOCKED
     int early_output = 0;
 
     always @(posedge ref_clk)
-        if (out_en === 1'b1 && state !== 4'(LOCKED))
+        if (out_en === 1'b1 && state !== LOCKED)
             early_output++;
 
     // Bus
@@ -129,7 +57,7 @@ module pll_logic_tb;
     // Runs until LOCKED or FAIL and returns the REF cycles taken
     task automatic settle(output int cycles);
         cycles = 0;
-        while (state != 4'(LOCKED) && state != 4'(FAIL) && cycles < LIMIT) begin
+        while (state != LOCKED && state != FAIL && cycles < LIMIT) begin
             @(posedge ref_clk) #1;
             cycles++;
         end
@@ -142,19 +70,29 @@ module pll_logic_tb;
         cycles++;
     endtask
 
-    task automatic restart_from_reset(output int cycles);
+    task automatic reset_logic();
         rst_n = 1'b0;
         repeat (2) @(posedge ref_clk);
         #1 rst_n = 1'b1;
+    endtask
+
+    task automatic restart_from_reset(output int cycles);
+        reset_logic();
         settle(cycles);
+    endtask
+
+    task automatic start_until_align();
+        reset_logic();
+        while (state != ALIGN && state != FAIL)
+            @(posedge ref_clk) #1;
     endtask
 
     // The plant's own loop gain at the present codes, t_inv / (T_dco K_dco T_ref), in Q4.8
     function automatic real true_gain();
         real period, slope;
-        period = dco.period_ps(band, fine);
-        slope = 1.0e12 / period - 1.0e12 / dco.period_ps(band, fine + 9'd1);
-        return 256.0 * tdc.stage / (period * slope * PERIOD * 1.0e-12);
+        period = bench.dco.period_ps(band, fine);
+        slope = 1.0e12 / period - 1.0e12 / bench.dco.period_ps(band, fine + 9'd1);
+        return 256.0 * bench.tdc.stage / (period * slope * PERIOD * 1.0e-12);
     endfunction
 
     // A locked loop: right counts, FINE in the middle half, G near the plant's
@@ -167,8 +105,8 @@ module pll_logic_tb;
         repeat (50) @(posedge ref_clk);
         #1;
         check({name, ": still locked"}, state, LOCKED);
-        check({name, ": charge phase"}, fdcc.charge_length, i);
-        check({name, ": discharge phase"}, fdcc.discharge_length, k);
+        check({name, ": charge phase"}, bench.fdcc.charge_length, i);
+        check({name, ": discharge phase"}, bench.fdcc.discharge_length, k);
         check_range({name, ": FINE in the middle half"}, fine, 128, 383);
         read_register(4'd13, value);
         check_range({name, ": G within 3 % of the plant's, per mille"},
@@ -209,10 +147,10 @@ module pll_logic_tb;
 
     // Error of the first TDC sample in TRACK
     always @(posedge ref_clk)
-        if (state == 4'(ALIGN) && dut.load)
+        if (state == ALIGN && bench.dut.load)
             track_error <= 999;
-        else if (state == 4'(TRACK) && track_error == 999)
-            track_error <= dut.sample_error;
+        else if (state == TRACK && track_error == 999)
+            track_error <= bench.dut.sample_error;
 
     initial begin
         rst_n = 1'b0;
@@ -264,7 +202,7 @@ module pll_logic_tb;
         write_and_settle(modulus(10, 9), cycles);
         expect_lock("19 = 10 + 9 written during BAND", 10, 9, cycles);
         write_register(4'd0, modulus(7, 7));
-        while (state != 4'(FLL))
+        while (state != FLL)
             @(posedge ref_clk) #1;
         repeat (60) @(posedge ref_clk);
         #1;
@@ -274,9 +212,9 @@ module pll_logic_tb;
         // A TDC jump loses lock, gates the output at once and re-acquires
         write_and_settle(modulus(10, 10), cycles);
         expect_lock("before the jump", 10, 10, cycles);
-        tdc.shift = 140.0;
+        bench.tdc.shift = 140.0;
         @(posedge ref_clk) #1;
-        tdc.shift = 0.0;
+        bench.tdc.shift = 0.0;
         repeat (2) @(posedge ref_clk);
         #1;
         check("jump: output gated", out_en, 0);
@@ -287,7 +225,7 @@ module pll_logic_tb;
         check("one re-acquisition counted", value[15:12], 1);
 
         // An FDCC miscount does the same
-        fdcc.shorten = 1'b1;
+        bench.fdcc.shorten = 1'b1;
         repeat (4) @(posedge ref_clk);
         #1;
         check("miscount: output gated", out_en, 0);
@@ -297,82 +235,74 @@ module pll_logic_tb;
 
         // Cause 10: the next loss is one too many
         write_register(4'd3, 16'h0240);
-        tdc.shift = 140.0;
+        bench.tdc.shift = 140.0;
         @(posedge ref_clk) #1;
-        tdc.shift = 0.0;
+        bench.tdc.shift = 0.0;
         repeat (4) @(posedge ref_clk);
         #1;
         expect_fail("lock lost beyond the limit", 10);
 
         // Cause 1: no prescaler clock
-        prescaler.dead = 1'b1;
+        bench.prescaler.dead = 1'b1;
         restart_from_reset(cycles);
         expect_fail("no prescaler clock", 1);
-        prescaler.dead = 1'b0;
+        bench.prescaler.dead = 1'b0;
 
         // Cause 2: every band too slow
-        dco.scale = 0.5;
+        bench.dco.scale = 0.5;
         restart_from_reset(cycles);
         expect_fail("target above the top band", 2);
-        dco.scale = 1.0;
+        bench.dco.scale = 1.0;
 
         // Cause 3: FINE hardly moves the DCO
-        dco.fine_span = 0.004;
+        bench.dco.fine_span = 0.004;
         restart_from_reset(cycles);
         expect_fail("K_dco too small", 3);
-        dco.fine_span = 0.12;
+        bench.dco.fine_span = 0.12;
 
         // Cause 4: a chain too short to hold a whole run
-        tdc.stage = 1.0;
+        bench.tdc.stage = 1.0;
         restart_from_reset(cycles);
         expect_fail("no whole runs", 4);
-        tdc.stage = 7.0;
+        bench.tdc.stage = 7.0;
 
         // Cause 5: IREF absent
-        fdcc.iref = 0.0;
+        bench.fdcc.iref = 0.0;
         restart_from_reset(cycles);
         expect_fail("IREF absent", 5);
-        fdcc.iref = 1.0;
+        bench.fdcc.iref = 1.0;
 
         // Cause 6: the charge window lies beyond the lowest DAC current
-        fdcc.charge_scale = 20000.0;
+        bench.fdcc.charge_scale = 20000.0;
         restart_from_reset(cycles);
         expect_fail("window beyond the DAC", 6);
-        fdcc.charge_scale = 190000.0;
+        bench.fdcc.charge_scale = 190000.0;
 
         // Cause 7: a count that jumps over the target on every attempt
-        fdcc.skip_count = 10;
+        bench.fdcc.skip_count = 10;
         restart_from_reset(cycles);
         expect_fail("trim retries", 7);
-        fdcc.skip_count = 0;
+        bench.fdcc.skip_count = 0;
 
         // Cause 8: FB never reaches the TDC
-        rst_n = 1'b0;
-        repeat (2) @(posedge ref_clk);
-        #1 rst_n = 1'b1;
-        while (state != 4'(ALIGN) && state != 4'(FAIL))
-            @(posedge ref_clk) #1;
-        tdc.fb_cut = 1'b1;
+        start_until_align();
+        bench.tdc.fb_cut = 1'b1;
         settle(cycles);
         expect_fail("FB never in range", 8);
-        tdc.fb_cut = 1'b0;
+        bench.tdc.fb_cut = 1'b0;
 
         // Cause 9: a TDC word stuck 16 codes off the set point never locks
-        rst_n = 1'b0;
-        repeat (2) @(posedge ref_clk);
-        #1 rst_n = 1'b1;
-        while (state != 4'(ALIGN) && state != 4'(FAIL))
-            @(posedge ref_clk) #1;
-        tdc.frozen = (48'd1 << 40) - 48'd1;
-        tdc.freeze = 1'b1;
+        start_until_align();
+        bench.tdc.frozen = (48'd1 << 40) - 48'd1;
+        bench.tdc.freeze = 1'b1;
         cycles = 0;
-        while (state != 4'(FAIL) && cycles < 4 * LIMIT) begin
+        while (state != FAIL && cycles < 4 * LIMIT) begin
             @(posedge ref_clk) #1;
             cycles++;
         end
         check_range("three TRACK timeouts", cycles, 3 * 512, 4 * LIMIT - 1);
         expect_fail("no lock in TRACK", 9);
-        tdc.freeze = 1'b0;
+        bench.tdc.freeze = 1'b0;
 
         // FAIL waits for a restart, which starts from START
         write_register(4'd1, 16'h0001);

@@ -86,6 +86,13 @@ module trim_tb;
         if (trim.reading_valid)
             readings++;
 
+    // FDCC in reset for two REF cycles, counts cleared
+    task automatic hold_fdcc();
+        fdcc_rst = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #1;
+    endtask
+
     task automatic run_trim(input int i, input int k);
         i_target = 4'(i);
         k_target = 4'(k);
@@ -117,9 +124,7 @@ module trim_tb;
         // Every split: both counts right and the codes inside their windows
         for (int i = 7; i <= 10; i++)
             for (int k = 7; k <= 10; k++) begin
-                fdcc_rst = 1'b1;
-                repeat (2) @(posedge ref_clk);
-                #1;
+                hold_fdcc();
                 run_trim(i, k);
                 check($sformatf("%0d + %0d trimmed", i, k), outcome, 4'b1000);
                 repeat (8) @(posedge ref_clk);
@@ -149,9 +154,7 @@ module trim_tb;
         // Windows that the saturating count reaches only from far away
         fdcc.charge_scale = 60000.0;
         fdcc.discharge_scale = 400000.0;
-        fdcc_rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        hold_fdcc();
         run_trim(8, 9);
         check("windows at both ends of the DAC", outcome, 4'b1000);
         repeat (8) @(posedge ref_clk);
@@ -174,9 +177,7 @@ module trim_tb;
         // IREF absent: no FB at all
         fdcc.charge_scale = 190000.0;
         fdcc.iref = 0.0;
-        fdcc_rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        hold_fdcc();
         run_trim(10, 10);
         check("IREF absent", outcome, 4'b0100);
         // Two cycles to clear the searches, one more if that moved the codes, then the timeout
@@ -184,9 +185,7 @@ module trim_tb;
         fdcc.iref = 1.0;
 
         // Counts that never agree twice
-        fdcc_rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        hold_fdcc();
         garble = 1'b1;
         run_trim(10, 10);
         check("garbled count", outcome, 4'b0001);
@@ -194,18 +193,14 @@ module trim_tb;
 
         // A window narrower than a fine step: the count jumps over 9, every attempt
         fdcc.skip_count = 9;
-        fdcc_rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        hold_fdcc();
         run_trim(9, 10);
         check("count that skips the target", outcome, 4'b0001);
         check_range("three attempts before giving up", cycles, 150, 900);
         fdcc.skip_count = 0;
 
         // And a good trim afterwards
-        fdcc_rst = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #1;
+        hold_fdcc();
         run_trim(9, 8);
         check("trim after failures", outcome, 4'b1000);
 

@@ -1,0 +1,311 @@
+# Start-up logic
+
+The logic brings the PLL from reset to a locked, gated-on output clock, and then keeps it there. A
+sequencer steps through a band search, a frequency lock that also measures K_dco, the TDC
+normalisation, the FDCC trim and the alignment of FB with the TDC range, and hands FINE to the loop
+filter. Each step is a module of its own under the top `pll_logic` (rtl/pll_logic.sv), and every step
+that can hang has a timeout or a retry limit that ends in FAIL with a cause code.
+
+Everything runs on REF (250 MHz) except two small parts. The prescaler counter runs on the prescaler
+output (up to 1.33 GHz) and hands each capture to REF through a toggle handshake, and the FB edge
+monitor runs a four-bit Gray counter on FB that REF samples through a two-flop synchroniser. The
+FDCC's I_COUNT and K_COUNT are asynchronous too and are read through synchronisers, only when two
+successive samples agree.
+
+The sequencer starts by itself once reset is released: no register write is needed. A write of a new
+N and split, or of the restart bit, starts it again.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | REF, 250 MHz |
+| rst_n | in | 1 | asynchronous reset request, active low, synchronised inside |
+| q | in | 48 | TDC word, Q0 = first stage, captured on the REF falling edge |
+| prescaled | in | 1 | prescaler output (CKL/4 or CKL/8), the counter's clock |
+| fb | in | 1 | FDCC output, clocks the FB edge monitor |
+| i_count | in | 4 | FDCC charge-phase count, saturating at 15, asynchronous |
+| k_count | in | 4 | FDCC discharge-phase count, saturating at 15, asynchronous |
+| bus_write | in | 1 | register write strobe, REF domain |
+| bus_address | in | 4 | register address |
+| bus_write_data | in | 16 | write data |
+| bus_read_data | out | 16 | read data of bus_address, registered: valid one REF cycle after the address |
+| dco_en | out | 1 | DCO enable |
+| band | out | 5 | DCO band |
+| fine | out | 9 | DCO fine code (more FINE is slower) |
+| tdc_sel | out | 1 | 0: TDC tracks FB, 1: TDC snapshots CKL |
+| prescale_en | out | 1 | prescaler on |
+| div8 | out | 1 | 1: divide by 8, 0: divide by 4 |
+| fdcc_rst | out | 1 | FDCC reset, high holds the FDCC at the start of a charge phase |
+| cnt_en | out | 1 | FDCC step counter enable |
+| ichg | out | 13 | charge DAC code {coarse[7:0], fine[4:0]} |
+| idis | out | 13 | discharge DAC code {coarse[7:0], fine[4:0]} |
+| out_en | out | 1 | output clock gate, high only in LOCKED while the lock detector holds lock |
+| locked | out | 1 | lock, the same as out_en |
+| fail | out | 1 | FAIL state |
+| state | out | 4 | sequencer state |
+| cause | out | 4 | FAIL cause, 0 while not failed |
+
+## States
+
+| Code | State | What it does | Outputs |
+|---|---|---|---|
+| 0 | RESET | one cycle after reset is released, then START | everything off, FDCC in reset |
+| 1 | START | waits 32 REF cycles for the DCO and the prescaler to run | DCO on, prescaler on at /8, BAND 16, FINE 256 |
+| 2 | BAND | binary search of BAND at FINE 256, /8 over 32 REF cycles, target 4N, keeping the nearer neighbour | prescaler on at /8 |
+| 3 | FLL | counts at FINE 64, 448 and the interpolated code, /4 over 128 REF cycles, target 32N, K_dco and the FLL code | prescaler on at /4 |
+| 4 | TDCNORM | 64 snapshots of CKL with FINE 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
+| 5 | TRIM | ICHG and IDIS searched together against i and k, FINE at the FLL code | FDCC running, cnt_en = 1 |
+| 6 | ALIGN | FDCC reset for 2 cycles and released on a REF edge, FINE 16 G below the FLL code until a rising FB edge is in the TDC range | cnt_en = 0 |
+| 7 | TRACK | loop filter and lock detector run, FINE from the filter | |
+| 8 | LOCKED | as TRACK, output gate open | out_en = locked = 1 |
+| 15 | FAIL | waits for a restart | DCO off, prescaler off, FDCC in reset |
+
+A restart (an accepted write of register 0 or the restart bit) goes to BAND with the output gated. From
+RESET, START or FAIL, where the DCO is not yet running or has been stopped, it goes to START. Each part
+is reset on entering its state, including a restart that re-enters BAND while BAND runs, and the
+prescaler counter is reset at every state change so that no count left running can finish into the
+next state.
+
+Loss of lock in LOCKED drops out_en in the same cycle in which the lock detector drops its lock, and
+the next cycle the sequencer starts again from BAND with the FDCC in reset. After the number of
+re-acquisitions in register 3 the next loss ends in FAIL with cause 10. The count of re-acquisitions is
+cleared by a restart.
+
+## Normal operation
+
+### Band search
+
+The count at /8 over 32 REF cycles is f × 16 ns, so the target is 4N. The search sets bits of BAND from
+the top, keeping a trial band when its count is at or below the target (the DCO is faster at a higher
+band). In a binary search the last kept trial is the band B just below the target and the last
+rejected trial is B + 1, so both neighbours are usually counted already, and the search ends with five
+counts. It keeps B if the target is at least as close to B's count as to B + 1's, otherwise B + 1. If
+every trial was too fast, band 0 is counted as a sixth count.
+
+The target is out of range, FAIL cause 2, when band 0 counts more than the target or band 31 counts
+less. Each count is one count in 62.5 MHz of DCO frequency, so a target within a count of the outer
+band's mid-FINE frequency can land on either side of this rule.
+
+### Frequency lock and K_dco
+
+At /4 over 128 REF cycles one count is 7.8125 MHz and the target is 32N. We count at FINE 64 (c1)
+and 448 (c2). The difference c = c1 − c2 must be 24 or more, else FAIL cause 3. A smaller count means
+a FINE range under 250 MHz, less than half of what the DCO is built for, and the count's resolution
+alone would spoil G by 8 %. The code
+is interpolated along the chord, F = 64 + 384 (c1 − 32N) / c, clamped to the FINE range, and counted
+once more (c3). The second interpolation from there, F' = F + 384 (c3 − 32N) / c, is the FLL code,
+which must lie between 32 and 479 (outside it the lock detector's rail limit would drop lock at once),
+else FAIL cause 3. Both steps round to the nearest code.
+
+The chord's slope is not the slope at F'. For a period linear in FINE, as the DCO bench models the
+DCO, the local count difference over 384 codes at F' is exactly c × T² / (c1 c2), with T = 32N. We
+compute that factor in Q1.12 with the divider (FAIL cause 3 if it is 2 or more) and keep
+k = c × T² / (c1 c2) in Q12.2 as the K_dco count. For example, at 5 GHz and 1.58 MHz a code, c is
+about 78 and k about 312 (78.0 counts).
+
+The FLL code lands within one count (7.8 MHz) of the target, since the last count was taken a few
+codes away. The TDCNORM offset is 20 MHz in FINE codes, ceil(3933 / k), which is 13 codes for k = 312.
+
+### TDC normalisation
+
+FINE moves by the offset away from the nearer rail and the TDC snapshots CKL (tdc_sel = 1). With a
+residual FLL error of at most 7.8 MHz, at least 12 MHz of beat remains, so the sampling phase walks at
+least three DCO periods over the 64 snapshots.
+
+Each word first passes a majority of five neighbouring stages, which removes bubbles of one or two
+stages. The word is mirrored at its ends, so a bubble in stage 0 or 47 is removed too, at the price
+that an edge between stages 0 and 1 is lost (its run is then not whole). A whole run is bounded by a
+transition on both sides inside the 48 stages. We sum the lengths and numbers of whole high and low
+runs over the 64 words. Fewer than 8 whole runs of either polarity is FAIL cause 4. Then
+
+    P = mean high run + mean low run   (stages, Q7.6)
+    G = 32 × 384 / (P × k / 4)         (FINE codes a TDC code, Q4.8)
+
+computed as G = 3 × 2^28 / (P × k) with P in Q7.6 and k in Q12.2. G must fit Q4.8 (1 to 4095), else
+FAIL cause 4. The lock detector's jump limit, half a DCO period in TDC codes, is P / 2 rounded down.
+
+### FDCC trim
+
+ICHG is trimmed against I_COUNT and IDIS against K_COUNT at the same time, each by its own search,
+with one reading of both counts serving both. A count falls as the current rises, and 15 means
+15 or more. For each DAC:
+
+1. Bisect the 40 coarse codes of the generated table (rtl/coarse_codes.svh, written by
+   `make -C rtl coarse_codes.svh` from the code map) for the highest code whose count at fine 0 is
+   still above the target. If even the lowest coarse code counts at or below it, no coarse code holds
+   the window: FAIL cause 6.
+2. Bisect fine 1 to 31 for both window edges: e1, the lowest fine code counting at most the target,
+   and e2, the lowest counting below it. Each reading narrows both searches. If either edge lies beyond
+   fine 31 the sweep does not hold the window: FAIL cause 6.
+3. The code is the centre, fine (e1 + e2) / 2.
+
+Since coarse levels are at most 6 % apart and the fine sweep spans 84 % to 115 %, the highest coarse
+code still above the target at fine 0 always holds the window. A trim takes 6 coarse readings and up
+to 10 fine ones, then the centred codes are read once more and must count exactly i and k. A reading
+that is not monotonic with the others, a window with no code in it (e2 = e1), or a wrong final count
+starts the whole trim again, and the third failure is FAIL cause 7.
+
+A reading is taken only after three FB rising edges on the new codes, so that two whole FB periods ran
+on them. That also covers the FDCC step counter, whose first counts after CNT_EN rises can be short.
+Edges are counted only after a holdoff of three REF cycles from the change, because the FB monitor
+reports an edge three or four REF cycles after it happened. The synchronised counts are then accepted when
+two successive samples agree, and 8 disagreements in one reading are FAIL cause 7. No three edges
+within 64 REF cycles of a code change is FAIL cause 5 (IREF absent, for one).
+
+### Alignment, tracking and lock
+
+ALIGN holds the FDCC in reset for two REF cycles and releases it on a REF edge. The first FB edge then
+comes at a phase set by the FDCC's own latency, which the logic does not know. FINE is set 16 G codes
+below the FLL code (clamped at 0), so FB runs ahead of REF by 16 TDC stages every REF cycle, and the
+TDC words are watched for a rising edge in range: Q0 = 1 and Q47 = 0. A falling edge in range shows
+Q0 = 0 and Q47 = 1 and is not taken. On the first rising edge in range the loop filter is loaded with
+the FLL code and TRACK starts, with the first sample between about 17 and 32 ones, that is within
+8 codes of the set point. One FB period is at most 20 P stages, so the edge arrives within 65 cycles
+at P = 52. No FB edge within 64 cycles of the release is FAIL cause 5, and no edge in range within 256
+cycles is FAIL cause 8.
+
+TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. If it does not lock
+within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
+
+## FAIL causes
+
+| Code | Cause | Detected in |
+|---|---|---|
+| 1 | no prescaler clock: a counter capture not acknowledged within 24 REF cycles | BAND, FLL |
+| 2 | target above band 31 or below band 0 at FINE 256 | BAND |
+| 3 | K_dco count under 24 or negative, FLL code outside 32 to 479, or curvature factor of 2 or more | FLL |
+| 4 | fewer than 8 whole runs of either polarity in 64 snapshots, or G outside Q4.8 | TDCNORM |
+| 5 | no FB: fewer than 3 edges within 64 cycles of a DAC code change, or none within 64 cycles of the FDCC release | TRIM, ALIGN |
+| 6 | a window beyond the DAC's end, so no coarse code holds it | TRIM |
+| 7 | trim retry limit reached (3 attempts), or 8 disagreeing samples in one reading | TRIM |
+| 8 | no rising FB edge in the TDC range within 256 cycles | ALIGN |
+| 9 | no lock within 512 cycles of TRACK, three times | TRACK |
+| 10 | lock lost once more than the re-acquisition limit allows | LOCKED |
+
+## Timeouts and limits
+
+| Item | Value |
+|---|---|
+| START wait | 32 REF cycles |
+| Counter capture acknowledge | 24 REF cycles a capture |
+| Band search counts | 5, or 6 when every trial is too fast |
+| Frequency lock counts | 3 |
+| K_dco count minimum (chord over 384 codes) | 24 |
+| FLL code range | 32 to 479 |
+| TDCNORM whole runs | at least 8 of each polarity in 64 snapshots |
+| Trim readings | at most 6 coarse and 10 fine, then one check |
+| FB edges before a trim reading | 3, within 64 REF cycles |
+| Disagreeing count samples in one reading | 8 |
+| Trim attempts | 3 |
+| FDCC reset in ALIGN | 2 REF cycles |
+| First FB edge after the release | 64 REF cycles |
+| ALIGN | 256 REF cycles |
+| TRACK | 512 REF cycles, 3 attempts |
+| Re-acquisitions after a loss of lock | register 3, default 3 |
+
+## Registers
+
+The bus writes on the REF rising edge while bus_write is high. Reads are registered: bus_read_data
+shows the register addressed before the last REF edge. Unused bits read 0 and writes to read-only
+registers are ignored.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | modulus | [4:0] N, [8:5] i, [12:9] k | R/W | N 20, i 10, k 10 | Written together. Refused (old value kept, `refused` set) unless 7 ≤ i ≤ 10, 7 ≤ k ≤ 10 and i + k = N. An accepted write restarts from BAND with the output gated. |
+| 1 | control | [0] restart, [1] BAND override, [2] FINE override, [3] ICHG override, [4] IDIS override | R/W | 0 | Writing 1 to restart restarts the sequencer (reads 0). An override drives its output from registers 4 to 7 in every state. |
+| 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 36, β 10 | Proportional and integral gains of the loop filter |
+| 3 | lock | [7:0] LOCK_COUNT, [11:8] re-acquisition limit | R/W | 64, 3 | REF cycles with \|error\| ≤ 4 for lock, and the losses allowed before FAIL 10 |
+| 4 | BAND value | [4:0] | R/W | 16 | BAND while overridden |
+| 5 | FINE value | [8:0] | R/W | 256 | FINE while overridden |
+| 6 | ICHG value | [12:0] | R/W | 0 | ICHG while overridden |
+| 7 | IDIS value | [12:0] | R/W | 0 | IDIS while overridden |
+| 8 | status | [3:0] state, [7:4] cause, [8] locked, [9] out_en, [10] refused, [12:11] last loss cause (1 saturated, 2 jump, 3 rail) | R, bit 10 write 1 to clear | 0 | |
+| 9 | codes | [4:0] band chosen, [13:5] FLL code | R | 16, 0 | |
+| 10 | FINE | [8:0] FINE output, [15:12] re-acquisitions since the last restart | R | | |
+| 11 | ICHG | [12:0] ICHG output | R | | |
+| 12 | IDIS | [12:0] IDIS output | R | | |
+| 13 | G | [11:0] loop gain, Q4.8 FINE codes a TDC code | R | 0 | |
+| 14 | K_dco count | [13:0] count difference over 384 FINE codes at /4 over 128 REF cycles, at the FLL code, Q12.2 | R | 0 | |
+| 15 | period | [12:0] P = T_dco / t_inv in TDC stages, Q7.6 | R | 0 | |
+
+The overrides are for bring-up. The searches do not know about them, so an override left on during
+calibration makes the searches read counts of codes they did not set.
+
+## Fixed-point formats and the quantisation of G
+
+| Quantity | Format | Unit |
+|---|---|---|
+| G | unsigned Q4.8 | FINE codes a TDC code |
+| α, β | Q0.8 and Q0.12 | of G × error |
+| P | unsigned Q7.6 | TDC stages |
+| K_dco count k | unsigned Q12.2 | counts at /4 over 128 REF cycles, per 384 FINE codes |
+| Curvature factor T² / (c1 c2) | unsigned Q1.12 | |
+
+The model takes the logic's own G from register 13, so it must know how far G can be from the true
+t_inv / (T_dco K_dco T_ref):
+
+- The count difference c comes from two counts that each read within one count of f × window, so c is
+  within 2 counts, usually 1, of the truth. That is ±2 / c: ±2.6 % at the DCO's 1.58 MHz a code at
+  5 GHz (c ≈ 78), ±3.5 % at 1.17 MHz a code (c ≈ 57). It dominates.
+- The curvature factor is exact for a period linear in FINE. A period that bends, p = p0 (1 + s x + b x²)
+  with x = (FINE − 256) / 512, adds a slope error of 2 b x / s at the FLL code.
+- P averages whole-stage run lengths over a walking phase. Its error is under 1 % for 64 snapshots in
+  the testbench, and the Q7.6 rounding adds at most 1/128 of a stage to each mean.
+- G itself is rounded to the nearest 1/256, 0.05 % at G = 8.
+
+## Clock domains
+
+| Clock | Rate | Contents |
+|---|---|---|
+| ref_clk | 250 MHz | everything else, with the TDC word captured on the falling edge |
+| prescaled | up to 1.33 GHz | free-running 12-bit counter, request synchroniser, capture register, acknowledge |
+| fb | f_CKL / (charge + discharge cycles), about 1 GHz at most in a trim | reset synchroniser and the four-bit Gray counter |
+
+The three clocks are asynchronous to each other. The crossings are the capture register (read by REF
+only after the synchronised acknowledge), the Gray counter (two flops in REF), I_COUNT and K_COUNT
+(two flops in REF and the agreement rule) and rst_n (a two-flop synchroniser with asynchronous
+assertion). The prescaler domain is held in reset whenever the prescaler is off or a state changes,
+and the FB domain whenever rst_n is low.
+
+In simulation rst_n must fall at the start, as an event: the FB and prescaler domains are reset
+asynchronously and see no clock edge while in reset.
+
+## Results
+
+Figures from the RTL testbenches (`make -C rtl test`, `make -C rtl reset`) around the behavioural
+plant of tb/plant.sv. The plant is a plain testbench model (a DCO with a period linear in FINE, bands
+3 % apart and a 12 % FINE span, a packet-counting FDCC at 5 GHz, a 7 ps TDC). It is neither the
+project's loop model nor a schematic, so the figures say what the logic does, not what the PLL does.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cold start to LOCKED at N = 20 (10 + 10) | 4.11 µs | pll_logic_tb |
+| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.87, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
+| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.9 to 4.2 µs | pll_logic_tb |
+| G against the plant's own, all lock cases | within 2.4 % | pll_logic_tb |
+| K_dco count against the local slope, straight period | within 2 % | calibration_tb |
+| FLL frequency error | within 4.7 MHz | calibration_tb |
+| Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
+| Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
+| Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
+| Yosys generic cells, pll_logic | 13310 | `make -C rtl lint` |
+
+Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
+a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
+beyond the DAC (6), a count that skips the target (7), FB cut from the TDC in ALIGN (8), a TDC word
+frozen 16 codes off the set point (9) and two losses of lock with the limit at 2 (10).
+
+## Testbenches
+
+| Testbench | What it checks |
+|---|---|
+| counter_tb | counts at 250 MHz to 1.33 GHz over 32 and 128 cycles, a dead clock, a clock stopping in the window, recovery |
+| band_search_tb | every modulus against a table of band frequencies at two count phases, targets at and beyond both end bands |
+| calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, every FLL and TDCNORM failure |
+| run_length_tb | hand-built words with bubbles, with no whole run, with several periods and uneven duty |
+| trim_tb | every split against a saturating FDCC model, windows at both ends of the DAC, IREF absent, garbled counts, a count that skips the target |
+| registers_tb | reset values, every refused write, the sticky refused bit, overrides, read-back |
+| divide_tb | known and random quotients, overflow |
+| pll_logic_tb | cold start and restarts at every N, writes during BAND and FLL, refused writes while locked, loss of lock by a TDC jump and by an FDCC miscount, every FAIL cause |
+| pll_logic_reset_tb | unknown output bits from reset, through a cold start, restarts, a refused write and a FAIL |
