@@ -163,6 +163,7 @@ def check_align(outcome, seen, split):
         outcome.check("first TDC word in TRACK within range", False, "TRACK never seen")
     else:
         count = ones(word)
+        outcome.figures["track_first_code"] = count
         rising = word == sorted(word, reverse=True)
         outcome.check("first TDC word in TRACK within range", 0 < count < plant.STAGES and rising,
                       f"{count} ones, {'rising' if rising else 'not a rising edge'}")
@@ -299,7 +300,7 @@ async def case_refused(harness, case, outcome):
 
 
 async def case_lock_after_step(harness, case, outcome):
-    """LOCK_COUNT written small, and a phase step on entry to TRACK, as in the transistor loop."""
+    """LOCK_COUNT written small, and a phase step on entry to TRACK."""
     await harness.start()
     await harness.reset()
     await harness.cycles(RESET_SYNC_CYCLES)

@@ -152,9 +152,10 @@ split = [10, 10]
 word = 14
 write_split = [6, 8]
 
-# LOCK_COUNT = 16 and a phase step of 0.15 T_dco on entry to TRACK, as in the transistor loop
+# LOCK_COUNT = 16 and the transistor loop's phase step of 0.15 T_dco, both ways, on entry to TRACK.
+# A positive step advances the DCO phase, so FB comes earlier.
 [[case]]
-name = "lock_after_step_tt"
+name = "lock_after_step_tt_earlier"
 kind = "lock_after_step"
 corner = "tt"
 split = [10, 10]
@@ -163,7 +164,16 @@ step_cycles = 0.15
 within_cycles = 24
 
 [[case]]
-name = "lock_after_step_ss"
+name = "lock_after_step_tt_later"
+kind = "lock_after_step"
+corner = "tt"
+split = [10, 10]
+lock_count = 16
+step_cycles = -0.15
+within_cycles = 24
+
+[[case]]
+name = "lock_after_step_ss_earlier"
 kind = "lock_after_step"
 corner = "ss"
 split = [10, 10]
@@ -172,12 +182,30 @@ step_cycles = 0.15
 within_cycles = 24
 
 [[case]]
-name = "lock_after_step_ff"
+name = "lock_after_step_ss_later"
+kind = "lock_after_step"
+corner = "ss"
+split = [10, 10]
+lock_count = 16
+step_cycles = -0.15
+within_cycles = 24
+
+[[case]]
+name = "lock_after_step_ff_earlier"
 kind = "lock_after_step"
 corner = "ff"
 split = [10, 10]
 lock_count = 16
 step_cycles = 0.15
+within_cycles = 24
+
+[[case]]
+name = "lock_after_step_ff_later"
+kind = "lock_after_step"
+corner = "ff"
+split = [10, 10]
+lock_count = 16
+step_cycles = -0.15
 within_cycles = 24
 
 # loss of lock and re-acquisition

@@ -81,7 +81,7 @@ synchroniser, before it writes N and its split.
 | band gap | tt scaled so 5 GHz moves from the middle of band 16 to that of band 17 in 16 steps | lock, the nearer band kept, FINE in the middle half |
 | zero FLL residual | ff, N = 14, the band retuned on entry to TDCNORM so the FLL code runs at exactly 3.5 GHz | T_dco / t_inv within 2 % and G within 5 % of the plant's t_inv / (T_dco K_dco T_ref) at the FLL code |
 | refused writes | tt, locked at N = 20 | N = 14 alone and 6 + 8 refused: state, codes and out_en unchanged for 32 cycles, register 0 kept, `refused` set |
-| lock after a step | tt, ss and ff, N = 20, LOCK_COUNT = 16, the DCO phase stepped by 0.15 cycle on entry to TRACK | LOCKED within 24 REF cycles of the step |
+| lock after a step | tt, ss and ff, N = 20, LOCK_COUNT = 16, the DCO phase stepped by ±0.15 cycle on entry to TRACK | LOCKED within 24 REF cycles of the step |
 | TDC jump | tt, locked, the DCO phase stepped by −0.7 cycle | out_en low within 3 REF cycles, lock lost, re-lock within 10 µs |
 | FDCC miscount | tt, locked, one FDCC phase a cycle short | the same |
 
@@ -96,23 +96,35 @@ the count's resolution adds up to 125 MHz to the half band step.
 ## Results
 
 Every figure below is from the model, the plant fitted to the schematic benches, around the RTL in
-Icarus, in the logic bench run of this revision (`make logic`, 64 s of CPU on one core).
+Icarus, in the logic bench run of this revision (`make logic`, about 65 s of CPU on one core).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Lock time, N = 14 (µs) | 4.18 | 4.14 | 4.17 |
-| Lock time, N = 17, 7 + 10 (µs) | 4.14 | 4.13 | 4.21 |
-| Lock time, N = 17, 10 + 7 (µs) | 4.15 | 4.16 | 4.32 |
-| Lock time, N = 20 (µs) | 4.09 | 4.11 | 4.15 |
+| Lock time, N = 14 (µs) | 4.11 | 4.12 | 4.12 |
+| Lock time, N = 17, 7 + 10 (µs) | 4.11 | 4.10 | 4.11 |
+| Lock time, N = 17, 10 + 7 (µs) | 4.13 | 4.13 | 4.19 |
+| Lock time, N = 20 (µs) | 4.07 | 4.10 | 4.15 |
+| First TDC code in TRACK, N = 20 (set point 24) | 23 | 17 | 16 |
 | FINE after lock, N = 20 | 223 | 225 | 234 |
+| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 25 | 18 / 24 | 18 / 28 |
 
 | Case | Result |
 |---|---|
-| IREF absent | FAIL, cause 5, after 3.56 µs |
-| window beyond the DAC | FAIL, cause 6, after 3.45 to 4.23 µs |
+| IREF absent | FAIL, cause 5, after 3.53 µs |
+| window beyond the DAC | FAIL, cause 6, after 3.42 to 4.21 µs |
 | wrong window, re-lock after 7 + 10 is written | 3.98 µs |
-| band gap | band 16 kept for steps 1 to 10 and band 17 for 11 to 16, FINE 204 to 286 |
-| zero FLL residual | G 4.410 against 4.350 (+1.4 %), T_dco / t_inv 52.56 against 52.33 (+0.4 %) |
-| lock after a step, LOCK_COUNT = 16 | 18 (tt), 21 (ss) and 20 (ff) REF cycles |
-| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.97 and 3.98 µs |
-| every case | 41 cases, 0 failures, reset_unknown 0 |
+| band gap | band 16 kept for steps 1 to 10 and band 17 for 11 to 16, FINE 203 to 287 |
+| zero FLL residual | G 4.406 against 4.350 (+1.3 %), T_dco / t_inv 52.63 against 52.33 (+0.6 %) |
+| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.97 and 3.95 µs |
+| every case | 44 cases, 2 failures, reset_unknown 0 |
+
+## Open misses
+
+Two cases miss and stay listed. The step that moves FB later locks 25 REF cycles after it at tt and
+28 at ff, against 24. A hand run of the same cases with the TDC error logged at every REF cycle
+(model, plant fitted to the schematic benches) shows why. ALIGN hands over with FB up to 8 codes from
+the set point (ff), and the FLL leaves up to one count (7.8 MHz) of frequency error. The proportional
+path carries that error as a standing phase error of about 3 codes, because the integral path
+(β = 10) takes it over only in hundreds of cycles. A step to the same side keeps the error above the
+lock tolerance of 4 codes for 8 (tt) and 10 (ff) cycles before the 16-cycle count can start. The step
+that moves FB earlier works against both and locks in 17 to 18 cycles.
