@@ -1,4 +1,4 @@
-"""The plant model wired to pll_logic's ports, with REF, the bus and a record of every REF edge."""
+"""The plant model wired to pll_logic's ports, with REF, the bus and a record of every REF cycle."""
 
 import math
 
@@ -42,7 +42,6 @@ class Harness:
         self.next_rise = (self.now // REF_FS + 2) * REF_FS
         self.driven = {}
         self.outputs = {}
-        self.records = []
         self.pending_write = None
         self.read_address = None
         self.reset_release = None
@@ -125,8 +124,6 @@ class Harness:
         if self.driven.get("bus_write"):
             self._drive("bus_write", 0)
         record = {"time": rise * FS, "cycle": self.cycle_count} | self.outputs
-        self.records.append(record)
-        del self.records[:-4096]
 
         await self._wait_until(rise + WORD_FS)
         word = self.plant.tdc_word(rise * FS)
