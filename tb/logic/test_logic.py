@@ -215,7 +215,7 @@ def band_sweep(case):
     middles = [base.frequency(band, 256) for band in range(plant.BANDS)]
     lower = max(band for band in range(plant.BANDS - 1) if middles[band] <= target)
     steps = case["steps"]
-    return lower, [target / (middles[lower] + (middles[lower + 1] - middles[lower]) * (step + 0.5) / steps)
+    return [target / (middles[lower] + (middles[lower + 1] - middles[lower]) * (step + 0.5) / steps)
                    for step in range(steps)]
 
 
@@ -361,7 +361,7 @@ def cases():
     found = []
     for case in table.get("case", []):
         if case.get("kind") == "band_gap":
-            lower, scales = band_sweep(case)
+            scales = band_sweep(case)
             for step, scale in enumerate(scales):
                 found.append(case | {"name": f"{case['name']}_{step + 1:02d}", "kind": "band_step",
                                      "dco_scale": scale})
