@@ -24,23 +24,28 @@ COSIM_VVP ?= $(BUILD)/loop_core_cosim.vvp
 PARAMETER_NAMES := G ALPHA BETA FINE_PRESET SET_POINT LOCK_COUNT LOCK_TOL HALF_PERIOD
 PARAMETERS = $(foreach name,$(PARAMETER_NAMES),-P $(1).$(name)=$($(name)))
 
-IVERILOG := iverilog -g2012 -I$(CURDIR) -I$(TESTBENCHES)
+IVERILOG := iverilog -g2012 -Wimplicit -I$(CURDIR) -I$(TESTBENCHES)
+
+# Icarus quietly makes an implicit net of a package name that it meets first in a port
+# connection, so a compile that warns of any implicit net fails.
+COMPILE = $(IVERILOG) $(1) 2>&1 | tee $(BUILD)/compile.log && ! grep -q 'warning: implicit' $(BUILD)/compile.log
 TESTS := loop_tb reset_tb divide_tb counter_tb band_search_tb calibration_tb run_length_tb trim_tb \
 	registers_tb pll_logic_tb
 
 .PHONY: all cosim lint test reset
 
 all:
-	mkdir -p $(dir $(VVP))
-	$(IVERILOG) -s loop_core $(call PARAMETERS,loop_core) -o $(VVP) $(SOURCES)
+	mkdir -p $(dir $(VVP)) $(BUILD)
+	$(call COMPILE,-s loop_core $(call PARAMETERS,loop_core) -o $(VVP) $(SOURCES))
 
 # The same core under a top that d_cosim can load
 cosim:
 	mkdir -p $(dir $(COSIM_VVP))
 	$(IVERILOG) -s loop_core_cosim $(call PARAMETERS,loop_core_cosim) -o $(COSIM_VVP) $(SOURCES) $(TESTBENCHES)/loop_core_cosim.sv
 
-# The coarse DAC codes of the trim, written from the code map
-coarse_codes.svh: $(ROOT)/model/fdcc_dac.py
+# The coarse DAC codes of the trim, written from the code map. Packages, not include files, carry
+# what several files share, because the loop bench compiles rtl/*.sv without an include path.
+coarse_codes.sv: $(ROOT)/model/fdcc_dac.py
 	$(PYTHON) $< $@
 
 # Yosys prints its own warnings at the start of a line and slang's carry "warning:". ABC's notes
@@ -61,7 +66,7 @@ test:
 	@failed=""; \
 	for bench in $(TESTS); do \
 		echo "== $$bench"; \
-		$(IVERILOG) -s $$bench -o $(BUILD)/$$bench.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/$$bench.sv || exit 1; \
+		$(call COMPILE,-s $$bench -o $(BUILD)/$$bench.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/$$bench.sv) || exit 1; \
 		vvp -N $(BUILD)/$$bench.vvp | grep -v -e '\$$stop called' -e '\$$finish called' || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "testbenches failed:$$failed"; exit 1; fi; \
@@ -70,5 +75,5 @@ test:
 # Unknown outputs of the whole logic; the last line is reset_unknown = N
 reset:
 	mkdir -p $(BUILD)
-	$(IVERILOG) -s pll_logic_reset_tb -o $(BUILD)/pll_logic_reset_tb.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/pll_logic_reset_tb.sv
+	$(call COMPILE,-s pll_logic_reset_tb -o $(BUILD)/pll_logic_reset_tb.vvp $(SOURCES) $(TESTBENCHES)/plant.sv $(TESTBENCHES)/pll_logic_reset_tb.sv)
 	vvp -N $(BUILD)/pll_logic_reset_tb.vvp | grep -v -e '\$$stop called' -e '\$$finish called'

@@ -34,7 +34,7 @@ module pll_logic (
     output logic [3:0]  cause
 );
 
-    `include "states.svh"
+    import logic_states::*;
 
     // Reset synchroniser
     logic [1:0] reset_sync;
@@ -122,6 +122,16 @@ module pll_logic (
 
     assign active = state == state_before && !restart_before;
 
+    // Enables are named here, because Icarus takes a package name met first in a port
+    // connection for an implicit net.
+    logic band_step, fll_step, norm_step, trim_step, fll_state;
+
+    assign fll_state = state == FLL;
+    assign band_step = state == BAND && active;
+    assign fll_step = fll_state && active;
+    assign norm_step = state == TDCNORM && active;
+    assign trim_step = state == TRIM && active;
+
     fb_monitor monitor (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
@@ -135,7 +145,7 @@ module pll_logic (
         .enable(prescale_en && active),
         .prescaled(prescaled),
         .start(band_start | fll_start),
-        .long_window(state == FLL),
+        .long_window(fll_state),
         .busy(),
         .done(count_done),
         .timeout(count_timeout),
@@ -145,7 +155,7 @@ module pll_logic (
     band_search search (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
-        .enable(state == BAND && active),
+        .enable(band_step),
         .target({modulus, 2'b00}),
         .count_done(count_done),
         .count(count),
@@ -158,7 +168,7 @@ module pll_logic (
     frequency_lock frequency (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
-        .enable(state == FLL && active),
+        .enable(fll_step),
         .target({modulus, 5'b0}),
         .count_done(count_done),
         .count(count),
@@ -181,7 +191,7 @@ module pll_logic (
     tdc_norm normalisation (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
-        .enable(state == TDCNORM && active),
+        .enable(norm_step),
         .word(word),
         .fll_code(fll_code),
         .offset(offset),
@@ -205,9 +215,9 @@ module pll_logic (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
         .start(fll_divide_start | norm_divide_start),
-        .numerator(state == FLL ? fll_numerator : norm_numerator),
-        .denominator(state == FLL ? fll_denominator : norm_denominator),
-        .bits(state == FLL ? fll_bits : norm_bits),
+        .numerator(fll_state ? fll_numerator : norm_numerator),
+        .denominator(fll_state ? fll_denominator : norm_denominator),
+        .bits(fll_state ? fll_bits : norm_bits),
         .busy(),
         .done(divide_done),
         .overflow(divide_overflow),
@@ -217,7 +227,7 @@ module pll_logic (
     fdcc_trim trim (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
-        .enable(state == TRIM && active),
+        .enable(trim_step),
         .i_target(charge_split),
         .k_target(discharge_split),
         .i_count(i_count),

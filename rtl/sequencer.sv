@@ -39,7 +39,7 @@ module sequencer #(
     output logic       out_en
 );
 
-    `include "states.svh"
+    import logic_states::*;
 
     localparam logic [3:0] NO_PRESCALER = 4'd1;
     localparam logic [3:0] BAND_RANGE = 4'd2;

@@ -18,7 +18,7 @@ module trim_search (
     output logic        broken
 );
 
-    `include "coarse_codes.svh"
+    import coarse_codes::*;
 
     typedef enum logic [1:0] {COARSE, EDGES, FOUND, STOPPED} step_t;
 

@@ -8,7 +8,7 @@ module pll_logic_tb;
     localparam int PERIOD = 4000;
     localparam int LIMIT = 2500;
 
-    `include "states.svh"
+    import logic_states::*;
     `include "checks.svh"
 
     logic ref_clk = 1'b0;
@@ -81,10 +81,20 @@ module pll_logic_tb;
         settle(cycles);
     endtask
 
+    // Waits for a state, failing the check after LIMIT cycles
+    task automatic wait_for(input logic [3:0] wanted);
+        int cycles;
+        cycles = 0;
+        while (state != wanted && state != FAIL && cycles < LIMIT) begin
+            @(posedge ref_clk) #1;
+            cycles++;
+        end
+        check($sformatf("state %0d reached", wanted), state, wanted);
+    endtask
+
     task automatic start_until_align();
         reset_logic();
-        while (state != ALIGN && state != FAIL)
-            @(posedge ref_clk) #1;
+        wait_for(ALIGN);
     endtask
 
     // The plant's own loop gain at the present codes, t_inv / (T_dco K_dco T_ref), in Q4.8
@@ -202,8 +212,7 @@ module pll_logic_tb;
         write_and_settle(modulus(10, 9), cycles);
         expect_lock("19 = 10 + 9 written during BAND", 10, 9, cycles);
         write_register(4'd0, modulus(7, 7));
-        while (state != FLL)
-            @(posedge ref_clk) #1;
+        wait_for(FLL);
         repeat (60) @(posedge ref_clk);
         #1;
         write_and_settle(modulus(9, 10), cycles);

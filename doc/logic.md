@@ -131,8 +131,8 @@ ICHG is trimmed against I_COUNT and IDIS against K_COUNT at the same time, each 
 with one reading of both counts serving both. A count falls as the current rises, and 15 means
 15 or more. For each DAC:
 
-1. Bisect the 40 coarse codes of the generated table (rtl/coarse_codes.svh, written by
-   `make -C rtl coarse_codes.svh` from the code map) for the highest code whose count at fine 0 is
+1. Bisect the 40 coarse codes of the generated table (the package in rtl/coarse_codes.sv, written by
+   `make -C rtl coarse_codes.sv` from the code map) for the highest code whose count at fine 0 is
    still above the target. If even the lowest coarse code counts at or below it, no coarse code holds
    the window: FAIL cause 6.
 2. Bisect fine 1 to 31 for both window edges: e1, the lowest fine code counting at most the target,
@@ -289,7 +289,7 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
-| Yosys generic cells, pll_logic | 13310 | `make -C rtl lint` |
+| Yosys generic cells after `synth`, pll_logic | 13237 | `make -C rtl lint` |
 
 Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
 a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
