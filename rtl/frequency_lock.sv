@@ -3,7 +3,7 @@
 // Frequency lock and K_dco at divide by 4 over 128 REF cycles. We count at FINE 64 and 448,
 // interpolate the code for the target count along that chord, then count once more at the code
 // and correct it along the same slope. The chord's slope becomes K_dco at the FLL code through the
-// factor T^2 / (c1 c2), exact for a period linear in FINE, and sets the TDCNORM offset of 20 MHz.
+// factor T^2 / (c1 c2), exact for a period linear in FINE, and sets the TDCNORM offset.
 
 module frequency_lock #(
     parameter int SETTLE = 4,
@@ -37,8 +37,9 @@ module frequency_lock #(
     localparam logic [8:0] FINE_MAX = 9'd479;
     localparam logic signed [12:0] SLOPE_MIN = 13'(K_MIN);
 
-    // 20 MHz in units of 7.8125 MHz / 384 codes / 4, rounded up
-    localparam int OFFSET_NUMERATOR = 3933;
+    // 21 MHz in units of 7.8125 MHz / 384 codes / 4, rounded up, so that the offset stays at 20 MHz
+    // or more with K_dco up to 5 % high
+    localparam int OFFSET_NUMERATOR = 4129;
 
     typedef enum logic [3:0] {IDLE, SETTLING, COUNT_LOW, COUNT_HIGH, FIRST_GUESS, COUNT_GUESS,
                               CORRECTION, CURVATURE, OFFSET, FINISHED, FAILED} step_t;

@@ -160,7 +160,7 @@ module calibration_tb;
         check_range({name, ": K_dco at the FLL code within 5 % and the bend, per mille"},
                     longint'(1000.0 * k_count / local_count(fll_code)), longint'(950 - bend_error),
                     longint'(1050 + bend_error));
-        check({name, ": offset"}, offset, (3933 + k_count - 1) / k_count);
+        check({name, ": offset"}, offset, (4129 + k_count - 1) / k_count);
         check({name, ": three counts"}, counter.made, 3);
     endtask
 
@@ -222,8 +222,8 @@ module calibration_tb;
         span = 0.10;
         expect_lock("N = 14 at 3.5 GHz", 448);
 
-        // Each TDCNORM offset is about 20 MHz, and steps away from the nearer rail
-        check_range("offset of 20 MHz, kHz", longint'(offset * 7812.5 * local_count(fll_code) / 1536.0), 19000, 22000);
+        // Each TDCNORM offset is 20 MHz or a little more, and steps away from the nearer rail
+        check_range("offset of 20 to 24 MHz, kHz", longint'(offset * 7812.5 * local_count(fll_code) / 1536.0), 20000, 24000);
         norm_enable = 1'b1;
         @(posedge ref_clk) #1;
         @(posedge ref_clk) #1;

@@ -54,7 +54,7 @@ N and split, or of the restart bit, starts it again.
 | 1 | START | waits 32 REF cycles for the DCO and the prescaler to run | DCO on, prescaler on at /8, BAND 16, FINE 256 |
 | 2 | BAND | binary search of BAND at FINE 256, /8 over 32 REF cycles, target 4N, keeping the nearer neighbour | prescaler on at /8 |
 | 3 | FLL | counts at FINE 64, 448 and the interpolated code, /4 over 128 REF cycles, target 32N, K_dco and the FLL code | prescaler on at /4 |
-| 4 | TDCNORM | 64 snapshots of CKL with FINE 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
+| 4 | TDCNORM | 64 snapshots of CKL with FINE at least 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
 | 5 | TRIM | ICHG and IDIS searched together against i and k, FINE at the FLL code | FDCC running, cnt_en = 1 |
 | 6 | ALIGN | FDCC reset for 2 cycles and released on a REF edge, FINE 16 G below the FLL code until a rising FB edge is in the TDC range | cnt_en = 0 |
 | 7 | TRACK | loop filter and lock detector run, FINE from the filter | |
@@ -105,7 +105,8 @@ k = c × T² / (c1 c2) in Q12.2 as the K_dco count. For example, at 5 GHz and 1.
 about 78 and k about 312 (78.0 counts).
 
 The FLL code lands within one count (7.8 MHz) of the target, since the last count was taken a few
-codes away. The TDCNORM offset is 20 MHz in FINE codes, ceil(3933 / k), which is 13 codes for k = 312.
+codes away. The TDCNORM offset is 21 MHz in FINE codes, ceil(4129 / k), which is 14 codes for k = 312.
+The extra megahertz keeps the offset at 20 MHz or more when k reads up to 5 % high.
 
 ### TDC normalisation
 
@@ -280,12 +281,12 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold start to LOCKED at N = 20 (10 + 10) | 4.11 µs | pll_logic_tb |
-| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.87, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
-| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.9 to 4.2 µs | pll_logic_tb |
-| G against the plant's own, all lock cases | within 2.4 % | pll_logic_tb |
-| K_dco count against the local slope, straight period | within 2 % | calibration_tb |
-| FLL frequency error | within 4.7 MHz | calibration_tb |
+| Cold start to LOCKED at N = 20 (10 + 10) | 4.09 µs | pll_logic_tb |
+| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.86, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
+| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.98 to 4.10 µs | pll_logic_tb |
+| G against the plant's own, all 12 lock cases | −2.5 % to +1.7 % | pll_logic_tb |
+| K_dco count against the local slope, straight period | −2.0 % to +0.7 % | calibration_tb |
+| FLL frequency error, five targets | within 4.1 MHz | calibration_tb |
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |

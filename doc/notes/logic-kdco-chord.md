@@ -15,5 +15,5 @@ the middle half where the FLL code can sit.
 
 The counts are now taken at FINE 64 and 448, which gives 1.5 times the count difference, and the
 chord is turned into the local K_dco at the FLL code by the factor T² / (c1 c2), exact for a period
-linear in FINE. In the same testbench G is now within 2.4 % of the plant's in every lock case. A
+linear in FINE. In the same testbench G is now within 2.5 % of the plant's in every lock case. A
 period that bends adds its own slope error, which doc/logic.md states.

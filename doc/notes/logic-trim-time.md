@@ -14,4 +14,4 @@ The holdoff is now three REF cycles, which still drops every edge the FB monitor
 before the change, and the samples are compared as they come in the same state, so a settled reading
 is taken in the cycle after the third edge. The worst split now takes 126 REF
 cycles (0.50 µs, 14 readings), still 0.05 µs over the plan, and the whole cold start in pll_logic_tb
-takes 4.1 µs against the plan's 3.9 µs.
+takes 4.09 µs against the plan's 3.9 µs.
