@@ -270,6 +270,19 @@ module calibration_tb;
         run_norm(ok);
         check("no whole high runs fails", ok, 0);
 
+        // G beyond Q4.8: a DCO barely above the K_dco minimum and a period of 10 stages
+        span = 0.055;
+        target = 10'd640;
+        run_lock(outcome);
+        check("lock with a small K_dco", outcome, 1);
+        check_range("K_dco count just above the minimum, Q12.2", k_count, 4 * 24, 4 * 30);
+        stages = 10.0;
+        duty = 0.5;
+        walk = 0.37;
+        run_norm(ok);
+        check("G of 47 fails", ok, 0);
+        check("G of 47 fails after P", period, 640);
+
         summary();
     end
 

@@ -84,17 +84,16 @@ counts. It keeps B if the target is at least as close to B's count as to B + 1's
 every trial was too fast, band 0 is counted as a sixth count.
 
 The target is out of range, FAIL cause 2, when band 0 counts more than the target or band 31 counts
-less. Each count is one count in 62.5 MHz of DCO frequency, so a target within a count of the outer
-band's mid-FINE frequency can land on either side of this rule.
+less. One count is 62.5 MHz of DCO frequency here, so a target within a count of an end band's
+mid-FINE frequency can fall on either side of this rule.
 
 ### Frequency lock and K_dco
 
 At /4 over 128 REF cycles one count is 7.8125 MHz and the target is 32N. We count at FINE 64 (c1)
 and 448 (c2). The difference c = c1 − c2 must be 24 or more, else FAIL cause 3. A smaller count means
-a FINE range under 250 MHz, less than half of what the DCO is built for, and the count's resolution
-alone would spoil G by 8 %. The code
-is interpolated along the chord, F = 64 + 384 (c1 − 32N) / c, clamped to the FINE range, and counted
-once more (c3). The second interpolation from there, F' = F + 384 (c3 − 32N) / c, is the FLL code,
+a FINE range under 250 MHz, well short of the 12 % of f the DCO is built for (420 MHz at 3.5 GHz),
+and the count's resolution alone would spoil G by 8 %. The code is interpolated along the chord,
+F = 64 + 384 (c1 − 32N) / c, clamped to the FINE range, and counted once more (c3). The second interpolation from there, F' = F + 384 (c3 − 32N) / c, is the FLL code,
 which must lie between 32 and 479 (outside it the lock detector's rail limit would drop lock at once),
 else FAIL cause 3. Both steps round to the nearest code.
 
@@ -303,7 +302,7 @@ frozen 16 codes off the set point (9) and two losses of lock with the limit at 2
 |---|---|
 | counter_tb | counts at 250 MHz to 1.33 GHz over 32 and 128 cycles, a dead clock, a clock stopping in the window, recovery |
 | band_search_tb | every modulus against a table of band frequencies at two count phases, targets at and beyond both end bands |
-| calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, every FLL and TDCNORM failure |
+| calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, K_dco of the wrong sign or too small, targets off the FINE range, too few whole runs, G beyond Q4.8 |
 | run_length_tb | hand-built words with bubbles, with no whole run, with several periods and uneven duty |
 | trim_tb | every split against a saturating FDCC model, windows at both ends of the DAC, IREF absent, garbled counts, a count that skips the target |
 | registers_tb | reset values, every refused write, the sticky refused bit, overrides, read-back |
