@@ -289,7 +289,7 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
-| Yosys generic cells after `synth`, pll_logic | 13237 | `make -C rtl lint` |
+| Yosys generic cells after `synth`, pll_logic | 13254 | `make -C rtl lint` |
 
 Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
 a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
