@@ -54,7 +54,7 @@ N and split, or of the restart bit, starts it again.
 | 1 | START | waits 32 REF cycles for the DCO and the prescaler to run | DCO on, prescaler on at /8, BAND 16, FINE 256 |
 | 2 | BAND | binary search of BAND at FINE 256, /8 over 32 REF cycles, target 4N, keeping the nearer neighbour | prescaler on at /8 |
 | 3 | FLL | counts at FINE 64, 448 and the interpolated code, /4 over 128 REF cycles, target 32N, K_dco and the FLL code | prescaler on at /4 |
-| 4 | TDCNORM | 64 snapshots of CKL with FINE 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
+| 4 | TDCNORM | 64 snapshots of CKL with FINE at least 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
 | 5 | TRIM | ICHG and IDIS searched together against i and k, FINE at the FLL code | FDCC running, cnt_en = 1 |
 | 6 | ALIGN | FDCC reset for 2 cycles and released on a REF edge, FINE 16 G below the FLL code until a rising FB edge is in the TDC range | cnt_en = 0 |
 | 7 | TRACK | loop filter and lock detector run, FINE from the filter | |
@@ -84,17 +84,16 @@ counts. It keeps B if the target is at least as close to B's count as to B + 1's
 every trial was too fast, band 0 is counted as a sixth count.
 
 The target is out of range, FAIL cause 2, when band 0 counts more than the target or band 31 counts
-less. Each count is one count in 62.5 MHz of DCO frequency, so a target within a count of the outer
-band's mid-FINE frequency can land on either side of this rule.
+less. One count is 62.5 MHz of DCO frequency here, so a target within a count of an end band's
+mid-FINE frequency can fall on either side of this rule.
 
 ### Frequency lock and K_dco
 
 At /4 over 128 REF cycles one count is 7.8125 MHz and the target is 32N. We count at FINE 64 (c1)
 and 448 (c2). The difference c = c1 − c2 must be 24 or more, else FAIL cause 3. A smaller count means
-a FINE range under 250 MHz, less than half of what the DCO is built for, and the count's resolution
-alone would spoil G by 8 %. The code
-is interpolated along the chord, F = 64 + 384 (c1 − 32N) / c, clamped to the FINE range, and counted
-once more (c3). The second interpolation from there, F' = F + 384 (c3 − 32N) / c, is the FLL code,
+a FINE range under 250 MHz, well short of the 12 % of f the DCO is built for (420 MHz at 3.5 GHz),
+and the count's resolution alone would spoil G by 8 %. The code is interpolated along the chord,
+F = 64 + 384 (c1 − 32N) / c, clamped to the FINE range, and counted once more (c3). The second interpolation from there, F' = F + 384 (c3 − 32N) / c, is the FLL code,
 which must lie between 32 and 479 (outside it the lock detector's rail limit would drop lock at once),
 else FAIL cause 3. Both steps round to the nearest code.
 
@@ -105,7 +104,8 @@ k = c × T² / (c1 c2) in Q12.2 as the K_dco count. For example, at 5 GHz and 1.
 about 78 and k about 312 (78.0 counts).
 
 The FLL code lands within one count (7.8 MHz) of the target, since the last count was taken a few
-codes away. The TDCNORM offset is 20 MHz in FINE codes, ceil(3933 / k), which is 13 codes for k = 312.
+codes away. The TDCNORM offset is 21 MHz in FINE codes, ceil(4129 / k), which is 14 codes for k = 312.
+The extra megahertz keeps the offset at 20 MHz or more when k reads up to 5 % high.
 
 ### TDC normalisation
 
@@ -131,8 +131,8 @@ ICHG is trimmed against I_COUNT and IDIS against K_COUNT at the same time, each 
 with one reading of both counts serving both. A count falls as the current rises, and 15 means
 15 or more. For each DAC:
 
-1. Bisect the 40 coarse codes of the generated table (rtl/coarse_codes.svh, written by
-   `make -C rtl coarse_codes.svh` from the code map) for the highest code whose count at fine 0 is
+1. Bisect the 40 coarse codes of the generated table (the package in rtl/coarse_codes.sv, written by
+   `make -C rtl coarse_codes.sv` from the code map) for the highest code whose count at fine 0 is
    still above the target. If even the lowest coarse code counts at or below it, no coarse code holds
    the window: FAIL cause 6.
 2. Bisect fine 1 to 31 for both window edges: e1, the lowest fine code counting at most the target,
@@ -280,16 +280,16 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold start to LOCKED at N = 20 (10 + 10) | 4.11 µs | pll_logic_tb |
-| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.87, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
-| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.9 to 4.2 µs | pll_logic_tb |
-| G against the plant's own, all lock cases | within 2.4 % | pll_logic_tb |
-| K_dco count against the local slope, straight period | within 2 % | calibration_tb |
-| FLL frequency error | within 4.7 MHz | calibration_tb |
+| Cold start to LOCKED at N = 20 (10 + 10) | 4.09 µs | pll_logic_tb |
+| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.86, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
+| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.98 to 4.10 µs | pll_logic_tb |
+| G against the plant's own, all 12 lock cases | −2.5 % to +1.7 % | pll_logic_tb |
+| K_dco count against the local slope, straight period | −2.0 % to +0.7 % | calibration_tb |
+| FLL frequency error, five targets | within 4.1 MHz | calibration_tb |
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
-| Yosys generic cells, pll_logic | 13310 | `make -C rtl lint` |
+| Yosys generic cells after `synth`, pll_logic | 13254 | `make -C rtl lint` |
 
 Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
 a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
@@ -302,7 +302,7 @@ frozen 16 codes off the set point (9) and two losses of lock with the limit at 2
 |---|---|
 | counter_tb | counts at 250 MHz to 1.33 GHz over 32 and 128 cycles, a dead clock, a clock stopping in the window, recovery |
 | band_search_tb | every modulus against a table of band frequencies at two count phases, targets at and beyond both end bands |
-| calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, every FLL and TDCNORM failure |
+| calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, K_dco of the wrong sign or too small, targets off the FINE range, too few whole runs, G beyond Q4.8 |
 | run_length_tb | hand-built words with bubbles, with no whole run, with several periods and uneven duty |
 | trim_tb | every split against a saturating FDCC model, windows at both ends of the DAC, IREF absent, garbled counts, a count that skips the target |
 | registers_tb | reset values, every refused write, the sticky refused bit, overrides, read-back |
