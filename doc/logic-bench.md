@@ -100,31 +100,32 @@ Icarus, in the logic bench run of this revision (`make logic`, about 65 s of CPU
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Lock time, N = 14 (µs) | 4.11 | 4.12 | 4.12 |
-| Lock time, N = 17, 7 + 10 (µs) | 4.11 | 4.10 | 4.11 |
-| Lock time, N = 17, 10 + 7 (µs) | 4.13 | 4.13 | 4.19 |
-| Lock time, N = 20 (µs) | 4.07 | 4.10 | 4.15 |
-| First TDC code in TRACK, N = 20 (set point 24) | 23 | 17 | 16 |
+| Lock time, N = 14 (µs) | 4.12 | 4.12 | 4.13 |
+| Lock time, N = 17, 7 + 10 (µs) | 4.11 | 4.11 | 4.11 |
+| Lock time, N = 17, 10 + 7 (µs) | 4.13 | 4.13 | 4.17 |
+| Lock time, N = 20 (µs) | 4.11 | 4.08 | 4.15 |
+| First TDC code in TRACK, N = 20 (set point 24) | 16 | 24 | 16 |
 | FINE after lock, N = 20 | 223 | 225 | 234 |
-| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 25 | 18 / 24 | 18 / 28 |
+| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 18 / 29 | 17 / 17 | 18 / 28 |
 
 | Case | Result |
 |---|---|
 | IREF absent | FAIL, cause 5, after 3.53 µs |
 | window beyond the DAC | FAIL, cause 6, after 3.42 to 4.21 µs |
-| wrong window, re-lock after 7 + 10 is written | 3.98 µs |
+| wrong window, re-lock after 7 + 10 is written | 3.97 µs |
 | band gap | band 16 kept for steps 1 to 10 and band 17 for 11 to 16, FINE 203 to 287 |
-| zero FLL residual | G 4.406 against 4.350 (+1.3 %), T_dco / t_inv 52.63 against 52.33 (+0.6 %) |
-| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.97 and 3.95 µs |
+| zero FLL residual | G 4.398 against 4.350 (+1.1 %), T_dco / t_inv 52.70 against 52.33 (+0.7 %) |
+| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.93 and 3.95 µs |
 | every case | 44 cases, 2 failures, reset_unknown 0 |
 
 ## Open misses
 
-Two cases miss and stay listed. The step that moves FB later locks 25 REF cycles after it at tt and
+Two cases miss and stay listed. The step that moves FB later locks 29 REF cycles after it at tt and
 28 at ff, against 24. A hand run of the same cases with the TDC error logged at every REF cycle
-(model, plant fitted to the schematic benches) shows why. ALIGN hands over with FB up to 8 codes from
-the set point (ff), and the FLL leaves up to one count (7.8 MHz) of frequency error. The proportional
-path carries that error as a standing phase error of about 3 codes, because the integral path
-(β = 10) takes it over only in hundreds of cycles. A step to the same side keeps the error above the
-lock tolerance of 4 codes for 8 (tt) and 10 (ff) cycles before the 16-cycle count can start. The step
-that moves FB earlier works against both and locks in 17 to 18 cycles.
+(model, plant fitted to the schematic benches) shows why. ALIGN hands over with FB 8 codes later than
+the set point at N = 20 (tt and ff), half of the 16 codes a REF cycle that FB walks during ALIGN,
+and the step adds 4 to 5 more. The proportional path then closes the error by about 1 code a cycle, and it also carries
+the FLL's residual frequency error as a standing error of 2 to 3 codes, because the integral path
+(β = 10) takes that over only in hundreds of cycles. The error stays above the lock tolerance of
+4 codes for 11 (tt) and 10 (ff) cycles before the 16-cycle count can start. The step that moves FB
+earlier cancels half of the hand-over error and locks in 17 to 18 cycles.
