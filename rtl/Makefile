@@ -29,7 +29,7 @@ IVERILOG := iverilog -g2012 -Wimplicit -I$(CURDIR) -I$(TESTBENCHES)
 # Icarus quietly makes an implicit net of a package name that it meets first in a port
 # connection, so a compile that warns of any implicit net fails.
 COMPILE = $(IVERILOG) $(1) 2>&1 | tee $(BUILD)/compile.log && ! grep -q 'warning: implicit' $(BUILD)/compile.log
-TESTS := loop_tb reset_tb divide_tb counter_tb band_search_tb calibration_tb run_length_tb trim_tb \
+TESTS := loop_tb reset_tb divide_tb counter_tb band_search_tb calibration_tb run_length_tb trim_tb align_tb \
 	registers_tb pll_logic_tb
 
 .PHONY: all cosim lint test reset

@@ -72,7 +72,7 @@ module pll_logic (
     logic [3:0] fb_edges;
     logic count_start, count_done, count_timeout;
     logic [11:0] count;
-    logic band_start, band_done, band_out_of_range;
+    logic band_start, band_long, band_done, band_out_of_range;
     logic [4:0] band_chosen;
     logic fll_start, fll_done, fll_failed;
     logic [8:0] fll_fine, fll_code;
@@ -100,24 +100,29 @@ module pll_logic (
     logic [8:0] loop_fine;
     logic detector_locked;
     logic [1:0] loss_cause;
-    logic [8:0] align_fine;
+    logic align_step, rising_in_range, aligned;
+    logic [8:0] align_fine, align_centre;
 
     assign tracking = state == TRACK || state == LOCKED;
 
     // Every part starts afresh on entering its state, also when a restart re-enters BAND from
     // BAND. The prescaler counter is reset then as well, so that no count left running by the
-    // state before can finish into the new one.
+    // state before can finish into the new one, and again when the band search moves the
+    // prescaler to /4, because the prescaler output may carry a short pulse at the switch.
     logic [3:0] state_before;
     logic restart_before;
+    logic div8_before;
     logic active;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             state_before <= RESET;
             restart_before <= 1'b0;
+            div8_before <= 1'b0;
         end else begin
             state_before <= state;
             restart_before <= restart;
+            div8_before <= div8;
         end
 
     assign active = state == state_before && !restart_before;
@@ -142,10 +147,10 @@ module pll_logic (
     prescale_counter counter (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
-        .enable(prescale_en && active),
+        .enable(prescale_en && active && div8 == div8_before),
         .prescaled(prescaled),
         .start(band_start | fll_start),
-        .long_window(fll_state),
+        .long_window(fll_state || band_long),
         .busy(),
         .done(count_done),
         .timeout(count_timeout),
@@ -156,10 +161,11 @@ module pll_logic (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
         .enable(band_step),
-        .target({modulus, 2'b00}),
+        .modulus(modulus),
         .count_done(count_done),
         .count(count),
         .count_start(band_start),
+        .long_count(band_long),
         .band(band_chosen),
         .done(band_done),
         .out_of_range(band_out_of_range)
@@ -258,7 +264,7 @@ module pll_logic (
         .trim_no_window(trim_no_window),
         .trim_out_of_retries(trim_out_of_retries),
         .fb_edges(fb_edges),
-        .rising_in_range(word[0] && !word[47]),
+        .aligned(aligned),
         .detector_locked(detector_locked),
         .state(state),
         .cause(cause),
@@ -275,7 +281,7 @@ module pll_logic (
         .gain(gain),
         .alpha(alpha),
         .beta(beta),
-        .preset(fll_code),
+        .preset(align_centre),
         .load(load),
         .hold(!tracking),
         .position(position),
@@ -338,13 +344,27 @@ module pll_logic (
         .idis_value(idis_value)
     );
 
-    // ALIGN runs 16 TDC stages a REF cycle fast, which is 16 G FINE codes below the FLL code
-    assign align_fine = fll_code > 9'(gain >> 4) ? fll_code - 9'(gain >> 4) : 9'd0;
+    // Alignment. A falling FB edge in range shows Q0 = 0 and Q47 = 1, so only a rising one is taken.
+    assign align_step = state == ALIGN && !fdcc_rst;
+    assign rising_in_range = word[0] && !word[47];
+
+    phase_align alignment (
+        .ref_clk(ref_clk),
+        .rst_n(reset_n),
+        .enable(align_step),
+        .fll_code(fll_code),
+        .gain(gain),
+        .position(position),
+        .in_range(rising_in_range),
+        .fine(align_fine),
+        .centre(align_centre),
+        .done(aligned)
+    );
 
     // Outputs by state
     assign dco_en = state != RESET && state != FAIL;
     assign prescale_en = state == START || state == BAND || state == FLL;
-    assign div8 = state == START || state == BAND;
+    assign div8 = state == START || (state == BAND && !band_long);
     assign tdc_sel = state == TDCNORM;
     assign cnt_en = state == TRIM;
     assign locked = out_en;

@@ -1,9 +1,9 @@
 `timescale 1ps/1fs
 
 // Start-up sequencer. After reset it starts by itself and walks through the band search, the
-// frequency lock, TDC normalisation and the FDCC trim, then aligns FB with the TDC range and hands
-// FINE to the loop filter. A timeout or a spent retry limit ends in FAIL with a cause, and a loss
-// of lock gates the output at once and starts again from BAND, up to the re-acquisition limit.
+// frequency lock, TDC normalisation and the FDCC trim, then brings FB onto the TDC set point and
+// hands FINE to the loop filter. A timeout or a spent retry limit ends in FAIL with a cause, and a
+// loss of lock gates the output at once and starts again from BAND, up to the re-acquisition limit.
 
 module sequencer #(
     parameter int START_CYCLES = 32,
@@ -29,7 +29,7 @@ module sequencer #(
     input  logic       trim_no_window,
     input  logic       trim_out_of_retries,
     input  logic [3:0] fb_edges,
-    input  logic       rising_in_range,
+    input  logic       aligned,
     input  logic       detector_locked,
     output logic [3:0] state,
     output logic [3:0] cause,
@@ -61,7 +61,7 @@ module sequencer #(
     // The DCO runs from START until FAIL
     assign running = state != RESET && state != START && state != FAIL;
     assign seeking = state == ALIGN && !fdcc_rst;
-    assign load = seeking && rising_in_range;
+    assign load = seeking && aligned;
     assign out_en = state == LOCKED && detector_locked;
 
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -136,7 +136,7 @@ module sequencer #(
                             fdcc_rst <= 1'b1;
                         end
 
-                    // FDCC reset released on a REF edge, then FB slews into the TDC range
+                    // FDCC reset released on a REF edge, then FB is brought onto the set point
                     ALIGN:
                         if (fdcc_rst) begin
                             if (timer == 10'(FDCC_RESET_CYCLES - 1)) begin
@@ -147,7 +147,7 @@ module sequencer #(
                         end else begin
                             if (fb_edges != '0)
                                 fb_seen <= 1'b1;
-                            if (rising_in_range) begin
+                            if (aligned) begin
                                 state <= TRACK;
                                 timer <= '0;
                             end else if (!fb_seen && timer == 10'(FB_TIMEOUT - 1)) begin

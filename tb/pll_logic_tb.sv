@@ -171,7 +171,7 @@ module pll_logic_tb;
         settle(cycles);
         expect_lock("cold start 20 = 10 + 10", 10, 10, cycles);
         print_timeline();
-        check_range("first TRACK sample within 12 codes", track_error, -12, 12);
+        check_range("first TRACK sample within 2 codes", track_error, -2, 2);
         check("no early output", early_output, 0);
 
         // N alone, or an illegal split, is refused and changes nothing
@@ -319,6 +319,22 @@ module pll_logic_tb;
         check("restart from FAIL", state, START);
         settle(cycles);
         expect_lock("restart after FAIL", 10, 10, cycles);
+
+        // The register block leaves reset on the second REF edge after rst_n rises, so a write
+        // on that edge is lost and one on the third is taken.
+        reset_logic();
+        @(posedge ref_clk) #1;
+        write_register(4'd0, modulus(7, 7));
+        read_register(4'd0, value);
+        check("write on the second edge after reset lost", value, modulus(10, 10));
+        reset_logic();
+        repeat (2) @(posedge ref_clk);
+        #1;
+        write_register(4'd0, modulus(7, 7));
+        read_register(4'd0, value);
+        check("write on the third edge after reset taken", value, modulus(7, 7));
+        settle(cycles);
+        expect_lock("7 + 7 written on the third edge", 7, 7, cycles);
 
         summary();
     end

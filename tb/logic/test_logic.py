@@ -27,12 +27,19 @@ LOCK_LIMIT_US = 10.0
 HANG_CYCLES = 12_500
 SETTLED_CYCLES = 24
 MIDDLE_HALF = (128, 383)
-# Each band count at divide by 8 over 32 REF cycles is 62.5 MHz of DCO a count and may be one
-# count off, so the two distances the band search compares can be two counts out.
-BAND_COUNT_HZ = 8 * F_REF / 32
+# The band search decides between neighbours with counts at divide by 4 over 128 REF cycles,
+# 7.8125 MHz of DCO a count and each up to a count off, so the two distances it compares can be
+# two counts out.
+BAND_COUNT_HZ = 4 * F_REF / 128
 NEARER_TOLERANCE_HZ = 2 * BAND_COUNT_HZ
 LOSS_CYCLES = 3
-RESET_SYNC_CYCLES = 4
+# ALIGN hands over with the FB edge on the set point, to within the TDC's own rounding and the
+# error of G.
+SET_POINT = 24
+ALIGN_TOLERANCE = 2
+# The register block takes writes from the third REF edge after rst_n rises, and a write
+# started one cycle after the release lands on it.
+RESET_SYNC_CYCLES = 1
 
 
 class Outcome:
@@ -96,7 +103,6 @@ async def cold_start(harness, split, outcome):
     await harness.start()
     await harness.reset()
     if tuple(split) != (10, 10):
-        # The register block leaves reset a few REF cycles after rst_n, behind its synchroniser
         await harness.cycles(RESET_SYNC_CYCLES)
         await harness.write(REGISTERS["modulus"], split_word(split))
         written = await harness.read(REGISTERS["modulus"], REGISTERS["read_latency"])
@@ -160,12 +166,14 @@ def align_monitor():
 def check_align(outcome, seen, split):
     word = seen["word"]
     if word is None:
-        outcome.check("first TDC word in TRACK within range", False, "TRACK never seen")
+        outcome.check(f"first TDC word in TRACK within {ALIGN_TOLERANCE} codes of the set point", False,
+                      "TRACK never seen")
     else:
         count = ones(word)
         outcome.figures["track_first_code"] = count
         rising = word == sorted(word, reverse=True)
-        outcome.check("first TDC word in TRACK within range", 0 < count < plant.STAGES and rising,
+        outcome.check(f"first TDC word in TRACK within {ALIGN_TOLERANCE} codes of the set point",
+                      abs(count - SET_POINT) <= ALIGN_TOLERANCE and rising,
                       f"{count} ones, {'rising' if rising else 'not a rising edge'}")
     first = seen["first"]
     outcome.check("first FB period after ALIGN counts i and k", first == [("charge", split[0]), ("discharge", split[1])],

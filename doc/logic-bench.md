@@ -67,65 +67,64 @@ between REF edges in time order.
 | REF falling edge, where the logic captures the word | 2 ns |
 
 Registers are written one REF cycle before the edge that takes them and read back one cycle after the
-address, as the register block does. After reset the bench waits four REF cycles, for the logic's reset
-synchroniser, before it writes N and its split.
+address, as the register block does. After reset the bench starts its write of N and its split one
+REF cycle after the release, so that it lands on the third REF edge after rst_n rises, the first edge
+at which the register block takes a write.
 
 ## Cases
 
 | Case | Plant | Checks |
 |---|---|---|
-| cold start, N = 14 (7 + 7), 17 (7 + 10 and 10 + 7), 20 (10 + 10) | tt, ss and ff | LOCKED within 10 µs of the reset release, out_en low outside LOCKED, every FDCC phase of 24 REF cycles after lock equal to i or k, FINE in the middle half (128 to 383), the first TDC word in TRACK a rising edge within range, the first charge and discharge phases after ALIGN's release equal to i and k |
+| cold start, N = 14 (7 + 7), 17 (7 + 10 and 10 + 7), 20 (10 + 10) | tt, ss and ff | LOCKED within 10 µs of the reset release, out_en low outside LOCKED, every FDCC phase of 24 REF cycles after lock equal to i or k, FINE in the middle half (128 to 383), the first TDC word in TRACK a rising edge within 2 codes of the set point (24), the first charge and discharge phases after ALIGN's release equal to i and k |
 | IREF absent | tt, IREF 0 | FAIL with cause 5 |
 | window beyond the DAC | tt with IREF × 0.1 or × 6, ss with C1 × 4 | FAIL with cause 6 |
 | wrong window | ss, locked at 8 + 9, then 7 + 10 written | re-lock within 10 µs with every phase 7 and 10 |
-| band gap | tt scaled so 5 GHz moves from the middle of band 16 to that of band 17 in 16 steps | lock, the nearer band kept, FINE in the middle half |
+| band gap | tt scaled so 5 GHz moves from the middle of band 16 to that of band 17 in 16 steps | lock, the nearer band kept to within 15.6 MHz, FINE in the middle half |
 | zero FLL residual | ff, N = 14, the band retuned on entry to TDCNORM so the FLL code runs at exactly 3.5 GHz | T_dco / t_inv within 2 % and G within 5 % of the plant's t_inv / (T_dco K_dco T_ref) at the FLL code |
 | refused writes | tt, locked at N = 20 | N = 14 alone and 6 + 8 refused: state, codes and out_en unchanged for 32 cycles, register 0 kept, `refused` set |
 | lock after a step | tt, ss and ff, N = 20, LOCK_COUNT = 16, the DCO phase stepped by ±0.15 cycle on entry to TRACK | LOCKED within 24 REF cycles of the step |
 | TDC jump | tt, locked, the DCO phase stepped by −0.7 cycle | out_en low within 3 REF cycles, lock lost, re-lock within 10 µs |
 | FDCC miscount | tt, locked, one FDCC phase a cycle short | the same |
 
-The band search compares two counts at ÷8 over 32 REF cycles (62.5 MHz of DCO a count), each up to one
-count off, so "nearer" is checked to two counts (125 MHz). The middles of bands 16 and 17 at tt are
-only 138 MHz (2.2 counts) apart, so this check cannot tell the nearer band from the one below. FINE in
-the middle half is the requirement that holds either way: a band kept two counts wrong still leaves
-FINE within about 85 codes (130 MHz at 1.53 MHz a code) of the middle at tt. The same reasoning shows
-that a DCO at the architecture's limit of 50 % overlap would not keep FINE in the middle half, because
-the count's resolution adds up to 125 MHz to the half band step.
+The band search decides between neighbours with two counts at ÷4 over 128 REF cycles (7.8125 MHz of
+DCO a count), each up to one count off, so "nearer" is checked to two counts (15.6 MHz). The middles
+of bands 16 and 17 at tt are 138 MHz apart and the sweep moves the target by 8.6 MHz a step, so the
+difference of the two distances changes by 17 MHz a step. Only steps 8 and 9, next to the midpoint,
+fall inside the resolution, and a search that always kept the band below the target would miss the
+check at steps 10 to 16. A copy of the band search changed to keep the lower of its two counted bands
+was run once through the 16 band-gap cases (model, the same plant) and missed the check at steps 10
+to 15. At step 16 band 17 runs only 4 MHz above the target and its fine count read the target itself,
+so the copy's two candidates there were bands 17 and 18. The copy is not kept in the project.
 
 ## Results
 
 Every figure below is from the model, the plant fitted to the schematic benches, around the RTL in
-Icarus, in the logic bench run of this revision (`make logic`, about 65 s of CPU on one core).
+Icarus, in the logic bench run of this revision (`make logic`, about 80 s of CPU on one core).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Lock time, N = 14 (µs) | 4.12 | 4.12 | 4.13 |
-| Lock time, N = 17, 7 + 10 (µs) | 4.11 | 4.11 | 4.11 |
-| Lock time, N = 17, 10 + 7 (µs) | 4.13 | 4.13 | 4.17 |
-| Lock time, N = 20 (µs) | 4.11 | 4.08 | 4.15 |
-| First TDC code in TRACK, N = 20 (set point 24) | 16 | 24 | 16 |
-| FINE after lock, N = 20 | 223 | 225 | 234 |
-| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 18 / 29 | 17 / 17 | 18 / 28 |
+| Lock time, N = 14 (µs) | 5.30 | 5.29 | 5.30 |
+| Lock time, N = 17, 7 + 10 (µs) | 5.29 | 5.29 | 5.29 |
+| Lock time, N = 17, 10 + 7 (µs) | 5.31 | 5.30 | 5.36 |
+| Lock time, N = 20 (µs) | 5.25 | 5.28 | 5.31 |
+| First TDC code in TRACK (set point 24), N = 14, 17 (7 + 10), 17 (10 + 7), 20 | 24, 25, 24, 24 | 23, 24, 24, 24 | 24, 24, 24, 24 |
+| FINE after lock, N = 20 | 224 | 225 | 234 |
+| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 17 | 17 / 17 | 20 / 21 |
+
+The longest cold start, 5.36 µs, leaves 4.64 µs to the specification's 10 µs. The fine band counts
+take about 1.1 µs of it and ALIGN's drift measurements about 0.1 µs.
 
 | Case | Result |
 |---|---|
-| IREF absent | FAIL, cause 5, after 3.53 µs |
-| window beyond the DAC | FAIL, cause 6, after 3.42 to 4.21 µs |
-| wrong window, re-lock after 7 + 10 is written | 3.97 µs |
-| band gap | band 16 kept for steps 1 to 10 and band 17 for 11 to 16, FINE 203 to 287 |
-| zero FLL residual | G 4.398 against 4.350 (+1.1 %), T_dco / t_inv 52.70 against 52.33 (+0.7 %) |
-| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 3.93 and 3.95 µs |
-| every case | 44 cases, 2 failures, reset_unknown 0 |
+| IREF absent | FAIL, cause 5, after 4.61 µs |
+| window beyond the DAC | FAIL, cause 6, after 4.50 to 5.29 µs |
+| wrong window, re-lock after 7 + 10 is written | 5.15 µs |
+| band gap | band 16 kept for steps 1 to 8 and band 17 for 9 to 16, FINE 214 to 297 |
+| zero FLL residual | G 4.406 against 4.350 (+1.3 %), T_dco / t_inv 52.61 against 52.33 (+0.5 %) |
+| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 5.13 and 5.14 µs |
+| every case | 44 cases, 0 failures, reset_unknown 0 |
 
-## Open misses
-
-Two cases miss and stay listed. The step that moves FB later locks 29 REF cycles after it at tt and
-28 at ff, against 24. A hand run of the same cases with the TDC error logged at every REF cycle
-(model, plant fitted to the schematic benches) shows why. ALIGN hands over with FB 8 codes later than
-the set point at N = 20 (tt and ff), half of the 16 codes a REF cycle that FB walks during ALIGN,
-and the step adds 4 to 5 more. The proportional path then closes the error by about 1 code a cycle, and it also carries
-the FLL's residual frequency error as a standing error of 2 to 3 codes, because the integral path
-(β = 10) takes that over only in hundreds of cycles. The error stays above the lock tolerance of
-4 codes for 11 (tt) and 10 (ff) cycles before the 16-cycle count can start. The step that moves FB
-earlier cancels half of the hand-over error and locks in 17 to 18 cycles.
+The step cases lock 16 REF cycles after the error is back within the lock tolerance of 4 codes, plus
+one cycle for the sequencer. At tt and ss the 0.15 T_dco step (4.3 and 3.2 stages) leaves the error
+within 4 codes or takes one cycle to get there. At ff the same step is 5.5 stages, and the
+proportional path at α = 36 takes 3 to 4 cycles to bring it inside, hence 20 and 21 cycles.

@@ -2,8 +2,8 @@
 
 The logic brings the PLL from reset to a locked, gated-on output clock, and then keeps it there. A
 sequencer steps through a band search, a frequency lock that also measures K_dco, the TDC
-normalisation, the FDCC trim and the alignment of FB with the TDC range, and hands FINE to the loop
-filter. Each step is a module of its own under the top `pll_logic` (rtl/pll_logic.sv), and every step
+normalisation, the FDCC trim and the alignment of FB with the TDC set point, and hands FINE to the
+loop filter. Each step is a module of its own under the top `pll_logic` (rtl/pll_logic.sv), and every step
 that can hang has a timeout or a retry limit that ends in FAIL with a cause code.
 
 Everything runs on REF (250 MHz) except two small parts. The prescaler counter runs on the prescaler
@@ -52,11 +52,11 @@ N and split, or of the restart bit, starts it again.
 |---|---|---|---|
 | 0 | RESET | one cycle after reset is released, then START | everything off, FDCC in reset |
 | 1 | START | waits 32 REF cycles for the DCO and the prescaler to run | DCO on, prescaler on at /8, BAND 16, FINE 256 |
-| 2 | BAND | binary search of BAND at FINE 256, /8 over 32 REF cycles, target 4N, keeping the nearer neighbour | prescaler on at /8 |
+| 2 | BAND | binary search of BAND at FINE 256, /8 over 32 REF cycles, target 4N, then two neighbours at /4 over 128 REF cycles, target 32N, keeping the nearer | prescaler on at /8, then /4 |
 | 3 | FLL | counts at FINE 64, 448 and the interpolated code, /4 over 128 REF cycles, target 32N, K_dco and the FLL code | prescaler on at /4 |
 | 4 | TDCNORM | 64 snapshots of CKL with FINE at least 20 MHz off the FLL code, P = T_dco / t_inv, then G | tdc_sel = 1, prescaler off |
 | 5 | TRIM | ICHG and IDIS searched together against i and k, FINE at the FLL code | FDCC running, cnt_en = 1 |
-| 6 | ALIGN | FDCC reset for 2 cycles and released on a REF edge, FINE 16 G below the FLL code until a rising FB edge is in the TDC range | cnt_en = 0 |
+| 6 | ALIGN | FDCC reset for 2 cycles and released on a REF edge, FB slewed into the TDC range, landed on the set point and the centre code corrected by two drift measurements | cnt_en = 0 |
 | 7 | TRACK | loop filter and lock detector run, FINE from the filter | |
 | 8 | LOCKED | as TRACK, output gate open | out_en = locked = 1 |
 | 15 | FAIL | waits for a restart | DCO off, prescaler off, FDCC in reset |
@@ -76,16 +76,31 @@ cleared by a restart.
 
 ### Band search
 
-The count at /8 over 32 REF cycles is f × 16 ns, so the target is 4N. The search sets bits of BAND from
-the top, keeping a trial band when its count is at or below the target (the DCO is faster at a higher
-band). In a binary search the last kept trial is the band B just below the target and the last
-rejected trial is B + 1, so both neighbours are usually counted already, and the search ends with five
-counts. It keeps B if the target is at least as close to B's count as to B + 1's, otherwise B + 1. If
-every trial was too fast, band 0 is counted as a sixth count.
+The count at /8 over 32 REF cycles is f × 16 ns, so the coarse target is 4N. The search sets bits of
+BAND from the top, keeping a trial band when its count is at or below the target (the DCO is faster at
+a higher band). The last kept trial B then runs below the target plus one count (62.5 MHz), and B + 1,
+which is always a rejected trial, runs above the target. If every trial was too fast, band 0 is
+counted as a sixth coarse count.
 
-The target is out of range, FAIL cause 2, when band 0 counts more than the target or band 31 counts
-less. One count is 62.5 MHz of DCO frequency here, so a target within a count of an end band's
-mid-FINE frequency can fall on either side of this rule.
+These counts cannot choose between neighbours, whose middles near 5 GHz are only 110 MHz (ss) to
+165 MHz (ff) apart. So the prescaler moves to /4 and B is counted again over 128 REF cycles, where a
+count is 7.8125 MHz and the target is 32N, as in the frequency lock. If that count is above the
+target, B − 1 is counted next, otherwise B + 1, and we keep the band whose count is nearer the target
+(the lower band on a tie). Each count is within one count of f × 128 ns, so the nearer band is kept
+whenever the two distances differ by more than 15.6 MHz. Band 0 above the target and band 31 below it
+have no neighbour on that side and are kept after one fine count.
+
+For example, at tt and N = 20 bands 16 and 17 run at 4949 and 5087 MHz at FINE 256 (plant values from
+the DCO bench). The target counts 640, band 16 counts 633 and band 17 counts 651, so band 16 is kept
+and the loop settles about 33 codes (51 MHz at 1.53 MHz a code) below the middle of FINE.
+
+The prescaler counter's own domain is reset when the ratio changes, as it is on a state change,
+because the prescaler output can carry a short pulse at the switch. The two fine counts take about
+280 REF cycles (1.1 µs).
+
+The target is out of range, FAIL cause 2, when band 0 counts more than 4N or band 31 counts less. One
+coarse count is 62.5 MHz, so a target within a count of an end band's mid-FINE frequency can fall on
+either side of this rule.
 
 ### Frequency lock and K_dco
 
@@ -159,11 +174,32 @@ ALIGN holds the FDCC in reset for two REF cycles and releases it on a REF edge. 
 comes at a phase set by the FDCC's own latency, which the logic does not know. FINE is set 16 G codes
 below the FLL code (clamped at 0), so FB runs ahead of REF by 16 TDC stages every REF cycle, and the
 TDC words are watched for a rising edge in range: Q0 = 1 and Q47 = 0. A falling edge in range shows
-Q0 = 0 and Q47 = 1 and is not taken. On the first rising edge in range the loop filter is loaded with
-the FLL code and TRACK starts, with the first sample between about 17 and 32 ones, that is within
-8 codes of the set point. One FB period is at most 20 P stages, so the edge arrives within 65 cycles
-at P = 52. No FB edge within 64 cycles of the release is FAIL cause 5, and no edge in range within 256
-cycles is FAIL cause 8.
+Q0 = 0 and Q47 = 1 and is not taken.
+
+From the first rising edge in range, phase_align (rtl/phase_align.sv) lands the edge on the set point
+and measures the frequency error that the FLL left. The latency matters here. A sample shows where the
+edge was one REF cycle before the FINE code set from it can act, so each landing allows for the drift
+d of that cycle. A landing is one REF cycle of
+
+    FINE = C' + G (e − 24 + d)
+
+where e is the ones count of the sample, C' the new centre code and d in stages a cycle. While
+slewing, d is 15/16 of the slew, because the TDC window closes a few hundred ps after REF and part of
+each move already comes from the next code. After a landing FINE returns to the centre C and the ones
+count is followed for 8 cycles, then after a second landing for 16. A drift of D stages over M cycles
+is a frequency error of G D / M FINE codes, so the centre moves by that, C' = C + G D / M, and the
+landing uses d = D / M. After the second measurement the loop filter is loaded with C' as its preset
+and TRACK starts, with the first sample in TRACK on the set point. The preset stands in for a
+preloaded integrator, because the filter adds its base code and its integrator to FINE alike.
+
+The measurement resolves 1/16 of a stage a cycle and a FINE code is 1/G of a stage a cycle (0.1 to
+0.25), so the centre lands within about a code of the frequency that holds N × REF. The proportional
+path's standing error from the rest is about one TDC code at α = 36, and the integral path removes it.
+The first measurement is the short one because the FLL's residual, up to one count (7.8 MHz), can walk
+the edge by 1.6 stages a cycle at ff and N = 14, and the edge must stay in range. An edge that leaves
+the range during a measurement sends ALIGN back to slewing from the present centre. No FB edge within
+64 cycles of the release is FAIL cause 5, and ALIGN not done within 256 cycles is FAIL cause 8.
+ALIGN takes about 50 REF cycles.
 
 TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. If it does not lock
 within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
@@ -179,7 +215,7 @@ within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
 | 5 | no FB: fewer than 3 edges within 64 cycles of a DAC code change, or none within 64 cycles of the FDCC release | TRIM, ALIGN |
 | 6 | a window beyond the DAC's end, so no coarse code holds it | TRIM |
 | 7 | trim retry limit reached (3 attempts), or 8 disagreeing samples in one reading | TRIM |
-| 8 | no rising FB edge in the TDC range within 256 cycles | ALIGN |
+| 8 | ALIGN not done within 256 cycles: no rising FB edge in the TDC range, or none that stays there | ALIGN |
 | 9 | no lock within 512 cycles of TRACK, three times | TRACK |
 | 10 | lock lost once more than the re-acquisition limit allows | LOCKED |
 
@@ -189,7 +225,7 @@ within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
 |---|---|
 | START wait | 32 REF cycles |
 | Counter capture acknowledge | 24 REF cycles a capture |
-| Band search counts | 5, or 6 when every trial is too fast |
+| Band search counts | 5 at /8 (6 when every trial is too fast), then 2 at /4 (1 at band 0 or 31) |
 | Frequency lock counts | 3 |
 | K_dco count minimum (chord over 384 codes) | 24 |
 | FLL code range | 32 to 479 |
@@ -200,6 +236,7 @@ within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
 | Trim attempts | 3 |
 | FDCC reset in ALIGN | 2 REF cycles |
 | First FB edge after the release | 64 REF cycles |
+| ALIGN drift measurements | 8, then 16 REF cycles |
 | ALIGN | 256 REF cycles |
 | TRACK | 512 REF cycles, 3 attempts |
 | Re-acquisitions after a loss of lock | register 3, default 3 |
@@ -209,6 +246,12 @@ within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
 The bus writes on the REF rising edge while bus_write is high. Reads are registered: bus_read_data
 shows the register addressed before the last REF edge. Unused bits read 0 and writes to read-only
 registers are ignored.
+
+The register block leaves reset behind the two-flop reset synchroniser. A write is taken from the
+third REF rising edge after rst_n rises, and writes on the first two edges are lost. An edge that
+comes within a flop's setup time of the rise of rst_n may not count, so a master that does not know
+that timing waits for the fourth edge. A master in the REF domain whose own reset passes through a
+two-flop synchroniser from the same rst_n cannot write earlier than the third edge anyway.
 
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -265,8 +308,8 @@ t_inv / (T_dco K_dco T_ref):
 The three clocks are asynchronous to each other. The crossings are the capture register (read by REF
 only after the synchronised acknowledge), the Gray counter (two flops in REF), I_COUNT and K_COUNT
 (two flops in REF and the agreement rule) and rst_n (a two-flop synchroniser with asynchronous
-assertion). The prescaler domain is held in reset whenever the prescaler is off or a state changes,
-and the FB domain whenever rst_n is low.
+assertion). The prescaler domain is held in reset whenever the prescaler is off, a state changes or
+the prescaler ratio changes, and the FB domain whenever rst_n is low.
 
 In simulation rst_n must fall at the start, as an event: the FB and prescaler domains are reset
 asynchronously and see no clock edge while in reset.
@@ -280,16 +323,20 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold start to LOCKED at N = 20 (10 + 10) | 4.09 µs | pll_logic_tb |
-| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 0.80, 1.86, 0.46, 0.50, 0.08, 0.26 µs | pll_logic_tb |
-| Restart to LOCKED, N = 14, 17, 19 and 20 | 3.98 to 4.10 µs | pll_logic_tb |
-| G against the plant's own, all 12 lock cases | −2.5 % to +1.7 % | pll_logic_tb |
+| Cold start to LOCKED at N = 20 (10 + 10) | 5.28 µs | pll_logic_tb |
+| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 1.88, 1.86, 0.46, 0.50, 0.20, 0.26 µs | pll_logic_tb |
+| Restart to LOCKED, N = 14, 17, 19 and 20 | 5.16 to 5.33 µs | pll_logic_tb |
+| First TDC sample in TRACK against the set point, cold start | 0 codes | pll_logic_tb |
+| G against the plant's own, all 11 lock cases | −1.8 % to +1.5 % | pll_logic_tb |
+| Band kept across a band gap swept in 40 steps (bands 2 % apart) | nearer band in all 33 steps where the distances differ by more than 15.6 MHz | band_search_tb |
+| First sample in TRACK, 83 alignments with residuals up to ±1.6 stages a cycle and G off by ±3 % | 23.8 to 25.1 stages | align_tb |
+| Centre code against the code that runs at N × REF, the same alignments | −0.9 to +1.0 code | align_tb |
 | K_dco count against the local slope, straight period | −2.0 % to +0.7 % | calibration_tb |
 | FLL frequency error, five targets | within 4.1 MHz | calibration_tb |
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
-| Yosys generic cells after `synth`, pll_logic | 13254 | `make -C rtl lint` |
+| Yosys generic cells after `synth`, pll_logic | 14653 | `make -C rtl lint` |
 
 Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
 a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
@@ -301,11 +348,12 @@ frozen 16 codes off the set point (9) and two losses of lock with the limit at 2
 | Testbench | What it checks |
 |---|---|
 | counter_tb | counts at 250 MHz to 1.33 GHz over 32 and 128 cycles, a dead clock, a clock stopping in the window, recovery |
-| band_search_tb | every modulus against a table of band frequencies at two count phases, targets at and beyond both end bands |
+| band_search_tb | every modulus against a table of band frequencies at two phases of each count, a target swept across a gap between bands 2 % apart where the coarse search often keeps the band above, targets at and beyond both end bands |
+| align_tb | alignment against an FB edge moved by FINE, with FLL residuals up to ±1.6 stages a cycle, G off by ±3 %, the sample window early and late, G of 3 and of 15 (slewing code clamped at 0), an edge leaving the range during a measurement |
 | calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, K_dco of the wrong sign or too small, targets off the FINE range, too few whole runs, G beyond Q4.8 |
 | run_length_tb | hand-built words with bubbles, with no whole run, with several periods and uneven duty |
 | trim_tb | every split against a saturating FDCC model, windows at both ends of the DAC, IREF absent, garbled counts, a count that skips the target |
 | registers_tb | reset values, every refused write, the sticky refused bit, overrides, read-back |
 | divide_tb | known and random quotients, overflow |
-| pll_logic_tb | cold start and restarts at every N, writes during BAND and FLL, refused writes while locked, loss of lock by a TDC jump and by an FDCC miscount, every FAIL cause |
+| pll_logic_tb | cold start and restarts at every N, writes during BAND and FLL, refused writes while locked, loss of lock by a TDC jump and by an FDCC miscount, every FAIL cause, a write on the second REF edge after reset lost and one on the third taken |
 | pll_logic_reset_tb | unknown output bits from reset, through a cold start, restarts, a refused write and a FAIL |

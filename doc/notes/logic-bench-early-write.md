@@ -10,5 +10,6 @@ synchroniser still held the register block in reset there, so the write was lost
 
 ## Fix
 
-The bench waits four REF cycles after the reset release before it writes N and its split, and it
-reads register 0 back as a check of the case ("split written").
+The bench starts its write of N and its split one REF cycle after the reset release, so that it lands
+on the third REF edge after rst_n rises, the first at which the register block takes a write (Start-up
+logic, Registers). It reads register 0 back as a check of the case ("split written").
