@@ -7,8 +7,10 @@
 
 module loop_core #(
     parameter logic [11:0] G = 12'd2048,
-    parameter logic [7:0] ALPHA = 8'd36,
-    parameter logic [7:0] BETA = 8'd10,
+    parameter logic [7:0] ALPHA = gains::ALPHA,
+    parameter logic [7:0] BETA = gains::BETA,
+    parameter logic [1:0] ALPHA_SHIFT = gains::ALPHA_SHIFT,
+    parameter logic [1:0] BETA_SHIFT = gains::BETA_SHIFT,
     parameter logic [8:0] FINE_PRESET = 9'd256,
     parameter int SET_POINT = 24,
     parameter logic [7:0] LOCK_COUNT = 8'd64,
@@ -31,6 +33,7 @@ module loop_core #(
     logic signed [6:0] error;
     logic [8:0] fine;
     logic sat_high, sat_low, locked;
+    logic [7:0] alpha, beta;
 
     // Reset synchroniser
     always_ff @(posedge ref_clk or negedge reset_request_n)
@@ -38,6 +41,10 @@ module loop_core #(
             reset_sync <= 2'b00;
         else
             reset_sync <= {reset_sync[0], 1'b1};
+
+    // Acquisition gear until lock
+    assign alpha = locked ? ALPHA : gains::geared(ALPHA, ALPHA_SHIFT);
+    assign beta = locked ? BETA : gains::geared(BETA, BETA_SHIFT);
 
     loop_filter #(
         .SET_POINT(SET_POINT),
@@ -47,8 +54,8 @@ module loop_core #(
         .rst_n(rst_n),
         .q(q),
         .gain(G),
-        .alpha(ALPHA),
-        .beta(BETA),
+        .alpha(alpha),
+        .beta(beta),
         .preset(FINE_PRESET),
         .load(1'b0),
         .hold(1'b0),

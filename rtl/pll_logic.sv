@@ -59,6 +59,7 @@ module pll_logic (
     logic [4:0] modulus;
     logic [3:0] charge_split, discharge_split;
     logic [7:0] alpha, beta, lock_count;
+    logic [1:0] alpha_shift, beta_shift;
     logic [3:0] reacquire_limit;
     logic restart;
     logic band_override, fine_override, ichg_override, idis_override;
@@ -274,13 +275,18 @@ module pll_logic (
         .out_en(out_en)
     );
 
+    // Acquisition gear until lock
+    logic [7:0] alpha_used, beta_used;
+    assign alpha_used = detector_locked ? alpha : gains::geared(alpha, alpha_shift);
+    assign beta_used = detector_locked ? beta : gains::geared(beta, beta_shift);
+
     loop_filter filter (
         .ref_clk(ref_clk),
         .rst_n(reset_n),
         .q(q),
         .gain(gain),
-        .alpha(alpha),
-        .beta(beta),
+        .alpha(alpha_used),
+        .beta(beta_used),
         .preset(align_centre),
         .load(load),
         .hold(!tracking),
@@ -331,6 +337,8 @@ module pll_logic (
         .discharge_split(discharge_split),
         .alpha(alpha),
         .beta(beta),
+        .alpha_shift(alpha_shift),
+        .beta_shift(beta_shift),
         .lock_count(lock_count),
         .reacquire_limit(reacquire_limit),
         .restart(restart),

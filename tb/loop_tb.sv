@@ -80,11 +80,29 @@ module loop_tb;
         .G(12'd384),
         .ALPHA(8'd192),
         .BETA(8'd0),
+        .ALPHA_SHIFT(2'd0),
+        .BETA_SHIFT(2'd0),
         .FINE_PRESET(9'd300),
         .LOCK_COUNT(8'd4)
     ) core (
         .in(core_in),
         .out(core_out)
+    );
+
+    // The same core with half the proportional gain once locked, and twice that until then
+    wire [18:0] gear_out;
+
+    loop_core #(
+        .G(12'd384),
+        .ALPHA(8'd96),
+        .BETA(8'd0),
+        .ALPHA_SHIFT(2'd1),
+        .BETA_SHIFT(2'd0),
+        .FINE_PRESET(9'd300),
+        .LOCK_COUNT(8'd4)
+    ) gear_core (
+        .in(core_in),
+        .out(gear_out)
     );
 
     // A second core with the largest gains reaches both rails
@@ -93,7 +111,9 @@ module loop_tb;
     loop_core #(
         .G(12'd4095),
         .ALPHA(8'd255),
-        .BETA(8'd0)
+        .BETA(8'd0),
+        .ALPHA_SHIFT(2'd0),
+        .BETA_SHIFT(2'd0)
     ) rail_core (
         .in(core_in),
         .out(rail_out)
@@ -421,15 +441,20 @@ module loop_tb;
         check("core fine at first sample", core_out[8:0], 300);
         core_sample(29);
         check("core fine one cycle later", core_out[8:0], 306);
+        check("gear core fine before lock", gear_out[8:0], 306);
         check("core error field", $signed(core_out[15:9]), 5);
         check("core locked bit", core_out[18], 0);
         core_sample(19);
         check("core negative error field", core_out[15:9], 7'b1111011);
         check("core fine for e = -5", core_out[8:0], 294);
+        check("gear core fine for e = -5 before lock", gear_out[8:0], 294);
         for (int i = 1; i <= 4; i++) begin
             core_sample(26);
             check($sformatf("core lock bit, good sample %0d of 4", i), core_out[18], i == 4);
         end
+        core_sample(26);
+        check("core fine for e = 2", core_out[8:0], 302);
+        check("gear core fine for e = 2 after lock", gear_out[8:0], 301);
         core_sample(48);
         check("core lock lost on a jump", core_out[18], 0);
         check("core clip bits high", rail_out[17:16], 2'b10);

@@ -119,7 +119,7 @@ module registers_tb;
         read_register(4'd2, value);
         check("reset alpha and beta", value, 16'h0a24);
         read_register(4'd3, value);
-        check("reset LOCK_COUNT and re-acquisition limit", value, 16'h0340);
+        check("reset LOCK_COUNT, re-acquisition limit and gear shifts", value, 16'hd340);
         read_register(4'd1, value);
         check("reset control", value, 0);
         read_register(4'd8, value);

@@ -201,8 +201,14 @@ the range during a measurement sends ALIGN back to slewing from the present cent
 64 cycles of the release is FAIL cause 5, and ALIGN not done within 256 cycles is FAIL cause 8.
 ALIGN takes about 50 REF cycles.
 
-TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. If it does not lock
-within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
+TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. Until the detector
+declares lock the filter runs in an acquisition gear, with α and β shifted up by the shifts in register
+3 (×2 and ×8 by default, each held at 255), and from lock on it runs at the tracking pair. The tracking
+pair sets the loop's bandwidth and peaking. The gear lets the same loop pull in a start error that the
+tracking pair would take 50 REF cycles or more to settle, for example after a re-acquisition or from
+the preset codes of the closed-loop decks, which use the same gear through loop_core. The proportional
+step at the gear change is at most (αacq − α) G × 4 codes / 256, about 4 FINE codes at tt. If TRACK does
+not lock within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
 
 ## FAIL causes
 
@@ -257,8 +263,8 @@ two-flop synchroniser from the same rst_n cannot write earlier than the third ed
 |---|---|---|---|---|---|
 | 0 | modulus | [4:0] N, [8:5] i, [12:9] k | R/W | N 20, i 10, k 10 | Written together. Refused (old value kept, `refused` set) unless 7 ≤ i ≤ 10, 7 ≤ k ≤ 10 and i + k = N. An accepted write restarts from BAND with the output gated. |
 | 1 | control | [0] restart, [1] BAND override, [2] FINE override, [3] ICHG override, [4] IDIS override | R/W | 0 | Writing 1 to restart restarts the sequencer (reads 0). An override drives its output from registers 4 to 7 in every state. |
-| 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 36, β 10 | Proportional and integral gains of the loop filter |
-| 3 | lock | [7:0] LOCK_COUNT, [11:8] re-acquisition limit | R/W | 64, 3 | REF cycles with \|error\| ≤ 4 for lock, and the losses allowed before FAIL 10 |
+| 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 36, β 10 | Proportional and integral gains of the loop filter once locked (the tracking pair) |
+| 3 | lock | [7:0] LOCK_COUNT, [11:8] re-acquisition limit, [13:12] α shift, [15:14] β shift | R/W | 64, 3, 1, 3 | REF cycles with \|error\| ≤ 4 for lock, the losses allowed before FAIL 10, and the acquisition gear's left shifts of α and β until lock |
 | 4 | BAND value | [4:0] | R/W | 16 | BAND while overridden |
 | 5 | FINE value | [8:0] | R/W | 256 | FINE while overridden |
 | 6 | ICHG value | [12:0] | R/W | 0 | ICHG while overridden |
