@@ -15,7 +15,8 @@ FINE_TOP = 511
 KDCO_SPAN = 16
 KIT = ["TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 
-EN_DELAY = 20e-12
+RAMP = 50e-12
+EN_DELAY = 100e-12
 SKIP = 2
 CYCLES = 6
 STEPS_PER_CYCLE = 80
@@ -41,9 +42,10 @@ def deck(header, netlist, kit, band, fine, stop, step):
 .include {netlist}
 .include {kit}
 
-* DCO on its own supply for the power figure
-Vdco vdd_dco 0 {{vdd}}
-Vbench vdd_bench 0 {{vdd}}
+* DCO on its own supply for the power figure. The deck starts from rest with the supplies
+* ramped up, because the operating point need not converge over the temperature range.
+Vdco vdd_dco 0 PWL(0 0 {RAMP} {{vdd}})
+Vbench vdd_bench 0 PWL(0 0 {RAMP} {{vdd}})
 
 * codes from kit tie cells
 Xband_hi 0 vdd_bench band_hi TIEHIx1_ASAP7_75t_L
@@ -51,8 +53,8 @@ Xband_lo 0 vdd_bench band_lo TIELOx1_ASAP7_75t_L
 Xfine_hi 0 vdd_bench fine_hi TIEHIx1_ASAP7_75t_L
 Xfine_lo 0 vdd_bench fine_lo TIELOx1_ASAP7_75t_L
 
-* enable step through a kit inverter
-Ven en_b 0 PULSE({{vdd}} 0 {EN_DELAY} 10p 10p 1 2)
+* enable step through a kit inverter, after the supplies are up
+Ven en_b 0 PWL(0 0 {RAMP} {{vdd}} {EN_DELAY} {{vdd}} {EN_DELAY + 10e-12} 0)
 Xen 0 vdd_bench en_b en INVx1_ASAP7_75t_L
 
 Xdco en {_bits(band, 5, "band_hi", "band_lo")} {_bits(fine, 9, "fine_hi", "fine_lo")} ckl cko vdd_dco 0 dco
@@ -88,7 +90,7 @@ Cw_fine_hi fine_hi 0 {{cw}}
 Cw_fine_lo fine_lo 0 {{cw}}
 
 .option method=trap
-.tran {step:.4g} {stop:.12g} 0 {step:.4g}
+.tran {step:.4g} {stop:.12g} 0 {step:.4g} uic
 """
 
 
