@@ -59,7 +59,7 @@ module pll_logic (
     logic [4:0] modulus;
     logic [3:0] charge_split, discharge_split;
     logic [7:0] alpha, beta, lock_count;
-    logic [1:0] alpha_shift, beta_shift;
+    logic [2:0] alpha_shift, beta_shift;
     logic [3:0] reacquire_limit;
     logic restart;
     logic band_override, fine_override, ichg_override, idis_override;

@@ -30,8 +30,8 @@ module registers (
     output logic [3:0]  discharge_split,
     output logic [7:0]  alpha,
     output logic [7:0]  beta,
-    output logic [1:0]  alpha_shift,
-    output logic [1:0]  beta_shift,
+    output logic [2:0]  alpha_shift,
+    output logic [2:0]  beta_shift,
     output logic [7:0]  lock_count,
     output logic [3:0]  reacquire_limit,
     output logic        restart,
@@ -122,9 +122,9 @@ module registers (
                     end
                     LOCK: begin
                         lock_count <= bus_write_data[7:0];
-                        reacquire_limit <= bus_write_data[11:8];
-                        alpha_shift <= bus_write_data[13:12];
-                        beta_shift <= bus_write_data[15:14];
+                        reacquire_limit <= {2'b0, bus_write_data[9:8]};
+                        alpha_shift <= bus_write_data[12:10];
+                        beta_shift <= bus_write_data[15:13];
                     end
                     BAND_SET:
                         band_value <= bus_write_data[4:0];
@@ -148,7 +148,7 @@ module registers (
             MODULUS: selected = {3'b0, discharge_split, charge_split, modulus};
             CONTROL: selected = {11'b0, idis_override, ichg_override, fine_override, band_override, 1'b0};
             GAINS: selected = {beta, alpha};
-            LOCK: selected = {beta_shift, alpha_shift, reacquire_limit, lock_count};
+            LOCK: selected = {beta_shift, alpha_shift, reacquire_limit[1:0], lock_count};
             BAND_SET: selected = {11'b0, band_value};
             FINE_SET: selected = {7'b0, fine_value};
             ICHG_SET: selected = {3'b0, ichg_value};

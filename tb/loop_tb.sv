@@ -80,8 +80,8 @@ module loop_tb;
         .G(12'd384),
         .ALPHA(8'd192),
         .BETA(8'd0),
-        .ALPHA_SHIFT(2'd0),
-        .BETA_SHIFT(2'd0),
+        .ALPHA_SHIFT(3'd0),
+        .BETA_SHIFT(3'd0),
         .FINE_PRESET(9'd300),
         .LOCK_COUNT(8'd4)
     ) core (
@@ -96,8 +96,8 @@ module loop_tb;
         .G(12'd384),
         .ALPHA(8'd96),
         .BETA(8'd0),
-        .ALPHA_SHIFT(2'd1),
-        .BETA_SHIFT(2'd0),
+        .ALPHA_SHIFT(3'd1),
+        .BETA_SHIFT(3'd0),
         .FINE_PRESET(9'd300),
         .LOCK_COUNT(8'd4)
     ) gear_core (
@@ -112,8 +112,8 @@ module loop_tb;
         .G(12'd4095),
         .ALPHA(8'd255),
         .BETA(8'd0),
-        .ALPHA_SHIFT(2'd0),
-        .BETA_SHIFT(2'd0)
+        .ALPHA_SHIFT(3'd0),
+        .BETA_SHIFT(3'd0)
     ) rail_core (
         .in(core_in),
         .out(rail_out)

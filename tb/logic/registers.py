@@ -3,7 +3,7 @@
 REGISTERS = {
     "modulus": 0,
     "lock": 3,
-    "reacquire_limit_default": 3,
+    "lock_count_mask": 0xFF,
     "status": 8,
     "refused_bit": 10,
     "codes": 9,

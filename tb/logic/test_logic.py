@@ -312,7 +312,8 @@ async def case_lock_after_step(harness, case, outcome):
     await harness.start()
     await harness.reset()
     await harness.cycles(RESET_SYNC_CYCLES)
-    await harness.write(REGISTERS["lock"], case["lock_count"] | REGISTERS["reacquire_limit_default"] << 8)
+    lock = await harness.read(REGISTERS["lock"], REGISTERS["read_latency"])
+    await harness.write(REGISTERS["lock"], lock & ~REGISTERS["lock_count_mask"] | case["lock_count"])
     seen = {"step": None}
 
     def step(harness, record):

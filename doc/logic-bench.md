@@ -109,7 +109,7 @@ Icarus, in the logic bench run of this revision (`make logic`, about 80 s of CPU
 | Lock time, N = 20 (µs) | 5.25 | 5.28 | 5.31 |
 | First TDC code in TRACK (set point 24), N = 14, 17 (7 + 10), 17 (10 + 7), 20 | 24, 25, 24, 24 | 23, 24, 24, 24 | 24, 24, 24, 24 |
 | FINE after lock, N = 20 | 224 | 225 | 234 |
-| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 17 | 17 / 17 | 20 / 21 |
+| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 17 | 17 / 17 | 20 / 20 |
 
 The longest cold start, 5.36 µs, leaves 4.64 µs to the specification's 10 µs. The fine band counts
 take about 1.1 µs of it and ALIGN's drift measurements about 0.1 µs.
@@ -127,4 +127,4 @@ take about 1.1 µs of it and ALIGN's drift measurements about 0.1 µs.
 The step cases lock 16 REF cycles after the error is back within the lock tolerance of 4 codes, plus
 one cycle for the sequencer. At tt and ss the 0.15 T_dco step (4.3 and 3.2 stages) leaves the error
 within 4 codes or takes one cycle to get there. At ff the same step is 5.5 stages, and the
-proportional path at α = 36 takes 3 to 4 cycles to bring it inside, hence 20 and 21 cycles.
+proportional path in the acquisition gear takes 3 cycles to bring it inside, hence 20 cycles.

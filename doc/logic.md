@@ -194,7 +194,7 @@ preloaded integrator, because the filter adds its base code and its integrator t
 
 The measurement resolves 1/16 of a stage a cycle and a FINE code is 1/G of a stage a cycle (0.1 to
 0.25), so the centre lands within about a code of the frequency that holds N × REF. The proportional
-path's standing error from the rest is about one TDC code at α = 36, and the integral path removes it.
+path's standing error from the rest is about one TDC code in the acquisition gear, and the integral path removes it.
 The first measurement is the short one because the FLL's residual, up to one count (7.8 MHz), can walk
 the edge by 1.6 stages a cycle at ff and N = 14, and the edge must stay in range. An edge that leaves
 the range during a measurement sends ALIGN back to slewing from the present centre. No FB edge within
@@ -203,7 +203,7 @@ ALIGN takes about 50 REF cycles.
 
 TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. Until the detector
 declares lock the filter runs in an acquisition gear, with α and β shifted up by the shifts in register
-3 (×2 and ×8 by default, each held at 255), and from lock on it runs at the tracking pair. The tracking
+3 (×2 and ×16 by default, each held at 255), and from lock on it runs at the tracking pair. The tracking
 pair sets the loop's bandwidth and peaking. The gear lets the same loop pull in a start error that the
 tracking pair would take 50 REF cycles or more to settle, for example after a re-acquisition or from
 the preset codes of the closed-loop decks, which use the same gear through loop_core. The proportional
@@ -263,8 +263,8 @@ two-flop synchroniser from the same rst_n cannot write earlier than the third ed
 |---|---|---|---|---|---|
 | 0 | modulus | [4:0] N, [8:5] i, [12:9] k | R/W | N 20, i 10, k 10 | Written together. Refused (old value kept, `refused` set) unless 7 ≤ i ≤ 10, 7 ≤ k ≤ 10 and i + k = N. An accepted write restarts from BAND with the output gated. |
 | 1 | control | [0] restart, [1] BAND override, [2] FINE override, [3] ICHG override, [4] IDIS override | R/W | 0 | Writing 1 to restart restarts the sequencer (reads 0). An override drives its output from registers 4 to 7 in every state. |
-| 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 36, β 10 | Proportional and integral gains of the loop filter once locked (the tracking pair) |
-| 3 | lock | [7:0] LOCK_COUNT, [11:8] re-acquisition limit, [13:12] α shift, [15:14] β shift | R/W | 64, 3, 1, 3 | REF cycles with \|error\| ≤ 4 for lock, the losses allowed before FAIL 10, and the acquisition gear's left shifts of α and β until lock |
+| 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 37, β 12 | Proportional and integral gains of the loop filter once locked (the tracking pair) |
+| 3 | lock | [7:0] LOCK_COUNT, [9:8] re-acquisition limit, [12:10] α shift, [15:13] β shift | R/W | 64, 3, 1, 4 | REF cycles with \|error\| ≤ 4 for lock, the losses allowed before FAIL 10, and the acquisition gear's left shifts of α and β until lock |
 | 4 | BAND value | [4:0] | R/W | 16 | BAND while overridden |
 | 5 | FINE value | [8:0] | R/W | 256 | FINE while overridden |
 | 6 | ICHG value | [12:0] | R/W | 0 | ICHG while overridden |
