@@ -5,7 +5,8 @@ The plan was read against the specification before any circuit was drawn, by rev
 concrete cases by hand and reported only faults they could show. A second reading added two more
 cases (S1 and S2). Each finding below was fixed in the plan or in the design. The last column names
 the test or run that covers it, and says where that test belongs to a part that is not built yet;
-those items stay on the pending list (signoff/pending) until they are.
+those items stay on the pending list (signoff/pending) until they are. The same reading of the first
+loop on transistors gave R11 to R17, in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +55,9 @@ those items stay on the pending list (signoff/pending) until they are.
      - 48 stages (264 ps at ff). Snapshots are taken 8 FINE codes away from the FLL code so the phase
        walks about three periods, only whole runs are averaged, and fewer than 8 of either polarity
        is a FAIL.
-     - TDC bench (span at every corner, snapshot with SEL = 1). The N = 14 and 20 snapshot test at ff
-       and the logic case with zero FLL residual belong to the band search, pending.
+     - TDC bench (span at every corner). Logic bench case ``zero_residual_ff_14`` (the DCO exactly
+       at 14 x REF at the FLL code at ff, G within 5 % and T_dco / t_inv within 2 % of the plant's).
+       The transistor snapshot test at ff for N = 14 and 20 is pending.
    * - R5
      - A binary band search at mid FINE keeps the band whose middle lies below the target, up to 0.75
        of a fine range away, so a third of targets rail FINE and restart forever. Even the nearer
@@ -64,8 +66,9 @@ those items stay on the pending list (signoff/pending) until they are.
      - Count the neighbouring band too and keep the nearer. With 50 % overlap the locked code sits in
        the middle half of FINE. The datasheet states the drift that lock survives, and beyond it the
        loop re-acquires with the output gated.
-     - Logic bench sweep of the target across a band gap, and a model run with supply and temperature
-       drift after lock. Both pending (band search and model not built).
+     - Logic bench cases ``band_gap_1`` to ``band_gap_16`` (the nearer band kept to 15.6 MHz, FINE in
+       the middle half at every step). The model run with supply and temperature drift after lock is
+       pending.
    * - R6
      - A 0.3 T_dco step with a damping near 1.2 needs about 40 cycles to settle, and a 64-cycle lock
        count asserts near cycle 70, so the 40-cycle transistor loop could never report lock and left
@@ -74,8 +77,9 @@ those items stay on the pending list (signoff/pending) until they are.
      - LOCK_COUNT is a register (default 64, 16 in the loop deck), the step is 0.15 T_dco, lock means
        the RTL lock output high by cycle 40 and held, N cycles in every FB period and the last error
        within 2 codes. The spur is taken from cycles 24 to 40.
-     - Loop bench: prints the lock cycle with ``locked``. The model runs at 5.6 and 6.8 MHz bandwidth
-       and the logic case requiring lock by cycle 24 are pending.
+     - Loop bench at tt, ss and ff (rows ``lock_typical`` and ``lock_corners``). Logic bench cases
+       ``lock_after_step_*`` (LOCKED within 24 REF cycles of a 0.15 T_dco step, both directions,
+       every corner). The model runs at 5.6 and 10.4 MHz of bandwidth are pending.
    * - R7
      - Kit flip-flops as TDC samplers bring their extracted parasitics (about 7,000 nodes) and cost
        40 to 55 CPU minutes a corner. Replaying the trim search on transistors in CI would need about
@@ -91,8 +95,9 @@ those items stay on the pending list (signoff/pending) until they are.
      - medium
      - The FDCC's gated step counter reports the length of each phase, so ICHG and IDIS are trimmed
        against their own targets at the same time, in about 14 readings.
-     - FDCC bench reads I_COUNT and K_COUNT. The logic case with IDIS in the wrong window and the model
-       cold start belong to the trim logic and the model, pending.
+     - FDCC bench reads I_COUNT and K_COUNT. Logic bench case ``wrong_window`` (locked at 8 + 9 at ss,
+       then 7 + 10 written: every phase 7 and 10 after re-lock) and the cold-start cases at every split.
+       The model's cold start is pending.
    * - R9
      - No count had a timeout (with IREF absent FB never toggles and TRIM hangs), the window retry had
        no limit, a one-period count jump needs a counter that is off after start-up, and writing
@@ -101,8 +106,9 @@ those items stay on the pending list (signoff/pending) until they are.
      - Every count has a timeout and every retry a limit, ending in FAIL with a cause. Loss of lock
        on a TDC jump of over half a DCO period. N and its split are written together and refused
        unless 7 <= i, k <= 10 and i + k = N.
-     - The loop filter's lock detector has the TDC jump cause (RTL testbench). The sequencer and
-       register cases are pending.
+     - Logic bench cases ``iref_absent`` (FAIL 5), ``window_beyond_dac_*`` (FAIL 6),
+       ``refused_n_alone`` and ``refused_split_6_8``, ``tdc_jump`` and ``fdcc_miscount`` (output gated,
+       re-acquired). Every FAIL cause is reached in the RTL testbench of the whole logic.
    * - R10
      - Small budget errors (fine-DAC jitter 0.9 ps, TDC 1.0 ps, total 1.8 ps; a +-1-code cycle is
        -40 dBc; the spine takes about 4.1 mW), and RST emptying C1 into an undefined phase made the
@@ -110,8 +116,10 @@ those items stay on the pending list (signoff/pending) until they are.
      - low
      - Budgets corrected. RST leaves the FDCC at the start of a charge phase, so the first period is
        a normal one.
-     - FDCC bench prints the first period after RST; the loop bench's transistor run counts it.
-       The noise budget by source belongs to the model, pending.
+     - FDCC bench prints the first period after RST, and the loop bench's transistor run counts CK
+       cycles from the RST release. The logic bench checks the first TDC word in TRACK (within 2 codes
+       of the set point) and the first phases after ALIGN. The noise budget by source is pending
+       (model).
    * - S1
      - Counting CKL/4 over 128 REF cycles resolves 7.8 MHz, so the FLL code can be nearly 7.8 MHz off.
        At N = 14 an 8-code offset is only 6.6 MHz, so the DCO can sit exactly at 14 x REF during the
@@ -121,7 +129,8 @@ those items stay on the pending list (signoff/pending) until they are.
      - The band search must place the TDCNORM offset from the measured K_dco at 20 MHz or more, so at
        least 12 MHz (three periods over the snapshots) remains after the worst FLL error, and the logic
        bench needs a case with that error.
-     - Band search not built yet, pending.
+     - The TDCNORM offset is 21 MHz from the measured K_dco (RTL testbench of the calibration), and
+       logic bench case ``zero_residual_ff_14`` covers the worst residual.
    * - S2
      - With a 6 : 1 DAC, trim meets phases far longer than 15 cycles. A wrapping 4-bit count reads a
        23-cycle phase as 7, its neighbours as 8 and 6, so trim finds believable edges and centres on
@@ -130,4 +139,77 @@ those items stay on the pending list (signoff/pending) until they are.
      - Both phase counters in the FDCC saturate at 15 until the phase ends. The model and the trim
        logic must assume the same.
      - FDCC bench prints ``saturated_count`` at the lowest useful ICHG code, held to 15 at every
-       corner by the row ``fdcc_count_saturates``. The model and trim parts are pending.
+       corner by the row ``fdcc_count_saturates``. The plant model saturates both counts
+       (tests/test_plant.py), and the trim testbench runs against a count that saturates at 15.
+
+Review of the first loop
+========================
+
+The first closed loop on transistors was read from its netlists, benches and sign-off configuration,
+again by hand calculation, and each finding was checked against the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The lock figure could not fail. The settling run started on the set point, and the 0.15 T_dco
+       step (4.3 codes at tt, 3.2 at ss) stayed inside the lock tolerance of 4, so lock asserted at
+       cycle 17 whatever the loop did. Only the 40th error was checked, the divider was an ideal /20
+       with a fixed delay, and K_dco entered as its magnitude.
+     - high
+     - The settling run starts 15 TDC codes off the set point with FINE about 17 codes from the lock
+       code, the sign alternating by corner. Lock must be earned, and ``locked`` needs the error within
+       2 codes over the last 8 cycles. The divider takes N, its split and its CK-to-FB delays from the
+       FDCC trim at the corner, and K_dco keeps its sign. With the tracking gains the loop cannot pull
+       such a start in within 40 cycles, so the loop filter runs an acquisition gear until lock.
+     - Loop bench at tt, ss and ff (``lock_corners``). Unit tests of the lock decision, the sign
+       check and the count from the RST release (tests/test_loop.py, tests/test_measure.py). The
+       tracking gains alone were run as the case that must fail (doc/notes/loop-acquisition.md).
+   * - R12
+     - FDCC DAC devices in weak inversion as single binary instances: with 20 mV sigma a weight moves
+       30 to 40 %, the fine step can reverse and a narrow window can hold no code near its centre.
+     - high
+     - DACs redesigned for matching from repeated unit instances.
+     - Not built yet: the DAC redesign and the divider bench with its seeds are pending.
+   * - R13
+     - The FDCC trim was one probe and a straight-line step, the margin was extrapolated from one
+       staircase, and the window drifts about 3 % for 12 mV of supply after trim.
+     - high
+     - The logic trims from the measured count edges (coarse code, both fine edges, centre). The
+       divider bench trims the same way and counts at 0.97, 1.00 and 1.03 IREF, with a drift run.
+     - The trim logic is covered by the RTL trim testbench and the logic bench. The divider bench
+       and the drift run are pending.
+   * - R14
+     - Fine DAC single steps at the carries reach 2.5 MHz (tt) and 3.1 MHz (ss) where the loop sits,
+       about -36 dBc for a one-code limit cycle.
+     - high
+     - Single-code steps of at most 2 MHz with no reversal over the middle half, measured code by
+       code, and the spur run on the worst carry.
+     - Pending (DCO fine DAC and the spur run).
+   * - R15
+     - The TDC's sampling window is delayed 388 to 679 ps after REF by four slow inverters, which is
+       jitter and supply sensitivity in the reference path outside the budget.
+     - medium
+     - The TDC bench measures the window's jitter and supply sensitivity, and the model carries them.
+     - Pending (TDC bench figures and the model).
+   * - R16
+     - The prescaler bench was not in the sign-off, so the /4 and /8 counts the band search needs were
+       never checked at a corner.
+     - medium
+     - The prescaler bench joined the sign-off, driven by the DCO at both ends of its range.
+     - Rows ``prescaler_div4``, ``prescaler_div8``, ``prescaler_idle`` and
+       ``prescaler_top_frequency`` at tt, ss and ff.
+   * - R17
+     - The transistor run counted DCO cycles from the first FB rising edge, so the first period after
+       RST was never checked in the loop, and the step counter was off in the loop's power figure.
+     - low
+     - The transistor run counts from the RST release and checks every period's split. The step
+       counter runs only in TRIM, so the locked loop's power is right with it off. Each loop figure
+       names its run.
+     - Loop bench figures ``first_period_cycles``, ``count_errors`` and ``split_errors``.
