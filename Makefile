@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl lint test unit rtl-test reset-test signoff loop loop-full swaps clean
+.PHONY: all rtl lint test unit rtl-test reset-test signoff loop loop-splits swaps clean FORCE
 
 all: rtl
 
@@ -29,9 +29,31 @@ signoff: rtl
 
 check: test signoff
 
-# closed loop at one corner, printing its figures
+# closed loop at one corner and modulus, printing its figures
+MODULUS ?= 20
+SPLIT ?= 10 10
 loop: rtl
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --modulus $(MODULUS) --split $(SPLIT)
+
+# every modulus end and both 17 splits at every corner, outside CI; run with make -j5
+SPLITS_DIR ?= build/loop-splits
+SPLIT_CASES := 14-7-7 17-7-10 17-10-7 20-10-10
+SPLIT_LOGS := $(foreach corner,tt ss ff,$(foreach case,$(SPLIT_CASES),$(SPLITS_DIR)/$(corner)-$(case).log))
+
+loop-splits: $(SPLIT_LOGS)
+	@failed=0; for log in $(SPLIT_LOGS); do \
+		printf '%s:' "$$(basename $$log .log)"; \
+		for name in locked start_error_codes lock_cycle lock_asserted_cycle last_error_codes settle_count_errors \
+			count_errors split_errors first_period_cycles correction_sign_ok power_mw total_cpu_min; do \
+			printf ' %s %s' "$$name" "$$(sed -n "s/^$$name = //p" $$log)"; done; \
+		grep -q '^locked = 1$$' $$log || { failed=1; printf ' (%s)' "$$(grep -m 1 'stopped' $$log || tail -n 1 $$log)"; }; \
+		echo; done; \
+	exit $$failed
+
+$(SPLITS_DIR)/%.log: FORCE rtl
+	@mkdir -p $(SPLITS_DIR)/$*
+	@set -- $(subst -, ,$*); SIGNOFF_CORNER=$$1 SIGNOFF_DIR=$(abspath $(SPLITS_DIR))/$* \
+		$(PYTHON) benches/loop.py --modulus $$2 --split $$3 $$4 > $@ 2>&1 || echo "loop bench exit $$?" >> $@
 
 # block-swap runs, recorded outside CI
 swaps: rtl

@@ -122,6 +122,20 @@ def _periods(result, vdd):
     }
 
 
+def fb_delays(result, vdd):
+    """Median delay from the launching CK rising edge to FB rising and to FB falling, after the reset release."""
+    start, rises, falls, ck = phases(result, vdd)
+    t = result.data["time"]
+    delays = []
+    for edge in ("rise", "fall"):
+        times = measure.crossings(t, result.data["v(fb)"], vdd / 2, edge, ck[start])
+        launch = numpy.searchsorted(ck, times) - 1
+        if len(times) == 0 or numpy.any(launch < 0):
+            raise measure.MeasureError(f"no FB {edge} after a CK edge to time")
+        delays.append(float(numpy.median(times - ck[launch])))
+    return tuple(delays)
+
+
 def staircase(result, vdd, pair=1):
     """Ramp travel after each packet of one charge and discharge phase, sampled at the deadline of each CK edge.
 
@@ -246,8 +260,10 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None):
     counted = _periods(check, vdd)
     stairs = staircase(check, vdd)
     charge, discharge = windows(stairs, trip_low, i, k)
+    rise_delay, fall_delay = fb_delays(check, vdd)
     return {"ichg": ichg, "idis": idis, "charge_pct": margins(charge), "discharge_pct": margins(discharge),
-            "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low}
+            "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low,
+            "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay}
 
 
 def main():

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop at N = 20 (5.0 GHz): block presets, the settling run and the transistor run."""
+"""Closed loop at N x 250 MHz: block presets, the settling run and the transistor run."""
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +14,9 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = ngrun.ROOT
-N, I_SPLIT, K_SPLIT = 20, 10, 10
+MODULUS, SPLIT = 20, (10, 10)
 F_REF = 250e6
 T_REF = 1 / F_REF
-F_TARGET = N * F_REF
 STEP_UI = 0.15
 STEP_CYCLE = 3
 CYCLES = 40
@@ -24,12 +24,28 @@ TRANSISTOR_CYCLES = 10
 SET_POINT = 24
 LOCK_COUNT = 16
 LOCK_TOLERANCE = 4
-ALPHA, BETA = 37, 12
+SETTLE_TOLERANCE = 2
+SETTLE_TAIL = 8
+# The tracking pair (37, 12) gives 8.5 MHz, which pulls a 17-code FINE error in over about 50 REF
+# cycles. The closed-loop runs use the acquisition pair, 32 MHz with 2.3 dB of peaking.
+ALPHA, BETA = 88, 112
+START_CODES = 15
+FINE_OFFSET = 17
+# The start error and the FINE preset take the same sign, which first winds the integrator the
+# wrong way, the slower case. The sign alternates by corner.
+START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 SPINE = "Rspine clkout spine_far {40*rscale}\nCspine_near clkout 0 {0.5p*cscale}\nCspine_far spine_far 0 {0.5p*cscale}\n"
 # The latches and flip-flops have no unique operating point at ff and -40 C, so every deck starts
 # from rest (uic) with its supplies ramped up over the first 50 ps.
 SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
+MODEL_OFF = 1.0
+MODEL_CK_FIRST = 0.3e-9
+# RST in the transistor run: the probe releases it early, the run itself once the DCO has settled,
+# timed so the RST pin falls with a CK falling edge
+PROBE_RELEASE, RELEASE_AFTER, RELEASE_LEAD = 0.6e-9, 1.0e-9, 15e-12
+# FINE leaves the core a kit flip-flop's clock-to-output after REF, part of it inside the wrapper
+CORE_DELAY, OUTPUT_DELAY = 45e-12, 20e-12
 
 
 class BenchError(RuntimeError):
@@ -38,14 +54,17 @@ class BenchError(RuntimeError):
 
 # logic for the decks
 
-def compile_core(folder, setup, behavioural_tdc=0, fb_first=1e-9):
+def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
     """Icarus build of the loop core inside its bench wrapper, with this run's registers and fitted models."""
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"G": setup["gain"], "ALPHA": ALPHA, "BETA": BETA, "FINE_PRESET": setup["fine"], "SET_POINT": SET_POINT,
-              "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOLERANCE, "HALF_PERIOD": setup["half_period"],
-              "BEHAVIOURAL_TDC": behavioural_tdc, "T_INV": f"{setup['t_inv'] * 1e12:.4f}",
-              "LATENCY": f"{setup.get('latency', 0.0) * 1e12:.4f}", "F_PRESET": f"{setup['f_preset']:.6e}",
-              "KDCO": f"{setup['kdco']:.6e}", "FB_FIRST": f"{fb_first * 1e12:.3f}"}
+    values = {"G": setup["gain"], "ALPHA": setup["alpha"], "BETA": setup["beta"], "FINE_PRESET": preset,
+              "SET_POINT": SET_POINT, "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOLERANCE,
+              "HALF_PERIOD": setup["half_period"], "BEHAVIOURAL_TDC": behavioural_tdc,
+              "T_INV": f"{setup['t_inv'] * 1e12:.4f}", "LATENCY": f"{setup.get('latency', 0.0) * 1e12:.4f}",
+              "F_CENTRE": f"{setup['f_centre']:.6e}", "KDCO": f"{setup['kdco']:.6e}", "FINE_CENTRE": setup["fine"],
+              "I_SPLIT": setup["split"][0], "K_SPLIT": setup["split"][1], "CK_FIRST": f"{ck_first * 1e12:.3f}",
+              "T_RISE": f"{setup['model_rise'] * 1e12:.3f}", "T_FALL": f"{setup['model_fall'] * 1e12:.3f}",
+              "OUTPUT_DELAY": f"{OUTPUT_DELAY * 1e12:.3f}"}
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += sorted(str(path) for path in (ROOT / "benches/behavioural").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", "loop_monitor", "-o", str(folder / "loopcore.vvp")]
@@ -57,12 +76,23 @@ def compile_core(folder, setup, behavioural_tdc=0, fb_first=1e-9):
 
 
 def gain_code(t_inv, f_dco, kdco):
-    """G = t_inv / (T_dco K_dco T_ref) in FINE codes per TDC code, as Q4.8."""
-    gain = t_inv * f_dco / (kdco * T_REF)
+    """G = t_inv / (T_dco |K_dco| T_ref) in FINE codes per TDC code, as Q4.8, for a DCO that slows as FINE rises."""
+    if not kdco < 0:
+        raise BenchError(f"K_dco is {kdco / 1e6:+.3f} MHz a code, but the loop filter raises FINE to slow the DCO, "
+                         "so it needs a negative K_dco")
+    gain = t_inv * f_dco / (-kdco * T_REF)
     code = int(round(gain * 256))
     if not 0 < code < 4096:
         raise BenchError(f"loop gain G = {gain:.3f} does not fit Q4.8")
     return code
+
+
+def start_preset(lock_code, sign, offset=FINE_OFFSET):
+    """FINE preset for the settling run, offset codes from the lock code on the side of sign."""
+    preset = int(round(lock_code + sign * offset))
+    if abs(preset - lock_code) < offset - 1 or not 32 <= preset <= 479:
+        raise BenchError(f"FINE preset {preset} for a lock code of {lock_code:.1f} is too near the lock code or a rail")
+    return preset
 
 
 def cosim_lines(vdd, q_nodes, fine_nodes):
@@ -70,7 +100,7 @@ def cosim_lines(vdd, q_nodes, fine_nodes):
     half = f"{0.5 * vdd:.4f}"
     lines = [f".model bridge_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise=15p t_fall=15p",
-             ".model loopcore d_cosim simulation=\"ivlng\" sim_args=[\"loopcore.vvp\"] delay=45p"]
+             f".model loopcore d_cosim simulation=\"ivlng\" sim_args=[\"loopcore.vvp\"] delay={(CORE_DELAY - OUTPUT_DELAY) * 1e12:.1f}p"]
     analog_in = ["reset_n", "ref"] + list(q_nodes)
     digital_in = ["d_" + name for name in ["reset_n", "ref"] + [f"q{bit}" for bit in range(47, -1, -1)]]
     lines.append(f"abridge_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] bridge_in")
@@ -135,19 +165,27 @@ def read_log(folder):
     return records
 
 
-def loop_figures(records, first_edge, counts):
-    """Lock decision over the 40 REF cycles that start at the first REF edge."""
-    cycles = [record for record in records if record["time"] > first_edge]
-    for record in cycles:
+def cycle_records(records, first_edge, cycles):
+    """The first cycles records after the first REF edge, each with its TDC error decoded from the word."""
+    window = [record for record in records if record["time"] > first_edge][:cycles]
+    if len(window) < cycles:
+        raise BenchError(f"only {len(window)} REF cycles were logged, {cycles} needed")
+    for record in window:
         if record["q"] is None:
             raise BenchError(f"the TDC word at {record['time']:.4g} s is unknown")
         record["decoded"] = measure.thermometer(record["q"]) - SET_POINT
-    locked_samples = [record["locked"] for record in cycles[:CYCLES]]
-    last = cycles[CYCLES - 1] if len(cycles) >= CYCLES else None
-    if last is None:
-        raise BenchError(f"only {len(cycles)} REF cycles were logged, {CYCLES} needed")
-    locked, lock_cycle = measure.lock_decision(locked_samples, counts, N, last["decoded"], CYCLES, 2)
-    return locked, lock_cycle, last["decoded"], cycles
+    return window
+
+
+def loop_figures(records, first_edge):
+    """Lock decision over the 40 REF cycles that start at the first REF edge, and whether every lock was earned."""
+    cycles = cycle_records(records, first_edge, CYCLES)
+    locked = [record["locked"] for record in cycles]
+    errors = [record["decoded"] for record in cycles]
+    decision, settled, asserted = measure.lock_decision(locked, errors, CYCLES, SETTLE_TOLERANCE, SETTLE_TAIL)
+    earned = measure.lock_earned(locked, errors, LOCK_COUNT, LOCK_TOLERANCE)
+    return {"locked": int(decision and earned), "lock_cycle": settled, "asserted": asserted, "earned": earned,
+            "last_error": errors[-1], "errors": errors, "fine": [record["fine"] for record in cycles]}
 
 
 def fine_loads():
@@ -155,25 +193,33 @@ def fine_loads():
     return [f"Cfine{bit} fine_pin{bit} 0 {{2f*cscale}}" for bit in range(9)]
 
 
-def settling_deck(setup, folder, mode, ref_first, stop, cycles=CYCLES):
+def step_cap(t_inv, f_dco=None):
+    """Time step cap of the loop decks, which follows the stage delay of the corner.
+
+    At ff and -40 C a 5 ps cap lets the TDC latches close inside one step, and ngspice stops with a
+    time step too small, while 0.45 t_inv (2.5 ps there) runs through. A deck with the transistor
+    DCO also keeps the DCO bench's 80 steps a cycle."""
+    cap = min(5e-12, 0.45 * t_inv)
+    return cap if f_dco is None else min(cap, 1 / (80 * f_dco))
+
+
+def settling_deck(setup, mode, ref_first, stop, cycles=CYCLES):
     """Behavioural DCO and divider fitted at the corner; the TDC is transistors, or behavioural in mode 'model'."""
     vdd = setup["vdd"]
     fine_nodes = [f"fine_pin{bit}" for bit in range(8, -1, -1)]
     q_nodes = ["0"] * 48 if mode == "model" else [f"q{bit}" for bit in range(47, -1, -1)]
     lines = [f"arkclockdiv settling run ({mode})", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {setup['kit']}", *SUPPLIES,
-             ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd),
+             f".include {setup['kit']}", *SUPPLIES, ref_path(ref_edges(ref_first, 0.0, cycles + 1), vdd),
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})", cosim_lines(vdd, q_nodes, fine_nodes),
-             "* FINE drives the DCO's own load, the switch gates of its capacitor DAC", *fine_loads()]
+             "* FINE drives the DCO's own load, the switch gates of its capacitor DAC", *fine_loads(),
+             "xfbdrive1 0 vdd a_fb_model fb_bar INVx1_ASAP7_75t_L", "xfbdrive2 0 vdd fb_bar fb INVx2_ASAP7_75t_L"]
     if mode != "model":
-        lines += ["xfbdrive1 0 vdd a_fb_model fb_bar INVx1_ASAP7_75t_L", "xfbdrive2 0 vdd fb_bar fb INVx2_ASAP7_75t_L",
-                  tie("tie_sel", "sel", 0), tie("tie_ckl", "ckl", 0),
-                  f"xtdc fb ckl sel ref {' '.join(q_nodes)} vdd 0 tdc"]
-    lines.append(f".tran 2p {stop:.6e} 0 5p uic")
+        lines += [tie("tie_sel", "sel", 0), tie("tie_ckl", "ckl", 0), f"xtdc fb ckl sel ref {' '.join(q_nodes)} vdd 0 tdc"]
+    lines.append(f".tran 2p {stop:.6e} 0 {step_cap(setup['t_inv']) * 1e12:.2f}p uic")
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transistor"):
+def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor"):
     """Every block as transistors at the corner's presets (or all but a behavioural DCO); the loop filter is the RTL."""
     vdd = setup["vdd"]
     fine_nodes = [f"fine_pin{bit}" for bit in range(8, -1, -1)]
@@ -182,9 +228,10 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
     idis_nodes = [f"idis{bit}" for bit in range(12, -1, -1)]
     q_nodes = [f"q{bit}" for bit in range(47, -1, -1)]
     counts = [f"i_count{bit}" for bit in range(3, -1, -1)] + [f"k_count{bit}" for bit in range(3, -1, -1)]
+    step = STEP_UI / setup["f_target"]
     lines = ["arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
              f".include {setup['kit']}", *SUPPLIES,
-             ref_path(ref_edges(ref_first, STEP_UI / F_TARGET, cycles + 1), vdd) if ref_first else "Vrefsource ref 0 0",
+             ref_path(ref_edges(ref_first, step, cycles + 1), vdd) if ref_first else "Vrefsource ref 0 0",
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})",
              "* enable and divider reset, as the sequencer's outputs through kit inverters",
              f"Venable enable_bar 0 PWL(0 0 50p {vdd} 120p {vdd} 140p 0)", "xenable 0 vdd enable_bar en INVx1_ASAP7_75t_L",
@@ -196,7 +243,7 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
              tie("tie_div8", "div8", 0), tie("tie_out", "out_en", 1),
              "Iref vddb iref {10u/rscale}",
              "* blocks",
-             dco_lines(setup, dco, band_nodes, fine_nodes),
+             dco_lines(dco, band_nodes, fine_nodes),
              f"xfdcc ckl rst {' '.join(ichg_nodes)} {' '.join(idis_nodes)} iref cnt_en fb {' '.join(counts)} vdd 0 fdcc",
              f"xtdc fb ckl sel ref {' '.join(q_nodes)} vdd 0 tdc",
              "xprescaler ckl prescale_en div8 prescaled vdd 0 prescaler",
@@ -204,11 +251,11 @@ def transistor_deck(setup, folder, ref_first, stop, cycles, release, dco="transi
              "* the logic's inputs load the counts and the prescaler",
              *[f"xload_{node} 0 vdd {node} {node}_bar INVx1_ASAP7_75t_L" for node in counts + ["prescaled"]],
              cosim_lines(vdd, q_nodes, fine_nodes),
-             f".tran 1p {stop:.6e} 0 2p uic"]
+             f".tran 1p {stop:.6e} 0 {step_cap(setup['t_inv'], setup['f_target']) * 1e12:.2f}p uic"]
     return "\n".join(lines) + "\n"
 
 
-def dco_lines(setup, dco, band_nodes, fine_nodes):
+def dco_lines(dco, band_nodes, fine_nodes):
     if dco == "transistor":
         return f"xdco en {' '.join(band_nodes)} {' '.join(fine_nodes)} ckl cko vdd 0 dco"
     # behavioural oscillator fitted at the corner, from the cosimulation, buffered as the DCO's taps
@@ -217,25 +264,37 @@ def dco_lines(setup, dco, band_nodes, fine_nodes):
                       "xcko1 0 vdd a_ck_model cko_bar INVx1_ASAP7_75t_L", "xcko2 0 vdd cko_bar cko INVx2_ASAP7_75t_L"])
 
 
-def corner_setup(folder):
-    """Presets from the block benches at this corner: BAND and FINE for 5 GHz, K_dco, the FDCC trim and t_inv."""
+def corner_setup(folder, modulus=MODULUS, split=SPLIT, alpha=ALPHA, beta=BETA):
+    """Presets from the block benches at this corner and modulus: BAND, the lock code and K_dco, the FDCC trim
+    at the split with its CK-to-FB delays, and t_inv."""
     import dco
     import fdcc
     import tdc
 
+    before = os.times()
     corner = ngrun.corner_name()
     header, netlist = ngrun.corner_files(corner, folder)
     for block in ("dco", "fdcc", "tdc"):
         (folder / block).mkdir(parents=True, exist_ok=True)
+    f_target = modulus * F_REF
     setup = {"corner": corner, "vdd": ngrun.corner_vdd(), "header": header, "netlist": netlist,
-             "kit": ngrun.kit_cells(KIT, folder)}
-    band, fine, f_preset, kdco = dco.preset(header, netlist, folder / "dco", F_TARGET)
-    setup.update(band=band, fine=int(fine), f_preset=f_preset, kdco=abs(kdco))
-    trim = fdcc.trim(header, netlist, folder / "fdcc", F_TARGET, I_SPLIT, K_SPLIT)
-    setup.update(ichg=trim["ichg"], idis=trim["idis"])
-    setup["t_inv"] = tdc.tinv(header, netlist, folder / "tdc")
-    setup["gain"] = gain_code(setup["t_inv"], F_TARGET, setup["kdco"])
-    setup["half_period"] = min(63, int(0.5 / F_TARGET / setup["t_inv"]))
+             "kit": ngrun.kit_cells(KIT, folder), "modulus": modulus, "split": tuple(split), "f_target": f_target,
+             "alpha": alpha, "beta": beta}
+    band, fine, f_centre, kdco = dco.preset(header, netlist, folder / "dco", f_target)
+    setup.update(band=band, fine=int(fine), f_centre=f_centre, kdco=kdco)
+    transit = tdc.transit(header, netlist, folder / "tdc")
+    setup["t_inv"] = (transit["taps"][-1] - transit["taps"][0]) / (tdc.STAGES - 1)
+    setup["latency"] = -transit["close"]
+    setup["gain"] = gain_code(setup["t_inv"], f_target, kdco)
+    setup["lock_code"] = fine + (f_target - f_centre) / kdco
+    trim = fdcc.trim(header, netlist, folder / "fdcc", f_target, *split)
+    setup.update(ichg=trim["ichg"], idis=trim["idis"], fb_rise=trim["fb_rise_delay"], fb_fall=trim["fb_fall_delay"])
+    setup["model_rise"], setup["model_fall"] = setup["fb_rise"], setup["fb_fall"]
+    setup["trim_window"] = (max(trim["charge_pct"][0], trim["discharge_pct"][0]),
+                            min(trim["charge_pct"][1], trim["discharge_pct"][1]))
+    setup["half_period"] = min(63, int(0.5 / f_target / setup["t_inv"]))
+    after = os.times()
+    setup["cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     return setup
 
 
@@ -243,143 +302,243 @@ def edge_times(result, node, vdd, edge="rise"):
     return measure.crossings(result.data["time"], result.data[node], 0.5 * vdd, edge)
 
 
-def align_settling(setup, folder):
-    """Two short runs place the first REF sample on the set point: FB and REF times at the TDC pins and the code."""
+def launch_delay(clock, marks):
+    """Median delay of each mark after the last clock rising edge before it."""
+    launch = numpy.searchsorted(clock, marks) - 1
+    if len(marks) == 0 or numpy.any(launch < 0):
+        raise BenchError("an FB edge came before the first CK edge")
+    return float(numpy.median(marks - clock[launch]))
+
+
+def first_fb(setup, preset):
+    """Time of the behavioural divider's first FB rising edge, I cycles at the preset after its first CK edge."""
+    f_start = setup["f_centre"] + setup["kdco"] * (preset - setup["fine"])
+    return MODEL_CK_FIRST + setup["split"][0] / f_start + setup["model_rise"]
+
+
+def align_settling(setup, folder, preset, start_error):
+    """Short runs place the first REF sample start_error codes from the set point, with the deck's own CK-to-FB
+    delays matched to the FDCC's. They also give the TDC latency and the REF path delay."""
     vdd, t_inv = setup["vdd"], setup["t_inv"]
-    fb_first = 1e-9
-    ref_first = fb_first + (SET_POINT + 0.5) * t_inv
+    target = SET_POINT + start_error
+    ref_first = first_fb(setup, preset) + setup["latency"] + (target + 0.5) * t_inv
+    position = None
+    setup["align_cpu_s"] = 0.0
     for attempt in range(8):
         run_folder = folder / f"settle_align{attempt}"
-        compile_core(run_folder, setup)
+        compile_core(run_folder, setup, preset, ck_first=MODEL_CK_FIRST)
         stop = ref_first + 1.2 * T_REF
-        deck = settling_deck(setup, run_folder, "transistor", ref_first, stop, cycles=3)
-        result = ngrun.run(deck, run_folder, stop, vectors=["v(ref)", "v(fb)", "v(ref_source)"])
+        deck = settling_deck(setup, "transistor", ref_first, stop, cycles=3)
+        result = ngrun.run(deck, run_folder, stop, vectors=["v(ref)", "v(fb)", "v(ref_source)", "v(a_ck_model)"])
+        setup["align_cpu_s"] += result.cpu_s
+        clock = edge_times(result, "v(a_ck_model)", vdd)
+        rise_error = setup["fb_rise"] - launch_delay(clock, edge_times(result, "v(fb)", vdd))
+        fall_error = setup["fb_fall"] - launch_delay(clock, edge_times(result, "v(fb)", vdd, "fall"))
+        setup["model_rise"] += rise_error
+        setup["model_fall"] += fall_error
+        if min(setup["model_rise"], setup["model_fall"]) <= 0:
+            raise BenchError("the FB drivers of the settling deck are slower than the FDCC's own CK-to-FB delay")
         fb_pin = edge_times(result, "v(fb)", vdd)[0]
         ref_pin = edge_times(result, "v(ref)", vdd)[0]
         setup["ref_delay"] = ref_pin - edge_times(result, "v(ref_source)", vdd)[0]
         record = [r for r in read_log(run_folder) if r["time"] > ref_pin + 0.5 * T_REF and r["q"] is not None][0]
         position = measure.thermometer(record["q"])
+        matched = max(abs(rise_error), abs(fall_error)) < 0.5e-12
         if 0 < position < 48:
             setup["latency"] = (ref_pin - fb_pin) - (position + 0.5) * t_inv
-            if position == SET_POINT:
+            # A code can be missing near the ends of the chain, so one code either side will do.
+            if abs(position - target) <= 1 and matched:
                 return ref_first
-            ref_first += (SET_POINT - position) * t_inv
+            ref_first += (target - position) * t_inv
         else:
-            ref_first += (SET_POINT if position == 0 else -SET_POINT) * t_inv
-    raise BenchError(f"the first REF sample could not be placed on the set point (last code {position})")
+            ref_first += (target + 12 if position == 0 else target - 60) * t_inv
+    raise BenchError(f"the first REF sample could not be placed at code {target} (last code {position})")
 
 
 def settling(setup, folder):
-    ref_first = align_settling(setup, folder)
+    """40 REF cycles from a phase error and a FINE preset off the lock code, with the divider counted as it runs."""
+    sign = START_SIGN.get(setup["corner"], 1)
+    preset = start_preset(setup["lock_code"], sign)
+    ref_first = align_settling(setup, folder, preset, sign * START_CODES)
     run_folder = folder / "settle"
-    compile_core(run_folder, setup)
+    compile_core(run_folder, setup, preset, ck_first=MODEL_CK_FIRST)
     stop = ref_first + (CYCLES + 1.6) * T_REF
-    result = ngrun.run(settling_deck(setup, run_folder, "transistor", ref_first, stop), run_folder, stop)
-    records = read_log(run_folder)
-    # The behavioural divider divides by exactly N, so the count check belongs to the transistor run
-    locked, lock_cycle, last_error, cycles = loop_figures(records, ref_first + 0.5 * T_REF, [N])
-    return {"locked": locked, "lock_cycle": lock_cycle, "last_error": last_error, "cycles": cycles,
-            "cpu_s": result.cpu_s, "ms_per_step": result.ms_per_step, "steps": result.steps, "ref_first": ref_first}
+    result = ngrun.run(settling_deck(setup, "transistor", ref_first, stop), run_folder, stop,
+                       vectors=["v(a_ck_model)", "v(fb)"])
+    figures = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF)
+    if abs(figures["errors"][0]) < 3 * LOCK_TOLERANCE:
+        raise BenchError(f"the settling run started {figures['errors'][0]} codes from the set point, "
+                         f"{3 * LOCK_TOLERANCE} or more needed")
+
+    # every FB period of the behavioural divider, counted from its first CK edge
+    vdd = setup["vdd"]
+    clock = edge_times(result, "v(a_ck_model)", vdd)
+    phases = measure.phase_counts(clock, MODEL_CK_FIRST, edge_times(result, "v(fb)", vdd), edge_times(result, "v(fb)", vdd, "fall"))
+    count_errors, split_errors = measure.period_errors(phases, *setup["split"])
+    figures.update(phases=phases, count_errors=count_errors, split_errors=split_errors, preset=preset,
+                   locked=int(figures["locked"] and count_errors == 0 and split_errors == 0),
+                   fb_rise=launch_delay(clock, edge_times(result, "v(fb)", vdd)),
+                   cpu_s=result.cpu_s + setup["align_cpu_s"], ms_per_step=result.ms_per_step, steps=result.steps,
+                   ref_first=ref_first)
+    return figures
 
 
 def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", name="transistor"):
-    """REF cycles on transistors started on the set point, with the phase step at cycle 3."""
-    vdd, t_inv = setup["vdd"], setup["t_inv"]
-    release = 0.3e-9
+    """REF cycles on transistors started on the set point at the lock code, with the phase step at cycle 3."""
+    vdd, t_inv, low = setup["vdd"], setup["t_inv"], setup["split"][0]
     probe_folder = folder / f"{name}_probe"
     # the cosimulated oscillator runs only when it stands in for the DCO
-    model_start = 0.1e-9 if dco == "behavioural" else 1.0
-    compile_core(probe_folder, setup, fb_first=model_start)
-    probe_stop = release + (I_SPLIT + 3) / setup["f_preset"]
-    probe = ngrun.run(transistor_deck(setup, probe_folder, None, probe_stop, 0, release, dco), probe_folder, probe_stop,
-                      vectors=["v(fb)"])
-    fb_first = edge_times(probe, "v(fb)", vdd)[0]
+    ck_first = 0.1e-9 if dco == "behavioural" else MODEL_OFF
+    compile_core(probe_folder, setup, setup["fine"], ck_first=ck_first)
+    probe_stop = RELEASE_AFTER + (low + 4) / setup["f_centre"]
+    probe = ngrun.run(transistor_deck(setup, None, probe_stop, 0, PROBE_RELEASE, dco), probe_folder, probe_stop,
+                      vectors=["v(ckl)", "v(fb)"])
+
+    # RST is released in a low half of CK once the DCO runs, and FB follows I cycles later with the
+    # probe's own CK-to-FB delay, because RST leaves the DCO alone.
+    clock = edge_times(probe, "v(ckl)", vdd)
+    fb_probe = edge_times(probe, "v(fb)", vdd)[0]
+    fb_delay = launch_delay(clock, [fb_probe])
+    low_half = [time for time in edge_times(probe, "v(ckl)", vdd, "fall") if time > RELEASE_AFTER][0]
+    releasing = int(numpy.searchsorted(clock, low_half))
+    if releasing + low >= len(clock):
+        raise BenchError(f"the probe in {probe_folder} ended before the first FB edge after the release")
+    release = low_half - RELEASE_LEAD
+    fb_first = clock[releasing + low] + fb_delay
     ref_pin = fb_first + setup["latency"] + (SET_POINT + 0.5) * t_inv
     while ref_pin - setup["ref_delay"] < 0.5e-9:
-        ref_pin += N / setup["f_preset"]
+        ref_pin += setup["modulus"] / setup["f_centre"]
     ref_first = ref_pin - setup["ref_delay"]
 
     run_folder = folder / name
-    compile_core(run_folder, setup, fb_first=model_start)
+    compile_core(run_folder, setup, setup["fine"], ck_first=ck_first)
     stop = ref_first + (cycles + 1.6) * T_REF
-    result = ngrun.run(transistor_deck(setup, run_folder, ref_first, stop, cycles, release, dco), run_folder, stop,
-                       vectors=["v(ckl)", "v(fb)", "i(vdd)"])
+    result = ngrun.run(transistor_deck(setup, ref_first, stop, cycles, release, dco), run_folder, stop,
+                       vectors=["v(ckl)", "v(fb)", "v(rst)", "i(vdd)"])
     clock = edge_times(result, "v(ckl)", vdd)
-    feedback = edge_times(result, "v(fb)", vdd)
-    counts = measure.cycles_between(clock, feedback)
-    records = [r for r in read_log(run_folder) if r["time"] > ref_first + 0.5 * T_REF]
-    errors = [measure.thermometer(r["q"]) - SET_POINT for r in records]
-    step_error = errors[STEP_CYCLE - 1]
-    fine_after = records[STEP_CYCLE - 1]["fine"]
-    right_sign = step_error != 0 and (fine_after - setup["fine"]) * step_error > 0 and abs(errors[-1]) < abs(step_error)
+    released = edge_times(result, "v(rst)", vdd, "fall")
+    if len(released) != 1:
+        raise BenchError(f"RST fell {len(released)} times in {run_folder}, once expected")
+    margin = numpy.min(numpy.abs(clock - released[0])) * setup["f_centre"]
+    if margin < 0.2:
+        raise BenchError(f"RST fell {margin:.2f} of a CK period from a CK rising edge in {run_folder}")
+    phases = measure.phase_counts(clock, released[0], edge_times(result, "v(fb)", vdd), edge_times(result, "v(fb)", vdd, "fall"))
+    count_errors, split_errors = measure.period_errors(phases, *setup["split"])
+    records = cycle_records(read_log(run_folder), ref_first + 0.5 * T_REF, cycles)
+    errors = [record["decoded"] for record in records]
+    fine = [record["fine"] for record in records]
     window = (ref_first + STEP_CYCLE * T_REF, ref_first + cycles * T_REF)
     power = measure.average_power(result.data["time"], -result.data["i(vdd)"], vdd, *window)
-    outcome = {"counts": counts, "errors": errors, "right_sign": right_sign, "power_w": power,
-               "fine": [r["fine"] for r in records], "cpu_s": result.cpu_s + probe.cpu_s, "steps": result.steps,
+    outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "errors": errors,
+               "fine": fine, "right_sign": measure.correction_sign_ok(errors, fine, setup["kdco"], STEP_CYCLE - 1),
+               "power_w": power, "cpu_s": result.cpu_s + probe.cpu_s, "steps": result.steps,
                "ms_per_step": result.ms_per_step, "stop": stop}
     if cycles >= CYCLES:
-        decision = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF, counts)
-        outcome["locked"], outcome["lock_cycle"], outcome["last_error"] = decision[:3]
+        outcome.update(loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF))
     return outcome
 
 
 def swaps(setup, folder):
     """The loop closed on behavioural blocks, then with the TDC, the FDCC and the DCO swapped to transistors in turn."""
     rows = []
-    ref_first = align_settling(setup, folder)
+    sign = START_SIGN.get(setup["corner"], 1)
+    preset = start_preset(setup["lock_code"], sign)
+    ref_first = align_settling(setup, folder, preset, sign * START_CODES)
     run_folder = folder / "swap_model"
-    compile_core(run_folder, setup, behavioural_tdc=1)
+    compile_core(run_folder, setup, preset, behavioural_tdc=1, ck_first=MODEL_CK_FIRST)
     stop = ref_first + (CYCLES + 1.6) * T_REF
-    result = ngrun.run(settling_deck(setup, run_folder, "model", ref_first, stop), run_folder, stop)
-    locked, cycle, last, _ = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF, [N])
-    rows.append(("behavioural DCO, divider and TDC", locked, cycle, last, result.cpu_s))
+    result = ngrun.run(settling_deck(setup, "model", ref_first, stop), run_folder, stop)
+    model = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF)
+    rows.append(("behavioural DCO, divider and TDC", model, result.cpu_s))
     settle = settling(setup, folder)
-    rows.append(("TDC on transistors", settle["locked"], settle["lock_cycle"], settle["last_error"], settle["cpu_s"]))
+    rows.append(("TDC on transistors", settle, settle["cpu_s"]))
     for dco, label in (("behavioural", "TDC and FDCC on transistors"), ("transistor", "every block on transistors")):
         run = transistor_loop(setup, folder, CYCLES, dco, f"swap_{dco}")
-        rows.append((label, run["locked"], run["lock_cycle"], run["last_error"], run["cpu_s"]))
-    for label, locked, cycle, last, cpu in rows:
-        print(f"# swap: {label}: locked {locked}, lock cycle {cycle}, last error {last} codes, {cpu:.0f} CPU s")
+        rows.append((label, run, run["cpu_s"]))
+    for label, run, cpu in rows:
+        print(f"# swap: {label}: locked {run['locked']}, lock cycle {run['lock_cycle']}, "
+              f"last error {run['last_error']} codes, {cpu:.0f} CPU s")
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--modulus", type=int, default=MODULUS, help="N, the DCO cycles in one REF cycle")
+    parser.add_argument("--split", type=int, nargs=2, default=list(SPLIT), metavar=("I", "K"),
+                        help="DCO cycles with FB low and with FB high")
+    parser.add_argument("--alpha", type=int, default=ALPHA, help="proportional coefficient, in 1/256")
+    parser.add_argument("--beta", type=int, default=BETA, help="integral coefficient, in 1/4096")
+    parser.add_argument("--swaps", action="store_true", help="run the block-swap sequence instead")
+    options = parser.parse_args()
+    low, high = options.split
+    if not (7 <= low <= 10 and 7 <= high <= 10 and low + high == options.modulus):
+        parser.error(f"split {low} + {high} must have both parts from 7 to 10 and add up to N = {options.modulus}")
+    if not (0 < options.alpha < 256 and 0 < options.beta < 256):
+        parser.error("alpha and beta are 8-bit registers from 1 to 255")
+    return options
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--swaps", action="store_true", help="run the block-swap sequence instead")
-    arguments = parser.parse_args()
+    options = arguments()
     folder = ngrun.work_folder("loop")
-    setup = corner_setup(folder)
-    if arguments.swaps:
+    setup = corner_setup(folder, options.modulus, options.split, options.alpha, options.beta)
+    if options.swaps:
         swaps(setup, folder)
         return
-    print(f"# presets at {setup['corner']} (schematic, block benches): band {setup['band']}, FINE {setup['fine']}, "
-          f"{setup['f_preset'] / 1e9:.4f} GHz, K_dco {setup['kdco'] / 1e6:.3f} MHz/code, ICHG {setup['ichg']}, "
-          f"IDIS {setup['idis']}, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}")
+    modulus, (low, high) = setup["modulus"], setup["split"]
+    print(f"# presets at {setup['corner']}, N = {modulus} = {low} + {high} (schematic, block benches): band {setup['band']}, "
+          f"lock code {setup['lock_code']:.1f}, K_dco {setup['kdco'] / 1e6:+.3f} MHz a code, ICHG {setup['ichg']}, "
+          f"IDIS {setup['idis']}, CK-to-FB {setup['fb_rise'] * 1e12:.1f} ps rising and {setup['fb_fall'] * 1e12:.1f} ps "
+          f"falling, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}, alpha {setup['alpha']}, "
+          f"beta {setup['beta']}")
 
     settle = settling(setup, folder)
     trans = transistor_loop(setup, folder)
-    counted = all(count == N for count in trans["counts"])
-    locked = int(settle["locked"] and counted and trans["right_sign"])
+    locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
 
-    print("# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter")
+    print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "
+          f"FINE preset {settle['preset']}, first error {settle['errors'][0]} codes")
+    print(f"# settling run TDC errors: {' '.join(map(str, settle['errors']))}")
+    print(f"# settling run FINE: {' '.join(map(str, settle['fine']))}")
+    print(f"# settling run FB phases (DCO cycles low + high): {' '.join(f'{a}+{b}' for a, b in settle['phases'])}")
     print(f"# transistor run: every block as transistors, {TRANSISTOR_CYCLES} REF cycles from the set point, "
           f"step of {STEP_UI} T_dco at cycle {STEP_CYCLE}")
-    print(f"# transistor run FB periods (DCO cycles): {' '.join(map(str, trans['counts']))}")
+    print(f"# transistor run FB phases from the RST release (DCO cycles low + high): "
+          f"{' '.join(f'{a}+{b}' for a, b in trans['phases'])}")
     print(f"# transistor run TDC errors: {' '.join(map(str, trans['errors']))}; FINE: {' '.join(map(str, trans['fine']))}")
-    print(f"locked = {locked}")
-    print(f"settle_locked = {settle['locked']}")
-    print(f"lock_cycle = {settle['lock_cycle'] or 0}")
-    print(f"last_error_codes = {settle['last_error']}")
-    print(f"last_error_ps = {settle['last_error'] * setup['t_inv'] * 1e12:.2f}")
-    print(f"count_errors = {sum(count != N for count in trans['counts'])}")
-    print(f"first_period_cycles = {trans['counts'][0]}")
-    print(f"correction_sign_ok = {int(trans['right_sign'])}")
-    print(f"power_mw = {trans['power_w'] * 1e3:.3f}")
-    print(f"settle_cpu_s = {settle['cpu_s']:.1f}")
-    print(f"settle_ms_per_step = {settle['ms_per_step']:.3f}")
-    print(f"transistor_cpu_s = {trans['cpu_s']:.1f}")
-    print(f"transistor_ms_per_step = {trans['ms_per_step']:.3f}")
-    full = trans["ms_per_step"] * trans["steps"] / TRANSISTOR_CYCLES * CYCLES / 6e4
-    print(f"full_deck_cpu_min = {full:.1f}")
+    total = setup["cpu_s"] + settle["cpu_s"] + trans["cpu_s"]
+    figures = {
+        "locked": locked,
+        "settle_locked": settle["locked"],
+        "lock_cycle": settle["lock_cycle"],
+        "lock_asserted_cycle": settle["asserted"],
+        "lock_earned": int(settle["earned"]),
+        "start_error_codes": settle["errors"][0],
+        "start_fine_offset_codes": f"{settle['preset'] - setup['lock_code']:.1f}",
+        "last_error_codes": settle["last_error"],
+        "last_error_ps": f"{settle['last_error'] * setup['t_inv'] * 1e12:.2f}",
+        "settle_count_errors": settle["count_errors"],
+        "settle_split_errors": settle["split_errors"],
+        "settle_fb_delay_ps": f"{settle['fb_rise'] * 1e12:.1f}",
+        "count_errors": trans["count_errors"],
+        "split_errors": trans["split_errors"],
+        "first_period_cycles": sum(trans["phases"][0]),
+        "correction_sign_ok": int(trans["right_sign"]),
+        "power_mw": f"{trans['power_w'] * 1e3:.3f}",
+        "trim_window_low_pct": f"{setup['trim_window'][0]:.2f}",
+        "trim_window_high_pct": f"{setup['trim_window'][1]:.2f}",
+        "setup_cpu_s": f"{setup['cpu_s']:.1f}",
+        "settle_cpu_s": f"{settle['cpu_s']:.1f}",
+        "settle_ms_per_step": f"{settle['ms_per_step']:.3f}",
+        "transistor_cpu_s": f"{trans['cpu_s']:.1f}",
+        "transistor_ms_per_step": f"{trans['ms_per_step']:.3f}",
+        "total_cpu_min": f"{total / 60:.1f}",
+        "full_deck_cpu_min": f"{trans['ms_per_step'] * trans['steps'] / TRANSISTOR_CYCLES * CYCLES / 6e4:.1f}",
+    }
+    for name, value in figures.items():
+        if value is None:
+            print(f"# {name}: none in this run")
+        else:
+            print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -88,26 +88,98 @@ def average_power(t, current, vdd, start, stop):
     return vdd * numpy.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def lock_cycle(locked_samples):
-    """First REF cycle (1-based) from which the lock output stays high to the end, or None."""
-    samples = list(locked_samples)
-    if not samples or any(sample not in (0, 1) for sample in samples):
-        raise MeasureError("lock samples must be a non-empty list of 0 and 1")
-    if samples[-1] == 0:
-        return None
-    last_low = max((index for index, sample in enumerate(samples) if sample == 0), default=-1)
-    return last_low + 2
+def _cycle_record(locked_samples, errors):
+    samples, errors = list(locked_samples), list(errors)
+    if not samples or len(samples) != len(errors):
+        raise MeasureError(f"{len(samples)} lock samples against {len(errors)} errors, equal non-empty lists needed")
+    whole = lambda value: isinstance(value, (int, numpy.integer)) and not isinstance(value, bool)
+    if not all(whole(sample) and sample in (0, 1) for sample in samples):
+        raise MeasureError("lock samples hold only 0 and 1")
+    if not all(whole(error) for error in errors):
+        raise MeasureError("errors are whole TDC codes")
+    return [int(sample) for sample in samples], [int(error) for error in errors]
 
 
-def lock_decision(locked_samples, counts, modulus, last_error, by_cycle=40, tolerance=2):
-    """Locked (1 or 0) and the cycle it asserted: high by by_cycle and held, N cycles in every FB period, small last error."""
-    samples = list(locked_samples)
-    if len(samples) < by_cycle:
-        raise MeasureError(f"{len(samples)} lock samples, {by_cycle} needed")
-    if len(counts) == 0:
+def lock_decision(locked_samples, errors, by_cycle=40, tolerance=2, tail=8):
+    """Locked (1 or 0), the cycle from which |error| stays within tolerance, and the cycle lock first asserted.
+
+    Cycles count from 1. Lock must first assert by by_cycle and never drop after that, and the error
+    must be within tolerance over each of the last tail cycles."""
+    samples, errors = _cycle_record(locked_samples, errors)
+    if len(samples) < max(by_cycle, tail):
+        raise MeasureError(f"{len(samples)} cycles logged, {max(by_cycle, tail)} needed")
+    outside = [cycle for cycle, error in enumerate(errors, 1) if abs(error) > tolerance]
+    settled = outside[-1] + 1 if outside else 1
+    if settled > len(errors):
+        settled = None
+    asserted = samples.index(1) + 1 if 1 in samples else None
+    held = asserted is not None and asserted <= by_cycle and all(samples[asserted - 1:])
+    quiet = all(abs(error) <= tolerance for error in errors[-tail:])
+    return int(held and quiet), settled, asserted
+
+
+def lock_earned(locked_samples, errors, lock_count, lock_tolerance):
+    """True when every rise of lock follows lock_count cycles, its own included, with |error| <= lock_tolerance."""
+    samples, errors = _cycle_record(locked_samples, errors)
+    if lock_count < 1:
+        raise MeasureError("the lock count must be one or more")
+    for index, sample in enumerate(samples):
+        if sample and (index == 0 or not samples[index - 1]):
+            window = errors[index + 1 - lock_count:index + 1] if index + 1 >= lock_count else None
+            if window is None or any(abs(error) > lock_tolerance for error in window):
+                return False
+    return True
+
+
+def phase_counts(clock_edges, release, rises, falls):
+    """Clock cycles of the low and the high phase of every whole FB period from the divider's reset release.
+
+    The first clock rising edge after the release starts the first low phase, and each FB edge belongs
+    to the clock edge that launched it, the last one before it."""
+    clock = numpy.asarray(clock_edges, dtype=float)
+    rises = numpy.asarray(rises, dtype=float)
+    falls = numpy.asarray(falls, dtype=float)
+    if clock.ndim != 1 or len(clock) < 2 or numpy.any(numpy.diff(clock) <= 0):
+        raise MeasureError("clock edges must be two or more, strictly increasing")
+    if not numpy.isfinite(release) or release >= clock[-1]:
+        raise MeasureError("the reset release must fall inside the clock record")
+    if numpy.any(rises <= release) or numpy.any(falls <= release):
+        raise MeasureError("FB moved before the reset release")
+    if len(rises) == 0:
+        raise MeasureError("FB never rose after the reset release")
+    edges = numpy.concatenate((rises, falls))
+    order = numpy.argsort(edges)
+    kinds = numpy.concatenate((numpy.ones(len(rises)), numpy.zeros(len(falls))))[order]
+    if numpy.any(kinds[0::2] != 1) or numpy.any(kinds[1::2] != 0):
+        raise MeasureError("FB rises and falls do not alternate")
+    launch = numpy.searchsorted(clock, edges[order]) - 1
+    start = int(numpy.searchsorted(clock, release))
+    if launch[0] < start:
+        raise MeasureError("FB moved before the first clock edge after the reset release")
+    marks = numpy.concatenate(([start], launch))
+    whole = (len(marks) - 1) // 2
+    if whole == 0:
+        raise MeasureError("no whole FB period after the reset release")
+    return [(int(marks[2 * n + 1] - marks[2 * n]), int(marks[2 * n + 2] - marks[2 * n + 1])) for n in range(whole)]
+
+
+def period_errors(phases, low, high):
+    """Periods whose length is not low + high, and periods whose phases are not (low, high)."""
+    if not phases:
         raise MeasureError("no FB period was counted")
-    cycle = lock_cycle(samples[:by_cycle])
-    held = cycle is not None and all(samples[cycle - 1:])
-    counted = all(int(count) == modulus for count in counts)
-    settled = abs(last_error) <= tolerance
-    return int(held and counted and settled), cycle
+    counted = sum(1 for first, second in phases if first + second != low + high)
+    split = sum(1 for phase in phases if tuple(phase) != (low, high))
+    return counted, split
+
+
+def correction_sign_ok(errors, fines, kdco, step_index):
+    """A phase step is corrected the right way: FINE moves the DCO against the change of error at the step,
+    and the last error is smaller than the error at the step."""
+    errors, fines = list(errors), list(fines)
+    if len(errors) != len(fines) or not 0 < step_index < len(errors) - 1:
+        raise MeasureError("errors and FINE codes must be equal lists reaching past the step")
+    if not kdco or not numpy.isfinite(kdco):
+        raise MeasureError("K_dco must be a finite, non-zero slope")
+    jump = errors[step_index] - errors[step_index - 1]
+    pull = kdco * (fines[step_index] - fines[step_index - 1])
+    return jump != 0 and pull * jump < 0 and abs(errors[-1]) < abs(errors[step_index])

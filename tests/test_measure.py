@@ -91,20 +91,158 @@ def test_average_power_window_outside_fails():
         measure.average_power(t, numpy.ones_like(t), 0.7, 0.5e-9, 2e-9)
 
 
-def test_lock_cycle_is_first_of_final_high_run():
-    assert measure.lock_cycle([0, 0, 1, 0, 1, 1]) == 5
-    assert measure.lock_cycle([0, 1, 1, 0]) is None
-    assert measure.lock_cycle([1, 1]) == 1
+LOCKED_AT_20 = [0] * 19 + [1] * 21
 
 
-def test_lock_decision_needs_every_part():
-    samples = [0] * 20 + [1] * 20
-    assert measure.lock_decision(samples, [20] * 9, 20, 1) == (1, 21)
-    assert measure.lock_decision(samples, [20, 19, 21], 20, 1)[0] == 0
-    assert measure.lock_decision(samples, [20] * 9, 20, -3)[0] == 0
-    assert measure.lock_decision([0] * 40, [20] * 9, 20, 0) == (0, None)
+@pytest.mark.parametrize("last", [2, -2])
+def test_lock_decision_two_codes_is_locked_in_either_sign(last):
+    errors = [15, 9] + [1] * 30 + [last] * 8
+    assert measure.lock_decision(LOCKED_AT_20, errors) == (1, 3, 20)
 
 
-def test_lock_decision_short_record_fails():
+@pytest.mark.parametrize("last", [3, -3])
+def test_lock_decision_three_codes_is_not_locked_in_either_sign(last):
+    errors = [15] + [0] * 38 + [last]
+    assert measure.lock_decision(LOCKED_AT_20, errors) == (0, None, 20)
+
+
+@pytest.mark.parametrize("bad", [3, -3])
+def test_lock_decision_checks_each_of_the_last_eight(bad):
+    errors = [0] * 32 + [bad] + [0] * 7
+    assert measure.lock_decision(LOCKED_AT_20, errors)[:2] == (0, 34)
+    errors = [0] * 31 + [bad] + [0] * 8
+    assert measure.lock_decision(LOCKED_AT_20, errors)[:2] == (1, 33)
+
+
+def test_lock_decision_lock_that_drops_and_returns_is_not_held():
+    samples = [0] * 17 + [1] * 6 + [0] * 3 + [1] * 14
+    assert measure.lock_decision(samples, [0] * 40) == (0, 1, 18)
+
+
+def test_lock_decision_lock_only_at_cycle_40():
+    assert measure.lock_decision([0] * 39 + [1], [0] * 40) == (1, 1, 40)
+    assert measure.lock_decision([0] * 40 + [1], [0] * 41) == (0, 1, 41)
+    assert measure.lock_decision([0] * 40, [0] * 40) == (0, 1, None)
+
+
+def test_lock_decision_settling_cycle_follows_the_last_excursion():
+    errors = [-14, -9, -5, 3, -3, 2, 0, 1] + [0] * 32
+    assert measure.lock_decision(LOCKED_AT_20, errors)[1] == 6
+    assert measure.lock_decision(LOCKED_AT_20, [-e for e in errors])[1] == 6
+
+
+@pytest.mark.parametrize("samples, errors", [
+    ([], []), ([1] * 40, [0] * 39), ([1] * 10, [0] * 10), ([2] + [1] * 39, [0] * 40),
+    ([1] * 40, [0] * 39 + [None]), ([1] * 40, [0] * 39 + [1.5]), ([True] * 40, [0] * 40)])
+def test_lock_decision_empty_or_garbled_input_fails(samples, errors):
     with pytest.raises(measure.MeasureError):
-        measure.lock_decision([1] * 10, [20], 20, 0)
+        measure.lock_decision(samples, errors)
+
+
+def test_lock_earned_needs_the_full_count_in_tolerance():
+    errors = [14, 9, 5] + [4, -4] * 8 + [0] * 21
+    assert measure.lock_earned([0] * 18 + [1] * 22, errors, 16, 4)
+    assert not measure.lock_earned([0] * 17 + [1] * 23, errors, 16, 4)
+    assert not measure.lock_earned([0] * 18 + [1] * 22, [5] + errors[1:3] + [-5] + errors[4:], 16, 4)
+
+
+def test_lock_earned_checks_every_rise_and_the_first_cycle():
+    errors = [0] * 20 + [12] + [0] * 19
+    assert not measure.lock_earned([0] * 16 + [1] * 4 + [0] + [1] * 19, errors, 16, 4)
+    assert measure.lock_earned([0] * 16 + [1] * 24, [0] * 40, 16, 4)
+    assert not measure.lock_earned([1] * 40, [0] * 40, 16, 4)
+
+
+def test_lock_earned_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_earned([0, 1], [0], 16, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_earned([0, 1], [0, 0], 0, 4)
+
+
+def divider(release, low, high, periods, period=200e-12, delay=30e-12, extra=()):
+    """Clock edges and FB edges of an ideal divider released 5 ps before a clock edge, with the clock running before."""
+    clock = release + 5e-12 + period * numpy.arange(-3, (low + high) * periods + 3)
+    rises, falls, edge = [], [], 3
+    for _ in range(periods):
+        edge += low
+        rises.append(clock[edge] + delay)
+        edge += high
+        falls.append(clock[edge] + delay)
+    for index, cycles in extra:
+        rises[index:] = [time + cycles * period for time in rises[index:]]
+        falls[index:] = [time + cycles * period for time in falls[index:]]
+    return clock, rises, falls
+
+
+def test_phase_counts_from_the_release_known_answer():
+    clock, rises, falls = divider(1e-9, 7, 10, 3)
+    assert measure.phase_counts(clock, 1e-9, rises, falls) == [(7, 10)] * 3
+    clock, rises, falls = divider(1e-9, 10, 7, 2)
+    assert measure.phase_counts(clock, 1e-9, rises, falls) == [(10, 7)] * 2
+
+
+def test_phase_counts_first_period_starts_at_the_release():
+    clock, rises, falls = divider(1e-9, 10, 10, 3)
+    # the same FB edges seen from a release one clock earlier give a long first charge phase
+    assert measure.phase_counts(clock, 1e-9 - 200e-12, rises, falls)[0] == (11, 10)
+    assert measure.phase_counts(clock, 1e-9, rises, falls)[0] == (10, 10)
+
+
+def test_phase_counts_off_by_one_period_is_seen():
+    clock, rises, falls = divider(1e-9, 10, 10, 4, extra=[(2, 1)])
+    phases = measure.phase_counts(clock, 1e-9, rises, falls)
+    assert phases == [(10, 10), (10, 10), (11, 10), (10, 10)]
+    assert measure.period_errors(phases, 10, 10) == (1, 1)
+
+
+def test_period_errors_tell_a_wrong_split_from_a_wrong_length():
+    assert measure.period_errors([(10, 10), (10, 10)], 10, 10) == (0, 0)
+    assert measure.period_errors([(7, 10), (10, 7)], 7, 10) == (0, 1)
+    assert measure.period_errors([(7, 10), (10, 7)], 10, 7) == (0, 1)
+    assert measure.period_errors([(7, 9), (7, 11), (7, 10)], 7, 10) == (2, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.period_errors([], 10, 10)
+
+
+@pytest.mark.parametrize("case", ["early", "alternation", "nothing", "clock", "short"])
+def test_phase_counts_garbled_input_fails(case):
+    clock, rises, falls = divider(1e-9, 10, 10, 2)
+    release = 1e-9
+    if case == "early":
+        rises = [0.5e-9] + rises
+        falls = [0.6e-9] + falls
+    elif case == "alternation":
+        rises, falls = falls, rises
+    elif case == "nothing":
+        rises, falls = [], []
+    elif case == "clock":
+        clock = clock[::-1]
+    elif case == "short":
+        falls = []
+    with pytest.raises(measure.MeasureError):
+        measure.phase_counts(clock, release, rises, falls)
+
+
+def test_correction_sign_follows_kdco_and_the_step():
+    # step to -4 codes: FB late, so a DCO that slows with FINE must see FINE fall
+    errors = [0, 0, -4, -3, -2, -1]
+    assert measure.correction_sign_ok(errors, [250, 250, 246, 245, 246, 247], -1.6e6, 2)
+    assert not measure.correction_sign_ok(errors, [250, 250, 254, 255, 254, 253], -1.6e6, 2)
+    assert measure.correction_sign_ok(errors, [250, 250, 254, 255, 254, 253], 1.6e6, 2)
+    flipped = [-error for error in errors]
+    assert measure.correction_sign_ok(flipped, [250, 250, 254, 255, 254, 253], -1.6e6, 2)
+    assert not measure.correction_sign_ok(flipped, [250, 250, 246, 245, 246, 247], -1.6e6, 2)
+
+
+def test_correction_sign_needs_the_error_to_shrink_and_a_step():
+    assert not measure.correction_sign_ok([0, 0, -4, -4, -5, -5], [250, 250, 246, 246, 245, 245], -1.6e6, 2)
+    assert not measure.correction_sign_ok([0, 0, 0, 0, 0, 0], [250] * 6, -1.6e6, 2)
+
+
+@pytest.mark.parametrize("errors, fines, kdco, index", [
+    ([0, -4, -2], [250, 246], -1e6, 1), ([0, -4, -2], [250, 246, 247], 0.0, 1),
+    ([0, -4, -2], [250, 246, 247], -1e6, 2), ([0, -4, -2], [250, 246, 247], float("nan"), 1)])
+def test_correction_sign_garbled_input_fails(errors, fines, kdco, index):
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign_ok(errors, fines, kdco, index)

@@ -4,6 +4,9 @@
 // word and the core's outputs once a REF cycle, and in the all-behavioural loop it takes
 // the thermometer from the behavioural TDC instead of the transistor one. Ports stay at
 // 32 bits or fewer because ngspice's Icarus bridge packs each port into one 32-bit word.
+// The core's outputs leave OUTPUT_DELAY after the REF edge, in a later analog step than the
+// edge itself. d_cosim drops an output change when it reports outputs twice in one call,
+// which happened when the oscillator's clock toggled in the step that carried a REF edge.
 module loop_monitor #(
     parameter logic [11:0] G = 12'd2048,
     parameter logic [7:0] ALPHA = 8'd36,
@@ -16,9 +19,15 @@ module loop_monitor #(
     parameter int BEHAVIOURAL_TDC = 0,
     parameter real T_INV = 7.5,
     parameter real LATENCY = 10.0,
-    parameter real F_PRESET = 5.0e9,
-    parameter real KDCO = 1.0e6,
-    parameter real FB_FIRST = 1000.0
+    parameter real F_CENTRE = 5.0e9,
+    parameter real KDCO = -1.0e6,
+    parameter int FINE_CENTRE = 256,
+    parameter int I_SPLIT = 10,
+    parameter int K_SPLIT = 10,
+    parameter real CK_FIRST = 1000.0,
+    parameter real T_RISE = 30.0,
+    parameter real T_FALL = 30.0,
+    parameter real OUTPUT_DELAY = 20.0
 ) (
     input  wire [1:0]  control,
     input  wire [23:0] q_high,
@@ -32,18 +41,23 @@ module loop_monitor #(
     wire [47:0] q_model;
     wire [47:0] q = BEHAVIOURAL_TDC ? q_model : {q_high, q_low};
 
+    wire [18:0] core_out;
     wire fb_model, ck_model;
+
+    assign #(OUTPUT_DELAY) out = core_out;
     assign model_clocks = {fb_model, ck_model};
 
-    dco_divider_model #(.F_PRESET(F_PRESET), .KDCO(KDCO), .FINE_PRESET(FINE_PRESET), .FB_FIRST(FB_FIRST))
-        oscillator (.fine(out[8:0]), .fb(fb_model), .ck(ck_model));
+    dco_divider_model #(
+        .F_CENTRE(F_CENTRE), .KDCO(KDCO), .FINE_CENTRE(FINE_CENTRE), .I_SPLIT(I_SPLIT), .K_SPLIT(K_SPLIT),
+        .CK_FIRST(CK_FIRST), .T_RISE(T_RISE), .T_FALL(T_FALL)
+    ) oscillator (.fine(out[8:0]), .fb(fb_model), .ck(ck_model));
 
     tdc_model #(.T_INV(T_INV), .LATENCY(LATENCY)) model (.fb(fb_model), .ref_clk(ref_clk), .q(q_model));
 
     loop_core #(
         .G(G), .ALPHA(ALPHA), .BETA(BETA), .FINE_PRESET(FINE_PRESET), .SET_POINT(SET_POINT),
         .LOCK_COUNT(LOCK_COUNT), .LOCK_TOL(LOCK_TOL), .HALF_PERIOD(HALF_PERIOD)
-    ) core (.in({reset_n, ref_clk, q}), .out(out));
+    ) core (.in({reset_n, ref_clk, q}), .out(core_out));
 
     // per-cycle log
     integer log_file;
@@ -55,7 +69,8 @@ module loop_monitor #(
 
     always @(posedge ref_clk) begin
         #1;
-        $fdisplay(log_file, "%0t %b %0d %0d %0d %0d", $time, q_seen, $signed(out[15:9]), out[8:0], out[18], {out[17], out[16]});
+        $fdisplay(log_file, "%0t %b %0d %0d %0d %0d", $time, q_seen, $signed(core_out[15:9]), core_out[8:0], core_out[18],
+                    {core_out[17], core_out[16]});
         $fflush(log_file);
     end
 
