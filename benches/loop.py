@@ -2,6 +2,7 @@
 """Closed loop at N x 250 MHz: block presets, the settling run and the transistor run."""
 
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -26,9 +27,9 @@ LOCK_COUNT = 16
 LOCK_TOLERANCE = 4
 SETTLE_TOLERANCE = 2
 SETTLE_TAIL = 8
-# The tracking pair (37, 12) gives 8.5 MHz, which pulls a 17-code FINE error in over about 50 REF
-# cycles. The closed-loop runs use the acquisition pair, 32 MHz with 2.3 dB of peaking.
-ALPHA, BETA = 88, 112
+# The loop core runs the logic's own gains (rtl/gains.sv) unless a run overrides them: the tracking
+# pair once locked, and the acquisition gear before, which pulls in the settling run's start.
+GAIN_NAMES = {"alpha": "ALPHA", "beta": "BETA", "alpha_shift": "ALPHA_SHIFT", "beta_shift": "BETA_SHIFT"}
 START_CODES = 15
 FINE_OFFSET = 17
 # The start error and the FINE preset take the same sign, which first winds the integrator the
@@ -57,7 +58,7 @@ class BenchError(RuntimeError):
 def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
     """Icarus build of the loop core inside its bench wrapper, with this run's registers and fitted models."""
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"G": setup["gain"], "ALPHA": setup["alpha"], "BETA": setup["beta"], "FINE_PRESET": preset,
+    values = {"G": setup["gain"], "FINE_PRESET": preset,
               "SET_POINT": SET_POINT, "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOLERANCE,
               "HALF_PERIOD": setup["half_period"], "BEHAVIOURAL_TDC": behavioural_tdc,
               "T_INV": f"{setup['t_inv'] * 1e12:.4f}", "LATENCY": f"{setup.get('latency', 0.0) * 1e12:.4f}",
@@ -65,6 +66,7 @@ def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
               "I_SPLIT": setup["split"][0], "K_SPLIT": setup["split"][1], "CK_FIRST": f"{ck_first * 1e12:.3f}",
               "T_RISE": f"{setup['model_rise'] * 1e12:.3f}", "T_FALL": f"{setup['model_fall'] * 1e12:.3f}",
               "OUTPUT_DELAY": f"{OUTPUT_DELAY * 1e12:.3f}"}
+    values.update({GAIN_NAMES[name]: value for name, value in setup["gains"].items()})
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += sorted(str(path) for path in (ROOT / "benches/behavioural").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", "loop_monitor", "-o", str(folder / "loopcore.vvp")]
@@ -73,6 +75,12 @@ def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
     if done.returncode != 0:
         raise BenchError("iverilog failed on the loop core: " + done.stderr.strip()[:400])
     return "loopcore.vvp"
+
+
+def gain_text(gains):
+    if not gains:
+        return "the logic's own"
+    return ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in gains.items()) + ", the rest the logic's"
 
 
 def gain_code(t_inv, f_dco, kdco):
@@ -264,7 +272,7 @@ def dco_lines(dco, band_nodes, fine_nodes):
                       "xcko1 0 vdd a_ck_model cko_bar INVx1_ASAP7_75t_L", "xcko2 0 vdd cko_bar cko INVx2_ASAP7_75t_L"])
 
 
-def corner_setup(folder, modulus=MODULUS, split=SPLIT, alpha=ALPHA, beta=BETA):
+def corner_setup(folder, modulus=MODULUS, split=SPLIT, gains=None):
     """Presets from the block benches at this corner and modulus: BAND, the lock code and K_dco, the FDCC trim
     at the split with its CK-to-FB delays, and t_inv."""
     import dco
@@ -279,15 +287,18 @@ def corner_setup(folder, modulus=MODULUS, split=SPLIT, alpha=ALPHA, beta=BETA):
     f_target = modulus * F_REF
     setup = {"corner": corner, "vdd": ngrun.corner_vdd(), "header": header, "netlist": netlist,
              "kit": ngrun.kit_cells(KIT, folder), "modulus": modulus, "split": tuple(split), "f_target": f_target,
-             "alpha": alpha, "beta": beta}
-    band, fine, f_centre, kdco = dco.preset(header, netlist, folder / "dco", f_target)
+             "gains": dict(gains or {})}
+    # three independent block runs, a ngspice process each
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        preset_job = pool.submit(dco.preset, header, netlist, folder / "dco", f_target)
+        transit_job = pool.submit(tdc.transit, header, netlist, folder / "tdc")
+        trim_job = pool.submit(fdcc.trim, header, netlist, folder / "fdcc", f_target, *split)
+        (band, fine, f_centre, kdco), transit, trim = preset_job.result(), transit_job.result(), trim_job.result()
     setup.update(band=band, fine=int(fine), f_centre=f_centre, kdco=kdco)
-    transit = tdc.transit(header, netlist, folder / "tdc")
     setup["t_inv"] = (transit["taps"][-1] - transit["taps"][0]) / (tdc.STAGES - 1)
     setup["latency"] = -transit["close"]
     setup["gain"] = gain_code(setup["t_inv"], f_target, kdco)
     setup["lock_code"] = fine + (f_target - f_centre) / kdco
-    trim = fdcc.trim(header, netlist, folder / "fdcc", f_target, *split)
     setup.update(ichg=trim["ichg"], idis=trim["idis"], fb_rise=trim["fb_rise_delay"], fb_fall=trim["fb_fall_delay"])
     setup["model_rise"], setup["model_fall"] = setup["fb_rise"], setup["fb_fall"]
     setup["trim_window"] = (max(trim["charge_pct"][0], trim["discharge_pct"][0]),
@@ -355,11 +366,16 @@ def align_settling(setup, folder, preset, start_error):
     raise BenchError(f"the first REF sample could not be placed at code {target} (last code {position})")
 
 
-def settling(setup, folder):
-    """40 REF cycles from a phase error and a FINE preset off the lock code, with the divider counted as it runs."""
+def settling_start(setup, folder):
+    """FINE preset and first REF edge of the settling run, placed by the alignment runs."""
     sign = START_SIGN.get(setup["corner"], 1)
     preset = start_preset(setup["lock_code"], sign)
-    ref_first = align_settling(setup, folder, preset, sign * START_CODES)
+    return preset, align_settling(setup, folder, preset, sign * START_CODES)
+
+
+def settling(setup, folder, start=None):
+    """40 REF cycles from a phase error and a FINE preset off the lock code, with the divider counted as it runs."""
+    preset, ref_first = start or settling_start(setup, folder)
     run_folder = folder / "settle"
     compile_core(run_folder, setup, preset, ck_first=MODEL_CK_FIRST)
     stop = ref_first + (CYCLES + 1.6) * T_REF
@@ -465,22 +481,29 @@ def arguments():
     parser.add_argument("--modulus", type=int, default=MODULUS, help="N, the DCO cycles in one REF cycle")
     parser.add_argument("--split", type=int, nargs=2, default=list(SPLIT), metavar=("I", "K"),
                         help="DCO cycles with FB low and with FB high")
-    parser.add_argument("--alpha", type=int, default=ALPHA, help="proportional coefficient, in 1/256")
-    parser.add_argument("--beta", type=int, default=BETA, help="integral coefficient, in 1/4096")
+    parser.add_argument("--alpha", type=int, help="tracking proportional coefficient, in 1/256 (default: the logic's)")
+    parser.add_argument("--beta", type=int, help="tracking integral coefficient, in 1/4096 (default: the logic's)")
+    parser.add_argument("--alpha-shift", type=int, help="acquisition gear's left shift of alpha, 0 to 7")
+    parser.add_argument("--beta-shift", type=int, help="acquisition gear's left shift of beta, 0 to 7")
     parser.add_argument("--swaps", action="store_true", help="run the block-swap sequence instead")
     options = parser.parse_args()
     low, high = options.split
     if not (7 <= low <= 10 and 7 <= high <= 10 and low + high == options.modulus):
         parser.error(f"split {low} + {high} must have both parts from 7 to 10 and add up to N = {options.modulus}")
-    if not (0 < options.alpha < 256 and 0 < options.beta < 256):
-        parser.error("alpha and beta are 8-bit registers from 1 to 255")
+    for name in ("alpha", "beta"):
+        if getattr(options, name) is not None and not 0 < getattr(options, name) < 256:
+            parser.error(f"{name} is an 8-bit register from 1 to 255")
+    for name in ("alpha_shift", "beta_shift"):
+        if getattr(options, name) is not None and not 0 <= getattr(options, name) <= 7:
+            parser.error(f"{name.replace('_', ' ')} is a 3-bit field from 0 to 7")
+    options.gains = {name: getattr(options, name) for name in GAIN_NAMES if getattr(options, name) is not None}
     return options
 
 
 def main():
     options = arguments()
     folder = ngrun.work_folder("loop")
-    setup = corner_setup(folder, options.modulus, options.split, options.alpha, options.beta)
+    setup = corner_setup(folder, options.modulus, options.split, options.gains)
     if options.swaps:
         swaps(setup, folder)
         return
@@ -488,11 +511,16 @@ def main():
     print(f"# presets at {setup['corner']}, N = {modulus} = {low} + {high} (schematic, block benches): band {setup['band']}, "
           f"lock code {setup['lock_code']:.1f}, K_dco {setup['kdco'] / 1e6:+.3f} MHz a code, ICHG {setup['ichg']}, "
           f"IDIS {setup['idis']}, CK-to-FB {setup['fb_rise'] * 1e12:.1f} ps rising and {setup['fb_fall'] * 1e12:.1f} ps "
-          f"falling, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}, alpha {setup['alpha']}, "
-          f"beta {setup['beta']}")
+          f"falling, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}, "
+          f"gains {gain_text(setup['gains'])}")
 
-    settle = settling(setup, folder)
-    trans = transistor_loop(setup, folder)
+    # The transistor run needs the alignment's TDC latency and REF path delay, and then the two runs
+    # are independent, so they run side by side, a ngspice process each.
+    start = settling_start(setup, folder)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling, setup, folder, start)
+        transistor_job = pool.submit(transistor_loop, setup, folder)
+        settle, trans = settle_job.result(), transistor_job.result()
     locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
 
     print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "

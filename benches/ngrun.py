@@ -141,16 +141,17 @@ def run(deck, folder, stop, vectors=(), timeout_steps=None):
     if vectors:
         write = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata " + str(folder / "vectors.txt") + " " + " ".join(vectors)
     (folder / "deck.sp").write_text(deck.rstrip() + "\n" + CONTROL.format(write=write))
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    after = os.times()
-    log = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(log)
-    result = Result(log=log, cpu_s=(after.children_user + after.children_system) - (before.children_user + before.children_system))
+    # The CPU time is this run's own, from wait4, so that runs in parallel threads keep theirs apart.
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
+    result = Result(log=log, cpu_s=usage.ru_utime + usage.ru_stime)
 
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} in {folder}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} in {folder}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(log)]
     if failed:
         raise SimulationError(f"measure {', '.join(dict.fromkeys(failed))} failed in {folder}")

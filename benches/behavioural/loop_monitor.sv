@@ -9,8 +9,10 @@
 // which happened when the oscillator's clock toggled in the step that carried a REF edge.
 module loop_monitor #(
     parameter logic [11:0] G = 12'd2048,
-    parameter logic [7:0] ALPHA = 8'd36,
-    parameter logic [7:0] BETA = 8'd12,
+    parameter logic [7:0] ALPHA = gains::ALPHA,
+    parameter logic [7:0] BETA = gains::BETA,
+    parameter logic [2:0] ALPHA_SHIFT = gains::ALPHA_SHIFT,
+    parameter logic [2:0] BETA_SHIFT = gains::BETA_SHIFT,
     parameter logic [8:0] FINE_PRESET = 9'd256,
     parameter int SET_POINT = 24,
     parameter logic [7:0] LOCK_COUNT = 8'd16,
@@ -55,7 +57,7 @@ module loop_monitor #(
     tdc_model #(.T_INV(T_INV), .LATENCY(LATENCY)) model (.fb(fb_model), .ref_clk(ref_clk), .q(q_model));
 
     loop_core #(
-        .G(G), .ALPHA(ALPHA), .BETA(BETA), .FINE_PRESET(FINE_PRESET), .SET_POINT(SET_POINT),
+        .G(G), .ALPHA(ALPHA), .BETA(BETA), .ALPHA_SHIFT(ALPHA_SHIFT), .BETA_SHIFT(BETA_SHIFT), .FINE_PRESET(FINE_PRESET), .SET_POINT(SET_POINT),
         .LOCK_COUNT(LOCK_COUNT), .LOCK_TOL(LOCK_TOL), .HALF_PERIOD(HALF_PERIOD)
     ) core (.in({reset_n, ref_clk, q}), .out(core_out));
 
