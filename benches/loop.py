@@ -26,8 +26,8 @@ LOCK_COUNT = 16
 LOCK_TOLERANCE = 4
 SETTLE_TOLERANCE = 2
 SETTLE_TAIL = 8
-# The tracking pair (37, 12) gives 8.5 MHz, which pulls a 17-code FINE error in over about 50 REF
-# cycles. The closed-loop runs use the acquisition pair, 32 MHz with 2.3 dB of peaking.
+# Acquisition pair. The tracking pair (37, 12) cannot pull in a start 17 FINE codes off lock within
+# the 40 REF cycles (note on loop acquisition), so the logic must switch pairs once lock asserts.
 ALPHA, BETA = 88, 112
 START_CODES = 15
 FINE_OFFSET = 17
@@ -346,7 +346,7 @@ def align_settling(setup, folder, preset, start_error):
         matched = max(abs(rise_error), abs(fall_error)) < 0.5e-12
         if 0 < position < 48:
             setup["latency"] = (ref_pin - fb_pin) - (position + 0.5) * t_inv
-            # A code can be missing near the ends of the chain, so one code either side will do.
+            # A code can be narrower than a stage delay (code 9 at ss), so one code either side will do.
             if abs(position - target) <= 1 and matched:
                 return ref_first
             ref_first += (target - position) * t_inv
