@@ -357,7 +357,7 @@ def align_settling(setup, folder, preset, start_error):
         matched = max(abs(rise_error), abs(fall_error)) < 0.5e-12
         if 0 < position < 48:
             setup["latency"] = (ref_pin - fb_pin) - (position + 0.5) * t_inv
-            # A code can be missing near the ends of the chain, so one code either side will do.
+            # A code can be narrower than a stage delay (code 9 at ss), so one code either side will do.
             if abs(position - target) <= 1 and matched:
                 return ref_first
             ref_first += (target - position) * t_inv
