@@ -38,5 +38,5 @@ and 4 locked every case by cycle 33, and 1 and 3 by cycle 39, while no shift loc
 
 The first row started 16 codes off the set point with FINE 16.6 codes from the lock code. With the
 tracking pair alone the error peaked at -18 codes and was still -13 at cycle 40, so lock never
-asserted. It is kept as the case that must fail the lock figure (`--alpha-shift 0 --beta-shift 0`
-repeats it on the present bench).
+asserted. It is kept as the case that must fail the lock figure. On the present bench the options
+`--alpha-shift 0 --beta-shift 0` select the tracking pair alone; that run has not been repeated.
