@@ -54,3 +54,15 @@ def test_corner_header_follows_limits():
     assert "7nm_SS.pm" in text and ".temp 125" in text and ".param vdd=0.665" in text and ".param cscale=1.15" in text
     with pytest.raises(ngrun.SimulationError):
         ngrun.header_text("nokit")
+
+
+def test_parallel_runs_keep_their_own_cpu(tmp_path):
+    # a long run beside a short one: each reports its own CPU, never the sum of both
+    import concurrent.futures
+    decks = {"long": RC.format(stop="150n").replace(".tran 1p", ".tran 0.1p"), "short": RC.format(stop="3n")}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(ngrun.run, deck, tmp_path / name, 150e-9 if name == "long" else 3e-9)
+                for name, deck in decks.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+    assert results["long"].cpu_s > 0.2
+    assert results["short"].cpu_s < 0.5 * results["long"].cpu_s
