@@ -11,8 +11,6 @@ PYTHON ?= python3
 
 # Core parameters, overridden per loop run
 G ?= 2048
-ALPHA ?= 36
-BETA ?= 10
 FINE_PRESET ?= 256
 SET_POINT ?= 24
 LOCK_COUNT ?= 64
@@ -21,7 +19,7 @@ HALF_PERIOD ?= 14
 VVP ?= $(BUILD)/loop_core.vvp
 COSIM_VVP ?= $(BUILD)/loop_core_cosim.vvp
 
-PARAMETER_NAMES := G ALPHA BETA FINE_PRESET SET_POINT LOCK_COUNT LOCK_TOL HALF_PERIOD
+PARAMETER_NAMES := G FINE_PRESET SET_POINT LOCK_COUNT LOCK_TOL HALF_PERIOD
 PARAMETERS = $(foreach name,$(PARAMETER_NAMES),-P $(1).$(name)=$($(name)))
 
 IVERILOG := iverilog -g2012 -Wimplicit -I$(CURDIR) -I$(TESTBENCHES)

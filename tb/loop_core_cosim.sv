@@ -5,8 +5,10 @@
 
 module loop_core_cosim #(
     parameter logic [11:0] G = 12'd2048,
-    parameter logic [7:0] ALPHA = 8'd36,
-    parameter logic [7:0] BETA = 8'd10,
+    parameter logic [7:0] ALPHA = gains::ALPHA,
+    parameter logic [7:0] BETA = gains::BETA,
+    parameter logic [2:0] ALPHA_SHIFT = gains::ALPHA_SHIFT,
+    parameter logic [2:0] BETA_SHIFT = gains::BETA_SHIFT,
     parameter logic [8:0] FINE_PRESET = 9'd256,
     parameter int SET_POINT = 24,
     parameter logic [7:0] LOCK_COUNT = 8'd64,
@@ -22,6 +24,8 @@ module loop_core_cosim #(
         .G(G),
         .ALPHA(ALPHA),
         .BETA(BETA),
+        .ALPHA_SHIFT(ALPHA_SHIFT),
+        .BETA_SHIFT(BETA_SHIFT),
         .FINE_PRESET(FINE_PRESET),
         .SET_POINT(SET_POINT),
         .LOCK_COUNT(LOCK_COUNT),
