@@ -39,8 +39,8 @@ codes from the lock code, so the loop must acquire: `locked` needs lock earned a
 and held, and the error within 2 codes over the last 8 cycles. The transistor run puts every block on
 transistors, starts on the set point, applies a 0.15 T_dco phase step at cycle 3 and runs 10 REF
 cycles, counting DCO cycles in every FB period from the RST release and checking that FINE moves the
-right way. `lock_cycle` is the cycle from which the settling run's error stays within the lock
-tolerance of 4 codes. `make loop-splits` runs N = 14, 17 (both splits) and 20 at every corner outside
+right way. `lock_cycle` is the cycle from which the settling run's error stays within 2 codes to the
+end of the run. `make loop-splits` runs N = 14, 17 (both splits) and 20 at every corner outside
 CI, and doc/loop-splits.md records its results.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
