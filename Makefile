@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits swaps logic clean FORCE
+.PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic clean FORCE
 
 all: rtl
 
@@ -53,6 +53,10 @@ loop-splits: $(SPLIT_LOGS)
 		grep -q '^locked = 1$$' $$log || { failed=1; printf ' (%s)' "$$(grep -m 1 'stopped' $$log || tail -n 1 $$log)"; }; \
 		echo; done; \
 	exit $$failed
+
+# the table of doc/loop-splits.md, from the logs of loop-splits
+splits-table:
+	$(PYTHON) benches/splits_table.py $(SPLITS_DIR)
 
 $(SPLITS_DIR)/%.log: FORCE deps rtl
 	@mkdir -p $(SPLITS_DIR)/$*

@@ -171,6 +171,8 @@ again by hand calculation, and each finding was checked against the files.
      - Loop bench at tt, ss and ff (``lock_corners``). Unit tests of the lock decision, the sign
        check and the count from the RST release (tests/test_loop.py, tests/test_measure.py). The
        tracking gains alone were run as the case that must fail (doc/notes/loop-acquisition.md).
+       ``make loop-splits`` at N = 14, 17 (both splits) and 20 at every corner, all twelve locked
+       (doc/loop-splits.md).
    * - R12
      - FDCC DAC devices in weak inversion as single binary instances: with 20 mV sigma a weight moves
        30 to 40 %, the fine step can reverse and a narrow window can hold no code near its centre.

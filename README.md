@@ -24,11 +24,47 @@ until lock. The design is pre-layout, on the ASAP7 low-threshold FinFET models a
 ## Results
 
 Every transistor figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net),
-and every logic figure from the model (the plant fitted to the block benches) around the RTL. Each
-figure was printed by the bench named in the last column in the sign-off run of this revision
-(`make check`), at each corner.
+and every logic figure from the model (the plant fitted to the block benches) around the RTL. The
+last column names the run that printed each figure, all made on 2026-12-22 on the revision before
+the one that added this table, whose circuits, benches and logic are the same: the block benches by
+`signoff sim signoff/arkclockdiv.toml BENCH --corner C` at each corner, the loop bench by
+`make -j4 loop-splits` (its N = 20 = 10 + 10 runs; doc/loop-splits.md has all twelve), and the
+logic bench by `make logic`. The sign-off (`make check`) reruns every one of them.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.513 | 1.931 | 3.077 | DCO bench |
+| `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.595 | 5.967 | 9.041 | DCO bench |
+| `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 70.86 | 70.51 | 71.23 | DCO bench |
+| Fine step at 5 GHz, mean (MHz) | plan ≤ 2 | 1.571 | 1.573 | 1.536 | DCO bench |
+| `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
+| `fdcc_first_period`: first FB period after RST (CK cycles) | 20 | 20 | 20 | 20 | FDCC bench |
+| `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
+| Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — (`divider_margin`, ≥ 3 under mismatch, is pending) | −4.90, +5.81 | −2.22, +5.69 | −5.77, +3.93 | FDCC bench |
+| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220.5 | 156.1 | FDCC bench |
+| `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
+| `tdc_bubbles`: bubbles over the transfer sweep | 0 | 0 | 0 | 0 | TDC bench |
+| TDC stage delay (ps) | plan 5.5 to 10 | 7.01 | 9.46 | 5.46 | TDC bench |
+| `outbuf_runts`: runt CLKOUT pulses when OUT_EN moves | 0 | 0 | 0 | 0 | output buffer bench |
+| Output buffer and spine power at 5 GHz (mW) | plan 4.1 | 3.02 | 2.84 | 3.08 | output buffer bench |
+| `prescaler_div4`: ÷4 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
+| `prescaler_div8`: ÷8 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
+| `prescaler_idle`: edges while EN is low | 0 | 0 | 0 | 0 | prescaler bench |
+| `prescaler_top_frequency`: top input frequency over the top band (%) | ≥ 100 | 350 | 300 | 400 | prescaler bench |
+| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | 1 | loop bench, both runs |
+| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | +16, +17.2 | −14, −16.6 | +15, +17.0 | loop bench, settling run |
+| Lock cycle (error within 2 codes to the end) | — | 16 | 16 | 16 | loop bench, settling run |
+| Lock asserted (REF cycle) | by 40 | 30 | 30 | 30 | loop bench, settling run |
+| Last error (TDC codes) | within ±2 | 0 | 0 | −1 | loop bench, settling run |
+| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
+| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.187 | 4.625 | 5.978 | loop bench, transistor run |
+| `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
+| `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
+| `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
+
+The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
+column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
+the `cold_start` row: that row is the loop model's and stands pending.
 
 The loop bench runs the specification's two-run form, because the 40-cycle deck with every block on
 transistors costs about two CPU hours a corner (doc/notes/loop-cpu.md). The settling run closes the
@@ -45,7 +81,9 @@ CI, and doc/loop-splits.md records its results.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
 tracking pair (α 37, β 12) after it. The tracking pair alone cannot pull the settling run's start in
-within 40 cycles (doc/notes/loop-acquisition.md).
+within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, run by hand on
+2026-12-22, gave `locked` 0 with lock never asserted and a last error of −13 codes
+(doc/notes/loop-acquisition.md).
 
 Rows not listed here (jitter, bandwidth, peaking, the model's cold start, spur, divider margins under
 mismatch, model agreement and the flow) are not built yet and stand on the pending list.
@@ -73,8 +111,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic bench
-alone, and `make -j4 loop-splits` the loop at every modulus end and split.
+`.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic
+bench alone, `make -j4 loop-splits` the loop at every modulus end and split, and `make splits-table`
+the table of doc/loop-splits.md from their logs.
 
 ## Sign-off
 

@@ -35,8 +35,17 @@ and 4 locked every case by cycle 33, and 1 and 3 by cycle 39, while no shift loc
 | hand run of the loop bench at tt, logic's gear | 74, 192 | 37, 12 | 1 | 16 | 30 | 0 |
 | hand run of the loop bench at ss, logic's gear | 74, 192 | 37, 12 | 1 | 16 | 30 | 0 |
 | hand run of the loop bench at ff, logic's gear | 74, 192 | 37, 12 | 1 | 16 | 30 | -1 |
+| hand run of the loop bench at tt, logic's gains with `--alpha-shift 0 --beta-shift 0`, 2026-12-22 | 37, 12 | 37, 12 | 0 | none | never | -13 |
 
 The first row started 16 codes off the set point with FINE 16.6 codes from the lock code. With the
 tracking pair alone the error peaked at -18 codes and was still -13 at cycle 40, so lock never
-asserted. It is kept as the case that must fail the lock figure. On the present bench the options
-`--alpha-shift 0 --beta-shift 0` select the tracking pair alone; that run has not been repeated.
+asserted. The last row repeats that case on the present bench, with the same start (16 codes, FINE
+17.2 codes from the lock code): the error fell to -19 codes by cycle 18 and was -13 at cycle 40,
+lock never asserted and `locked` was 0, while the rest of the bench (counts, first period,
+correction sign) passed. It is kept as the case that must fail the lock figure.
+
+Why the tracking pair is slow to acquire: after the frequency error has been taken out, the phase
+error left behind decays through the integral path alone, at about β/α of the error a REF cycle,
+(12/4096)/(37/256) = 0.020, a time constant of some 50 cycles. The last run's tail, -18 to -13 codes
+over cycles 14 to 40, is 0.013 a cycle. The gear raises β/α to 0.16 until lock, which is why the
+runs with it settle by cycle 16.

@@ -1,37 +1,47 @@
 # CPU of the closed-loop decks, and the two-run form
 
 The plan asked for 40 REF cycles of the whole loop on transistors at every corner. The deck with every
-block on transistors costs more than the specification's 30 minutes a corner, so the loop bench uses
-the specification's two-run form at every corner. A settling run with a behavioural DCO and divider,
-fitted to the DCO and FDCC benches at that corner, runs the 40 cycles with the transistor TDC and the
-RTL loop filter. A transistor run with every block on transistors starts on the set point and runs 10
-REF cycles, long enough to show the phase step of 0.15 T_dco corrected in the right direction and
-every FB period counted from the RST release. `locked` is 1 only when both runs pass. The 40-cycle
-transistor deck stays available as the last stage of `make swaps`.
+block on transistors costs more than the specification's 30 minutes a corner (about two CPU hours,
+below), so the loop bench uses the specification's two-run form at every corner. A settling run with a
+behavioural DCO and divider, fitted to the DCO and FDCC benches at that corner, runs the 40 cycles
+with the transistor TDC and the RTL loop filter. A transistor run with every block on transistors
+starts on the set point and runs 10 REF cycles, long enough to show the phase step of 0.15 T_dco
+corrected in the right direction and every FB period counted from the RST release. `locked` is 1 only
+when both runs pass. The 40-cycle transistor deck stays available as the last stage of `make swaps`.
 
 ## Figures
 
-Each figure below is the loop bench's own print (`*_cpu_s`, `*_ms_per_step`) in the hand runs of the
-loop bench at N = 20 (schematic) that closed the loop at each corner. The settling figure includes its
-alignment runs, and the transistor figure includes its probe run.
+Each figure below is the loop bench's own print (`*_cpu_s`, `*_ms_per_step`, `total_cpu_min`,
+`full_deck_cpu_min`) in the hand runs of `benches/loop.py` at N = 20 = 10 + 10 on the schematic, with
+the logic's own gains and acquisition gear, made on 2026-12-22 with the three corners started side by
+side (each corner's bench runs two ngspice runs at once, so 6 to 9 threads shared the 8 cores). The
+settling figure includes its alignment runs, and the transistor figure includes its probe run. Each
+run's CPU is read from wait4 on that ngspice process alone, so runs side by side do not count each
+other.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets: DCO, TDC transit and FDCC trim at the split | 527 s | 506 s | 489 s |
-| settling run, 40 REF cycles | 1125 s | 922 s | 1726 s |
-| settling run, steps and time a step | 59,824, 17.3 ms | 45,588, 18.8 ms | 75,071, 20.4 ms |
-| transistor run, 10 REF cycles | 1419 s | 1214 s | 1871 s |
-| transistor run, steps and time a step | 23,329, 56.5 ms | 21,544, 52.6 ms | 26,353, 66.8 ms |
-| whole bench (`total_cpu_min`) | 51.2 min | 44.0 min | 68.1 min |
-| 40-cycle deck on transistors, estimate (`full_deck_cpu_min`) | 88 min | 76 min | 117 min |
+| presets: DCO, TDC transit and FDCC trim at the split, three runs side by side | 513 s | 487 s | 496 s |
+| settling run, 40 REF cycles | 1517 s | 1213 s | 2359 s |
+| settling run, steps and time a step | 64,236, 23.6 ms | 48,395, 25.1 ms | 84,252, 28.0 ms |
+| transistor run, 10 REF cycles | 2023 s | 1746 s | 2375 s |
+| transistor run, steps and time a step | 25,218, 80.2 ms | 23,160, 75.4 ms | 28,496, 83.4 ms |
+| whole bench (`total_cpu_min`) | 67.5 min | 57.4 min | 87.2 min |
+| 40-cycle deck on transistors, estimate (`full_deck_cpu_min`) | 125 min | 108 min | 147 min |
+| wall time of the corner's bench | 46.7 min | 41.6 min | 55.1 min |
 
-The whole bench is over the 35 CPU minutes a corner that CI can afford, most of all at ff. Two things
-set the cost. The step cap follows the stage delay (the note on the ff start-up), so the ff decks take
-2.46 ps steps where the earlier loop took 5 ps in the settling deck and 2 ps in the transistor deck.
-The time a step on this machine is also about twice what the first loop recorded for the same decks
-(9.6 ms a step for the settling deck and 33.9 ms for the transistor deck at tt). With the earlier
-step caps and step counts, the earlier bench would have cost about 47 CPU minutes at tt here, which
-is an estimate from its step counts and the times a step above, not a run.
+The step counts are the CPU over the time a step, both printed by the bench. The times a step are
+about 40 % above those of the single-corner runs before the gear (17.3 ms and 56.5 ms at tt), which
+ran with fewer runs beside them; the step counts moved little. The settling run now starts 14 to 16
+codes off lock, so it takes more steps than a run that starts on the set point.
+
+## What sets the wall time
+
+The bench now runs the three preset benches side by side, then the settling run and the transistor
+run side by side, so a corner's wall time is about its presets plus the longer of its two runs,
+about 40 to 55 minutes with all three corners on the machine at once. The sign-off runs the three
+corners of the loop bench together with the block benches, so the loop bench sets the time of the
+whole of CI. The last landed CI run, on the revision before these figures, took 2889 s.
 
 ## Where CPU can still be won
 
@@ -39,5 +49,6 @@ is an estimate from its step counts and the times a step above, not a run.
   presets, which the transistor run repeats with its own count from the RST release.
 - The FDCC is the dearest block a step (384 FinFETs, 230 of them in the step counter, which is off in
   the loop), so a leaner counter lowers the transistor run.
-- The settling and transistor runs do not depend on each other once the alignment has run, so a
-  corner's bench could run them side by side on two cores.
+- The step cap follows the stage delay (the note on the ff start-up), so the ff decks take the
+  smallest steps; a cap set per run from the measured edges would let the settling run's
+  behavioural blocks take longer steps.

@@ -1,0 +1,86 @@
+# Closed loop at the modulus ends and both splits of 17
+
+The loop bench closes the loop at one modulus N = i + k, where the FDCC holds FB low for i DCO cycles
+and high for k. It takes the band, the lock code and K_dco from the DCO bench at N × 250 MHz, the
+stage delay from the TDC bench, and the FDCC codes and CK-to-FB delays from an FDCC trim at that
+split, all run by the loop bench itself at the corner. It then makes two runs, as the specification
+allows when the whole loop on transistors would take over 30 minutes a corner (the note on loop CPU).
+
+The settling run has a behavioural DCO and divider fitted to those benches, the TDC on transistors
+and the RTL loop filter in Icarus, and runs 40 REF cycles from a start off lock. The transistor run
+has every block on transistors, starts on the set point at the lock code and runs 10 REF cycles with
+a phase step of 0.15 T_dco at cycle 3.
+
+## Start and decision
+
+| Item | Value |
+|---|---|
+| First TDC error of the settling run | aimed at 15 codes, one code either side accepted, at least 3 × LOCK_TOL = 12 required |
+| FINE preset of the settling run | 17 codes from the lock code, at least 16 required |
+| Sign of both | + at tt and ff, − at ss |
+| Loop filter | alpha 37 and beta 12 shifted left by 1 and 4 bits (74, 192) until lock, then 37 and 12; LOCK_COUNT 16, LOCK_TOL 4 codes |
+| Settling tolerance | 2 codes |
+
+`locked` is 1 when every one of these holds:
+
+- lock first asserts by cycle 40 of the settling run and never drops after that;
+- every rise of lock follows 16 cycles, its own included, with the error within LOCK_TOL, so lock
+  stays low until the loop has acquired;
+- the error is within 2 codes over each of the last 8 cycles;
+- every FB period of the settling run holds i cycles low and k high, counted from the oscillator's
+  clock and FB in the deck's waveforms;
+- every FB period of the transistor run holds i cycles low and k high, counted from the RST release;
+- in the transistor run, FINE moves the DCO against the error step at cycle 3 (with the sign of the
+  measured K_dco) and the last error is smaller than the step.
+
+`lock_cycle` is the cycle from which the error stays within the settling tolerance of 2 codes to the
+end of the run. Cycle 1 is the TDC sample of the first REF edge, which the core, still leaving reset,
+does not act on.
+
+## Results
+
+Made by `make -j4 loop-splits SPLITS_DIR=DIR` on the schematic (cw = 0.15 fF on every local net),
+with the loop bench, logic and circuits of the revision before the one that added this record, on
+2026-12-22: the tt runs in one call, and the ss and ff runs in a second call after the first was cut
+short with the ss runs unfinished. Each run had three others beside it on the 8 cores, so its CPU
+figure is higher than a run alone would give. The table below is generated from the twelve logs by
+`make splits-table SPLITS_DIR=DIR` (benches/splits_table.py) and pasted here unedited. Start error
+and last error are in TDC codes, FINE from lock code in FINE codes, power in mW at the run's
+modulus from the transistor run, CPU in minutes for the corner's whole bench.
+
+| Corner | N = i + k | locked | lock cycle | lock asserted | start error (codes) | FINE from lock code | last error (codes) | settling count errors | transistor count errors | split errors | first period | sign ok | power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 = 7 + 7 | 1 | 16 | 30 | 16 | 17.2 | 0 | 0 | 0 | 0 | 14 | 1 | 3.788 | 54.8 |
+| tt | 17 = 7 + 10 | 1 | 16 | 30 | 16 | 17.4 | 0 | 0 | 0 | 0 | 17 | 1 | 4.532 | 58.4 |
+| tt | 17 = 10 + 7 | 1 | 16 | 30 | 16 | 17.4 | -1 | 0 | 0 | 0 | 17 | 1 | 4.518 | 58.9 |
+| tt | 20 = 10 + 10 | 1 | 16 | 30 | 16 | 17.2 | 0 | 0 | 0 | 0 | 20 | 1 | 5.187 | 58.7 |
+| ss | 14 = 7 + 7 | 1 | 16 | 30 | -14 | -17.2 | 0 | 0 | 0 | 0 | 14 | 1 | 3.469 | 51.9 |
+| ss | 17 = 7 + 10 | 1 | 16 | 30 | -14 | -17.5 | 0 | 0 | 0 | 0 | 17 | 1 | 4.101 | 54.2 |
+| ss | 17 = 10 + 7 | 1 | 16 | 30 | -14 | -17.5 | 0 | 0 | 0 | 0 | 17 | 1 | 4.083 | 55.4 |
+| ss | 20 = 10 + 10 | 1 | 16 | 30 | -14 | -16.6 | 0 | 0 | 0 | 0 | 20 | 1 | 4.625 | 57.4 |
+| ff | 14 = 7 + 7 | 1 | 16 | 30 | 16 | 17.4 | 0 | 0 | 0 | 0 | 14 | 1 | 4.275 | 70.6 |
+| ff | 17 = 7 + 10 | 1 | 16 | 30 | 15 | 16.7 | 0 | 0 | 0 | 0 | 17 | 1 | 5.180 | 74.6 |
+| ff | 17 = 10 + 7 | 1 | 16 | 30 | 15 | 16.7 | 0 | 0 | 0 | 0 | 17 | 1 | 5.173 | 75.1 |
+| ff | 20 = 10 + 10 | 1 | 16 | 30 | 15 | 17.0 | -1 | 0 | 0 | 0 | 20 | 1 | 5.978 | 75.3 |
+
+All twelve runs locked. Every settling run started 14 to 16 codes off the set point with FINE 16.6
+to 17.5 codes from the lock code, settled within 2 codes from cycle 16 and asserted lock at cycle 30,
+and every FB period of both runs held its i and k cycles. The last error is 0 or -1 code. The runs
+are alike across corners and moduli because the loop gain is normalised by the logic's G, which
+carries each corner's K_dco and stage delay. A corner's bench took 52 to 75 CPU minutes here.
+
+## Cases that must fail
+
+The lock figure was checked against runs that must fail it. Each is a hand run of the loop bench on
+the schematic at N = 20, the last three of earlier states of the bench, and each failed as it should.
+
+| Case | Run | locked | What failed |
+|---|---|---|---|
+| start the loop cannot pull in within 40 cycles | tt, N = 20, `--alpha-shift 0 --beta-shift 0` (the tracking pair 37, 12 alone) on the present bench, 2026-12-22 | 0 | lock never asserted, error -19 codes at cycle 18 and -13 at cycle 40 |
+| the same start, first bench | tt, the tracking pair 37, 12 alone, before the gear | 0 | lock never asserted, last error -13 codes |
+| a clock edge lost in the settling deck | ss, before the fix in the note on the lost cosimulation edge | 0 | one settling FB period counted 9 + 10 |
+| a first period one cycle long | ss, before the fix in the note on the first FB period | 0 | the transistor run counted 11 + 10 after the RST release |
+
+A swapped K_dco sign, errors of ±2 and ±3 codes in both signs, a lock that drops and returns, a lock
+first asserted at cycle 40, counts off by one, a wrong split and garbled records are unit tests of
+the loop bench and its measurements (`make unit`).
