@@ -41,7 +41,7 @@ The bench now runs the three preset benches side by side, then the settling run 
 run side by side, so a corner's wall time is about its presets plus the longer of its two runs,
 about 40 to 55 minutes with all three corners on the machine at once. The sign-off runs the three
 corners of the loop bench together with the block benches, so the loop bench sets the time of the
-whole of CI. The last landed CI run, on the revision before these figures, took 2889 s.
+whole of CI. The last landed CI run took 2889 s.
 
 ## Where CPU can still be won
 
