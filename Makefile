@@ -45,14 +45,9 @@ SPLIT_CASES := 14-7-7 17-7-10 17-10-7 20-10-10
 SPLIT_LOGS := $(foreach corner,tt ss ff,$(foreach case,$(SPLIT_CASES),$(SPLITS_DIR)/$(corner)-$(case).log))
 
 loop-splits: $(SPLIT_LOGS)
-	@failed=0; for log in $(SPLIT_LOGS); do \
-		printf '%s:' "$$(basename $$log .log)"; \
-		for name in locked start_error_codes lock_cycle lock_asserted_cycle last_error_codes settle_count_errors \
-			count_errors split_errors first_period_cycles correction_sign_ok power_mw total_cpu_min; do \
-			printf ' %s %s' "$$name" "$$(sed -n "s/^$$name = //p" $$log)"; done; \
-		grep -q '^locked = 1$$' $$log || { failed=1; printf ' (%s)' "$$(grep -m 1 'stopped' $$log || tail -n 1 $$log)"; }; \
-		echo; done; \
-	exit $$failed
+	$(PYTHON) benches/splits_table.py $(SPLITS_DIR)
+	@unlocked="$$(grep -L '^locked = 1$$' $(SPLIT_LOGS))"; \
+		test -z "$$unlocked" || { echo "not locked: $$unlocked"; exit 1; }
 
 # the table of doc/loop-splits.md, from the logs of loop-splits
 splits-table:

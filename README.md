@@ -29,7 +29,8 @@ last column names the run that printed each figure, all made on 2026-12-22 on th
 the one that added this table, whose circuits, benches and logic are the same: the block benches by
 `signoff sim signoff/arkclockdiv.toml BENCH --corner C` at each corner, the loop bench by
 `make -j4 loop-splits` (its N = 20 = 10 + 10 runs; doc/loop-splits.md has all twelve), and the
-logic bench by `make logic`. The sign-off (`make check`) reruns every one of them.
+logic bench by `make logic`. The sign-off run of `.ci/run` on revision 6c07ab3 (2026-12-22, 2933 s
+on 8 cores) printed the same figures at every corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -41,7 +41,9 @@ The bench now runs the three preset benches side by side, then the settling run 
 run side by side, so a corner's wall time is about its presets plus the longer of its two runs,
 about 40 to 55 minutes with all three corners on the machine at once. The sign-off runs the three
 corners of the loop bench together with the block benches, so the loop bench sets the time of the
-whole of CI. The last landed CI run took 2889 s.
+whole of CI. The last landed CI run took 2889 s. The `.ci/run` of revision 6c07ab3 took 2933 s, its loop bench
+56.3, 50.4 and 69.0 CPU minutes at tt, ss and ff, with the block benches beside it rather than the
+other corners' hand runs.
 
 ## Where CPU can still be won
 
