@@ -2,7 +2,8 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic clean FORCE
+.PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
+	divider-splits divider-offsets divider-drift wire-load clean FORCE
 
 all: rtl
 
@@ -61,6 +62,45 @@ $(SPLITS_DIR)/%.log: FORCE deps rtl
 # start-up logic around the plant model, every case, and the reset test
 logic: deps
 	$(PYTHON) benches/logic.py
+
+# divider bench outside CI: every split at every corner, nominal and both seeds (CI runs the four extremes)
+DIVIDER_DIR ?= build/divider
+DIVIDER_JOBS ?= 3
+divider-splits: deps
+	@mkdir -p $(DIVIDER_DIR)
+	for corner in tt ss ff; do \
+		SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/splits-$$corner \
+		$(PYTHON) benches/divider.py --every-split --jobs $(DIVIDER_JOBS) > $(DIVIDER_DIR)/splits-$$corner.log 2>&1 \
+		|| echo "divider bench exit $$?" >> $(DIVIDER_DIR)/splits-$$corner.log; \
+	done
+	tail -n 6 $(DIVIDER_DIR)/splits-*.log
+
+# the trigger's trip levels moved by 3 sigma both ways at the 7 + 10 and 10 + 7 splits, at ss and ff
+OFFSET_LOGS := $(DIVIDER_DIR)/offsets-ss.log $(DIVIDER_DIR)/offsets-ff.log
+divider-offsets: $(OFFSET_LOGS)
+	tail -n 6 $(OFFSET_LOGS)
+
+$(DIVIDER_DIR)/offsets-%.log: FORCE deps
+	@mkdir -p $(DIVIDER_DIR)
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/offsets-$* $(PYTHON) benches/divider.py \
+		--split 7 10 --split 10 7 --samples both_up both_down --jobs $(DIVIDER_JOBS) > $@ 2>&1 \
+		|| echo "divider bench exit $$?" >> $@
+
+# codes trimmed at tt, then the supply and the temperature moved until a count slips
+divider-drift: deps
+	@mkdir -p $(DIVIDER_DIR)
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/drift $(PYTHON) benches/divider.py --drift \
+		--split 10 10 --samples nominal --jobs $(DIVIDER_JOBS) > $(DIVIDER_DIR)/drift.log 2>&1 \
+		|| echo "divider bench exit $$?" >> $(DIVIDER_DIR)/drift.log
+	tail -n 4 $(DIVIDER_DIR)/drift.log
+
+# every row's margin with the wire loads doubled, outside CI, into doc/wire-load-doubling.md. VALUES is
+# spec/values.csv of this revision's sign-off run; without it the 1x runs are made too. JOBS counts benches
+# at once; the loop and TDC benches run three ngspice runs each, the DCO bench two.
+JOBS ?= 2
+VALUES ?=
+wire-load: deps rtl
+	$(PYTHON) benches/wire_load.py --jobs $(JOBS)$(if $(VALUES), --values $(VALUES))
 
 # block-swap runs, recorded outside CI
 swaps: deps rtl

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""DCO bench: band and fine tuning curves, gain and power at one corner."""
+"""DCO bench: band and fine tuning curves, single fine steps, gain and power at one corner."""
 
+import concurrent.futures
+import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -19,11 +22,24 @@ RAMP = 50e-12
 EN_DELAY = 100e-12
 SKIP = 2
 CYCLES = 6
+# Single steps are a few hundred ppm of f, so their runs fit 16 cycles after 4 to settle.
+STEP_SKIP = 4
+STEP_CYCLES = 16
 STEPS_PER_CYCLE = 80
 MAX_STEP = 2.5e-12
 GUESS = 5e9
 
+# Single steps are measured code by code on both sides of every carry into a multiple of 16 from
+# 128 to 384, the edges of the middle half included, plus a few plain LSB steps (even to odd codes).
+MIDDLE = (128, 383)
+CARRIES = tuple(range(MIDDLE[0] - 1, MIDDLE[1] + 1, 16))
+PLAIN = (200, 264, 330)
+# Mismatch: every FinFET instance of the DCO draws its own threshold offset, sigma 20 mV
+MISMATCH_CELLS = ("dco", "dco_leg", "dco_band_enable", "dco_fine_bit")
+WORKERS = 2
+
 cpu_seconds = 0.0
+_cpu_lock = threading.Lock()
 
 
 class DcoError(RuntimeError):
@@ -94,36 +110,37 @@ Cw_fine_lo fine_lo 0 {{cw}}
 """
 
 
-def _run(header, netlist, folder, band, fine, guess):
+def _run(header, netlist, folder, band, fine, guess, skip, cycles):
     folder = Path(folder) / f"b{band:02d}_f{fine:03d}"
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / guess
     step = min(MAX_STEP, period / STEPS_PER_CYCLE)
-    stop = round(EN_DELAY + 1.1 * (SKIP + CYCLES + 2) * period, 12)
+    stop = round(EN_DELAY + 1.1 * (skip + cycles + 2) * period, 12)
     text = deck(header, netlist, ngrun.kit_cells(KIT, folder), band, fine, stop, step)
     return ngrun.run(text, folder, stop, vectors=("v(ckl)", "i(vdco)"))
 
 
-def frequency(header, netlist, folder, band, fine, guess=GUESS):
+def frequency(header, netlist, folder, band, fine, guess=GUESS, skip=SKIP, cycles=CYCLES):
     """CKL frequency in Hz after start-up and the DCO supply power in W over the same cycles."""
     global cpu_seconds
     vdd = ngrun.corner_vdd()
 
     # a second run when the guess left too few cycles
     for _ in range(2):
-        result = _run(header, netlist, folder, band, fine, guess)
-        cpu_seconds += result.cpu_s
+        result = _run(header, netlist, folder, band, fine, guess, skip, cycles)
+        with _cpu_lock:
+            cpu_seconds += result.cpu_s
         edges = measure.crossings(result.data["time"], result.data["v(ckl)"], 0.5 * vdd, "rise", EN_DELAY)
-        if len(edges) > SKIP + CYCLES:
+        if len(edges) > skip + cycles:
             break
         if len(edges) < 2:
             raise DcoError(f"CKL does not oscillate at band {band}, FINE {fine}")
         guess = 0.9 * (len(edges) - 1) / (edges[-1] - edges[0])
     else:
-        raise DcoError(f"fewer than {CYCLES} CKL cycles at band {band}, FINE {fine}")
+        raise DcoError(f"fewer than {cycles} CKL cycles at band {band}, FINE {fine}")
 
     # period from a straight-line fit to the settled edges
-    edges = edges[SKIP:]
+    edges = edges[skip:]
     period = numpy.polyfit(numpy.arange(len(edges)), edges, 1)[0]
     power = measure.average_power(result.data["time"], -result.data["i(vdco)"], vdd, edges[0], edges[-1])
     return 1 / period, power
@@ -137,14 +154,15 @@ def kdco(header, netlist, folder, band, fine, guess=GUESS):
     return (f_high - f_low) / (high - low)
 
 
-def sweep(header, netlist, folder, bands=range(BANDS)):
+def sweep(header, netlist, folder, bands=range(BANDS), workers=1):
     """Frequency at FINE 0 and at the top code of each band, as {band: (f_fine0, f_finetop)}."""
     curves, guess = {}, (GUESS, GUESS)
-    for band in bands:
-        top, _ = frequency(header, netlist, folder, band, 0, guess[0])
-        bottom, _ = frequency(header, netlist, folder, band, FINE_TOP, guess[1])
-        curves[band] = (top, bottom)
-        guess = (1.05 * top, 1.05 * bottom)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for band in bands:
+            top, bottom = pool.map(lambda end: frequency(header, netlist, folder, band, end[0], end[1])[0],
+                                   ((0, guess[0]), (FINE_TOP, guess[1])))
+            curves[band] = (top, bottom)
+            guess = (1.05 * top, 1.05 * bottom)
     return curves
 
 
@@ -162,9 +180,17 @@ def preset(header, netlist, folder, f_target, curves=None):
     return _preset(header, netlist, folder, f_target, curves)[:4]
 
 
-def _preset(header, netlist, folder, f_target, curves):
-    middle = FINE_TOP / 2
+def centre_band(curves, f_target):
+    """The band whose fine range holds f_target nearest mid-range, and the code there from a straight line."""
+    estimates = {band: _interpolate([(0, top), (FINE_TOP, bottom)], f_target) for band, (top, bottom) in curves.items()}
+    estimates = {band: code for band, code in estimates.items() if code is not None}
+    if not estimates:
+        raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
+    band = min(estimates, key=lambda b: abs(estimates[b] - FINE_TOP / 2))
+    return band, estimates[band]
 
+
+def _preset(header, netlist, folder, f_target, curves):
     # bisect on mid-range FINE when no tuning curves are given
     if curves is None:
         low, high = 0, BANDS - 1
@@ -175,12 +201,8 @@ def _preset(header, netlist, folder, f_target, curves):
         curves = sweep(header, netlist, folder, (low, high))
 
     # nearest band, then one run to place the code
-    estimates = {band: _interpolate([(0, top), (FINE_TOP, bottom)], f_target) for band, (top, bottom) in curves.items()}
-    estimates = {band: code for band, code in estimates.items() if code is not None}
-    if not estimates:
-        raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
-    band = min(estimates, key=lambda b: abs(estimates[b] - middle))
-    first = round(estimates[band])
+    band, estimate = centre_band(curves, f_target)
+    first = round(estimate)
     f_first, _ = frequency(header, netlist, folder, band, first, f_target)
 
     # The period bends with FINE, so a straight line between the band ends can miss
@@ -192,6 +214,84 @@ def _preset(header, netlist, folder, f_target, curves):
     code = round(code)
     f, power = frequency(header, netlist, folder, band, code, f_target)
     return band, code, f, kdco(header, netlist, folder, band, code, f), power
+
+
+def step_codes(carries=CARRIES, plain=PLAIN):
+    """Every code either side of the carries and plain steps, in order."""
+    return sorted({code for start in (*carries, *plain) for code in (start, start + 1)})
+
+
+def fine_table(header, netlist, folder, band, codes, guess=GUESS, workers=1):
+    """CKL frequency in Hz at each FINE code, one run a code, as {code: Hz}.
+
+    header, netlist: the corner's header and the netlist holding the dco subcircuit
+    folder: a folder of the caller's own, one run folder a code is made inside it
+    band: BAND code, 0 to 31
+    codes: the FINE codes to measure
+    guess: the expected frequency, which sets the run length
+    workers: ngspice runs at once"""
+    codes = sorted(set(codes))
+    if not codes:
+        raise DcoError("no FINE code to measure")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FINE_TOP:
+            raise DcoError(f"FINE code {code!r} is not a whole number from 0 to {FINE_TOP}")
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        frequencies = pool.map(
+            lambda code: frequency(header, netlist, folder, band, code, guess, STEP_SKIP, STEP_CYCLES)[0], codes)
+        return dict(zip(codes, frequencies))
+
+
+def single_steps(table, starts):
+    """Step f(c) - f(c + 1) in Hz for each start code c, as {c: Hz}; positive is the right sign."""
+    steps = {}
+    for start in starts:
+        pair = []
+        for code in (start, start + 1):
+            if code not in table:
+                raise DcoError(f"FINE {code} is missing from the table")
+            value = table[code]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise DcoError(f"frequency {value!r} at FINE {code} is not a positive number")
+            pair.append(float(value))
+        steps[start] = pair[0] - pair[1]
+    if not steps:
+        raise DcoError("no step to measure")
+    return steps
+
+
+def step_figures(step_sets):
+    """Largest and least step in Hz, reversals and the code of the largest step, over {run: {c: Hz}}."""
+    if not step_sets or not all(step_sets.values()):
+        raise DcoError("every run needs one or more steps")
+    every = [(step, code) for steps in step_sets.values() for code, step in steps.items()]
+    largest, worst = max(every)
+    return {"step_max": largest, "step_min": min(step for step, _ in every),
+            "reversals": sum(1 for step, _ in every if step <= 0), "worst_code": worst}
+
+
+def worst_carry(header, netlist, folder, band, guess=GUESS, workers=1):
+    """The carry code c over the middle half of FINE whose step c -> c + 1 is largest, and that step in Hz.
+
+    header, netlist: the corner's header and the netlist holding the dco subcircuit
+    folder: a folder of the caller's own, one run folder a code is made inside it
+    band: BAND code, 0 to 31
+    guess: the expected frequency, which sets the run length
+    workers: ngspice runs at once"""
+    table = fine_table(header, netlist, folder, band, step_codes(CARRIES, ()), guess, workers)
+    steps = single_steps(table, CARRIES)
+    code = max(steps, key=steps.get)
+    return code, steps[code]
+
+
+def seeded_files(header, netlist, folder, seed):
+    """Header and netlist of one mismatch seed, written into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    seeded = ngrun.seeded_header(header, seed, folder)
+    path = folder / "cells_mismatch.spice"
+    path.write_text(ngrun.mismatch(Path(netlist).read_text(), MISMATCH_CELLS))
+    return seeded, path
 
 
 def figures(curves):
@@ -219,8 +319,18 @@ def main():
     folder = ngrun.work_folder("dco")
     header, netlist = ngrun.corner_files(corner, folder)
 
-    curves = sweep(header, netlist, folder)
+    curves = sweep(header, netlist, folder, workers=WORKERS)
     band, code, f, slope, power = _preset(header, netlist, folder, 5e9, curves)
+
+    # single steps, nominal and at each seed
+    runs = {"nominal": (header, netlist, folder / "steps")}
+    for name, seed in ngrun.SEEDS.items():
+        runs[name] = (*seeded_files(header, netlist, folder / name, seed), folder / name)
+    tables, step_sets = {}, {}
+    for name, (run_header, run_netlist, run_folder) in runs.items():
+        tables[name] = fine_table(run_header, run_netlist, run_folder, band, step_codes(), f, WORKERS)
+        step_sets[name] = single_steps(tables[name], (*CARRIES, *PLAIN))
+    steps = step_figures(step_sets)
 
     print(f"DCO schematic at {corner}, dco bench, tuning curves (GHz at FINE 0 and {FINE_TOP}):")
     for number, (top, bottom) in sorted(curves.items()):
@@ -228,8 +338,22 @@ def main():
     half = "inside" if FINE_TOP / 4 <= code <= 3 * FINE_TOP / 4 else "outside"
     print(f"5 GHz preset: band {band}, FINE {code} ({half} the middle half), {f / 1e9:.4f} GHz")
 
+    print(f"single steps at band {band} (MHz, f(c) - f(c+1)), threshold sigma {ngrun.MISMATCH_SIGMA * 1e3:g} mV "
+          "on every DCO FinFET at the seeds:")
+    print("      c  " + " ".join(f"{name:>8s}" for name in step_sets))
+    for start in (*CARRIES, *PLAIN):
+        print(f"  {start:5d}  " + " ".join(f"{step_sets[name][start] / 1e6:8.3f}" for name in step_sets))
+    for name, run_steps in step_sets.items():
+        own = step_figures({name: run_steps})
+        print(f"  {name}: largest {own['step_max'] / 1e6:.3f} MHz at c = {own['worst_code']}, "
+              f"least {own['step_min'] / 1e6:.3f} MHz, {own['reversals']} reversals, runs in {runs[name][2]}")
+
     values = figures(curves)
     values["fine_step_mhz"] = abs(slope) / 1e6
+    values["fine_step_max_mhz"] = steps["step_max"] / 1e6
+    values["fine_step_min_mhz"] = steps["step_min"] / 1e6
+    values["fine_reversals"] = steps["reversals"]
+    values["worst_carry_code"] = steps["worst_code"]
     values["power_mw"] = power * 1e3
     values["cpu_s"] = cpu_seconds
     for name, value in values.items():

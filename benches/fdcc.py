@@ -1,5 +1,6 @@
 """FDCC bench: phase counts, trim of the charge and discharge DACs, step counter."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,11 +13,28 @@ import ngrun  # noqa: E402
 from fdcc_dac import COARSE_CODES, code, code_for, units  # noqa: E402
 
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
-SETTLE_CYCLES = 4
-# coarse units that centre i = k = 10 at 5 GHz, tt
-GUESS = 107
+# RST is held while the DAC's bias settles after power-up: IREF charges about 100 fF of unit gates, and
+# the reference settles with a time constant of about 1.3 ns.
+BIAS_SETTLE = 10e-9
+# Charge and discharge coarse units (IREF / 16 each) that centre i = k = 10 at 5 GHz before the passive
+# spread. The DAC's gain falls towards the top of its range, most at ss, so each corner has its own.
+GUESS = {"tt": (94, 89), "ss": (111, 93), "ff": (85, 86)}
 # A 40 ns sweep reads the trigger within about 2 mV of its static trips.
 SWEEP = 40e-9
+
+
+def supplies_and_clock(period):
+    """Supplies ramped from zero and CK through two kit inverters, the lines every FDCC deck opens with."""
+    edge = 0.1 * period
+    return f"""* supplies ramp up from zero, the block on its own
+* Starting from rest avoids the operating point, which does not converge at -40 C.
+Vdut vdut 0 pwl(0 0 {edge} {{vdd}})
+Vbench vbench 0 pwl(0 0 {edge} {{vdd}})
+
+* clock, reset and codes through kit cells
+Vck ckp 0 pulse(0 {{vdd}} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+Xck1 0 vbench ckp ck1 INVx2_ASAP7_75t_L
+Xck2 0 vbench ck1 ck INVx4_ASAP7_75t_L"""
 
 
 def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref=1.0):
@@ -30,15 +48,7 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref
 .include {netlist}
 .include {kit}
 
-* supplies ramp up from zero, the block on its own
-* Starting from rest avoids the operating point, which does not converge at -40 C.
-Vdut vdut 0 pwl(0 0 {edge} {{vdd}})
-Vbench vbench 0 pwl(0 0 {edge} {{vdd}})
-
-* clock, reset and codes through kit cells
-Vck ckp 0 pulse(0 {{vdd}} {period / 2} {edge} {edge} {period / 2 - edge} {period})
-Xck1 0 vbench ckp ck1 INVx2_ASAP7_75t_L
-Xck2 0 vbench ck1 ck INVx4_ASAP7_75t_L
+{supplies_and_clock(period)}
 Vrst rstp 0 pwl(0 0 {release} 0 {release + edge} {{vdd}})
 Xrst 0 vbench rstp rst INVx2_ASAP7_75t_L
 Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L
@@ -66,14 +76,14 @@ Xk0 0 vbench k0 k0l INVx1_ASAP7_75t_L
 """
 
 
-VECTORS = ["v(ck)", "v(fb)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(xdut.xfbff.x)",
+VECTORS = ["v(ck)", "v(fb)", "v(iref)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(xdut.xfbff.x)",
            "v(i3)", "v(i2)", "v(i1)", "v(i0)", "v(k3)", "v(k2)", "v(k1)", "v(k0)"]
 
 
 def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref=1.0):
     """Reset for a few cycles, release it half a cycle from the CK rising edges and run on for cycles."""
     period = 1 / f_ck
-    release = (SETTLE_CYCLES + 1.0) * period
+    release = (math.ceil(BIAS_SETTLE / period) + 1.0) * period
     stop = release + (cycles + 1) * period
     Path(folder).mkdir(parents=True, exist_ok=True)
     kit = ngrun.kit_cells(KIT, folder)
@@ -231,6 +241,18 @@ def margins(low_high):
     return 100 * (low - 1), 100 * (high - 1)
 
 
+def probe_codes(f_ck, i, k):
+    """Charge and discharge codes aimed at the centres of the i and k windows at the corner."""
+    # C1 and 1/IREF both follow the passive spread, the rest is left to the probe run
+    try:
+        spread = ngrun.corner(ngrun.corner_name())["params"]
+    except ngrun.SimulationError:
+        spread = {}
+    scale = spread.get("rscale", 1.0) * spread.get("cscale", 1.0) * f_ck / 5e9
+    charge, discharge = GUESS.get(ngrun.corner_name(), GUESS["tt"])
+    return code_for(charge * scale * 9.5 / (i - 0.5)), code_for(discharge * scale * 8.5 / (k - 1.5))
+
+
 def trim(header, netlist, folder, f_ck, i, k, runs=None):
     """Codes centred in the i and k windows: one run reads the staircase and trips, a second checks the codes.
 
@@ -242,13 +264,7 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None):
     runs = [] if runs is None else runs
     trip_high, trip_low, swept = trips(header, netlist, folder)
     runs.append(swept)
-    # C1 and 1/IREF both follow the passive spread, the rest is left to the probe run
-    try:
-        spread = ngrun.corner(ngrun.corner_name())["params"]
-    except ngrun.SimulationError:
-        spread = {}
-    scale = GUESS * spread.get("rscale", 1.0) * spread.get("cscale", 1.0) * f_ck / 5e9
-    probe = code_for(scale * 9.5 / (i - 0.5)), code_for(scale * 8.5 / (k - 1.5))
+    probe = probe_codes(f_ck, i, k)
     first = simulate(header, netlist, Path(folder) / "trim_read", f_ck, *probe, int(2.6 * (i + k)) + 4)
     runs.append(first)
     charge, discharge = windows(staircase(first, vdd), trip_low, i, k)
@@ -263,7 +279,7 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None):
     rise_delay, fall_delay = fb_delays(check, vdd)
     return {"ichg": ichg, "idis": idis, "charge_pct": margins(charge), "discharge_pct": margins(discharge),
             "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low,
-            "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay}
+            "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay, "iref_v": float(check.data["v(iref)"][-1])}
 
 
 def main():

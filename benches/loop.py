@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop at N x 250 MHz: block presets, the settling run and the transistor run."""
+"""Closed loop at N x 250 MHz: block presets, the settling run, the transistor run and the spur run."""
 
 import argparse
 import concurrent.futures
@@ -42,11 +42,21 @@ SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 MODEL_OFF = 1.0
 MODEL_CK_FIRST = 0.3e-9
-# RST in the transistor run: the probe releases it early, the run itself once the DCO has settled,
-# timed so the RST pin falls with a CK falling edge
-PROBE_RELEASE, RELEASE_AFTER, RELEASE_LEAD = 0.6e-9, 1.0e-9, 15e-12
+# RST in the transistor run: the probe releases it early, the run itself once the DCO and the FDCC's
+# DAC bias have settled (the FDCC bench's 10 ns), timed so the RST pin falls with a CK falling edge
+PROBE_RELEASE, RELEASE_AFTER, RELEASE_LEAD = 0.6e-9, 10e-9, 15e-12
 # FINE leaves the core a kit flip-flop's clock-to-output after REF, part of it inside the wrapper
 CORE_DELAY, OUTPUT_DELAY = 45e-12, 20e-12
+# measured FINE codes either side of the lock code for the settling run's oscillator
+TABLE_SPAN = 24
+# spur run: REF cycles to settle, then REF cycles measured on CLKOUT at the far end of the spine
+SPUR_SETTLE, SPUR_CYCLES = 2, 4
+# The spur run starts with the first REF sample this far into the set point's code (in codes), on
+# the side the phase drifts at the lower carry code, so the loop reaches the code edge and dithers
+# across the carry inside the settling cycles rather than after them.
+SPUR_POSITION = 0.85
+# DCO cycles the spur run's probe adds to measure the DCO in the deck itself
+SPUR_PROBE_CYCLES = 24
 
 
 class BenchError(RuntimeError):
@@ -58,11 +68,14 @@ class BenchError(RuntimeError):
 def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
     """Icarus build of the loop core inside its bench wrapper, with this run's registers and fitted models."""
     folder.mkdir(parents=True, exist_ok=True)
+    if setup.get("table"):
+        write_table(folder, setup["table"])
     values = {"G": setup["gain"], "FINE_PRESET": preset,
               "SET_POINT": SET_POINT, "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOLERANCE,
               "HALF_PERIOD": setup["half_period"], "BEHAVIOURAL_TDC": behavioural_tdc,
               "T_INV": f"{setup['t_inv'] * 1e12:.4f}", "LATENCY": f"{setup.get('latency', 0.0) * 1e12:.4f}",
               "F_CENTRE": f"{setup['f_centre']:.6e}", "KDCO": f"{setup['kdco']:.6e}", "FINE_CENTRE": setup["fine"],
+              "FINE_TABLE": int(bool(setup.get("table"))),
               "I_SPLIT": setup["split"][0], "K_SPLIT": setup["split"][1], "CK_FIRST": f"{ck_first * 1e12:.3f}",
               "T_RISE": f"{setup['model_rise'] * 1e12:.3f}", "T_FALL": f"{setup['model_fall'] * 1e12:.3f}",
               "OUTPUT_DELAY": f"{OUTPUT_DELAY * 1e12:.3f}"}
@@ -83,12 +96,12 @@ def gain_text(gains):
     return ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in gains.items()) + ", the rest the logic's"
 
 
-def gain_code(t_inv, f_dco, kdco):
+def gain_code(t_inv, f_dco, kdco, t_ref=T_REF):
     """G = t_inv / (T_dco |K_dco| T_ref) in FINE codes per TDC code, as Q4.8, for a DCO that slows as FINE rises."""
     if not kdco < 0:
         raise BenchError(f"K_dco is {kdco / 1e6:+.3f} MHz a code, but the loop filter raises FINE to slow the DCO, "
                          "so it needs a negative K_dco")
-    gain = t_inv * f_dco / (-kdco * T_REF)
+    gain = t_inv * f_dco / (-kdco * t_ref)
     code = int(round(gain * 256))
     if not 0 < code < 4096:
         raise BenchError(f"loop gain G = {gain:.3f} does not fit Q4.8")
@@ -123,26 +136,26 @@ def cosim_lines(vdd, q_nodes, fine_nodes):
     return "\n".join(lines)
 
 
-def ref_edges(first, step_seconds, cycles):
+def ref_edges(first, step_seconds, cycles, period=T_REF):
     """REF rising edges: one period apart, moved by the phase step from STEP_CYCLE on."""
-    edges = first + T_REF * numpy.arange(cycles)
+    edges = first + period * numpy.arange(cycles)
     edges[STEP_CYCLE - 1:] -= step_seconds
     return edges
 
 
-def pwl_clock(name, node, edges, vdd, edge=20e-12):
+def pwl_clock(name, node, edges, vdd, edge=20e-12, period=T_REF):
     """A 50 % clock from its rising edges, as a PWL source."""
     points = [(0.0, 0.0)]
     for rise in edges:
-        fall = rise + T_REF / 2
+        fall = rise + period / 2
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
     return f"{name} {node} 0 PWL({text})"
 
 
-def ref_path(edges, vdd):
+def ref_path(edges, vdd, period=T_REF):
     """REF enters through a source impedance and two kit inverters on the bench supply."""
-    return "\n".join([pwl_clock("Vrefsource", "ref_source", edges, vdd), "Rref ref_source ref_pad 50",
+    return "\n".join([pwl_clock("Vrefsource", "ref_source", edges, vdd, period=period), "Rref ref_source ref_pad 50",
                       "xrefbuf1 0 vddb ref_pad ref_mid INVx2_ASAP7_75t_L", "xrefbuf2 0 vddb ref_mid ref INVx4_ASAP7_75t_L"])
 
 
@@ -227,7 +240,7 @@ def settling_deck(setup, mode, ref_first, stop, cycles=CYCLES):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor"):
+def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor", t_ref=T_REF, step_ui=STEP_UI):
     """Every block as transistors at the corner's presets (or all but a behavioural DCO); the loop filter is the RTL."""
     vdd = setup["vdd"]
     fine_nodes = [f"fine_pin{bit}" for bit in range(8, -1, -1)]
@@ -236,10 +249,10 @@ def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor"):
     idis_nodes = [f"idis{bit}" for bit in range(12, -1, -1)]
     q_nodes = [f"q{bit}" for bit in range(47, -1, -1)]
     counts = [f"i_count{bit}" for bit in range(3, -1, -1)] + [f"k_count{bit}" for bit in range(3, -1, -1)]
-    step = STEP_UI / setup["f_target"]
+    step = step_ui / setup["f_target"]
     lines = ["arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
              f".include {setup['kit']}", *SUPPLIES,
-             ref_path(ref_edges(ref_first, step, cycles + 1), vdd) if ref_first else "Vrefsource ref 0 0",
+             ref_path(ref_edges(ref_first, step, cycles + 1, t_ref), vdd, t_ref) if ref_first else "Vrefsource ref 0 0",
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})",
              "* enable and divider reset, as the sequencer's outputs through kit inverters",
              f"Venable enable_bar 0 PWL(0 0 50p {vdd} 120p {vdd} 140p 0)", "xenable 0 vdd enable_bar en INVx1_ASAP7_75t_L",
@@ -250,6 +263,8 @@ def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor"):
              tie("tie_cnt", "cnt_en", 0), tie("tie_sel", "sel", 0), tie("tie_pre", "prescale_en", 0),
              tie("tie_div8", "div8", 0), tie("tie_out", "out_en", 1),
              "Iref vddb iref {10u/rscale}",
+             "* the FDCC's IREF gates start where its own bench settled at this corner",
+             f".ic v(iref)={setup['iref_v']:.6f}",
              "* blocks",
              dco_lines(dco, band_nodes, fine_nodes),
              f"xfdcc ckl rst {' '.join(ichg_nodes)} {' '.join(idis_nodes)} iref cnt_en fb {' '.join(counts)} vdd 0 fdcc",
@@ -299,7 +314,8 @@ def corner_setup(folder, modulus=MODULUS, split=SPLIT, gains=None):
     setup["latency"] = -transit["close"]
     setup["gain"] = gain_code(setup["t_inv"], f_target, kdco)
     setup["lock_code"] = fine + (f_target - f_centre) / kdco
-    setup.update(ichg=trim["ichg"], idis=trim["idis"], fb_rise=trim["fb_rise_delay"], fb_fall=trim["fb_fall_delay"])
+    setup.update(ichg=trim["ichg"], idis=trim["idis"], fb_rise=trim["fb_rise_delay"], fb_fall=trim["fb_fall_delay"],
+                 iref_v=trim["iref_v"])
     setup["model_rise"], setup["model_fall"] = setup["fb_rise"], setup["fb_fall"]
     setup["trim_window"] = (max(trim["charge_pct"][0], trim["discharge_pct"][0]),
                             min(trim["charge_pct"][1], trim["discharge_pct"][1]))
@@ -307,6 +323,54 @@ def corner_setup(folder, modulus=MODULUS, split=SPLIT, gains=None):
     after = os.times()
     setup["cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     return setup
+
+
+# measured oscillator table and the carry
+
+def checked_table(codes, values):
+    """{code: Hz} from the frequencies the DCO bench measured at codes, each one finite and positive."""
+    codes = [int(code) for code in codes]
+    if isinstance(values, dict):
+        values = [values.get(code) for code in codes]
+    values = list(values)
+    if not codes or len(values) != len(codes):
+        raise BenchError(f"{len(values)} frequencies for {len(codes)} FINE codes")
+    if any(not (isinstance(value, (int, float, numpy.floating)) and numpy.isfinite(value) and value > 0)
+           for value in values):
+        raise BenchError("the fine table holds a missing or non-positive frequency")
+    if any(not 0 <= code <= 511 for code in codes) or len(set(codes)) != len(codes):
+        raise BenchError("the fine table's codes must be distinct and inside 0 to 511")
+    return {code: float(value) for code, value in zip(codes, values)}
+
+
+def write_table(folder, table):
+    codes = sorted(table)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise BenchError("the settling run's fine table must hold a run of adjacent codes")
+    (Path(folder) / "fine_table.txt").write_text("".join(f"{code} {table[code]:.9e}\n" for code in codes))
+
+
+def table_frequency(setup, code):
+    """The settling oscillator's frequency at a code, as the behavioural DCO works it out."""
+    table = setup.get("table")
+    if not table:
+        return setup["f_centre"] + setup["kdco"] * (code - setup["fine"])
+    low, high = min(table), max(table)
+    if code < low:
+        return table[low] + setup["kdco"] * (code - low)
+    if code > high:
+        return table[high] + setup["kdco"] * (code - high)
+    return table[int(code)]
+
+
+def table_lock_code(table, f_target):
+    """Fractional FINE at f_target between the neighbouring codes that bracket it, the period taken as linear."""
+    codes = sorted(table)
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = table[low], table[high]
+        if high == low + 1 and f_low != f_high and min(f_low, f_high) <= f_target <= max(f_low, f_high):
+            return low + (1 / f_target - 1 / f_low) / (1 / f_high - 1 / f_low)
+    raise BenchError(f"the fine table from {codes[0]} to {codes[-1]} does not reach {f_target / 1e9:.4f} GHz")
 
 
 def edge_times(result, node, vdd, edge="rise"):
@@ -323,7 +387,7 @@ def launch_delay(clock, marks):
 
 def first_fb(setup, preset):
     """Time of the behavioural divider's first FB rising edge, I cycles at the preset after its first CK edge."""
-    f_start = setup["f_centre"] + setup["kdco"] * (preset - setup["fine"])
+    f_start = table_frequency(setup, preset)
     return MODEL_CK_FIRST + setup["split"][0] / f_start + setup["model_rise"]
 
 
@@ -399,19 +463,18 @@ def settling(setup, folder, start=None):
     return figures
 
 
-def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", name="transistor"):
-    """REF cycles on transistors started on the set point at the lock code, with the phase step at cycle 3."""
-    vdd, t_inv, low = setup["vdd"], setup["t_inv"], setup["split"][0]
+def probe_dco(setup, folder, name, dco="transistor", fine=None, cycles=4):
+    """A short run without REF that finds the DCO's edges, and the RST release and first FB edge they give.
+
+    RST is released in a low half of CK once the DCO runs, and FB follows I cycles later with the
+    probe's own CK-to-FB delay, because RST leaves the DCO alone."""
+    vdd, low = setup["vdd"], setup["split"][0]
+    fine = setup["fine"] if fine is None else fine
     probe_folder = folder / f"{name}_probe"
-    # the cosimulated oscillator runs only when it stands in for the DCO
-    ck_first = 0.1e-9 if dco == "behavioural" else MODEL_OFF
-    compile_core(probe_folder, setup, setup["fine"], ck_first=ck_first)
-    probe_stop = RELEASE_AFTER + (low + 4) / setup["f_centre"]
+    compile_core(probe_folder, setup, fine, ck_first=model_start(dco))
+    probe_stop = RELEASE_AFTER + (low + cycles) / setup["f_centre"]
     probe = ngrun.run(transistor_deck(setup, None, probe_stop, 0, PROBE_RELEASE, dco), probe_folder, probe_stop,
                       vectors=["v(ckl)", "v(fb)"])
-
-    # RST is released in a low half of CK once the DCO runs, and FB follows I cycles later with the
-    # probe's own CK-to-FB delay, because RST leaves the DCO alone.
     clock = edge_times(probe, "v(ckl)", vdd)
     fb_probe = edge_times(probe, "v(fb)", vdd)[0]
     fb_delay = launch_delay(clock, [fb_probe])
@@ -419,18 +482,39 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     releasing = int(numpy.searchsorted(clock, low_half))
     if releasing + low >= len(clock):
         raise BenchError(f"the probe in {probe_folder} ended before the first FB edge after the release")
-    release = low_half - RELEASE_LEAD
-    fb_first = clock[releasing + low] + fb_delay
-    ref_pin = fb_first + setup["latency"] + (SET_POINT + 0.5) * t_inv
+    return {"cpu_s": probe.cpu_s, "clock": clock, "release": low_half - RELEASE_LEAD,
+            "fb_first": clock[releasing + low] + fb_delay}
+
+
+def model_start(dco):
+    """First edge of the cosimulated oscillator, which runs only when it stands in for the DCO."""
+    return 0.1e-9 if dco == "behavioural" else MODEL_OFF
+
+
+def on_transistors(setup, folder, name, cycles, dco="transistor", fine=None, t_ref=T_REF, step_ui=STEP_UI,
+                   position=0.5, tail=1.6, vectors=("v(ckl)", "v(fb)", "v(rst)", "i(vdd)"), probe=None):
+    """REF cycles with every block on transistors (or all but a behavioural DCO), started on the set point.
+
+    The first REF sample lands position codes into the set point's code, placed from the probe's
+    edges, and the phase step of step_ui T_dco comes at cycle 3."""
+    fine = setup["fine"] if fine is None else fine
+    probe = probe or probe_dco(setup, folder, name, dco, fine)
+    ref_pin = probe["fb_first"] + setup["latency"] + (SET_POINT + position) * setup["t_inv"]
     while ref_pin - setup["ref_delay"] < 0.5e-9:
         ref_pin += setup["modulus"] / setup["f_centre"]
     ref_first = ref_pin - setup["ref_delay"]
 
     run_folder = folder / name
-    compile_core(run_folder, setup, setup["fine"], ck_first=ck_first)
-    stop = ref_first + (cycles + 1.6) * T_REF
-    result = ngrun.run(transistor_deck(setup, ref_first, stop, cycles, release, dco), run_folder, stop,
-                       vectors=["v(ckl)", "v(fb)", "v(rst)", "i(vdd)"])
+    compile_core(run_folder, setup, fine, ck_first=model_start(dco))
+    stop = ref_first + (cycles + tail) * t_ref
+    result = ngrun.run(transistor_deck(setup, ref_first, stop, cycles, probe["release"], dco, t_ref, step_ui),
+                       run_folder, stop, vectors=list(vectors))
+    return result, probe["cpu_s"], probe["release"], ref_first, stop, run_folder
+
+
+def divider_counts(setup, result, run_folder):
+    """Phases of every FB period from the RST release, after checking the release sat clear of CK edges."""
+    vdd = setup["vdd"]
     clock = edge_times(result, "v(ckl)", vdd)
     released = edge_times(result, "v(rst)", vdd, "fall")
     if len(released) != 1:
@@ -439,7 +523,14 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     if margin < 0.2:
         raise BenchError(f"RST fell {margin:.2f} of a CK period from a CK rising edge in {run_folder}")
     phases = measure.phase_counts(clock, released[0], edge_times(result, "v(fb)", vdd), edge_times(result, "v(fb)", vdd, "fall"))
-    count_errors, split_errors = measure.period_errors(phases, *setup["split"])
+    return (phases, *measure.period_errors(phases, *setup["split"]))
+
+
+def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", name="transistor"):
+    """REF cycles on transistors started on the set point at the lock code, with the phase step at cycle 3."""
+    vdd = setup["vdd"]
+    result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(setup, folder, name, cycles, dco)
+    phases, count_errors, split_errors = divider_counts(setup, result, run_folder)
     records = cycle_records(read_log(run_folder), ref_first + 0.5 * T_REF, cycles)
     errors = [record["decoded"] for record in records]
     fine = [record["fine"] for record in records]
@@ -447,11 +538,108 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     power = measure.average_power(result.data["time"], -result.data["i(vdd)"], vdd, *window)
     outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "errors": errors,
                "fine": fine, "right_sign": measure.correction_sign_ok(errors, fine, setup["kdco"], STEP_CYCLE - 1),
-               "power_w": power, "cpu_s": result.cpu_s + probe.cpu_s, "steps": result.steps,
+               "power_w": power, "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps,
                "ms_per_step": result.ms_per_step, "stop": stop}
     if cycles >= CYCLES:
         outcome.update(loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF))
     return outcome
+
+
+def oscillator_tables(setup, folder, carry=True):
+    """The settling oscillator's table about the lock code and, beside it, the worst carry at the loop's band."""
+    import dco
+
+    before = os.times()
+    header, netlist, band = setup["header"], setup["netlist"], setup["band"]
+    centre = int(round(setup["lock_code"]))
+    codes = range(max(0, centre - TABLE_SPAN), min(511, centre + TABLE_SPAN) + 1)
+    guess = setup["f_target"]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        table_job = pool.submit(dco.fine_table, header, netlist, folder / "dco_table", band, list(codes), guess)
+        carry_job = pool.submit(dco.worst_carry, header, netlist, folder / "dco_carry", band, guess) if carry else None
+        setup["table"] = checked_table(codes, table_job.result())
+        code = int(carry_job.result()[0]) if carry else None
+    setup["lock_code"] = table_lock_code(setup["table"], setup["f_target"])
+
+    # the carry's own codes, measured again where the table does not hold them
+    if carry:
+        pair = [code, code + 1]
+        known = {value: setup["table"][value] for value in pair if value in setup["table"]}
+        missing = [value for value in pair if value not in known]
+        if missing:
+            known.update(checked_table(missing, dco.fine_table(header, netlist, folder / "dco_carry_codes", band,
+                                                               missing, guess)))
+        setup["carry"] = (code, known[code], known[code + 1])
+    after = os.times()
+    setup["table_cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+
+def spur_trim(setup, folder):
+    """FDCC codes trimmed at the carry's frequency, as the divider calibration would set them there."""
+    import fdcc
+
+    _, f_low, f_high = setup["carry"]
+    runs = []
+    trim = fdcc.trim(setup["header"], setup["netlist"], folder / "fdcc_spur", 0.5 * (f_low + f_high), *setup["split"], runs)
+    trim["cpu_s"] = sum(run.cpu_s for run in runs)
+    return trim
+
+
+def spur_setup(setup, trim):
+    """The transistor run's setup moved onto the worst carry.
+
+    REF is set so that N f_REF sits half-way between the carry's two codes, FINE starts on the lower
+    code and the loop runs the tracking gains from the start, as it does once locked. The TDC gain
+    normalisation follows the new DCO and REF periods."""
+    code, f_low, f_high = setup["carry"]
+    f_spur = 0.5 * (f_low + f_high)
+    t_ref = setup["modulus"] / f_spur
+    spur = dict(setup)
+    spur.update(f_target=f_spur, t_ref=t_ref, fine=code, f_centre=f_low, ichg=trim["ichg"], idis=trim["idis"],
+                gains={"alpha_shift": 0, "beta_shift": 0, **setup["gains"]},
+                gain=gain_code(setup["t_inv"], f_spur, setup["kdco"], t_ref))
+    return spur
+
+
+def spur_run(spur, folder):
+    """Spur on CLKOUT at the far end of the spine, with the loop dithering across the worst carry."""
+    vdd = spur["vdd"]
+    code, f_low, f_high = spur["carry"]
+    cycles = SPUR_SETTLE + SPUR_CYCLES
+
+    # The DCO in the loop deck runs a few MHz from the DCO bench, about a code, so the probe
+    # measures it at the lower carry code after the RST release and REF moves by the difference.
+    probe = probe_dco(spur, folder, "spur", fine=code, cycles=SPUR_PROBE_CYCLES)
+    settled = probe["clock"][probe["clock"] > RELEASE_AFTER]
+    if len(settled) < SPUR_PROBE_CYCLES:
+        raise BenchError(f"the spur probe gave {len(settled)} DCO edges after the release, {SPUR_PROBE_CYCLES} needed")
+    f_deck = 1 / numpy.polyfit(numpy.arange(len(settled)), settled, 1)[0]
+    f_spur = spur["f_target"] + f_deck - f_low
+    t_ref = spur["modulus"] / f_spur
+    spur = dict(spur, f_target=f_spur, t_ref=t_ref, gain=gain_code(spur["t_inv"], f_spur, spur["kdco"], t_ref))
+
+    position = SPUR_POSITION if f_low > f_high else 1 - SPUR_POSITION
+    result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(
+        spur, folder, "spur", cycles, fine=code, t_ref=t_ref, step_ui=0.0, position=position, tail=0.25,
+        vectors=("v(ckl)", "v(fb)", "v(rst)", "v(spine_far)"), probe=probe)
+    phases, count_errors, split_errors = divider_counts(spur, result, run_folder)
+
+    # FINE of each REF cycle in the window is the one logged on its REF edge
+    records = cycle_records(read_log(run_folder), ref_first + 0.5 * t_ref, cycles)
+    window_fine = [record["fine"] for record in records[SPUR_SETTLE - 1:SPUR_SETTLE - 1 + SPUR_CYCLES]]
+    start = ref_first + SPUR_SETTLE * t_ref + CORE_DELAY
+    edges = edge_times(result, "v(spine_far)", vdd)
+    edges = edges[edges >= start][:SPUR_CYCLES * spur["modulus"]]
+    if len(edges) < SPUR_CYCLES * spur["modulus"]:
+        raise BenchError(f"CLKOUT at the spine's far end gave {len(edges)} edges in the spur window of {run_folder}, "
+                         f"{SPUR_CYCLES * spur['modulus']} expected")
+    level, offset, tones = measure.spur(edges, 1 / t_ref)
+    return {"dbc": level, "offset": offset, "tones": tones, "on_carry": set(window_fine) == {code, code + 1},
+            "deck_offset": f_deck - f_low,
+            "fine": [record["fine"] for record in records], "errors": [record["decoded"] for record in records],
+            "phases": phases, "count_errors": count_errors, "split_errors": split_errors,
+            "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps, "ms_per_step": result.ms_per_step,
+            "f_ref": 1 / t_ref}
 
 
 def swaps(setup, folder):
@@ -505,22 +693,36 @@ def main():
     folder = ngrun.work_folder("loop")
     setup = corner_setup(folder, options.modulus, options.split, options.gains)
     if options.swaps:
+        oscillator_tables(setup, folder, carry=False)
         swaps(setup, folder)
         return
+    oscillator_tables(setup, folder)
+    carry, f_low, f_high = setup["carry"]
     modulus, (low, high) = setup["modulus"], setup["split"]
     print(f"# presets at {setup['corner']}, N = {modulus} = {low} + {high} (schematic, block benches): band {setup['band']}, "
           f"lock code {setup['lock_code']:.1f}, K_dco {setup['kdco'] / 1e6:+.3f} MHz a code, ICHG {setup['ichg']}, "
           f"IDIS {setup['idis']}, CK-to-FB {setup['fb_rise'] * 1e12:.1f} ps rising and {setup['fb_fall'] * 1e12:.1f} ps "
           f"falling, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}, "
           f"gains {gain_text(setup['gains'])}")
+    table = setup["table"]
+    print(f"# settling oscillator: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
+          f"{table[min(table)] / 1e9:.5f} to {table[max(table)] / 1e9:.5f} GHz, lock code {setup['lock_code']:.2f} "
+          f"from the table")
+    print(f"# worst carry at band {setup['band']}: FINE {carry} -> {carry + 1}, {f_low / 1e9:.5f} -> {f_high / 1e9:.5f} GHz")
 
-    # The transistor run needs the alignment's TDC latency and REF path delay, and then the two runs
-    # are independent, so they run side by side, a ngspice process each.
-    start = settling_start(setup, folder)
+    # The transistor and spur runs need the alignment's TDC latency and REF path delay, and the FDCC
+    # trim at the carry's frequency runs beside the alignment. Then the three runs are independent,
+    # so they run side by side, a ngspice process each.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        start_job = pool.submit(settling_start, setup, folder)
+        trim_job = pool.submit(spur_trim, setup, folder)
+        start, trim = start_job.result(), trim_job.result()
+    spur = spur_setup(setup, trim)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         settle_job = pool.submit(settling, setup, folder, start)
         transistor_job = pool.submit(transistor_loop, setup, folder)
-        settle, trans = settle_job.result(), transistor_job.result()
+        spur_job = pool.submit(spur_run, spur, folder)
+        settle, trans, spurred = settle_job.result(), transistor_job.result(), spur_job.result()
     locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
 
     print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "
@@ -533,7 +735,17 @@ def main():
     print(f"# transistor run FB phases from the RST release (DCO cycles low + high): "
           f"{' '.join(f'{a}+{b}' for a, b in trans['phases'])}")
     print(f"# transistor run TDC errors: {' '.join(map(str, trans['errors']))}; FINE: {' '.join(map(str, trans['fine']))}")
-    total = setup["cpu_s"] + settle["cpu_s"] + trans["cpu_s"]
+    print(f"# spur run: every block as transistors, REF {spurred['f_ref'] / 1e6:.3f} MHz so that N f_REF sits "
+          f"half-way across the carry, the DCO in the deck {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench "
+          f"at FINE {carry}, FDCC trimmed there (ICHG {spur['ichg']}, IDIS {spur['idis']}), tracking gains, "
+          f"{SPUR_SETTLE} REF cycles to settle and {SPUR_CYCLES} measured on spine_far")
+    print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
+    print(f"# spur run tones (MHz: dBc): "
+          f"{', '.join(f'{offset / 1e6:.1f}: {level:.1f}' for offset, level in sorted(spurred['tones'].items()))}")
+    if not spurred["on_carry"]:
+        print(f"# spur run: FINE left or never crossed the carry {carry} -> {carry + 1} in the measured cycles, so "
+              "its spur is not the carry's")
+    total = setup["cpu_s"] + setup["table_cpu_s"] + trim["cpu_s"] + settle["cpu_s"] + trans["cpu_s"] + spurred["cpu_s"]
     figures = {
         "locked": locked,
         "settle_locked": settle["locked"],
@@ -561,6 +773,17 @@ def main():
         "transistor_ms_per_step": f"{trans['ms_per_step']:.3f}",
         "total_cpu_min": f"{total / 60:.1f}",
         "full_deck_cpu_min": f"{trans['ms_per_step'] * trans['steps'] / TRANSISTOR_CYCLES * CYCLES / 6e4:.1f}",
+        "spur_dbc": f"{spurred['dbc']:.2f}" if spurred["on_carry"] else None,
+        "spur_offset_mhz": f"{spurred['offset'] / 1e6:.3f}",
+        "spur_carry_code": carry,
+        "spur_carry_step_mhz": f"{(f_high - f_low) / 1e6:+.3f}",
+        "spur_ref_mhz": f"{spurred['f_ref'] / 1e6:.3f}",
+        "spur_count_errors": spurred["count_errors"],
+        "spur_split_errors": spurred["split_errors"],
+        "table_cpu_s": f"{setup['table_cpu_s']:.1f}",
+        "spur_trim_cpu_s": f"{trim['cpu_s']:.1f}",
+        "spur_cpu_s": f"{spurred['cpu_s']:.1f}",
+        "spur_ms_per_step": f"{spurred['ms_per_step']:.3f}",
     }
     for name, value in figures.items():
         if value is None:

@@ -183,3 +183,53 @@ def correction_sign_ok(errors, fines, kdco, step_index):
     jump = errors[step_index] - errors[step_index - 1]
     pull = kdco * (fines[step_index] - fines[step_index - 1])
     return jump != 0 and pull * jump < 0 and abs(errors[-1]) < abs(errors[step_index])
+
+
+def spur(edges, f_ref, least_per_ref=4):
+    """Worst tone in the phase error of a clock at REF, its subharmonics and their harmonics below REF.
+
+    The phase error is the edge times less the best straight line, in radians of the clock. The
+    line and the tones at k f_ref / M (k = 1 .. M, M the largest power of 2 whose period the record
+    holds) are fitted together over that whole number of periods, so the line does not take up part
+    of a slow tone. A tone of peak phase deviation beta is 20 log10(beta / 2) dBc. Returns the worst
+    level in dBc, its offset in Hz and every tone as {offset: dBc}."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 3:
+        raise MeasureError("three or more clock edges are needed for a spur")
+    if not numpy.all(numpy.isfinite(edges)):
+        raise MeasureError("clock edges hold a non-finite time")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise MeasureError("clock edges must be strictly increasing")
+    if not (numpy.isfinite(f_ref) and f_ref > 0):
+        raise MeasureError("the reference frequency must be finite and positive")
+    t_ref = 1 / f_ref
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    length = len(edges) * period
+    if length < t_ref * (1 - 1e-2):
+        raise MeasureError(f"the record holds {length / t_ref:.2f} REF periods, one or more needed")
+    if period > t_ref / least_per_ref:
+        raise MeasureError(f"{t_ref / period:.1f} clock edges a REF period, {least_per_ref} or more needed")
+
+    # longest power-of-2 subharmonic the record holds, and whole periods of it
+    longest = 1
+    while 2 * longest * t_ref <= length * (1 + 1e-2):
+        longest *= 2
+    window = longest * t_ref * int(length * (1 + 1e-2) // (longest * t_ref))
+    count = min(len(edges), int(round(window / period)))
+    times = edges[:count]
+    elapsed = times - times[0]
+
+    offsets = [k * f_ref / longest for k in range(1, longest + 1)]
+    columns = [numpy.ones(count), numpy.arange(count, dtype=float)]
+    for offset in offsets:
+        columns += [numpy.cos(2 * numpy.pi * offset * elapsed), numpy.sin(2 * numpy.pi * offset * elapsed)]
+    fit = numpy.linalg.lstsq(numpy.column_stack(columns), times, rcond=None)[0]
+    mean_period = fit[1]
+
+    tones = {}
+    for index, offset in enumerate(offsets):
+        amplitude = numpy.hypot(fit[2 + 2 * index], fit[3 + 2 * index])
+        beta = 2 * numpy.pi * amplitude / mean_period
+        tones[offset] = 20 * numpy.log10(max(beta / 2, 1e-15))
+    worst = max(tones, key=tones.get)
+    return tones[worst], worst, tones

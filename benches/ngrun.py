@@ -80,6 +80,76 @@ def corner_files(name, folder):
     return header, netlist
 
 
+# Mismatch: a threshold offset drawn for every FinFET instance, at the specification's sigma
+MISMATCH_SIGMA = 0.02
+SEEDS = {"seed11": 11, "seed29": 29}
+FINFET = re.compile(r"(?im)^(N\S*\s[^$\n]*?\b[np]mos_\w+\b[^$\n]*?)(\s*(?:\$.*)?)$")
+
+
+def _subcircuit_spans(text, names):
+    """Character spans of the named subcircuits in a netlist."""
+    spans = []
+    for match in re.finditer(r"(?im)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.S):
+        if match.group(1).lower() in {name.lower() for name in names}:
+            spans.append(match.span())
+    return spans
+
+
+def mismatch(text, subcircuits, sigma=MISMATCH_SIGMA):
+    """The netlist with a random threshold offset on every FinFET line of the named subcircuits.
+
+    A line inside a subcircuit is drawn afresh for every instance, from the seed of .option seed."""
+    spans = _subcircuit_spans(text, subcircuits)
+    found = {name.lower() for name in subcircuits} - {
+        re.match(r"(?i)\.subckt\s+(\S+)", text[start:end]).group(1).lower() for start, end in spans}
+    if found:
+        raise SimulationError(f"no subcircuit {', '.join(sorted(found))} in the netlist")
+    pieces, last, count = [], 0, 0
+    for start, end in spans:
+        body, added = FINFET.subn(lambda m: f"{m.group(1)} delvtrand={{agauss(0,{sigma:g},1)}}{m.group(2)}",
+                                  text[start:end])
+        if "delvtrand" in text[start:end]:
+            raise SimulationError("the netlist already carries threshold offsets")
+        pieces += [text[last:start], body]
+        last, count = end, count + added
+    if count == 0:
+        raise SimulationError("no FinFET line found to carry a threshold offset")
+    return "".join(pieces) + text[last:]
+
+
+def offsets(text, subcircuit, shifts):
+    """The netlist with fixed threshold offsets (V) on named FinFET lines of one subcircuit."""
+    spans = _subcircuit_spans(text, [subcircuit])
+    if len(spans) != 1:
+        raise SimulationError(f"subcircuit {subcircuit} found {len(spans)} times, once expected")
+    start, end = spans[0]
+    body = text[start:end]
+    for device, shift in shifts.items():
+        pattern = re.compile(rf"(?im)^({re.escape(device)}\s[^$\n]*?)(\s*(?:\$.*)?)$")
+        body, added = pattern.subn(lambda m: f"{m.group(1)} delvtrand={shift:.6g}{m.group(2)}", body, count=1)
+        if added != 1:
+            raise SimulationError(f"no device {device} in subcircuit {subcircuit}")
+    return text[:start] + body + text[end:]
+
+
+def seeded_header(header, seed, folder):
+    """A copy of the corner header whose last line sets the random seed."""
+    if not isinstance(seed, int) or seed < 1:
+        raise SimulationError(f"seed {seed!r} is not a positive whole number")
+    # ngspice keeps the first seed it reads, so the header's own is taken out
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        if re.match(r"(?i)\s*\.options?\b", line):
+            line = re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line)
+            if re.fullmatch(r"(?i)\s*\.options?\s*", line):
+                continue
+        lines.append(line)
+    path = Path(folder) / f"header_seed{seed}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines + [f".option seed={seed}", ""]))
+    return path
+
+
 def corner_vdd(name=None):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])

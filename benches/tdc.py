@@ -1,6 +1,7 @@
 """TDC bench: stage delay, transfer and DCO snapshot of the inverter-chain TDC."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -23,10 +24,19 @@ Q_LOAD = 0.64e-15
 # 0.1 % long and 3 ps makes it 1.3 % long.
 MAX_STEP = 1e-12
 
+# A seed's sweep only counts bubbles, so it steps at 2 ps to keep the bench's CPU in bounds.
+# The coarser step lengthens every stage alike, so it moves no latch against its neighbour.
+SEED_MAX_STEP = 2e-12
+
 # The sweep steps 2 / (1 - 1/24) stage delays. Each code edge of one parity then lands 1/24 of
 # a step further along than the last, so the 24 edges of a parity pin its sampling instant
 # to 1/24 of a step (0.09 of a stage).
 SWEEP_STEP = 2 / (1 - 1 / 24)
+
+# Mismatch: every FinFET instance in the TDC gets a threshold offset of sigma 20 mV
+# (ngrun.MISMATCH_SIGMA), drawn afresh for each instance from the run's seed.
+SUBCIRCUITS = ["tdc", "tdc_inv", "tdc_latch"]
+RUNS = ["nominal"] + list(ngrun.SEEDS)
 
 
 class BenchError(RuntimeError):
@@ -50,7 +60,7 @@ def tie(node, level):
     return f"Xtie_{node} 0 VDD {node} {cell}\n"
 
 
-def deck(title, header, netlist, kit, sources, stop):
+def deck(title, header, netlist, kit, sources, stop, max_step=MAX_STEP):
     pins = " ".join(f"q{k}" for k in range(STAGES - 1, -1, -1))
     loads = "".join(f"Cq{k} q{k} 0 {Q_LOAD:.3e}\n" for k in range(STAGES))
     # The operating point of the chain fails to converge at -40 C, so every deck starts
@@ -59,7 +69,7 @@ def deck(title, header, netlist, kit, sources, stop):
             "Vdd VDD 0 PWL(0 0 50p {vdd})\n"
             f"{sources}"
             f"Xtdc fb ckl sel ref {pins} VDD 0 tdc\n{loads}"
-            f".option method=trap\n.tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic\n")
+            f".option method=trap\n.tran 0.5p {stop:.6e} 0 {max_step:.3e} uic\n")
 
 
 def edges(data, node, edge, vdd, start=0.0):
@@ -102,12 +112,16 @@ def transit(header, netlist, folder):
                + tie("ckl", 0) + tie("sel", 0))
     stop = first + 1.2e-9
     taps = [f"xtdc.tap{k}" for k in range(STAGES)]
-    vectors = ["v(ref)", "v(fb)", "v(xtdc.track)"] + [f"v({tap})" for tap in taps] + [f"v(q{k})" for k in range(STAGES)]
+    vectors = (["v(ref)", "v(fb)", "v(xtdc.mux)", "v(xtdc.track)"] + [f"v({tap})" for tap in taps]
+               + [f"v(q{k})" for k in range(STAGES)])
     result = ngrun.run(deck("TDC transit of one FB edge", header, netlist, kit, sources, stop), folder, stop, vectors)
     data = result.data
     fb = edges(data, "fb", "rise", vdd, 0.5e-9)
     if len(fb) != 1:
         raise BenchError(f"expected one FB rising edge, found {len(fb)}")
+    mux = edges(data, "xtdc.mux", "rise", vdd, fb[0])
+    if len(mux) == 0:
+        raise BenchError("the FB edge never left the input select")
     times = []
     for k, tap in enumerate(taps):
         found = edges(data, tap, "fall" if k % 2 == 0 else "rise", vdd, fb[0])
@@ -121,7 +135,7 @@ def transit(header, netlist, folder):
     if sum(word) != STAGES:
         raise BenchError(f"the window closed before the edge left the chain ({sum(word)} of {STAGES} stages)")
     ref = edges(data, "ref", "rise", vdd, 0.5e-9)[0]
-    return {"taps": numpy.array(times), "close": close[0] - ref, "result": result}
+    return {"taps": numpy.array(times), "mux": mux[0] - fb[0], "close": close[0] - ref, "result": result}
 
 
 def tinv(header, netlist, folder):
@@ -130,7 +144,7 @@ def tinv(header, netlist, folder):
     return (taps[-1] - taps[0]) / (STAGES - 1)
 
 
-def codes(header, netlist, folder, offsets):
+def codes(header, netlist, folder, offsets, max_step=MAX_STEP):
     """Count and word for FB rising edges at each offset before the REF rising edge, all in one run.
 
     FB runs at the REF period less the offset step. The offsets returned are measured
@@ -149,7 +163,7 @@ def codes(header, netlist, folder, offsets):
                + tie("ckl", 0) + tie("sel", 0))
     stop = first + len(offsets) * REF_PERIOD + 0.1e-9
     vectors = ["v(ref)", "v(fb)"] + [f"v(q{k})" for k in range(STAGES)]
-    result = ngrun.run(deck("TDC transfer sweep", header, netlist, kit, sources, stop), folder, stop, vectors)
+    result = ngrun.run(deck("TDC transfer sweep", header, netlist, kit, sources, stop, max_step), folder, stop, vectors)
     rises, words = sampled_words(result.data, vdd, first, len(offsets))
     fb = edges(result.data, "fb", "rise", vdd)
     measured = []
@@ -243,8 +257,64 @@ def transfer(taps, instants):
     return {"edges": edges_at, "t_inv": t_inv, "latency": latency, "dnl": dnl, "resolution": spread}
 
 
-def figures(header, netlist, folder):
-    """Stage delay and span from the transit run, and latency, bubbles and DNL from the transfer sweep."""
+def stage_delays(start, taps):
+    """Delay of each of the 48 stages, from the crossing that feeds it to its own tap crossing."""
+    times = numpy.concatenate([[float(start)], numpy.asarray(taps, dtype=float)])
+    if len(times) != STAGES + 1:
+        raise BenchError(f"{len(times) - 1} tap crossings, {STAGES} expected")
+    if not numpy.all(numpy.isfinite(times)):
+        raise BenchError("a tap crossing time is not a number")
+    return numpy.diff(times)
+
+
+def count_error(offsets, counts, taps):
+    """Largest miss, in stages, between the counts and those the tap times give at one sampling instant."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    counts = numpy.asarray(counts)
+    taps = numpy.asarray(taps, dtype=float)
+    inside = (counts > 0) & (counts < len(taps))
+    if not numpy.any(inside):
+        raise BenchError("no count inside the chain to hold against the tap times")
+    middle = 0.5 * (taps[counts[inside] - 1] + taps[counts[inside]])
+    instant = numpy.median(middle - offsets[inside])
+    expected = numpy.searchsorted(taps, offsets + instant, side="right")
+    return int(numpy.max(numpy.abs(counts - expected)))
+
+
+def stage_spread(delays):
+    """Largest, smallest and mean stage delay over every run, in seconds and in each run's own mean."""
+    missing = [name for name in RUNS if name not in delays]
+    if missing:
+        raise BenchError(f"no stage delays for {', '.join(missing)}")
+    runs = {name: numpy.asarray(delays[name], dtype=float) for name in RUNS}
+    for name, values in runs.items():
+        if values.shape != (STAGES,) or not numpy.all(numpy.isfinite(values)):
+            raise BenchError(f"the stage delays of {name} are not {STAGES} numbers")
+    every = numpy.concatenate(list(runs.values()))
+    return {"max": float(every.max()), "min": float(every.min()), "mean": float(every.mean()),
+            "max_lsb": max(float(values.max() / values.mean()) for values in runs.values()),
+            "min_lsb": min(float(values.min() / values.mean()) for values in runs.values())}
+
+
+def run_files(name, header, netlist, folder):
+    """Header and netlist for one run: the corner's own for nominal, else a seed with mismatch on the TDC."""
+    if name == "nominal":
+        return header, netlist
+    if name not in ngrun.SEEDS:
+        raise BenchError(f"no seed named {name}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_mismatch.spice"
+    cells.write_text(ngrun.mismatch(Path(netlist).read_text(), SUBCIRCUITS))
+    return ngrun.seeded_header(header, ngrun.SEEDS[name], folder), cells
+
+
+def figures(header, netlist, folder, shape=True):
+    """Stage delays and span from the transit run, and bubbles from the transfer sweep.
+
+    With shape, the latency and DNL come from the sweep too, at the finer time step. They rest
+    on one sampling instant for each parity, which latches with threshold offsets no longer share.
+    """
     folder = Path(folder)
     passage = transit(header, netlist, folder / "transit")
     taps = passage["taps"]
@@ -255,38 +325,71 @@ def figures(header, netlist, folder):
     start = taps[0] - passage["close"] - t_inv
     stop = taps[-1] - passage["close"] + 7 * t_inv
     count = int(numpy.ceil((stop - start) / (SWEEP_STEP * t_inv))) + 1
-    sweep = codes(header, netlist, folder / "sweep", start + SWEEP_STEP * t_inv * numpy.arange(count))
+    sweep = codes(header, netlist, folder / "sweep", start + SWEEP_STEP * t_inv * numpy.arange(count),
+                  MAX_STEP if shape else SEED_MAX_STEP)
     offsets, counts, words = sweep["offsets"], sweep["counts"], sweep["words"]
     if counts[0] != 0 or counts[-1] != STAGES:
         raise BenchError(f"the sweep ran from count {counts[0]} to {counts[-1]}, not from 0 to {STAGES}")
     inside = (counts > 0) & (counts < STAGES)
-    slope = numpy.polyfit(offsets[inside], counts[inside], 1)[0]
-    if abs(slope * t_inv - 1) > 0.03:
-        raise BenchError(f"the count grows {slope * t_inv:.3f} per stage delay of offset, not 1")
+    if shape:
+        slope = numpy.polyfit(offsets[inside], counts[inside], 1)[0]
+        if abs(slope * t_inv - 1) > 0.03:
+            raise BenchError(f"the count grows {slope * t_inv:.3f} per stage delay of offset, not 1")
+    else:
+        # Mismatch bends the transfer, so a seed's counts are held to its own tap times instead of a line.
+        worst = count_error(offsets, counts, taps)
+        if worst > 1:
+            raise BenchError(f"a count is {worst} stages off the tap crossing times")
+    result = {"t_inv": t_inv, "span": STAGES * t_inv, "delays": stage_delays(passage["mux"], taps),
+              "bubbles": sum(1 for word in words if not is_thermometer(word)), "samples": count,
+              "cpu_s": passage["result"].cpu_s + sweep["result"].cpu_s}
+    if not shape:
+        return result
 
     # Every code edge must fall within its bracket, give or take a fiftieth of a stage.
     instants = sampling_instants(taps, code_edges(offsets, words), 0.02 * t_inv)
-    shape = transfer(taps, instants)
-    return {"t_inv": t_inv, "offset": shape["latency"], "span": STAGES * t_inv,
-            "bubbles": sum(1 for word in words if not is_thermometer(word)),
-            "max_dnl": float(numpy.max(numpy.abs(shape["dnl"]))), "dnl": shape["dnl"],
-            "resolution": shape["resolution"], "instants": instants, "samples": count,
-            "cpu_s": passage["result"].cpu_s + sweep["result"].cpu_s}
+    line = transfer(taps, instants)
+    return result | {"offset": line["latency"], "max_dnl": float(numpy.max(numpy.abs(line["dnl"]))),
+                     "dnl": line["dnl"], "resolution": line["resolution"], "instants": instants}
+
+
+def one_run(name, header, netlist, folder):
+    header, netlist = run_files(name, header, netlist, Path(folder) / name)
+    return figures(header, netlist, Path(folder) / name, shape=(name == "nominal"))
 
 
 def main():
     corner = ngrun.corner_name()
     folder = ngrun.work_folder("tdc")
     header, netlist = ngrun.corner_files(corner, folder)
-    result = figures(header, netlist, folder)
-    print(f"# schematic at {corner}: t_inv and span from the transit run, the rest from the transfer sweep "
-          f"of {result['samples']} REF samples, DNL resolved to {result['resolution']:.2f} LSB")
-    print(f"t_inv_ps = {result['t_inv'] * 1e12:.3f}")
-    print(f"offset_ps = {result['offset'] * 1e12:.2f}")
-    print(f"span_ps = {result['span'] * 1e12:.1f}")
-    print(f"bubbles = {result['bubbles']}")
-    print(f"max_dnl_lsb = {result['max_dnl']:.3f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+
+    # nominal and seeds side by side
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        jobs = {name: pool.submit(one_run, name, header, netlist, folder) for name in RUNS}
+        results = {name: job.result() for name, job in jobs.items()}
+    nominal = results["nominal"]
+    spread = stage_spread({name: result["delays"] for name, result in results.items()})
+
+    print(f"# schematic at {corner}: t_inv and span from the nominal transit run, offset and DNL from its transfer "
+          f"sweep of {nominal['samples']} REF samples, resolved to {nominal['resolution']:.2f} LSB")
+    print(f"# bubbles and stage delays over nominal and seeds {', '.join(ngrun.SEEDS)} "
+          f"(threshold mismatch of sigma {ngrun.MISMATCH_SIGMA * 1e3:g} mV on every TDC FinFET)")
+    print(f"t_inv_ps = {nominal['t_inv'] * 1e12:.3f}")
+    print(f"offset_ps = {nominal['offset'] * 1e12:.2f}")
+    print(f"span_ps = {nominal['span'] * 1e12:.1f}")
+    print(f"max_dnl_lsb = {nominal['max_dnl']:.3f}")
+    print(f"bubbles = {sum(result['bubbles'] for result in results.values())}")
+    for name, result in results.items():
+        print(f"bubbles_{name} = {result['bubbles']}")
+        print(f"t_inv_ps_{name} = {result['t_inv'] * 1e12:.3f}")
+        print(f"stage_delay_max_ps_{name} = {result['delays'].max() * 1e12:.3f}")
+        print(f"stage_delay_min_ps_{name} = {result['delays'].min() * 1e12:.3f}")
+    print(f"stage_delay_max_ps = {spread['max'] * 1e12:.3f}")
+    print(f"stage_delay_min_ps = {spread['min'] * 1e12:.3f}")
+    print(f"stage_delay_mean_ps = {spread['mean'] * 1e12:.3f}")
+    print(f"stage_delay_max_lsb = {spread['max_lsb']:.3f}")
+    print(f"stage_delay_min_lsb = {spread['min_lsb']:.3f}")
+    print(f"cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
 
 
 if __name__ == "__main__":

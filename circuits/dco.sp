@@ -24,17 +24,31 @@ Nn3 ONN ONP VSS VSS nmos_lvt nfin={3*w} l=21n
 Cw_mid mid VSS {cw}
 .ends dco_band_enable
 
-* One FINE bit: a PMOS gate capacitor tied to VDD through a switch. With the switch off
-* the capacitor floats in series with the plate's cw, which costs every bit about one
-* fin, so each bit carries one fin above its binary share.
-.subckt dco_fine_bit NODE FINE VDD VSS cap=5 switch=2 drive=1
-* Local driver, a fin for every 8 switch fins (at least one): the switch gate then
-* rides the plate by the same fraction in every bit, whatever drives FINE.
-Ndp on_b FINE VDD VDD pmos_lvt nfin={drive} l=21n
-Ndn on_b FINE VSS VSS nmos_lvt nfin={drive} l=21n
-Nsw plate on_b VDD VDD pmos_lvt nfin={switch} l=21n
+* One FINE cell: the overlap capacitance of a PMOS whose gate sits on the ring node and whose
+* channel never forms, between the ring node and a plate. FINE high grounds the plate through
+* the shunt. FINE low ties the plate to the ring node through a small pass gate, so no voltage
+* appears across the capacitor. The plate is driven in both states and never floats.
+*
+* A gate capacitor in inversion moves by about 4 % of its value for 20 mV of threshold, and a
+* large bit is one instance. The overlap capacitance does not move with the threshold, and the
+* shunt and pass gate together move a 64-code cell by about 0.05 %.
+.subckt dco_fine_bit NODE FINE VDD VSS cap=23 shunt=2 pass=1 buffer=1
+* local buffer, FINE to fine_b to on
+Nbp fine_b FINE VDD VDD pmos_lvt nfin={buffer} l=21n
+Nbn fine_b FINE VSS VSS nmos_lvt nfin={buffer} l=21n
+Nop on fine_b VDD VDD pmos_lvt nfin={buffer} l=21n
+Non on fine_b VSS VSS nmos_lvt nfin={buffer} l=21n
+
+* plate to ground when on, to the ring node when off
+Nshunt plate on VSS VSS nmos_lvt nfin={shunt} l=21n
+Npassn NODE fine_b plate VSS nmos_lvt nfin={pass} l=21n
+Npassp NODE on plate VDD pmos_lvt nfin={pass} l=21n
+
+* gate on the ring node, source, drain and body on the plate
 Ncap plate NODE plate plate pmos_lvt nfin={cap} l=42n
-Cw_on_b on_b VSS {cw}
+
+Cw_fine_b fine_b VSS {cw}
+Cw_on on VSS {cw}
 Cw_plate plate VSS {cw}
 .ends dco_fine_bit
 
@@ -92,16 +106,25 @@ Nc3n VSS r3 VSS VSS nmos_lvt nfin=1170 l=42n
 Nc3p VDD r3 VDD VDD pmos_lvt nfin=1170 l=42n
 
 * fine DAC on r3
-* 4 fins a code: 0.03 % of the period, 14 to 15 % of f over the range
-Xf0 r3 FINE0 VDD VSS dco_fine_bit drive=1 cap=5 switch=2
-Xf1 r3 FINE1 VDD VSS dco_fine_bit drive=1 cap=9 switch=4
-Xf2 r3 FINE2 VDD VSS dco_fine_bit drive=1 cap=17 switch=8
-Xf3 r3 FINE3 VDD VSS dco_fine_bit drive=2 cap=33 switch=16
-Xf4 r3 FINE4 VDD VSS dco_fine_bit drive=4 cap=65 switch=32
-Xf5 r3 FINE5 VDD VSS dco_fine_bit drive=8 cap=129 switch=64
-Xf6 r3 FINE6 VDD VSS dco_fine_bit drive=16 cap=257 switch=128
-Xf7 r3 FINE7 VDD VSS dco_fine_bit drive=32 cap=513 switch=256
-Xf8 r3 FINE8 VDD VSS dco_fine_bit drive=64 cap=1025 switch=512
+* Bits 6 to 8 are one, two and four identical 64-code cells, so every carry into a multiple of
+* 64 is exact by construction. Cap fins are 13 a code plus 7 a cell for the cell's own plate
+* wiring, which loads the ring node only while the cell is off. The shunt has a fin for about
+* 6.5 cap fins, and the pass gate a fin for every 32 codes (at least one).
+Xf8a r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ 64 codes; buffer 1/16 of the shunt
+Xf8b r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf8c r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf8d r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf7a r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf7b r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf6a r3 FINE6 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf5 r3 FINE5 VDD VSS dco_fine_bit cap=423 shunt=64 pass=1 buffer=4 $ 32 codes
+Xf4 r3 FINE4 VDD VSS dco_fine_bit cap=215 shunt=32 pass=1 buffer=2 $ 16 codes
+* The pass gate cannot shrink below one fin, and in bits 0 to 3 its charge while off takes
+* a little of the step, so these bits carry 2 or 3 more cap fins, set on the carry steps at tt.
+Xf3 r3 FINE3 VDD VSS dco_fine_bit cap=113 shunt=16 pass=1 buffer=1 $ 8 codes, 2 fins added
+Xf2 r3 FINE2 VDD VSS dco_fine_bit cap=62 shunt=8 pass=1 buffer=1 $ 4 codes, 3 fins added
+Xf1 r3 FINE1 VDD VSS dco_fine_bit cap=36 shunt=4 pass=1 buffer=1 $ 2 codes, 3 fins added
+Xf0 r3 FINE0 VDD VSS dco_fine_bit cap=23 shunt=2 pass=1 buffer=1 $ 1 code, 3 fins added
 
 * CKL tap on r1
 * 5p/4n: under 1 fF on a ring node of about 200 fF

@@ -35,8 +35,11 @@ loop on transistors gave R11 to R17, in the second table.
      - The fine part is a multiplying DAC of the selected coarse current (32 steps of 1 %), and the
        coarse levels are chosen by the logic from a linear 8-bit DAC so that they lie at most 6 %
        apart over at least 6 : 1.
-     - Unit test of the code map and the divider bench at ss (17 = 7 + 10) and ff (17 = 10 + 7) with
-       mismatch seeds. Both belong to the divider bench and the trim logic, pending.
+     - Unit test of the code map over every window, corner, trip level at 3 sigma and IREF at 0.97
+       and 1.03 (tests/test_fdcc_dac.py, ``pytest -k dac_code_map``). The divider bench (``divider``)
+       trims and counts 7 + 10 and 10 + 7 with both seeds at every corner. The DAC bench
+       (``fdcc_dac``) prints the fine steps, coarse gaps and reach of both DACs with the seeds; the
+       seeds miss its rows, which stand pending with their figures.
    * - R3
      - With two devices setting each trip level, sigma is about 28 mV, 19 % of a 0.15 V hysteresis.
        A second trigger 60 mV outside the first is only 2.1 sigma, and at 0.70 V both windows don't
@@ -45,8 +48,9 @@ loop on transistors gave R11 to R17, in the second table.
      - One over-charging Schmitt trigger whose output the DFF samples on the next CK edge, so the
        over-charge always precedes the output change. Threshold devices are four repeated instances
        (about 14 mV sigma). The DAC range covers the trip levels at 3 sigma.
-     - FDCC bench (hysteresis and trip levels at each corner). The deterministic 3-sigma offsets at
-       10 + 7 and 7 + 10 belong to the divider bench, pending.
+     - FDCC bench (hysteresis and trip levels at each corner). ``make divider-offsets`` trims and
+       counts 7 + 10 and 10 + 7 at ss and ff with both trip levels moved 3 sigma up and then down; it
+       has not finished a run yet and stands pending.
    * - R4
      - At ff, 32 stages span 176 ps against a 286 ps period at N = 14, so no snapshot holds a whole
        high run and a whole low run, and after the FLL the sampling phase walks only 0.36 period in
@@ -88,7 +92,9 @@ loop on transistors gave R11 to R17, in the second table.
      - Hand-written samplers and lean hand-written logic inside every block. Each bench logs its CPU
        time. The divider margin comes from one staircase run a modulus, and the 20 seeds and the trim
        replay are recorded make targets.
-     - Loop bench prints ``cpu_s`` and milliseconds per step for each deck. Divider bench pending.
+     - Loop bench prints ``cpu_s`` and milliseconds per step for each deck. The divider bench trims
+       from one probe staircase and one or two checks a split, and prints its CPU.
+       ``make divider-splits`` runs all sixteen splits outside CI.
    * - R8
      - Trimming against N = i + k alone can't tell which DAC to move (at ss, 17 wanted as 7 + 10 passes
        as 8 + 9), and 36 readings with a retry per DAC push the cold start to 11.6 us.
@@ -177,8 +183,12 @@ again by hand calculation, and each finding was checked against the files.
      - FDCC DAC devices in weak inversion as single binary instances: with 20 mV sigma a weight moves
        30 to 40 %, the fine step can reverse and a narrow window can hold no code near its centre.
      - high
-     - DACs redesigned for matching from repeated unit instances.
-     - Not built yet: the DAC redesign and the divider bench with its seeds are pending.
+     - DACs rebuilt from repeated 1-fin, 350 nm unit sinks at a gm/ID of about 8 /V, thermometer
+       legs for the top coarse bits and the fine bits, and repeated mirror instances
+       (doc/notes/fdcc-dac-matching.md). The seeds still give fine steps of 0.35 to 5.1 % and coarse
+       gaps up to 17.6 %, because at 0.665 V the unit sinks can't run further above threshold.
+     - DAC bench (``fdcc_dac``) at every corner with both seeds, and the divider bench at every corner
+       with both seeds.
    * - R13
      - The FDCC trim was one probe and a straight-line step, the margin was extrapolated from one
        staircase, and the window drifts about 3 % for 12 mV of supply after trim.
@@ -186,14 +196,20 @@ again by hand calculation, and each finding was checked against the files.
      - The logic trims from the measured count edges (coarse code, both fine edges, centre). The
        divider bench trims the same way and counts at 0.97, 1.00 and 1.03 IREF, with a drift run.
      - The trim logic is covered by the RTL trim testbench and the logic bench. The divider bench
-       and the drift run are pending.
+       runs the logic's own search (tests/test_trim_search.py checks it against the RTL) on measured
+       windows and counts at 0.97, 1.00 and 1.03 IREF at every corner and seed. ``make divider-drift``
+       at tt, 10 + 10: every period counted right over ±50 mV of supply and −40 to 125 °C after a trim
+       at 0.70 V and 25 °C (doc/divider.md).
    * - R14
      - Fine DAC single steps at the carries reach 2.5 MHz (tt) and 3.1 MHz (ss) where the loop sits,
        about -36 dBc for a one-code limit cycle.
      - high
      - Single-code steps of at most 2 MHz with no reversal over the middle half, measured code by
        code, and the spur run on the worst carry.
-     - Pending (DCO fine DAC and the spur run).
+     - DCO bench rows ``dco_fine_step`` and ``dco_fine_reversals``: every carry into a multiple of
+       16 over FINE 128 to 384, code by code, with both seeds at every corner. The loop bench's spur
+       run sits on the worst carry it measures at its corner (doc/notes/loop-spur.md), and its
+       settling run reads a measured code table around the lock code.
    * - R15
      - The TDC's sampling window is delayed 388 to 679 ps after REF by four slow inverters, which is
        jitter and supply sensitivity in the reference path outside the budget.

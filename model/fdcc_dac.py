@@ -42,6 +42,84 @@ def code_for(target):
     return code(coarse, fine)
 
 
+# Trim of one window, as the logic does it
+
+SPARE = 0.03
+
+
+def margins(current, window):
+    """How far a current lies inside a window (low, high), as fractions of the low and the high edge."""
+    low, high = window
+    return current / low - 1, 1 - current / high
+
+
+def trim(window, current=units, table=COARSE_CODES):
+    """The code the trim logic settles on for a window of current, or None where it stops without one.
+
+    A current below the window counts above the target, one at or past its high edge below it. The coarse
+    table is bisected at fine 0 for the highest code still counting above the target, then both fine edges
+    are bisected and the code is their centre, as in the trim search of the logic."""
+    low, high = window
+    if not 0 < low < high:
+        raise ValueError(f"window {window} is not a range of current")
+    reading = lambda value: 1 if current(value) < low else (0 if current(value) < high else -1)
+
+    below, above = 0, len(table)
+    while below != above:
+        probe = (below + above - 1) // 2
+        if reading(code(table[probe], 0)) > 0:
+            below = probe + 1
+        else:
+            above = probe
+    if below == 0:
+        return None
+    coarse = table[below - 1]
+
+    low_edge = [0, FINE_TOP + 1]
+    high_edge = [0, FINE_TOP + 1]
+    while True:
+        if low_edge[1] <= low_edge[0] or high_edge[1] <= high_edge[0]:
+            return None
+        low_open = low_edge[1] > low_edge[0] + 1
+        high_open = high_edge[1] > high_edge[0] + 1
+        if not (low_open or high_open):
+            if FINE_TOP + 1 in (low_edge[1], high_edge[1]) or low_edge[1] == high_edge[1]:
+                return None
+            return code(coarse, (low_edge[1] + high_edge[1]) // 2)
+        probe = sum(low_edge) // 2 if low_open else sum(high_edge) // 2
+        seen = reading(code(coarse, probe))
+        if seen > 0:
+            low_edge[0] = max(probe, low_edge[0])
+            high_edge[0] = max(probe, high_edge[0])
+        elif seen == 0:
+            low_edge[1] = min(probe, low_edge[1])
+            high_edge[0] = max(probe, high_edge[0])
+        else:
+            low_edge[1] = min(probe, low_edge[1])
+            high_edge[1] = min(probe, high_edge[1])
+
+
+def best_inside(window, current=units, table=COARSE_CODES):
+    """The largest of the smaller two margins over every code the trim can reach."""
+    return max(min(margins(current(code(coarse, fine)), window))
+               for coarse in table for fine in range(FINE_TOP + 1))
+
+
+def window_faults(windows, current=units, table=COARSE_CODES, spare=SPARE):
+    """Windows without a code the spare inside both edges, or whose trimmed code is not; each with its reason."""
+    faults = []
+    for name, window in windows:
+        if best_inside(window, current, table) < spare:
+            faults.append((name, "no code inside"))
+            continue
+        chosen = trim(window, current, table)
+        if chosen is None:
+            faults.append((name, "trim finds no code"))
+        elif min(margins(current(chosen), window)) < spare:
+            faults.append((name, f"trim picks code {chosen}, {100 * min(margins(current(chosen), window)):.1f} % inside"))
+    return faults
+
+
 # SystemVerilog table of the coarse codes for the trim logic
 
 PACKAGE_FILE = "coarse_codes.sv"

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -104,3 +105,155 @@ def test_step_cap_follows_the_stage_delay_and_the_dco_period():
     assert loop.step_cap(20e-12) == pytest.approx(5e-12)
     assert loop.step_cap(7.0e-12, 5e9) == pytest.approx(2.5e-12)
     assert loop.step_cap(7.0e-12, 3.5e9) == pytest.approx(3.15e-12)
+
+
+def linear_table(low=230, high=280, f_low=5.04e9, slope=-1.6e6, carry=None, jump=0.0):
+    table = {code: f_low + slope * (code - low) for code in range(low, high + 1)}
+    if carry is not None:
+        for code in range(carry + 1, high + 1):
+            table[code] += jump
+    return table
+
+
+def test_table_lock_code_interpolates_the_period_between_neighbours():
+    table = {254: 5.0056e9, 255: 5.004e9, 256: 4.998e9, 257: 4.9964e9}
+    # 1/5e9 lies two thirds of the way from 1/5.004e9 to 1/4.998e9
+    assert loop.table_lock_code(table, 5.0e9) == pytest.approx(255.6665, abs=1e-3)
+    with pytest.raises(loop.BenchError):
+        loop.table_lock_code(table, 5.01e9)
+
+
+def test_table_frequency_looks_up_codes_and_goes_on_with_kdco_beyond_the_ends():
+    setup = {"table": linear_table(), "kdco": -1.5e6, "f_centre": 9e9, "fine": 0}
+    assert loop.table_frequency(setup, 231) == pytest.approx(5.0384e9)
+    assert loop.table_frequency(setup, 228) == pytest.approx(5.04e9 + 3e6)
+    assert loop.table_frequency(setup, 283) == pytest.approx(5.04e9 - 1.6e6 * 50 - 4.5e6)
+    assert loop.table_frequency({"kdco": -1.5e6, "f_centre": 5e9, "fine": 256}, 260) == pytest.approx(4.994e9)
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([255, 256], [5e9]),
+    ([255, 256], [5e9, float("nan")]),
+    ([255, 256], [5e9, -1.0]),
+    ([255, 255], [5e9, 5e9]),
+    ([511, 512], [5e9, 5e9]),
+    ([255, 256], {255: 5e9}),
+])
+def test_checked_table_refuses_garbled_measurements(codes, values):
+    with pytest.raises(loop.BenchError):
+        loop.checked_table(codes, values)
+
+
+def test_checked_table_takes_a_list_or_a_map():
+    assert loop.checked_table([3, 4], [5e9, 4.9e9]) == loop.checked_table([3, 4], {4: 4.9e9, 3: 5e9})
+
+
+def test_write_table_needs_adjacent_codes(tmp_path):
+    loop.write_table(tmp_path, {11: 5e9, 10: 5.001e9})
+    assert (tmp_path / "fine_table.txt").read_text().split("\n")[:2] == ["10 5.001000000e+09", "11 5.000000000e+09"]
+    with pytest.raises(loop.BenchError):
+        loop.write_table(tmp_path, {10: 5e9, 12: 4.9e9})
+
+
+class StandInDco:
+    """The DCO bench's table and carry search, answering from a table instead of ngspice."""
+
+    def __init__(self, table, carry):
+        self.table, self.carry, self.asked = table, carry, []
+
+    def fine_table(self, header, netlist, folder, band, codes, guess=5e9):
+        self.asked.append((band, list(codes)))
+        return {code: self.table[code] for code in codes}
+
+    def worst_carry(self, header, netlist, folder, band, guess=5e9):
+        return self.carry, self.table[self.carry] - self.table[self.carry + 1]
+
+
+@pytest.mark.parametrize("carry", [255, 205])
+def test_oscillator_tables_take_the_table_lock_code_and_the_carry(tmp_path, monkeypatch, carry):
+    table = linear_table(low=0, high=511, f_low=5.33e9, slope=-1.6e6, carry=carry, jump=-1.4e6)
+    stand_in = StandInDco(table, carry)
+    monkeypatch.setitem(sys.modules, "dco", stand_in)
+    setup = {"header": "h", "netlist": "n", "band": 16, "lock_code": 206.4, "f_target": 5e9}
+    loop.oscillator_tables(setup, tmp_path)
+    assert sorted(setup["table"]) == list(range(182, 231))
+    # the 3 MHz carry into 206 moves the lock code 0.58 codes from where the straight line puts it
+    assert setup["lock_code"] == pytest.approx(206.25 if carry == 255 else 205.667, abs=0.02)
+    assert setup["carry"] == (carry, table[carry], table[carry + 1])
+    assert stand_in.asked[0] == (16, list(range(182, 231)))
+    assert len(stand_in.asked) == (2 if carry == 255 else 1)
+
+
+def test_oscillator_tables_refuse_a_table_with_a_missing_code(tmp_path, monkeypatch):
+    stand_in = StandInDco(linear_table(low=0, high=511, f_low=5.33e9), 255)
+    stand_in.fine_table = lambda header, netlist, folder, band, codes, guess=5e9: {code: 5e9 for code in codes[1:]}
+    monkeypatch.setitem(sys.modules, "dco", stand_in)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_tables({"header": "h", "netlist": "n", "band": 16, "lock_code": 206.4, "f_target": 5e9},
+                               tmp_path)
+
+
+def test_spur_setup_puts_ref_half_way_across_the_carry():
+    setup = {"carry": (255, 5.002e9, 4.998e9), "modulus": 20, "t_inv": 7e-12, "kdco": -1.6e6, "gains": {},
+             "ichg": 1, "idis": 2, "fine": 250, "f_centre": 5.01e9, "f_target": 5e9}
+    spur = loop.spur_setup(setup, {"ichg": 100, "idis": 200})
+    assert spur["t_ref"] == pytest.approx(4e-9) and spur["f_target"] == pytest.approx(5e9)
+    assert (spur["fine"], spur["f_centre"], spur["ichg"], spur["idis"]) == (255, 5.002e9, 100, 200)
+    assert spur["gains"] == {"alpha_shift": 0, "beta_shift": 0}
+    assert spur["gain"] == loop.gain_code(7e-12, 5e9, -1.6e6) and setup["fine"] == 250
+
+
+# behavioural oscillator of the settling run, in Icarus
+
+OSCILLATOR_BENCH = """`timescale 1ps/1fs
+module oscillator_bench;
+    logic [8:0] fine;
+    wire fb, ck;
+    real last;
+    dco_divider_model #(.F_CENTRE(5.0e9), .KDCO(-2.0e6), .FINE_CENTRE(101), .FINE_TABLE(1), .CK_FIRST(100.0))
+        oscillator (.fine(fine), .fb(fb), .ck(ck));
+    task automatic period(input logic [8:0] code);
+        fine = code;
+        @(posedge ck);
+        @(posedge ck) last = $realtime;
+        @(posedge ck) $display("period %0d %.4f", code, $realtime - last);
+    endtask
+    initial begin
+        fine = 9'd100;
+        #1000;
+        period(9'd100);
+        period(9'd101);
+        period(9'd98);
+        period(9'd104);
+        $finish;
+    end
+endmodule
+"""
+
+
+def oscillator(tmp_path, table_text):
+    (tmp_path / "bench.sv").write_text(OSCILLATOR_BENCH)
+    if table_text is not None:
+        (tmp_path / "fine_table.txt").write_text(table_text)
+    model = Path(loop.ROOT) / "benches/behavioural/dco_divider_model.sv"
+    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", str(model)], cwd=tmp_path, check=True)
+    done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    periods = {int(fields[1]): float(fields[2]) for fields in (line.split() for line in done.stdout.splitlines())
+               if fields and fields[0] == "period"}
+    return done, periods
+
+
+def test_oscillator_runs_at_the_table_and_goes_on_with_kdco(tmp_path):
+    # a carry between 100 and 101 twice the other step, which a straight line would miss
+    done, periods = oscillator(tmp_path, "99 5.004e9\n100 5.0e9\n101 4.992e9\n102 4.988e9\n")
+    assert done.returncode == 0
+    assert periods[100] == pytest.approx(1e12 / 5.0e9, abs=2e-3)
+    assert periods[101] == pytest.approx(1e12 / 4.992e9, abs=2e-3)
+    assert periods[98] == pytest.approx(1e12 / 5.006e9, abs=2e-3)
+    assert periods[104] == pytest.approx(1e12 / 4.984e9, abs=2e-3)
+
+
+@pytest.mark.parametrize("text", [None, "99 5.004e9\n101 4.992e9\n", "99 5.004e9\n100 five\n", "", "100 -5e9\n"])
+def test_oscillator_stops_on_a_missing_or_garbled_table(tmp_path, text):
+    done, periods = oscillator(tmp_path, text)
+    assert "behavioural DCO" in done.stdout + done.stderr and not periods

@@ -246,3 +246,74 @@ def test_correction_sign_needs_the_error_to_shrink_and_a_step():
 def test_correction_sign_garbled_input_fails(errors, fines, kdco, index):
     with pytest.raises(measure.MeasureError):
         measure.correction_sign_ok(errors, fines, kdco, index)
+
+
+def modulated_edges(tones, f_clock=5e9, cycles=80, start=1.3e-9):
+    """Rising edges of a clock whose phase carries sinusoids {offset Hz: (peak radians, phase)}."""
+    k = numpy.arange(cycles)
+    times = start + k / f_clock
+    for _ in range(6):
+        phase = sum(beta * numpy.sin(2 * numpy.pi * offset * (times - start) + shift)
+                    for offset, (beta, shift) in tones.items())
+        times = start + (k - phase / (2 * numpy.pi)) / f_clock
+    return times
+
+
+@pytest.mark.parametrize("offset", [250e6, 125e6])
+def test_spur_known_answer_at_ref_and_its_subharmonic(offset):
+    edges = modulated_edges({offset: (0.02, 0.7)})
+    level, where, tones = measure.spur(edges, 250e6)
+    assert level == pytest.approx(20 * numpy.log10(0.01), abs=0.5)
+    assert where == pytest.approx(offset)
+    assert 62.5e6 in tones and 250e6 in tones
+
+
+def test_spur_offset_follows_the_reference_given():
+    edges = modulated_edges({130e6: (0.01, 0.0)}, f_clock=5.2e9, cycles=160)
+    level, where, _ = measure.spur(edges, 260e6)
+    assert where == pytest.approx(130e6) and level == pytest.approx(-46.0, abs=0.5)
+
+
+def test_spur_of_a_clean_clock_is_far_down():
+    level, _, _ = measure.spur(modulated_edges({}), 250e6)
+    assert level < -60
+
+
+def test_spur_of_a_clock_off_its_nominal_period_is_far_down():
+    edges = 0.4e-9 + numpy.arange(80) / 5.013e9
+    assert measure.spur(edges, 250e6)[0] < -60
+
+
+@pytest.mark.parametrize("big, small", [(250e6, 125e6), (125e6, 250e6), (62.5e6, 250e6), (250e6, 62.5e6)])
+def test_spur_reports_the_larger_of_two_in_either_order(big, small):
+    edges = modulated_edges({big: (0.02, 0.3), small: (0.005, 1.1)})
+    level, where, tones = measure.spur(edges, 250e6)
+    assert where == pytest.approx(big)
+    assert level == pytest.approx(-40.0, abs=0.5)
+    assert tones[small] == pytest.approx(-52.0, abs=0.5)
+
+
+def test_spur_fits_a_slow_tone_despite_the_line():
+    # one whole period of 62.5 MHz in the record; a line fitted alone would take up much of it
+    edges = modulated_edges({62.5e6: (0.02, 0.0)})
+    level, where, _ = measure.spur(edges, 250e6)
+    assert where == pytest.approx(62.5e6) and level == pytest.approx(-40.0, abs=0.5)
+
+
+@pytest.mark.parametrize("edges, problem", [
+    ([1e-9, 1.2e-9], "three or more"),
+    (numpy.arange(15) * 200e-12, "REF periods"),
+    (numpy.arange(12) * 2e-9, "edges a REF period"),
+    (numpy.concatenate((numpy.arange(40) * 200e-12, [numpy.nan], 8.2e-9 + numpy.arange(40) * 200e-12)), "non-finite"),
+    (numpy.arange(80)[::-1] * 200e-12, "increasing"),
+    (numpy.concatenate((numpy.arange(40), numpy.arange(39, 79))) * 200e-12, "increasing"),
+])
+def test_spur_garbled_or_short_record_fails(edges, problem):
+    with pytest.raises(measure.MeasureError, match=problem):
+        measure.spur(edges, 250e6)
+
+
+@pytest.mark.parametrize("f_ref", [0.0, -250e6, float("nan")])
+def test_spur_needs_a_reference_frequency(f_ref):
+    with pytest.raises(measure.MeasureError):
+        measure.spur(numpy.arange(80) * 200e-12, f_ref)

@@ -66,3 +66,61 @@ def test_parallel_runs_keep_their_own_cpu(tmp_path):
         results = {name: job.result() for name, job in jobs.items()}
     assert results["long"].cpu_s > 0.2
     assert results["short"].cpu_s < 0.5 * results["long"].cpu_s
+
+
+CELLS = """.subckt inv A Y VDD VSS
+Np Y A VDD VDD pmos_lvt nfin=2 l=21n $ 2 fins: drive
+Nn Y A VSS VSS nmos_lvt nfin=1 l=21n
+.ends inv
+.subckt other A Y VDD VSS
+Nx Y A VSS VSS nmos_lvt nfin=1 l=21n
+.ends other
+"""
+
+
+def test_mismatch_marks_every_finfet_of_the_named_cells_only():
+    text = ngrun.mismatch(CELLS, ["inv"])
+    assert "Np Y A VDD VDD pmos_lvt nfin=2 l=21n delvtrand={agauss(0,0.02,1)} $ 2 fins: drive" in text
+    assert "Nn Y A VSS VSS nmos_lvt nfin=1 l=21n delvtrand={agauss(0,0.02,1)}" in text
+    assert "Nx Y A VSS VSS nmos_lvt nfin=1 l=21n\n" in text
+    assert text.count("delvtrand") == 2
+
+
+def test_mismatch_refuses_a_missing_cell_and_a_second_pass():
+    with pytest.raises(ngrun.SimulationError, match="nokit"):
+        ngrun.mismatch(CELLS, ["nokit"])
+    with pytest.raises(ngrun.SimulationError, match="already"):
+        ngrun.mismatch(ngrun.mismatch(CELLS, ["inv"]), ["inv"])
+
+
+def test_offsets_set_named_devices_in_both_signs():
+    text = ngrun.offsets(CELLS, "inv", {"Np": 0.06, "Nn": -0.06})
+    assert "pmos_lvt nfin=2 l=21n delvtrand=0.06 $" in text and "nmos_lvt nfin=1 l=21n delvtrand=-0.06\n" in text
+    assert "Nx Y A VSS VSS nmos_lvt nfin=1 l=21n\n" in text
+    with pytest.raises(ngrun.SimulationError, match="Nq"):
+        ngrun.offsets(CELLS, "inv", {"Nq": 0.06})
+
+
+def test_mismatch_moves_a_current_and_the_seed_repeats_it(tmp_path):
+    # a 1-fin NMOS at 0.35 V of gate drive: 20 mV sigma moves its current by tens of percent
+    header = tmp_path / "header.spice"
+    header.write_text(ngrun.header_text("tt"))
+    cell = ".subckt sink D G VSS\nNs D G VSS VSS nmos_lvt nfin=1 l=42n\n.ends sink\n"
+    deck = "mismatch sample\n.include HEADER\n" + ngrun.mismatch(cell, ["sink"]) + """
+Vd d 0 0.35
+Vg g 0 0.35
+X1 d g 0 sink
+Vd2 d2 0 0.35
+X2 d2 g 0 sink
+.tran 1p 2p
+.meas tran i1 find i(Vd) at=1p
+.meas tran i2 find i(Vd2) at=1p
+"""
+    runs = [ngrun.run(deck.replace("HEADER", str(ngrun.seeded_header(header, seed, tmp_path))), tmp_path / f"s{n}", 2e-12)
+            for n, seed in enumerate((11, 11, 29))]
+    first, again, other = ([run.measures["i1"], run.measures["i2"]] for run in runs)
+    assert first == again
+    assert first != other
+    assert abs(first[0] / first[1] - 1) > 1e-3
+    with pytest.raises(ngrun.SimulationError):
+        ngrun.seeded_header(header, 0, tmp_path)

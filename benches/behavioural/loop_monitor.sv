@@ -24,6 +24,7 @@ module loop_monitor #(
     parameter real F_CENTRE = 5.0e9,
     parameter real KDCO = -1.0e6,
     parameter int FINE_CENTRE = 256,
+    parameter int FINE_TABLE = 0,
     parameter int I_SPLIT = 10,
     parameter int K_SPLIT = 10,
     parameter real CK_FIRST = 1000.0,
@@ -50,7 +51,7 @@ module loop_monitor #(
     assign model_clocks = {fb_model, ck_model};
 
     dco_divider_model #(
-        .F_CENTRE(F_CENTRE), .KDCO(KDCO), .FINE_CENTRE(FINE_CENTRE), .I_SPLIT(I_SPLIT), .K_SPLIT(K_SPLIT),
+        .F_CENTRE(F_CENTRE), .KDCO(KDCO), .FINE_CENTRE(FINE_CENTRE), .FINE_TABLE(FINE_TABLE), .I_SPLIT(I_SPLIT), .K_SPLIT(K_SPLIT),
         .CK_FIRST(CK_FIRST), .T_RISE(T_RISE), .T_FALL(T_FALL)
     ) oscillator (.fine(out[8:0]), .fb(fb_model), .ck(ck_model));
 

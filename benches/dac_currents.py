@@ -1,0 +1,219 @@
+"""FDCC current DACs alone: output current at every code the trim can visit, nominal and with mismatch."""
+
+import concurrent.futures
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fdcc  # noqa: E402
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from fdcc_dac import COARSE_CODES, FINE_TOP, code  # noqa: E402
+
+DACS = {"chg": "ICHG", "dis": "IDIS"}
+BITS = 13
+FIRST_LINE = "* reference current"
+LAST_LINE = "* over-charging Schmitt trigger"
+DISCHARGE_LINE = "* discharge DAC"
+# settling from rest, then one slot a code
+START = 20e-9
+SLOT = 5e-9
+# coarse codes whose whole fine sweep is read, spread over the table
+SWEPT = [COARSE_CODES[index] for index in (0, len(COARSE_CODES) // 4, len(COARSE_CODES) // 2,
+                                           3 * len(COARSE_CODES) // 4, len(COARSE_CODES) - 1)]
+# the widest window (k = 7) with 3 % spare on both sides
+WIDEST_WINDOW = 6 / 5
+SPARE = 1.03
+
+
+class DacError(RuntimeError):
+    pass
+
+
+def dac_lines(netlist):
+    """The DAC lines of the fdcc subcircuit and the wire loads of their nets, as a subcircuit of their own.
+
+    The discharge output gets a ramp node of its own, so both DACs are read in one run."""
+    match = re.search(r"(?ims)^\.subckt\s+fdcc\s.*?^\.ends\b", netlist)
+    if not match:
+        raise DacError("no fdcc subcircuit in the netlist")
+    body = match.group(0).split("\n")
+    try:
+        first = body.index(FIRST_LINE)
+        last = body.index(LAST_LINE)
+    except ValueError as missing:
+        raise DacError(f"fdcc has lost a section comment the DAC copy starts or ends at: {missing}") from None
+    lines = [line for line in body[first:last] if line.strip()]
+    split = next((index for index, line in enumerate(lines) if line.startswith(DISCHARGE_LINE)), None)
+    if split is None:
+        raise DacError(f"no line starting '{DISCHARGE_LINE}' in the DAC section of fdcc")
+    lines[split:] = [re.sub(r"(?<=\s)ramp(?=\s)", "ramp_dis", line) if not line.startswith("*") else line
+                     for line in lines[split:]]
+    devices = [line for line in lines if not line.startswith("*")]
+    if not any(line.startswith("N") for line in devices) or any(line.startswith("X") for line in devices):
+        raise DacError("the DAC section of fdcc holds no FinFET or holds a subcircuit instance")
+    nets = {word for line in devices for word in line.split("$")[0].split()[1:5]}
+    loads = [line for line in body if line.startswith("Cw_") and line.split()[1] in nets]
+    ports = " ".join(["IREF", *pin_names(), "ramp", "ramp_dis", "chg_off", "dis_on", "VDD", "VSS"])
+    return "\n".join([f".subckt fdcc_dac {ports}", *lines, *loads, ".ends fdcc_dac", ""])
+
+
+def pin_names():
+    return [f"{prefix}{bit}" for prefix in DACS.values() for bit in range(BITS - 1, -1, -1)]
+
+
+def visits():
+    """Codes the trim can visit, in rising order: the coarse table at both ends of the fine sweep and whole
+    sweeps at a few coarse codes."""
+    codes = {code(coarse, fine) for coarse in COARSE_CODES for fine in (0, FINE_TOP)}
+    codes |= {code(coarse, fine) for coarse in SWEPT for fine in range(FINE_TOP + 1)}
+    return sorted(codes)
+
+
+def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge, slot=SLOT):
+    """Both DACs from rest, stepped through the codes together, one slot a code, their ramps held by sources.
+
+    A transient rather than an operating point a code, because the operating point of these long devices does
+    not converge at ff, -40 C."""
+    edge = 20e-12
+    stop = START + slot * len(codes)
+    sources = []
+    for pin in pin_names():
+        bit = int(re.sub(r"\D", "", pin))
+        points = [(0.0, 0.0)]
+        for index, value in enumerate(codes):
+            level = vdd if value >> bit & 1 else 0.0
+            if level != points[-1][1]:
+                at = START + index * slot
+                points += [(at - edge, points[-1][1]), (at, level)]
+        text = " ".join(f"{time:.6g} {level:g}" for time, level in points)
+        sources.append(f"V{pin.lower()} {pin.lower()} 0 pwl({text})")
+    measures = []
+    for index, value in enumerate(codes):
+        at = START + (index + 1) * slot - edge
+        measures += [f".meas tran chg_{value} find i(vramp) at={at:.6g}",
+                     f".meas tran dis_{value} find i(vramp_dis) at={at:.6g}"]
+    netlist = "\n".join([
+        "fdcc DACs alone, ramps held by sources",
+        f".include {header}",
+        f".include {dac_file}",
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Iref vdd iref {10u/rscale}",
+        f"Vramp ramp 0 {ramp_charge:.4f}",
+        f"Vramp_dis ramp_dis 0 {ramp_discharge:.4f}",
+        "Vchg_off chg_off 0 0",
+        "Vdis_on dis_on 0 {vdd}",
+        *sources,
+        "Xdac iref " + " ".join(pin.lower() for pin in pin_names()) + " ramp ramp_dis chg_off dis_on vdd 0 fdcc_dac",
+        *measures,
+        ".option method=gear",
+        f".tran {slot / 50:.3g} {stop:.6g} 0 {slot / 20:.3g} uic",
+        ""])
+    return netlist, stop
+
+
+def currents(header, netlist, folder, codes, ramps, seed=None):
+    """Output current of each DAC at every code, in amperes, from one ngspice run, and its CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = dac_lines(Path(netlist).read_text())
+    if seed is not None:
+        # 20 mV sigma of threshold on every FinFET instance of both DACs, the specification's
+        text = ngrun.mismatch(text, ["fdcc_dac"], ngrun.MISMATCH_SIGMA)
+        header = ngrun.seeded_header(header, seed, folder)
+    dac_file = folder / "dac.spice"
+    dac_file.write_text(text)
+    netlist_text, stop = deck(header, dac_file, codes, ngrun.corner_vdd(), *ramps)
+    result = ngrun.run(netlist_text, folder, stop)
+    return parse(result.measures, codes), result.cpu_s
+
+
+def parse(measures, codes):
+    """Currents by DAC and code; every code of both DACs must have one."""
+    table = {}
+    for name in DACS:
+        missing = [value for value in codes if f"{name}_{value}" not in measures]
+        if missing:
+            raise DacError(f"{len(missing)} {name} codes have no current, the first {missing[0]}")
+        # the charge DAC sources into its ramp source, the discharge DAC sinks from it
+        sign = 1 if name == "chg" else -1
+        table[name] = {value: sign * measures[f"{name}_{value}"] for value in codes}
+    return table
+
+
+def figures(table):
+    """Step, gap and range figures of one DAC from its currents by code."""
+    for value, current in table.items():
+        if not current > 0:
+            raise DacError(f"code {value} gives {current} A, no output current")
+    steps = []
+    for coarse in SWEPT:
+        sweep = [table[code(coarse, fine)] for fine in range(FINE_TOP + 1)]
+        steps += [100 * (high - low) / low for low, high in zip(sweep, sweep[1:])]
+    bottom = [table[code(coarse, 0)] for coarse in COARSE_CODES]
+    top = [table[code(coarse, FINE_TOP)] for coarse in COARSE_CODES]
+    gaps = [100 * (high / low - 1) for low, high in zip(bottom, bottom[1:])]
+    # the sweep of every level must reach past the next level by the widest window and its spare
+    reach = [sweep_top / next_bottom for sweep_top, next_bottom in zip(top, bottom[1:])]
+    return {
+        "fine_step_min_pct": min(steps),
+        "fine_step_max_pct": max(steps),
+        "fine_reversals": sum(1 for value in steps if value <= 0),
+        "coarse_step_max_pct": max(gaps),
+        "coarse_reversals": sum(1 for value in gaps if value <= 0),
+        "sweep_min_pct": min(100 * (high / low - 1) for low, high in zip(bottom, top)),
+        "reach_min": min(reach) / (WIDEST_WINDOW * SPARE),
+        "range_ratio": top[-1] / bottom[0],
+        "bottom_ua": 1e6 * bottom[0],
+        "top_ua": 1e6 * top[-1],
+    }
+
+
+WORST = {"fine_step_min_pct": min, "fine_step_max_pct": max, "fine_reversals": max, "coarse_step_max_pct": max,
+         "coarse_reversals": max, "sweep_min_pct": min, "reach_min": min, "range_ratio": min}
+
+
+def worst(per_run):
+    """The worst of each figure over every run and both DACs."""
+    if not per_run:
+        raise DacError("no run to take the worst of")
+    return {name: pick(run[name] for run in per_run) for name, pick in WORST.items()}
+
+
+def main():
+    corner = ngrun.corner_name()
+    folder = ngrun.work_folder("fdcc_dac")
+    header, netlist = ngrun.corner_files(corner, folder)
+
+    # each DAC is read at the trip level that ends its phase, where its output has least headroom
+    trip_high, trip_low, swept = fdcc.trips(header, netlist, folder)
+    codes = visits()
+    runs = {"nominal": None} | ngrun.SEEDS
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        jobs = {name: pool.submit(currents, header, netlist, folder / name, codes, (trip_high, trip_low), seed)
+                for name, seed in runs.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    printed = {}
+    per_run = []
+    for name, (table, _) in results.items():
+        for dac in DACS:
+            values = figures(table[dac])
+            per_run.append(values)
+            printed |= {f"{name}_{dac}_{key}": value for key, value in values.items()}
+    printed |= worst(per_run)
+    printed["mismatch_sigma_mv"] = 1e3 * ngrun.MISMATCH_SIGMA
+    printed["trip_high_mv"] = 1e3 * trip_high
+    printed["trip_low_mv"] = 1e3 * trip_low
+    printed["cpu_s"] = swept.cpu_s + sum(cpu for _, cpu in results.values())
+    for name, value in printed.items():
+        print(f"{name} = {round(value, 3) if isinstance(value, float) else value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DacError, ngrun.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"fdcc_dac: {error}")

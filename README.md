@@ -25,43 +25,63 @@ until lock. The design is pre-layout, on the ASAP7 low-threshold FinFET models a
 
 Every transistor figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net),
 and every logic figure from the model (the plant fitted to the block benches) around the RTL. The
-last column names the run that printed each figure, all made on 2026-12-22 on the revision before
-the one that added this table, whose circuits, benches and logic are the same: the block benches by
-`signoff sim signoff/arkclockdiv.toml BENCH --corner C` at each corner, the loop bench by
-`make -j4 loop-splits` (its N = 20 = 10 + 10 runs; doc/loop-splits.md has all twelve), and the
-logic bench by `make logic`. The sign-off run of `.ci/run` on revision 6c07ab3 (2026-12-22, 2933 s
-on 8 cores) printed the same figures at every corner.
+last column names the bench, and the runs were all made on 2026-12-22 with this revision's circuits:
+`signoff sim signoff/arkclockdiv.toml BENCH --corner C` for the FDCC bench and the DCO bench at tt,
+hand runs of `SIGNOFF_CORNER=C python3 benches/BENCH.py` for the DCO bench at ss and ff, the TDC
+bench, the DAC bench, the divider bench and the loop bench, and `make logic` for the logic bench. The
+output buffer's and the prescaler's figures are from revision f43bee6 (their circuits are unchanged,
+but the prescaler bench drives them from the DCO, whose fine DAC has changed since). A cell marked —
+was not run by hand on this revision; the sign-off run prints every row at every corner, and
+signoff/pending lists each row it misses with its figure. Mismatch figures are the worst over nominal
+devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET instance of the block.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.513 | 1.931 | 3.077 | DCO bench |
-| `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.595 | 5.967 | 9.041 | DCO bench |
-| `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 70.86 | 70.51 | 71.23 | DCO bench |
-| Fine step at 5 GHz, mean (MHz) | plan ≤ 2 | 1.571 | 1.573 | 1.536 | DCO bench |
-| `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
-| `fdcc_first_period`: first FB period after RST (CK cycles) | 20 | 20 | 20 | 20 | FDCC bench |
-| `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
-| Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — (`divider_margin`, ≥ 3 under mismatch, is pending) | −4.90, +5.81 | −2.22, +5.69 | −5.77, +3.93 | FDCC bench |
-| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220.5 | 156.1 | FDCC bench |
+| `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.536 | 1.936 | 3.154 | DCO bench |
+| `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.564 | 5.938 | 9.010 | DCO bench |
+| `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 68.27 | 69.1 | 64.9 | DCO bench |
+| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.675 | 1.911 | 1.660 | DCO bench |
+| `dco_fine_reversals`: FINE steps the wrong way, with mismatch | 0 | 0 | 0 | 0 | DCO bench |
+| `dco_fine_range`: least fine range of a band (%) | ≥ 12 | 13.78 | 14.5 | 12.1 | DCO bench |
+| `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | — | — | FDCC bench |
+| `fdcc_first_period`: first FB period after RST (CK cycles) | 20 | 20 | — | — | FDCC bench |
+| `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | — | — | FDCC bench |
+| Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — | −5.25, +5.55 | — | — | FDCC bench |
+| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | — | — | FDCC bench |
+| `fdcc_dac_fine_step_min`, `_max`: single fine steps, with mismatch (%) | 0.5 to 1.5 | 0.46, 3.89 | 0.54, 2.87 | 0.35, 5.09 | DAC bench |
+| Single fine steps, nominal devices (%) | 0.5 to 1.5 | 0.79, 1.22 | 0.69, 1.21 | 0.82, 1.21 | DAC bench |
+| `fdcc_dac_fine_reversals`: fine steps that lower the current, with mismatch | 0 | 0 | 0 | 0 | DAC bench |
+| `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 14.4 (5.6) | 11.1 (5.3) | 17.6 (5.6) | DAC bench |
+| `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 0.97 (1.03) | 0.99 (1.03) | 0.94 (1.03) | DAC bench |
+| `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.0 (8.0) | 5.8 (6.7) | 7.1 (8.3) | DAC bench |
+| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits (% of current) | ≥ 3 | 4.57 (nominal) | — | — | divider bench, hand run at tt, nominal devices, on the bench before its second reading moved to the second period |
+| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03 | 0 | 0 (nominal; seed 11 at 7 + 7, 7 + 10) | — | — | the same run |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
-| `tdc_bubbles`: bubbles over the transfer sweep | 0 | 0 | 0 | 0 | TDC bench |
-| TDC stage delay (ps) | plan 5.5 to 10 | 7.01 | 9.46 | 5.46 | TDC bench |
+| `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
+| `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
+| TDC stage delay, nominal mean (ps) | plan 5.5 to 10 | 7.01 | 9.46 | 5.46 | TDC bench |
 | `outbuf_runts`: runt CLKOUT pulses when OUT_EN moves | 0 | 0 | 0 | 0 | output buffer bench |
 | Output buffer and spine power at 5 GHz (mW) | plan 4.1 | 3.02 | 2.84 | 3.08 | output buffer bench |
 | `prescaler_div4`: ÷4 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_div8`: ÷8 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_idle`: edges while EN is low | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_top_frequency`: top input frequency over the top band (%) | ≥ 100 | 350 | 300 | 400 | prescaler bench |
-| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | 1 | loop bench, both runs |
-| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | +16, +17.2 | −14, −16.6 | +15, +17.0 | loop bench, settling run |
-| Lock cycle (error within 2 codes to the end) | — | 16 | 16 | 16 | loop bench, settling run |
-| Lock asserted (REF cycle) | by 40 | 30 | 30 | 30 | loop bench, settling run |
-| Last error (TDC codes) | within ±2 | 0 | 0 | −1 | loop bench, settling run |
-| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
-| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.187 | 4.625 | 5.978 | loop bench, transistor run |
+| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | — | — | — | loop bench, both runs |
+| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | — | — | +15, +17.4 | loop bench, settling run |
+| Lock cycle (error within 2 codes to the end) | — | — | — | 16 | loop bench, settling run |
+| Lock asserted (REF cycle) | by 40 | — | — | 30 | loop bench, settling run |
+| Last error (TDC codes) | within ±2 | — | — | 0 | loop bench, settling run |
+| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | — | — | — | loop bench, transistor run |
+| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | — | — | — | loop bench, transistor run |
+| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | — | — | — | loop bench, spur run |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
+
+The loop bench's hand run at ff on this revision released the FDCC's reset 1 ns after power-up, before
+the rebuilt DACs had settled, and counted a first FB period of 19 (doc/notes/loop-fdcc-start.md), so
+only its settling run's figures stand above; the bench now waits 10 ns. The spur run's figures on the
+earlier FDCC, −42.04 dBc at tt and −37.49 dBc at ss, are in doc/notes/loop-spur.md.
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
 column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
@@ -86,8 +106,19 @@ within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, ru
 2026-12-22, gave `locked` 0 with lock never asserted and a last error of −13 codes
 (doc/notes/loop-acquisition.md).
 
-Rows not listed here (jitter, bandwidth, peaking, the model's cold start, spur, divider margins under
-mismatch, model agreement and the flow) are not built yet and stand on the pending list.
+The divider bench (doc/divider.md) trims each of the four extreme splits at its own frequency with
+the logic's own search on windows measured from the C1 staircase, then counts every FB period with
+IREF at 0.97, 1.00 and 1.03, for nominal devices and both seeds. `make divider-splits` runs all
+sixteen splits, `make divider-offsets` the trigger's trip levels moved by 3 sigma, and
+`make divider-drift` the supply and temperature drift after trim.
+
+The loop bench's third run measures the reference spur (doc/notes/loop-spur.md): every block on
+transistors, in lock with no phase step, with REF set so that the loop's FINE dithers across the
+worst single-code carry the bench finds at its corner, and the spur read from 4 REF cycles of CLKOUT
+at the far end of the spine.
+
+Rows not listed here (jitter, bandwidth, peaking, the model's cold start, model agreement and the
+flow) are not built yet and stand on the pending list.
 
 ## Layout of the repository
 
@@ -96,8 +127,8 @@ mismatch, model agreement and the flow) are not built yet and stand on the pendi
 | circuits/ | one hand-written SPICE subcircuit a block: dco, fdcc, tdc, prescaler, outbuf |
 | rtl/ | start-up logic (`pll_logic` and its parts), loop filter, lock detector, the cosimulated loop core |
 | tb/ | self-checking Icarus testbenches of the logic, the reset test, and the cocotb logic bench (tb/logic) |
-| model/ | the FDCC DAC code map and the plant model of the blocks that the logic bench closes its loops around |
-| benches/ | block benches, the closed-loop bench, the logic bench and the behavioural blocks the loop swaps in |
+| model/ | the FDCC DAC code map, the logic's trim search in Python and the plant model of the blocks that the logic bench closes its loops around |
+| benches/ | block benches, the DAC and divider benches, the closed-loop bench, the logic bench, the wire-load report's generator and the behavioural blocks the loop swaps in |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | start-up logic, logic bench, design review table, loop splits and notes on design failures |
 | tests/ | unit tests of the measurements, the plant model and the code map; plant fits in tests/cases |
@@ -114,7 +145,11 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
 `.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic
 bench alone, `make -j4 loop-splits` the loop at every modulus end and split, and `make splits-table`
-the table of doc/loop-splits.md from their logs.
+the table of doc/loop-splits.md from their logs. `make divider-splits`, `make divider-offsets` and
+`make divider-drift` run the divider bench's longer cases into build/divider. `make wire-load` reruns
+every bench at every corner with the wire loads doubled and writes doc/wire-load-doubling.md
+(benches/wire_load.py); give it `VALUES=` the spec/values.csv of this revision's sign-off run, or it
+makes the 1x runs too.
 
 ## Sign-off
 

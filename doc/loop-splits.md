@@ -39,6 +39,10 @@ does not act on.
 
 ## Results
 
+These runs were made on revision cfd7062's circuits, before the FDCC's current DACs and the DCO's fine
+DAC were rebuilt for mismatch, and have not been repeated since. The loop bench in the sign-off run
+covers N = 20 at every corner on the present circuits.
+
 Made by `make -j4 loop-splits SPLITS_DIR=DIR` on the schematic (cw = 0.15 fF on every local net),
 with the loop bench, logic and circuits of the revision before the one that added this record, on
 2026-12-22: the tt runs in one call, and the ss and ff runs in a second call after the first was cut

@@ -1,19 +1,100 @@
 # Fine DAC steps at the carries
 
-The first fine DAC, NMOS gate capacitors switched to ground and spread over all three ring nodes,
-had a step of 6 MHz (+2.9 LSB) at the MSB carry.
+The fine DAC sits on ring node r3 and is built from cells of one kind. A cell is the overlap
+capacitance of a PMOS whose gate is on r3 and whose source, drain and body form a plate. With FINE
+high a shunt grounds the plate and the cell loads r3. With FINE low a small pass gate ties the plate
+to r3, so nothing is across the capacitor. Bits 6 to 8 are one, two and four identical 64-code
+cells. Bits 0 to 5 are single cells scaled from them.
 
-## Cause
+| Part of a cell | Size | Why |
+|---|---|---|
+| capacitor | 13 fins a code, 7 more a cell | the 7 fins make up the plate's own wiring, which loads r3 only while the cell is off |
+| shunt | a fin for every 6 cap fins | holds the plate, so its threshold moves a cell by 0.024 % |
+| pass gate | a fin for every 32 codes, at least one | its channel charge while off is the largest mismatch term |
+| buffer | 1/16 of the shunt | static, it only sets how fast a cell turns on |
 
-With a bit's switch off, its capacitor floats in series with the cw of its bottom plate, which takes
-about the same capacitance off every bit. Spreading the DAC over three nodes halved the LSB on each
-node and doubled that error. The FINE driver also coupled into the plate through the switch's gate
-capacitance, so the tie cell and an INVx1 gave frequencies 0.14 % apart.
+The pass gate cannot shrink below one fin in bits 0 to 3, and its charge while off takes a little of
+the step there, so those bits carry 2 or 3 extra cap fins. They were set on the carry steps at band
+16, tt, with 12 fins a code (hand runs of the `frequency` function of the DCO bench on the schematic,
+2026-12-22), and kept when the code grew to 13 fins.
 
-## Fix
+## Single steps
 
-The DAC sits on one node (r3) as PMOS gate capacitors switched to VDD, each bit carries one extra fin
-for its plate's cw, and each bit has a local driver sized with its switch. The mean step at 5 GHz is
-1.55 to 1.58 MHz at the three corners, but single steps at the large carries reach 2.5 MHz at tt and
-3.1 MHz at ss (DCO bench, schematic), above the plan's 2 MHz aim. The correction can't be centred for
-every corner at once because cw is fixed while the gate capacitance moves with the corner.
+The DCO bench measures single steps code by code on the band that holds 5.0 GHz nearest mid-range.
+It measures both sides of every carry into a multiple of 16 from 128 to 384 and three plain LSB steps,
+nominal and at two mismatch seeds with a 20 mV threshold sigma on every FinFET of the DCO. Each code
+is its own run with 16 cycles after 4 to settle. The step is f(c) − f(c + 1), positive when the DCO
+slows as FINE rises.
+
+The figures below are from the schematic, in hand runs of `SIGNOFF_CORNER=<corner> python3
+benches/dco.py` on 2026-12-22. Each corner's CPU covers the tuning curves, the preset and the three
+step tables.
+
+| Corner | Band | Largest step (nominal, seed11, seed29) | Least step | Reversals | Fine range | Least overlap | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | 1.675 MHz at 159, 1.669 at 159, 1.628 at 127 | 1.098 MHz | 0 | 13.8 % | 68.3 % | 1113 s |
+| ss | 27 | 1.720 MHz at 159, 1.751 at 159, 1.911 at 127 | 1.176 MHz | 0 | 14.5 % | 69.1 % | 1133 s |
+| ff | 10 | 1.660 MHz at 159, 1.660 at 223, 1.660 at 223 | 1.051 MHz | 0 | 12.1 % | 64.9 % | 1211 s |
+
+The largest steps sit at the top of the middle half, where f is highest, and at the carries into odd
+multiples of 32. Those carries run 0.3 to 0.37 MHz above their neighbours at every corner, because bit
+5 is about 0.2 codes heavy against bits 0 to 4 since the code grew to 13 fins. Taking about 3 fins off
+bit 5 should bring them level, but that has not been run. The least margins are the 1.91 MHz step at
+ss (seed29, the carry into 128) and the 12.1 % fine range at ff.
+
+## Carry steps of the first designs
+
+The first fine DAC, NMOS gate capacitors switched to ground and spread over all three ring nodes, had
+a step of 6 MHz (+2.9 LSB) at the MSB carry. With a bit's switch off, its capacitor floated in series
+with the cw of its bottom plate, which took about the same capacitance off every bit, and spreading
+the DAC over three nodes doubled that error. The FINE driver also coupled into the plate through the
+switch's gate capacitance.
+
+The second DAC moved to one node as PMOS gate capacitors switched to VDD, with one extra fin a bit for
+the plate's cw. Its mean step at 5 GHz was 1.55 to 1.58 MHz, but single steps at the large carries
+reached 2.5 MHz at tt and 3.1 MHz at ss, because the fixed cw cannot be matched by gate capacitance
+that moves with the corner. The floating plate of a bit switched off also settled over about 20 ns.
+
+## Gate capacitors under mismatch
+
+Driving each plate to VDD or VSS from an inverter scaled with the bit removed the floating node and the
+cw error. Nominal steps at tt then ran from 1.20 to 1.76 MHz, but the seeds gave 10.7 MHz at the carry
+into 256 (seed11), 18.0 MHz at the carry into 128 (seed29) and four reversals down to −7.4 MHz
+(DCO bench, schematic, hand run `SIGNOFF_CORNER=tt python3 benches/dco.py` on 2026-12-22).
+
+### Cause
+
+A gate capacitor works in inversion over part of the ring swing, and where that part starts moves with
+the threshold. A 20 mV offset moves its charge by about 4 %, and a whole bit was one instance.
++20 mV on the 1025-fin MSB capacitor of the second design slowed band 16 at FINE 256 from 4925.3 to
+4908.5 MHz at tt, 11 codes (hand run of the `frequency` function, schematic, 2026-12-22). No
+segmentation can average that down within the bench's CPU, because the carry needs well under one
+code of error and each added instance costs about 14 ms a run.
+
+### Fix
+
+The cell now uses only the overlap capacitance, which does not move with the threshold (+20 mV on a
+3000-fin capacitor moved f by 1 kHz), and switches it with a shunt that is in deep triode when on and
+a pass gate that is on only while the cell is off. With a pass gate of 8 fins a 64-code cell, +20 mV
+on either pass device moved the cell by 0.11 %, and seed29 still gave 2.10 MHz at the carry into 128
+at tt. Two fins bring that to 0.029 %, and the shunt adds 0.024 %, so a 64-code cell moves by about
+0.05 % (0.03 codes) for 20 mV on each device (hand runs of the `frequency` function, band 16, tt,
+schematic, 2026-12-22).
+
+## Fine range at ff
+
+With 12 cap fins a code the fine range was 13.6 % of f at ss but 11.3 to 11.5 % at ff, under the 12 %
+that the band plan needs (DCO bench, schematic, hand runs at ss and ff on 2026-12-22). The overlap
+capacitance hardly moves with the corner while the ring's own gate loads grow at ff, so the DAC is a
+smaller share of the node there. The cell now has 13 fins a code, which costs about 8 % more step at
+ss, where the steps are largest.
+
+## Doubled wire loads
+
+With cw doubled (`signoff sim signoff/arkclockdiv.toml dco --corner tt --at cw=0.3e-15`, 2026-12-22)
+the largest single step over the middle half grew from 1.675 MHz to 5.509 MHz, while the band rows moved
+little (overlap 68.27 to 67.87 %, fine range 13.78 to 13.59 %). Each binary cell (bits 0 to 5) carries
+extra fins sized for 0.15 fF on its plate, which no longer match at 0.3 fF, so the carries into the
+multiples of 16 and 32 step unevenly. The three upper bits, built of identical 64-code cells, are not
+affected. Making the lower bits of identical cells too, or sizing the plate's correction from the
+cell's own capacitance, would take the wire load out of the carries. It stays open on the pending list.

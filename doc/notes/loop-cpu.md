@@ -54,3 +54,15 @@ other corners' hand runs.
 - The step cap follows the stage delay (the note on the ff start-up), so the ff decks take the
   smallest steps; a cap set per run from the measured edges would let the settling run's
   behavioural blocks take longer steps.
+
+## The spur run and the FDCC's bias
+
+The loop bench now makes a third run beside the settling and transistor runs, the spur run
+(doc/notes/loop-spur.md), and measures the DCO's code table and worst carry before them. In the hand
+runs of `benches/loop.py` at N = 20 on 2026-12-22 with the FDCC before its DAC redesign, the bench took
+53.7 CPU minutes at tt and 48.5 at ss in all, about 30 minutes of wall time a corner: the DCO table and
+carry search 551 and 576 s, the FDCC trim at the carry 161 and 158 s, and the spur run 666 and 572 s.
+
+The rebuilt FDCC DACs hold about 100 fF of unit gates on the IREF node, which takes some 10 ns to
+settle from power-up. The FDCC bench therefore holds RST for 10 ns, and so do the loop's transistor and
+spur runs, which adds about 9 ns of the whole deck on transistors to each (doc/notes/loop-fdcc-start.md).
