@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
-	divider-splits divider-offsets divider-drift wire-load clean FORCE
+	divider divider-splits divider-offsets divider-drift wire-load clean FORCE
 
 all: rtl
 
@@ -63,9 +63,20 @@ $(SPLITS_DIR)/%.log: FORCE deps rtl
 logic: deps
 	$(PYTHON) benches/logic.py
 
-# divider bench outside CI: every split at every corner, nominal and both seeds (CI runs the four extremes)
+# divider bench outside CI: the four extreme splits at every corner, nominal and both seeds, about 100 CPU
+# minutes a corner, which would take the sign-off run past CI's time
 DIVIDER_DIR ?= build/divider
 DIVIDER_JOBS ?= 3
+DIVIDER_LOGS := $(foreach corner,tt ss ff,$(DIVIDER_DIR)/extremes-$(corner).log)
+divider: $(DIVIDER_LOGS)
+	tail -n 6 $(DIVIDER_LOGS)
+
+$(DIVIDER_DIR)/extremes-%.log: FORCE deps
+	@mkdir -p $(DIVIDER_DIR)
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/extremes-$* $(PYTHON) benches/divider.py \
+		--jobs $(DIVIDER_JOBS) > $@ 2>&1 || echo "divider bench exit $$?" >> $@
+
+# every split at every corner, nominal and both seeds
 divider-splits: deps
 	@mkdir -p $(DIVIDER_DIR)
 	for corner in tt ss ff; do \

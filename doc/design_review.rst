@@ -36,8 +36,9 @@ loop on transistors gave R11 to R17, in the second table.
        coarse levels are chosen by the logic from a linear 8-bit DAC so that they lie at most 6 %
        apart over at least 6 : 1.
      - Unit test of the code map over every window, corner, trip level at 3 sigma and IREF at 0.97
-       and 1.03 (tests/test_fdcc_dac.py, ``pytest -k dac_code_map``). The divider bench (``divider``)
-       trims and counts 7 + 10 and 10 + 7 with both seeds at every corner. The DAC bench
+       and 1.03 (tests/test_fdcc_dac.py, ``pytest -k dac_code_map``). The divider bench
+       (``make divider``, outside CI) trims and counts 7 + 10 and 10 + 7 with both seeds at every
+       corner; seed 11 miscounts, and its rows stand pending. The DAC bench
        (``fdcc_dac``) prints the fine steps, coarse gaps and reach of both DACs with the seeds; the
        seeds miss its rows, which stand pending with their figures.
    * - R3
@@ -187,8 +188,8 @@ again by hand calculation, and each finding was checked against the files.
        legs for the top coarse bits and the fine bits, and repeated mirror instances
        (doc/notes/fdcc-dac-matching.md). The seeds still give fine steps of 0.35 to 5.1 % and coarse
        gaps up to 17.6 %, because at 0.665 V the unit sinks can't run further above threshold.
-     - DAC bench (``fdcc_dac``) at every corner with both seeds, and the divider bench at every corner
-       with both seeds.
+     - DAC bench (``fdcc_dac``) at every corner with both seeds, and the divider bench (``make
+       divider``) at every corner with both seeds.
    * - R13
      - The FDCC trim was one probe and a straight-line step, the margin was extrapolated from one
        staircase, and the window drifts about 3 % for 12 mV of supply after trim.

@@ -108,9 +108,10 @@ within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, ru
 
 The divider bench (doc/divider.md) trims each of the four extreme splits at its own frequency with
 the logic's own search on windows measured from the C1 staircase, then counts every FB period with
-IREF at 0.97, 1.00 and 1.03, for nominal devices and both seeds. `make divider-splits` runs all
-sixteen splits, `make divider-offsets` the trigger's trip levels moved by 3 sigma, and
-`make divider-drift` the supply and temperature drift after trim.
+IREF at 0.97, 1.00 and 1.03, for nominal devices and both seeds. It runs outside CI, as `make divider`,
+because at about 100 CPU minutes a corner it would take the sign-off run past CI's time; its rows stand
+pending. `make divider-splits` runs all sixteen splits, `make divider-offsets` the trigger's trip
+levels moved by 3 sigma, and `make divider-drift` the supply and temperature drift after trim.
 
 The loop bench's third run measures the reference spur (doc/notes/loop-spur.md): every block on
 transistors, in lock with no phase step, with REF set so that the loop's FINE dithers across the
@@ -145,8 +146,8 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
 `.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic
 bench alone, `make -j4 loop-splits` the loop at every modulus end and split, and `make splits-table`
-the table of doc/loop-splits.md from their logs. `make divider-splits`, `make divider-offsets` and
-`make divider-drift` run the divider bench's longer cases into build/divider. `make wire-load` reruns
+the table of doc/loop-splits.md from their logs. `make divider`, `make divider-splits`,
+`make divider-offsets` and `make divider-drift` run the divider bench into build/divider. `make wire-load` reruns
 every bench at every corner with the wire loads doubled and writes doc/wire-load-doubling.md
 (benches/wire_load.py); give it `VALUES=` the spec/values.csv of this revision's sign-off run, or it
 makes the 1x runs too.

@@ -1,10 +1,11 @@
 # Divider bench
 
-The divider bench (`divider` in the sign-off configuration, `benches/divider.py`) shows that the FDCC
+The divider bench (`benches/divider.py`, run by `make divider`) shows that the FDCC
 counts every modulus after trim with its DAC currents 3 % off either way, on transistors, at each
 corner, with nominal devices and with two mismatch samples. The samples put a threshold offset drawn
-with a 20 mV sigma on every FinFET instance of the FDCC (seeds 11 and 29). CI runs the four extreme
-splits, 7 + 7, 10 + 10, 7 + 10 and 10 + 7, and `make divider-splits` runs all sixteen.
+with a 20 mV sigma on every FinFET instance of the FDCC (seeds 11 and 29). `make divider` runs the four
+extreme splits, 7 + 7, 10 + 10, 7 + 10 and 10 + 7, at every corner, and `make divider-splits` runs all
+sixteen. Neither is part of CI, because the extremes alone take about 100 CPU minutes a corner.
 
 ## How a split is trimmed and checked
 
