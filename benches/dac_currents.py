@@ -14,9 +14,11 @@ from fdcc_dac import COARSE_CODES, FINE_TOP, code  # noqa: E402
 
 DACS = {"chg": "ICHG", "dis": "IDIS"}
 BITS = 13
-FIRST_LINE = "* reference current"
-LAST_LINE = "* over-charging Schmitt trigger"
-DISCHARGE_LINE = "* discharge DAC"
+# The sign-off tool's netlist keeps no comments, so the DAC section is found by its devices: from the
+# first reference device to the trigger's instance, the discharge DAC from its first coarse device.
+FIRST_LINE = "Nrefa "
+LAST_LINE = "Xst "
+DISCHARGE_LINE = "Ndb0a "
 # settling from rest, then one slot a code
 START = 20e-9
 SLOT = 5e-9
@@ -40,12 +42,11 @@ def dac_lines(netlist):
     if not match:
         raise DacError("no fdcc subcircuit in the netlist")
     body = match.group(0).split("\n")
-    try:
-        first = body.index(FIRST_LINE)
-        last = body.index(LAST_LINE)
-    except ValueError as missing:
-        raise DacError(f"fdcc has lost a section comment the DAC copy starts or ends at: {missing}") from None
-    lines = [line for line in body[first:last] if line.strip()]
+    first = next((index for index, line in enumerate(body) if line.startswith(FIRST_LINE)), None)
+    last = next((index for index, line in enumerate(body) if line.startswith(LAST_LINE)), None)
+    if first is None or last is None or last <= first:
+        raise DacError(f"fdcc has lost the line '{FIRST_LINE.strip()}' or '{LAST_LINE.strip()}' that bound its DAC section")
+    lines = [line for line in body[first:last] if line.strip() and not line.startswith("*")]
     split = next((index for index, line in enumerate(lines) if line.startswith(DISCHARGE_LINE)), None)
     if split is None:
         raise DacError(f"no line starting '{DISCHARGE_LINE}' in the DAC section of fdcc")

@@ -242,12 +242,10 @@ def bench():
 
 NETLIST = """.subckt fdcc CK RST IREF ramp VDD VSS
 C1 ramp VSS 100f
-* reference current
-Nref IREF IREF VSS VSS nmos_lvt nfin=1 l=350n $ a reason
-* charge DAC, coarse binary bits
+Nrefa IREF IREF VSS VSS nmos_lvt nfin=1 l=350n $ a reason
 Ncb chg_sum ICHG5 chg_bit0 VSS nmos_lvt nfin=1 l=21n
 Npo ramp chg_fine chg_src VDD pmos_lvt nfin=8 l=42n
-* discharge DAC, coarse binary bits
+Ndb0a dis_bit0 IREF dis_bit0a VSS nmos_lvt nfin=1 l=350n
 Nout ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
 * over-charging Schmitt trigger
 Xst ramp stx trig VDD VSS fdcc_trigger
@@ -262,7 +260,7 @@ Cw_stx stx VSS {cw}
 def test_dac_bench_copies_the_dac_lines_only():
     text = bench().dac_lines(NETLIST)
     assert text.startswith(".subckt fdcc_dac IREF ICHG12")
-    assert "Nref IREF" in text and "Xst" not in text and "C1 " not in text
+    assert "Nrefa IREF" in text and "Xst" not in text and "C1 " not in text
     assert "Cw_chg_sum" in text and "Cw_dis_src" in text and "Cw_stx" not in text
 
 
@@ -272,11 +270,11 @@ def test_dac_bench_gives_the_discharge_output_its_own_ramp():
     assert "Nout ramp_dis dis_bias" in text
 
 
-@pytest.mark.parametrize("lost", ["* reference current", "* over-charging Schmitt trigger", "* discharge DAC"])
-def test_dac_bench_without_a_section_comment_fails(lost):
+@pytest.mark.parametrize("lost", ["Nrefa ", "Xst ", "Ndb0a "])
+def test_dac_bench_without_a_bounding_device_fails(lost):
     module = bench()
     with pytest.raises(module.DacError):
-        module.dac_lines(NETLIST.replace(lost, "* something else"))
+        module.dac_lines(NETLIST.replace(lost, "Nother "))
 
 
 def test_dac_bench_without_fdcc_fails():
