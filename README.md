@@ -43,11 +43,11 @@ devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET i
 | `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.675 | 1.911 | 1.660 | DCO bench |
 | `dco_fine_reversals`: FINE steps the wrong way, with mismatch | 0 | 0 | 0 | 0 | DCO bench |
 | `dco_fine_range`: least fine range of a band (%) | ≥ 12 | 13.78 | 14.5 | 12.1 | DCO bench |
-| `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | — | — | FDCC bench |
-| `fdcc_first_period`: first FB period after RST (CK cycles) | 20 | 20 | — | — | FDCC bench |
-| `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | — | — | FDCC bench |
-| Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — | −5.25, +5.55 | — | — | FDCC bench |
-| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | — | — | FDCC bench |
+| `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
+| `fdcc_first_period`: first FB period after RST (CK cycles) | 20 | 20 | 20 | 20 | FDCC bench |
+| `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
+| Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — | −5.25, +5.55 | −4.32, +5.86 | −5.51, +5.12 | FDCC bench |
+| Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220.5 | 156.1 | FDCC bench |
 | `fdcc_dac_fine_step_min`, `_max`: single fine steps, with mismatch (%) | 0.5 to 1.5 | 0.46, 3.89 | 0.54, 2.87 | 0.35, 5.09 | DAC bench |
 | Single fine steps, nominal devices (%) | 0.5 to 1.5 | 0.79, 1.22 | 0.69, 1.21 | 0.82, 1.21 | DAC bench |
 | `fdcc_dac_fine_reversals`: fine steps that lower the current, with mismatch | 0 | 0 | 0 | 0 | DAC bench |
@@ -66,22 +66,24 @@ devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET i
 | `prescaler_div8`: ÷8 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_idle`: edges while EN is low | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_top_frequency`: top input frequency over the top band (%) | ≥ 100 | 350 | 300 | 400 | prescaler bench |
-| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | — | — | — | loop bench, both runs |
+| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | — | loop bench, both runs |
 | Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | — | — | +15, +17.4 | loop bench, settling run |
-| Lock cycle (error within 2 codes to the end) | — | — | — | 16 | loop bench, settling run |
+| Lock cycle (error within 2 codes to the end) | — | 16 | 16 | 16 | loop bench, settling run |
 | Lock asserted (REF cycle) | by 40 | — | — | 30 | loop bench, settling run |
 | Last error (TDC codes) | within ±2 | — | — | 0 | loop bench, settling run |
-| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | — | — | — | loop bench, transistor run |
-| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | — | — | — | loop bench, transistor run |
-| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | — | — | — | loop bench, spur run |
+| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | — | loop bench, transistor run |
+| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.276 | 4.761 | — | loop bench, transistor run |
+| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | −41.64 | −37.69 | — | loop bench, spur run |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
 
-The loop bench's hand run at ff on this revision released the FDCC's reset 1 ns after power-up, before
-the rebuilt DACs had settled, and counted a first FB period of 19 (doc/notes/loop-fdcc-start.md), so
-only its settling run's figures stand above; the bench now waits 10 ns. The spur run's figures on the
-earlier FDCC, −42.04 dBc at tt and −37.49 dBc at ss, are in doc/notes/loop-spur.md.
+The FDCC bench's figures at ss and ff, and the loop bench's at tt and ss, are from the sign-off run of
+revision c52acb6 (2026-12-22), whose circuits and loop and FDCC benches are this revision's; that run
+was stopped before its loop bench at ff finished. The ff loop figures above are from the hand run at ff
+that released the FDCC's reset 1 ns after power-up, before the rebuilt DACs had settled; it counted a
+first FB period of 19 (doc/notes/loop-fdcc-start.md), so only its settling run's figures stand. The
+bench now waits 10 ns, which the tt and ss runs of c52acb6 show with every period counted right.
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
 column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
