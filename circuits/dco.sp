@@ -52,6 +52,16 @@ Cw_on on VSS {cw}
 Cw_plate plate VSS {cw}
 .ends dco_fine_bit
 
+.subckt dco_tap RING OUT VDD VSS
+* 5p/4n: under 1 fF on a ring node of about 200 fF
+Np1 mid RING VDD VDD pmos_lvt nfin=5 l=21n
+Nn1 mid RING VSS VSS nmos_lvt nfin=4 l=21n
+* 10p/8n: 4 ps edges (20 to 80 %) into three 4-fin inputs
+Np2 OUT mid VDD VDD pmos_lvt nfin=10 l=21n
+Nn2 OUT mid VSS VSS nmos_lvt nfin=8 l=21n
+Cw_mid mid VSS {cw}
+.ends dco_tap
+
 .subckt dco EN BAND4 BAND3 BAND2 BAND1 BAND0 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 CKL CKO VDD VSS
 
 * band enables
@@ -127,25 +137,15 @@ Xf1 r3 FINE1 VDD VSS dco_fine_bit cap=36 shunt=4 pass=1 buffer=1 $ 2 codes, 3 fi
 Xf0 r3 FINE0 VDD VSS dco_fine_bit cap=23 shunt=2 pass=1 buffer=1 $ 1 code, 3 fins added
 
 * CKL tap on r1
-* 5p/4n: under 1 fF on a ring node of about 200 fF
-Ntl1p tl r1 VDD VDD pmos_lvt nfin=5 l=21n
-Ntl1n tl r1 VSS VSS nmos_lvt nfin=4 l=21n
-* 10p/8n: 4 ps edges (20 to 80 %) into three 4-fin inputs
-Ntl2p CKL tl VDD VDD pmos_lvt nfin=10 l=21n
-Ntl2n CKL tl VSS VSS nmos_lvt nfin=8 l=21n
+Xtl r1 CKL VDD VSS dco_tap
 
 * CKO tap on r2, the same buffer, so the output buffer never loads r1
-Nto1p to r2 VDD VDD pmos_lvt nfin=5 l=21n
-Nto1n to r2 VSS VSS nmos_lvt nfin=4 l=21n
-Nto2p CKO to VDD VDD pmos_lvt nfin=10 l=21n
-Nto2n CKO to VSS VSS nmos_lvt nfin=8 l=21n
+Xto r2 CKO VDD VSS dco_tap
 
 Cw_r1 r1 VSS {cw}
 Cw_r2 r2 VSS {cw}
 Cw_r3 r3 VSS {cw}
 Cw_stop stop VSS {cw}
-Cw_tl tl VSS {cw}
-Cw_to to VSS {cw}
 Cw_onp0 onp0 VSS {cw}
 Cw_onp1 onp1 VSS {cw}
 Cw_onp2 onp2 VSS {cw}
