@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
-	divider divider-splits divider-offsets divider-drift wire-load clean FORCE
+	divider divider-splits divider-offsets divider-drift wire-load tap clean FORCE
 
 all: rtl
 
@@ -40,9 +40,10 @@ SPLIT ?= 10 10
 loop: deps rtl
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --modulus $(MODULUS) --split $(SPLIT)
 
-# every modulus end and both 17 splits at every corner, outside CI; run with make -j4 (two ngspice runs each)
+# every modulus at every corner, one split each and both for 17, without the spur run, outside CI. Each
+# bench runs up to three ngspice runs at once (two after its presets), so make -j1 keeps to three.
 SPLITS_DIR ?= build/loop-splits
-SPLIT_CASES := 14-7-7 17-7-10 17-10-7 20-10-10
+SPLIT_CASES := 14-7-7 15-8-7 16-8-8 17-7-10 17-10-7 18-9-9 19-10-9 20-10-10
 SPLIT_LOGS := $(foreach corner,tt ss ff,$(foreach case,$(SPLIT_CASES),$(SPLITS_DIR)/$(corner)-$(case).log))
 
 loop-splits: $(SPLIT_LOGS)
@@ -57,7 +58,7 @@ splits-table:
 $(SPLITS_DIR)/%.log: FORCE deps rtl
 	@mkdir -p $(SPLITS_DIR)/$*
 	@set -- $(subst -, ,$*); SIGNOFF_CORNER=$$1 SIGNOFF_DIR=$(abspath $(SPLITS_DIR))/$* \
-		$(PYTHON) benches/loop.py --modulus $$2 --split $$3 $$4 > $@ 2>&1 || echo "loop bench exit $$?" >> $@
+		$(PYTHON) benches/loop.py --modulus $$2 --split $$3 $$4 --no-spur > $@ 2>&1 || echo "loop bench exit $$?" >> $@
 
 # start-up logic around the plant model, every case, and the reset test
 logic: deps
@@ -112,6 +113,10 @@ JOBS ?= 2
 VALUES ?=
 wire-load: deps rtl
 	$(PYTHON) benches/wire_load.py --jobs $(JOBS)$(if $(VALUES), --values $(VALUES))
+
+# CKL tap's duty, its shift per sigma of threshold offset and its edges into the loop's CKL load, at one corner
+tap: deps
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/tap.py
 
 # block-swap runs, recorded outside CI
 swaps: deps rtl

@@ -35,7 +35,7 @@ MIDDLE = (128, 383)
 CARRIES = tuple(range(MIDDLE[0] - 1, MIDDLE[1] + 1, 16))
 PLAIN = (200, 264, 330)
 # Mismatch: every FinFET instance of the DCO draws its own threshold offset, sigma 20 mV
-MISMATCH_CELLS = ("dco", "dco_leg", "dco_band_enable", "dco_fine_bit", "dco_tap")
+MISMATCH_CELLS = ("dco", "dco_leg", "dco_band_enable", "dco_fine_bit", "dco_tap", "dco_tap_out")
 WORKERS = 2
 
 cpu_seconds = 0.0

@@ -674,6 +674,8 @@ def arguments():
     parser.add_argument("--alpha-shift", type=int, help="acquisition gear's left shift of alpha, 0 to 7")
     parser.add_argument("--beta-shift", type=int, help="acquisition gear's left shift of beta, 0 to 7")
     parser.add_argument("--swaps", action="store_true", help="run the block-swap sequence instead")
+    parser.add_argument("--no-spur", action="store_true",
+                        help="leave out the carry search, its FDCC trim and the spur run")
     options = parser.parse_args()
     low, high = options.split
     if not (7 <= low <= 10 and 7 <= high <= 10 and low + high == options.modulus):
@@ -696,8 +698,8 @@ def main():
         oscillator_tables(setup, folder, carry=False)
         swaps(setup, folder)
         return
-    oscillator_tables(setup, folder)
-    carry, f_low, f_high = setup["carry"]
+    spur_on = not options.no_spur
+    oscillator_tables(setup, folder, carry=spur_on)
     modulus, (low, high) = setup["modulus"], setup["split"]
     print(f"# presets at {setup['corner']}, N = {modulus} = {low} + {high} (schematic, block benches): band {setup['band']}, "
           f"lock code {setup['lock_code']:.1f}, K_dco {setup['kdco'] / 1e6:+.3f} MHz a code, ICHG {setup['ichg']}, "
@@ -708,21 +710,25 @@ def main():
     print(f"# settling oscillator: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
           f"{table[min(table)] / 1e9:.5f} to {table[max(table)] / 1e9:.5f} GHz, lock code {setup['lock_code']:.2f} "
           f"from the table")
-    print(f"# worst carry at band {setup['band']}: FINE {carry} -> {carry + 1}, {f_low / 1e9:.5f} -> {f_high / 1e9:.5f} GHz")
+    if spur_on:
+        carry, f_low, f_high = setup["carry"]
+        print(f"# worst carry at band {setup['band']}: FINE {carry} -> {carry + 1}, {f_low / 1e9:.5f} -> "
+              f"{f_high / 1e9:.5f} GHz")
 
     # The transistor and spur runs need the alignment's TDC latency and REF path delay, and the FDCC
     # trim at the carry's frequency runs beside the alignment. Then the three runs are independent,
     # so they run side by side, a ngspice process each.
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        start_job = pool.submit(settling_start, setup, folder)
-        trim_job = pool.submit(spur_trim, setup, folder)
-        start, trim = start_job.result(), trim_job.result()
-    spur = spur_setup(setup, trim)
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        start_job = pool.submit(settling_start, setup, folder)
+        trim_job = pool.submit(spur_trim, setup, folder) if spur_on else None
+        start = start_job.result()
+        trim = trim_job.result() if spur_on else {"cpu_s": 0.0}
         settle_job = pool.submit(settling, setup, folder, start)
         transistor_job = pool.submit(transistor_loop, setup, folder)
-        spur_job = pool.submit(spur_run, spur, folder)
-        settle, trans, spurred = settle_job.result(), transistor_job.result(), spur_job.result()
+        spur = spur_setup(setup, trim) if spur_on else None
+        spur_job = pool.submit(spur_run, spur, folder) if spur_on else None
+        settle, trans = settle_job.result(), transistor_job.result()
+        spurred = spur_job.result() if spur_on else None
     locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
 
     print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "
@@ -735,17 +741,19 @@ def main():
     print(f"# transistor run FB phases from the RST release (DCO cycles low + high): "
           f"{' '.join(f'{a}+{b}' for a, b in trans['phases'])}")
     print(f"# transistor run TDC errors: {' '.join(map(str, trans['errors']))}; FINE: {' '.join(map(str, trans['fine']))}")
-    print(f"# spur run: every block as transistors, REF {spurred['f_ref'] / 1e6:.3f} MHz so that N f_REF sits "
-          f"half-way across the carry, the DCO in the deck {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench "
-          f"at FINE {carry}, FDCC trimmed there (ICHG {spur['ichg']}, IDIS {spur['idis']}), tracking gains, "
-          f"{SPUR_SETTLE} REF cycles to settle and {SPUR_CYCLES} measured on spine_far")
-    print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
-    print(f"# spur run tones (MHz: dBc): "
-          f"{', '.join(f'{offset / 1e6:.1f}: {level:.1f}' for offset, level in sorted(spurred['tones'].items()))}")
-    if not spurred["on_carry"]:
-        print(f"# spur run: FINE left or never crossed the carry {carry} -> {carry + 1} in the measured cycles, so "
-              "its spur is not the carry's")
-    total = setup["cpu_s"] + setup["table_cpu_s"] + trim["cpu_s"] + settle["cpu_s"] + trans["cpu_s"] + spurred["cpu_s"]
+    if spurred:
+        print(f"# spur run: every block as transistors, REF {spurred['f_ref'] / 1e6:.3f} MHz so that N f_REF sits "
+              f"half-way across the carry, the DCO in the deck {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench "
+              f"at FINE {carry}, FDCC trimmed there (ICHG {spur['ichg']}, IDIS {spur['idis']}), tracking gains, "
+              f"{SPUR_SETTLE} REF cycles to settle and {SPUR_CYCLES} measured on spine_far")
+        print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
+        print(f"# spur run tones (MHz: dBc): "
+              f"{', '.join(f'{offset / 1e6:.1f}: {level:.1f}' for offset, level in sorted(spurred['tones'].items()))}")
+        if not spurred["on_carry"]:
+            print(f"# spur run: FINE left or never crossed the carry {carry} -> {carry + 1} in the measured cycles, so "
+                  "its spur is not the carry's")
+    total = setup["cpu_s"] + setup["table_cpu_s"] + trim["cpu_s"] + settle["cpu_s"] + trans["cpu_s"]
+    total += spurred["cpu_s"] if spurred else 0.0
     figures = {
         "locked": locked,
         "settle_locked": settle["locked"],
@@ -773,18 +781,23 @@ def main():
         "transistor_ms_per_step": f"{trans['ms_per_step']:.3f}",
         "total_cpu_min": f"{total / 60:.1f}",
         "full_deck_cpu_min": f"{trans['ms_per_step'] * trans['steps'] / TRANSISTOR_CYCLES * CYCLES / 6e4:.1f}",
-        "spur_dbc": f"{spurred['dbc']:.2f}" if spurred["on_carry"] else None,
-        "spur_offset_mhz": f"{spurred['offset'] / 1e6:.3f}",
-        "spur_carry_code": carry,
-        "spur_carry_step_mhz": f"{(f_high - f_low) / 1e6:+.3f}",
-        "spur_ref_mhz": f"{spurred['f_ref'] / 1e6:.3f}",
-        "spur_count_errors": spurred["count_errors"],
-        "spur_split_errors": spurred["split_errors"],
         "table_cpu_s": f"{setup['table_cpu_s']:.1f}",
-        "spur_trim_cpu_s": f"{trim['cpu_s']:.1f}",
-        "spur_cpu_s": f"{spurred['cpu_s']:.1f}",
-        "spur_ms_per_step": f"{spurred['ms_per_step']:.3f}",
     }
+    if spurred:
+        figures.update({
+            "spur_dbc": f"{spurred['dbc']:.2f}" if spurred["on_carry"] else None,
+            "spur_offset_mhz": f"{spurred['offset'] / 1e6:.3f}",
+            "spur_carry_code": carry,
+            "spur_carry_step_mhz": f"{(f_high - f_low) / 1e6:+.3f}",
+            "spur_ref_mhz": f"{spurred['f_ref'] / 1e6:.3f}",
+            "spur_count_errors": spurred["count_errors"],
+            "spur_split_errors": spurred["split_errors"],
+            "spur_trim_cpu_s": f"{trim['cpu_s']:.1f}",
+            "spur_cpu_s": f"{spurred['cpu_s']:.1f}",
+            "spur_ms_per_step": f"{spurred['ms_per_step']:.3f}",
+        })
+    else:
+        print("# spur run: left out (--no-spur)")
     for name, value in figures.items():
         if value is None:
             print(f"# {name}: none in this run")

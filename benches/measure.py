@@ -233,3 +233,35 @@ def spur(edges, f_ref, least_per_ref=4):
         tones[offset] = 20 * numpy.log10(max(beta / 2, 1e-15))
     worst = max(tones, key=tones.get)
     return tones[worst], worst, tones
+
+
+def duty_cycle(t, v, level, start=0.0):
+    """Mean high fraction of the whole cycles after start, each cycle from a rising crossing to the next."""
+    rises = crossings(t, v, level, "rise", start)
+    falls = crossings(t, v, level, "fall", start)
+    if len(rises) < 2:
+        raise MeasureError(f"only {len(rises)} rising edges after {start:.3g} s, a whole cycle needs 2")
+    highs = []
+    for rise, following in zip(rises, rises[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges between rises at {rise:.4g} and {following:.4g} s")
+        highs.append((inside[0] - rise) / (following - rise))
+    return float(numpy.mean(highs))
+
+
+def transition_times(t, v, vdd, edge="rise", low=0.2, high=0.8, start=0.0):
+    """20 to 80 % times of every whole rising or falling edge after start."""
+    if not 0 < low < high < 1:
+        raise MeasureError(f"levels {low} and {high} must lie inside (0, 1) in rising order")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(t, v, first * vdd, edge, start)
+    ends = crossings(t, v, last * vdd, edge, start)
+    times = []
+    for begin in begins:
+        later = ends[ends > begin]
+        if len(later):
+            times.append(later[0] - begin)
+    if not times:
+        raise MeasureError(f"no whole {edge} edge after {start:.3g} s")
+    return numpy.array(times)

@@ -11,7 +11,7 @@ import re
 import sys
 
 CORNERS = ("tt", "ss", "ff")
-CASES = ("14-7-7", "17-7-10", "17-10-7", "20-10-10")
+CASES = ("14-7-7", "15-8-7", "16-8-8", "17-7-10", "17-10-7", "18-9-9", "19-10-9", "20-10-10")
 COLUMNS = (
     ("locked", "locked"),
     ("lock_cycle", "lock cycle"),

@@ -53,14 +53,75 @@ Cw_plate plate VSS {cw}
 .ends dco_fine_bit
 
 .subckt dco_tap RING OUT VDD VSS
+* CKL's duty sets the FDCC's packets (charge while low, discharge while high), so every device of
+* both stages is its own instance and their threshold offsets average. The second stage is split too,
+* because its input edge is slow enough for a single device's offset to move the duty as much.
+* 20p/18n of one fin: the trip point keeps CKL within 0.2 % of 50 % duty at tt and ss, and the
+* 38 fins stay small on the ring node, whose gate load Nc1n and Nc1p trim back
+Np1a mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1b mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1c mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1d mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1e mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1f mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1g mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1h mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1i mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1j mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1k mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1l mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1m mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1n mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1o mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1p mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1q mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1r mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1s mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Np1t mid RING VDD VDD pmos_lvt nfin=1 l=21n
+Nn1a mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1b mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1c mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1d mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1e mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1f mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1g mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1h mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1i mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1j mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1k mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1l mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1m mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1n mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1o mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1p mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1q mid RING VSS VSS nmos_lvt nfin=1 l=21n
+Nn1r mid RING VSS VSS nmos_lvt nfin=1 l=21n
+* 24p/20n in 4-fin devices: 4 ps edges (20 to 80 %) into 33 fins, 26 in the FDCC, 4 in the TDC and
+* 3 in the prescaler
+Np2a OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Np2b OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Np2c OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Np2d OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Np2e OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Np2f OUT mid VDD VDD pmos_lvt nfin=4 l=21n
+Nn2a OUT mid VSS VSS nmos_lvt nfin=4 l=21n
+Nn2b OUT mid VSS VSS nmos_lvt nfin=4 l=21n
+Nn2c OUT mid VSS VSS nmos_lvt nfin=4 l=21n
+Nn2d OUT mid VSS VSS nmos_lvt nfin=4 l=21n
+Nn2e OUT mid VSS VSS nmos_lvt nfin=4 l=21n
+Cw_mid mid VSS {cw}
+.ends dco_tap
+
+* CKO tap into the output buffer's 6 fins
+.subckt dco_tap_out RING OUT VDD VSS
 * 5p/4n: under 1 fF on a ring node of about 200 fF
 Np1 mid RING VDD VDD pmos_lvt nfin=5 l=21n
 Nn1 mid RING VSS VSS nmos_lvt nfin=4 l=21n
-* 10p/8n: 4 ps edges (20 to 80 %) into three 4-fin inputs
+* 10p/8n: under 4 ps edges (20 to 80 %) into the 6 fins
 Np2 OUT mid VDD VDD pmos_lvt nfin=10 l=21n
 Nn2 OUT mid VSS VSS nmos_lvt nfin=8 l=21n
 Cw_mid mid VSS {cw}
-.ends dco_tap
+.ends dco_tap_out
 
 .subckt dco EN BAND4 BAND3 BAND2 BAND1 BAND0 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 CKL CKO VDD VSS
 
@@ -108,8 +169,9 @@ Xl3_4 r2 r3 onp4 onn4 VDD VSS dco_leg w=16
 * Gate loads set band 31 at FINE 0 near 7.6 GHz at tt. Gates rather than ideal
 * capacitors because they track the drive over the corners, which keeps the span
 * that the bands must cover near 2.5 : 1 instead of 3.9 : 1.
-Nc1n VSS r1 VSS VSS nmos_lvt nfin=1170 l=42n
-Nc1p VDD r1 VDD VDD pmos_lvt nfin=1170 l=42n
+* r1 carries 14 fins less of each for the CKL tap's 38 input fins, which keeps the ring within 0.05 %
+Nc1n VSS r1 VSS VSS nmos_lvt nfin=1156 l=42n
+Nc1p VDD r1 VDD VDD pmos_lvt nfin=1156 l=42n
 Nc2n VSS r2 VSS VSS nmos_lvt nfin=1170 l=42n
 Nc2p VDD r2 VDD VDD pmos_lvt nfin=1170 l=42n
 Nc3n VSS r3 VSS VSS nmos_lvt nfin=1170 l=42n
@@ -139,8 +201,8 @@ Xf0 r3 FINE0 VDD VSS dco_fine_bit cap=23 shunt=2 pass=1 buffer=1 $ 1 code, 3 fin
 * CKL tap on r1
 Xtl r1 CKL VDD VSS dco_tap
 
-* CKO tap on r2, the same buffer, so the output buffer never loads r1
-Xto r2 CKO VDD VSS dco_tap
+* CKO tap on r2, so the output buffer never loads r1
+Xto r2 CKO VDD VSS dco_tap_out
 
 Cw_r1 r1 VSS {cw}
 Cw_r2 r2 VSS {cw}

@@ -257,3 +257,17 @@ def test_oscillator_runs_at_the_table_and_goes_on_with_kdco(tmp_path):
 def test_oscillator_stops_on_a_missing_or_garbled_table(tmp_path, text):
     done, periods = oscillator(tmp_path, text)
     assert "behavioural DCO" in done.stdout + done.stderr and not periods
+
+
+@pytest.mark.parametrize("extra, spur_left_out", [([], False), (["--no-spur"], True)])
+def test_spur_run_is_left_out_only_when_asked(monkeypatch, extra, spur_left_out):
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--modulus", "19", "--split", "10", "9", *extra])
+    options = loop.arguments()
+    assert options.no_spur is spur_left_out
+    assert (options.modulus, options.split) == (19, [10, 9])
+
+
+def test_split_that_misses_the_modulus_is_refused(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--modulus", "19", "--split", "10", "10", "--no-spur"])
+    with pytest.raises(SystemExit):
+        loop.arguments()

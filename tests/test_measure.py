@@ -317,3 +317,58 @@ def test_spur_garbled_or_short_record_fails(edges, problem):
 def test_spur_needs_a_reference_frequency(f_ref):
     with pytest.raises(measure.MeasureError):
         measure.spur(numpy.arange(80) * 200e-12, f_ref)
+
+
+def pulses(high, period=200e-12, cycles=6, step=0.1e-12, edge=4e-12, vdd=0.7):
+    """A clock of the given high time with linear edges of the given 0 to 100 % length."""
+    t = numpy.arange(0, cycles * period, step)
+    phase = t % period
+    rising = numpy.clip(phase / edge, 0, 1)
+    falling = numpy.clip((phase - high) / edge, 0, 1)
+    return t, vdd * (rising - falling)
+
+
+@pytest.mark.parametrize("high", [80e-12, 120e-12])
+def test_duty_cycle_known_answer_both_ways(high):
+    t, v = pulses(high)
+    assert measure.duty_cycle(t, v, 0.35) == pytest.approx(high / 200e-12, abs=2e-4)
+
+
+def test_duty_cycle_of_the_inverse_is_the_complement():
+    t, v = pulses(90e-12)
+    assert measure.duty_cycle(t, 0.7 - v, 0.35) == pytest.approx(1 - measure.duty_cycle(t, v, 0.35), abs=2e-4)
+
+
+def test_duty_cycle_needs_a_whole_cycle():
+    t, v = pulses(100e-12, cycles=1)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(t, v, 0.35)
+
+
+def test_transition_times_known_answer():
+    t, v = pulses(100e-12, edge=10e-12)
+    assert measure.transition_times(t, v, 0.7, "rise") == pytest.approx(6e-12, abs=0.2e-12)
+    assert measure.transition_times(t, v, 0.7, "fall") == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_transition_times_tell_rise_from_fall():
+    t = numpy.arange(0, 400e-12, 0.1e-12)
+    phase = t % 200e-12
+    v = 0.7 * (numpy.clip(phase / 20e-12, 0, 1) - numpy.clip((phase - 100e-12) / 5e-12, 0, 1))
+    assert measure.transition_times(t, v, 0.7, "rise").mean() == pytest.approx(12e-12, abs=0.2e-12)
+    assert measure.transition_times(t, v, 0.7, "fall").mean() == pytest.approx(3e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("levels", [(0.8, 0.2), (0.0, 0.8), (0.2, 1.0)])
+def test_transition_times_bad_levels_fail(levels):
+    t, v = pulses(100e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t, v, 0.7, "rise", *levels)
+
+
+def test_transition_times_flat_or_garbled_waveform_fails():
+    t = numpy.arange(0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t, numpy.zeros_like(t), 0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t, numpy.full_like(t, numpy.nan), 0.7)

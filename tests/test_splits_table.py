@@ -54,3 +54,27 @@ def test_bad_log_name_fails(name):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(splits_table.TableError):
         splits_table.table(tmp_path)
+
+
+def test_cases_cover_every_modulus_and_both_splits_of_17():
+    moduli = [int(case.split("-")[0]) for case in splits_table.CASES]
+    assert sorted(set(moduli)) == list(range(14, 21))
+    assert {"17-7-10", "17-10-7"} <= set(splits_table.CASES)
+    for case in splits_table.CASES:
+        modulus, low, high = map(int, case.split("-"))
+        assert low + high == modulus and 7 <= low <= 10 and 7 <= high <= 10
+
+
+def test_makefile_runs_the_cases_of_the_table():
+    makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if line.startswith("SPLIT_CASES"))
+    assert tuple(line.split(":=", 1)[1].split()) == splits_table.CASES
+
+
+def test_table_has_a_row_for_every_corner_and_case(tmp_path):
+    for corner in splits_table.CORNERS:
+        for case in splits_table.CASES:
+            (tmp_path / f"{corner}-{case}.log").write_text(log_text())
+    lines = splits_table.table(tmp_path).splitlines()
+    assert len(lines) == 2 + 3 * len(splits_table.CASES)
+    assert "| ss | 19 = 10 + 9 |" in "\n".join(lines)
