@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
-	divider divider-splits divider-offsets divider-drift wire-load clean FORCE
+	divider divider-splits divider-seeds divider-outside divider-ck-offset divider-offsets wire-load clean FORCE
 
 all: rtl
 
@@ -63,47 +63,38 @@ $(SPLITS_DIR)/%.log: FORCE deps rtl
 logic: deps
 	$(PYTHON) benches/logic.py
 
-# divider bench outside CI: the four extreme splits at every corner, nominal and both seeds, about 100 CPU
-# minutes a corner, which would take the sign-off run past CI's time
+# Divider bench by hand, one log a corner and case in DIVIDER_DIR. The sign-off runs the four extreme
+# splits with nominal devices and seeds 11 and 29 at each corner, which `divider` repeats.
 DIVIDER_DIR ?= build/divider
 DIVIDER_JOBS ?= 3
-DIVIDER_LOGS := $(foreach corner,tt ss ff,$(DIVIDER_DIR)/extremes-$(corner).log)
-divider: $(DIVIDER_LOGS)
-	tail -n 6 $(DIVIDER_LOGS)
+DIVIDER_SEEDS ?= seed3 seed5 seed7 seed13
+DIVIDER_RUN = log=$(DIVIDER_DIR)/$$case-$$corner.log; mkdir -p $(DIVIDER_DIR); \
+	SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/$$case-$$corner $(PYTHON) benches/divider.py \
+	$$arguments --jobs $(DIVIDER_JOBS) > $$log 2>&1 || echo "divider bench exit $$?" >> $$log; tail -n 7 $$log
 
-$(DIVIDER_DIR)/extremes-%.log: FORCE deps
-	@mkdir -p $(DIVIDER_DIR)
-	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/extremes-$* $(PYTHON) benches/divider.py \
-		--jobs $(DIVIDER_JOBS) > $@ 2>&1 || echo "divider bench exit $$?" >> $@
+divider: deps
+	case=extremes; arguments=; for corner in tt ss ff; do $(DIVIDER_RUN); done
 
-# every split at every corner, nominal and both seeds
+# every split, nominal and both seeds
 divider-splits: deps
-	@mkdir -p $(DIVIDER_DIR)
-	for corner in tt ss ff; do \
-		SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/splits-$$corner \
-		$(PYTHON) benches/divider.py --every-split --jobs $(DIVIDER_JOBS) > $(DIVIDER_DIR)/splits-$$corner.log 2>&1 \
-		|| echo "divider bench exit $$?" >> $(DIVIDER_DIR)/splits-$$corner.log; \
-	done
-	tail -n 6 $(DIVIDER_DIR)/splits-*.log
+	case=splits; arguments=--every-split; for corner in tt ss ff; do $(DIVIDER_RUN); done
+
+# the extreme splits with more seeds
+divider-seeds: deps
+	case=seeds; arguments="--samples $(DIVIDER_SEEDS)"; for corner in tt ss ff; do $(DIVIDER_RUN); done
+
+# the case that must fail: ICHG one fine step past its window, at tt
+divider-outside: deps
+	case=outside; arguments=--outside; corner=tt; $(DIVIDER_RUN)
+
+# CK off the trim frequency by ALIGN's slew both ways, at ss
+divider-ck-offset: deps
+	case=ck-offset; arguments=--ck-offset; corner=ss; $(DIVIDER_RUN)
 
 # the trigger's trip levels moved by 3 sigma both ways at the 7 + 10 and 10 + 7 splits, at ss and ff
-OFFSET_LOGS := $(DIVIDER_DIR)/offsets-ss.log $(DIVIDER_DIR)/offsets-ff.log
-divider-offsets: $(OFFSET_LOGS)
-	tail -n 6 $(OFFSET_LOGS)
-
-$(DIVIDER_DIR)/offsets-%.log: FORCE deps
-	@mkdir -p $(DIVIDER_DIR)
-	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/offsets-$* $(PYTHON) benches/divider.py \
-		--split 7 10 --split 10 7 --samples both_up both_down --jobs $(DIVIDER_JOBS) > $@ 2>&1 \
-		|| echo "divider bench exit $$?" >> $@
-
-# codes trimmed at tt, then the supply and the temperature moved until a count slips
-divider-drift: deps
-	@mkdir -p $(DIVIDER_DIR)
-	SIGNOFF_CORNER=tt SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/drift $(PYTHON) benches/divider.py --drift \
-		--split 10 10 --samples nominal --jobs $(DIVIDER_JOBS) > $(DIVIDER_DIR)/drift.log 2>&1 \
-		|| echo "divider bench exit $$?" >> $(DIVIDER_DIR)/drift.log
-	tail -n 4 $(DIVIDER_DIR)/drift.log
+divider-offsets: deps
+	case=offsets; arguments="--split 7 10 --split 10 7 --samples both_up both_down"; \
+	for corner in ss ff; do $(DIVIDER_RUN); done
 
 # every row's margin with the wire loads doubled, outside CI, into doc/wire-load-doubling.md. VALUES is
 # spec/values.csv of this revision's sign-off run; without it the 1x runs are made too. JOBS counts benches

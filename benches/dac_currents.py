@@ -119,11 +119,13 @@ def currents(header, netlist, folder, codes, ramps, seed=None):
     """Output current of each DAC at every code, in amperes, from one ngspice run, and its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = dac_lines(Path(netlist).read_text())
+    text = Path(netlist).read_text()
     if seed is not None:
-        # 20 mV sigma of threshold on every FinFET instance of both DACs, the specification's
-        text = ngrun.mismatch(text, ["fdcc_dac"], ngrun.MISMATCH_SIGMA)
+        # 20 mV sigma of threshold on every FinFET of the FDCC, drawn from the seed and each device's name,
+        # so the divider bench's sample of the same seed carries the same offsets on these devices
+        text = ngrun.seeded_netlist(text, seed, ["fdcc"], ngrun.MISMATCH_SIGMA)
         header = ngrun.seeded_header(header, seed, folder)
+    text = dac_lines(text)
     dac_file = folder / "dac.spice"
     dac_file.write_text(text)
     netlist_text, stop = deck(header, dac_file, codes, ngrun.corner_vdd(), *ramps)

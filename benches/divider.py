@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Divider bench: the FDCC trimmed from measured count edges at every split, counted at IREF 0.97, 1.00 and 1.03."""
+"""Divider bench: each sample's FDCC trimmed by the logic's search on its own DAC table, then counted on transistors."""
 
 import argparse
 import math
+import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,27 +13,76 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import dac_currents  # noqa: E402
+import dco  # noqa: E402
 import fdcc  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
+import plant  # noqa: E402
 import trim_search  # noqa: E402
-from fdcc_dac import units  # noqa: E402
+from fdcc_dac import COARSE_CODES, FINE_BITS, FINE_TOP, code  # noqa: E402
 
-# Mismatch: ngrun.MISMATCH_SIGMA (20 mV) on every FinFET instance of the FDCC, at each named seed
-SAMPLES = ["nominal"] + list(ngrun.SEEDS)
+ROOT = Path(__file__).resolve().parent.parent
+
+# Mismatch: 20 mV sigma of threshold (ngrun.MISMATCH_SIGMA) on every FinFET instance of the FDCC and
+# of the CKL tap. The cells placed once carry offsets drawn from the seed and the device name, the
+# small repeated cells draw their own in ngspice.
+SAMPLES = ["nominal", "seed11", "seed29"]
+SEEDED_CELLS = ["fdcc", "fdcc_trigger", "dco_tap"]
 EXTREME_SPLITS = [(7, 7), (10, 10), (7, 10), (10, 7)]
 EVERY_SPLIT = [(i, k) for i in range(7, 11) for k in range(7, 11)]
 IREF_STEPS = (1.00, 0.97, 1.03)
 PERIODS_A_STEP = 2
-RESET_CYCLES = 5
-JOBS = 3
 IREF_RAMP = 0.5e-9
-FDCC_CELLS = ["fdcc", "fdcc_inv", "fdcc_nand2", "fdcc_nand3", "fdcc_nor2", "fdcc_nor3", "fdcc_aoi21", "fdcc_aoi22",
-              "fdcc_dffr", "fdcc_dffs", "fdcc_hold", "fdcc_trigger"]
+JOBS = 3
+
+# The DAC's reference charges about 100 fF of gates from IREF with a time constant near 1.3 ns. A
+# short run with CK stopped and RST held lets it settle at a long time step, and every FDCC run then
+# starts with the IREF node preset there, which leaves the rest of the DAC a nanosecond or so.
+BIAS_SETTLE = 3 * fdcc.BIAS_SETTLE
+BIAS_STEP = 50e-12
+BIAS_RAMP_POINTS = 50
+SETTLE = 2e-9
+RESET_CYCLES = 5
+# A 4 ps cap reads the windows within 0.2 % of a 2 ps cap (tt, 10 + 10) for 60 % of the CPU, and a 6 ps
+# cap moves them by 1 %.
+MAX_STEP = 4e-12
+
+# ALIGN slews FB by 16 TDC stages a REF cycle, so CK runs that far off the trim frequency
+ALIGN_SLEW_STAGES = 16
+REF_PERIOD = 4e-9
+
+# ring node into the CKL tap
+RING_POINTS = 64
+RING_HARMONICS = 7
+# The node is rebuilt as a source behind about a ring stage's output resistance into the node's own
+# load, and the source leads the recorded waveform by their time constant, so the node follows the
+# DCO's waveform. A bare gate behind the resistor makes a sub-picosecond node that trap rings on.
+RING_SOURCE_OHMS = 100
+RING_LOAD = 200e-15
+RING_FINE = 256
+RING_CYCLES = 8
+
+VECTORS = ["v(ck)", "v(fb)", "v(rst)", "v(iref)", "v(ring)", "v(xdut.clear)", "v(xdut.ramp)", "v(xdut.stx)",
+           "v(xdut.xfbff.x)"]
+KIT = ["INVx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class MissingCode(LookupError):
+    pass
+
+
+# ngspice runs at once, set from --jobs
+RUNS = threading.BoundedSemaphore(JOBS)
+
+
+def limited(function, *args, **keywords):
+    with RUNS:
+        return function(*args, **keywords)
 
 
 # The trigger's trip levels at +-3 sigma: each is set by four repeated weak and four strong devices, so
@@ -53,185 +104,218 @@ def trigger_shifts(upper, lower):
     return shifts
 
 
-def netlist_for(netlist, sample, folder):
-    """The corner's netlist, with a threshold offset on every FDCC FinFET for a seeded sample, or the
-    trigger's threshold devices moved for a trip case."""
-    if sample == "nominal":
-        return Path(netlist)
-    path = Path(folder) / "cells_mismatch.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = Path(netlist).read_text()
-    if sample in TRIP_CASES:
-        path.write_text(ngrun.offsets(text, "fdcc_trigger", trigger_shifts(*TRIP_CASES[sample])))
-    else:
-        path.write_text(ngrun.mismatch(text, FDCC_CELLS))
-    return path
-
-
-def header_for(header, sample, folder):
+def sample_seed(sample):
+    """The seed of a sample name (seed11 is 11), None for nominal devices and the trip cases."""
     if sample == "nominal" or sample in TRIP_CASES:
-        return Path(header)
-    return ngrun.seeded_header(header, ngrun.SEEDS[sample], folder)
+        return None
+    match = re.fullmatch(r"seed([1-9]\d*)", sample)
+    if not match:
+        raise BenchError(f"sample {sample!r} is neither nominal, a trip case nor seedN")
+    return int(match.group(1))
 
 
-def _bit_sources(name, schedule, stop, period):
-    """PWL levels of one code bit, inverted, to drive a kit inverter; schedule is [(time, bit)]."""
-    edge = 0.1 * period
-    points = []
-    level = None
-    for time, bit in schedule:
-        value = "{vdd}" if not bit else "0"
-        if level is None:
-            points.append(f"0 {value}")
-        elif value != level:
-            points.append(f"{time:.6g} {level} {time + edge:.6g} {value}")
-        level = value
-    points.append(f"{stop:.6g} {level}")
-    return f"V{name} {name}_n 0 pwl({' '.join(points)})\nX{name} 0 vbench {name}_n {name} INVx1_ASAP7_75t_L\n"
+def sample_files(header, netlist, sample, folder):
+    """Header and netlist of one sample, written into folder where they differ from the corner's."""
+    seed = sample_seed(sample)
+    if seed is None and sample not in TRIP_CASES:
+        return Path(header), Path(netlist)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells_sample.spice"
+    text = Path(netlist).read_text()
+    if seed is None:
+        path.write_text(ngrun.offsets(text, "fdcc_trigger", trigger_shifts(*TRIP_CASES[sample])))
+        return Path(header), path
+    path.write_text(ngrun.seeded_netlist(text, seed, SEEDED_CELLS))
+    return ngrun.seeded_header(header, seed, folder), path
 
 
-def slot_deck(header, netlist, kit, f_ck, slots, stop, iref_points=None, bias=None):
-    """The FDCC with RST pulsed at each slot's start and the codes changed while it is held."""
+def gate_fins(netlist, subcircuit, port):
+    """Fins of PMOS and NMOS gates on one port of a subcircuit, the load it puts on the net driving it."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(subcircuit)}\s.*?^\.ends\b", netlist)
+    if not match:
+        raise BenchError(f"no subcircuit {subcircuit} in the netlist")
+    fins = {"pmos": 0, "nmos": 0}
+    for line in match.group(0).splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not re.match(r"(?i)[mn]", words[0]) or words[2] != port:
+            continue
+        kind = "pmos" if re.match(r"(?i)pmos", words[5]) else "nmos" if re.match(r"(?i)nmos", words[5]) else None
+        found = re.search(r"(?i)\bnfin\s*=\s*\{?\s*(\d+)\s*\}?", line)
+        if kind is None or not found:
+            raise BenchError(f"gate of {words[0]} on {port} in {subcircuit} has no plain fin count")
+        fins[kind] += int(found.group(1))
+    if not any(fins.values()):
+        raise BenchError(f"no gate on {port} in {subcircuit}")
+    return fins
+
+
+# ring node waveform
+
+def ring_band(curves, f_target):
+    """The band whose FINE for f_target lies nearest mid-range, and that FINE code."""
+    best = None
+    for band in range(plant.BANDS):
+        fast, slow = curves.period(band, 0), curves.period(band, plant.FINE_TOP)
+        fine = (1 / f_target - fast) / (slow - fast) * plant.FINE_TOP
+        if 0 <= fine <= plant.FINE_TOP and (best is None or abs(fine - RING_FINE) < abs(best[1] - RING_FINE)):
+            best = (band, round(fine))
+    if best is None:
+        raise BenchError(f"no band holds {f_target / 1e9:.3f} GHz on the corner's tuning curves")
+    return best
+
+
+def one_period(t, v, vdd, points=RING_POINTS):
+    """The last whole period of a waveform between rising mid-supply crossings, as levels at even phases."""
+    rises = measure.crossings(t, v, vdd / 2, "rise")
+    if len(rises) < 3:
+        raise BenchError(f"the ring node rose {len(rises)} times, 3 or more needed")
+    start, stop = rises[-2], rises[-1]
+    phases = numpy.arange(points) / points
+    return stop - start, numpy.interp(start + phases * (stop - start), t, v)
+
+
+def edge_share(levels, vdd):
+    """Mean 20 to 80 % rise and fall time of one period sampled at even phases, as a share of the period."""
+    levels = numpy.asarray(levels, dtype=float)
+    if len(levels) < 8 or not levels.max() > 0.8 * vdd or not levels.min() < 0.2 * vdd:
+        raise BenchError("the ring period does not swing from 20 to 80 % of the supply")
+    phase = numpy.arange(len(levels) + 1) / len(levels)
+    wave = numpy.append(levels, levels[0])
+    times = []
+    for edge in ("rise", "fall"):
+        low = measure.crossings(phase, wave, 0.2 * vdd, edge)
+        high = measure.crossings(phase, wave, 0.8 * vdd, edge)
+        if len(low) != 1 or len(high) != 1:
+            raise BenchError(f"the ring period has {len(low)} and {len(high)} {edge} crossings, one each expected")
+        # the period starts at the rising mid-supply crossing, so a rise wraps round its end
+        times.append((high[0] - low[0]) % 1 if edge == "rise" else (low[0] - high[0]) % 1)
+    return sum(times) / 2
+
+
+def ring_wave(header, netlist, folder, f_ck):
+    """One settled period of the CKL tap's ring node from a short DCO run at the band holding f_ck."""
+    corner = ngrun.corner_name()
+    curves = plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.toml").dco
+    band, fine = ring_band(curves, f_ck)
+    folder = Path(folder) / f"ring_{f_ck / 1e6:.0f}MHz"
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / f_ck
+    step = min(dco.MAX_STEP, period / dco.STEPS_PER_CYCLE)
+    stop = round(dco.EN_DELAY + 1.1 * (RING_CYCLES + 2) * period, 12)
+    text = dco.deck(header, netlist, ngrun.kit_cells(dco.KIT, folder), band, fine, stop, step)
+    result = limited(ngrun.run, text, folder, stop, ("v(xdco.r1)",))
+    ring_period, levels = one_period(result.data["time"], result.data["v(xdco.r1)"], ngrun.corner_vdd())
+    return {"band": band, "fine": fine, "f_dco": 1 / ring_period, "levels": levels,
+            "edge": edge_share(levels, ngrun.corner_vdd()), "result": result}
+
+
+def ring_source(levels, f_ck, lead=RING_SOURCE_OHMS * RING_LOAD, harmonics=RING_HARMONICS):
+    """Series sine sources that put one ring period, replayed at f_ck, on the node behind the source's RC.
+
+    Each harmonic leads by the RC, so the node follows the recorded waveform. Sines rather than a PWL,
+    whose corners would each cut the time step."""
+    levels = numpy.asarray(levels, dtype=float)
+    if len(levels) < 2 * harmonics + 2:
+        raise BenchError(f"{len(levels)} levels a period cannot give {harmonics} harmonics")
+    spectrum = numpy.fft.rfft(levels) / len(levels)
+    lines = [f"Vring0 ringh0 0 {spectrum[0].real:.5f}"]
+    for n in range(1, harmonics + 1):
+        term = 2 * spectrum[n] * (1 + 2j * math.pi * n * f_ck * lead)
+        # a cosine of phase arg is a sine of phase arg + 90 degrees
+        phase = math.degrees(numpy.angle(term)) + 90
+        lines.append(f"Vring{n} {'ringp' if n == harmonics else f'ringh{n}'} ringh{n - 1} "
+                     f"sin(0 {abs(term):.5f} {n * f_ck:.6g} 0 0 {phase:.3f})")
+    return "\n".join(lines)
+
+
+# decks
+
+def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, iref_points=None, bias=None):
+    """The FDCC clocked through the CKL tap at its real load, RST released once, IREF as given.
+
+    Without a release time RST stays high and the ring node stays low, so the bias settles at a long step."""
     period = 1 / f_ck
     edge = 0.1 * period
-    max_step = min(2e-12, period / 100)
-    starts = [slot["start"] for slot in slots]
-    lines = []
-    pins = []
-    for dac in ("ichg", "idis"):
-        for bit in range(12, -1, -1):
-            name = f"{dac}{bit}"
-            lines.append(_bit_sources(name, [(start, slot[dac] >> bit & 1) for start, slot in zip(starts, slots)],
-                                      stop, period))
-            pins.append(name)
-    # RST is high from the start, so the first slot only releases it
-    rst = ["0 {vdd}"]
-    for index, slot in enumerate(slots):
-        if index:
-            rst.append(f"{slot['start']:.6g} 0 {slot['start'] + edge:.6g} {{vdd}}")
-        rst.append(f"{slot['release']:.6g} {{vdd}} {slot['release'] + edge:.6g} 0")
+    max_step = min(MAX_STEP, period / 50) if release is not None else BIAS_STEP
+    ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
+    if release is None:
+        # held low by the source alone, because the RC node stalls a step over 10 ps
+        ring_lines = "Vring ring 0 0"
+    reset = f"{{vdd}} {release:.6g} {{vdd}} {release + edge:.6g} 0" if release is not None else "{vdd}"
+    method = "trap" if release is not None else "gear"
+    supply = f"0 0 {edge:.6g} {{vdd}}"
+    if release is None:
+        # ramp breakpoints every 2 ps hold the step short while the supplies rise, where a 10 ps step
+        # already loses convergence
+        supply = " ".join(f"{2 * n}p {{{n / BIAS_RAMP_POINTS:.3f}*vdd}}" for n in range(BIAS_RAMP_POINTS + 1))
+    pins = " ".join("hi" if value >> bit & 1 else "lo" for value in (ichg, idis) for bit in range(12, -1, -1))
     iref = "{10u/rscale}"
     if iref_points:
         iref = "pwl(" + " ".join(f"{time:.6g} {{{scale:g}*10u/rscale}}" for time, scale in iref_points) + ")"
-    preset = "" if bias is None else f"* IREF's gates start where an earlier run of this deck settled\n.ic v(iref)={bias:.6f}\n"
-    return f"""divider bench at {f_ck / 1e9:.3f} GHz, {len(slots)} slots
+    preset = "" if bias is None else f"* the DAC's reference starts where it settled in the bias run\n.ic v(iref)={bias:.6f}\n"
+    tdc, prescaler = loads
+    return f"""divider bench at {f_ck / 1e9:.4f} GHz, ICHG {ichg} IDIS {idis}
 .include {header}
 .include {netlist}
 .include {kit}
 
-{fdcc.supplies_and_clock(period)}
-Vrst rstp 0 pwl({' '.join(rst)})
+* supplies ramp up from zero
+* Starting from rest avoids the operating point, which does not converge at -40 C.
+Vdut vdut 0 pwl({supply})
+Vbench vbench 0 pwl({supply})
+
+* ring node r1 of the DCO at this frequency, behind a ring stage's resistance and the node's load
+{ring_lines}
+Xtap ring ck vdut 0 dco_tap
+Cw_ck ck 0 {{cw}}
+
+* CK's other loads: the TDC's CKL input and the prescaler's CK input
+Ntdcp tdcl ck vdut vdut pmos_lvt nfin={tdc['pmos']} l=21n
+Ntdcn tdcl ck 0 0 nmos_lvt nfin={tdc['nmos']} l=21n
+Cw_tdcl tdcl 0 {{cw}}
+Npsp psl ck vdut vdut pmos_lvt nfin={prescaler['pmos']} l=21n
+Npsn psl ck 0 0 nmos_lvt nfin={prescaler['nmos']} l=21n
+Cw_psl psl 0 {{cw}}
+
+* reset and codes through kit cells
+Vrst rstp 0 pwl(0 {reset})
 Xrst1 0 vbench rstp rstn INVx2_ASAP7_75t_L
 Xrst2 0 vbench rstn rst INVx2_ASAP7_75t_L
+Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L
 Xlo 0 vbench lo TIELOx1_ASAP7_75t_L
-{''.join(lines)}Iref vdut iref {iref}
+Iref vdut iref {iref}
 
-Xdut ck rst {' '.join(pins)} iref lo fb
+Xdut ck rst {pins} iref lo fb
 + i3 i2 i1 i0 k3 k2 k1 k0 vdut 0 fdcc
 
-* loads: the TDC input inverter
-Ntp tdc fb vbench vbench pmos_lvt nfin=4 l=21n
-Ntn tdc fb 0 0 nmos_lvt nfin=4 l=21n
-Ctdc tdc 0 {{cw}}
+* FB load: the TDC input inverter
+Nfbp tdc fb vbench vbench pmos_lvt nfin=4 l=21n
+Nfbn tdc fb 0 0 nmos_lvt nfin=4 l=21n
+Cw_tdc tdc 0 {{cw}}
 
 {preset}
-.option method=trap
-.tran {max_step / 2} {stop} 0 {max_step} uic
+.option method={method}
+.tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g} uic
 """
 
 
-VECTORS = ["v(ck)", "v(fb)", "v(rst)", "v(iref)", "v(xdut.clear)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.xfbff.x)"]
-# With the IREF node preset to where an earlier run of the same deck settled, the DACs follow within
-# about a nanosecond. A probe starts from the nominal sample's bias, which a seed's reference devices
-# move by a few millivolts, so it waits about four time constants of the IREF node.
-PRESET_SETTLE = 2e-9
-PROBE_SETTLE = 5e-9
-
-
-def schedule(f_ck, lengths, settle=None):
-    """Slot start and release times for slots of the given lengths in CK cycles after their release.
-
-    RST rises half a cycle after a CK rising edge and falls half a cycle before one, as in the FDCC bench.
-    The first slot holds RST while the DAC's bias settles after power-up (settle, s)."""
+def release_time(f_ck, settle):
+    """RST falls half a cycle after a ring rising edge, once the settling time has passed."""
     period = 1 / f_ck
-    settle = fdcc.BIAS_SETTLE if settle is None else settle
-    slots, time = [], 0.5 * period
-    for index, length in enumerate(lengths):
-        hold = RESET_CYCLES if index else max(RESET_CYCLES, math.ceil(settle / period))
-        release = time + (hold + 0.5) * period
-        slots.append({"start": time, "release": release})
-        time = release + (length + 0.5) * period
-    return slots, time
+    return (max(RESET_CYCLES, math.ceil(settle / period)) + 0.5) * period
 
 
-def probe_run(header, netlist, folder, f_ck, i, k, bias):
-    """The probe codes aimed at the centres of the i and k windows, run for two whole periods.
-
-    A seed can halve the DAC's gain at the probe codes, which doubles the period, so the run is long
-    enough for two periods of twice the modulus."""
-    probe = fdcc.probe_codes(f_ck, i, k)
-    return probe, single_run(header, netlist, folder, f_ck, *probe, 4 * (i + k) + 4, bias=bias,
-                             settle=None if bias is None else PROBE_SETTLE)
-
-
-def predicted_count(probe, window_for, value):
-    """Count a code would give, from a run's staircase at the probe codes and the code map (15 beyond it)."""
-    ratio = units(value) / units(probe)
-    for count in range(3, 15):
-        try:
-            low, _ = window_for(count)
-        except measure.MeasureError:
-            return 15
-        if ratio >= low:
-            return count
-    return 15
-
-
-def search_on_windows(stairs, trip_offset, base, i, k):
-    """Codes the logic's search settles on, given the windows one run's staircase measured around base codes."""
-    trip = stairs["trip_low"] + trip_offset
-    found = {}
-    for dac, target, probe, window in (
-            ("ichg", i, base[0], lambda count: fdcc.windows(stairs, trip, count, 10)[0]),
-            ("idis", k, base[1], lambda count: fdcc.windows(stairs, trip, 10, count)[1])):
-        try:
-            found[dac] = trim_search.search(lambda value: predicted_count(probe, window, value), target)
-        except trim_search.TrimFailed as failure:
-            raise BenchError(f"{dac} at {i} + {k}: {failure}") from failure
-    return found
-
-
-def trim_split(header, netlist, folder, f_ck, i, k, trip_offset, bias):
-    """ICHG for i and IDIS for k, by the logic's search on measured windows, and their check.
-
-    The probe's staircase gives the windows as ratios of its own current, which the code map carries to
-    other codes. A second run at the codes found measures the windows again around them, where the map's
-    errors no longer matter, and the search is repeated there. The check then runs at its codes."""
-    vdd = ngrun.corner_vdd()
-    probe, first = probe_run(header, netlist, folder / "probe", f_ck, i, k, bias)
-    bias = settled_bias(first)
-    found = search_on_windows(fdcc.staircase(first, vdd), trip_offset, probe, i, k)
-    codes = found["ichg"]["code"], found["idis"]["code"]
-    # the second period, as in the check, because the first after RST reads its windows some percent apart
-    second = single_run(header, netlist, folder / "reprobe", f_ck, *codes, 2 * (i + k) + 4, bias=bias)
-    found = search_on_windows(fdcc.staircase(second, vdd, pair=1), trip_offset, codes, i, k)
-    moved = (found["ichg"]["code"], found["idis"]["code"]) != codes
-    codes = found["ichg"]["code"], found["idis"]["code"]
-    check = check_split(header, netlist, folder / "check", f_ck, i, k, *codes, trip_offset, bias=bias)
-    return {"ichg": found["ichg"], "idis": found["idis"], "check": check, "runs": [first, second, check["result"]],
-            "moved": moved}
-
-
-def single_run(header, netlist, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=None, settle=None):
-    """One release of RST and the given CK cycles after it."""
-    if settle is None:
-        settle = None if bias is None else PRESET_SETTLE
-    slots, stop = schedule(f_ck, [cycles], settle)
-    slots[0].update(ichg=ichg, idis=idis)
+def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=None):
+    """One release of RST at the given codes and the CK cycles after it, or with no cycles the bias alone."""
+    release = release_time(f_ck, SETTLE) if cycles else None
+    stop = release + (cycles + 0.5) / f_ck if cycles else BIAS_SETTLE
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit = ngrun.kit_cells(fdcc.KIT, folder)
-    return ngrun.run(slot_deck(header, netlist, kit, f_ck, slots, stop, iref_points, bias), folder, stop, VECTORS)
+    kit = ngrun.kit_cells(KIT, folder)
+    text = deck(setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release,
+                setup["rings"].get(f_ck), setup["loads"], iref_points, bias)
+    return limited(ngrun.run, text, folder, stop, VECTORS)
 
 
 def settled_bias(result):
@@ -242,17 +326,122 @@ def settled_bias(result):
     return value
 
 
-def check_split(header, netlist, folder, f_ck, i, k, ichg, idis, trip_offset, iref_steps=IREF_STEPS, bias=None):
-    """Every FB period with IREF stepped 1.00, 0.97, 1.03, and the window margins at 1.00 from the staircase."""
+# trim from the sample's own DAC table
+
+def probe_run(setup, folder, f_ck, i, k):
+    """The probe codes aimed at the centres of the i and k windows, for two whole periods, and their staircase.
+
+    A seed can move the DAC's gain at the probe codes far enough to lengthen the period, so a run that
+    holds too few periods is made again twice as long."""
+    probe = fdcc.probe_codes(f_ck, i, k)
+    runs = []
+    for cycles in (2 * (i + k) + 3, 4 * (i + k) + 8):
+        runs.append(fdcc_run(setup, Path(folder) / f"{cycles}_cycles", f_ck, *probe, cycles, bias=setup["bias"]))
+        try:
+            return probe, fdcc.staircase(runs[-1], ngrun.corner_vdd()), runs
+        except measure.MeasureError as problem:
+            if "whole periods" not in str(problem):
+                raise
+    raise BenchError(f"the probe at {i} + {k} holds too few periods in {4 * (i + k) + 8} cycles")
+
+
+def table_count(table, probe, window_for, value):
+    """Count a code gives, from the sample's DAC currents and the windows a probe run measured as ratios
+    of its own current; 15, where the counter saturates, beyond the measured windows."""
+    for wanted in (probe, value):
+        if wanted not in table:
+            raise MissingCode(wanted)
+        if not table[wanted] > 0:
+            raise BenchError(f"code {wanted} has {table[wanted]} A in the DAC table, no current")
+    ratio = table[value] / table[probe]
+    for count in range(3, 15):
+        try:
+            low, _ = window_for(count)
+        except measure.MeasureError:
+            return 15
+        if ratio >= low:
+            return count
+    return 15
+
+
+def window_functions(stairs, trip_low):
+    """Charge and discharge windows of any count from one staircase, as ratios of its own current."""
+    return {"chg": lambda count: fdcc.windows(stairs, trip_low, count, 10)[0],
+            "dis": lambda count: fdcc.windows(stairs, trip_low, 10, count)[1]}
+
+
+def search(table, probe, window_for, target):
+    """The logic's search on a DAC table, or MissingCode for the first code the table lacks."""
+    return trim_search.search(lambda value: table_count(table, probe, window_for, value), target)
+
+
+def coarse_needed(table, probe, window_for, target):
+    """The coarse code whose fine sweep the search goes on to read, from a table of the coarse levels."""
+    try:
+        found = search(table, probe, window_for, target)
+    except MissingCode as missing:
+        return missing.args[0] >> FINE_BITS
+    return found["coarse"]
+
+
+def dac_table(setup, folder, codes):
+    """The sample's DAC currents at the codes, read with each output at the trip level ending its phase."""
+    seed = sample_seed(setup["sample"])
+    netlist = setup["netlist"] if seed is None else setup["corner_netlist"]
+    table, cpu = limited(dac_currents.currents, setup["corner_header"], netlist, folder, sorted(set(codes)),
+                         (setup["trip_high"], setup["trip_low"]), seed)
+    setup["cpu"].append((f"DAC table, {len(set(codes))} codes", cpu))
+    return table
+
+
+def trim(setup, probes, splits):
+    """Codes of every split by the logic's search on the sample's DAC table and its probe's windows."""
+    folder = setup["folder"]
+    dacs = (("chg", 0), ("dis", 1))
+    targets = {split: {"chg": split[0], "dis": split[1]} for split in splits}
+    windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
+    levels = [code(coarse, 0) for coarse in COARSE_CODES] + [probes[split][0][index] for split in splits
+                                                               for _, index in dacs]
+    first = dac_table(setup, folder / "dac_levels", levels)
+    sweeps = set()
+    for split in splits:
+        for dac, index in dacs:
+            coarse = coarse_needed(first[dac], probes[split][0][index], windows[split][dac], targets[split][dac])
+            sweeps |= {code(coarse, fine) for fine in range(FINE_TOP + 1)}
+    second = dac_table(setup, folder / "dac_sweeps", sweeps)
+    tables = {dac: first[dac] | second[dac] for dac, _ in dacs}
+
+    found = {}
+    for split in splits:
+        found[split] = {}
+        for dac, index in dacs:
+            try:
+                found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac],
+                                           targets[split][dac])
+            except trim_search.TrimFailed as failure:
+                found[split][dac] = {"failed": str(failure)}
+    return found
+
+
+def outside_code(found):
+    """The first fine code past the high edge of a trimmed window, one step outside it."""
+    return code(found["coarse"], found["high_edge"])
+
+
+# check on transistors
+
+def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps=IREF_STEPS):
+    """Every FB period with IREF stepped as given, and the window margins at the first step from the staircase."""
     vdd = ngrun.corner_vdd()
     period = 1 / f_ck
-    release = schedule(f_ck, [0], None if bias is None else PRESET_SETTLE)[0][0]["release"]
+    release = release_time(f_ck, SETTLE)
     step_cycles = PERIODS_A_STEP * (i + k)
     points = [(0, iref_steps[0])]
     for index, scale in enumerate(iref_steps[1:], 1):
         time = release + (1 + index * step_cycles) * period
         points += [(time - IREF_RAMP, iref_steps[index - 1]), (time, scale)]
-    result = single_run(header, netlist, folder, f_ck, ichg, idis, len(iref_steps) * step_cycles + 6, points, bias)
+    result = fdcc_run(setup, folder, f_ck, ichg, idis, len(iref_steps) * (step_cycles + PERIODS_A_STEP) + 3, points,
+                      setup["bias"])
     data = result.data
     t = data["time"]
     ck = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
@@ -261,45 +450,16 @@ def check_split(header, netlist, folder, f_ck, i, k, ichg, idis, trip_offset, ir
         raise BenchError(f"RST fell {len(released)} times in {folder}, once expected")
     rises = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     falls = measure.crossings(t, data["v(fb)"], vdd / 2, "fall")
-    phases = measure.phase_counts(ck, released[0], rises, falls)
+    phases = measure.phase_counts(ck, released[0], rises, falls) if len(rises) else []
     whole = len(iref_steps) * PERIODS_A_STEP
-    if len(phases) < whole:
-        raise BenchError(f"only {len(phases)} whole FB periods in {folder}, {whole} expected")
-    _, errors = measure.period_errors(phases, i, k)
+    # The run allows a cycle more a period, so a period that has not ended by then miscounted.
+    errors = max(0, whole - len(phases))
+    if phases:
+        errors += measure.period_errors(phases, i, k)[1]
     stairs = fdcc.staircase(result, vdd, pair=1)
-    charge, discharge = fdcc.windows(stairs, stairs["trip_low"] + trip_offset, i, k)
+    charge, discharge = fdcc.windows(stairs, setup["trip_low"], i, k)
     return {"phases": phases, "count_errors": errors, "charge_pct": fdcc.margins(charge),
-            "discharge_pct": fdcc.margins(discharge), "cpu_s": result.cpu_s, "stairs": stairs, "result": result}
-
-
-def trip_offset(header, netlist, folder):
-    """Static lower trip less the one the moving ramp shows, at nominal and 10 + 10, and the settled bias.
-
-    A discharge is decided half a cycle after its last packet, at the static trip, which a seeded FDCC
-    cannot show on its own, so the seeds take the nominal offset from the level their ramp shows."""
-    _, trip_low, swept = fdcc.trips(header, netlist, folder)
-    _, result = probe_run(header, netlist, folder / "ramp", 5e9, 10, 10, None)
-    stairs = fdcc.staircase(result, ngrun.corner_vdd())
-    return trip_low - stairs["trip_low"], settled_bias(result), swept.cpu_s + result.cpu_s
-
-
-def sample_run(header, netlist, folder, sample, splits, offset, jobs, bias):
-    folder = Path(folder) / sample
-    header = header_for(header, sample, folder)
-    netlist = netlist_for(netlist, sample, folder)
-    if sample in TRIP_CASES:
-        offset, bias, _ = trip_offset(header, netlist, folder / "trips")
-    outcome = {"trims": {}, "checks": {}}
-
-    def split_run(i, k):
-        trim = trim_split(header, netlist, folder / f"split_{i}_{k}", 250e6 * (i + k), i, k, offset, bias)
-        return trim, trim["check"]
-
-    with ThreadPoolExecutor(jobs) as pool:
-        jobs_by_split = {split: pool.submit(split_run, *split) for split in splits}
-        for split, job in jobs_by_split.items():
-            outcome["trims"][split], outcome["checks"][split] = job.result()
-    return outcome
+            "discharge_pct": fdcc.margins(discharge), "result": result}
 
 
 def window_margin(edges):
@@ -310,157 +470,198 @@ def window_margin(edges):
     return min(-low, high)
 
 
-def figures(outcomes, offset_cpu):
+def ck_offset_pct(corner):
+    """CK's offset from the trim frequency while ALIGN slews, from the TDC stage delay at the corner."""
+    stage = plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.toml").stage_delay
+    return 100 * ALIGN_SLEW_STAGES * stage / REF_PERIOD
+
+
+# one sample
+
+def sample_run(corner_setup, sample, splits, options):
+    """Trim every split of one sample from its DAC table and its probes, then check each on transistors."""
+    folder = Path(corner_setup["folder"]) / sample
+    header, netlist = sample_files(corner_setup["header"], corner_setup["netlist"], sample, folder)
+    setup = dict(corner_setup, sample=sample, folder=folder, header=header, netlist=netlist, cpu=[],
+                 corner_header=corner_setup["header"], corner_netlist=corner_setup["netlist"])
+    trip_high, trip_low, swept = limited(fdcc.trips, header, netlist, folder)
+    setup.update(trip_high=trip_high, trip_low=trip_low)
+    setup["cpu"].append(("trigger trips", swept.cpu_s))
+
+    bias_run = fdcc_run(setup, folder / "bias", 5e9, *fdcc.probe_codes(5e9, 10, 10), 0)
+    setup["bias"] = settled_bias(bias_run)
+    setup["cpu"].append(("bias", bias_run.cpu_s))
+
+    def probe(split):
+        i, k = split
+        codes, stairs, runs = probe_run(setup, folder / f"probe_{i}_{k}", 250e6 * (i + k), i, k)
+        for run in runs:
+            setup["cpu"].append((f"probe {i} + {k}", run.cpu_s))
+        return codes, stairs
+
+    with ThreadPoolExecutor(len(splits)) as pool:
+        probes = dict(zip(splits, pool.map(probe, splits)))
+    found = trim(setup, probes, splits)
+
+    def check(split):
+        i, k = split
+        codes = found[split]
+        if any("failed" in codes[dac] for dac in ("chg", "dis")):
+            return split, []
+        ichg, idis = codes["chg"]["code"], codes["dis"]["code"]
+        if options.outside:
+            ichg = outside_code(codes["chg"])
+        f_trim = 250e6 * (i + k)
+        if options.outside:
+            cases = [("outside", f_trim, (1.0,))]
+        elif options.ck_offset is not None:
+            cases = [(f"CK {sign * options.ck_offset:+.2f} %", f_trim * (1 + sign * options.ck_offset / 100), (1.0,))
+                     for sign in (-1, 1)]
+        else:
+            cases = [("check", f_trim, IREF_STEPS)]
+        checks = []
+        for name, f_ck, steps in cases:
+            result = check_run(setup, folder / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz", f_ck, i, k,
+                               ichg, idis, steps)
+            result.update(name=name, ichg=ichg, idis=idis)
+            setup["cpu"].append((f"{name} {i} + {k}", result["result"].cpu_s))
+            checks.append(result)
+        return split, checks
+
+    with ThreadPoolExecutor(len(splits)) as pool:
+        checks = dict(pool.map(check, splits))
+    return {"found": found, "checks": checks, "cpu": setup["cpu"],
+            "trips": (trip_high, trip_low)}
+
+
+def describe(found):
+    """A trimmed code as coarse/fine with the fine edges the search found, or why it failed."""
+    if "failed" in found:
+        return f"FAIL ({found['failed']})"
+    return (f"{found['code']} ({found['coarse']}/{found['code'] & FINE_TOP}, edges {found['low_edge']} to "
+            f"{found['high_edge']})")
+
+
+def figures(outcomes):
+    """Least margin, miscounts, failed trims and CPU over every sample, split and check, with a line for each."""
     worst = None
-    errors = 0
-    cpu = offset_cpu
+    errors = failures = 0
+    cpu = 0.0
     lines = []
     for sample, outcome in outcomes.items():
-        cpu += sum(run.cpu_s for trim in outcome["trims"].values() for run in trim["runs"])
-        for (i, k), check in sorted(outcome["checks"].items()):
-            errors += check["count_errors"]
-            for phase, edges in (("charge", check["charge_pct"]), ("discharge", check["discharge_pct"])):
-                margin = window_margin(edges)
-                if worst is None or margin < worst[0]:
-                    worst = (margin, sample, f"{i} + {k}", phase)
-            trim = outcome["trims"][(i, k)]
-            lines.append(f"{sample} {i} + {k}: ICHG {trim['ichg']['code']} IDIS {trim['idis']['code']} "
-                         f"{'moved' if trim['moved'] else 'held'} at the second reading "
-                         f"charge {check['charge_pct'][0]:.2f} {check['charge_pct'][1]:+.2f} % "
-                         f"discharge {check['discharge_pct'][0]:.2f} {check['discharge_pct'][1]:+.2f} % "
-                         f"miscounts {check['count_errors']} phases {check['phases']}")
-    if worst is None:
+        cpu += sum(seconds for _, seconds in outcome["cpu"])
+        for (i, k), codes in sorted(outcome["found"].items()):
+            failed = [dac for dac in ("chg", "dis") if "failed" in codes[dac]]
+            failures += len(failed)
+            lines.append(f"{sample} {i} + {k}: ICHG {describe(codes['chg'])} IDIS {describe(codes['dis'])}")
+            for check in outcome["checks"].get((i, k), []):
+                errors += check["count_errors"]
+                margins = {}
+                for phase in ("charge", "discharge"):
+                    margins[phase] = window_margin(check[f"{phase}_pct"])
+                    if worst is None or margins[phase] < worst[0]:
+                        worst = (margins[phase], sample, f"{i} + {k}", phase, check["name"])
+                lines.append(f"  {check['name']} at ICHG {check['ichg']} IDIS {check['idis']}: charge "
+                             f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
+                             f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, margin "
+                             f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}, "
+                             f"phases {check['phases']}")
+    if worst is None and not failures:
         raise BenchError("no split was checked")
-    return worst, errors, cpu, lines
+    return worst, errors, failures, cpu, lines
 
 
-# drift after trim: supply steps (V) and temperatures (C) from the tt corner
-SUPPLY_STEPS = (-0.05, -0.04, -0.03, -0.02, -0.01, 0.01, 0.02, 0.03, 0.04, 0.05)
-TEMPERATURES = (-40, 0, 50, 85, 125)
-
-
-def drifted_header(folder, vdd, temp):
-    """The tt header with the supply and the temperature moved."""
-    text = ngrun.header_text("tt")
-    text = text.replace(".option seed=1\n", "")
-    lines = [line for line in text.splitlines() if not line.startswith((".temp", ".param vdd="))]
-    path = Path(folder) / f"header_{vdd:.3f}V_{temp:g}C.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:.4f}", ""]))
-    return path
-
-
-def drift(netlist, folder, splits, offset, jobs, bias):
-    """Codes trimmed at tt, then held while the supply or the temperature moves; counts and margins at each step."""
-    nominal = ngrun.corner("tt")
-    points = [(nominal["vdd"] + step, nominal["temp"]) for step in SUPPLY_STEPS]
-    points += [(nominal["vdd"], temp) for temp in TEMPERATURES if temp != nominal["temp"]]
-    header = drifted_header(folder, nominal["vdd"], nominal["temp"])
-    rows = []
-    for i, k in splits:
-        f_ck = 250e6 * (i + k)
-        trim = trim_split(header, netlist, folder / f"trim_{i}_{k}", f_ck, i, k, offset, bias)
-        codes = trim["ichg"]["code"], trim["idis"]["code"]
-
-        def point_run(point, i=i, k=k, f_ck=f_ck, codes=codes):
-            # a moved supply or temperature moves the bias too, so every point settles from power-up
-            vdd, temp = point
-            moved = drifted_header(folder, vdd, temp)
-            name = f"drift_{i}_{k}_{vdd:.3f}V_{temp:g}C"
-            try:
-                check = check_split(moved, netlist, folder / name, f_ck, i, k, *codes, offset, iref_steps=(1.0,))
-            except (measure.MeasureError, ngrun.SimulationError, BenchError) as failure:
-                return point, None, str(failure)
-            return point, check, ""
-
-        with ThreadPoolExecutor(jobs) as pool:
-            for point, check, failure in pool.map(point_run, points):
-                rows.append((i, k, codes, point, check, failure))
-    return rows
-
-
-def held_range(holds):
-    """The furthest steps below and above zero reached with every step between them held."""
-    low = high = 0
-    for step in sorted((step for step in holds if step < 0), reverse=True):
-        if not holds[step]:
-            break
-        low = step
-    for step in sorted(step for step in holds if step > 0):
-        if not holds[step]:
-            break
-        high = step
-    return low, high
-
-
-def drift_report(rows, vdd0, temp0):
-    """Lines of the drift table, and the supply and temperature range over which every count held."""
-    lines = []
-    supply, heat = {}, {}
-    for i, k, codes, (vdd, temp), check, failure in rows:
-        if check is None:
-            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: no count ({failure})")
-            ok = False
-        else:
-            ok = check["count_errors"] == 0
-            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: miscounts {check['count_errors']}, charge "
-                         f"{check['charge_pct'][0]:.2f} {check['charge_pct'][1]:+.2f} %, discharge "
-                         f"{check['discharge_pct'][0]:.2f} {check['discharge_pct'][1]:+.2f} %, phases {check['phases']}")
-        if temp == temp0:
-            step = round(vdd - vdd0, 4)
-            supply[step] = supply.get(step, True) and ok
-        else:
-            step = temp - temp0
-            heat[step] = heat.get(step, True) and ok
-    return lines, held_range(supply), held_range(heat)
-
-
-def arguments():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--every-split", action="store_true", help="all sixteen splits instead of the four extremes")
     parser.add_argument("--split", type=int, nargs=2, action="append", metavar=("I", "K"),
                         help="one split to run (repeatable) instead of the four extremes")
-    parser.add_argument("--samples", nargs="+", default=SAMPLES, choices=SAMPLES + list(TRIP_CASES),
-                        help="nominal, the seeds, or the trigger's trips moved by 3 sigma")
-    parser.add_argument("--drift", action="store_true",
-                        help="trim at nominal, then move the supply and the temperature with the codes held")
+    parser.add_argument("--samples", nargs="+", default=SAMPLES,
+                        help="nominal, seedN for any seed N, or a trip case: " + ", ".join(TRIP_CASES))
+    parser.add_argument("--outside", action="store_true",
+                        help="check with ICHG one fine step past its window's high edge, which must miscount")
+    parser.add_argument("--ck-offset", type=float, nargs="?", const=-1.0, default=None, metavar="PCT",
+                        help="check with CK this far off the trim frequency both ways (default: ALIGN's slew)")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
-    return parser.parse_args()
+    options = parser.parse_args(argv)
+    for sample in options.samples:
+        sample_seed(sample)
+    if options.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    if options.outside and options.ck_offset is not None:
+        parser.error("--outside and --ck-offset are separate cases")
+    if options.ck_offset is not None and options.ck_offset != -1.0 and not 0 < options.ck_offset < 20:
+        parser.error("--ck-offset must lie between 0 and 20 %")
+    options.splits = EVERY_SPLIT if options.every_split else EXTREME_SPLITS
+    if options.split:
+        for i, k in options.split:
+            if not (7 <= i <= 10 and 7 <= k <= 10):
+                parser.error(f"split {i} + {k} lies outside 7 to 10")
+        options.splits = [tuple(split) for split in options.split]
+    return options
 
 
-def main():
-    options = arguments()
+def main(argv=None):
+    global RUNS
+    options = arguments(argv)
+    RUNS = threading.BoundedSemaphore(options.jobs)
     corner = ngrun.corner_name()
+    if options.ck_offset == -1.0:
+        options.ck_offset = ck_offset_pct(corner)
     folder = ngrun.work_folder("divider")
     header, netlist = ngrun.corner_files(corner, folder)
-    splits = EVERY_SPLIT if options.every_split else EXTREME_SPLITS
-    if options.split:
-        splits = [tuple(split) for split in options.split]
-    offset, bias, offset_cpu = trip_offset(header, netlist, folder / "trips")
-    if options.drift:
-        if corner != "tt":
-            raise BenchError("the drift run starts from the tt corner")
-        rows = drift(netlist, folder / "drift", splits, offset, options.jobs, bias)
-        nominal = ngrun.corner("tt")
-        lines, supply, heat = drift_report(rows, nominal["vdd"], nominal["temp"])
-        for line in lines:
-            print(line)
-        print(f"supply_held_mv = {1e3 * supply[0]:+.0f} {1e3 * supply[1]:+.0f}")
-        print(f"temperature_held_c = {heat[0]:+g} {heat[1]:+g}")
-        return
-    outcomes = {sample: sample_run(header, netlist, folder, sample, splits, offset, options.jobs, bias)
-                for sample in options.samples}
-    worst, errors, cpu, lines = figures(outcomes, offset_cpu)
+    text = Path(netlist).read_text()
+    loads = (gate_fins(text, "tdc", "CKL"), gate_fins(text, "prescaler", "CK"))
+
+    frequencies = sorted({250e6 * (i + k) for i, k in options.splits})
+    if options.ck_offset is not None:
+        frequencies = sorted({f * (1 + sign * options.ck_offset / 100) for f in frequencies for sign in (-1, 1)}
+                             | set(frequencies))
+    with ThreadPoolExecutor(len(frequencies)) as pool:
+        rings = dict(zip(frequencies, pool.map(lambda f: ring_wave(header, netlist, folder / "ring", f), frequencies)))
+    setup = {"folder": folder, "header": header, "netlist": netlist, "loads": loads,
+             "rings": {f: ring["levels"] for f, ring in rings.items()}}
+
+    with ThreadPoolExecutor(len(options.samples)) as pool:
+        jobs = {sample: pool.submit(sample_run, setup, sample, options.splits, options) for sample in options.samples}
+        outcomes = {sample: job.result() for sample, job in jobs.items()}
+
+    worst, errors, failures, cpu, lines = figures(outcomes)
+    ring_cpu = sum(ring["result"].cpu_s for ring in rings.values())
+    for f, ring in rings.items():
+        print(f"ring node at {f / 1e9:.4f} GHz: DCO band {ring['band']} FINE {ring['fine']} ran at "
+              f"{ring['f_dco'] / 1e9:.4f} GHz, 20 to 80 % edge {100 * ring['edge']:.1f} % of the period "
+              f"({1e12 * ring['edge'] / f:.1f} ps here), CPU {ring['result'].cpu_s:.1f} s")
+    print(f"CK loads besides the FDCC: TDC CKL {loads[0]['pmos']}p/{loads[0]['nmos']}n fins, "
+          f"prescaler CK {loads[1]['pmos']}p/{loads[1]['nmos']}n fins")
+    for sample, outcome in outcomes.items():
+        high, low = outcome["trips"]
+        print(f"{sample}: trips {1e3 * high:.1f} and {1e3 * low:.1f} mV")
+        for name, seconds in outcome["cpu"]:
+            print(f"  CPU {name}: {seconds:.1f} s")
     for line in lines:
         print(line)
-    print(f"sigma = {1e3 * ngrun.MISMATCH_SIGMA:g} mV on every FDCC FinFET instance, seeds "
-          + ", ".join(f"{name} ({seed})" for name, seed in ngrun.SEEDS.items()))
-    print(f"worst margin at {worst[1]}, {worst[2]}, {worst[3]}")
-    print(f"margin_pct = {worst[0]:.2f}")
+    seeds = [sample for sample in options.samples if sample_seed(sample)]
+    if seeds:
+        print(f"sigma = {1e3 * ngrun.MISMATCH_SIGMA:g} mV on every FinFET instance of the FDCC and the CKL tap, "
+              f"samples {', '.join(seeds)}")
+    if options.outside:
+        print("case: ICHG one fine step past its window's high edge, which must miscount")
+    if options.ck_offset is not None:
+        print(f"case: CK {options.ck_offset:.2f} % either side of the trim frequency, IREF at 1.00")
+    if worst is not None:
+        print(f"worst margin at {worst[1]}, {worst[2]}, {worst[3]}, {worst[4]}")
+        print(f"margin_pct = {worst[0]:.2f}")
     print(f"count_errors = {errors}")
-    print(f"splits = {len(splits)}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"trim_failures = {failures}")
+    print(f"splits = {len(options.splits)}")
+    print(f"cpu_s = {cpu + ring_cpu:.1f}")
+    if failures or worst is None:
+        sys.exit(f"divider: the logic's search ends in FAIL {failures} times")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ngrun.SimulationError, measure.MeasureError, dac_currents.DacError) as error:
+        sys.exit(f"divider: {error}")

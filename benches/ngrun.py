@@ -1,5 +1,6 @@
 """Run ngspice decks for the benches, by hand or under the sign-off tool."""
 
+import hashlib
 import os
 import re
 import subprocess
@@ -130,6 +131,63 @@ def offsets(text, subcircuit, shifts):
         if added != 1:
             raise SimulationError(f"no device {device} in subcircuit {subcircuit}")
     return text[:start] + body + text[end:]
+
+
+def _instanced(body, names):
+    """Subcircuits that the X lines of a subcircuit body instance, by lower-case name."""
+    found = set()
+    for line in body.replace("\n+", " ").splitlines():
+        if re.match(r"(?i)x", line.strip()):
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            if words and words[-1].lower() in names:
+                found.add(words[-1].lower())
+    return found
+
+
+def device_offset(seed, cell, device, sigma=MISMATCH_SIGMA):
+    """Threshold offset (V) of one FinFET, the same for a seed, cell and device name in any deck."""
+    if not isinstance(seed, int) or seed < 1:
+        raise SimulationError(f"seed {seed!r} is not a positive whole number")
+    key = hashlib.sha256(f"{seed}:{cell.lower()}:{device.lower()}".encode()).digest()
+    return sigma * float(numpy.random.default_rng(int.from_bytes(key[:8], "big")).standard_normal())
+
+
+def seeded_netlist(text, seed, once, sigma=MISMATCH_SIGMA):
+    """The netlist with a fixed threshold offset on every FinFET line directly inside the subcircuits
+    in once, and ngspice draws (as mismatch) on the cells those subcircuits instance.
+
+    An offset written on a line is the same in every deck that holds the cell, so the DAC bench and the
+    divider bench see one sample. The nested cells are small and repeated, so they keep a draw an
+    instance, which follows .option seed."""
+    spans = _subcircuit_spans(text, once)
+    named = {re.match(r"(?i)\.subckt\s+(\S+)", text[start:end]).group(1).lower(): (start, end)
+             for start, end in spans}
+    missing = {name.lower() for name in once} - set(named)
+    if missing:
+        raise SimulationError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
+    if "delvtrand" in text:
+        raise SimulationError("the netlist already carries threshold offsets")
+    every = {match.group(1).lower() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)", text)}
+    nested, queue = set(), list(named)
+    while queue:
+        for start, end in _subcircuit_spans(text, [queue.pop()]):
+            for name in _instanced(text[start:end], every) - nested - set(named):
+                nested.add(name)
+                queue.append(name)
+
+    def offset(match, cell):
+        device = match.group(1).split()[0]
+        return f"{match.group(1)} delvtrand={device_offset(seed, cell, device, sigma):.6g}{match.group(2)}"
+
+    pieces, last, count = [], 0, 0
+    for cell, (start, end) in sorted(named.items(), key=lambda item: item[1]):
+        body, added = FINFET.subn(lambda match: offset(match, cell), text[start:end])
+        pieces += [text[last:start], body]
+        last, count = end, count + added
+    if count == 0:
+        raise SimulationError("no FinFET line found to carry a threshold offset")
+    seeded = "".join(pieces) + text[last:]
+    return mismatch(seeded, sorted(nested), sigma) if nested else seeded
 
 
 def seeded_header(header, seed, folder):

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,7 +10,13 @@ sys.path.insert(0, str(ROOT / "model"))
 import divider  # noqa: E402
 import fdcc_dac  # noqa: E402
 import ngrun  # noqa: E402
+import plant  # noqa: E402
+import trim_search  # noqa: E402
 
+CIRCUITS = "".join(path.read_text() + "\n" for path in sorted((ROOT / "circuits").glob("*.sp")))
+
+
+# margins and figures
 
 def test_window_margin_known_answer_and_worst_side():
     assert divider.window_margin((-4.0, 6.0)) == 4.0
@@ -25,11 +32,11 @@ def test_window_margin_refuses_garbled_edges():
 
 
 def outcome(margins, errors=0):
-    trims = {split: {"ichg": {"code": 100}, "idis": {"code": 200}, "moved": False, "runs": [ngrun.Result(cpu_s=1.0)]}
-             for split in margins}
-    checks = {split: {"charge_pct": charge, "discharge_pct": discharge, "count_errors": errors, "phases": [],
-                      "cpu_s": 1.0} for split, (charge, discharge) in margins.items()}
-    return {"trims": trims, "checks": checks}
+    found = {split: {"chg": {"code": 100, "coarse": 3, "low_edge": 2, "high_edge": 8},
+                     "dis": {"code": 200, "coarse": 6, "low_edge": 4, "high_edge": 12}} for split in margins}
+    checks = {split: [{"name": "check", "ichg": 100, "idis": 200, "charge_pct": charge, "discharge_pct": discharge,
+                       "count_errors": errors, "phases": []}] for split, (charge, discharge) in margins.items()}
+    return {"found": found, "checks": checks, "cpu": [("probe", 1.0), ("check", 2.0)]}
 
 
 def test_figures_pick_the_worst_in_either_order():
@@ -37,59 +44,222 @@ def test_figures_pick_the_worst_in_either_order():
     large = {(10, 7): ((-6.0, 4.0), (-5.0, 5.0))}
     for order in ((small, large), (large, small)):
         outcomes = {name: outcome(margins) for name, margins in zip(("seed11", "seed29"), order)}
-        worst, errors, cpu, lines = divider.figures(outcomes, 0.0)
+        worst, errors, failures, cpu, lines = divider.figures(outcomes)
         assert worst[0] == pytest.approx(3.2)
-        assert worst[2:] == ("7 + 10", "discharge")
-        assert errors == 0 and cpu == 2.0 and len(lines) == 2
+        assert worst[2:4] == ("7 + 10", "discharge")
+        assert errors == 0 and failures == 0 and cpu == 6.0 and len(lines) == 4
 
 
-def test_figures_sum_miscounts_and_fail_when_empty():
+def test_figures_sum_miscounts_and_failed_trims_and_fail_when_empty():
     outcomes = {"nominal": outcome({(7, 7): ((-5.0, 5.0), (-5.0, 5.0))}, errors=2),
                 "seed11": outcome({(7, 7): ((-5.0, 5.0), (-5.0, 5.0))}, errors=1)}
-    assert divider.figures(outcomes, 0.0)[1] == 3
+    outcomes["seed11"]["found"][(7, 7)]["dis"] = {"failed": "the window runs past fine 31 at coarse 40"}
+    outcomes["seed11"]["checks"][(7, 7)] = []
+    worst, errors, failures, _, lines = divider.figures(outcomes)
+    assert errors == 2 and failures == 1
+    assert any("FAIL (the window runs past" in line for line in lines)
     with pytest.raises(divider.BenchError):
-        divider.figures({}, 0.0)
+        divider.figures({})
 
 
-def test_held_range_stops_at_the_first_slip_each_side():
-    holds = {-0.03: False, -0.02: True, -0.01: True, 0.01: True, 0.02: False, 0.03: True}
-    assert divider.held_range(holds) == (-0.02, 0.01)
-    assert divider.held_range({-0.01: False, 0.01: False}) == (0, 0)
+# the trim path on a typed DAC table
+
+UNIT = 0.625e-6
 
 
-def test_trigger_shifts_move_each_trip_both_ways():
-    up = divider.trigger_shifts(1, 1)
-    down = divider.trigger_shifts(-1, -1)
-    assert len(up) == 16
-    assert up["Nnw1"] == pytest.approx(0.0212, abs=1e-4) and up["Nps4"] == pytest.approx(-0.0212, abs=1e-4)
-    assert up["Nns2"] > 0 and up["Npw3"] < 0
-    assert all(down[name] == -value for name, value in up.items())
-    wider = divider.trigger_shifts(1, -1)
-    assert wider["Nnw1"] > 0 and wider["Nns1"] < 0
-    # every named device exists in the trigger
-    text = (ROOT / "circuits" / "fdcc.sp").read_text()
-    ngrun.offsets(text, "fdcc_trigger", up)
+def nominal_table(current=fdcc_dac.units):
+    return {fdcc_dac.code(coarse, fine): UNIT * current(fdcc_dac.code(coarse, fine))
+            for coarse in fdcc_dac.COARSE_CODES for fine in range(fdcc_dac.FINE_TOP + 1)}
 
 
-def test_schedule_holds_reset_and_releases_between_edges():
-    slots, stop = divider.schedule(5e9, [20, 30])
-    period = 0.2e-9
-    # the first slot waits for the bias, the others only for the ramp to clear
-    assert slots[0]["release"] - slots[0]["start"] >= 10e-9
-    assert slots[1]["release"] - slots[1]["start"] == pytest.approx((divider.RESET_CYCLES + 0.5) * period)
-    assert slots[1]["start"] == pytest.approx(slots[0]["release"] + 20.5 * period)
-    assert stop == pytest.approx(slots[1]["release"] + 30.5 * period)
+# windows of an ideal staircase: count c holds from 10/c to 10/(c - 1) of the probe's current
+PROBE = fdcc_dac.code(fdcc_dac.COARSE_CODES[20], 9)
 
 
-
-
-def test_predicted_count_walks_the_windows():
-    # windows of an ideal staircase: count c holds from 10/c to 10/(c - 1) of the probe's current
+def test_table_count_walks_the_windows():
+    table = nominal_table()
     window = lambda count: (10.0 / count, 10.0 / (count - 1))
-    probe = fdcc_dac.code_for(100.0)
-    assert divider.predicted_count(probe, window, fdcc_dac.code_for(100.0)) == 10
-    assert divider.predicted_count(probe, window, fdcc_dac.code_for(108.0)) == 10
-    assert divider.predicted_count(probe, window, fdcc_dac.code_for(112.0)) == 9
+    probe_current = table[PROBE]
+    nearest = lambda ratio: min(table, key=lambda value: abs(table[value] - ratio * probe_current))
+    assert divider.table_count(table, PROBE, window, PROBE) == 10
+    assert divider.table_count(table, PROBE, window, nearest(1.08)) == 10
+    assert divider.table_count(table, PROBE, window, nearest(1.13)) == 9
     # less current counts more, up to the counter's 15
-    assert divider.predicted_count(probe, window, fdcc_dac.code_for(95.0)) == 11
-    assert divider.predicted_count(probe, window, fdcc_dac.code_for(40.0)) == 15
+    assert divider.table_count(table, PROBE, window, nearest(0.95)) == 11
+    assert divider.table_count(table, PROBE, window, nearest(0.40)) == 15
+
+
+def test_table_count_refuses_a_missing_or_dead_code():
+    table = nominal_table()
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    with pytest.raises(divider.MissingCode):
+        divider.table_count(table, PROBE, window, 5)
+    table[PROBE + 1] = 0.0
+    with pytest.raises(divider.BenchError):
+        divider.table_count(table, PROBE, window, PROBE + 1)
+
+
+def test_a_heavy_step_beside_the_edge_moves_the_centre():
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    table = nominal_table()
+    plain = divider.search(table, PROBE, window, 10)
+    coarse, low = plain["coarse"], plain["low_edge"]
+
+    # one fine step just inside the low edge is 5 % instead of 1 %, so every code above it gains 4 %
+    heavy = dict(table)
+    for fine in range(low, fdcc_dac.FINE_TOP + 1):
+        heavy[fdcc_dac.code(coarse, fine)] *= 1.04
+    moved = divider.search(heavy, PROBE, window, 10)
+    assert moved["coarse"] == coarse
+    assert moved["high_edge"] <= plain["high_edge"] - 3
+    assert plain["code"] - moved["code"] >= 2
+
+
+def test_a_reach_below_one_ends_in_the_logic_fail():
+    # fine steps of a quarter percent: a sweep of 8 % cannot hold an 11 % window at any coarse level
+    short = lambda value: (value >> fdcc_dac.FINE_BITS) * (84 + (value & fdcc_dac.FINE_TOP) / 4) / 100
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    with pytest.raises(trim_search.TrimFailed, match="past fine"):
+        divider.search(nominal_table(short), PROBE, window, 10)
+
+
+def test_coarse_needed_from_the_levels_alone():
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    table = nominal_table()
+    levels = {value: current for value, current in table.items() if value & fdcc_dac.FINE_TOP == 0}
+    levels[PROBE] = table[PROBE]
+    assert divider.coarse_needed(levels, PROBE, window, 10) == divider.search(table, PROBE, window, 10)["coarse"]
+
+
+def test_outside_code_is_one_step_past_the_high_edge():
+    found = {"code": fdcc_dac.code(60, 14), "coarse": 60, "low_edge": 8, "high_edge": 21}
+    assert divider.outside_code(found) == fdcc_dac.code(60, 21)
+
+
+# options
+
+def test_outside_and_ck_offset_options_parse():
+    plain = divider.arguments([])
+    assert not plain.outside and plain.ck_offset is None and plain.splits == divider.EXTREME_SPLITS
+    assert plain.samples == ["nominal", "seed11", "seed29"]
+    outside = divider.arguments(["--outside", "--split", "10", "10", "--samples", "nominal"])
+    assert outside.outside and outside.splits == [(10, 10)] and outside.samples == ["nominal"]
+    assert divider.arguments(["--ck-offset"]).ck_offset == -1.0
+    assert divider.arguments(["--ck-offset", "3.8"]).ck_offset == pytest.approx(3.8)
+    assert divider.arguments(["--samples", "seed3", "seed13"]).samples == ["seed3", "seed13"]
+
+
+@pytest.mark.parametrize("argv", [["--outside", "--ck-offset"], ["--ck-offset", "40"], ["--split", "6", "10"],
+                                  ["--jobs", "0"], ["--outside", "yes"]])
+def test_bad_options_fail(argv):
+    with pytest.raises(SystemExit):
+        divider.arguments(argv)
+
+
+def test_sample_names():
+    assert divider.sample_seed("nominal") is None and divider.sample_seed("both_up") is None
+    assert divider.sample_seed("seed29") == 29
+    for name in ("seed", "seed0", "seedx", "nokit"):
+        with pytest.raises(divider.BenchError):
+            divider.sample_seed(name)
+
+
+def test_ck_offset_follows_the_tdc_stage_at_each_corner():
+    assert divider.ck_offset_pct("ss") == pytest.approx(3.78, abs=0.01)
+    assert divider.ck_offset_pct("ff") == pytest.approx(2.18, abs=0.01)
+    with pytest.raises(plant.PlantError):
+        divider.ck_offset_pct("nokit")
+
+
+# CK path
+
+def test_gate_fins_of_the_clock_inputs():
+    assert divider.gate_fins(CIRCUITS, "tdc", "CKL") == {"pmos": 2, "nmos": 2}
+    assert divider.gate_fins(CIRCUITS, "prescaler", "CK") == {"pmos": 1, "nmos": 2}
+    with pytest.raises(divider.BenchError):
+        divider.gate_fins(CIRCUITS, "nokit", "CK")
+    with pytest.raises(divider.BenchError):
+        divider.gate_fins(CIRCUITS, "prescaler", "NOPIN")
+    with pytest.raises(divider.BenchError):
+        divider.gate_fins(".subckt odd CK Y VDD VSS\nNp Y CK VDD VDD pmos_lvt nfin={w} l=21n\n.ends odd\n", "odd", "CK")
+
+
+def trapezoid(period, rise, vdd=0.7, points=2000):
+    t = numpy.linspace(0, 4 * period, 4 * points, endpoint=False)
+    phase = (t / period) % 1
+    up = numpy.clip(phase / rise, 0, 1)
+    down = numpy.clip((phase - 0.5) / rise, 0, 1)
+    return t, vdd * (up - down)
+
+
+def test_ring_period_and_edge_share_known_answer():
+    # 0 to 100 % in 30 % of the period, so 20 to 80 % takes 18 %
+    t, v = trapezoid(200e-12, 0.3)
+    period, levels = divider.one_period(t, v, 0.7, 64)
+    assert period == pytest.approx(200e-12, rel=1e-3)
+    assert divider.edge_share(levels, 0.7) == pytest.approx(0.18, abs=0.01)
+    _, faster = divider.one_period(*trapezoid(200e-12, 0.1), 0.7, 64)
+    assert divider.edge_share(faster, 0.7) == pytest.approx(0.06, abs=0.01)
+
+
+def test_ring_period_refuses_a_flat_or_short_record():
+    t, v = trapezoid(200e-12, 0.3)
+    with pytest.raises(divider.BenchError):
+        divider.one_period(t[:300], v[:300], 0.7)
+    with pytest.raises(divider.BenchError):
+        divider.edge_share(numpy.full(64, 0.35), 0.7)
+
+
+def source_wave(text, t):
+    """The sum of the series sources that ring_source writes, at times t."""
+    total = numpy.zeros_like(t)
+    for line in text.splitlines():
+        words = line.replace("(", " ").replace(")", " ").split()
+        if words[3] == "sin":
+            amplitude, frequency, phase = float(words[5]), float(words[6]), float(words[9])
+            total += amplitude * numpy.sin(2 * numpy.pi * frequency * t + numpy.radians(phase))
+        else:
+            total += float(words[3])
+    return total
+
+
+def test_ring_source_rebuilds_the_period_and_leads_by_the_rc():
+    t, v = trapezoid(200e-12, 0.3)
+    _, levels = divider.one_period(t, v, 0.7, 64)
+    text = divider.ring_source(levels, 5e9, lead=0.0)
+    assert text.count("sin(") == divider.RING_HARMONICS and "ringp" in text
+    phases = numpy.arange(64) / 64 / 5e9
+    assert numpy.max(numpy.abs(source_wave(text, phases) - levels)) < 0.05
+    # a sine leads by its slope times the RC: 0.35 x 2 pi x 5 GHz x 20 ps = 0.22 V at its mid crossing
+    sine = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * numpy.arange(64) / 64)
+    led = source_wave(divider.ring_source(sine, 5e9, lead=20e-12), numpy.array([0.0]))[0]
+    assert led == pytest.approx(0.35 + 0.35 * 2 * numpy.pi * 5e9 * 20e-12, rel=0.01)
+    with pytest.raises(divider.BenchError):
+        divider.ring_source(levels[:8], 5e9)
+
+
+def test_ring_band_keeps_fine_near_the_middle():
+    curves = plant.load(ROOT / "tests" / "cases" / "plant_tt.toml").dco
+    band, fine = divider.ring_band(curves, 5e9)
+    assert curves.frequency(band, fine) == pytest.approx(5e9, rel=0.002)
+    assert 128 <= fine <= 383
+    with pytest.raises(divider.BenchError):
+        divider.ring_band(curves, 20e9)
+
+
+# samples
+
+def test_seeded_samples_share_offsets_with_the_dac_bench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(ngrun.header_text("tt"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CIRCUITS)
+    seeded_header, seeded = divider.sample_files(header, netlist, "seed11", tmp_path / "seed11")
+    text = seeded.read_text()
+    # the DAC bench seeds the FDCC alone, and its devices carry the same offsets
+    alone = ngrun.seeded_netlist(CIRCUITS, 11, ["fdcc"])
+    line = next(line for line in text.splitlines() if line.startswith("Nrefa "))
+    assert line in alone.splitlines()
+    assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1 mid RING"))
+    assert ".option seed=11" in seeded_header.read_text()
+    assert divider.sample_files(header, netlist, "nominal", tmp_path / "nominal") == (header, netlist)
