@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
-	divider divider-splits divider-seeds divider-outside divider-ck-offset divider-offsets wire-load clean FORCE
+	divider divider-splits divider-seeds divider-outside divider-ck-offset divider-drift \
+	divider-offsets wire-load clean FORCE
 
 all: rtl
 
@@ -90,6 +91,10 @@ divider-outside: deps
 # CK off the trim frequency by ALIGN's slew both ways, at ss
 divider-ck-offset: deps
 	case=ck-offset; arguments=--ck-offset; corner=ss; $(DIVIDER_RUN)
+
+# codes trimmed at tt with nominal devices, then the supply and the temperature moved until a count slips
+divider-drift: deps
+	case=drift; arguments="--drift --split 10 10"; corner=tt; $(DIVIDER_RUN)
 
 # the trigger's trip levels moved by 3 sigma both ways at the 7 + 10 and 10 + 7 splits, at ss and ff
 divider-offsets: deps

@@ -20,7 +20,7 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 import plant  # noqa: E402
 import trim_search  # noqa: E402
-from fdcc_dac import COARSE_CODES, FINE_BITS, FINE_TOP, code  # noqa: E402
+from fdcc_dac import COARSE_CODES, FINE_BASE, FINE_BITS, FINE_TOP, code, units  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -296,7 +296,7 @@ Cw_tdc tdc 0 {{cw}}
 
 {preset}
 .option method={method}
-.tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g} uic
+.tran {max_step / 2:.4g} {stop:.12g} 0 {max_step:.4g} uic
 """
 
 
@@ -328,12 +328,36 @@ def settled_bias(result):
 
 # trim from the sample's own DAC table
 
-def probe_run(setup, folder, f_ck, i, k):
+def coarse_unit():
+    """Nominal current of one coarse unit at the corner, IREF / 16 with IREF 10 uA / rscale."""
+    try:
+        rscale = ngrun.corner(ngrun.corner_name()).get("params", {}).get("rscale", 1.0)
+    except ngrun.SimulationError:
+        rscale = 1.0
+    return 10e-6 / rscale / 16
+
+
+def aimed_code(levels, nominal, unit):
+    """The code that gives a sample the current the nominal code map gives nominal, from the sample's
+    currents at the coarse levels (fine 0), with the fine part taken from the code map."""
+    target = unit * units(nominal)
+    below = [coarse for coarse in COARSE_CODES if levels[code(coarse, 0)] <= target]
+    if not below:
+        return code(COARSE_CODES[0], 0)
+    coarse = max(below, key=lambda value: levels[code(value, 0)])
+    fine = round(FINE_BASE * (target / levels[code(coarse, 0)] - 1))
+    return code(coarse, min(FINE_TOP, max(0, fine)))
+
+
+def probe_run(setup, folder, f_ck, i, k, levels):
     """The probe codes aimed at the centres of the i and k windows, for two whole periods, and their staircase.
 
-    A seed can move the DAC's gain at the probe codes far enough to lengthen the period, so a run that
-    holds too few periods is made again twice as long."""
-    probe = fdcc.probe_codes(f_ck, i, k)
+    The nominal aim is carried to the sample's own DAC through its coarse levels, because parts of a
+    packet do not scale with current and a window read far from its probe comes out a few percent off.
+    A run that holds too few periods is made again twice as long."""
+    unit = coarse_unit()
+    probe = tuple(aimed_code(levels[dac], nominal, unit)
+                  for dac, nominal in zip(("chg", "dis"), fdcc.probe_codes(f_ck, i, k)))
     runs = []
     for cycles in (2 * (i + k) + 3, 4 * (i + k) + 8):
         runs.append(fdcc_run(setup, Path(folder) / f"{cycles}_cycles", f_ck, *probe, cycles, bias=setup["bias"]))
@@ -375,15 +399,6 @@ def search(table, probe, window_for, target):
     return trim_search.search(lambda value: table_count(table, probe, window_for, value), target)
 
 
-def coarse_needed(table, probe, window_for, target):
-    """The coarse code whose fine sweep the search goes on to read, from a table of the coarse levels."""
-    try:
-        found = search(table, probe, window_for, target)
-    except MissingCode as missing:
-        return missing.args[0] >> FINE_BITS
-    return found["coarse"]
-
-
 def dac_table(setup, folder, codes):
     """The sample's DAC currents at the codes, read with each output at the trip level ending its phase."""
     seed = sample_seed(setup["sample"])
@@ -394,33 +409,38 @@ def dac_table(setup, folder, codes):
     return table
 
 
-def trim(setup, probes, splits):
-    """Codes of every split by the logic's search on the sample's DAC table and its probe's windows."""
-    folder = setup["folder"]
-    dacs = (("chg", 0), ("dis", 1))
-    targets = {split: {"chg": split[0], "dis": split[1]} for split in splits}
-    windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
-    levels = [code(coarse, 0) for coarse in COARSE_CODES] + [probes[split][0][index] for split in splits
-                                                               for _, index in dacs]
-    first = dac_table(setup, folder / "dac_levels", levels)
-    sweeps = set()
-    for split in splits:
-        for dac, index in dacs:
-            coarse = coarse_needed(first[dac], probes[split][0][index], windows[split][dac], targets[split][dac])
-            sweeps |= {code(coarse, fine) for fine in range(FINE_TOP + 1)}
-    second = dac_table(setup, folder / "dac_sweeps", sweeps)
-    tables = {dac: first[dac] | second[dac] for dac, _ in dacs}
+def trim(setup, probes, splits, levels, rounds=4):
+    """Codes of every split by the logic's search on the sample's DAC table and its probe's windows.
 
-    found = {}
-    for split in splits:
-        found[split] = {}
-        for dac, index in dacs:
-            try:
-                found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac],
-                                           targets[split][dac])
-            except trim_search.TrimFailed as failure:
-                found[split][dac] = {"failed": str(failure)}
-    return found
+    The table starts from the coarse levels, and the next DAC run reads the whole fine sweep of each
+    probe's level. A search that still asks for a code the table lacks has found its coarse level, so
+    a further run reads that level's sweep. A code read twice keeps its first reading, so every search
+    sees one set of levels."""
+    dacs = (("chg", 0), ("dis", 1))
+    windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
+    tables = {dac: dict(levels[dac]) for dac, _ in dacs}
+    wanted = {code(probes[split][0][index] >> FINE_BITS, fine) for split in splits for _, index in dacs
+              for fine in range(FINE_TOP + 1)}
+    for round in range(rounds):
+        if wanted:
+            read = dac_table(setup, setup["folder"] / f"dac_{round}", wanted)
+            for dac, _ in dacs:
+                tables[dac] = read[dac] | tables[dac]
+        wanted = set()
+        found = {}
+        for split in splits:
+            found[split] = {}
+            for (dac, index), target in zip(dacs, split):
+                try:
+                    found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac], target)
+                except MissingCode as missing:
+                    coarse = missing.args[0] >> FINE_BITS
+                    wanted |= {code(coarse, fine) for fine in range(FINE_TOP + 1)}
+                except trim_search.TrimFailed as failure:
+                    found[split][dac] = {"failed": str(failure)}
+        if not wanted:
+            return found
+    raise BenchError(f"the DAC table lacked codes the search read after {rounds} runs")
 
 
 def outside_code(found):
@@ -478,30 +498,43 @@ def ck_offset_pct(corner):
 
 # one sample
 
-def sample_run(corner_setup, sample, splits, options):
-    """Trim every split of one sample from its DAC table and its probes, then check each on transistors."""
+def sample_setup(corner_setup, sample, header=None):
+    """One sample's files, the static trips of its trigger and the settled IREF node, at the corner's
+    header or at a moved one."""
     folder = Path(corner_setup["folder"]) / sample
-    header, netlist = sample_files(corner_setup["header"], corner_setup["netlist"], sample, folder)
+    corner_header = header or corner_setup["header"]
+    header, netlist = sample_files(corner_header, corner_setup["netlist"], sample, folder)
     setup = dict(corner_setup, sample=sample, folder=folder, header=header, netlist=netlist, cpu=[],
-                 corner_header=corner_setup["header"], corner_netlist=corner_setup["netlist"])
+                 corner_header=corner_header, corner_netlist=corner_setup["netlist"])
     trip_high, trip_low, swept = limited(fdcc.trips, header, netlist, folder)
     setup.update(trip_high=trip_high, trip_low=trip_low)
     setup["cpu"].append(("trigger trips", swept.cpu_s))
-
     bias_run = fdcc_run(setup, folder / "bias", 5e9, *fdcc.probe_codes(5e9, 10, 10), 0)
     setup["bias"] = settled_bias(bias_run)
     setup["cpu"].append(("bias", bias_run.cpu_s))
+    return setup
+
+
+def sample_trims(setup, splits):
+    """The probe of every split and the codes the logic's search finds on the sample's DAC table."""
 
     def probe(split):
         i, k = split
-        codes, stairs, runs = probe_run(setup, folder / f"probe_{i}_{k}", 250e6 * (i + k), i, k)
+        codes, stairs, runs = probe_run(setup, setup["folder"] / f"probe_{i}_{k}", 250e6 * (i + k), i, k, levels)
         for run in runs:
             setup["cpu"].append((f"probe {i} + {k}", run.cpu_s))
         return codes, stairs
 
+    levels = dac_table(setup, setup["folder"] / "dac_levels", [code(coarse, 0) for coarse in COARSE_CODES])
     with ThreadPoolExecutor(len(splits)) as pool:
         probes = dict(zip(splits, pool.map(probe, splits)))
-    found = trim(setup, probes, splits)
+    return trim(setup, probes, splits, levels)
+
+
+def sample_run(corner_setup, sample, splits, options):
+    """Trim every split of one sample from its DAC table and its probes, then check each on transistors."""
+    setup = sample_setup(corner_setup, sample)
+    found = sample_trims(setup, splits)
 
     def check(split):
         i, k = split
@@ -521,8 +554,8 @@ def sample_run(corner_setup, sample, splits, options):
             cases = [("check", f_trim, IREF_STEPS)]
         checks = []
         for name, f_ck, steps in cases:
-            result = check_run(setup, folder / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz", f_ck, i, k,
-                               ichg, idis, steps)
+            result = check_run(setup, setup["folder"] / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz",
+                               f_ck, i, k, ichg, idis, steps)
             result.update(name=name, ichg=ichg, idis=idis)
             setup["cpu"].append((f"{name} {i} + {k}", result["result"].cpu_s))
             checks.append(result)
@@ -530,8 +563,89 @@ def sample_run(corner_setup, sample, splits, options):
 
     with ThreadPoolExecutor(len(splits)) as pool:
         checks = dict(pool.map(check, splits))
-    return {"found": found, "checks": checks, "cpu": setup["cpu"],
-            "trips": (trip_high, trip_low)}
+    return {"found": found, "checks": checks, "cpu": setup["cpu"], "trips": (setup["trip_high"], setup["trip_low"])}
+
+
+# drift after trim: supply steps (V) and temperatures (C) from the tt corner
+SUPPLY_STEPS = (-0.05, -0.04, -0.03, -0.02, -0.01, 0.01, 0.02, 0.03, 0.04, 0.05)
+TEMPERATURES = (-40, 0, 50, 85, 125)
+
+
+def drifted_header(folder, vdd, temp):
+    """The tt header with the supply and the temperature moved."""
+    text = ngrun.header_text("tt")
+    lines = [line for line in text.splitlines() if not line.startswith((".temp", ".param vdd="))]
+    path = Path(folder) / f"header_{vdd:.3f}V_{temp:g}C.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:.4f}", ""]))
+    return path
+
+
+def drift(corner_setup, splits):
+    """Codes trimmed at tt with nominal devices, then held while the supply or the temperature moves.
+
+    Each point has its own trips and bias, and the ring waveform scaled to its supply."""
+    nominal = ngrun.corner("tt")
+    found = sample_trims(sample_setup(corner_setup, "nominal"), splits)
+    points = [(nominal["vdd"] + step, nominal["temp"]) for step in SUPPLY_STEPS]
+    points += [(nominal["vdd"], temp) for temp in TEMPERATURES if temp != nominal["temp"]]
+
+    def point_run(job):
+        (i, k), (vdd, temp) = job
+        codes = found[(i, k)]
+        if any("failed" in codes[dac] for dac in ("chg", "dis")):
+            return i, k, (vdd, temp), None, "no trim"
+        name = f"drift_{vdd:.3f}V_{temp:g}C"
+        folder = Path(corner_setup["folder"]) / name
+        rings = {f: levels * vdd / nominal["vdd"] for f, levels in corner_setup["rings"].items()}
+        try:
+            setup = sample_setup(dict(corner_setup, folder=folder, rings=rings), "nominal",
+                                 drifted_header(folder, vdd, temp))
+            check = check_run(setup, folder / f"check_{i}_{k}", 250e6 * (i + k), i, k, codes["chg"]["code"],
+                              codes["dis"]["code"], iref_steps=(1.0,))
+        except (measure.MeasureError, ngrun.SimulationError, BenchError) as failure:
+            return i, k, (vdd, temp), None, str(failure)
+        return i, k, (vdd, temp), check, ""
+
+    with ThreadPoolExecutor(len(points) * len(splits)) as pool:
+        return list(pool.map(point_run, [(split, point) for split in splits for point in points]))
+
+
+def held_range(holds):
+    """The furthest steps below and above zero reached with every step between them held."""
+    low = high = 0
+    for step in sorted((step for step in holds if step < 0), reverse=True):
+        if not holds[step]:
+            break
+        low = step
+    for step in sorted(step for step in holds if step > 0):
+        if not holds[step]:
+            break
+        high = step
+    return low, high
+
+
+def drift_report(rows, vdd0, temp0):
+    """Lines of the drift table, and the supply and temperature range over which every count held."""
+    lines = []
+    supply, heat = {}, {}
+    for i, k, (vdd, temp), check, failure in rows:
+        if check is None:
+            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: no count ({failure})")
+            ok = False
+        else:
+            ok = check["count_errors"] == 0
+            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: miscounts {check['count_errors']}, charge "
+                         f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
+                         f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, "
+                         f"phases {check['phases']}")
+        if temp == temp0:
+            step = round(vdd - vdd0, 4)
+            supply[step] = supply.get(step, True) and ok
+        else:
+            step = temp - temp0
+            heat[step] = heat.get(step, True) and ok
+    return lines, held_range(supply), held_range(heat)
 
 
 def describe(found):
@@ -582,14 +696,16 @@ def arguments(argv=None):
                         help="check with ICHG one fine step past its window's high edge, which must miscount")
     parser.add_argument("--ck-offset", type=float, nargs="?", const=-1.0, default=None, metavar="PCT",
                         help="check with CK this far off the trim frequency both ways (default: ALIGN's slew)")
+    parser.add_argument("--drift", action="store_true",
+                        help="trim at tt with nominal devices, then move the supply and the temperature with the codes held")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     options = parser.parse_args(argv)
     for sample in options.samples:
         sample_seed(sample)
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
-    if options.outside and options.ck_offset is not None:
-        parser.error("--outside and --ck-offset are separate cases")
+    if sum((options.outside, options.ck_offset is not None, options.drift)) > 1:
+        parser.error("--outside, --ck-offset and --drift are separate cases")
     if options.ck_offset is not None and options.ck_offset != -1.0 and not 0 < options.ck_offset < 20:
         parser.error("--ck-offset must lie between 0 and 20 %")
     options.splits = EVERY_SPLIT if options.every_split else EXTREME_SPLITS
@@ -610,8 +726,9 @@ def main(argv=None):
         options.ck_offset = ck_offset_pct(corner)
     folder = ngrun.work_folder("divider")
     header, netlist = ngrun.corner_files(corner, folder)
-    text = Path(netlist).read_text()
-    loads = (gate_fins(text, "tdc", "CKL"), gate_fins(text, "prescaler", "CK"))
+    # the sign-off netlist holds the FDCC and the DCO alone, so the loads come from their own files
+    loads = (gate_fins((ROOT / "circuits" / "tdc.sp").read_text(), "tdc", "CKL"),
+             gate_fins((ROOT / "circuits" / "prescaler.sp").read_text(), "prescaler", "CK"))
 
     frequencies = sorted({250e6 * (i + k) for i, k in options.splits})
     if options.ck_offset is not None:
@@ -621,6 +738,17 @@ def main(argv=None):
         rings = dict(zip(frequencies, pool.map(lambda f: ring_wave(header, netlist, folder / "ring", f), frequencies)))
     setup = {"folder": folder, "header": header, "netlist": netlist, "loads": loads,
              "rings": {f: ring["levels"] for f, ring in rings.items()}}
+
+    if options.drift:
+        if corner != "tt":
+            raise BenchError("the drift run starts from the tt corner")
+        nominal = ngrun.corner("tt")
+        lines, supply, heat = drift_report(drift(setup, options.splits), nominal["vdd"], nominal["temp"])
+        for line in lines:
+            print(line)
+        print(f"supply_held_mv = {1e3 * supply[0]:+.0f} {1e3 * supply[1]:+.0f}")
+        print(f"temperature_held_c = {heat[0]:+g} {heat[1]:+g}")
+        return
 
     with ThreadPoolExecutor(len(options.samples)) as pool:
         jobs = {sample: pool.submit(sample_run, setup, sample, options.splits, options) for sample in options.samples}

@@ -123,12 +123,44 @@ def test_a_reach_below_one_ends_in_the_logic_fail():
         divider.search(nominal_table(short), PROBE, window, 10)
 
 
-def test_coarse_needed_from_the_levels_alone():
-    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+def test_trim_reads_the_sweeps_the_search_needs(monkeypatch):
+    # DAC runs that read the typed table; the first reads both probes' levels, and a search that ends on
+    # another level has it read by a second
     table = nominal_table()
-    levels = {value: current for value, current in table.items() if value & fdcc_dac.FINE_TOP == 0}
-    levels[PROBE] = table[PROBE]
-    assert divider.coarse_needed(levels, PROBE, window, 10) == divider.search(table, PROBE, window, 10)["coarse"]
+    runs = []
+
+    def reading(setup, folder, codes):
+        runs.append(sorted(codes))
+        return {dac: {value: table[value] for value in codes} for dac in ("chg", "dis")}
+
+    monkeypatch.setattr(divider, "dac_table", reading)
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    monkeypatch.setattr(divider, "window_functions", lambda stairs, trip: {"chg": window, "dis": window})
+    levels = {dac: {value: table[value] for value in table if value & fdcc_dac.FINE_TOP == 0} for dac in ("chg", "dis")}
+    low = fdcc_dac.code(fdcc_dac.COARSE_CODES[17], 3)
+    setup = {"folder": Path("unused"), "trip_low": 0.25}
+    found = divider.trim(setup, {(10, 10): ((PROBE, low), None)}, [(10, 10)], levels)
+    assert found[(10, 10)]["chg"] == divider.search(table, PROBE, window, 10)
+    assert found[(10, 10)]["dis"] == divider.search(table, low, window, 10)
+    assert len(runs) == 2 and len(runs[0]) == 2 * (fdcc_dac.FINE_TOP + 1)
+    first = {value >> fdcc_dac.FINE_BITS for value in runs[0]}
+    second = {value >> fdcc_dac.FINE_BITS for value in runs[1]}
+    assert first == {PROBE >> fdcc_dac.FINE_BITS, low >> fdcc_dac.FINE_BITS}
+    assert second == {found[(10, 10)][dac]["coarse"] for dac in ("chg", "dis")} - first
+
+
+def test_aimed_code_carries_the_nominal_current_to_a_sample():
+    unit = 0.625e-6
+    nominal = fdcc_dac.code(94, 16)
+    plain = nominal_table()
+    levels = {value: current for value, current in plain.items() if value & fdcc_dac.FINE_TOP == 0}
+    aimed = divider.aimed_code(levels, nominal, unit)
+    assert plain[aimed] == pytest.approx(unit * fdcc_dac.units(nominal), rel=0.01)
+    # a sample with 30 % more gain is aimed at 1 / 1.3 of the nominal code's units
+    strong = {value: 1.3 * current for value, current in levels.items()}
+    aimed = divider.aimed_code(strong, nominal, unit)
+    assert 1.3 * plain[aimed] == pytest.approx(unit * fdcc_dac.units(nominal), rel=0.015)
+    assert divider.aimed_code(strong, fdcc_dac.code(1, 0), unit) == fdcc_dac.code(fdcc_dac.COARSE_CODES[0], 0)
 
 
 def test_outside_code_is_one_step_past_the_high_edge():
@@ -149,11 +181,30 @@ def test_outside_and_ck_offset_options_parse():
     assert divider.arguments(["--samples", "seed3", "seed13"]).samples == ["seed3", "seed13"]
 
 
-@pytest.mark.parametrize("argv", [["--outside", "--ck-offset"], ["--ck-offset", "40"], ["--split", "6", "10"],
+@pytest.mark.parametrize("argv", [["--outside", "--ck-offset"], ["--drift", "--outside"], ["--ck-offset", "40"], ["--split", "6", "10"],
                                   ["--jobs", "0"], ["--outside", "yes"]])
 def test_bad_options_fail(argv):
     with pytest.raises(SystemExit):
         divider.arguments(argv)
+
+
+def test_held_range_stops_at_the_first_slip_each_side():
+    holds = {-0.03: False, -0.02: True, -0.01: True, 0.01: True, 0.02: False, 0.03: True}
+    assert divider.held_range(holds) == (-0.02, 0.01)
+    assert divider.held_range({-0.01: False, 0.01: False}) == (0, 0)
+
+
+def test_trigger_shifts_move_each_trip_both_ways():
+    up = divider.trigger_shifts(1, 1)
+    down = divider.trigger_shifts(-1, -1)
+    assert len(up) == 16
+    assert up["Nnw1"] == pytest.approx(0.0212, abs=1e-4) and up["Nps4"] == pytest.approx(-0.0212, abs=1e-4)
+    assert up["Nns2"] > 0 and up["Npw3"] < 0
+    assert all(down[name] == -value for name, value in up.items())
+    wider = divider.trigger_shifts(1, -1)
+    assert wider["Nnw1"] > 0 and wider["Nns1"] < 0
+    # every named device exists in the trigger
+    ngrun.offsets((ROOT / "circuits" / "fdcc.sp").read_text(), "fdcc_trigger", up)
 
 
 def test_sample_names():

@@ -1,83 +1,84 @@
 # Divider bench
 
-The divider bench (`benches/divider.py`, run by `make divider`) shows that the FDCC
-counts every modulus after trim with its DAC currents 3 % off either way, on transistors, at each
-corner, with nominal devices and with two mismatch samples. The samples put a threshold offset drawn
-with a 20 mV sigma on every FinFET instance of the FDCC (seeds 11 and 29). `make divider` runs the four
-extreme splits, 7 + 7, 10 + 10, 7 + 10 and 10 + 7, at every corner, and `make divider-splits` runs all
-sixteen. Neither is part of CI, because the extremes alone take about 100 CPU minutes a corner.
+The divider bench (`benches/divider.py`) shows that the FDCC counts its split after the logic's trim,
+with its DAC currents 3 % off either way, on transistors, at each corner, with nominal devices and
+with mismatch. It runs in the sign-off as the command bench `divider` at tt, ss and ff, where it holds
+the rows `divider_margin` (at least 3 %) and `divider_count` (no miscounted period). Each corner runs
+the four extreme splits, 7 + 7, 10 + 10, 7 + 10 and 10 + 7, for three samples: nominal devices and
+seeds 11 and 29.
+
+## Samples
+
+A seeded sample puts a threshold offset with a 20 mV sigma on every FinFET instance of the FDCC and of
+the DCO's CKL tap (`ngrun.seeded_netlist`). The cells placed once (`fdcc`, its trigger `fdcc_trigger`
+and `dco_tap`) carry an explicit `delvtrand` on each line, drawn in Python from the seed, the cell and
+the device's name. A device therefore has the same offset in every deck that holds it. The small cells
+that `fdcc` repeats (gates, flip-flops, latches) keep ngspice's own draw an instance, which follows
+`.option seed`. The DAC bench seeds the FDCC the same way before it cuts out the DAC section, so for
+a given seed the DAC bench and the divider bench read the same DAC.
+
+The trigger carries fixed offsets too, so that the slow sweep of the trigger alone shows the sample's
+own static trips. The discharge window is read against the static lower trip, because a discharge is
+decided half a cycle after its last packet.
+
+## CK through the CKL tap
+
+CK reaches the FDCC as it does in the loop, through `dco_tap` on the DCO's ring node r1, seeded with
+the FDCC. The tap drives the FDCC's CK input and two gate pairs with the fins of the TDC's CKL input and
+the prescaler's CK input, which the bench reads from circuits/tdc.sp and circuits/prescaler.sp (today
+2p/2n and 1p/2n).
+
+The ring node is rebuilt from a short DCO run at the corner. For each CK frequency the bench picks the
+band that holds it with FINE nearest 256 on the corner's tuning curves (tests/cases/plant_CORNER.toml),
+runs the DCO for eight cycles and keeps the last period of r1 at 64 points. Its first seven harmonics
+drive the node as series sine sources through 100 Ω into 200 fF (a ring stage's output resistance and
+the node's load), each harmonic leading by that RC, so the node follows the recorded waveform at the
+split's own frequency. At tt and 5 GHz the node's 20 to 80 % edges take about 15 % of the period
+(30 ps), far slower than the 4 ps edge of a bench clock.
 
 ## How a split is trimmed and checked
 
-Each split runs at its own CK frequency, N × 250 MHz, because a window in current follows the length of
-a packet.
+For every sample:
 
-1. A probe run releases RST once with the codes aimed at the centres of the i and k windows and reads
-   the C1 staircase of a whole period. The windows of every count then follow as ratios of the probe's
-   own current: a count of i holds while i packets reach the upper trip and i − 1 do not.
-2. The logic's own search (`model/trim_search.py`, step for step the RTL's `trim_search`, which
-   tests/test_trim_search.py runs against the RTL in Icarus on the same count tables) is run on those
-   windows through the code map. It bisects the coarse table, finds both fine edges and takes their
-   centre.
-3. A second run at the codes found reads the staircase again, now around the codes' own currents, where
-   the code map's errors no longer matter, and the search is repeated on those windows.
-4. A check run releases RST with the codes found and counts every FB period with IREF at 1.00, 0.97 and
-   1.03 of nominal, two periods each.
-
-Every staircase is read in the second period after RST. The first reads its windows some percent
-apart from the steady state, although it counts the same.
+1. A slow sweep of the trigger alone gives its static trips.
+2. A bias run holds RST with CK stopped for 30 ns at a 50 ps step, and every later run starts with the
+   IREF node preset to where it settled. The DAC's reference takes some 10 ns to charge from power-up.
+3. A probe run at each split releases RST with codes aimed at the centres of the i and k windows and
+   reads the C1 staircase of the second period. The windows of every count follow as ratios of the
+   probe's own current.
+4. The DAC-alone run of the DAC bench (`dac_currents.currents`) reads the sample's own currents at the
+   coarse levels and the probe codes, with each output held at the trip that ends its phase. The
+   logic's search (`model/trim_search.py`, step for step the RTL's) then runs on each probe's windows
+   through this table. Where it goes on to a fine sweep, a second DAC run reads that level's 32 codes
+   and the search is finished on them. A search that ends in the logic's FAIL is printed as such and
+   fails the bench.
+5. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
+   nominal for two FB periods each.
 
 The margin of a phase is the lesser distance, in current, from the code's current to either edge of
-its window, read from the check's staircase. `margin_pct` is the least over splits, phases and samples,
-and `count_errors` counts every FB period of every check whose phases are not (i, k).
+its window, read from the check's staircase in the second period (IREF 1.00). `margin_pct` is the least
+over splits, phases and samples, and `count_errors` counts every FB period of every check whose phases
+are not (i, k). A period that has not ended a cycle after it should have counts as one miscount.
 
-The discharge phase is decided half a CK cycle after its last packet, at the trigger's static lower
-trip. A seeded FDCC can't show its own static trip, so every sample takes the difference between the
-static trip (slow sweep) and the trip the moving ramp shows from a nominal run at the corner.
+Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
+2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %.
 
-The DAC's reference gates take some 10 ns to charge from power-up. A nominal run at the corner holds
-RST for 10 ns and gives the settled IREF node voltage. Every probe starts with the IREF node preset to
-it and holds RST for 5 ns, about four time constants, because a seed's reference devices move the node
-by a few millivolts. The later runs of a split start where its probe settled and hold RST for 2 ns.
+## Other cases
 
-## Trigger offsets and drift
+| Target | Runs |
+|---|---|
+| `make divider` | the sign-off's runs by hand at tt, ss and ff |
+| `make divider-splits` | all sixteen splits at every corner, nominal and both seeds |
+| `make divider-seeds` | the extreme splits with seeds 3, 5, 7 and 13 (`DIVIDER_SEEDS`) |
+| `make divider-outside` | `--outside` at tt: ICHG one fine step past its window's high edge, IREF at 1.00, which must miscount |
+| `make divider-ck-offset` | `--ck-offset` at ss: the trimmed codes with CK moved both ways by ALIGN's slew, IREF at 1.00 |
+| `make divider-offsets` | both trips of the trigger moved by 3 sigma up and down, 7 + 10 and 10 + 7, ss and ff |
+| `make divider-drift` | `--drift` at 10 + 10: trim at tt, then the supply in 10 mV steps to ±50 mV and the temperature to −40, 0, 50, 85 and 125 °C with the codes held |
 
-`make divider-offsets` moves both trip levels of the trigger by three sigma of a level, up and then
-down, at 7 + 10 and 10 + 7 at ss and ff. Each level is set by four repeated weak and four repeated
-strong devices, so each group's mean offset has a sigma of 10 mV, and both groups are moved by
-3 × 10 mV / √2 in the direction that moves the level the same way.
+ALIGN slews FB by 16 TDC stages a REF cycle (rtl/phase_align.sv). With the TDC bench's mean stage delay
+at the corner this moves CK off the trim frequency by 16 t_inv / 4 ns: 2.80 % at tt, 3.78 % at ss and
+2.18 % at ff. A faster CK shortens every packet as a lower current would.
 
-`make divider-drift` trims at tt, then holds the codes while the supply moves in 10 mV steps up to
-±50 mV and the temperature moves to −40, 0, 50, 85 and 125 °C, and reports the range over which every
-period still counts right.
-
-## Recorded runs
-
-Drift after trim at tt, 10 + 10, nominal devices: `make divider-drift` on 2026-12-22 on the schematic,
-with the bench's second reading still taken in the first period after RST. The search trimmed ICHG
-104/8 and IDIS 99/7 (coarse/fine). Every period at every point counted 10 + 10 with IREF at 1.00
-(supply_held_mv = −50 +50, temperature_held_c = −65 +100, the whole of each sweep), and the margins
-below are the staircase's, in % of current.
-
-| Point | Charge low, high | Discharge low, high |
-|---|---|---|
-| 0.650 V, 25 °C | −4.59, +6.42 | −7.15, +4.69 |
-| 0.670 V, 25 °C | −4.81, +6.13 | −6.75, +5.14 |
-| 0.690 V, 25 °C | −4.94, +5.96 | −6.16, +5.79 |
-| 0.710 V, 25 °C | −4.98, +5.88 | −5.53, +6.49 |
-| 0.730 V, 25 °C | −4.52, +6.34 | −5.13, +6.93 |
-| 0.750 V, 25 °C | −2.08, +8.98 | −4.90, +7.18 |
-| 0.700 V, −40 °C | −7.35, +3.05 | −6.18, +5.68 |
-| 0.700 V, 0 °C | −5.60, +5.12 | −5.86, +6.10 |
-| 0.700 V, 50 °C | −3.87, +7.18 | −6.03, +5.94 |
-| 0.700 V, 85 °C | −1.08, +10.21 | −6.51, +5.39 |
-| 0.700 V, 125 °C | −1.83, +9.31 | −7.17, +4.59 |
-
-So the count survives ±50 mV of supply (±7 %) and the whole temperature range after a trim at 0.70 V
-and 25 °C. The window follows the supply because both trip levels sit a fixed step inside the
-thresholds and the DAC currents move little with the supply, which the design review's estimate of
-3 % for 12 mV did not allow for. Temperature moves the charge window most: at 85 °C its code sits 1.1 %
-from the low edge, so a trim at one temperature leaves little spare for IREF error at the other end.
-
-`make divider-offsets` was started at ss and ff on the same day and stopped before any case finished,
-so the trigger at 3 sigma has no recorded result yet. `make divider-splits` has not been run.
+For the trip cases each trip is set by four repeated weak and four strong devices, so each group's mean
+offset has a sigma of 10 mV, and both groups are moved by 3 × 10 mV / √2 in the direction that moves
+the level the same way.
