@@ -47,6 +47,7 @@ RESET_CYCLES = 5
 # A 4 ps cap reads the windows within 0.2 % of a 2 ps cap (tt, 10 + 10) for 60 % of the CPU, and a 6 ps
 # cap moves them by 1 %.
 MAX_STEP = 4e-12
+RETRY_STEP = 2e-12
 
 # ALIGN slews FB by 16 TDC stages a REF cycle, so CK runs that far off the trim frequency
 ALIGN_SLEW_STAGES = 16
@@ -231,13 +232,14 @@ def ring_source(levels, f_ck, lead=RING_SOURCE_OHMS * RING_LOAD, harmonics=RING_
 
 # decks
 
-def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, iref_points=None, bias=None):
+def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, iref_points=None, bias=None,
+         max_step=MAX_STEP):
     """The FDCC clocked through the CKL tap at its real load, RST released once, IREF as given.
 
     Without a release time RST stays high and the ring node stays low, so the bias settles at a long step."""
     period = 1 / f_ck
     edge = 0.1 * period
-    max_step = min(MAX_STEP, period / 50) if release is not None else BIAS_STEP
+    max_step = min(max_step, period / 50) if release is not None else BIAS_STEP
     ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
     if release is None:
         # held low by the source alone, because the RC node stalls a step over 10 ps
@@ -313,9 +315,21 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = ngrun.kit_cells(KIT, folder)
-    text = deck(setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release,
-                setup["rings"].get(f_ck), setup["loads"], iref_points, bias)
-    return limited(ngrun.run, text, folder, stop, VECTORS)
+    arguments = (setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release, setup["rings"].get(f_ck),
+                 setup["loads"], iref_points, bias)
+    try:
+        return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
+    except ngrun.SimulationError as failure:
+        if "timestep too small" not in str(failure).lower() or release is None:
+            raise
+    # A seeded deck can stall on a fast FB edge at the 4 ps cap, so it is run again at the FDCC bench's 2 ps.
+    retry = limited(ngrun.run, deck(*arguments, max_step=RETRY_STEP), folder / "retry", stop, VECTORS)
+    retry.retried = True
+    return retry
+
+
+def retried(result):
+    return ", run again at a 2 ps step" if getattr(result, "retried", False) else ""
 
 
 def settled_bias(result):
@@ -522,7 +536,7 @@ def sample_trims(setup, splits):
         i, k = split
         codes, stairs, runs = probe_run(setup, setup["folder"] / f"probe_{i}_{k}", 250e6 * (i + k), i, k, levels)
         for run in runs:
-            setup["cpu"].append((f"probe {i} + {k}", run.cpu_s))
+            setup["cpu"].append((f"probe {i} + {k}{retried(run)}", run.cpu_s))
         return codes, stairs
 
     levels = dac_table(setup, setup["folder"] / "dac_levels", [code(coarse, 0) for coarse in COARSE_CODES])
@@ -557,7 +571,7 @@ def sample_run(corner_setup, sample, splits, options):
             result = check_run(setup, setup["folder"] / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz",
                                f_ck, i, k, ichg, idis, steps)
             result.update(name=name, ichg=ichg, idis=idis)
-            setup["cpu"].append((f"{name} {i} + {k}", result["result"].cpu_s))
+            setup["cpu"].append((f"{name} {i} + {k}{retried(result['result'])}", result["result"].cpu_s))
             checks.append(result)
         return split, checks
 

@@ -43,17 +43,25 @@ For every sample:
 1. A slow sweep of the trigger alone gives its static trips.
 2. A bias run holds RST with CK stopped for 30 ns at a 50 ps step, and every later run starts with the
    IREF node preset to where it settled. The DAC's reference takes some 10 ns to charge from power-up.
-3. A probe run at each split releases RST with codes aimed at the centres of the i and k windows and
+3. The DAC-alone run of the DAC bench (`dac_currents.currents`) reads the sample's own currents at every
+   coarse level (fine 0), with each output held at the trip that ends its phase.
+4. A probe run at each split releases RST with codes aimed at the centres of the i and k windows and
    reads the C1 staircase of the second period. The windows of every count follow as ratios of the
-   probe's own current.
-4. The DAC-alone run of the DAC bench (`dac_currents.currents`) reads the sample's own currents at the
-   coarse levels and the probe codes, with each output held at the trip that ends its phase. The
-   logic's search (`model/trim_search.py`, step for step the RTL's) then runs on each probe's windows
-   through this table. Where it goes on to a fine sweep, a second DAC run reads that level's 32 codes
-   and the search is finished on them. A search that ends in the logic's FAIL is printed as such and
-   fails the bench.
-5. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
+   probe's own current. The aim is the FDCC bench's nominal one, carried to the sample through its
+   coarse levels: the probe gets the code whose current in the sample's table is the nominal code map's
+   current at the nominal aim.
+5. A second DAC run reads the whole fine sweep of each probe's level. The logic's search
+   (`model/trim_search.py`, step for step the RTL's) then runs on each probe's windows through the
+   sample's table. A search that asks for a level not yet read gets its sweep from a further DAC run.
+   A search that ends in the logic's FAIL is printed as such and fails the bench.
+6. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
    nominal for two FB periods each.
+
+The probe must sit near the window. Part of each packet does not scale with the current (the kick of
+the over-charge switch, the charge left on the source node), so a window read through the DAC table
+far from its probe comes out a few percent off. With the nominal aim and no carry to the sample, seed
+29 at tt had its probe some 29 % above the charge window at i = 10, and the check found the trimmed
+code 2 to 3 % off the centre that the table predicted.
 
 The margin of a phase is the lesser distance, in current, from the code's current to either edge of
 its window, read from the check's staircase in the second period (IREF 1.00). `margin_pct` is the least
@@ -61,7 +69,9 @@ over splits, phases and samples, and `count_errors` counts every FB period of ev
 are not (i, k). A period that has not ended a cycle after it should have counts as one miscount.
 
 Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
-2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %.
+2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %. A run that stalls at the 4 ps cap
+("timestep too small") is made again at 2 ps, and its CPU line says so. The stalled attempt's own CPU
+is not in the total.
 
 ## Other cases
 
