@@ -311,6 +311,6 @@ def test_seeded_samples_share_offsets_with_the_dac_bench(tmp_path):
     alone = ngrun.seeded_netlist(CIRCUITS, 11, ["fdcc"])
     line = next(line for line in text.splitlines() if line.startswith("Nrefa "))
     assert line in alone.splitlines()
-    assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1 mid RING"))
+    assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1a mid RING"))
     assert ".option seed=11" in seeded_header.read_text()
     assert divider.sample_files(header, netlist, "nominal", tmp_path / "nominal") == (header, netlist)
