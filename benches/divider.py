@@ -32,6 +32,8 @@ SEEDED_CELLS = ["fdcc", "fdcc_trigger", "dco_tap"]
 EXTREME_SPLITS = [(7, 7), (10, 10), (7, 10), (10, 7)]
 EVERY_SPLIT = [(i, k) for i in range(7, 11) for k in range(7, 11)]
 IREF_STEPS = (1.00, 0.97, 1.03)
+# least distance (% of current) a trimmed code must keep from both edges of its window
+SPARE_PCT = 3.0
 PERIODS_A_STEP = 2
 IREF_RAMP = 0.5e-9
 JOBS = 3
@@ -595,34 +597,37 @@ def drifted_header(folder, vdd, temp):
     return path
 
 
-def drift(corner_setup, splits):
-    """Codes trimmed at tt with nominal devices, then held while the supply or the temperature moves.
+def drift(corner_setup, splits, samples):
+    """Codes trimmed at tt for each sample, then held while the supply or the temperature moves.
 
     Each point has its own trips and bias, and the ring waveform scaled to its supply."""
     nominal = ngrun.corner("tt")
-    found = sample_trims(sample_setup(corner_setup, "nominal"), splits)
+    with ThreadPoolExecutor(len(samples)) as pool:
+        found = dict(zip(samples, pool.map(
+            lambda sample: sample_trims(sample_setup(corner_setup, sample), splits), samples)))
     points = [(nominal["vdd"] + step, nominal["temp"]) for step in SUPPLY_STEPS]
     points += [(nominal["vdd"], temp) for temp in TEMPERATURES if temp != nominal["temp"]]
 
     def point_run(job):
-        (i, k), (vdd, temp) = job
-        codes = found[(i, k)]
+        sample, (i, k), (vdd, temp) = job
+        codes = found[sample][(i, k)]
         if any("failed" in codes[dac] for dac in ("chg", "dis")):
-            return i, k, (vdd, temp), None, "no trim"
+            return sample, i, k, (vdd, temp), None, "no trim"
         name = f"drift_{vdd:.3f}V_{temp:g}C"
         folder = Path(corner_setup["folder"]) / name
         rings = {f: levels * vdd / nominal["vdd"] for f, levels in corner_setup["rings"].items()}
         try:
-            setup = sample_setup(dict(corner_setup, folder=folder, rings=rings), "nominal",
-                                 drifted_header(folder, vdd, temp))
-            check = check_run(setup, folder / f"check_{i}_{k}", 250e6 * (i + k), i, k, codes["chg"]["code"],
-                              codes["dis"]["code"], iref_steps=(1.0,))
+            setup = sample_setup(dict(corner_setup, folder=folder, rings=rings), sample,
+                                 drifted_header(folder / sample, vdd, temp))
+            check = check_run(setup, folder / sample / f"check_{i}_{k}", 250e6 * (i + k), i, k,
+                              codes["chg"]["code"], codes["dis"]["code"], iref_steps=(1.0,))
         except (measure.MeasureError, ngrun.SimulationError, BenchError) as failure:
-            return i, k, (vdd, temp), None, str(failure)
-        return i, k, (vdd, temp), check, ""
+            return sample, i, k, (vdd, temp), None, str(failure)
+        return sample, i, k, (vdd, temp), check, ""
 
-    with ThreadPoolExecutor(len(points) * len(splits)) as pool:
-        return list(pool.map(point_run, [(split, point) for split in splits for point in points]))
+    jobs = [(sample, split, point) for sample in samples for split in splits for point in points]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(point_run, jobs))
 
 
 def held_range(holds):
@@ -639,27 +644,32 @@ def held_range(holds):
     return low, high
 
 
-def drift_report(rows, vdd0, temp0):
-    """Lines of the drift table, and the supply and temperature range over which every count held."""
+def drift_report(rows, vdd0, temp0, spare=SPARE_PCT):
+    """Lines of the drift table, and for supply and temperature the ranges over which every count held
+    and over which every trimmed code kept the spare from both edges of its window."""
     lines = []
-    supply, heat = {}, {}
-    for i, k, (vdd, temp), check, failure in rows:
+    counted = {"supply": {}, "temperature": {}}
+    kept = {"supply": {}, "temperature": {}}
+    for sample, i, k, (vdd, temp), check, failure in rows:
         if check is None:
-            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: no count ({failure})")
-            ok = False
+            lines.append(f"{sample} {i} + {k} at {vdd:.3f} V, {temp:g} C: no count ({failure})")
+            ok = inside = False
         else:
             ok = check["count_errors"] == 0
-            lines.append(f"{i} + {k} at {vdd:.3f} V, {temp:g} C: miscounts {check['count_errors']}, charge "
-                         f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
-                         f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, "
-                         f"phases {check['phases']}")
+            margin = min(window_margin(check["charge_pct"]), window_margin(check["discharge_pct"]))
+            inside = ok and margin >= spare
+            lines.append(f"{sample} {i} + {k} at {vdd:.3f} V, {temp:g} C: miscounts {check['count_errors']}, "
+                         f"charge {check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
+                         f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, margin "
+                         f"{margin:.2f} %, phases {check['phases']}")
         if temp == temp0:
-            step = round(vdd - vdd0, 4)
-            supply[step] = supply.get(step, True) and ok
+            axis, step = "supply", round(vdd - vdd0, 4)
         else:
-            step = temp - temp0
-            heat[step] = heat.get(step, True) and ok
-    return lines, held_range(supply), held_range(heat)
+            axis, step = "temperature", temp - temp0
+        counted[axis][step] = counted[axis].get(step, True) and ok
+        kept[axis][step] = kept[axis].get(step, True) and inside
+    return lines, {axis: held_range(steps) for axis, steps in counted.items()}, \
+        {axis: held_range(steps) for axis, steps in kept.items()}
 
 
 def describe(found):
@@ -757,11 +767,15 @@ def main(argv=None):
         if corner != "tt":
             raise BenchError("the drift run starts from the tt corner")
         nominal = ngrun.corner("tt")
-        lines, supply, heat = drift_report(drift(setup, options.splits), nominal["vdd"], nominal["temp"])
+        lines, counted, kept = drift_report(drift(setup, options.splits, options.samples), nominal["vdd"],
+                                            nominal["temp"])
         for line in lines:
             print(line)
-        print(f"supply_held_mv = {1e3 * supply[0]:+.0f} {1e3 * supply[1]:+.0f}")
-        print(f"temperature_held_c = {heat[0]:+g} {heat[1]:+g}")
+        print(f"samples = {' '.join(options.samples)}")
+        print(f"supply_held_mv = {1e3 * counted['supply'][0]:+.0f} {1e3 * counted['supply'][1]:+.0f}")
+        print(f"temperature_held_c = {counted['temperature'][0]:+g} {counted['temperature'][1]:+g}")
+        print(f"supply_spare_mv = {1e3 * kept['supply'][0]:+.0f} {1e3 * kept['supply'][1]:+.0f}")
+        print(f"temperature_spare_c = {kept['temperature'][0]:+g} {kept['temperature'][1]:+g}")
         return
 
     with ThreadPoolExecutor(len(options.samples)) as pool:

@@ -314,3 +314,43 @@ def test_seeded_samples_share_offsets_with_the_dac_bench(tmp_path):
     assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1a mid RING"))
     assert ".option seed=11" in seeded_header.read_text()
     assert divider.sample_files(header, netlist, "nominal", tmp_path / "nominal") == (header, netlist)
+
+
+# drift record
+
+def drift_row(sample, vdd, temp, low, high, errors=0):
+    check = {"count_errors": errors, "charge_pct": (low, high), "discharge_pct": (-6.0, 6.0), "phases": [(10, 10)]}
+    return sample, 10, 10, (vdd, temp), check, ""
+
+
+def test_drift_report_separates_the_spare_from_the_count():
+    rows = [drift_row("nominal", 0.69, 25, -5.0, 5.0), drift_row("nominal", 0.71, 25, -2.0, 8.0),
+            drift_row("seed11", 0.69, 25, -4.0, 6.0), drift_row("seed11", 0.71, 25, -3.5, 6.5),
+            drift_row("nominal", 0.70, 85, -3.2, 6.8), drift_row("seed11", 0.70, 85, -6.0, 2.5),
+            drift_row("nominal", 0.70, 125, -1.0, 9.0, errors=1)]
+    lines, counted, kept = divider.drift_report(rows, 0.70, 25)
+    assert counted["supply"] == (-0.01, 0.01)
+    assert kept["supply"] == (-0.01, 0)
+    assert counted["temperature"] == (0, 60)
+    # seed 11 keeps only 2.5 % at 85 C, so the spare holds at no temperature step
+    assert kept["temperature"] == (0, 0)
+    assert "margin 2.00 %" in lines[1]
+
+
+def test_drift_report_takes_the_worst_sample_in_either_order():
+    good = drift_row("nominal", 0.71, 25, -5.0, 5.0)
+    poor = drift_row("seed29", 0.71, 25, -2.9, 7.0)
+    for rows in ([good, poor], [poor, good]):
+        assert divider.drift_report(rows, 0.70, 25)[2]["supply"] == (0, 0)
+
+
+def test_drift_report_counts_a_point_without_a_check_as_lost():
+    rows = [drift_row("nominal", 0.69, 25, -5.0, 5.0), ("seed11", 10, 10, (0.69, 25), None, "stalled")]
+    lines, counted, kept = divider.drift_report(rows, 0.70, 25)
+    assert counted["supply"] == (0, 0) and kept["supply"] == (0, 0)
+    assert "no count (stalled)" in lines[1]
+
+
+def test_drift_report_refuses_a_garbled_window():
+    with pytest.raises(divider.BenchError):
+        divider.drift_report([drift_row("nominal", 0.69, 25, 4.0, -4.0)], 0.70, 25)
