@@ -43,6 +43,8 @@ JOBS = 3
 # starts with the IREF node preset there, which leaves the rest of the DAC a nanosecond or so.
 BIAS_SETTLE = 3 * fdcc.BIAS_SETTLE
 BIAS_STEP = 50e-12
+# the CKL tap's inner node can stall the bias run at its long step just after the ramp (ss); then 5 ps
+BIAS_RETRY_STEP = 5e-12
 BIAS_RAMP_POINTS = 50
 SETTLE = 2e-9
 RESET_CYCLES = 5
@@ -235,13 +237,16 @@ def ring_source(levels, f_ck, lead=RING_SOURCE_OHMS * RING_LOAD, harmonics=RING_
 # decks
 
 def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, iref_points=None, bias=None,
-         max_step=MAX_STEP):
+         max_step=None):
     """The FDCC clocked through the CKL tap at its real load, RST released once, IREF as given.
 
     Without a release time RST stays high and the ring node stays low, so the bias settles at a long step."""
     period = 1 / f_ck
     edge = 0.1 * period
-    max_step = min(max_step, period / 50) if release is not None else BIAS_STEP
+    if release is None:
+        max_step = max_step or BIAS_STEP
+    else:
+        max_step = min(max_step or MAX_STEP, period / 50)
     ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
     if release is None:
         # held low by the source alone, because the RC node stalls a step over 10 ps
@@ -322,16 +327,18 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     try:
         return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
     except ngrun.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower() or release is None:
+        if "timestep too small" not in str(failure).lower():
             raise
     # A seeded deck can stall on a fast FB edge at the 4 ps cap, so it is run again at the FDCC bench's 2 ps.
-    retry = limited(ngrun.run, deck(*arguments, max_step=RETRY_STEP), folder / "retry", stop, VECTORS)
-    retry.retried = True
+    retry_step = RETRY_STEP if release is not None else BIAS_RETRY_STEP
+    retry = limited(ngrun.run, deck(*arguments, max_step=retry_step), folder / "retry", stop, VECTORS)
+    retry.retried = retry_step
     return retry
 
 
 def retried(result):
-    return ", run again at a 2 ps step" if getattr(result, "retried", False) else ""
+    step = getattr(result, "retried", None)
+    return f", run again at a {step * 1e12:g} ps step" if step else ""
 
 
 def settled_bias(result):
@@ -527,7 +534,7 @@ def sample_setup(corner_setup, sample, header=None):
     setup["cpu"].append(("trigger trips", swept.cpu_s))
     bias_run = fdcc_run(setup, folder / "bias", 5e9, *fdcc.probe_codes(5e9, 10, 10), 0)
     setup["bias"] = settled_bias(bias_run)
-    setup["cpu"].append(("bias", bias_run.cpu_s))
+    setup["cpu"].append((f"bias{retried(bias_run)}", bias_run.cpu_s))
     return setup
 
 
