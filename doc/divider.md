@@ -92,3 +92,53 @@ at the corner this moves CK off the trim frequency by 16 t_inv / 4 ns: 2.80 % at
 For the trip cases each trip is set by four repeated weak and four strong devices, so each group's mean
 offset has a sigma of 10 mV, and both groups are moved by 3 × 10 mV / √2 in the direction that moves
 the level the same way.
+
+## Recorded runs
+
+All figures below are from the schematic (pre-layout netlists, wire loads of `cw`), 2026-12-23.
+
+### tt, sign-off run
+
+`signoff sim signoff/arkclockdiv.toml divider --corner tt`: margin_pct = 3.96 (seed 29, 10 + 7, charge),
+count_errors = 0, trim_failures = 0, so both rows are met at tt. No search ended in the logic's FAIL.
+The margins are the distances of the check's code from its window's low and high edges, in % of
+current, read in the second period at IREF 1.00. Every check counted (i, k) in all six periods.
+
+| Sample | Split | Run | ICHG (coarse/fine) | IDIS (coarse/fine) | Charge low, high (%) | Discharge low, high (%) | Margin (%) | Miscounts |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 7 + 7 | check | 3336 (104/8) | 3341 (104/13) | -9.86, +5.56 | -9.06, +9.54 | 5.56 | 0 |
+| nominal | 7 + 10 | check | 4137 (129/9) | 2695 (84/7) | -8.50, +7.47 | -6.28, +5.56 | 5.56 | 0 |
+| nominal | 10 + 7 | check | 2696 (84/8) | 4362 (136/10) | -6.21, +4.32 | -9.21, +9.38 | 4.32 | 0 |
+| nominal | 10 + 10 | check | 3336 (104/8) | 3177 (99/9) | -6.01, +4.60 | -6.01, +5.95 | 4.60 | 0 |
+| seed11 | 7 + 7 | check | 3529 (110/9) | 2570 (80/10) | -9.90, +5.52 | -9.13, +9.46 | 5.52 | 0 |
+| seed11 | 7 + 10 | check | 4361 (136/9) | 1990 (62/6) | -8.75, +7.14 | -5.79, +6.16 | 5.79 | 0 |
+| seed11 | 10 + 7 | check | 2857 (89/9) | 3338 (104/10) | -6.36, +4.17 | -8.69, +10.03 | 4.17 | 0 |
+| seed11 | 10 + 10 | check | 3529 (110/9) | 2438 (76/6) | -6.18, +4.43 | -5.88, +6.07 | 4.43 | 0 |
+| seed29 | 7 + 7 | check | 2312 (72/8) | 2705 (84/17) | -10.35, +4.86 | -9.51, +9.04 | 4.86 | 0 |
+| seed29 | 7 + 10 | check | 3019 (94/11) | 2090 (65/10) | -9.56, +5.93 | -5.93, +6.04 | 5.93 | 0 |
+| seed29 | 10 + 7 | check | 1895 (59/7) | 3723 (116/11) | -6.48, +3.96 | -8.85, +10.01 | 3.96 | 0 |
+| seed29 | 10 + 10 | check | 2311 (72/7) | 2695 (84/7) | -6.06, +4.52 | -5.68, +6.32 | 4.52 | 0 |
+
+The run took 1924 CPU seconds (32 CPU minutes). A probe takes 31 to 40 s, a check 89 to 101 s, the
+two or three DAC-alone runs of a sample 57 to 65 s in all, and the trips and the bias 14 to 16 s a
+sample. The three ring node runs of the DCO took 3 to 5 s each. Seed 11 at 7 + 7 stalled at the 4 ps
+cap in both its probe and its check, and the runs at 2 ps took 60 s and 156 s. This is above the
+25 CPU minutes a corner that the bench was aimed at. The checks are the bulk (12 of about 96 s), and a
+check cannot be much shorter than its six FB periods.
+
+The first sign-off run at tt on the same day, before the probes were aimed through each sample's coarse
+levels, gave margin_pct = 2.06 and count_errors = 4, all from seed 29's charge at i = 10 (see the note
+on that run in doc/notes). The ring node's 20 to 80 % edges take 14.9 to 15.1 % of the period at tt
+(42.5 ps at 3.5 GHz, 30.2 ps at 5 GHz).
+
+### Runs not made yet
+
+The ss run by hand (`SIGNOFF_CORNER=ss python3 benches/divider.py`) was started on 2026-12-23 and is
+recorded below only if it finished. The case that must fail (`make divider-outside`), the CK offset
+case at ss (`make divider-ck-offset`), ff, every split, the further seeds, the trip offsets and the
+drift option of this bench have not been run, so they have no recorded result.
+
+An earlier form of the bench (trim through the nominal code map, CK from a bench source through kit
+inverters) recorded the drift after trim at tt, 10 + 10, nominal devices, on 2026-12-22: every period
+counted 10 + 10 from −50 to +50 mV of supply and from −40 to 125 °C, with the charge code 1.08 % from
+its low edge at 85 °C. That run is not repeated on this bench.
