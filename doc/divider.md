@@ -142,3 +142,8 @@ An earlier form of the bench (trim through the nominal code map, CK from a bench
 inverters) recorded the drift after trim at tt, 10 + 10, nominal devices, on 2026-12-22: every period
 counted 10 + 10 from −50 to +50 mV of supply and from −40 to 125 °C, with the charge code 1.08 % from
 its low edge at 85 °C. That run is not repeated on this bench.
+
+The ss run by hand stopped as a bench fault: the bias run of nominal devices stalled at 116 ps, just
+after its supplies finished rising, with "timestep too small, trouble with node xtap.mid" (the CKL
+tap's inner node, held by a static ring node). So nothing is recorded at ss, and the bias run must be
+made to step at ss before the bench can run there (doc/notes on the divider's bias run).

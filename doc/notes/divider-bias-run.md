@@ -15,3 +15,10 @@ The supplies rose in 20 ps and the step grew past 10 ps while they did. The ring
 The bias run ramps its supplies over 100 ps with a breakpoint every 2 ps, which keeps the step short
 while they rise, and holds the ring node with its source alone. The run then takes 839 steps and about
 7 CPU seconds, and every probe and check starts with the IREF node preset to where it settled.
+
+## Still open
+
+At ss (`SIGNOFF_CORNER=ss python3 benches/divider.py`, 2026-12-23) the bias run of nominal devices
+stalled again, at 116 ps, with the trouble at the CKL tap's inner node (xtap.mid). The 50 ps step
+after the ramp is still too long there; a shorter step for the first nanosecond or a longer, finer
+ramp is the next thing to try.
