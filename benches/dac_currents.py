@@ -1,6 +1,7 @@
 """FDCC current DACs alone: output current at every code the trim can visit, nominal and with mismatch."""
 
 import concurrent.futures
+import os
 import re
 import sys
 from pathlib import Path
@@ -10,24 +11,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fdcc  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
-from fdcc_dac import COARSE_CODES, FINE_TOP, code  # noqa: E402
+from fdcc_dac import COARSE_CODES, FINE_TOP, code, units  # noqa: E402
 
 DACS = {"chg": "ICHG", "dis": "IDIS"}
 BITS = 13
 # The sign-off tool's netlist keeps no comments, so the DAC section is found by its devices: from the
 # first reference device to the trigger's instance, the discharge DAC from its first coarse device.
-FIRST_LINE = "Nrefa "
+FIRST_LINE = "Cref "
 LAST_LINE = "Xst "
-DISCHARGE_LINE = "Ndb0a "
-# settling from rest, then one slot a code
-START = 20e-9
-SLOT = 5e-9
+DISCHARGE_LINE = "Ndip0 "
 # coarse codes whose whole fine sweep is read, spread over the table
 SWEPT = [COARSE_CODES[index] for index in (0, len(COARSE_CODES) // 4, len(COARSE_CODES) // 2,
                                            3 * len(COARSE_CODES) // 4, len(COARSE_CODES) - 1)]
 # the widest window (k = 7) with 3 % spare on both sides
 WIDEST_WINDOW = 6 / 5
 SPARE = 1.03
+# Crossing where the degeneration and the headroom are least: slow devices and supply at -40 C. Read with
+# both seeds over the whole fine sweep of the bottom and the top coarse code, as figures no row gates yet.
+CROSSING = ("ss", -40)
+# three samples a corner; FDCC_DAC_WORKERS=2 shares the machine
+WORKERS = int(os.environ.get("FDCC_DAC_WORKERS", "3"))
 
 
 class DacError(RuntimeError):
@@ -73,34 +76,33 @@ def visits():
     return sorted(codes)
 
 
-def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge, slot=SLOT):
-    """Both DACs from rest, stepped through the codes together, one slot a code, their ramps held by sources.
+def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge):
+    """Both DACs at every code in turn, one operating point a code, their ramps held by sources.
 
-    A transient rather than an operating point a code, because the operating point of these long devices does
-    not converge at ff, -40 C."""
-    edge = 20e-12
-    stop = START + slot * len(codes)
-    sources = []
-    for pin in pin_names():
-        bit = int(re.sub(r"\D", "", pin))
-        points = [(0.0, 0.0)]
-        for index, value in enumerate(codes):
-            level = vdd if value >> bit & 1 else 0.0
-            if level != points[-1][1]:
-                at = START + index * slot
-                points += [(at - edge, points[-1][1]), (at, level)]
-        text = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-        sources.append(f"V{pin.lower()} {pin.lower()} 0 pwl({text})")
-    measures = []
-    for index, value in enumerate(codes):
-        at = START + (index + 1) * slot - edge
-        measures += [f".meas tran chg_{value} find i(vramp) at={at:.6g}",
-                     f".meas tran dis_{value} find i(vramp_dis) at={at:.6g}"]
+    Operating points rather than one stepped transient: a transient through the codes stops on a time step
+    too small at -40 C and with some seeds, even at a 10 ps step. The short transient at the end only gives
+    the runner an end time to check."""
+    bits = {pin: int(re.sub(r"\D", "", pin)) for pin in pin_names()}
+    state = {pin: codes[0] >> bit & 1 for pin, bit in bits.items()}
+    sources = [f"V{pin.lower()} {pin.lower()} 0 {vdd if state[pin] else 0:g}" for pin in bits]
+    control = [".control"]
+    for value in codes:
+        for pin, bit in bits.items():
+            if value >> bit & 1 != state[pin]:
+                state[pin] = value >> bit & 1
+                control.append(f"alter v{pin.lower()} dc = {vdd if state[pin] else 0:g}")
+        control += ["op", f"let chg_{value} = i(vramp)", f"let dis_{value} = i(vramp_dis)"]
+    # Printed once every operating point is done, because the solver's notes go to stderr unbuffered and
+    # can land inside a printed value.
+    for index, value in enumerate(codes, start=1):
+        control += [f"setplot op{index}", f"print chg_{value}", f"print dis_{value}"]
+    control.append(".endc")
+    stop = 2e-12
     netlist = "\n".join([
         "fdcc DACs alone, ramps held by sources",
         f".include {header}",
         f".include {dac_file}",
-        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vdd vdd 0 {vdd}",
         "Iref vdd iref {10u/rscale}",
         f"Vramp ramp 0 {ramp_charge:.4f}",
         f"Vramp_dis ramp_dis 0 {ramp_discharge:.4f}",
@@ -108,14 +110,13 @@ def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge, slot=SLOT):
         "Vdis_on dis_on 0 {vdd}",
         *sources,
         "Xdac iref " + " ".join(pin.lower() for pin in pin_names()) + " ramp ramp_dis chg_off dis_on vdd 0 fdcc_dac",
-        *measures,
-        ".option method=gear",
-        f".tran {slot / 50:.3g} {stop:.6g} 0 {slot / 20:.3g} uic",
+        *control,
+        f".tran {stop / 2:g} {stop:g} uic",
         ""])
     return netlist, stop
 
 
-def currents(header, netlist, folder, codes, ramps, seed=None):
+def currents(header, netlist, folder, codes, ramps, seed=None, vdd=None):
     """Output current of each DAC at every code, in amperes, from one ngspice run, and its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,7 +127,7 @@ def currents(header, netlist, folder, codes, ramps, seed=None):
         header = ngrun.seeded_header(header, seed, folder)
     dac_file = folder / "dac.spice"
     dac_file.write_text(text)
-    netlist_text, stop = deck(header, dac_file, codes, ngrun.corner_vdd(), *ramps)
+    netlist_text, stop = deck(header, dac_file, codes, vdd or ngrun.corner_vdd(), *ramps)
     result = ngrun.run(netlist_text, folder, stop)
     return parse(result.measures, codes), result.cpu_s
 
@@ -176,6 +177,47 @@ WORST = {"fine_step_min_pct": min, "fine_step_max_pct": max, "fine_reversals": m
          "coarse_reversals": max, "sweep_min_pct": min, "reach_min": min, "range_ratio": min}
 
 
+def sweep_figures(table, coarse, iref):
+    """Fine steps over one coarse code and its current at fine 16 over the code map's (IREF / 16 a unit)."""
+    sweep = [table[code(coarse, fine)] for fine in range(FINE_TOP + 1)]
+    if not all(current > 0 for current in sweep):
+        raise DacError(f"coarse {coarse} has a code without output current")
+    steps = [100 * (high - low) / low for low, high in zip(sweep, sweep[1:])]
+    return {"step_min_pct": min(steps), "step_max_pct": max(steps),
+            "reversals": sum(1 for value in steps if value <= 0),
+            "gain": sweep[16] / (iref / 16 * units(code(coarse, 16)))}
+
+
+def crossing_header(folder, corner=CROSSING[0], temperature=CROSSING[1]):
+    """The corner's header at another temperature."""
+    text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temperature}", ngrun.header_text(corner))
+    path = Path(folder) / f"header_{corner}_{temperature}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def crossing(netlist, folder, ramps, pool):
+    """Bottom and top coarse codes over their fine sweeps at the crossing, with each seed."""
+    corner, temperature = CROSSING
+    header = crossing_header(folder)
+    iref = 10e-6 / ngrun.corner(corner)["params"].get("rscale", 1.0)
+    ends = (COARSE_CODES[0], COARSE_CODES[-1])
+    codes = sorted(code(coarse, fine) for coarse in ends for fine in range(FINE_TOP + 1))
+    vdd = ngrun.corner_vdd(corner)
+    jobs = {name: pool.submit(currents, header, netlist, Path(folder) / f"cross_{name}", codes, ramps, seed, vdd)
+            for name, seed in ngrun.SEEDS.items()}
+    printed, cpu = {}, 0.0
+    for name, job in jobs.items():
+        table, seconds = job.result()
+        cpu += seconds
+        for dac in DACS:
+            for end, coarse in zip(("bottom", "top"), ends):
+                values = sweep_figures(table[dac], coarse, iref)
+                printed |= {f"cross_{name}_{dac}_{end}_{key}": value for key, value in values.items()}
+    return printed, cpu
+
+
 def worst(per_run):
     """The worst of each figure over every run and both DACs."""
     if not per_run:
@@ -192,10 +234,11 @@ def main():
     trip_high, trip_low, swept = fdcc.trips(header, netlist, folder)
     codes = visits()
     runs = {"nominal": None} | ngrun.SEEDS
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {name: pool.submit(currents, header, netlist, folder / name, codes, (trip_high, trip_low), seed)
                 for name, seed in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
+        crossed, crossed_cpu = crossing(netlist, folder, (trip_high, trip_low), pool)
 
     printed = {}
     per_run = []
@@ -208,7 +251,8 @@ def main():
     printed["mismatch_sigma_mv"] = 1e3 * ngrun.MISMATCH_SIGMA
     printed["trip_high_mv"] = 1e3 * trip_high
     printed["trip_low_mv"] = 1e3 * trip_low
-    printed["cpu_s"] = swept.cpu_s + sum(cpu for _, cpu in results.values())
+    printed |= crossed
+    printed["cpu_s"] = swept.cpu_s + sum(cpu for _, cpu in results.values()) + crossed_cpu
     for name, value in printed.items():
         print(f"{name} = {round(value, 3) if isinstance(value, float) else value}")
 

@@ -76,7 +76,7 @@ Xk0 0 vbench k0 k0l INVx1_ASAP7_75t_L
 """
 
 
-VECTORS = ["v(ck)", "v(fb)", "v(iref)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(xdut.xfbff.x)",
+VECTORS = ["v(ck)", "v(fb)", "v(iref)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.clear)", "v(xdut.xfbff.x)", "i(vdut)",
            "v(i3)", "v(i2)", "v(i1)", "v(i0)", "v(k3)", "v(k2)", "v(k1)", "v(k0)"]
 
 
@@ -130,6 +130,31 @@ def _periods(result, vdd):
         "k_count": _word(result.data, ["k3", "k2", "k1", "k0"], vdd),
         "result": result,
     }
+
+
+def average_power(time, current, vdd, begin, end):
+    """Mean power drawn from a supply between two times, from the current through its source (ngspice's sign)."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if len(time) < 2 or len(time) != len(current):
+        raise measure.MeasureError("no supply current to average")
+    if not time[0] <= begin < end <= time[-1]:
+        raise measure.MeasureError(f"averaging span {begin:.4g} to {end:.4g} s is outside the run")
+    inside = (time > begin) & (time < end)
+    t = numpy.concatenate(([begin], time[inside], [end]))
+    i = numpy.interp(t, time, current)
+    # a source that delivers current shows it flowing into its positive node, negative in ngspice
+    return -vdd * numpy.trapezoid(i, t) / (end - begin)
+
+
+def power(result, vdd):
+    """Mean supply power over the whole FB periods after the reset release."""
+    start, rises, falls, ck = phases(result, vdd)
+    starts = numpy.concatenate(([start], falls[falls > start]))
+    if len(starts) < 3:
+        raise measure.MeasureError(f"the run holds {len(starts) - 1} whole periods, 2 needed for power")
+    t = result.data["time"]
+    return average_power(t, result.data["i(vdut)"], vdd, ck[starts[1]], ck[starts[-1]])
 
 
 def fb_delays(result, vdd):
@@ -302,6 +327,11 @@ def main():
     if not saturated["charge"] or saturated["charge"][0] < 16:
         raise measure.MeasureError(f"the slow charge phase lasted {saturated['charge']} cycles, 16 or more expected")
 
+    # power with the step counter off, over whole periods after the first
+    quiet = simulate(header, netlist, folder / "power", 5e9, trimmed["ichg"], trimmed["idis"], 4 * 20 + 2, count=False)
+    runs.append(quiet)
+    power_uw = 1e6 * power(quiet, ngrun.corner_vdd())
+
     low = max(trimmed["charge_pct"][0], trimmed["discharge_pct"][0])
     high = min(trimmed["charge_pct"][1], trimmed["discharge_pct"][1])
     figures = {
@@ -317,6 +347,7 @@ def main():
         "hysteresis_mv": round(1e3 * (trimmed["trip_high"] - trimmed["trip_low"]), 1),
         "trip_high_mv": round(1e3 * trimmed["trip_high"], 1),
         "trip_low_mv": round(1e3 * trimmed["trip_low"], 1),
+        "power_uw": round(power_uw, 1),
         "cpu_s": round(sum(run.cpu_s for run in runs), 1),
     }
     for name, value in figures.items():

@@ -9,7 +9,7 @@ COARSE_TOP = 255
 # fine sweep. The trim therefore uses only the codes below, each at most 6 % above the last, from 34
 # (range 7.5 : 1 against the 6 : 1 needed) up to full scale.
 COARSE_FIRST = 34
-COARSE_RATIO = 1.06
+COARSE_RATIO = 1.05
 
 
 def coarse_table(first=COARSE_FIRST, ratio=COARSE_RATIO, top=COARSE_TOP):

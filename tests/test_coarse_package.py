@@ -28,7 +28,7 @@ def test_package_lists_every_coarse_code_in_order():
     text = fdcc_dac.coarse_package()
     assert table(text) == list(enumerate(fdcc_dac.COARSE_CODES))
     assert f"COARSE_COUNT = {len(fdcc_dac.COARSE_CODES)};" in text
-    assert table(text)[0] == (0, 34) and table(text)[-1] == (39, 255)
+    assert table(text)[0] == (0, 34) and table(text)[-1] == (49, 255)
 
 
 def test_package_of_a_short_table():

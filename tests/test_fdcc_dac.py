@@ -114,8 +114,8 @@ def test_dac_code_map_holds_a_widest_window_anywhere():
 
 
 def gapped_table():
-    """The coarse table with 94 and 99 dropped and 104 lowered to 102, a gap of 14.6 % after 89."""
-    table = [value for value in COARSE_CODES if value not in (94, 99, 104)]
+    """The coarse table with 93 and 97 dropped and 101 raised to 102, a gap of 14.6 % after 89."""
+    table = [value for value in COARSE_CODES if value not in (93, 97, 101)]
     table.insert(table.index(89) + 1, 102)
     return table
 
@@ -141,10 +141,10 @@ def test_dac_code_map_with_a_window_wider_than_the_sweep():
 def test_trim_centres_a_window():
     window = (80.0, 88.9)
     chosen = fdcc_dac.trim(window)
-    assert chosen >> fdcc_dac.FINE_BITS == 94
-    assert chosen & fdcc_dac.FINE_TOP == 6
+    assert chosen >> fdcc_dac.FINE_BITS == 93
+    assert chosen & fdcc_dac.FINE_TOP == 7
     low, high = fdcc_dac.margins(units(chosen), window)
-    assert low == pytest.approx(0.0575, abs=1e-4) and high == pytest.approx(0.0483, abs=1e-4)
+    assert low == pytest.approx(0.0579, abs=1e-4) and high == pytest.approx(0.0480, abs=1e-4)
 
 
 def test_trim_takes_the_highest_coarse_code_below_the_window():
@@ -242,10 +242,11 @@ def bench():
 
 NETLIST = """.subckt fdcc CK RST IREF ramp VDD VSS
 C1 ramp VSS 100f
-Nrefa IREF IREF VSS VSS nmos_lvt nfin=1 l=350n $ a reason
-Ncb chg_sum ICHG5 chg_bit0 VSS nmos_lvt nfin=1 l=21n
+Cref IREF VSS {20f*cscale} $ a reason
+Rstr1 IREF str1 {130*rscale}
+Ncsw0 chg_sum ICHG5 chg_br0 VSS nmos_lvt nfin=1 l=42n
 Npo ramp chg_fine chg_src VDD pmos_lvt nfin=8 l=42n
-Ndb0a dis_bit0 IREF dis_bit0a VSS nmos_lvt nfin=1 l=350n
+Ndip0 dis_fn0 IDIS0 VDD VDD pmos_lvt nfin=1 l=21n
 Nout ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
 * over-charging Schmitt trigger
 Xst ramp stx trig VDD VSS fdcc_trigger
@@ -260,7 +261,7 @@ Cw_stx stx VSS {cw}
 def test_dac_bench_copies_the_dac_lines_only():
     text = bench().dac_lines(NETLIST)
     assert text.startswith(".subckt fdcc_dac IREF ICHG12")
-    assert "Nrefa IREF" in text and "Xst" not in text and "C1 " not in text
+    assert "Cref IREF" in text and "Rstr1 IREF" in text and "Xst" not in text and "C1 " not in text
     assert "Cw_chg_sum" in text and "Cw_dis_src" in text and "Cw_stx" not in text
 
 
@@ -270,7 +271,7 @@ def test_dac_bench_gives_the_discharge_output_its_own_ramp():
     assert "Nout ramp_dis dis_bias" in text
 
 
-@pytest.mark.parametrize("lost", ["Nrefa ", "Xst ", "Ndb0a "])
+@pytest.mark.parametrize("lost", ["Cref ", "Xst ", "Ndip0 "])
 def test_dac_bench_without_a_bounding_device_fails(lost):
     module = bench()
     with pytest.raises(module.DacError):
@@ -355,3 +356,39 @@ def test_dac_bench_worst_of_nothing_fails():
     module = bench()
     with pytest.raises(module.DacError):
         module.worst([])
+
+
+def test_dac_bench_sweep_figures_of_the_ideal_map():
+    module = bench()
+    iref = 10e-6
+    table = {code(40, fine): iref / 16 * units(code(40, fine)) for fine in range(32)}
+    figures = module.sweep_figures(table, 40, iref)
+    assert figures["step_min_pct"] == pytest.approx(100 / 114)
+    assert figures["step_max_pct"] == pytest.approx(100 / 84)
+    assert figures["reversals"] == 0
+    assert figures["gain"] == pytest.approx(1.0)
+
+
+def test_dac_bench_sweep_figures_see_a_reversal_and_a_low_gain():
+    module = bench()
+    iref = 10e-6
+    table = {code(40, fine): 0.5 * iref / 16 * units(code(40, fine)) for fine in range(32)}
+    table[code(40, 9)] = table[code(40, 7)]
+    figures = module.sweep_figures(table, 40, iref)
+    assert figures["reversals"] == 1 and figures["step_min_pct"] < 0
+    assert figures["gain"] == pytest.approx(0.5)
+
+
+def test_dac_bench_sweep_without_current_fails():
+    module = bench()
+    table = {code(40, fine): 1e-6 for fine in range(32)}
+    table[code(40, 3)] = 0.0
+    with pytest.raises(module.DacError):
+        module.sweep_figures(table, 40, 10e-6)
+
+
+def test_dac_bench_crossing_header_moves_only_the_temperature(tmp_path):
+    module = bench()
+    text = module.crossing_header(tmp_path, "ss", -40).read_text()
+    assert ".temp -40" in text and ".temp 125" not in text
+    assert "7nm_SS.pm" in text and ".param vdd=0.665" in text
