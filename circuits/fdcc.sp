@@ -398,25 +398,41 @@ Ncsw7_14 chg_level ICHG12 chg_br7 VSS nmos_lvt nfin=8 l=42n
 Ncsw7_15 chg_level ICHG12 chg_br7 VSS nmos_lvt nfin=8 l=42n
 Rcb7 chg_br7 VSS {1625*rscale}
 
-* charge output, a small mirror switched in its source so little charge follows a packet
+* charge output, a wide mirror switched in its source
 * The replica under the diode copies the drop of the packet switch, so the ratio holds.
 Npcr chg_top VSS VDD VDD pmos_lvt nfin=24 l=21n $ 24 fins: as the packet switch
-Npc0 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n $ 96 fins in eight: VSG of 0.3 V leaves the fine legs their headroom at ss
-Npc1 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc2 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc3 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc4 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc5 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc6 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npc7 chg_fine chg_fine chg_top VDD pmos_lvt nfin=12 l=42n
-Npo0 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo1 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo2 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo3 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo4 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo5 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo6 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
-Npo7 ramp chg_fine chg_src VDD pmos_lvt nfin=12 l=42n
+Npc0 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n $ 384 fins in sixteen: weak inversion over most of the range, so an offset is a gain and not a bend
+Npc1 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc2 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc3 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc4 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc5 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc6 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc7 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc8 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc9 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc10 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc11 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc12 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc13 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc14 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npc15 chg_fine chg_fine chg_top VDD pmos_lvt nfin=24 l=42n
+Npo0 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n $ as the diode
+Npo1 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo2 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo3 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo4 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo5 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo6 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo7 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo8 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo9 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo10 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo11 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo12 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo13 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo14 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
+Npo15 ramp chg_fine chg_src VDD pmos_lvt nfin=24 l=42n
 Npsw chg_src chg_off VDD VDD pmos_lvt nfin=24 l=21n $ 24 fins: 60 mV drop at 150 uA, the gate driver is sized for this switch
 
 * discharge DAC, fine code as a tap of the string
@@ -610,39 +626,71 @@ Ndsw7_15 dis_level IDIS12 dis_br7 VSS nmos_lvt nfin=8 l=42n
 Rdb7 dis_br7 VSS {1625*rscale}
 
 * discharge output: the sink current turned round by a PMOS mirror, then an NMOS mirror switched in its source
-Ndp0 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n $ 64 fins in eight: the turn-round has VDD less one NMOS gate to work in
-Ndp1 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp2 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp3 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp4 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp5 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp6 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndp7 dis_fine dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq0 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq1 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq2 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq3 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq4 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq5 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq6 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndq7 dis_bias dis_fine VDD VDD pmos_lvt nfin=8 l=42n
-Ndd0 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n $ 64 fins in eight: 0.2 V of headroom over the lower trip at ss
-Ndd1 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd2 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd3 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd4 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd5 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd6 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
-Ndd7 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=8 l=42n
+Ndp0 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n $ 256 fins in sixteen: weak inversion over most of the range, as the charge output
+Ndp1 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp2 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp3 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp4 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp5 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp6 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp7 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp8 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp9 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp10 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp11 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp12 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp13 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp14 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndp15 dis_fine dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq0 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n $ as the turn-round diode
+Ndq1 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq2 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq3 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq4 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq5 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq6 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq7 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq8 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq9 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq10 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq11 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq12 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq13 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq14 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndq15 dis_bias dis_fine VDD VDD pmos_lvt nfin=16 l=42n
+Ndd0 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n $ 256 fins in sixteen, as the turn-round
+Ndd1 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd2 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd3 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd4 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd5 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd6 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd7 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd8 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd9 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd10 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd11 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd12 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd13 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd14 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
+Ndd15 dis_bias dis_bias dis_bot VSS nmos_lvt nfin=16 l=42n
 Nddr dis_bot VDD VSS VSS nmos_lvt nfin=24 l=21n $ 24 fins: as the packet switch
-Nout0 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout1 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout2 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout3 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout4 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout5 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout6 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
-Nout7 ramp dis_bias dis_src VSS nmos_lvt nfin=8 l=42n
+Nout0 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n $ as the diode
+Nout1 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout2 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout3 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout4 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout5 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout6 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout7 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout8 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout9 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout10 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout11 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout12 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout13 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout14 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
+Nout15 ramp dis_bias dis_src VSS nmos_lvt nfin=16 l=42n
 Nnsw dis_src dis_on VSS VSS nmos_lvt nfin=24 l=21n $ 24 fins: 60 mV drop at 150 uA, the gate driver is sized for this switch
 
 * over-charging Schmitt trigger

@@ -100,3 +100,104 @@ The long devices load IREF with about 100 fF of gate, so the DAC needs several n
 power-up to reach its current. The FDCC bench releases RST 1 ns after its supplies rise, and its first
 charge phase then lasts 14 cycles instead of 10 at every corner. With RST held for 60 CK cycles the
 bench passes at tt, ss and ff.
+
+## Third attempt: resistor-referenced DACs
+
+The second DACs missed because every weight was a count of threshold-defined sinks, and a sink at gm/ID
+of 8 /V moves 16 % for one 20 mV offset. The third DACs take every code-dependent ratio from resistors.
+IREF flows into a string of 116 units of 130 ohm to VSS, so tap n sits at n x IREF x 130 ohm (tap 100 at
+0.13 V at every corner, because IREF and the resistors both follow the passive spread). In each DAC a
+five-level NMOS mux picks tap 84 + fine. A two-stage amplifier drives an NMOS sink follower and holds
+its source (the level node) at that tap. From the level node to VSS eight binary branches of
+R_u / 2^b (R_u = 1600 units, 208 kohm) are switched by the coarse bits. The sink current is then
+IREF x (130 ohm / R_u) x coarse x (84 + fine), which is the code map IREF/16 x coarse x (84 + fine)/100.
+The sink drain feeds the output stages of the second attempt, widened as below. The bottom 84 units of
+the string are drawn as twelve 7-unit resistors in the netlist, and the top unit keeps the mux off the
+IREF pin.
+
+| Part | Devices | Why |
+|---|---|---|
+| string | 116 units of 130 ohm, 20 fF on IREF | taps 84 to 115 are the fine code, IREF pin at 0.151 V |
+| fine mux | 62 NMOS of 2 fins, 21 nm, and five 1-fin inverters a DAC | no current flows, so its resistance and offsets do not matter |
+| amplifier input pair | 16 + 16 PMOS of 1 fin, 210 nm, 16 uA tail | offsets average to about 7 mV, the long devices keep the tail node above the sink gate's needs |
+| amplifier load | 16 + 16 NMOS of 1 fin, 84 nm | its offsets add less than the pair's |
+| second stage | 8-fin NMOS at the load's density, 4-fin PMOS load (4 uA) | lets the sink gate reach VDD less 0.1 V, slews at 0.4 V/ns |
+| compensation | 10 fF with 15 kohm | Miller, zero moved past the crossover |
+| sink follower | 64 fins, 21 nm | gate under 0.5 V at the top code at ss |
+| coarse switches | 42 nm, one fin a weight unit, 8-fin instances repeated for bits 3 to 7 (255 fins a DAC) | Ron / R about 5 % and common to every branch, little leakage |
+| charge output | 16 + 16 PMOS of 24 fins, 42 nm, source-switched | weak inversion over most of the range, so an offset is a gain and not a bend |
+| discharge output | 16 + 16 PMOS and 16 + 16 NMOS of 16 fins, 42 nm | as the charge output |
+| amplifier bias | 2-fin PMOS diode with 200 kohm | about 2 uA, the resistor sets it |
+
+The plan's 5-transistor amplifier was replaced by two stages because a PMOS pair at the tap voltage
+cannot drive the sink gate to the 0.44 to 0.50 V it needs at the top code at ss. The switches sit
+between the level node and their resistors, so no switch drain is kicked below VSS when it turns off.
+The coarse table ratio moved from 1.06 to 1.05 (50 codes from 34 to 255, largest nominal gap 5.0 %), so
+the 6 % row leaves about 1 % for errors.
+
+The FDCC holds 761 FinFET instances, against 788 with the second DACs. The DAC section has 449 of them
+(209 shared and charge, 240 discharge) and 63 resistors.
+
+## Headroom
+
+At ss, -40 C and 0.665 V with seed 11 the charge level node sits 8.8 mV above its tap at coarse 34 and
+the sink gate at 0.37 to 0.42 V over the fine sweep (hand run of the bench's operating-point deck,
+2026-12-23). The sink may run in triode at the top code at ss, because the second stage raises its
+gate until the level node holds.
+
+## Figures
+
+The DAC bench (`FDCC_DAC_WORKERS=2 SIGNOFF_CORNER=C python3 benches/dac_currents.py`, schematic,
+2026-12-23) reads both DACs with one operating point a code, at every coarse table code at fine 0 and
+31 and over whole fine sweeps at coarse 34, 52, 101, 152 and 255, at each corner's trip levels. Reach is
+as in the second attempt.
+
+| Corner | Run | DAC | Fine step (%) | Fine reversals | Largest coarse gap (%) | Reach | Range |
+|---|---|---|---|---|---|---|---|
+| tt | nominal | charge | 0.85 to 1.17 | 0 | 4.9 | 1.046 | 9.9 |
+| tt | nominal | discharge | 0.82 to 1.13 | 0 | 4.8 | 1.037 | 9.2 |
+| tt | seed11 | charge | 0.78 to 1.08 | 0 | 5.0 | 1.025 | 9.8 |
+| tt | seed11 | discharge | 0.91 to 1.35 | 0 | 4.7 | 1.081 | 9.0 |
+| tt | seed29 | charge | 0.88 to 1.20 | 0 | 4.7 | 1.059 | 9.1 |
+| tt | seed29 | discharge | 0.85 to 1.18 | 0 | 4.7 | 1.050 | 8.9 || ss | nominal | charge | 0.81 to 1.14 | 0 | 4.8 | 1.035 | 9.2 |
+| ss | nominal | discharge | 0.79 to 1.11 | 0 | 4.7 | 1.026 | 8.7 |
+| ss | seed11 | charge | 0.75 to 1.02 | 0 | 4.8 | 1.009 | 9.0 |
+| ss | seed11 | discharge | 0.89 to 1.37 | 0 | 4.7 | 1.075 | 8.8 |
+| ss | seed29 | charge | 0.81 to 1.06 | 0 | 4.7 | 1.023 | 8.6 |
+| ss | seed29 | discharge | 0.80 to 1.12 | 0 | 4.6 | 1.032 | 8.4 |
+The same runs read the crossing at ss devices, -40 C and 0.665 V with both seeds over the whole fine
+sweeps of coarse 34 and 255 (printed as `cross_*` figures that no row gates yet). From the tt run every
+step lies between 0.81 and 1.34 %, with no reversal. The gain against the code map is 0.94 to 1.08 at
+coarse 34 and 0.78 to 0.96 at coarse 255, the lowest for the discharge DAC of seed 11, whose top is
+compressed by headroom.
+
+In the FDCC bench at tt (`signoff sim signoff/arkclockdiv.toml fdcc --corner tt`, schematic,
+2026-12-23) there are no count errors, the first period is 20 cycles and the saturated count is 15. The
+trimmed codes sit 4.7 % and 6.4 % inside the window edges. The FDCC draws 194.6 uW at 5 GHz with the
+step counter off (mean supply current times VDD over the whole periods after the first), and the run
+takes 666 CPU seconds. The IREF pin settles within 0.5 % 1.3 ns after the supplies rise. The discharge
+packets of the first period after the 10 ns reset match the later ones within 0.01 %, and the first
+charge packets are 2.5, 0.9 and 0.5 % larger, so the DAC has settled within about 1 % by the release.
+
+The reference string carries 10 uA, the two amplifiers 20 uA each and the bias 2 uA, so the DACs add
+about 52 uA (36 uW at tt) to the sink currents.
+
+## Resistor matching
+
+A branch or string error of e moves a coarse gap by about e, or a fine step by about e x 100 % of one
+step. With the 1 % left under the 6 % gap row and the 0.5 to 1.5 % step rows, the design tolerates
+about 0.2 % sigma on each unit resistor and branch. The resistors here are ideal, so this budget is
+not simulated.
+
+## What is still short
+
+- The ff corner of the DAC bench is listed below only where its run finished on 2026-12-23. The bench at
+  tt and ss meets every row nominal and with both seeds.
+- The amplifier offset is about 9 mV a sigma (16 + 16 pair and load instances), not the 5 mV that 32
+  or more instances a side would give, because larger amplifiers were not tried within the time.
+- The output mirror offsets still move the gain by up to 8 % between the ends of the range at the
+  crossing. Steering the sink current straight into C1 would remove them and is not built.
+- The DAC alone cannot be simulated as a transient at -40 C (see the bring-up note), so its settling
+  is read only in the FDCC bench at tt. The crossing with fast devices at 125 C (leakage) is not run.
+- The FDCC bench ran at tt only. The windows and gains of the code-map unit test still come from the
+  second attempt's runs, and the test passes with them.
