@@ -165,6 +165,12 @@ as in the second attempt.
 | ss | seed11 | discharge | 0.89 to 1.37 | 0 | 4.7 | 1.075 | 8.8 |
 | ss | seed29 | charge | 0.81 to 1.06 | 0 | 4.7 | 1.023 | 8.6 |
 | ss | seed29 | discharge | 0.80 to 1.12 | 0 | 4.6 | 1.032 | 8.4 |
+| ff | nominal | charge | 0.86 to 1.18 | 0 | 5.0 | 1.048 | 9.9 |
+| ff | nominal | discharge | 0.82 to 1.14 | 0 | 4.8 | 1.038 | 9.2 |
+| ff | seed11 | charge | 0.81 to 1.10 | 0 | 5.0 | 1.029 | 9.9 |
+| ff | seed11 | discharge | 0.88 to 1.32 | 0 | 4.6 | 1.069 | 8.5 |
+| ff | seed29 | charge | 0.88 to 1.23 | 0 | 4.6 | 1.062 | 8.9 |
+| ff | seed29 | discharge | 0.84 to 1.20 | 0 | 4.7 | 1.050 | 8.9 |
 The same runs read the crossing at ss devices, -40 C and 0.665 V with both seeds over the whole fine
 sweeps of coarse 34 and 255 (printed as `cross_*` figures that no row gates yet). From the tt run every
 step lies between 0.81 and 1.34 %, with no reversal. The gain against the code map is 0.94 to 1.08 at
@@ -191,8 +197,6 @@ not simulated.
 
 ## What is still short
 
-- The ff corner of the DAC bench is listed below only where its run finished on 2026-12-23. The bench at
-  tt and ss meets every row nominal and with both seeds.
 - The amplifier offset is about 9 mV a sigma (16 + 16 pair and load instances), not the 5 mV that 32
   or more instances a side would give, because larger amplifiers were not tried within the time.
 - The output mirror offsets still move the gain by up to 8 % between the ends of the range at the
