@@ -85,13 +85,13 @@ divider-splits: deps
 divider-seeds: deps
 	case=seeds; arguments="--samples $(DIVIDER_SEEDS)"; for corner in tt ss ff; do $(DIVIDER_RUN); done
 
-# the case that must fail: ICHG one fine step past its window, at tt
+# the case that must fail: ICHG one fine step past its window, at tt, 10 + 10, nominal devices
 divider-outside: deps
-	case=outside; arguments=--outside; corner=tt; $(DIVIDER_RUN)
+	case=outside; arguments="--outside --split 10 10 --samples nominal"; corner=tt; $(DIVIDER_RUN)
 
-# CK off the trim frequency by ALIGN's slew both ways, at ss
+# CK off the trim frequency by ALIGN's slew both ways, at ss, 10 + 10, nominal devices and both seeds
 divider-ck-offset: deps
-	case=ck-offset; arguments=--ck-offset; corner=ss; $(DIVIDER_RUN)
+	case=ck-offset; arguments="--ck-offset --split 10 10"; corner=ss; $(DIVIDER_RUN)
 
 # codes trimmed at tt with nominal devices, then the supply and the temperature moved until a count slips
 divider-drift: deps

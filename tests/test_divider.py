@@ -309,7 +309,7 @@ def test_seeded_samples_share_offsets_with_the_dac_bench(tmp_path):
     text = seeded.read_text()
     # the DAC bench seeds the FDCC alone, and its devices carry the same offsets
     alone = ngrun.seeded_netlist(CIRCUITS, 11, ["fdcc"])
-    line = next(line for line in text.splitlines() if line.startswith("Nrefa "))
+    line = next(line for line in text.splitlines() if line.startswith("Ncip0 "))
     assert line in alone.splitlines()
     assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1a mid RING"))
     assert ".option seed=11" in seeded_header.read_text()
