@@ -232,3 +232,189 @@ again by hand calculation, and each finding was checked against the files.
        counter runs only in TRIM, so the locked loop's power is right with it off. Each loop figure
        names its run.
      - Loop bench figures ``first_period_cycles``, ``count_errors`` and ``split_errors``.
+
+Review of the start-up logic and the FDCC margins
+=================================================
+
+The landing with the start-up logic, the acquiring loop, the rebuilt FDCC DACs and the divider bench
+was read from the netlists, the benches, the RTL and the plant model. One finding came from a trial
+synthesis with timing analysis, one from an added logic bench case and one from a noiseless copy of
+the loop filter's arithmetic; the rest were worked by hand. A last reading of the changes to the plan
+gave R28 to R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - The set point in the middle of a TDC code gives a dead zone of a whole code, and the loop idles
+       in a cycle of about 32 REF cycles (9 to 12 ps peak to peak, −24 to −29 dBc near 8 MHz) that
+       the 4-cycle spur run, forced onto a carry, cannot see.
+     - high
+     - Set point on a code edge with a dither of the whole P + I sum (R28), chosen on the model, and
+       idle tones read from records of at least 2000 REF cycles.
+     - Pending: the model and its idle-tone figure, with the dead-zone set point as a case that must
+       fail it. The spur row's run is unchanged until then.
+   * - R19
+     - Under mismatch the divider bench predicted the trim path with the nominal code map, so a
+       seed's large fine step beside an edge or a reach under 1 was invisible to it.
+     - high
+     - One seeded FDCC netlist for each sample, shared by the DAC bench and the divider bench, and the
+       trim path predicted from that sample's own measured DAC table with the logic's own search.
+     - Divider bench (``divider`` in the sign-off) at tt, ss and ff with both seeds; unit tests on
+       typed DAC tables in tests/test_divider.py.
+   * - R20
+     - The divider bench had left the sign-off for CI time, so ``divider_margin`` and
+       ``divider_count`` were judged nowhere in CI.
+     - high
+     - The bench was made cheaper and put back: one probe staircase and one check transient a split
+       and sample, with IREF stepped 1.00, 0.97 and 1.03.
+     - Rows ``divider_margin`` and ``divider_count`` at tt, ss and ff; the bench prints the CPU of
+       every run.
+   * - R21
+     - The DCO fine DAC's carries into multiples of 64 balance one cell against six binary cells with
+       fins added for 0.15 fF, so with doubled wire loads the largest step goes from 1.68 to 5.51 MHz.
+     - medium
+     - Every weight from one unit cell, or plate loads in proportion to the weight.
+     - Pending: the DCO fine DAC rebuild and the wire-load report.
+   * - R22
+     - The drift record claimed the whole temperature range, but the 3 % allowance is gone between 50
+       and 85 °C and near +40 mV, and the 85 °C margin is worse than the 125 °C one.
+     - medium
+     - State the drift that keeps 3 %, with both seeds, and explain or remove the outlier.
+     - ``make divider-drift`` (doc/divider.md).
+   * - R23
+     - The loop filter's half-cycle path (ones count, G multiply, α and β multiplies, sum, clamp,
+       integrator) misses timing at the slow corner by about 2 ns; phase_align has the same shape.
+     - high
+     - Register the products of G with α and β, and update the integrator a cycle later.
+     - Pending: the retimed loop filter and the flow's timing at slow and fast corners.
+   * - R24
+     - The count of re-acquisitions clears only on reset, so four clean re-locks over a chip's life
+       end in FAIL, and the limit compares with ==.
+     - medium
+     - Clear the count after a long stretch in LOCKED, and compare with ≥.
+     - Pending: logic repairs with their logic bench cases.
+   * - R25
+     - ALIGN slews FB by 16 TDC stages a REF cycle, 2.2 % (ff) to 3.8 % (ss) of frequency, which eats
+       most of a trimmed code's low-side margin during the slew.
+     - medium
+     - A smaller slew or a margin check of the trim against it.
+     - Divider bench case with CK moved by the ALIGN offset from the trim frequency (doc/divider.md).
+       The logic repair and its bench case are pending.
+   * - R26
+     - At ff with N = 14 or 15 half a DCO period is 26 stages, more than the 24 the TDC shows from its
+       set point, so only four saturated samples catch an FDCC slip.
+     - medium
+     - A jump threshold of min(P/2, 24 − LOCK_TOL), or a step into saturation counted as a jump.
+     - Pending: logic repairs with their logic bench cases.
+   * - R27
+     - The logic bench's plant is kinder than the blocks: old FDCC windows, a nominal DAC map, a
+       linear DCO, and an out_en check that is true by construction.
+     - medium
+     - Refit the plant from the block benches with a seeded DAC table and the measured FINE table,
+       and check the gate from the plant's own view of CLKOUT.
+     - Pending: plant refit (``plant_fdcc_windows`` on the pending list).
+   * - R28
+     - The set point on a code edge and a FINE dither are not alternatives: either alone leaves idle
+       tones of −25 to −31 dBc; only both together clear −35 dBc (−37.7 dBc at ss).
+     - high
+     - Code-edge set point and a dither of the whole P + I sum, checked at the worst FINE fraction on
+       records of at least 2000 REF cycles.
+     - Pending: the model's idle-tone figure with the single cures as cases that must fail it.
+   * - R29
+     - Near lock the TDC is a quantiser whose gain depends on the noise at its input, so bandwidth
+       depends on noise as well as on G (9.9 to 11.7 MHz with a code-edge set point, 5.4 to 6.5 MHz
+       mid-code).
+     - high
+     - The model carries the quantiser and the estimated noise and measures bandwidth and peaking at
+       a stated small amplitude.
+     - Pending: the model's bandwidth and peaking with noise on, at two amplitudes.
+   * - R30
+     - Resistor-defined fine units lose their degeneration at the bottom of the 6 : 1 range, so at ss,
+       −40 °C, low C1 a 1 % unit moves 22 to 32 % a sigma and 1 % steps reverse.
+     - high
+     - No fine unit carries a share of the coarse current: the fine code is a resistor tap voltage
+       and the coarse code a resistor conductance, so no transistor sets a code-dependent ratio
+       (doc/notes/fdcc-dac-matching.md). Every drop is IREF times one resistor kind.
+     - DAC bench at the bottom and top codes at ss, −40 °C and 0.665 V with both seeds.
+   * - R31
+     - The FDCC's packets follow CK's duty, and CK comes through the DCO's CKL tap, whose single-fin
+       first inverter moves the duty about 1.3 % a sigma and whose second stage drives 33 fins
+       against the 12 it was sized for. The divider bench clocked the FDCC from a bench source.
+     - high
+     - CKL tap sized for its real load with a first stage of repeated instances; the divider bench
+       clocks the FDCC through the seeded tap at its real load.
+     - Divider bench (CK through ``dco_tap``); ``make loop-splits`` at every modulus and corner.
+
+Review of the resistor-referenced DACs
+======================================
+
+The third design of the FDCC's current DACs (the fine code a tap of a resistor string on IREF, the
+coarse code a switched resistor conductance, an OTA holding the tap across it) was read before it was
+built, with the specification and the plan, by a reviewer who had no part in it. The reviewer worked
+the cases in small ngspice decks of single devices and sketched loops, with the SS, TT and FF cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R32
+     - A five-transistor OTA with a PMOS pair at the tap voltage cannot reach the sink's gate at the
+       top code (0.44 to 0.50 V at ss). In a sketch its open-loop gain fell to about 1.1, the source
+       sat 41 mV off the tap at coarse 34, and the fine sweep shrank from 1.37 to 1.13 (reach 0.87).
+     - high
+     - A two-stage, Miller-compensated OTA (PMOS-input stage into an NMOS common-source stage).
+     - DAC_FIX_R32
+   * - R33
+     - The offset budget fails on the plan's own numbers: steps stay under 1.5 % only for an offset
+       above −22.5 mV and reach stays above 1 only below +26 mV, while 8 repeated input and load
+       devices give about 12 mV a sigma (1.79 % and 0.98 at 3 sigma).
+     - high
+     - About 5 mV a sigma: many more repeated instances on the pair and the load, a long load.
+     - DAC_FIX_R33
+   * - R34
+     - Off switches leak. With Ron / R of 1 % the coarse switches take about 1000 fins a DAC, and at
+       coarse 34 the 884 off fins leak 1.3 µA at ss, 125 °C (+8 % of the bottom current) and 2.9 µA
+       at the fast, hot crossing with slow passives (+19 %).
+     - high
+     - Ron / R is a common gain, so small switches: one 42 nm fin on bit 0 and repeated 8-fin
+       instances above it (0.15 to 0.35 µA of leakage).
+     - DAC_FIX_R34
+   * - R35
+     - The output mirrors are no common gain, because at the bottom code they sit in weak inversion.
+       With +30 mV on the charge output at ss, −40 °C the mirror ratio is 2.18 at coarse 34, 2.00 at
+       fine 31 and 1.25 at the top, so the sweep shrinks 8 % and the range falls to 6.0 : 1.
+     - high
+     - Mirror only constant currents: the sink's own drain current goes to C1 through the packet
+       switch, and a VDD-referenced copy serves the charge side.
+     - DAC_FIX_R35
+   * - R36
+     - The headroom case is ss transistors with low resistors (rscale 0.85), where the top code is
+       about 207 µA and the sink's drain-source voltage falls to 0.06 V.
+     - medium
+     - That crossing named as the headroom case; a sink in triode is acceptable inside the OTA's loop.
+     - DAC_FIX_R36
+   * - R37
+     - Settling is unspecified. A loop with a 3.5 µA tail crosses unity near 150 MHz at ss, so 3 to 4 %
+       of a coarse step remains 4 ns later, when the trim's counted phase can begin.
+     - medium
+     - Loop bandwidth of 300 MHz or more at ss at every code, 2-fin mux gates, and a bench check of the
+       current 4 ns after the trim's largest steps.
+     - DAC_FIX_R37
+   * - R38
+     - The plan's device count of 130 a DAC leaves out its own parts; with R33 mended it is 230 to 260,
+       close to today's 270, so no CPU saving in the loop can be planned on.
+     - low
+     - The count is stated from the netlist.
+     - DAC_FIX_R38

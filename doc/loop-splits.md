@@ -84,18 +84,25 @@ and every FB period of both runs held its i and k cycles. The last error is 0 or
 are alike across corners and moduli because the loop gain is normalised by the logic's G, which
 carries each corner's K_dco and stage delay. A corner's bench took 52 to 75 CPU minutes here.
 
-## N = 19 at ss, before and after the CKL tap was resized
+## Runs at N = 19
 
-`make loop-splits` was built for every modulus, but only N = 19 = 10 + 9 at ss was run on this
-revision's DCO, by hand as `SIGNOFF_CORNER=ss python3 benches/loop.py --modulus 19 --split 10 9
---no-spur` on 2026-12-23, schematic, with the FDCC's DACs of the second design. The first run had the
-CKL tap as it was, the second the tap built for its load (doc/notes/loop-ckl-duty.md). The other 22
-cases of the sweep were not run on this revision.
+Both runs were made by hand on 2026-12-23 as `SIGNOFF_CORNER=ss python3 benches/loop.py --modulus 19
+--split 10 9 --no-spur`, on the schematic with the FDCC's second DACs (before the resistor-referenced
+DACs), one after the other. The first ran on the CKL tap as it was, the second on the tap sized
+for its load (the note on the loop's CKL duty). Their rows below are made by benches/splits_table.py
+from the two logs. The full `make loop-splits` sweep over every N has not been run since the sweep
+grew, so N = 15, 16, 18 and 19 stand unchecked at tt and ff, and 15, 16 and 18 at ss.
 
-| CKL tap | locked | settling run | transistor count errors | first period | transistor TDC errors | sign ok | power (mW) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| as it was | 0 | locked, lock cycle 16, asserted at 30 | 10 of 10 periods (9 + 9 from the fourth) | 18 | 22 22 20 24 24 24 24 24 24 24 | 0 | 4.504 | 47.6 |
-| built for its load | 1 | locked, lock cycle 16, asserted at 30 | 0 (every period 10 + 9) | 19 | 0 0 −3 −4 −2 −1 0 0 0 1 | 1 | 4.565 | 48.3 |
+| Tap | Corner | N = i + k | locked | lock cycle | lock asserted | start error (codes) | FINE from lock code | last error (codes) | settling count errors | transistor count errors | split errors | first period | sign ok | power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| as it was | ss | 19 = 10 + 9 | 0 | 16 | 30 | -14 | -17.3 | 0 | 0 | 10 | 10 | 18 | 0 | 4.504 | 47.6 |
+| sized for its load | ss | 19 = 10 + 9 | 1 | 16 | 30 | -14 | -17.3 | 0 | 0 | 0 | 0 | 19 | 1 | 4.565 | 48.3 |
+
+With the old tap the transistor run counted its first FB period 9 + 9, started 22 codes from the set
+point and ran FINE from 216 to 334, every period from the fourth on counting 9 + 9. With the new tap
+every period counted 10 + 9, the TDC errors were 0 0 -3 -4 -2 -1 0 0 0 1 and FINE went from 217 to
+207 and back to 216. Both settling runs locked alike, because that run's DCO and divider are
+behavioural.
 
 ## Cases that must fail
 
