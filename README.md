@@ -99,8 +99,8 @@ and held, and the error within 2 codes over the last 8 cycles. The transistor ru
 transistors, starts on the set point, applies a 0.15 T_dco phase step at cycle 3 and runs 10 REF
 cycles, counting DCO cycles in every FB period from the RST release and checking that FINE moves the
 right way. `lock_cycle` is the cycle from which the settling run's error stays within 2 codes to the
-end of the run. `make loop-splits` runs N = 14, 17 (both splits) and 20 at every corner outside
-CI, and doc/loop-splits.md records its results.
+end of the run. `make loop-splits` runs every N from 14 to 20 (both splits of 17) at every corner
+outside CI, without the spur run, and doc/loop-splits.md records its results.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
 tracking pair (α 37, β 12) after it. The tracking pair alone cannot pull the settling run's start in
@@ -147,8 +147,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
     make check
 
 `.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic
-bench alone, `make -j4 loop-splits` the loop at every modulus end and split, and `make splits-table`
-the table of doc/loop-splits.md from their logs. `make divider`, `make divider-splits`,
+bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
+the table of doc/loop-splits.md from their logs. `make tap CORNER=ss` measures the DCO's CKL tap
+(duty, its shift per sigma of threshold offset, edges into the loop's CKL load). `make divider`, `make divider-splits`,
 `make divider-offsets` and `make divider-drift` run the divider bench into build/divider. `make wire-load` reruns
 every bench at every corner with the wire loads doubled and writes doc/wire-load-doubling.md
 (benches/wire_load.py); give it `VALUES=` the spec/values.csv of this revision's sign-off run, or it

@@ -1,4 +1,4 @@
-# Closed loop at the modulus ends and both splits of 17
+# Closed loop at every modulus
 
 The loop bench closes the loop at one modulus N = i + k, where the FDCC holds FB low for i DCO cycles
 and high for k. It takes the band, the lock code and K_dco from the DCO bench at N × 250 MHz, the
@@ -10,6 +10,17 @@ The settling run has a behavioural DCO and divider fitted to those benches, the 
 and the RTL loop filter in Icarus, and runs 40 REF cycles from a start off lock. The transistor run
 has every block on transistors, starts on the set point at the lock code and runs 10 REF cycles with
 a phase step of 0.15 T_dco at cycle 3.
+
+`make loop-splits` runs the bench at every corner for every N from 14 to 20, with one split for each
+N and both splits for 17, and leaves out the spur run (`--no-spur`), which the sign-off makes at
+N = 20. An odd N runs with the longer phase on the charge side. At N = 19 and ss the FDCC trim
+centres that split better, with a window of -5.27 to +5.40 % at 10 + 9 against -4.96 to +5.84 % at
+9 + 10 (both splits trimmed by `fdcc.trim` at 4.75 GHz on 2026-12-23, schematic). N = 15 takes 8 + 7
+by the same rule, without such a comparison.
+
+| N | 14 | 15 | 16 | 17 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|
+| i + k | 7 + 7 | 8 + 7 | 8 + 8 | 7 + 10 | 10 + 7 | 9 + 9 | 10 + 9 | 10 + 10 |
 
 ## Start and decision
 
@@ -72,6 +83,26 @@ to 17.5 codes from the lock code, settled within 2 codes from cycle 16 and asser
 and every FB period of both runs held its i and k cycles. The last error is 0 or -1 code. The runs
 are alike across corners and moduli because the loop gain is normalised by the logic's G, which
 carries each corner's K_dco and stage delay. A corner's bench took 52 to 75 CPU minutes here.
+
+## Runs at N = 19
+
+Both runs were made by hand on 2026-12-23 as `SIGNOFF_CORNER=ss python3 benches/loop.py --modulus 19
+--split 10 9 --no-spur`, on the schematic with today's FDCC (its current DACs are being rebuilt
+elsewhere), one after the other. The first ran on the CKL tap as it was, the second on the tap sized
+for its load (the note on the loop's CKL duty). Their rows below are made by benches/splits_table.py
+from the two logs. The full `make loop-splits` sweep over every N has not been run since the sweep
+grew, so N = 15, 16, 18 and 19 stand unchecked at tt and ff, and 15, 16 and 18 at ss.
+
+| Tap | Corner | N = i + k | locked | lock cycle | lock asserted | start error (codes) | FINE from lock code | last error (codes) | settling count errors | transistor count errors | split errors | first period | sign ok | power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| as it was | ss | 19 = 10 + 9 | 0 | 16 | 30 | -14 | -17.3 | 0 | 0 | 10 | 10 | 18 | 0 | 4.504 | 47.6 |
+| sized for its load | ss | 19 = 10 + 9 | 1 | 16 | 30 | -14 | -17.3 | 0 | 0 | 0 | 0 | 19 | 1 | 4.565 | 48.3 |
+
+With the old tap the transistor run counted its first FB period 9 + 9, started 22 codes from the set
+point and ran FINE from 216 to 334, every period from the fourth on counting 9 + 9. With the new tap
+every period counted 10 + 9, the TDC errors were 0 0 -3 -4 -2 -1 0 0 0 1 and FINE went from 217 to
+207 and back to 216. Both settling runs locked alike, because that run's DCO and divider are
+behavioural.
 
 ## Cases that must fail
 
