@@ -65,3 +65,15 @@ from the RST release, the first TDC error was 0 and the step at cycle 3 was corr
 sign. The loop bench still trims the FDCC on the kit-inverter clock, which at ss is 0.5 % of duty
 from the new CKL, so the loop keeps about 4.4 % of the trim's 5.40 %. A trim clocked through the tap,
 as the logic's calibration is in the chip, has not been built into the loop bench.
+
+The DCO bench at tt with the new tap (`signoff sim signoff/arkclockdiv.toml dco --corner tt`,
+2026-12-23, schematic) moved no row. It was not run at ss or ff.
+
+| Row at tt | Before (README) | New tap |
+|---|---|---|
+| dco_low (GHz) | 2.536 | 2.537 |
+| dco_high (GHz) | 7.564 | 7.567 |
+| dco_overlap (%) | 68.27 | 68.28 |
+| dco_fine_step (MHz) | 1.675 | 1.665 |
+| dco_fine_reversals | 0 | 0 |
+| dco_fine_range (%) | 13.78 | 13.77 |
