@@ -247,10 +247,11 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, ire
         max_step = max_step or BIAS_STEP
     else:
         max_step = min(max_step or MAX_STEP, period / 50)
-    ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
     if release is None:
         # held low by the source alone, because the RC node stalls a step over 10 ps
         ring_lines = "Vring ring 0 0"
+    else:
+        ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
     reset = f"{{vdd}} {release:.6g} {{vdd}} {release + edge:.6g} 0" if release is not None else "{vdd}"
     method = "trap" if release is not None else "gear"
     supply = f"0 0 {edge:.6g} {{vdd}}"

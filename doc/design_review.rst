@@ -37,10 +37,9 @@ loop on transistors gave R11 to R17, in the second table.
        apart over at least 6 : 1.
      - Unit test of the code map over every window, corner, trip level at 3 sigma and IREF at 0.97
        and 1.03 (tests/test_fdcc_dac.py, ``pytest -k dac_code_map``). The divider bench
-       (``make divider``, outside CI) trims and counts 7 + 10 and 10 + 7 with both seeds at every
-       corner; seed 11 miscounts, and its rows stand pending. The DAC bench
-       (``fdcc_dac``) prints the fine steps, coarse gaps and reach of both DACs with the seeds; the
-       seeds miss its rows, which stand pending with their figures.
+       (``divider`` in the sign-off) trims and counts the four extreme splits with both seeds at
+       every corner. The DAC bench (``fdcc_dac``) prints the fine steps, coarse gaps, reach and range
+       of both DACs with the seeds.
    * - R3
      - With two devices setting each trip level, sigma is about 28 mV, 19 % of a 0.15 V hysteresis.
        A second trigger 60 mV outside the first is only 2.1 sigma, and at 0.70 V both windows don't
@@ -50,8 +49,8 @@ loop on transistors gave R11 to R17, in the second table.
        over-charge always precedes the output change. Threshold devices are four repeated instances
        (about 14 mV sigma). The DAC range covers the trip levels at 3 sigma.
      - FDCC bench (hysteresis and trip levels at each corner). ``make divider-offsets`` trims and
-       counts 7 + 10 and 10 + 7 at ss and ff with both trip levels moved 3 sigma up and then down; it
-       has not finished a run yet and stands pending.
+       counts 7 + 10 and 10 + 7 at ss and ff with both trip levels moved 3 sigma up and then down
+       (doc/divider.md).
    * - R4
      - At ff, 32 stages span 176 ps against a 286 ps period at N = 14, so no snapshot holds a whole
        high run and a whole low run, and after the FLL the sampling phase walks only 0.36 period in
@@ -188,8 +187,9 @@ again by hand calculation, and each finding was checked against the files.
        legs for the top coarse bits and the fine bits, and repeated mirror instances
        (doc/notes/fdcc-dac-matching.md). The seeds still give fine steps of 0.35 to 5.1 % and coarse
        gaps up to 17.6 %, because at 0.665 V the unit sinks can't run further above threshold.
-     - DAC bench (``fdcc_dac``) at every corner with both seeds, and the divider bench (``make
-       divider``) at every corner with both seeds.
+     - DAC bench (``fdcc_dac``) at every corner with both seeds, and the divider bench (``divider``)
+       at every corner with both seeds. The third design (R30, R32 to R38) takes every code-dependent
+       ratio from resistors.
    * - R13
      - The FDCC trim was one probe and a straight-line step, the margin was extrapolated from one
        staircase, and the window drifts about 3 % for 12 mV of supply after trim.
@@ -350,7 +350,9 @@ gave R28 to R31.
      - high
      - CKL tap sized for its real load with a first stage of repeated instances; the divider bench
        clocks the FDCC through the seeded tap at its real load.
-     - Divider bench (CK through ``dco_tap``); ``make loop-splits`` at every modulus and corner.
+     - Tap bench (``make tap``): duty shift 0.28 % a sigma against 1.19 % at ss. The divider bench
+       clocks the FDCC through the seeded tap. The loop at N = 19, ss failed on the old tap and
+       locked on the new one (doc/loop-splits.md); the rest of ``make loop-splits`` was not run.
 
 Review of the resistor-referenced DACs
 ======================================
@@ -375,14 +377,16 @@ the cases in small ngspice decks of single devices and sketched loops, with the 
        sat 41 mV off the tap at coarse 34, and the fine sweep shrank from 1.37 to 1.13 (reach 0.87).
      - high
      - A two-stage, Miller-compensated OTA (PMOS-input stage into an NMOS common-source stage).
-     - DAC_FIX_R32
+     - Built: a two-stage amplifier (16 + 16 input pair, second stage at the load's density, 10 fF
+       with 15 kΩ). DAC bench at every corner and the ss, −40 °C crossing (doc/notes/fdcc-dac-matching.md).
    * - R33
      - The offset budget fails on the plan's own numbers: steps stay under 1.5 % only for an offset
        above −22.5 mV and reach stays above 1 only below +26 mV, while 8 repeated input and load
        devices give about 12 mV a sigma (1.79 % and 0.98 at 3 sigma).
      - high
      - About 5 mV a sigma: many more repeated instances on the pair and the load, a long load.
-     - DAC_FIX_R33
+     - Partly: 16 + 16 pair and load instances give about 9 mV a sigma, not 5 mV. Both seeds meet
+       every DAC row at tt, ss and ff (DAC bench); more seeds are a make target.
    * - R34
      - Off switches leak. With Ron / R of 1 % the coarse switches take about 1000 fins a DAC, and at
        coarse 34 the 884 off fins leak 1.3 µA at ss, 125 °C (+8 % of the bottom current) and 2.9 µA
@@ -390,7 +394,8 @@ the cases in small ngspice decks of single devices and sketched loops, with the 
      - high
      - Ron / R is a common gain, so small switches: one 42 nm fin on bit 0 and repeated 8-fin
        instances above it (0.15 to 0.35 µA of leakage).
-     - DAC_FIX_R34
+     - Built: 42 nm switches, one fin a weight unit (255 fins a DAC), above the resistors. The fast,
+       hot crossing with slow passives is not run.
    * - R35
      - The output mirrors are no common gain, because at the bottom code they sit in weak inversion.
        With +30 mV on the charge output at ss, −40 °C the mirror ratio is 2.18 at coarse 34, 2.00 at
@@ -398,23 +403,27 @@ the cases in small ngspice decks of single devices and sketched loops, with the 
      - high
      - Mirror only constant currents: the sink's own drain current goes to C1 through the packet
        switch, and a VDD-referenced copy serves the charge side.
-     - DAC_FIX_R35
+     - Partly: the output mirrors were widened to 16 + 16 instances in weak inversion, so an offset
+       scales the transfer; the gain still moves up to 8 % end to end at the ss, −40 °C crossing.
+       Steering the sink current into C1 is not built.
    * - R36
      - The headroom case is ss transistors with low resistors (rscale 0.85), where the top code is
        about 207 µA and the sink's drain-source voltage falls to 0.06 V.
      - medium
      - That crossing named as the headroom case; a sink in triode is acceptable inside the OTA's loop.
-     - DAC_FIX_R36
+     - DAC bench at ss devices, −40 °C, 0.665 V with both seeds (``cross_*`` figures).
    * - R37
      - Settling is unspecified. A loop with a 3.5 µA tail crosses unity near 150 MHz at ss, so 3 to 4 %
        of a coarse step remains 4 ns later, when the trim's counted phase can begin.
      - medium
      - Loop bandwidth of 300 MHz or more at ss at every code, 2-fin mux gates, and a bench check of the
        current 4 ns after the trim's largest steps.
-     - DAC_FIX_R37
+     - Partly: the FDCC bench at tt shows the DAC within about 1 % at the RST release. The check of the
+       current 4 ns after the trim's largest steps, and settling at ss, are not built.
    * - R38
      - The plan's device count of 130 a DAC leaves out its own parts; with R33 mended it is 230 to 260,
        close to today's 270, so no CPU saving in the loop can be planned on.
      - low
      - The count is stated from the netlist.
-     - DAC_FIX_R38
+     - The FDCC holds 761 FinFET instances (449 in the DACs) and 63 resistors, against 788
+       instances before; one FDCC bench run at tt costs 666 CPU seconds against 358.

@@ -354,3 +354,11 @@ def test_drift_report_counts_a_point_without_a_check_as_lost():
 def test_drift_report_refuses_a_garbled_window():
     with pytest.raises(divider.BenchError):
         divider.drift_report([drift_row("nominal", 0.69, 25, 4.0, -4.0)], 0.70, 25)
+
+
+def test_bias_deck_needs_no_ring_waveform():
+    loads = ({"pmos": 2, "nmos": 2}, {"pmos": 1, "nmos": 2})
+    text = divider.deck("h.spice", "c.spice", "k.spice", 4.25e9, 3000, 3000, 30e-9, None, None, loads)
+    assert "Vring ring 0 0" in text and "sin(" not in text
+    with pytest.raises(TypeError):
+        divider.deck("h.spice", "c.spice", "k.spice", 4.25e9, 3000, 3000, 30e-9, 2e-9, None, loads)
