@@ -25,15 +25,16 @@ until lock. The design is pre-layout, on the ASAP7 low-threshold FinFET models a
 
 Every transistor figure below comes from the schematic (pre-layout, cw = 0.15 fF on every local net),
 and every logic figure from the model (the plant fitted to the block benches) around the RTL. The
-last column names the bench, and the runs were all made on 2026-12-22 with this revision's circuits:
-`signoff sim signoff/arkclockdiv.toml BENCH --corner C` for the FDCC bench and the DCO bench at tt,
-hand runs of `SIGNOFF_CORNER=C python3 benches/BENCH.py` for the DCO bench at ss and ff, the TDC
-bench, the DAC bench, the divider bench and the loop bench, and `make logic` for the logic bench. The
-output buffer's and the prescaler's figures are from revision f43bee6 (their circuits are unchanged,
-but the prescaler bench drives them from the DCO, whose fine DAC has changed since). A cell marked —
-was not run by hand on this revision; the sign-off run prints every row at every corner, and
-signoff/pending lists each row it misses with its figure. Mismatch figures are the worst over nominal
-devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET instance of the block.
+last column names the bench. The DAC bench's figures are hand runs of `SIGNOFF_CORNER=C python3
+benches/dac_currents.py` on 2026-12-23 with this revision's circuits, the DCO bench's at tt and the
+FDCC bench's power at tt are `signoff sim signoff/arkclockdiv.toml BENCH --corner tt` runs of the same
+day, and the logic bench's are `make logic` on this revision. The other DCO, FDCC, TDC and loop figures
+are from 2026-12-22, before the FDCC's resistor-referenced DACs and the resized CKL tap; the output
+buffer's and the prescaler's are from revision f43bee6. The divider bench's rows are judged only in the
+sign-off run. A cell marked — was not run by hand on this revision; the sign-off run prints every row
+at every corner, and signoff/pending lists each row it misses with its figure. Mismatch figures are the
+worst over nominal devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET
+instance of the block.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -48,14 +49,15 @@ devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET i
 | `fdcc_count_saturates`: phase count after a phase over 15 cycles | 15 | 15 | 15 | 15 | FDCC bench |
 | Trimmed codes from the window's edges, low and high, nominal devices (% of current) | — | −5.25, +5.55 | −4.32, +5.86 | −5.51, +5.12 | FDCC bench |
 | Schmitt hysteresis (mV) | plan ≥ 150 | 178 | 220.5 | 156.1 | FDCC bench |
-| `fdcc_dac_fine_step_min`, `_max`: single fine steps, with mismatch (%) | 0.5 to 1.5 | 0.46, 3.89 | 0.54, 2.87 | 0.35, 5.09 | DAC bench |
-| Single fine steps, nominal devices (%) | 0.5 to 1.5 | 0.79, 1.22 | 0.69, 1.21 | 0.82, 1.21 | DAC bench |
+| FDCC power at 5 GHz, step counter off (µW) | plan 300 | 194.6 | — | — | FDCC bench |
+| `fdcc_dac_fine_step_min`, `_max`: single fine steps, with mismatch (%) | 0.5 to 1.5 | 0.776, 1.482 | 0.729, 1.506 | 0.749, 1.465 | DAC bench |
+| Single fine steps, nominal devices (%) | 0.5 to 1.5 | 0.82, 1.17 | 0.79, 1.14 | 0.82, 1.18 | DAC bench |
 | `fdcc_dac_fine_reversals`: fine steps that lower the current, with mismatch | 0 | 0 | 0 | 0 | DAC bench |
-| `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 14.4 (5.6) | 11.1 (5.3) | 17.6 (5.6) | DAC bench |
-| `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 0.97 (1.03) | 0.99 (1.03) | 0.94 (1.03) | DAC bench |
-| `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.0 (8.0) | 5.8 (6.7) | 7.1 (8.3) | DAC bench |
-| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits (% of current) | ≥ 3 | 4.57 (nominal) | — | — | divider bench, hand run at tt, nominal devices, on the bench before its second reading moved to the second period |
-| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03 | 0 | 0 (nominal; seed 11 at 7 + 7, 7 + 10) | — | — | the same run |
+| `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 5.32 (4.94) | 5.08 (4.82) | 5.43 (4.95) | DAC bench |
+| `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 1.022 (1.037) | 0.993 (1.026) | 1.020 (1.038) | DAC bench |
+| `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
+| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | — | — | — | divider bench, sign-off run |
+| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | — | — | — | divider bench, sign-off run |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
@@ -79,11 +81,11 @@ devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET i
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
 
 The FDCC bench's figures at ss and ff, and the loop bench's at tt and ss, are from the sign-off run of
-revision c52acb6 (2026-12-22), whose circuits and loop and FDCC benches are this revision's; that run
-was stopped before its loop bench at ff finished. The ff loop figures above are from the hand run at ff
-that released the FDCC's reset 1 ns after power-up, before the rebuilt DACs had settled; it counted a
-first FB period of 19 (doc/notes/loop-fdcc-start.md), so only its settling run's figures stand. The
-bench now waits 10 ns, which the tt and ss runs of c52acb6 show with every period counted right.
+revision c52acb6 (2026-12-22), with the FDCC's second DACs and the CKL tap as it was; that run was
+stopped before its loop bench at ff finished. The ff loop figures above are from a hand run at ff that
+released the FDCC's reset 1 ns after power-up, before those DACs had settled (doc/notes/loop-fdcc-start.md),
+so only its settling run's figures stand. The FDCC's resistor-referenced DACs settle within about 1 %
+by the 10 ns reset release (doc/notes/fdcc-dac-matching.md).
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
 column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
@@ -108,12 +110,15 @@ within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, ru
 2026-12-22, gave `locked` 0 with lock never asserted and a last error of −13 codes
 (doc/notes/loop-acquisition.md).
 
-The divider bench (doc/divider.md) trims each of the four extreme splits at its own frequency with
-the logic's own search on windows measured from the C1 staircase, then counts every FB period with
-IREF at 0.97, 1.00 and 1.03, for nominal devices and both seeds. It runs outside CI, as `make divider`,
-because at about 100 CPU minutes a corner it would take the sign-off run past CI's time; its rows stand
-pending. `make divider-splits` runs all sixteen splits, `make divider-offsets` the trigger's trip
-levels moved by 3 sigma, and `make divider-drift` the supply and temperature drift after trim.
+The divider bench (doc/divider.md) is in the sign-off at every corner. For nominal devices and two
+seeds it seeds the FDCC and the DCO's CKL tap once (the same offsets in the DAC bench), clocks the FDCC
+through that tap at its real load, reads the sample's own DAC table, aims one probe staircase at each
+of the four extreme splits, runs the logic's own search on the sample's table and the probe's windows,
+and checks the codes found in one transient a split with IREF at 1.00, 0.97 and 1.03. `make
+divider-splits` runs all sixteen splits, `make divider-seeds` four more seeds, `make divider-offsets`
+the trigger's trip levels moved by 3 sigma, `make divider-drift` the supply and temperature drift after
+trim with both seeds, `make divider-outside` a code one step past its window (which must miscount) and
+`make divider-ck-offset` the trimmed codes with CK moved by ALIGN's slew.
 
 The loop bench's third run measures the reference spur (doc/notes/loop-spur.md): every block on
 transistors, in lock with no phase step, with REF set so that the loop's FINE dithers across the

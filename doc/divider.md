@@ -95,55 +95,62 @@ the level the same way.
 
 ## Recorded runs
 
-All figures below are from the schematic (pre-layout netlists, wire loads of `cw`), 2026-12-23.
+Every figure below is from the schematic (pre-layout netlists, wire loads of `cw`), with the
+resistor-referenced DACs and the CKL tap built for its load, run by hand on 2026-12-23 as
+`SIGNOFF_CORNER=C SIGNOFF_DIR=DIR python3 benches/divider.py ARGUMENTS`, several side by side on the
+8 cores. The margins are the code's distances from its window's low and high edges, in % of current,
+read from the check's staircase.
 
-### tt, sign-off run
+EXTREMES_PLACEHOLDER
 
-`signoff sim signoff/arkclockdiv.toml divider --corner tt`: margin_pct = 3.96 (seed 29, 10 + 7, charge),
-count_errors = 0, trim_failures = 0, so both rows are met at tt. No search ended in the logic's FAIL.
-The margins are the distances of the check's code from its window's low and high edges, in % of
-current, read in the second period at IREF 1.00. Every check counted (i, k) in all six periods.
+### A code one step outside its window
 
-| Sample | Split | Run | ICHG (coarse/fine) | IDIS (coarse/fine) | Charge low, high (%) | Discharge low, high (%) | Margin (%) | Miscounts |
-|---|---|---|---|---|---|---|---|---|
-| nominal | 7 + 7 | check | 3336 (104/8) | 3341 (104/13) | -9.86, +5.56 | -9.06, +9.54 | 5.56 | 0 |
-| nominal | 7 + 10 | check | 4137 (129/9) | 2695 (84/7) | -8.50, +7.47 | -6.28, +5.56 | 5.56 | 0 |
-| nominal | 10 + 7 | check | 2696 (84/8) | 4362 (136/10) | -6.21, +4.32 | -9.21, +9.38 | 4.32 | 0 |
-| nominal | 10 + 10 | check | 3336 (104/8) | 3177 (99/9) | -6.01, +4.60 | -6.01, +5.95 | 4.60 | 0 |
-| seed11 | 7 + 7 | check | 3529 (110/9) | 2570 (80/10) | -9.90, +5.52 | -9.13, +9.46 | 5.52 | 0 |
-| seed11 | 7 + 10 | check | 4361 (136/9) | 1990 (62/6) | -8.75, +7.14 | -5.79, +6.16 | 5.79 | 0 |
-| seed11 | 10 + 7 | check | 2857 (89/9) | 3338 (104/10) | -6.36, +4.17 | -8.69, +10.03 | 4.17 | 0 |
-| seed11 | 10 + 10 | check | 3529 (110/9) | 2438 (76/6) | -6.18, +4.43 | -5.88, +6.07 | 4.43 | 0 |
-| seed29 | 7 + 7 | check | 2312 (72/8) | 2705 (84/17) | -10.35, +4.86 | -9.51, +9.04 | 4.86 | 0 |
-| seed29 | 7 + 10 | check | 3019 (94/11) | 2090 (65/10) | -9.56, +5.93 | -5.93, +6.04 | 5.93 | 0 |
-| seed29 | 10 + 7 | check | 1895 (59/7) | 3723 (116/11) | -6.48, +3.96 | -8.85, +10.01 | 3.96 | 0 |
-| seed29 | 10 + 10 | check | 2311 (72/7) | 2695 (84/7) | -6.06, +4.52 | -5.68, +6.32 | 4.52 | 0 |
+`--outside --split 10 10 --samples nominal` at tt (`make divider-outside`): the search found ICHG 3721
+(116/9, fine edges 4 and 14) and IDIS 3401. The check at ICHG 3726, one fine step past the high edge,
+counted its first period 9 + 10, a miscount, so `count_errors` = 1 fails the row as it must. The
+staircase of its second period still put the code 2.14 % inside, because the first period after RST
+starts from the reset level of C1. The run took 421 CPU seconds.
 
-The run took 1924 CPU seconds (32 CPU minutes). A probe takes 31 to 40 s, a check 89 to 101 s, the
-two or three DAC-alone runs of a sample 57 to 65 s in all, and the trips and the bias 14 to 16 s a
-sample. The three ring node runs of the DCO took 3 to 5 s each. Seed 11 at 7 + 7 stalled at the 4 ps
-cap in both its probe and its check, and the runs at 2 ps took 60 s and 156 s. This is above the
-25 CPU minutes a corner that the bench was aimed at. The checks are the bulk (12 of about 96 s), and a
-check cannot be much shorter than its six FB periods.
+### CK moved by ALIGN's slew
 
-The first sign-off run at tt on the same day, before the probes were aimed through each sample's coarse
-levels, gave margin_pct = 2.06 and count_errors = 4, all from seed 29's charge at i = 10 (see the note
-on that run in doc/notes). The ring node's 20 to 80 % edges take 14.9 to 15.1 % of the period at tt
-(42.5 ps at 3.5 GHz, 30.2 ps at 5 GHz).
+`--ck-offset --split 10 10` at ss (`make divider-ck-offset`), CK 3.78 % either side of 5 GHz with the
+codes trimmed at 5 GHz, IREF at 1.00. Every sample miscounts both ways.
 
-### Runs not made yet
+| Sample | ICHG | IDIS | CK −3.78 %: phases, least margin | CK +3.78 %: phases, least margin |
+|---|---|---|---|---|
+| nominal | 5576 (174/8) | 4647 (145/7) | 9 + 10 then 10 + 10, 1.52 % | 10 + 11 twice, 0.25 % |
+| seed 11 | 5098 (159/10) | 6119 (191/7) | 9 + 10 then 10 + 10, 1.19 % | 10 + 11 twice, 1.67 % |
+| seed 29 | 4875 (152/11) | 4072 (127/8) | 9 + 10 then 10 + 10, 1.72 % | 10 + 11 twice, −0.32 % |
 
-The ss run by hand (`SIGNOFF_CORNER=ss python3 benches/divider.py`) was started on 2026-12-23 and is
-recorded below only if it finished. The case that must fail (`make divider-outside`), the CK offset
-case at ss (`make divider-ck-offset`), ff, every split, the further seeds, the trip offsets and the
-drift option of this bench have not been run, so they have no recorded result.
+So a slew of 16 TDC stages a REF cycle takes FB off its count, as R25 of the design review predicted.
+The slew is the logic's, and the smaller slew or the margin check against it is a logic repair that is
+not built; it stands on the pending list. The run took 816 CPU seconds.
 
-An earlier form of the bench (trim through the nominal code map, CK from a bench source through kit
-inverters) recorded the drift after trim at tt, 10 + 10, nominal devices, on 2026-12-22: every period
-counted 10 + 10 from −50 to +50 mV of supply and from −40 to 125 °C, with the charge code 1.08 % from
-its low edge at 85 °C. That run is not repeated on this bench.
+### Trip levels at 3 sigma
 
-The ss run by hand stopped as a bench fault: the bias run of nominal devices stalled at 116 ps, just
-after its supplies finished rising, with "timestep too small, trouble with node xtap.mid" (the CKL
-tap's inner node, held by a static ring node). So nothing is recorded at ss, and the bias run must be
-made to step at ss before the bench can run there (doc/notes on the divider's bias run).
+`--split 7 10 --split 10 7 --samples both_up both_down` at ss (`make divider-offsets`, ss part), both
+trips moved together by 3 sigma of a level.
+
+| Case | Trips (mV) | Split | ICHG | IDIS | Charge low, high (%) | Discharge low, high (%) | Miscounts |
+|---|---|---|---|---|---|---|---|
+| both up | 434.8, 214.3 | 7 + 10 | 6413 (200/13) | 4071 (127/7) | −8.09, +8.56 | −6.61, +5.66 | 0 |
+| both up | 434.8, 214.3 | 10 + 7 | 4454 (139/6) | 6410 (200/10) | −6.17, +4.76 | −9.73, +9.64 | 0 |
+| both down | 477.2, 256.7 | 7 + 10 | 7401 (231/9) | 3561 (111/9) | −8.29, +8.09 | −5.81, +6.77 | 0 |
+| both down | 477.2, 256.7 | 10 + 7 | 4649 (145/9) | 5581 (174/13) | −4.97, +6.04 | −9.58, +10.12 | 0 |
+
+The least margin is 4.76 % and every period counted right, in 1049 CPU seconds. The ff part was
+started and stopped before it finished, to leave the machine to the sign-off run, so the trip offsets
+at ff have no result.
+
+### Not run on this design
+
+`make divider-drift` was started at tt with nominal devices and both seeds and stopped before its
+checks finished, for the same reason, so the range over which the trimmed codes keep 3 % from both
+edges is not measured on this design. `make divider-splits` and `make divider-seeds` have not been run.
+An earlier form of the bench (trim through the nominal code map, CK from a bench source, the DACs of the
+second design) recorded on 2026-12-22 that every period counted 10 + 10 from −50 to +50 mV and −40 to
+125 °C after a trim at tt, with the charge code only 1.08 % from its low edge at 85 °C. That bench read
+its margins from the first period after RST, whose staircase starts from the reset level of C1 and
+sits some percent from the steady state, which is the likely cause of an 85 °C point worse than the
+125 °C one. The present bench reads the second period, and its drift run has not been completed, so the
+outlier is not yet explained by a measurement.

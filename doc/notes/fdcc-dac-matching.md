@@ -205,3 +205,22 @@ not simulated.
   is read only in the FDCC bench at tt. The crossing with fast devices at 125 C (leakage) is not run.
 - The FDCC bench ran at tt only. The windows and gains of the code-map unit test still come from the
   second attempt's runs, and the test passes with them.
+
+## Figures with the seeds shared with the divider bench
+
+The DAC bench now seeds the whole FDCC the way the divider bench does (an offset drawn from the seed and
+each device's name) before it cuts out the DAC section, so its seeds are not the draws of the table
+above. Run by hand as `FDCC_DAC_WORKERS=1 SIGNOFF_CORNER=C python3 benches/dac_currents.py` on
+2026-12-23, schematic, worst of both DACs over nominal devices and seeds 11 and 29:
+
+| Corner | Fine step min, max (%) | Reversals | Largest coarse gap (%) | Reach | Range | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.776, 1.482 | 0 | 5.32 | 1.022 | 7.48 | 898 |
+| ss | 0.729, 1.506 | 0 | 5.08 | 0.993 | 7.61 | 720 |
+| ff | 0.749, 1.465 | 0 | 5.43 | 1.020 | 6.94 | 978 |
+
+At ss seed 11's discharge DAC steps 1.506 % once and seed 29's charge DAC reaches 0.993, so those two
+rows miss there by under 1 % of their limits, and every other row is met at every corner. Both misses
+are the amplifier offset of about 9 mV a sigma, which moves the fine step as 1/(84 + fine + u) with u =
+100 V_os / 0.13 V. The review's 5 mV (32 or more instances a side) would meet both, at the cost of more
+devices in every FDCC deck.
