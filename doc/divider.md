@@ -101,7 +101,17 @@ resistor-referenced DACs and the CKL tap built for its load, run by hand on 2026
 8 cores. The margins are the code's distances from its window's low and high edges, in % of current,
 read from the check's staircase.
 
-EXTREMES_PLACEHOLDER
+### The four extreme splits
+
+On this design the extreme splits are judged by the sign-off run itself. Hand runs at tt, ss and ff were
+started on 2026-12-23 and stopped before their checks, to leave the machine to the sign-off run, so
+none is recorded here. On the FDCC's second DACs and the CKL tap as it was, the bench's sign-off run at
+tt (`signoff sim signoff/arkclockdiv.toml divider --corner tt`, 2026-12-23) gave margin_pct = 3.96
+(seed 29, 10 + 7, charge) and count_errors = 0 over the twelve checks, in 1924 CPU seconds (32 CPU
+minutes): a probe took 31 to 40 s, a check 89 to 101 s. With the resistor-referenced DACs a probe takes
+about 50 s, a check about 120 s and a sample's DAC-alone runs about 160 s, so the bench costs about 45
+CPU minutes a corner, above the 25 it was aimed at. The checks are the bulk, and a check cannot be much
+shorter than its six FB periods.
 
 ### A code one step outside its window
 
