@@ -29,9 +29,12 @@ reset-test:
 
 test: rtl lint unit rtl-test reset-test
 
-# whole sign-off; its last line is the verdict
+# whole sign-off; its last line is the verdict. The tool starts its bench runs in the order of the locked
+# rows, one a slot, so with a slot a core the loop at ff (the longest run) waits behind the DCO and divider
+# benches; four slots more than cores start every long run at once.
+SIGNOFF_SLOTS ?= $(shell echo $$(( $$(nproc) + 4 )))
 signoff: rtl
-	signoff run signoff/arkclockdiv.toml
+	signoff run -j $(SIGNOFF_SLOTS) signoff/arkclockdiv.toml
 
 check: test signoff
 

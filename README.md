@@ -163,7 +163,7 @@ makes the 1x runs too.
 ## Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's machines. `make signoff`
-runs `signoff run signoff/arkclockdiv.toml`, whose last line is the verdict. Only SIGNOFF PASS is
+runs `signoff run -j SLOTS signoff/arkclockdiv.toml` with four more slots than cores, whose last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which
 also lists every row, block and fault of the specification that is not built yet, each with its
 reason.
