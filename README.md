@@ -56,8 +56,8 @@ instance of the block.
 | `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 5.32 (4.94) | 5.08 (4.82) | 5.43 (4.95) | DAC bench |
 | `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 1.022 (1.037) | 0.993 (1.026) | 1.020 (1.038) | DAC bench |
 | `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
-| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | — | — | — | divider bench, sign-off run |
-| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | — | — | — | divider bench, sign-off run |
+| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.56 | 4.41 | 2.94 | divider bench, sign-off run of 7931a8f |
+| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | 0 | 0 | 0 | divider bench, sign-off run of 7931a8f |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
