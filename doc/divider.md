@@ -113,6 +113,11 @@ about 50 s, a check about 120 s and a sample's DAC-alone runs about 160 s, so th
 CPU minutes a corner, above the 25 it was aimed at. The checks are the bulk, and a check cannot be much
 shorter than its six FB periods.
 
+The sign-off run of 7931a8f (`.ci/run`, 2026-12-23) gave margin_pct 4.56 % and count_errors 0 at tt
+(4702 CPU s), 4.41 % and 0 at ss (3460 CPU s), and 2.94 % and 0 at ff (7298 CPU s, seed 29, 10 + 7,
+charge, every ff run made again at the 2 ps step). So `divider_count` is met at every corner and
+`divider_margin` misses at ff; that row stands on the pending list with its figure.
+
 ### A code one step outside its window
 
 `--outside --split 10 10 --samples nominal` at tt (`make divider-outside`): the search found ICHG 3721
