@@ -240,7 +240,13 @@ def main():
         jobs = {name: pool.submit(currents, header, netlist, folder / name, codes, (trip_high, trip_low), seed)
                 for name, seed in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
-        crossed, crossed_cpu = crossing(netlist, folder, (trip_high, trip_low), pool)
+        # The crossing holds its own devices, temperature and supply whatever the bench's corner, so the
+        # run at that corner's devices alone reads it rather than each corner the same.
+        if corner == CROSSING[0]:
+            crossed, crossed_cpu = crossing(netlist, folder, (trip_high, trip_low), pool)
+        else:
+            crossed, crossed_cpu = {}, 0.0
+            print(f"# crossing ({CROSSING[0]} devices at {CROSSING[1]} C): read by this bench's {CROSSING[0]} run")
 
     printed = {}
     per_run = []

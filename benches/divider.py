@@ -43,9 +43,10 @@ JOBS = 3
 # starts with the IREF node preset there, which leaves the rest of the DAC a nanosecond or so.
 BIAS_SETTLE = 3 * fdcc.BIAS_SETTLE
 BIAS_STEP = 50e-12
-# the CKL tap's inner node can stall the bias run at its long step just after the ramp (ss); then 5 ps
+# should the bias run still stall at its long step, it is run again at 5 ps
 BIAS_RETRY_STEP = 5e-12
 BIAS_RAMP_POINTS = 50
+BIAS_HOLD_POINTS = 80
 SETTLE = 2e-9
 RESET_CYCLES = 5
 # A 4 ps cap reads the windows within 0.2 % of a 2 ps cap (tt, 10 + 10) for 60 % of the CPU, and a 6 ps
@@ -257,8 +258,10 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, ire
     supply = f"0 0 {edge:.6g} {{vdd}}"
     if release is None:
         # ramp breakpoints every 2 ps hold the step short while the supplies rise, where a 10 ps step
-        # already loses convergence
+        # already loses convergence, and points every 5 ps up to 0.5 ns keep it short while the CKL tap's
+        # inner node settles, where the step growing to 50 ps at once stalls the run at tt and ff
         supply = " ".join(f"{2 * n}p {{{n / BIAS_RAMP_POINTS:.3f}*vdd}}" for n in range(BIAS_RAMP_POINTS + 1))
+        supply += " " + " ".join(f"{2 * BIAS_RAMP_POINTS + 5 * n}p {{vdd}}" for n in range(1, BIAS_HOLD_POINTS + 1))
     pins = " ".join("hi" if value >> bit & 1 else "lo" for value in (ichg, idis) for bit in range(12, -1, -1))
     iref = "{10u/rscale}"
     if iref_points:
@@ -325,21 +328,35 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     kit = ngrun.kit_cells(KIT, folder)
     arguments = (setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release, setup["rings"].get(f_ck),
                  setup["loads"], iref_points, bias)
-    try:
-        return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
-    except ngrun.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-    # A seeded deck can stall on a fast FB edge at the 4 ps cap, so it is run again at the FDCC bench's 2 ps.
     retry_step = RETRY_STEP if release is not None else BIAS_RETRY_STEP
-    retry = limited(ngrun.run, deck(*arguments, max_step=retry_step), folder / "retry", stop, VECTORS)
+    # A deck can stall on a fast CK edge at the 4 ps cap (every run at ff so far), so it is run again at
+    # the FDCC bench's 2 ps; once one run of a sample has stalled, its later clocked runs start at 2 ps.
+    lost = 0.0
+    if release is None or not setup.get("short_step"):
+        try:
+            return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
+        except ngrun.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower():
+                raise
+            lost = getattr(failure, "cpu_s", 0.0)
+        if release is not None:
+            setup["short_step"] = True
+        folder = folder / "retry"
+    retry = limited(ngrun.run, deck(*arguments, max_step=retry_step), folder, stop, VECTORS)
     retry.retried = retry_step
+    retry.first_try = folder.name != "retry"
+    # the stalled run's CPU is counted with the run that replaced it
+    retry.cpu_s += lost
     return retry
 
 
 def retried(result):
     step = getattr(result, "retried", None)
-    return f", run again at a {step * 1e12:g} ps step" if step else ""
+    if not step:
+        return ""
+    if getattr(result, "first_try", False):
+        return f", at a {step * 1e12:g} ps step since an earlier run of the sample stalled at {MAX_STEP * 1e12:g} ps"
+    return f", run again at a {step * 1e12:g} ps step"
 
 
 def settled_bias(result):
@@ -373,17 +390,18 @@ def aimed_code(levels, nominal, unit):
     return code(coarse, min(FINE_TOP, max(0, fine)))
 
 
-def probe_run(setup, folder, f_ck, i, k, levels):
+def probe_run(setup, folder, f_ck, i, k, levels, codes=None):
     """The probe codes aimed at the centres of the i and k windows, for two whole periods, and their staircase.
 
     The nominal aim is carried to the sample's own DAC through its coarse levels, because parts of a
     packet do not scale with current and a window read far from its probe comes out a few percent off.
-    A run that holds too few periods is made again twice as long."""
+    Given codes, the probe runs there instead. A run that holds too few periods is made again with
+    4 (i + k) + 8 cycles."""
     unit = coarse_unit()
-    probe = tuple(aimed_code(levels[dac], nominal, unit)
-                  for dac, nominal in zip(("chg", "dis"), fdcc.probe_codes(f_ck, i, k)))
+    probe = codes or tuple(aimed_code(levels[dac], nominal, unit)
+                           for dac, nominal in zip(("chg", "dis"), fdcc.probe_codes(f_ck, i, k)))
     runs = []
-    for cycles in (2 * (i + k) + 3, 4 * (i + k) + 8):
+    for cycles in (int(2.6 * (i + k)) + 4, 4 * (i + k) + 8):
         runs.append(fdcc_run(setup, Path(folder) / f"{cycles}_cycles", f_ck, *probe, cycles, bias=setup["bias"]))
         try:
             return probe, fdcc.staircase(runs[-1], ngrun.corner_vdd()), runs
@@ -433,38 +451,64 @@ def dac_table(setup, folder, codes):
     return table
 
 
-def trim(setup, probes, splits, levels, rounds=4):
+def predicted(table, levels):
+    """The sample's table where it is measured, and elsewhere the code's coarse level at fine 0 scaled by
+    the nominal fine ratio, (FINE_BASE + fine) / FINE_BASE. It only chooses the codes the next DAC run
+    reads; every trim is taken on measured currents alone."""
+    guess = {code(level >> FINE_BITS, fine): base * (FINE_BASE + fine) / FINE_BASE
+             for level, base in levels.items() for fine in range(FINE_TOP + 1)}
+    return guess | table
+
+
+def path_codes(table, probe, window_for, target):
+    """Every code the logic's search reads on a table, and the probe, whether or not the search ends in FAIL."""
+    read = {probe}
+
+    def count(value):
+        read.add(value)
+        return table_count(table, probe, window_for, value)
+
+    try:
+        trim_search.search(count, target)
+    except (trim_search.TrimFailed, MissingCode):
+        pass
+    return read
+
+
+def trim(setup, probes, splits, levels, rounds=8):
     """Codes of every split by the logic's search on the sample's DAC table and its probe's windows.
 
-    The table starts from the coarse levels, and the next DAC run reads the whole fine sweep of each
-    probe's level. A search that still asks for a code the table lacks has found its coarse level, so
-    a further run reads that level's sweep. A code read twice keeps its first reading, so every search
-    sees one set of levels."""
+    The table starts from the coarse levels. Each DAC run reads the codes the searches would still read
+    on the measured table filled in by prediction, so the searches' paths are measured a few codes a
+    round; once a round leaves no code unread, each search runs on the measured table alone. A code
+    read twice keeps its first reading, so every search sees one set of levels."""
     dacs = (("chg", 0), ("dis", 1))
     windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
-    tables = {dac: dict(levels[dac]) for dac, _ in dacs}
-    wanted = {code(probes[split][0][index] >> FINE_BITS, fine) for split in splits for _, index in dacs
-              for fine in range(FINE_TOP + 1)}
-    for round in range(rounds):
-        if wanted:
-            read = dac_table(setup, setup["folder"] / f"dac_{round}", wanted)
-            for dac, _ in dacs:
-                tables[dac] = read[dac] | tables[dac]
+    # the sample's measured table, kept between trims of the sample
+    tables = setup.setdefault("tables", {dac: dict(levels[dac]) for dac, _ in dacs})
+    for round in range(rounds + 1):
         wanted = set()
-        found = {}
         for split in splits:
-            found[split] = {}
             for (dac, index), target in zip(dacs, split):
-                try:
-                    found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac], target)
-                except MissingCode as missing:
-                    coarse = missing.args[0] >> FINE_BITS
-                    wanted |= {code(coarse, fine) for fine in range(FINE_TOP + 1)}
-                except trim_search.TrimFailed as failure:
-                    found[split][dac] = {"failed": str(failure)}
+                guess = predicted(tables[dac], levels[dac])
+                wanted |= path_codes(guess, probes[split][0][index], windows[split][dac], target) - tables[dac].keys()
         if not wanted:
-            return found
-    raise BenchError(f"the DAC table lacked codes the search read after {rounds} runs")
+            break
+        if round == rounds:
+            raise BenchError(f"the searches still read unmeasured codes after {rounds} DAC runs")
+        setup["dac_runs"] = setup.get("dac_runs", 0) + 1
+        read = dac_table(setup, setup["folder"] / f"dac_{setup['dac_runs'] - 1}", wanted)
+        for dac, _ in dacs:
+            tables[dac] = read[dac] | tables[dac]
+    found = {}
+    for split in splits:
+        found[split] = {}
+        for (dac, index), target in zip(dacs, split):
+            try:
+                found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac], target)
+            except trim_search.TrimFailed as failure:
+                found[split][dac] = {"failed": str(failure)}
+    return found
 
 
 def outside_code(found):
@@ -540,19 +584,35 @@ def sample_setup(corner_setup, sample, header=None):
 
 
 def sample_trims(setup, splits):
-    """The probe of every split and the codes the logic's search finds on the sample's DAC table."""
+    """The codes the logic's search finds on the sample's DAC table, with the windows of a second probe
+    at the codes the first probe's windows gave.
 
-    def probe(split):
+    The logic counts each code it reads on the circuit itself; the bench reads those counts off windows
+    measured at a probe code and scaled by the DAC table. The first probe, aimed by the nominal code
+    map, can sit 10 to 30 % from the code the search ends on, and a window scaled that far comes out a
+    few percent off (2.5 % at ff for seed 29, 10 + 7: doc/divider.md). The second probe reads the
+    windows at the codes themselves, so the search sees the counts the logic would."""
+
+    def probe(split, stage="probe", codes=None):
         i, k = split
-        codes, stairs, runs = probe_run(setup, setup["folder"] / f"probe_{i}_{k}", 250e6 * (i + k), i, k, levels)
+        codes, stairs, runs = probe_run(setup, setup["folder"] / f"{stage}_{i}_{k}", 250e6 * (i + k), i, k, levels,
+                                        codes)
         for run in runs:
-            setup["cpu"].append((f"probe {i} + {k}{retried(run)}", run.cpu_s))
+            setup["cpu"].append((f"{stage} {i} + {k}{retried(run)}", run.cpu_s))
         return codes, stairs
 
     levels = dac_table(setup, setup["folder"] / "dac_levels", [code(coarse, 0) for coarse in COARSE_CODES])
     with ThreadPoolExecutor(len(splits)) as pool:
         probes = dict(zip(splits, pool.map(probe, splits)))
-    return trim(setup, probes, splits, levels)
+    first = trim(setup, probes, splits, levels)
+    again = [split for split in splits if not any("failed" in first[split][dac] for dac in ("chg", "dis"))]
+    if not again:
+        return first
+    with ThreadPoolExecutor(len(again)) as pool:
+        seconds = pool.map(lambda split: probe(split, "reprobe", (first[split]["chg"]["code"], first[split]["dis"]["code"])),
+                           again)
+        probes = dict(zip(again, seconds))
+    return first | trim(setup, probes, again, levels)
 
 
 def sample_run(corner_setup, sample, splits, options):

@@ -278,8 +278,12 @@ def probe_codes(f_ck, i, k):
     return code_for(charge * scale * 9.5 / (i - 0.5)), code_for(discharge * scale * 8.5 / (k - 1.5))
 
 
-def trim(header, netlist, folder, f_ck, i, k, runs=None):
+def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
     """Codes centred in the i and k windows: one run reads the staircase and trips, a second checks the codes.
+
+    Without the check (the loop bench, whose transistor run counts every period at the codes itself) the
+    windows at the codes are predicted from the read run's staircase, scaled by the codes' nominal
+    currents, and the FB delays and the settled IREF node are the read run's.
 
     The probe is aimed at the centre, so the parts of a packet that do not scale with current (the kick
     of the over-charge switch, the charge left on the source node) move the answer little. A probe far
@@ -295,6 +299,13 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None):
     charge, discharge = windows(staircase(first, vdd), trip_low, i, k)
     ichg = code_for(units(probe[0]) * sum(charge) / 2)
     idis = code_for(units(probe[1]) * sum(discharge) / 2)
+    if not check:
+        scaled = lambda window, value, aim: tuple(edge * units(aim) / units(value) for edge in window)
+        rise_delay, fall_delay = fb_delays(first, vdd)
+        return {"ichg": ichg, "idis": idis, "charge_pct": margins(scaled(charge, ichg, probe[0])),
+                "discharge_pct": margins(scaled(discharge, idis, probe[1])), "predicted": True,
+                "trip_high": trip_high, "trip_low": trip_low, "fb_rise_delay": rise_delay,
+                "fb_fall_delay": fall_delay, "iref_v": float(first.data["v(iref)"][-1])}
 
     check = simulate(header, netlist, Path(folder) / "trim_check", f_ck, ichg, idis, 8 * (i + k) + 2)
     runs.append(check)

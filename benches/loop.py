@@ -42,13 +42,16 @@ SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 MODEL_OFF = 1.0
 MODEL_CK_FIRST = 0.3e-9
-# RST in the transistor run: the probe releases it early, the run itself once the DCO and the FDCC's
-# DAC bias have settled (the FDCC bench's 10 ns), timed so the RST pin falls with a CK falling edge
-PROBE_RELEASE, RELEASE_AFTER, RELEASE_LEAD = 0.6e-9, 10e-9, 15e-12
+# RST in the transistor run: the probe releases it early, the run itself once the DCO runs and the
+# FDCC's DAC has settled, timed so the RST pin falls with a CK falling edge. The IREF node starts where
+# the FDCC trim's read run left it, so the rest of the DAC settles in the divider bench's 2 ns; 3 ns
+# leaves the DCO, enabled at 0.14 ns, a nanosecond more.
+PROBE_RELEASE, RELEASE_AFTER, RELEASE_LEAD = 0.6e-9, 3e-9, 15e-12
 # FINE leaves the core a kit flip-flop's clock-to-output after REF, part of it inside the wrapper
 CORE_DELAY, OUTPUT_DELAY = 45e-12, 20e-12
 # measured FINE codes either side of the lock code for the settling run's oscillator
 TABLE_SPAN = 24
+TABLE_WORKERS = 2
 # spur run: REF cycles to settle, then REF cycles measured on CLKOUT at the far end of the spine
 SPUR_SETTLE, SPUR_CYCLES = 2, 4
 # The spur run starts with the first REF sample this far into the set point's code (in codes), on
@@ -307,7 +310,7 @@ def corner_setup(folder, modulus=MODULUS, split=SPLIT, gains=None):
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         preset_job = pool.submit(dco.preset, header, netlist, folder / "dco", f_target)
         transit_job = pool.submit(tdc.transit, header, netlist, folder / "tdc")
-        trim_job = pool.submit(fdcc.trim, header, netlist, folder / "fdcc", f_target, *split)
+        trim_job = pool.submit(fdcc.trim, header, netlist, folder / "fdcc", f_target, *split, check=False)
         (band, fine, f_centre, kdco), transit, trim = preset_job.result(), transit_job.result(), trim_job.result()
     setup.update(band=band, fine=int(fine), f_centre=f_centre, kdco=kdco)
     setup["t_inv"] = (transit["taps"][-1] - transit["taps"][0]) / (tdc.STAGES - 1)
@@ -554,9 +557,13 @@ def oscillator_tables(setup, folder, carry=True):
     centre = int(round(setup["lock_code"]))
     codes = range(max(0, centre - TABLE_SPAN), min(511, centre + TABLE_SPAN) + 1)
     guess = setup["f_target"]
+    # the table and the carry search side by side, each two runs at a time, so the bench's later runs
+    # wait less on them
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        table_job = pool.submit(dco.fine_table, header, netlist, folder / "dco_table", band, list(codes), guess)
-        carry_job = pool.submit(dco.worst_carry, header, netlist, folder / "dco_carry", band, guess) if carry else None
+        table_job = pool.submit(dco.fine_table, header, netlist, folder / "dco_table", band, list(codes), guess,
+                                TABLE_WORKERS)
+        carry_job = (pool.submit(dco.worst_carry, header, netlist, folder / "dco_carry", band, guess, TABLE_WORKERS)
+                     if carry else None)
         setup["table"] = checked_table(codes, table_job.result())
         code = int(carry_job.result()[0]) if carry else None
     setup["lock_code"] = table_lock_code(setup["table"], setup["f_target"])
@@ -580,7 +587,8 @@ def spur_trim(setup, folder):
 
     _, f_low, f_high = setup["carry"]
     runs = []
-    trim = fdcc.trim(setup["header"], setup["netlist"], folder / "fdcc_spur", 0.5 * (f_low + f_high), *setup["split"], runs)
+    trim = fdcc.trim(setup["header"], setup["netlist"], folder / "fdcc_spur", 0.5 * (f_low + f_high), *setup["split"], runs,
+                     check=False)
     trim["cpu_s"] = sum(run.cpu_s for run in runs)
     return trim
 
@@ -706,6 +714,8 @@ def main():
           f"IDIS {setup['idis']}, CK-to-FB {setup['fb_rise'] * 1e12:.1f} ps rising and {setup['fb_fall'] * 1e12:.1f} ps "
           f"falling, t_inv {setup['t_inv'] * 1e12:.2f} ps, G {setup['gain'] / 256:.3f}, "
           f"gains {gain_text(setup['gains'])}")
+    print(f"# FDCC trim window at the codes: {setup['trim_window'][0]:+.2f} to {setup['trim_window'][1]:+.2f} %, "
+          "predicted from the trim's read run (the transistor run counts every period at the codes)")
     table = setup["table"]
     print(f"# settling oscillator: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
           f"{table[min(table)] / 1e9:.5f} to {table[max(table)] / 1e9:.5f} GHz, lock code {setup['lock_code']:.2f} "

@@ -277,9 +277,20 @@ def run(deck, folder, stop, vectors=(), timeout_steps=None):
     process.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text(errors="replace")
     result = Result(log=log, cpu_s=usage.ru_utime + usage.ru_stime)
+    try:
+        return _finished(result, folder, stop, vectors, process.returncode)
+    except SimulationError as failure:
+        # a failed run's CPU stays counted by the caller that runs it again
+        failure.cpu_s = result.cpu_s
+        raise
 
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited with {process.returncode} in {folder}")
+
+def _finished(result, folder, stop, vectors, returncode):
+    """The run's measures and vectors, or SimulationError when it did not finish or a measure failed."""
+    log = result.log
+
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} in {folder}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(log)]
     if failed:
         raise SimulationError(f"measure {', '.join(dict.fromkeys(failed))} failed in {folder}")

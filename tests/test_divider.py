@@ -123,10 +123,8 @@ def test_a_reach_below_one_ends_in_the_logic_fail():
         divider.search(nominal_table(short), PROBE, window, 10)
 
 
-def test_trim_reads_the_sweeps_the_search_needs(monkeypatch):
-    # DAC runs that read the typed table; the first reads both probes' levels, and a search that ends on
-    # another level has it read by a second
-    table = nominal_table()
+def trim_on(table, monkeypatch, low):
+    """divider.trim with DAC runs that read a typed table, and the codes each run read."""
     runs = []
 
     def reading(setup, folder, codes):
@@ -137,16 +135,52 @@ def test_trim_reads_the_sweeps_the_search_needs(monkeypatch):
     window = lambda count: (10.0 / count, 10.0 / (count - 1))
     monkeypatch.setattr(divider, "window_functions", lambda stairs, trip: {"chg": window, "dis": window})
     levels = {dac: {value: table[value] for value in table if value & fdcc_dac.FINE_TOP == 0} for dac in ("chg", "dis")}
-    low = fdcc_dac.code(fdcc_dac.COARSE_CODES[17], 3)
     setup = {"folder": Path("unused"), "trip_low": 0.25}
     found = divider.trim(setup, {(10, 10): ((PROBE, low), None)}, [(10, 10)], levels)
+    return found, runs, window
+
+
+def test_trim_reads_only_the_codes_on_the_search_paths(monkeypatch):
+    table = nominal_table()
+    low = fdcc_dac.code(fdcc_dac.COARSE_CODES[17], 3)
+    found, runs, window = trim_on(table, monkeypatch, low)
     assert found[(10, 10)]["chg"] == divider.search(table, PROBE, window, 10)
     assert found[(10, 10)]["dis"] == divider.search(table, low, window, 10)
-    assert len(runs) == 2 and len(runs[0]) == 2 * (fdcc_dac.FINE_TOP + 1)
-    first = {value >> fdcc_dac.FINE_BITS for value in runs[0]}
-    second = {value >> fdcc_dac.FINE_BITS for value in runs[1]}
-    assert first == {PROBE >> fdcc_dac.FINE_BITS, low >> fdcc_dac.FINE_BITS}
-    assert second == {found[(10, 10)][dac]["coarse"] for dac in ("chg", "dis")} - first
+    read = [value for run in runs for value in run]
+    # no code is read twice, and far fewer than two whole fine sweeps
+    assert len(read) == len(set(read)) and len(read) < 2 * (fdcc_dac.FINE_TOP + 1)
+    for dac, probe in (("chg", PROBE), ("dis", low)):
+        assert probe in read
+        assert set(found[(10, 10)][dac]["readings"]) - set(table_levels(table)) <= set(read)
+
+
+def table_levels(table):
+    return [value for value in table if value & fdcc_dac.FINE_TOP == 0]
+
+
+def test_trim_follows_the_measured_table_where_the_prediction_is_wrong(monkeypatch):
+    # a 4 % fine step inside the charge window: the nominal ratio the prediction uses misses it, so the
+    # path it first reads is wrong past that code, and later runs read the measured path
+    table = nominal_table()
+    window = lambda count: (10.0 / count, 10.0 / (count - 1))
+    plain = divider.search(table, PROBE, window, 10)
+    for fine in range(plain["low_edge"] + 2, fdcc_dac.FINE_TOP + 1):
+        table[fdcc_dac.code(plain["coarse"], fine)] *= 1.04
+    low = fdcc_dac.code(fdcc_dac.COARSE_CODES[17], 3)
+    found, runs, _ = trim_on(table, monkeypatch, low)
+    assert found[(10, 10)]["chg"] == divider.search(table, PROBE, window, 10)
+    assert found[(10, 10)]["chg"]["code"] != plain["code"]
+    assert len(runs) >= 2
+
+
+def test_trim_stops_when_the_paths_never_settle(monkeypatch):
+    table = nominal_table()
+    monkeypatch.setattr(divider, "predicted", lambda measured, levels: table)
+    # every search path asks for one more code than was read before
+    fresh = iter(sorted(table))
+    monkeypatch.setattr(divider, "path_codes", lambda guess, probe, window, target: {next(fresh)})
+    with pytest.raises(divider.BenchError, match="unmeasured"):
+        trim_on(table, monkeypatch, PROBE)
 
 
 def test_aimed_code_carries_the_nominal_current_to_a_sample():
@@ -362,3 +396,29 @@ def test_bias_deck_needs_no_ring_waveform():
     assert "Vring ring 0 0" in text and "sin(" not in text
     with pytest.raises(TypeError):
         divider.deck("h.spice", "c.spice", "k.spice", 4.25e9, 3000, 3000, 30e-9, 2e-9, None, loads)
+
+
+def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
+    # the first probe's windows read 3 % off; the probe at the first codes reads them true, and the
+    # codes come from the second search
+    table = nominal_table()
+    true = lambda count: (10.0 / count, 10.0 / (count - 1))
+    shifted = lambda count: (0.97 * 10.0 / count, 0.97 * 10.0 / (count - 1))
+    probes = []
+
+    def probe_run(setup, folder, f_ck, i, k, levels, codes=None):
+        probes.append(codes)
+        return (codes or (PROBE, PROBE)), ("true" if codes else "shifted"), []
+
+    monkeypatch.setattr(divider, "probe_run", probe_run)
+    monkeypatch.setattr(divider, "dac_table",
+                        lambda setup, folder, codes: {dac: {value: table[value] for value in codes} for dac in ("chg", "dis")})
+    monkeypatch.setattr(divider, "window_functions",
+                        lambda stairs, trip: {dac: true if stairs == "true" else shifted for dac in ("chg", "dis")})
+    setup = {"folder": Path("unused"), "trip_low": 0.25, "cpu": []}
+    found = divider.sample_trims(setup, [(10, 10)])
+    first = divider.search(table, PROBE, shifted, 10)["code"]
+    assert probes == [None, (first, first)]
+    # the second search reads its windows relative to the first code, where the second probe ran
+    assert found[(10, 10)]["chg"] == divider.search(table, first, true, 10)
+    assert found[(10, 10)]["chg"]["code"] != first

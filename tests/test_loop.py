@@ -161,11 +161,11 @@ class StandInDco:
     def __init__(self, table, carry):
         self.table, self.carry, self.asked = table, carry, []
 
-    def fine_table(self, header, netlist, folder, band, codes, guess=5e9):
+    def fine_table(self, header, netlist, folder, band, codes, guess=5e9, workers=1):
         self.asked.append((band, list(codes)))
         return {code: self.table[code] for code in codes}
 
-    def worst_carry(self, header, netlist, folder, band, guess=5e9):
+    def worst_carry(self, header, netlist, folder, band, guess=5e9, workers=1):
         return self.carry, self.table[self.carry] - self.table[self.carry + 1]
 
 
@@ -186,7 +186,7 @@ def test_oscillator_tables_take_the_table_lock_code_and_the_carry(tmp_path, monk
 
 def test_oscillator_tables_refuse_a_table_with_a_missing_code(tmp_path, monkeypatch):
     stand_in = StandInDco(linear_table(low=0, high=511, f_low=5.33e9), 255)
-    stand_in.fine_table = lambda header, netlist, folder, band, codes, guess=5e9: {code: 5e9 for code in codes[1:]}
+    stand_in.fine_table = lambda header, netlist, folder, band, codes, guess=5e9, workers=1: {code: 5e9 for code in codes[1:]}
     monkeypatch.setitem(sys.modules, "dco", stand_in)
     with pytest.raises(loop.BenchError):
         loop.oscillator_tables({"header": "h", "netlist": "n", "band": 16, "lock_code": 206.4, "f_target": 5e9},

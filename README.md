@@ -28,11 +28,11 @@ and every logic figure from the model (the plant fitted to the block benches) ar
 last column names the bench. The DAC bench's figures are hand runs of `SIGNOFF_CORNER=C python3
 benches/dac_currents.py` on 2026-12-23 with this revision's circuits, the DCO bench's at tt and the
 FDCC bench's power at tt are `signoff sim signoff/arkclockdiv.toml BENCH --corner tt` runs of the same
-day, and the logic bench's are `make logic` on this revision. The other DCO, FDCC, TDC and loop figures
-are from 2026-12-22, before the FDCC's resistor-referenced DACs and the resized CKL tap; the output
-buffer's and the prescaler's are from revision f43bee6. The divider bench's rows are judged only in the
-sign-off run. A cell marked — was not run by hand on this revision; the sign-off run prints every row
-at every corner, and signoff/pending lists each row it misses with its figure. Mismatch figures are the
+day, and the logic bench's are `make logic` on this revision. The loop and divider figures are hand
+runs of 2026-12-23 named below the table. The other DCO, FDCC and TDC figures are from 2026-12-22,
+before the FDCC's resistor-referenced DACs and the resized CKL tap; the output buffer's and the
+prescaler's are from revision f43bee6. A cell marked — was not run by hand on this revision; the
+sign-off run prints every row at every corner, and signoff/pending lists each row it misses with its figure. Mismatch figures are the
 worst over nominal devices and two seeds (11 and 29) with a 20 mV threshold sigma on every FinFET
 instance of the block.
 
@@ -56,8 +56,8 @@ instance of the block.
 | `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 5.32 (4.94) | 5.08 (4.82) | 5.43 (4.95) | DAC bench |
 | `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 1.022 (1.037) | 0.993 (1.026) | 1.020 (1.038) | DAC bench |
 | `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
-| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.56 | 4.41 | 2.94 | divider bench, sign-off run of 7931a8f |
-| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | 0 | 0 | 0 | divider bench, sign-off run of 7931a8f |
+| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.98 | 4.66 | 4.13 | divider bench, hand runs of 2026-12-23 |
+| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-23 |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
@@ -68,24 +68,25 @@ instance of the block.
 | `prescaler_div8`: ÷8 periods miscounted, DCO at both ends | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_idle`: edges while EN is low | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_top_frequency`: top input frequency over the top band (%) | ≥ 100 | 350 | 300 | 400 | prescaler bench |
-| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | — | loop bench, both runs |
-| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | — | — | +15, +17.4 | loop bench, settling run |
+| `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | 1 | loop bench, both runs |
+| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | +16, +16.7 | −14, −17.1 | +15, +17.0 | loop bench, settling run |
 | Lock cycle (error within 2 codes to the end) | — | 16 | 16 | 16 | loop bench, settling run |
-| Lock asserted (REF cycle) | by 40 | — | — | 30 | loop bench, settling run |
-| Last error (TDC codes) | within ±2 | — | — | 0 | loop bench, settling run |
-| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | — | loop bench, transistor run |
-| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.276 | 4.761 | — | loop bench, transistor run |
-| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | −41.64 | −37.69 | — | loop bench, spur run |
+| Lock asserted (REF cycle) | by 40 | 30 | 30 | 30 | loop bench, settling run |
+| Last error (TDC codes) | within ±2 | −1 | 0 | 0 | loop bench, settling run |
+| FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
+| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.160 | 4.613 | 5.974 | loop bench, transistor run |
+| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | −41.51 | −42.31 | −40.48 | loop bench, spur run |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
 
-The FDCC bench's figures at ss and ff, and the loop bench's at tt and ss, are from the sign-off run of
-revision c52acb6 (2026-12-22), with the FDCC's second DACs and the CKL tap as it was; that run was
-stopped before its loop bench at ff finished. The ff loop figures above are from a hand run at ff that
-released the FDCC's reset 1 ns after power-up, before those DACs had settled (doc/notes/loop-fdcc-start.md),
-so only its settling run's figures stand. The FDCC's resistor-referenced DACs settle within about 1 %
-by the 10 ns reset release (doc/notes/fdcc-dac-matching.md).
+The FDCC bench's figures at ss and ff are from the sign-off run of revision c52acb6 (2026-12-22), with
+the FDCC's second DACs and the CKL tap as it was. The loop figures are hand runs of `benches/loop.py` at
+N = 20 on 2026-12-23 with the resistor-referenced DACs and the resized CKL tap: at tt with the FDCC's
+reset released 10 ns after power-up and both FDCC trims ending in a check run, at ss and ff as the
+bench stands now, with the release at 3 ns and the trims' windows predicted from their read runs
+(doc/notes/ci-time.md). The divider figures are hand runs of `benches/divider.py` at each corner on
+2026-12-23 with the second probe a split (doc/divider.md). Every figure is from the schematic.
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
 column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
@@ -112,9 +113,10 @@ within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, ru
 
 The divider bench (doc/divider.md) is in the sign-off at every corner. For nominal devices and two
 seeds it seeds the FDCC and the DCO's CKL tap once (the same offsets in the DAC bench), clocks the FDCC
-through that tap at its real load, reads the sample's own DAC table, aims one probe staircase at each
-of the four extreme splits, runs the logic's own search on the sample's table and the probe's windows,
-and checks the codes found in one transient a split with IREF at 1.00, 0.97 and 1.03. `make
+through that tap at its real load, reads the sample's own DAC table along the searches' paths, aims one
+probe staircase at each of the four extreme splits, runs the logic's own search on the sample's table
+and the probe's windows, probes again at the codes found and searches again, and checks the codes in
+one transient a split with IREF at 1.00, 0.97 and 1.03. `make
 divider-splits` runs all sixteen splits, `make divider-seeds` four more seeds, `make divider-offsets`
 the trigger's trip levels moved by 3 sigma, `make divider-drift` the supply and temperature drift after
 trim with both seeds, `make divider-outside` a code one step past its window (which must miscount) and

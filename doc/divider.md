@@ -43,25 +43,41 @@ For every sample:
 1. A slow sweep of the trigger alone gives its static trips.
 2. A bias run holds RST with CK stopped for 30 ns at a 50 ps step, and every later run starts with the
    IREF node preset to where it settled. The DAC's reference takes some 10 ns to charge from power-up.
+   The supplies ramp with a breakpoint every 2 ps and hold with one every 5 ps up to 0.5 ns, because
+   the step growing to 50 ps straight after the ramp stalled every bias run at tt and ff while the
+   CKL tap's inner node settled; with the breakpoints the run takes 10 to 17 CPU seconds instead of
+   the 75 of the 5 ps retry it needed before.
 3. The DAC-alone run of the DAC bench (`dac_currents.currents`) reads the sample's own currents at every
    coarse level (fine 0), with each output held at the trip that ends its phase.
 4. A probe run at each split releases RST with codes aimed at the centres of the i and k windows and
-   reads the C1 staircase of the second period. The windows of every count follow as ratios of the
-   probe's own current. The aim is the FDCC bench's nominal one, carried to the sample through its
+   reads the C1 staircase of the second period, in 2.6 (i + k) + 4 CK cycles (the FDCC bench's read
+   run; 4 (i + k) + 8 if that holds too few periods). The windows of every count follow as ratios of
+   the probe's own current. The aim is the FDCC bench's nominal one, carried to the sample through its
    coarse levels: the probe gets the code whose current in the sample's table is the nominal code map's
    current at the nominal aim.
-5. A second DAC run reads the whole fine sweep of each probe's level. The logic's search
-   (`model/trim_search.py`, step for step the RTL's) then runs on each probe's windows through the
-   sample's table. A search that asks for a level not yet read gets its sweep from a further DAC run.
-   A search that ends in the logic's FAIL is printed as such and fails the bench.
-6. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
+5. The logic's search (`model/trim_search.py`, step for step the RTL's) runs on each probe's windows
+   through the sample's table. The table is read along the searches' paths: each DAC run reads the
+   codes the searches would still read on the measured table, filled in elsewhere by the coarse level
+   times the nominal fine ratio, until no search reads an unmeasured code (two or three runs, 50 to 75
+   codes a sample instead of whole fine sweeps of 224 to 320). Each search is then made on measured
+   currents alone. A search that ends in the logic's FAIL is printed as such and fails the bench.
+6. A second probe at each split runs at the codes step 5 found, and the search is made again on its
+   windows (step 5's table reads). This is the trim the bench checks.
+7. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
    nominal for two FB periods each.
 
 The probe must sit near the window. Part of each packet does not scale with the current (the kick of
 the over-charge switch, the charge left on the source node), so a window read through the DAC table
 far from its probe comes out a few percent off. With the nominal aim and no carry to the sample, seed
 29 at tt had its probe some 29 % above the charge window at i = 10, and the check found the trimmed
-code 2 to 3 % off the centre that the table predicted.
+code 2 to 3 % off the centre that the table predicted. The carried aim still leaves the first probe 10
+to 30 % from the code the search ends on: at ff, seed 29, 10 + 7, the charge probe ICHG 2115 (66/3) sat
+10.5 % below the code found, 2216 (69/8), and the check put that code 2.94 % above the window's low
+edge and 7.89 % below its high edge, 2.5 % off centre, the one miss of `divider_margin` in the sign-off
+run of 7931a8f. A probe run by hand at 2216/2318 on the same sample (2026-12-23, schematic) moved the
+search to ICHG 2310 (72/6), and its check gave charge −6.31 and +4.13 %, discharge −9.55 and +9.08 %, no
+miscount. The logic reads its counts on the circuit at each code, so the windows read at the codes
+themselves are the nearer model of its search; hence step 6.
 
 The margin of a phase is the lesser distance, in current, from the code's current to either edge of
 its window, read from the check's staircase in the second period (IREF 1.00). `margin_pct` is the least
@@ -70,8 +86,10 @@ are not (i, k). A period that has not ended a cycle after it should have counts 
 
 Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
 2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %. A run that stalls at the 4 ps cap
-("timestep too small") is made again at 2 ps, and its CPU line says so. The stalled attempt's own CPU
-is not in the total.
+("timestep too small") is made again at 2 ps, and its CPU line says so; once a run of a sample has
+stalled, the sample's later clocked runs start at 2 ps. At ff every clocked run stalls at 4 ps, on a
+fast CK edge (ngspice names the ring node; gear, a 3 ps cap, more Newton iterations and a larger gmin
+stall as well). A stalled attempt's CPU is counted with the run that replaced it.
 
 ## Other cases
 
@@ -103,9 +121,7 @@ read from the check's staircase.
 
 ### The four extreme splits
 
-On this design the extreme splits are judged by the sign-off run itself. Hand runs at tt, ss and ff were
-started on 2026-12-23 and stopped before their checks, to leave the machine to the sign-off run, so
-none is recorded here. On the FDCC's second DACs and the CKL tap as it was, the bench's sign-off run at
+The extreme splits are judged by the sign-off run itself; the hand runs below are records. On the FDCC's second DACs and the CKL tap as it was, the bench's sign-off run at
 tt (`signoff sim signoff/arkclockdiv.toml divider --corner tt`, 2026-12-23) gave margin_pct = 3.96
 (seed 29, 10 + 7, charge) and count_errors = 0 over the twelve checks, in 1924 CPU seconds (32 CPU
 minutes): a probe took 31 to 40 s, a check 89 to 101 s. With the resistor-referenced DACs a probe takes
@@ -116,7 +132,26 @@ shorter than its six FB periods.
 The sign-off run of 7931a8f (`.ci/run`, 2026-12-23) gave margin_pct 4.56 % and count_errors 0 at tt
 (4702 CPU s), 4.41 % and 0 at ss (3460 CPU s), and 2.94 % and 0 at ff (7298 CPU s, seed 29, 10 + 7,
 charge, every ff run made again at the 2 ps step). So `divider_count` is met at every corner and
-`divider_margin` misses at ff; that row stands on the pending list with its figure.
+`divider_margin` misses at ff; the cause is the first probe's distance from the code found (how a split is
+trimmed, above).
+
+With the table read along the searches' paths and the probe's short run (the bench as it stood before
+the second probe), a hand run at ff (`SIGNOFF_CORNER=ff python3 benches/divider.py --jobs 4`,
+2026-12-23) gave the same codes and figures as that sign-off run, 2.94 % at seed 29, 10 + 7, in 3575
+CPU s.
+
+With the second probe a split, hand runs of `SIGNOFF_CORNER=C python3 benches/divider.py` on
+2026-12-23 (schematic, the three corners and two loop runs side by side) gave:
+
+| Corner | margin_pct, where | count_errors | CPU s |
+|---|---|---|---|
+| tt | 4.98, nominal, 10 + 7, charge | 0 | 2489 |
+| ss | 4.66, seed 11, 10 + 7, charge | 0 | 2377 |
+| ff | 4.13, seed 29, 10 + 7, charge | 0 | 3997 |
+
+So `divider_margin` and `divider_count` are met at every corner on these runs. The bench costs 40 to 67
+CPU minutes a corner, above the 25 it was aimed at: a check is 120 s at tt and 180 to 200 s at ff, where
+every clocked run takes the 2 ps step, and there are twelve checks and twenty-four probes a corner.
 
 ### A code one step outside its window
 

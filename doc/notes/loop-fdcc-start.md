@@ -17,3 +17,13 @@ the first charge ran one packet short.
 
 The transistor and spur runs hold RST for 10 ns after power-up, as the FDCC bench does, with the IREF
 node still preset.
+
+## Release at 3 ns with the resistor-referenced DACs
+
+The third DACs (doc/notes/fdcc-dac-matching.md) settle behind a preset IREF node within the divider
+bench's 2 ns: its checks count every first period right at every corner and sample from a release 2 ns
+after power-up with only the IREF node preset. The loop's transistor and spur runs now release RST 3 ns
+after power-up (a nanosecond more for the DCO, enabled at 0.14 ns), which takes 7 ns off each deck
+(doc/notes/ci-time.md). Hand runs of `benches/loop.py` at N = 20 on 2026-12-23 (schematic) with the
+3 ns release counted a first period of 20 and no miscount in the transistor and spur runs at ss and ff,
+and locked at both.

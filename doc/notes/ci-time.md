@@ -1,0 +1,66 @@
+# CI time with the divider bench in the sign-off and the third FDCC DACs
+
+## Failure
+
+The landing CI of 3c5e966 failed after 7141 s (exit 2, `SIGNOFF FAIL`, the spec group failed); the part
+of its output on record does not name the failing item. A `.ci/run` of 7931a8f on this machine
+(2026-12-23, 8 cores) was still in its sign-off after 102 minutes, the loop bench unfinished at every
+corner. The machine was busy all the while: the benches' own CPU was about 730 CPU minutes, or 91
+minutes of the 8 cores with no gap, against the 75 minutes asked of the whole run.
+
+| Bench, CPU a corner (tt, ss, ff), run of 7931a8f | CPU minutes |
+|---|---|
+| divider | 78, 58, 122 (the stalled 4 ps attempts not counted) |
+| loop (hand run at tt on 2026-12-23, same design) | 88 |
+| DCO | 32, 31, 33 |
+| TDC | 19, 19, 17 |
+| FDCC | 17, 17, 15 |
+| DAC | 15, 13, 17 |
+| prescaler | 5, 5, 5 |
+
+So the fault was the CPU, not the order of the runs: every minute of it has to come out of the benches.
+
+## Cause by bench
+
+- Divider bench: a sample's DAC table read whole fine sweeps (224 to 320 codes at about 1.1 CPU s a
+  code, one operating point each) where the logic's searches read about ten codes each; three of the
+  four probes a sample were too short for two whole periods and were run again twice as long; every
+  bias run stalled at its 50 ps step just after the supply ramp and was run again at 5 ps (75 s
+  instead of 12); at ff every clocked run stalled at the 4 ps cap and was run again at 2 ps.
+- Loop bench: both FDCC trims (at the split and at the carry's frequency) ended with a check run of
+  8 (i + k) + 2 cycles, which the transistor and spur runs repeat with their own count of every
+  period; the transistor and spur decks held RST for 10 ns after power-up, although their IREF node
+  starts preset.
+- DAC bench: the crossing (ss devices at −40 °C and 0.665 V, both seeds) was read by each corner's run,
+  three times the same.
+
+## Fix
+
+- Divider bench: the DAC table is read along the searches' paths (50 to 75 codes a sample); the probe
+  runs 2.6 (i + k) + 4 cycles, as the FDCC bench's read run; the bias run holds breakpoints every 5 ps
+  up to 0.5 ns and then takes its 50 ps step; once a clocked run of a sample stalls at 4 ps, the
+  sample's later clocked runs start at 2 ps; a stalled attempt's CPU is counted with its replacement.
+  The bench then gave the same codes and figures as the sign-off run of 7931a8f at ff (margin 2.94 %,
+  seed 29, 10 + 7, every period counted) in 3575 CPU s instead of 7298.
+- Loop bench: the loop's trims skip the check run (its windows at the codes are predicted from the
+  read run and printed as such); RST is released 3 ns after power-up; the DCO table and the carry search
+  run two codes at a time each. Hand runs of `benches/loop.py` at N = 20 (2026-12-23, schematic, other
+  benches beside them): ff locked, spur −40.5 dBc, 80.4 CPU minutes; ss locked, spur −42.3 dBc, 54.3
+  CPU minutes; the tt run before these changes locked with spur −41.5 dBc in 87.7 CPU minutes.
+- DAC bench: the crossing is read by its ss run alone.
+
+The divider bench then gained a second probe a split (doc/divider.md, how a split is trimmed): hand runs
+of 2026-12-23 took 2489, 2377 and 3997 CPU s at tt, ss and ff (41, 40 and 67 CPU minutes), against 4702,
+3460 and 7298 in the sign-off run of 7931a8f.
+
+The whole `.ci/run` on the revision with these changes is in the closing record of the change; the
+75 minutes asked of it need about 100 CPU minutes more out of the benches than this takes, most of it
+the loop bench's transistor and spur decks and the divider bench's checks at ff.
+
+## What was tried and not kept
+
+The DAC table by one DC sweep of an index through the codes (a PWL B-source a pin) read 50 coarse
+levels in 1.2 CPU s against 52 s, within 2e-5 of the operating points, but on fine sweeps every point
+fell back to gmin stepping, so 256 codes took 213 CPU s (730 with a larger iteration limit). At ff the
+clocked divider decks stall at the 4 ps cap with gear, at a 3 ps cap, with 60 Newton iterations a step
+and with a larger gmin as well, so ff keeps the 2 ps step.
