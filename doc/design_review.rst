@@ -272,8 +272,9 @@ gave R28 to R31.
      - The divider bench had left the sign-off for CI time, so ``divider_margin`` and
        ``divider_count`` were judged nowhere in CI.
      - high
-     - The bench was made cheaper and put back: one probe staircase and one check transient a split
-       and sample, with IREF stepped 1.00, 0.97 and 1.03.
+     - The bench was made cheaper and put back: a probe staircase, a second probe at the codes the
+       first gave, and one check transient a split and sample, with IREF stepped 1.00, 0.97 and 1.03;
+       the DAC table is read along the searches' paths (doc/notes/ci-time.md).
      - Rows ``divider_margin`` and ``divider_count`` at tt, ss and ff; the bench prints the CPU of
        every run.
    * - R21

@@ -153,7 +153,8 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. `make logic` runs the logic
+`.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 87 minutes
+on 2026-12-23 (revision 1751e52, doc/notes/ci-time.md), the sign-off about 630 CPU minutes of it. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
 the table of doc/loop-splits.md from their logs. `make tap CORNER=ss` measures the DCO's CKL tap
 (duty, its shift per sigma of threshold offset, edges into the loop's CKL load). `make divider`, `make divider-splits`,

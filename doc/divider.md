@@ -188,19 +188,43 @@ trips moved together by 3 sigma of a level.
 | both down | 477.2, 256.7 | 7 + 10 | 7401 (231/9) | 3561 (111/9) | −8.29, +8.09 | −5.81, +6.77 | 0 |
 | both down | 477.2, 256.7 | 10 + 7 | 4649 (145/9) | 5581 (174/13) | −4.97, +6.04 | −9.58, +10.12 | 0 |
 
-The least margin is 4.76 % and every period counted right, in 1049 CPU seconds. The ff part was
-started and stopped before it finished, to leave the machine to the sign-off run, so the trip offsets
-at ff have no result.
+The least margin is 4.76 % and every period counted right, in 1049 CPU seconds (the bench before the
+second probe).
+
+The ff part, by hand on 2026-12-23 with the second probe (`SIGNOFF_CORNER=ff python3 benches/divider.py
+--split 7 10 --split 10 7 --samples both_up both_down`), trips 461.0 and 304.9 mV with both down:
+
+| Case | Split | ICHG | IDIS | Charge low, high (%) | Discharge low, high (%) | Miscounts |
+|---|---|---|---|---|---|---|
+| both up | 7 + 10 | 2987 (93/11) | 2216 (69/8) | −8.16, +7.87 | −6.31, +5.55 | 0 |
+| both up | 10 + 7 | 2023 (63/7) | 3405 (106/13) | −5.84, +4.76 | −9.02, +9.65 | 0 |
+| both down | 7 + 10 | 3401 (106/9) | 2023 (63/7) | −8.67, +7.06 | −6.29, +5.74 | 0 |
+| both down | 10 + 7 | 2217 (69/9) | 3116 (97/12) | −6.19, +4.23 | −9.17, +9.67 | 0 |
+
+The least margin is 4.23 % and every period counted right, in 1267 CPU seconds.
+
+### Drift after trim
+
+`make divider-drift DIVIDER_JOBS=5` (2026-12-23, the bench with the second probe, build/divider/drift-tt.log):
+trim at tt, 10 + 10, for nominal devices and seeds 11 and 29, then one check a point with the codes
+held, the supply moved in 10 mV steps to ±50 mV at 25 °C and the temperature to −40, 0, 50, 85 and
+125 °C at 0.70 V.
+
+| Sample | Least margin over 0.68 to 0.72 V (%) | 0.65 V | 0.75 V | −40 °C | 0 °C | 50 °C | 85 °C | 125 °C |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 3.98 | 1.70, 1 miscount | 0.83, 2 miscounts | −1.08, 2 miscounts | 3.58 | 4.78 | 1.65 | −0.08 |
+| seed 11 | 4.23 | 1.28, 1 miscount | 0.81, 2 miscounts | 2.93 | 5.01 | 4.89 | 4.32 | 4.00 |
+| seed 29 | 3.42 | 1.26 | 0.09 | −3.90, 2 miscounts | 2.27 | 3.70 | 0.31, 2 miscounts | −2.57, 2 miscounts |
+
+Over all three samples the held codes keep 3 % from both edges from −20 to +20 mV and from 25 to 50 °C
+(the bench's `supply_spare_mv` and `temperature_spare_c`), and count every period right from −30 to
++40 mV and from 0 to 50 °C. A window is some 10 % wide and the windows move by several percent over the
+supply range and by up to 10 % over the temperature range, so trimmed codes do not hold over the
+specification's −40 to 125 °C; the trim has to be made again as the die's temperature moves. The
+margins now fall monotonically with temperature on every sample (nominal 1.65 % at 85 °C and −0.08 at
+125 °C), so the earlier bench's 85 °C point, worse than its 125 °C one, does not recur; it read the
+first period after RST, which starts from C1's reset level.
 
 ### Not run on this design
 
-`make divider-drift` was started at tt with nominal devices and both seeds and stopped before its
-checks finished, for the same reason, so the range over which the trimmed codes keep 3 % from both
-edges is not measured on this design. `make divider-splits` and `make divider-seeds` have not been run.
-An earlier form of the bench (trim through the nominal code map, CK from a bench source, the DACs of the
-second design) recorded on 2026-12-22 that every period counted 10 + 10 from −50 to +50 mV and −40 to
-125 °C after a trim at tt, with the charge code only 1.08 % from its low edge at 85 °C. That bench read
-its margins from the first period after RST, whose staircase starts from the reset level of C1 and
-sits some percent from the steady state, which is the likely cause of an 85 °C point worse than the
-125 °C one. The present bench reads the second period, and its drift run has not been completed, so the
-outlier is not yet explained by a measurement.
+`make divider-splits` and `make divider-seeds` have not been run.

@@ -53,9 +53,27 @@ The divider bench then gained a second probe a split (doc/divider.md, how a spli
 of 2026-12-23 took 2489, 2377 and 3997 CPU s at tt, ss and ff (41, 40 and 67 CPU minutes), against 4702,
 3460 and 7298 in the sign-off run of 7931a8f.
 
-The whole `.ci/run` on the revision with these changes is in the closing record of the change; the
-75 minutes asked of it need about 100 CPU minutes more out of the benches than this takes, most of it
-the loop bench's transistor and spur decks and the divider bench's checks at ff.
+## The run after the fix
+
+`.ci/run` on 1751e52 in a fresh clone with an empty HOME (8 cores, 2026-12-23) passed in 5213 s (87
+minutes), its sign-off 5164 s, with `SIGNOFF OPEN` and every open item on signoff/pending. The benches'
+CPU a corner in that run (tt, ss, ff). The CPU of a step moves with how full the machine is: the
+divider bench took about a quarter more here than in its hand runs, and the unchanged DCO bench 24 CPU
+minutes a corner here against 32 in the run of 7931a8f.
+
+| Bench | CPU minutes |
+|---|---|
+| loop | 71.7, 63.7, 83.7 |
+| divider | 53.1, 50.9, 82.6 |
+| DCO | 23.8, 23.3, 24.6 |
+| TDC | 16.8, 17.2, 15.9 |
+| FDCC | 15.1, 15.6, 14.4 |
+| DAC | 13.4, 12.2, 14.3 |
+| prescaler | 5.0, 4.8, 5.3 |
+
+About 630 CPU minutes in all. The 75 minutes asked of the whole run need about 100 CPU minutes more
+out of the benches, most of it from the loop bench's transistor and spur decks and the divider bench's
+checks at ff; that part is not done.
 
 ## What was tried and not kept
 
