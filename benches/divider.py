@@ -332,7 +332,8 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     # A deck can stall on a fast CK edge at the 4 ps cap (every run at ff so far), so it is run again at
     # the FDCC bench's 2 ps; once one run of a sample has stalled, its later clocked runs start at 2 ps.
     lost = 0.0
-    if release is None or not setup.get("short_step"):
+    direct = release is not None and setup.get("short_step")
+    if not direct:
         try:
             return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
         except ngrun.SimulationError as failure:
@@ -344,7 +345,7 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
         folder = folder / "retry"
     retry = limited(ngrun.run, deck(*arguments, max_step=retry_step), folder, stop, VECTORS)
     retry.retried = retry_step
-    retry.first_try = folder.name != "retry"
+    retry.first_try = bool(direct)
     # the stalled run's CPU is counted with the run that replaced it
     retry.cpu_s += lost
     return retry

@@ -303,7 +303,7 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
         scaled = lambda window, value, aim: tuple(edge * units(aim) / units(value) for edge in window)
         rise_delay, fall_delay = fb_delays(first, vdd)
         return {"ichg": ichg, "idis": idis, "charge_pct": margins(scaled(charge, ichg, probe[0])),
-                "discharge_pct": margins(scaled(discharge, idis, probe[1])), "predicted": True,
+                "discharge_pct": margins(scaled(discharge, idis, probe[1])),
                 "trip_high": trip_high, "trip_low": trip_low, "fb_rise_delay": rise_delay,
                 "fb_fall_delay": fall_delay, "iref_v": float(first.data["v(iref)"][-1])}
 
