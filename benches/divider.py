@@ -584,15 +584,43 @@ def sample_setup(corner_setup, sample, header=None):
     return setup
 
 
+DACS = ("chg", "dis")
+
+
+def probe_gaps(tables, probe_codes, found):
+    """Distance (% of the probe's current) from each probe code to the code its search found."""
+    for dac, probe in zip(DACS, probe_codes):
+        if not tables[dac].get(probe, 0) > 0:
+            raise BenchError(f"probe code {probe} has no current in the {dac} table")
+    return tuple(100 * (tables[dac][found[dac]["code"]] / tables[dac][probe] - 1)
+                 for dac, probe in zip(DACS, probe_codes))
+
+
+def measured_codes(setup, found):
+    """The sample's table with the codes found read too: a search ends between the edges it read, on a
+    code it need not have read."""
+    tables = setup["tables"]
+    wanted = {codes[dac]["code"] for codes in found.values() for dac in DACS if "failed" not in codes[dac]}
+    missing = {value for value in wanted if any(value not in tables[dac] for dac in DACS)}
+    if missing:
+        setup["dac_runs"] = setup.get("dac_runs", 0) + 1
+        read = dac_table(setup, setup["folder"] / f"dac_{setup['dac_runs'] - 1}", missing)
+        for dac in DACS:
+            tables[dac] = read[dac] | tables[dac]
+    return tables
+
+
 def sample_trims(setup, splits):
     """The codes the logic's search finds on the sample's DAC table, with the windows of a second probe
-    at the codes the first probe's windows gave.
+    at the codes the first probe's windows gave, unless those are the probe's own codes.
 
     The logic counts each code it reads on the circuit itself; the bench reads those counts off windows
     measured at a probe code and scaled by the DAC table. The first probe, aimed by the nominal code
     map, can sit 10 to 30 % from the code the search ends on, and a window scaled that far comes out a
     few percent off (2.5 % at ff for seed 29, 10 + 7: doc/divider.md). The second probe reads the
-    windows at the codes themselves, so the search sees the counts the logic would."""
+    windows at the codes themselves, so the search sees the counts the logic would. A probe 2 to 3 %
+    from its codes still left them 1 to 1.5 % off their windows' centres on the check, against 0.2 to
+    0.8 % after a second probe (doc/divider.md), so only a probe at the very codes found stands."""
 
     def probe(split, stage="probe", codes=None):
         i, k = split
@@ -606,14 +634,27 @@ def sample_trims(setup, splits):
     with ThreadPoolExecutor(len(splits)) as pool:
         probes = dict(zip(splits, pool.map(probe, splits)))
     first = trim(setup, probes, splits, levels)
-    again = [split for split in splits if not any("failed" in first[split][dac] for dac in ("chg", "dis"))]
+    tables = measured_codes(setup, first)
+    setup["probes"] = {}
+    again = []
+    for split in splits:
+        if any("failed" in first[split][dac] for dac in DACS):
+            continue
+        setup["probes"][split] = {"gaps": probe_gaps(tables, probes[split][0], first[split])}
+        if tuple(first[split][dac]["code"] for dac in DACS) != tuple(probes[split][0]):
+            again.append(split)
     if not again:
         return first
     with ThreadPoolExecutor(len(again)) as pool:
-        seconds = pool.map(lambda split: probe(split, "reprobe", (first[split]["chg"]["code"], first[split]["dis"]["code"])),
+        seconds = pool.map(lambda split: probe(split, "reprobe", tuple(first[split][dac]["code"] for dac in DACS)),
                            again)
         probes = dict(zip(again, seconds))
-    return first | trim(setup, probes, again, levels)
+    second = trim(setup, probes, again, levels)
+    tables = measured_codes(setup, second)
+    for split in again:
+        if not any("failed" in second[split][dac] for dac in DACS):
+            setup["probes"][split]["again"] = probe_gaps(tables, probes[split][0], second[split])
+    return first | second
 
 
 def sample_run(corner_setup, sample, splits, options):
@@ -648,7 +689,8 @@ def sample_run(corner_setup, sample, splits, options):
 
     with ThreadPoolExecutor(len(splits)) as pool:
         checks = dict(pool.map(check, splits))
-    return {"found": found, "checks": checks, "cpu": setup["cpu"], "trips": (setup["trip_high"], setup["trip_low"])}
+    return {"found": found, "checks": checks, "cpu": setup["cpu"], "trips": (setup["trip_high"], setup["trip_low"]),
+            "probes": setup.get("probes", {})}
 
 
 # drift after trim: supply steps (V) and temperatures (C) from the tt corner
@@ -761,6 +803,15 @@ def figures(outcomes):
             failed = [dac for dac in ("chg", "dis") if "failed" in codes[dac]]
             failures += len(failed)
             lines.append(f"{sample} {i} + {k}: ICHG {describe(codes['chg'])} IDIS {describe(codes['dis'])}")
+            probe = outcome.get("probes", {}).get((i, k))
+            if probe:
+                text = f"  probe {probe['gaps'][0]:+.1f} % and {probe['gaps'][1]:+.1f} % from the codes found"
+                if "again" in probe:
+                    text += (f"; second probe there: {probe['again'][0]:+.1f} % and {probe['again'][1]:+.1f} % from "
+                             "the codes of its search")
+                else:
+                    text += ", at those codes, so no second probe"
+                lines.append(text)
             for check in outcome["checks"].get((i, k), []):
                 errors += check["count_errors"]
                 margins = {}

@@ -422,3 +422,51 @@ def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
     # the second search reads its windows relative to the first code, where the second probe ran
     assert found[(10, 10)]["chg"] == divider.search(table, first, true, 10)
     assert found[(10, 10)]["chg"]["code"] != first
+
+
+def test_probe_gaps_known_answer_both_orders():
+    tables = {"chg": {100: 1.0e-6, 200: 1.05e-6}, "dis": {100: 1.0e-6, 200: 1.05e-6}}
+    found = {"chg": {"code": 200}, "dis": {"code": 100}}
+    assert divider.probe_gaps(tables, (100, 200), found) == pytest.approx((5.0, -100 * 0.05 / 1.05))
+    swapped = {"chg": {"code": 100}, "dis": {"code": 200}}
+    assert divider.probe_gaps(tables, (200, 100), swapped) == pytest.approx((-100 * 0.05 / 1.05, 5.0))
+    with pytest.raises(divider.BenchError, match="no current"):
+        divider.probe_gaps(tables, (300, 100), found)
+    with pytest.raises(divider.BenchError, match="no current"):
+        divider.probe_gaps({"chg": {100: 0.0, 200: 1e-6}, "dis": tables["dis"]}, (100, 200), found)
+
+
+def test_sample_trims_probe_at_its_codes_is_not_probed_again(monkeypatch):
+    # a probe at the codes its search ends on would be run again at the same codes, so it is not; one
+    # 2 % low is probed again at the codes. The windows are fixed currents, count c from 10 / c to
+    # 10 / (c - 1) of PROBE's, read as ratios of each probe's own current.
+    table = nominal_table()
+    base = table[PROBE]
+
+    def run(codes):
+        probes = []
+
+        def probe_run(setup, folder, f_ck, i, k, levels, given=None):
+            probes.append(given)
+            return given or codes, table[(given or codes)[0]], []
+
+        def window_functions(stairs, trip):
+            window = lambda count: (10.0 / count * base / stairs, 10.0 / (count - 1) * base / stairs)
+            return {"chg": window, "dis": window}
+
+        monkeypatch.setattr(divider, "probe_run", probe_run)
+        monkeypatch.setattr(divider, "dac_table", lambda setup, folder, read: {
+            dac: {value: table[value] for value in read} for dac in ("chg", "dis")})
+        monkeypatch.setattr(divider, "window_functions", window_functions)
+        setup = {"folder": Path("unused"), "trip_low": 0.25, "cpu": []}
+        found = divider.sample_trims(setup, [(10, 10)])
+        return probes, found, setup
+
+    probes, found, setup = run((PROBE, PROBE))
+    centre = (found[(10, 10)]["chg"]["code"], found[(10, 10)]["dis"]["code"])
+    assert len(probes) == 2 and probes[1] == centre
+    assert "again" in setup["probes"][(10, 10)] and setup["probes"][(10, 10)]["gaps"][0] > 2
+    probes, found, setup = run(centre)
+    assert probes == [None]
+    assert (found[(10, 10)]["chg"]["code"], found[(10, 10)]["dis"]["code"]) == centre
+    assert setup["probes"][(10, 10)]["gaps"] == (0.0, 0.0) and "again" not in setup["probes"][(10, 10)]

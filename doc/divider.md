@@ -62,7 +62,10 @@ For every sample:
    codes a sample instead of whole fine sweeps of 224 to 320). Each search is then made on measured
    currents alone. A search that ends in the logic's FAIL is printed as such and fails the bench.
 6. A second probe at each split runs at the codes step 5 found, and the search is made again on its
-   windows (step 5's table reads). This is the trim the bench checks.
+   windows (step 5's table reads); only where step 5 ended on the probe's own codes, which a second
+   probe would repeat, is it left out. The codes found are read in the table as well, since a search
+   ends between the edges it read, and each split's line gives how far its probes sat from the codes
+   found (% of the probe's current). This is the trim the bench checks.
 7. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
    nominal for two FB periods each.
 
@@ -78,6 +81,21 @@ run of 7931a8f. A probe run by hand at 2216/2318 on the same sample (2026-12-23,
 search to ICHG 2310 (72/6), and its check gave charge −6.31 and +4.13 %, discharge −9.55 and +9.08 %, no
 miscount. The logic reads its counts on the circuit at each code, so the windows read at the codes
 themselves are the nearer model of its search; hence step 6.
+
+A cheaper step 6 was tried and not kept (2026-12-23, schematic, hand runs of `SIGNOFF_CORNER=C python3
+benches/divider.py --jobs 3` with four loop benches beside them): the seeds' first probes aimed at the
+currents the nominal sample's searches had ended on at the same corner, and no second probe where both
+codes lay within a bound of the probe. The seeds' first probes then sat 0.0 to 3.0 % from their codes.
+At ff with a 3 % bound, one second probe of the seeds' eight ran, in 4664 CPU s against 4958 in the
+sign-off run of 1751e52; seed 11, 10 + 7, its charge probe 3.0 % from its code, kept ICHG 2311 (72/7)
+and its check read −6.72 and +3.64 %, 1.5 % off the window's centre. At tt with a 2 % bound, two of the
+eight ran, in 2624 CPU s against 3189; seed 11, 10 + 7, its charge probe 2.0 % from ICHG 3112 (97/8),
+read −6.37 and +4.37 %, 1.0 % off centre, where the sign-off run's second probe had led it to 3110
+(97/6) at −5.66 and +5.24 %. The nominal sample's second probes, 0.0 to 1.1 % from their codes, left the
+narrow windows (i = 10) 0.2 to 0.8 % off centre. So a probe off its codes by 2 to 3 % reads its windows
+about half that far off, not the tenth a straight scaling of the 10 to 30 % case suggests, and the
+saving (a sixth of the bench's CPU at tt, a sixteenth at ff) costs up to 0.9 % of a seed's margin, a
+fault of the bench and not of the design. Every probe off its codes gets its second probe.
 
 The margin of a phase is the lesser distance, in current, from the code's current to either edge of
 its window, read from the check's staircase in the second period (IREF 1.00). `margin_pct` is the least

@@ -82,3 +82,27 @@ levels in 1.2 CPU s against 52 s, within 2e-5 of the operating points, but on fi
 fell back to gmin stepping, so 256 codes took 213 CPU s (730 with a larger iteration limit). At ff the
 clocked divider decks stall at the 4 ps cap with gear, at a 3 ps cap, with 60 Newton iterations a step
 and with a larger gmin as well, so ff keeps the 2 ps step.
+
+## The landing run of 37c3a7e: a bench's wall-clock fence
+
+The landing CI of 37c3a7e (the benches of 1751e52 with a tidy-up) failed after 5250 s with `SIGNOFF
+FAIL`, the spec group failed; the part of its output on record does not name the item, so the cause
+below is the likely one, not a shown one. Each bench of the sign-off configuration has a fence on its
+wall-clock time (`minutes`), past which its run is a time-out and its rows fail. In the passing run of
+1751e52 above, the wall time of each bench, from its folder's creation to its log's last write, came
+close to its fence on a machine busy with twelve sign-off slots:
+
+| Bench | wall seconds (tt, ss, ff), run of 1751e52 | fence before | fence now |
+|---|---|---|---|
+| DCO | 2317, 2244, 2390 | 40 min (2400 s) | 90 min |
+| FDCC | 2927, 3016, 2855 | 60 min | 100 min |
+| DAC | 1077, 1149, 1274 | 40 min | 75 min |
+| TDC | 1352, 1380, 1255 | 30 min (1800 s) | 75 min |
+| prescaler | 838, 746, 801 | 20 min (1200 s) | 45 min |
+| divider | 3591, 3481, 4635 | 115 min | 115 min |
+| loop | 4935, 4746, 5164 | 118 min | 118 min |
+
+The DCO bench at ff ended 10 s inside its 40 minutes, so a machine a percent slower times it out. A
+fence is the sign-off's patience with a bench on a full machine, not a bound on the design, and each
+now stands at about twice the wall time seen; the whole run stays inside CI's 120 minutes by its CPU
+(above), not by the fences.
