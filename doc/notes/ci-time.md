@@ -81,7 +81,14 @@ The DAC table by one DC sweep of an index through the codes (a PWL B-source a pi
 levels in 1.2 CPU s against 52 s, within 2e-5 of the operating points, but on fine sweeps every point
 fell back to gmin stepping, so 256 codes took 213 CPU s (730 with a larger iteration limit). At ff the
 clocked divider decks stall at the 4 ps cap with gear, at a 3 ps cap, with 60 Newton iterations a step
-and with a larger gmin as well, so ff keeps the 2 ps step.
+and with a larger gmin as well, so ff keeps the 2 ps step. On the nominal sample's probe deck at ff,
+7 + 7 (2026-12-23, 2 ns of the deck), the step collapses to 5e-24 s at 150.6 ps, as CK's first falling edge
+leaves the tap (0.71 to 0.11 V in 4 ps in the 2 ps run) with the ring node at 0.24 V, and ngspice names the ring node. The same
+stall came back at 149 to 295 ps with trapezoidal damping (xmu 0.4), a 4 ps print step, a 1 TΩ shunt
+on every node, trtol 1, tighter chgtol and abstol, a looser vntol, gear of order 2 with trtol 1, 200
+Newton iterations a step, reltol 1e-4 and with the temperature at −39 °C; a 3.5 ps and a 2.5 ps cap
+ran the 2 ns through. A collapse to 5e-24 s under every tolerance is no truncation limit but a point
+the device equations do not solve from, and the step cap only decides whether a run lands on it.
 
 ## The landing run of 37c3a7e: a bench's wall-clock fence
 
@@ -106,3 +113,9 @@ The DCO bench at ff ended 10 s inside its 40 minutes, so a machine a percent slo
 fence is the sign-off's patience with a bench on a full machine, not a bound on the design, and each
 now stands at about twice the wall time seen; the whole run stays inside CI's 120 minutes by its CPU
 (above), not by the fences.
+
+Leaving out the divider bench's second probe where the first sat within 2 or 3 % of its codes, with
+the seeds' first probes aimed at the nominal sample's currents, saved a sixth of the bench's CPU at tt
+and a sixteenth at ff, and moved a seed's code up to 1.5 % off its window's centre (doc/divider.md, how
+a split is trimmed): not kept. The 75 minutes stay unmet; the run's time and CPU a bench are in the
+records of each sign-off run.
