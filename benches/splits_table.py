@@ -66,7 +66,9 @@ def row(name, text):
     return "| " + " | ".join(cells) + " |"
 
 
-def table(directory):
+def table(directory, not_run=False):
+    """The table of every corner and case; a missing log fails, or with not_run gives a row that says
+    the case was not run."""
     directory = pathlib.Path(directory)
     lines = ["| Corner | N = i + k | " + " | ".join(title for _, title in COLUMNS) + " |",
              "|" + "---|" * (len(COLUMNS) + 2)]
@@ -75,7 +77,12 @@ def table(directory):
             name = f"{corner}-{case}"
             path = directory / f"{name}.log"
             if not path.is_file():
-                raise TableError(f"missing log {path}")
+                if not not_run:
+                    raise TableError(f"missing log {path}")
+                modulus, low, high = case.split("-")
+                lines.append("| " + " | ".join([corner, f"{modulus} = {low} + {high}", "not run"]
+                                               + [""] * (len(COLUMNS) - 1)) + " |")
+                continue
             lines.append(row(name, path.read_text()))
     return "\n".join(lines)
 
@@ -83,9 +90,11 @@ def table(directory):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("directory", help="SPLITS_DIR of make loop-splits")
+    parser.add_argument("--not-run", action="store_true",
+                        help="a missing log gives a row that says 'not run' instead of an error")
     args = parser.parse_args(argv)
     try:
-        print(table(args.directory))
+        print(table(args.directory, args.not_run))
     except TableError as error:
         sys.exit(f"splits table: {error}")
 

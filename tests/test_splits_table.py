@@ -78,3 +78,19 @@ def test_table_has_a_row_for_every_corner_and_case(tmp_path):
     lines = splits_table.table(tmp_path).splitlines()
     assert len(lines) == 2 + 3 * len(splits_table.CASES)
     assert "| ss | 19 = 10 + 9 |" in "\n".join(lines)
+
+
+def test_missing_log_is_a_not_run_row_only_when_asked(tmp_path):
+    (tmp_path / "ss-19-10-9.log").write_text(log_text(lock_cycle="16"))
+    with pytest.raises(splits_table.TableError, match="missing log"):
+        splits_table.table(tmp_path)
+    lines = splits_table.table(tmp_path, not_run=True).splitlines()
+    assert len(lines) == 2 + 3 * len(splits_table.CASES)
+    assert all(len(line.split("|")) == len(lines[0].split("|")) for line in lines)
+    assert "| tt | 14 = 7 + 7 | not run |" in lines[2]
+    ran = next(line for line in lines if "| ss | 19 = 10 + 9 |" in line)
+    assert ran.split(" | ")[2] == "1" and "not run" not in ran
+    # a log that is there but garbled still fails
+    (tmp_path / "ff-20-10-10.log").write_text("# presets only\n")
+    with pytest.raises(splits_table.TableError):
+        splits_table.table(tmp_path, not_run=True)

@@ -103,7 +103,8 @@ transistors, starts on the set point, applies a 0.15 T_dco phase step at cycle 3
 cycles, counting DCO cycles in every FB period from the RST release and checking that FINE moves the
 right way. `lock_cycle` is the cycle from which the settling run's error stays within 2 codes to the
 end of the run. `make loop-splits` runs every N from 14 to 20 (both splits of 17) at every corner
-outside CI, without the spur run, and doc/loop-splits.md records its results.
+outside CI, without the spur run, and doc/loop-splits.md records its results: on the present circuits
+every case run locked (2026-12-23), with three of the six N = 17 cases not run.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
 tracking pair (α 37, β 12) after it. The tracking pair alone cannot pull the settling run's start in

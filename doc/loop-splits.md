@@ -48,7 +48,50 @@ by the same rule, without such a comparison.
 end of the run. Cycle 1 is the TDC sample of the first REF edge, which the core, still leaving reset,
 does not act on.
 
-## Results
+## Results on the present circuits
+
+Made on 2026-12-23 on the schematic, with the resistor-referenced FDCC DACs and the CKL tap sized for
+its load, by `make -jJ SPLITS_DIR=DIR LOG...` (the runs of `make loop-splits`, one log each): the ss
+runs of N = 15, 16 and 18 three at a time, then the tt and ff runs of the same four at a time, then N =
+19, 14 and 17 four at a time, with the divider bench beside the first two calls, so the CPU figures are
+those of a full machine. The table is generated from the logs by `benches/splits_table.py --not-run
+DIR` and pasted here unedited. N = 20 is the sign-off's own loop run at every corner (with the spur
+run), so the sweep leaves it out. The cases tt 17 = 10 + 7, ss 17 = 7 + 10, ff 17 = 10 + 7 were not run on this design, for want of machine time before the sign-off run.
+
+| Corner | N = i + k | locked | lock cycle | lock asserted | start error (codes) | FINE from lock code | last error (codes) | settling count errors | transistor count errors | split errors | first period | sign ok | power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 = 7 + 7 | 1 | 16 | 30 | 16 | 16.8 | 0 | 0 | 0 | 0 | 14 | 1 | 3.759 | 40.0 |
+| tt | 15 = 8 + 7 | 1 | 16 | 30 | 16 | 17.0 | 0 | 0 | 0 | 0 | 15 | 1 | 3.972 | 47.4 |
+| tt | 16 = 8 + 8 | 1 | 16 | 30 | 16 | 17.1 | 0 | 0 | 0 | 0 | 16 | 1 | 4.232 | 47.6 |
+| tt | 17 = 7 + 10 | 1 | 16 | 30 | 16 | 16.6 | 0 | 0 | 0 | 0 | 17 | 1 | 4.479 | 39.0 |
+| tt | 17 = 10 + 7 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+| tt | 18 = 9 + 9 | 1 | 16 | 30 | 16 | 17.1 | 0 | 0 | 0 | 0 | 18 | 1 | 4.726 | 48.2 |
+| tt | 19 = 10 + 9 | 1 | 16 | 30 | 16 | 16.6 | 0 | 0 | 0 | 0 | 19 | 1 | 4.970 | 41.4 |
+| tt | 20 = 10 + 10 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss | 14 = 7 + 7 | 1 | 16 | 30 | -14 | -16.6 | -1 | 0 | 0 | 0 | 14 | 1 | 3.412 | 34.4 |
+| ss | 15 = 8 + 7 | 1 | 16 | 30 | -14 | -17.3 | 0 | 0 | 0 | 0 | 15 | 1 | 3.617 | 45.2 |
+| ss | 16 = 8 + 8 | 1 | 16 | 29 | -14 | -17.3 | 0 | 0 | 0 | 0 | 16 | 1 | 3.807 | 45.4 |
+| ss | 17 = 7 + 10 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss | 17 = 10 + 7 | 1 | 16 | 30 | -14 | -16.8 | 0 | 0 | 0 | 0 | 17 | 1 | 4.053 | 34.4 |
+| ss | 18 = 9 + 9 | 1 | 16 | 30 | -14 | -17.0 | 0 | 0 | 0 | 0 | 18 | 1 | 4.218 | 45.7 |
+| ss | 19 = 10 + 9 | 1 | 16 | 30 | -14 | -17.3 | 0 | 0 | 0 | 0 | 19 | 1 | 4.404 | 35.2 |
+| ss | 20 = 10 + 10 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff | 14 = 7 + 7 | 1 | 16 | 30 | 15 | 17.1 | 0 | 0 | 0 | 0 | 14 | 1 | 4.266 | 49.4 |
+| ff | 15 = 8 + 7 | 1 | 16 | 30 | 15 | 17.1 | 0 | 0 | 0 | 0 | 15 | 1 | 4.514 | 56.1 |
+| ff | 16 = 8 + 8 | 1 | 16 | 30 | 15 | 16.6 | 0 | 0 | 0 | 0 | 16 | 1 | 4.836 | 49.8 |
+| ff | 17 = 7 + 10 | 1 | 16 | 30 | 15 | 16.8 | -1 | 0 | 0 | 0 | 17 | 1 | 5.069 | 49.2 |
+| ff | 17 = 10 + 7 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff | 18 = 9 + 9 | 1 | 16 | 30 | 15 | 17.3 | 0 | 0 | 0 | 0 | 18 | 1 | 5.405 | 50.6 |
+| ff | 19 = 10 + 9 | 1 | 16 | 30 | 15 | 16.6 | 0 | 0 | 0 | 0 | 19 | 1 | 5.648 | 50.5 |
+| ff | 20 = 10 + 10 | not run |  |  |  |  |  |  |  |  |  |  |  |  |
+
+Every case that ran locked: the settling runs started 14 to 16 codes off the set point with FINE 16.6
+to 17.3 codes from the lock code, settled within 2 codes from cycle 16 and asserted lock at cycle 29
+or 30; every FB period of both runs held its i and k cycles from the first, FINE moved against the
+phase step, and the last error was 0 or −1 code. The transistor runs' power at the run's modulus was
+3.41 to 5.65 mW. A corner's bench took 34 to 56 CPU minutes here.
+
+## Results on the circuits of cfd7062
 
 These runs were made on revision cfd7062's circuits, before the FDCC's current DACs and the DCO's fine
 DAC were rebuilt for mismatch, and have not been repeated since. The loop bench in the sign-off run
@@ -91,7 +134,7 @@ Both runs were made by hand on 2026-12-23 as `SIGNOFF_CORNER=ss python3 benches/
 DACs), one after the other. The first ran on the CKL tap as it was, the second on the tap sized
 for its load (the note on the loop's CKL duty). Their rows below are made by benches/splits_table.py
 from the two logs. The full `make loop-splits` sweep over every N has not been run since the sweep
-grew, so N = 15, 16, 18 and 19 stand unchecked at tt and ff, and 15, 16 and 18 at ss.
+grew; the results on the present circuits are above.
 
 | Tap | Corner | N = i + k | locked | lock cycle | lock asserted | start error (codes) | FINE from lock code | last error (codes) | settling count errors | transistor count errors | split errors | first period | sign ok | power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
