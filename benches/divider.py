@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # of the CKL tap. The cells placed once carry offsets drawn from the seed and the device name, the
 # small repeated cells draw their own in ngspice.
 SAMPLES = ["nominal", "seed11", "seed29"]
+DACS = ("chg", "dis")
 SEEDED_CELLS = ["fdcc", "fdcc_trigger", "dco_tap"]
 EXTREME_SPLITS = [(7, 7), (10, 10), (7, 10), (10, 7)]
 EVERY_SPLIT = [(i, k) for i in range(7, 11) for k in range(7, 11)]
@@ -452,6 +453,14 @@ def dac_table(setup, folder, codes):
     return table
 
 
+def read_codes(setup, codes):
+    """One more DAC run of the sample at the codes, merged into its table; a code read before keeps its value."""
+    setup["dac_runs"] = setup.get("dac_runs", 0) + 1
+    read = dac_table(setup, setup["folder"] / f"dac_{setup['dac_runs'] - 1}", codes)
+    for dac in DACS:
+        setup["tables"][dac] = read[dac] | setup["tables"][dac]
+
+
 def predicted(table, levels):
     """The sample's table where it is measured, and elsewhere the code's coarse level at fine 0 scaled by
     the nominal fine ratio, (FINE_BASE + fine) / FINE_BASE. It only chooses the codes the next DAC run
@@ -483,28 +492,24 @@ def trim(setup, probes, splits, levels, rounds=8):
     on the measured table filled in by prediction, so the searches' paths are measured a few codes a
     round; once a round leaves no code unread, each search runs on the measured table alone. A code
     read twice keeps its first reading, so every search sees one set of levels."""
-    dacs = (("chg", 0), ("dis", 1))
     windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
     # the sample's measured table, kept between trims of the sample
-    tables = setup.setdefault("tables", {dac: dict(levels[dac]) for dac, _ in dacs})
+    tables = setup.setdefault("tables", {dac: dict(levels[dac]) for dac in DACS})
     for round in range(rounds + 1):
         wanted = set()
         for split in splits:
-            for (dac, index), target in zip(dacs, split):
+            for (index, dac), target in zip(enumerate(DACS), split):
                 guess = predicted(tables[dac], levels[dac])
                 wanted |= path_codes(guess, probes[split][0][index], windows[split][dac], target) - tables[dac].keys()
         if not wanted:
             break
         if round == rounds:
             raise BenchError(f"the searches still read unmeasured codes after {rounds} DAC runs")
-        setup["dac_runs"] = setup.get("dac_runs", 0) + 1
-        read = dac_table(setup, setup["folder"] / f"dac_{setup['dac_runs'] - 1}", wanted)
-        for dac, _ in dacs:
-            tables[dac] = read[dac] | tables[dac]
+        read_codes(setup, wanted)
     found = {}
     for split in splits:
         found[split] = {}
-        for (dac, index), target in zip(dacs, split):
+        for (index, dac), target in zip(enumerate(DACS), split):
             try:
                 found[split][dac] = search(tables[dac], probes[split][0][index], windows[split][dac], target)
             except trim_search.TrimFailed as failure:
@@ -584,9 +589,6 @@ def sample_setup(corner_setup, sample, header=None):
     return setup
 
 
-DACS = ("chg", "dis")
-
-
 def probe_gaps(tables, probe_codes, found):
     """Distance (% of the probe's current) from each probe code to the code its search found."""
     for dac, probe in zip(DACS, probe_codes):
@@ -603,10 +605,7 @@ def measured_codes(setup, found):
     wanted = {codes[dac]["code"] for codes in found.values() for dac in DACS if "failed" not in codes[dac]}
     missing = {value for value in wanted if any(value not in tables[dac] for dac in DACS)}
     if missing:
-        setup["dac_runs"] = setup.get("dac_runs", 0) + 1
-        read = dac_table(setup, setup["folder"] / f"dac_{setup['dac_runs'] - 1}", missing)
-        for dac in DACS:
-            tables[dac] = read[dac] | tables[dac]
+        read_codes(setup, missing)
     return tables
 
 

@@ -22,6 +22,9 @@ STEP_UI = 0.15
 STEP_CYCLE = 3
 CYCLES = 40
 TRANSISTOR_CYCLES = 10
+# The core logs a cycle on the REF edge after its sample, so a run stops this many REF periods after
+# the REF edge that logs its last cycle.
+RUN_TAIL = 0.25
 SET_POINT = 24
 LOCK_COUNT = 16
 LOCK_TOLERANCE = 4
@@ -58,8 +61,12 @@ SPUR_SETTLE, SPUR_CYCLES = 2, 4
 # the side the phase drifts at the lower carry code, so the loop reaches the code edge and dithers
 # across the carry inside the settling cycles rather than after them.
 SPUR_POSITION = 0.85
-# DCO cycles the spur run's probe adds to measure the DCO in the deck itself
-SPUR_PROBE_CYCLES = 24
+# The spur run's probe measures the DCO in the deck over one FB period from 1 ns, when the probe's
+# divider has run since its early release. The DCO's period repeats with FB's, so a whole FB period
+# gives its mean where a line fitted to part of one would not. The probe runs this many DCO cycles
+# past the first FB edge after the release, which holds that period with a few cycles to spare.
+SPUR_PROBE_START = 1e-9
+SPUR_PROBE_CYCLES = 6
 
 
 class BenchError(RuntimeError):
@@ -445,7 +452,7 @@ def settling(setup, folder, start=None):
     preset, ref_first = start or settling_start(setup, folder)
     run_folder = folder / "settle"
     compile_core(run_folder, setup, preset, ck_first=MODEL_CK_FIRST)
-    stop = ref_first + (CYCLES + 1.6) * T_REF
+    stop = ref_first + (CYCLES + RUN_TAIL) * T_REF
     result = ngrun.run(settling_deck(setup, "transistor", ref_first, stop), run_folder, stop,
                        vectors=["v(a_ck_model)", "v(fb)"])
     figures = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF)
@@ -489,13 +496,24 @@ def probe_dco(setup, folder, name, dco="transistor", fine=None, cycles=4):
             "fb_first": clock[releasing + low] + fb_delay}
 
 
+def mean_frequency(clock, start, cycles):
+    """Mean frequency over a whole number of clock cycles from the first rising edge after start."""
+    clock = numpy.asarray(clock, dtype=float)
+    if clock.ndim != 1 or not numpy.all(numpy.isfinite(clock)) or numpy.any(numpy.diff(clock) <= 0):
+        raise BenchError("the clock edges must be finite and strictly increasing")
+    edges = clock[clock > start][:cycles + 1]
+    if cycles < 1 or len(edges) < cycles + 1:
+        raise BenchError(f"{len(edges)} clock edges after {start * 1e9:.2f} ns, {cycles + 1} needed for {cycles} cycles")
+    return cycles / (edges[-1] - edges[0])
+
+
 def model_start(dco):
     """First edge of the cosimulated oscillator, which runs only when it stands in for the DCO."""
     return 0.1e-9 if dco == "behavioural" else MODEL_OFF
 
 
 def on_transistors(setup, folder, name, cycles, dco="transistor", fine=None, t_ref=T_REF, step_ui=STEP_UI,
-                   position=0.5, tail=1.6, vectors=("v(ckl)", "v(fb)", "v(rst)", "i(vdd)"), probe=None):
+                   position=0.5, tail=RUN_TAIL, vectors=("v(ckl)", "v(fb)", "v(rst)", "i(vdd)"), probe=None):
     """REF cycles with every block on transistors (or all but a behavioural DCO), started on the set point.
 
     The first REF sample lands position codes into the set point's code, placed from the probe's
@@ -616,19 +634,16 @@ def spur_run(spur, folder):
     cycles = SPUR_SETTLE + SPUR_CYCLES
 
     # The DCO in the loop deck runs a few MHz from the DCO bench, about a code, so the probe
-    # measures it at the lower carry code after the RST release and REF moves by the difference.
+    # measures it at the lower carry code and REF moves by the difference.
     probe = probe_dco(spur, folder, "spur", fine=code, cycles=SPUR_PROBE_CYCLES)
-    settled = probe["clock"][probe["clock"] > RELEASE_AFTER]
-    if len(settled) < SPUR_PROBE_CYCLES:
-        raise BenchError(f"the spur probe gave {len(settled)} DCO edges after the release, {SPUR_PROBE_CYCLES} needed")
-    f_deck = 1 / numpy.polyfit(numpy.arange(len(settled)), settled, 1)[0]
+    f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, spur["modulus"])
     f_spur = spur["f_target"] + f_deck - f_low
     t_ref = spur["modulus"] / f_spur
     spur = dict(spur, f_target=f_spur, t_ref=t_ref, gain=gain_code(spur["t_inv"], f_spur, spur["kdco"], t_ref))
 
     position = SPUR_POSITION if f_low > f_high else 1 - SPUR_POSITION
     result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(
-        spur, folder, "spur", cycles, fine=code, t_ref=t_ref, step_ui=0.0, position=position, tail=0.25,
+        spur, folder, "spur", cycles, fine=code, t_ref=t_ref, step_ui=0.0, position=position,
         vectors=("v(ckl)", "v(fb)", "v(rst)", "v(spine_far)"), probe=probe)
     phases, count_errors, split_errors = divider_counts(spur, result, run_folder)
 
@@ -658,7 +673,7 @@ def swaps(setup, folder):
     ref_first = align_settling(setup, folder, preset, sign * START_CODES)
     run_folder = folder / "swap_model"
     compile_core(run_folder, setup, preset, behavioural_tdc=1, ck_first=MODEL_CK_FIRST)
-    stop = ref_first + (CYCLES + 1.6) * T_REF
+    stop = ref_first + (CYCLES + RUN_TAIL) * T_REF
     result = ngrun.run(settling_deck(setup, "model", ref_first, stop), run_folder, stop)
     model = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF)
     rows.append(("behavioural DCO, divider and TDC", model, result.cpu_s))

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -271,3 +272,25 @@ def test_split_that_misses_the_modulus_is_refused(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["loop.py", "--modulus", "19", "--split", "10", "10", "--no-spur"])
     with pytest.raises(SystemExit):
         loop.arguments()
+
+
+# the spur probe's mean DCO frequency over whole cycles
+
+def test_mean_frequency_known_answer_over_a_whole_period():
+    # a clock whose period alternates 190 and 210 ps has a mean of 5 GHz over any even count of cycles
+    clock = numpy.cumsum(numpy.tile([190e-12, 210e-12], 30))
+    assert loop.mean_frequency(clock, 1e-9, 20) == pytest.approx(5e9, rel=1e-9)
+    # the count starts at the first rising edge after start, not at start itself
+    assert loop.mean_frequency(numpy.arange(1, 40) * 250e-12, 0.3e-9, 4) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_mean_frequency_needs_enough_edges():
+    clock = numpy.arange(1, 11) * 200e-12
+    with pytest.raises(loop.BenchError, match="clock edges after"):
+        loop.mean_frequency(clock, 1e-9, 6)
+
+
+@pytest.mark.parametrize("clock", [[1e-10, 3e-10, 2e-10, 4e-10], [1e-10, float("nan"), 3e-10, 4e-10], [[1e-10, 2e-10]]])
+def test_mean_frequency_refuses_garbled_edges(clock):
+    with pytest.raises(loop.BenchError, match="finite and strictly increasing"):
+        loop.mean_frequency(clock, 0.0, 1)

@@ -104,7 +104,8 @@ cycles, counting DCO cycles in every FB period from the RST release and checking
 right way. `lock_cycle` is the cycle from which the settling run's error stays within 2 codes to the
 end of the run. `make loop-splits` runs every N from 14 to 20 (both splits of 17) at every corner
 outside CI, without the spur run, and doc/loop-splits.md records its results: on the present circuits
-every case run locked (2026-12-23), with three of the six N = 17 cases not run.
+every case locked, N = 14 to 19 at every corner with both splits of 17 (2026-12-23, schematic);
+N = 20 is the sign-off's own loop run.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
 tracking pair (α 37, β 12) after it. The tracking pair alone cannot pull the settling run's start in
@@ -154,8 +155,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 87 minutes
-on 2026-12-23 (revision 1751e52, doc/notes/ci-time.md), the sign-off about 630 CPU minutes of it. `make logic` runs the logic
+`.ci/run` installs what the checks use and then calls `make check`. On 8 cores its landing run
+on revision 7731129 took 99 minutes (2026-12-23), the sign-off's benches about 700 CPU minutes of it,
+above the 75 minutes asked of it (pending as `ci_time`, with the note on CI time). `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
 the table of doc/loop-splits.md from their logs. `make tap CORNER=ss` measures the DCO's CKL tap
 (duty, its shift per sigma of threshold offset, edges into the loop's CKL load). `make divider`, `make divider-splits`,

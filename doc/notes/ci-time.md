@@ -119,3 +119,54 @@ the seeds' first probes aimed at the nominal sample's currents, saved a sixth of
 and a sixteenth at ff, and moved a seed's code up to 1.5 % off its window's centre (doc/divider.md, how
 a split is trimmed): not kept. The 75 minutes stay unmet; the run's time and CPU a bench are in the
 records of each sign-off run.
+
+## The landing run of 7731129 and the third attempt
+
+The landing CI of 7731129 (the loop at every modulus on the present circuits) passed in 5959 s (99
+minutes) with `SIGNOFF OPEN`. The benches' CPU a corner in that run (tt, ss, ff), from each bench's
+log, about 700 CPU minutes in all:
+
+| Bench | CPU minutes |
+|---|---|
+| loop | 79.1, 68.4, 91.5 |
+| divider | 60.4, 57.8, 88.5 |
+| DCO | about 28 a corner |
+| TDC | about 17 a corner |
+| FDCC | about 17 a corner |
+| DAC | about 14 a corner |
+| prescaler | about 5 a corner |
+
+The third attempt went at the two largest items, the divider bench at ff and the loop bench's
+transistor and spur decks.
+
+Divider bench at ff. A hand run of the nominal sample at ff, 7 + 7 (2026-12-23, schematic), took
+488.9 CPU s: the first probe 101, the second probe 96, the check 184 (at the 2 ps cap), the DAC tables
+about 65, the bias run 25 and the trip runs 9. The check is most of it because every clocked deck at ff
+runs at 2 ps after the stall at the 4 ps cap (above). Three trials on the probe deck at ff moved the
+stall and did not remove it: breakpoints every 2 ps moved it to 1.29 ns, 1 Ω in series at the ring
+node to 130.6 ps, and 2 fF more on the ring node to 702.6 ps. The CKL tap alone, with a 10 fF load in
+place of the FDCC, ran 14 ns at the 4 ps cap, so the stall needs the FDCC on the tap. The second probe
+moved the nominal sample's codes by +1.6 % on both DACs, so the check cannot stand in for it: the check
+has to run at the codes the second probe gives, and a check at the first probe's codes would leave them
+that far off their windows' centres. Not kept; the divider bench is unchanged.
+
+Loop bench. The settling, swap and transistor runs stopped 1.6 REF periods after the REF edge that logs
+their last cycle; the core logs a cycle on the REF edge after its sample, so a quarter of a period is
+enough, and the runs now stop there. The spur run's probe fitted a line to 24 DCO cycles after the RST
+release; it now takes the mean frequency over one whole FB period (N DCO cycles) from 1 ns, when the
+probe's divider has run since its early release, and the probe is six cycles longer than the first FB
+edge after the release, against 24. Hand runs with these changes (2026-12-23, schematic, revision
+7731129 and the change, four loop runs side by side): `SIGNOFF_CORNER=ff python3 benches/loop.py
+--modulus 20 --split 10 10` locked with spur −40.43 dBc at 64.1 MHz and every period counted, in 69.3
+CPU minutes (transistor run 1440 s, spur run 980 s), against −40.5 dBc and 80.4 CPU minutes by hand
+before the change and 91.5 in the landing run; the three N = 17 cases in the record of the loop at
+every modulus took 37.2, 31.9 and 46.0 CPU minutes at tt, ss and ff. The hand runs had a half-full machine and the landing run a
+full one, so part of the difference is the load, not the change. A tail of 1.35 REF periods less is
+about an eighth of the ten-cycle transistor run and a thirtieth of the settling run.
+
+So the third attempt takes roughly a tenth off the loop bench and nothing off the divider bench, and the
+run stays above the 75 minutes asked: the benches' CPU is about 650 to 700 minutes, which on 8 cores is
+80 minutes or more with no gap. The figure stands unmet on the pending list (`ci_time`), with the time
+of each sign-off run in its records. What is left is the divider bench's check at ff, which cannot
+leave the 2 ps step until the stall of the FDCC on the tap is found, and the loop bench's transistor
+decks, which are ten REF cycles with every block on transistors at about 52 ms a step.

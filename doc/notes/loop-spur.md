@@ -15,9 +15,11 @@ REF periods. At tt the worst carry lies about 90 MHz above 5 GHz, so REF moves b
 below).
 
 The DCO in the loop deck does not run at exactly the DCO bench's frequency, because its loads and FINE
-drivers differ. The probe run that finds the DCO's edges before the run is therefore made at FINE c
-and lengthened by 24 DCO cycles, and REF moves by the difference between the probe's frequency and
-the DCO bench's.
+drivers differ. The probe run that finds the DCO's edges before the run is therefore made at FINE c,
+its frequency is the mean over one whole FB period (N DCO cycles) from 1 ns, once the probe's divider
+runs, and REF moves by the difference between the probe's frequency and the DCO bench's. (Until
+revision 7731129 the probe ran 24 DCO cycles longer and a line was fitted to its edges after the RST
+release; the note on CI time gives the run that compared them.)
 
 The run starts on the set point with FINE at c and no phase step. At c the DCO runs above N f_REF, so
 the phase drifts up through the TDC's codes, and the first REF sample is placed 0.85 of a code into the
