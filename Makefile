@@ -31,9 +31,11 @@ test: rtl lint unit rtl-test reset-test
 
 # whole sign-off; its last line is the verdict. The tool starts its bench runs in the order of the locked
 # rows, one a slot, so with a slot a core the loop at ff (the longest run) waits behind the DCO and divider
-# benches; four slots more than cores start every long run at once.
+# benches; four slots more than cores start every long run at once. The open items are printed first,
+# the project's own rows (no colon) among them, which the sign-off itself does not print.
 SIGNOFF_SLOTS ?= $(shell echo $$(( $$(nproc) + 4 )))
 signoff: rtl
+	@echo "Open items (signoff/pending):"; sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
 	signoff run -j $(SIGNOFF_SLOTS) signoff/arkclockdiv.toml
 
 check: test signoff

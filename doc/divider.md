@@ -167,6 +167,12 @@ With the second probe a split, hand runs of `SIGNOFF_CORNER=C python3 benches/di
 | ss | 4.66, seed 11, 10 + 7, charge | 0 | 2377 |
 | ff | 4.13, seed 29, 10 + 7, charge | 0 | 3997 |
 
+The sign-off run of 9823269 (`.ci/run` in a fresh clone, 2026-12-23, the same bench) gave the same
+least margins: 4.98 % at tt (nominal, 10 + 7, charge), 4.66 % at ss (seed 11, 10 + 7, charge) and 4.13 %
+at ff (seed 29, 10 + 7, charge), and 0 miscounts at every corner, in 2901, 2749 and 4745 CPU s. The least
+margin of each sample over its four checks was, at tt, ss and ff: nominal 4.98, 4.82 and 4.47 %; seed 11
+5.24, 4.66 and 4.69 %; seed 29 5.30, 4.93 and 4.13 %.
+
 So `divider_margin` and `divider_count` are met at every corner on these runs. The bench costs 40 to 67
 CPU minutes a corner, above the 25 it was aimed at: a check is 120 s at tt and 180 to 200 s at ff, where
 every clocked run takes the 2 ps step, and there are twelve checks and twenty-four probes a corner.

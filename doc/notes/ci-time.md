@@ -170,3 +170,23 @@ run stays above the 75 minutes asked: the benches' CPU is about 650 to 700 minut
 of each sign-off run in its records. What is left is the divider bench's check at ff, which cannot
 leave the 2 ps step until the stall of the FDCC on the tap is found, and the loop bench's transistor
 decks, which are ten REF cycles with every block on transistors at about 52 ms a step.
+
+`.ci/run` on 9823269 (these loop changes, the divider bench unchanged) in a fresh clone with an empty
+HOME, 8 cores and nothing else running (2026-12-23), passed in 4985 s (83 minutes), its sign-off 4940 s,
+with `SIGNOFF OPEN`. The benches' CPU a corner (tt, ss, ff), from each bench's log, about 590 CPU
+minutes in all:
+
+| Bench | CPU minutes |
+|---|---|
+| loop | 68.4, 58.8, 81.6 |
+| divider | 48.4, 45.8, 79.1 |
+| DCO | 20.5, 20.2, 21.2 |
+| TDC | 17.5, 18.1, 16.8 |
+| FDCC | 13.7, 14.4, 13.2 |
+| DAC | 11.3, 10.4, 12.4 |
+| prescaler | 5.0, 4.8, 5.2 |
+
+The divider and DCO benches, which did not change, took 8 to 20 % less CPU than in the landing run of
+7731129, so the machine's load moves a run's CPU by as much as the loop change does: the loop bench's
+10 to 11 CPU minutes less a corner are the change and the load together. The run is 83 minutes against
+the 75 asked.
