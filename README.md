@@ -155,9 +155,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 83 minutes
-on revision 9823269 (2026-12-23, a fresh clone with an empty HOME), the sign-off's benches about 590
-CPU minutes of it, above the 75 minutes asked of it (pending as `ci_time`, with the note on CI time).
+`.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 83 and 95 minutes
+in two runs on revisions 9823269 and 4a1906f (2026-12-23, fresh clones with an empty HOME, the same
+benches), the sign-off's benches about 590 and 680 CPU minutes of them, above the 75 minutes asked of it (pending as `ci_time`, with the note on CI time).
 Before the sign-off it prints the open items of signoff/pending. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
 the table of doc/loop-splits.md from their logs. `make tap CORNER=ss` measures the DCO's CKL tap

@@ -162,10 +162,12 @@ CPU minutes (transistor run 1440 s, spur run 980 s), against −40.5 dBc and 80.
 before the change and 91.5 in the landing run; the three N = 17 cases in the record of the loop at
 every modulus took 37.2, 31.9 and 46.0 CPU minutes at tt, ss and ff. The hand runs had a half-full machine and the landing run a
 full one, so part of the difference is the load, not the change. A tail of 1.35 REF periods less is
-about an eighth of the ten-cycle transistor run and a thirtieth of the settling run.
+about an eighth of the ten-cycle transistor run and a thirtieth of the settling run, a few CPU minutes
+a corner.
 
-So the third attempt takes roughly a tenth off the loop bench and nothing off the divider bench, and the
-run stays above the 75 minutes asked: the benches' CPU is about 650 to 700 minutes, which on 8 cores is
+So the third attempt takes a few CPU minutes a corner off the loop bench and nothing off the divider
+bench, less than the spread between two runs of the same benches (below), and the run stays above the
+75 minutes asked: the benches' CPU is about 650 to 700 minutes, which on 8 cores is
 80 minutes or more with no gap. The figure stands unmet on the pending list (`ci_time`), with the time
 of each sign-off run in its records. What is left is the divider bench's check at ff, which cannot
 leave the 2 ps step until the stall of the FDCC on the tap is found, and the loop bench's transistor
@@ -186,7 +188,21 @@ minutes in all:
 | DAC | 11.3, 10.4, 12.4 |
 | prescaler | 5.0, 4.8, 5.2 |
 
-The divider and DCO benches, which did not change, took 8 to 20 % less CPU than in the landing run of
-7731129, so the machine's load moves a run's CPU by as much as the loop change does: the loop bench's
-10 to 11 CPU minutes less a corner are the change and the load together. The run is 83 minutes against
-the 75 asked.
+A second `.ci/run`, on 4a1906f (the same benches; the sign-off prints its open items first), made the
+same way right after it, passed in 5698 s (95 minutes) with `SIGNOFF OPEN` and the same figures
+(divider margins 4.98, 4.66 and 4.13 %, no miscount; the loop locked at every corner with spurs of
+−41.73, −42.29 and −40.43 dBc), but every bench took 10 to 25 % more CPU, about 680 CPU minutes in all:
+
+| Bench | CPU minutes, run of 4a1906f |
+|---|---|
+| loop | 78.7, 68.4, 91.5 |
+| divider | 57.8, 54.5, 90.1 |
+| DCO | 25.2, 24.8, 26.1 |
+| TDC | 19.6, 19.9, 18.7 |
+| FDCC | 16.6, 17.1, 15.7 |
+| DAC | 14.0, 12.6, 15.0 |
+| prescaler | 5.5, 5.3, 5.7 |
+
+Unchanged benches moving by 10 to 25 % between two runs of one revision on one machine show that a
+run's CPU follows the machine's state as much as the benches, so the loop bench's figures do not show
+the change's saving, which is smaller than that spread. CI took 83 and 95 minutes against the 75 asked.
