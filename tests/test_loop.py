@@ -71,6 +71,19 @@ def test_loop_figures_short_record_fails(tmp_path):
         loop.loop_figures(loop.read_log(tmp_path), 2e-9)
 
 
+def test_loop_figures_run_stopped_before_its_last_logged_cycle_fails(tmp_path):
+    # a run that stops before the REF edge logging its 40th cycle leaves 39 records after the first edge
+    errors = [15, 11, 6, 2] + [1, -1] * 18
+    write_log(tmp_path, settling_log(errors[:39], [0] * 19 + [1] * 20))
+    with pytest.raises(loop.BenchError, match="only 39 REF cycles were logged, 40 needed"):
+        loop.loop_figures(loop.read_log(tmp_path), 2e-9)
+
+
+def test_run_tail_stops_between_the_last_logging_edge_and_the_next():
+    # the settling run's stop, counted in REF periods from its first REF edge
+    assert loop.CYCLES < loop.CYCLES + loop.RUN_TAIL < loop.CYCLES + 1
+
+
 def test_ref_edges_step_moves_later_edges_earlier():
     edges = loop.ref_edges(1e-9, 30e-12, 5)
     assert edges[1] - edges[0] == pytest.approx(loop.T_REF)

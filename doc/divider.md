@@ -167,7 +167,7 @@ With the second probe a split, hand runs of `SIGNOFF_CORNER=C python3 benches/di
 | ss | 4.66, seed 11, 10 + 7, charge | 0 | 2377 |
 | ff | 4.13, seed 29, 10 + 7, charge | 0 | 3997 |
 
-The sign-off run of 9823269 (`.ci/run` in a fresh clone, 2026-12-23, the same bench) gave the same
+The sign-off run of 9823269 (`.ci/run` in a fresh clone, 2026-12-23, the same bench, schematic) gave the same
 least margins: 4.98 % at tt (nominal, 10 + 7, charge), 4.66 % at ss (seed 11, 10 + 7, charge) and 4.13 %
 at ff (seed 29, 10 + 7, charge), and 0 miscounts at every corner, in 2901, 2749 and 4745 CPU s; the run of 4a1906f right after it gave
 the same figures in 3467, 3271 and 5408 CPU s. The least

@@ -190,7 +190,7 @@ minutes in all:
 
 A second `.ci/run`, on 4a1906f (the same benches; the sign-off prints its open items first), made the
 same way right after it, passed in 5698 s (95 minutes) with `SIGNOFF OPEN` and the same figures
-(divider margins 4.98, 4.66 and 4.13 %, no miscount; the loop locked at every corner with spurs of
+(schematic; divider margins 4.98, 4.66 and 4.13 %, no miscount; the loop locked at every corner with spurs of
 −41.73, −42.29 and −40.43 dBc), but every bench took 10 to 25 % more CPU, about 680 CPU minutes in all:
 
 | Bench | CPU minutes, run of 4a1906f |
