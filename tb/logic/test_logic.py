@@ -68,7 +68,8 @@ def split_word(split):
 
 def parameters(case):
     changes = {key: case[key] for key in ("iref", "c1", "dco_scale") if key in case}
-    return plant.load(ROOT / f"tests/cases/plant_{case['corner']}.toml", **changes)
+    path = Path(case["plant"]) if "plant" in case else ROOT / f"tests/cases/plant_{case['corner']}.toml"
+    return plant.load(path, **changes)
 
 
 # monitors
@@ -189,6 +190,7 @@ async def case_cold_start(harness, case, outcome):
     if check_locked(outcome, harness, record):
         await check_settled(outcome, harness, case["split"])
         check_align(outcome, align_seen, case["split"])
+        outcome.figures["gain"] = await harness.read(REGISTERS["gain"], REGISTERS["read_latency"])
 
 
 async def case_fail(harness, case, outcome):
