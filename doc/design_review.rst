@@ -428,3 +428,81 @@ the cases in small ngspice decks of single devices and sketched loops, with the 
      - The count is stated from the netlist.
      - The FDCC holds 761 FinFET instances (449 in the DACs) and 63 resistors, against 788
        instances before; one FDCC bench run at tt costs 666 CPU seconds against 358.
+
+Review of the retimed loop filter
+=================================
+
+The plan for R18, R23 and R28 (ones count, registered gain products, half-code error on the edge
+between codes 24 and 25, a dither of the whole P + I sum, the integrator a cycle later) was read by a
+reviewer with no part in it, who timed the half-cycle path alone with the trial synthesis, worked the
+z-domain loop and ran a noiseless integer copy of the arithmetic on a quantising TDC. Its findings
+R39 to R46 were fixed in the plan before the RTL was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R39
+     - The half-cycle path of the plan still fails at SS: −1.11 ns with RVT cells and −0.27 ns with
+       LVT. The ones count alone takes 0.93 ns, and base + floor(S >> 21) is a second add.
+     - high
+     - The ones count moves before the falling-edge register, which captures the 6-bit count, and
+       the base is folded into the registered A, leaving one product and one sum in the half cycle.
+       The TDC's latest settling at ss then has about 1 ns before the capture.
+     - Timing trial at SS and FF (doc/notes/logic-timing-trial.md).
+   * - R40
+     - Moving the integrator a cycle later raises the acquisition gear's peaking from 5.1 to 5.6 dB
+       to 6.1 to 7.0 dB, and at 0.7 of the nominal gain the settling start locks at cycles 36 to 46,
+       two of four start signs after the transistor deck's 40 cycles. The tracking bandwidth falls to
+       5.54 MHz.
+     - medium
+     - The registered error times KI, formed from registers in the full cycle, is a third operand of
+       the half-cycle sum, so FINE again holds the integral through the sample before the last one.
+     - Model settling runs at every corner and at 5.6 and 10.4 MHz; loop bench settling run.
+   * - R41
+     - Folding ALIGN's two products into (rate + 8e)·G drops a term: the landing is 2·rate·G plus
+       the error term, and the new centre needs rate·G on its own, so round 1 loses 8.8 FINE codes at
+       G = 5.5.
+     - medium
+     - ALIGN lands with (2·rate + 8e)·G in the half cycle and takes the new centre from a registered
+       rate the next cycle, with done and the preset one cycle later.
+     - ALIGN unit testbench and the logic bench's ALIGN checks.
+   * - R42
+     - With the code-edge set point the TDC is a one-bit quantiser near lock, of gain about
+       0.399·t_inv/σ, 1.31 at ss for σ = 2.9 ps, which gives 11.6 MHz against the bandwidth limit of
+       10.4 MHz. The plan's own dither adds 0.8 to 1.0 ps rms of phase to σ.
+     - high
+     - The model carries the quantiser and every noise source, the dither among them, and gives the
+       bandwidth with noise on at two amplitudes. α and β are scaled from the logic's own period
+       count if the rows need it.
+     - Model bandwidth and peaking at every corner.
+   * - R43
+     - floor(x + d) with a uniform dither gives a two-level error of variance f(1 − f), up to
+       1/4 code², not 1/12: 1.71 ps rms at 2 MHz a code against the plan's 0.9 ps.
+     - low
+     - The budget carries 1/4 code² at the fine DAC's step.
+     - Model jitter budget by source.
+   * - R44
+     - The lock test on the integer error p − 24 is asymmetric about a set point at 24.5: −4.5 to
+       +3.5 codes, and the loop bench's settled band of 2 codes becomes −2.5 to +1.5.
+     - low
+     - Lock is judged on the half-code error, |e| ≤ 2·LOCK_TOL + 1, and the loop bench's settled
+       band on |e| ≤ 5.
+     - RTL unit tests of the lock detector and the loop bench's lock figure.
+   * - R45
+     - The plan gave no width for the integrator, and 32 bits in Q.21 hold only ±1024 codes against
+       the ±1330 that anti-windup allows.
+     - low
+     - I is 33 bits, A and the sum 34.
+     - Filter vector test against a bit-exact reference.
+   * - R46
+     - The plan quoted G as 1 to 3; the logic's own formula gives about 5.5 at 5 GHz (4.2 to 5.9 over
+       the corners), so a half-code error moves the proportional term by about 0.4 of a code.
+     - low
+     - The plan's figure corrected; the widths already take G up to 4095/256.
+     - None needed beyond the filter vector test at G = 4095.
