@@ -154,3 +154,28 @@ def cold_start_result(path):
     if not (isinstance(lock_us, (int, float)) and lock_us > 0 and isinstance(gain, int) and 0 < gain < 4096):
         raise FitError(f"the cold start gave lock time {lock_us!r} and G {gain!r}")
     return {"lock_us": float(lock_us), "gain": gain, "missed": missed, "figures": figures}
+
+
+# the model at this corner
+
+def corner_temperature(header):
+    match = re.search(r"(?m)^\.temp\s+(\S+)", Path(header).read_text())
+    if not match:
+        raise FitError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
+def load_model(name):
+    """A module of model/ by its path, since benches/ has modules of the same names."""
+    import importlib.util
+
+    if f"model_{name}" in sys.modules:
+        return sys.modules[f"model_{name}"]
+    model_folder = str(ROOT / "model")
+    if model_folder not in sys.path:
+        sys.path.append(model_folder)
+    spec = importlib.util.spec_from_file_location(f"model_{name}", ROOT / "model" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[f"model_{name}"] = module
+    spec.loader.exec_module(module)
+    return module
