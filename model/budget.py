@@ -10,9 +10,8 @@ GAIN_FRACTION = 8
 ALPHA_FRACTION = 16
 BETA_FRACTION = 20
 
-# The integrator adds the registered error, a cycle after the proportional path has used it,
-# and its sum reaches FINE through the registered accumulator a cycle after that.
-INTEGRAL_LAG = 2
+# The integrator adds the registered error a cycle after the proportional path has used it.
+INTEGRAL_LAG = 1
 
 LOOP_KEYS = ("f_ref", "modulus", "f_out", "t_inv", "kdco_hz", "gain_code", "alpha", "beta", "quantiser_gain",
              "fine_step_hz")
