@@ -35,7 +35,7 @@ def exact_loop(loop_kp, loop_ki, **changes):
 
 
 # Time-domain loop written from the cycle rules: FINE at rise k + 1 holds the proportional term
-# of sample k and the integral of samples up to k - 2, and the FB edge moves by c (FINE held).
+# of sample k and the integral of samples up to k - 1, and the FB edge moves by c (FINE held).
 # The impulse goes in at cycle 1, because the early part of a FINE change reaches the edge of
 # its own cycle, and cycle 0 is the start state.
 def impulse_response(loop, into="ref", cycles=6000):
