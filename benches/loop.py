@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = ngrun.ROOT
@@ -19,16 +21,22 @@ MODULUS, SPLIT = 20, (10, 10)
 F_REF = 250e6
 T_REF = 1 / F_REF
 STEP_UI = 0.15
+# The transistor run's phase step, in TDC stages, so one code is under a tenth of it
+STEP_CODES = 12
 STEP_CYCLE = 3
 CYCLES = 40
 TRANSISTOR_CYCLES = 10
 # The core logs a cycle on the REF edge after its sample, so a run stops this many REF periods after
 # the REF edge that logs its last cycle.
 RUN_TAIL = 0.25
+# The set point is the edge between codes SET_POINT and SET_POINT + 1, and errors are read as the
+# logic's half-code error e = 2p - 2 SET_POINT - 1. Lock takes |e| <= 2 LOCK_TOL + 1, and a settled
+# loop |e| <= 5, within 2.5 codes of the edge.
 SET_POINT = 24
 LOCK_COUNT = 16
-LOCK_TOLERANCE = 4
-SETTLE_TOLERANCE = 2
+LOCK_TOL = 4
+LOCK_TOLERANCE = 2 * LOCK_TOL + 1
+SETTLE_TOLERANCE = 5
 SETTLE_TAIL = 8
 # The loop core runs the logic's own gains (rtl/gains.sv) unless a run overrides them: the tracking
 # pair once locked, and the acquisition gear before, which pulls in the settling run's start.
@@ -55,12 +63,11 @@ CORE_DELAY, OUTPUT_DELAY = 45e-12, 20e-12
 # measured FINE codes either side of the lock code for the settling run's oscillator
 TABLE_SPAN = 24
 TABLE_WORKERS = 2
-# spur run: REF cycles to settle, then REF cycles measured on CLKOUT at the far end of the spine
-SPUR_SETTLE, SPUR_CYCLES = 2, 4
-# The spur run starts with the first REF sample this far into the set point's code (in codes), on
-# the side the phase drifts at the lower carry code, so the loop reaches the code edge and dithers
-# across the carry inside the settling cycles rather than after them.
-SPUR_POSITION = 0.85
+# spur run: REF cycles to settle, then REF cycles measured on CLKOUT at the far end of the spine, which
+# resolve tones at multiples of f_REF / SPUR_CYCLES; the model's own record gives the slower ones
+SPUR_SETTLE, SPUR_CYCLES = 2, 8
+# the model's steady state for the spur run: REF cycles to settle, then the record it is taken from
+STEADY_SETTLE, STEADY_CYCLES = 1024, 4096
 # The spur run's probe measures the DCO in the deck over one FB period from 1 ns, when the probe's
 # divider has run since its early release. The DCO's period repeats with FB's, so a whole FB period
 # gives its mean where a line fitted to part of one would not. The probe runs this many DCO cycles
@@ -81,7 +88,7 @@ def compile_core(folder, setup, preset, behavioural_tdc=0, ck_first=MODEL_OFF):
     if setup.get("table"):
         write_table(folder, setup["table"])
     values = {"G": setup["gain"], "FINE_PRESET": preset,
-              "SET_POINT": SET_POINT, "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOLERANCE,
+              "SET_POINT": SET_POINT, "LOCK_COUNT": LOCK_COUNT, "LOCK_TOL": LOCK_TOL,
               "HALF_PERIOD": setup["half_period"], "BEHAVIOURAL_TDC": behavioural_tdc,
               "T_INV": f"{setup['t_inv'] * 1e12:.4f}", "LATENCY": f"{setup.get('latency', 0.0) * 1e12:.4f}",
               "F_CENTRE": f"{setup['f_centre']:.6e}", "KDCO": f"{setup['kdco']:.6e}", "FINE_CENTRE": setup["fine"],
@@ -204,8 +211,12 @@ def cycle_records(records, first_edge, cycles):
     for record in window:
         if record["q"] is None:
             raise BenchError(f"the TDC word at {record['time']:.4g} s is unknown")
-        record["decoded"] = measure.thermometer(record["q"]) - SET_POINT
+        record["decoded"] = half_error(measure.thermometer(record["q"]))
     return window
+
+
+def half_error(count):
+    return 2 * count - 2 * SET_POINT - 1
 
 
 def loop_figures(records, first_edge):
@@ -324,6 +335,7 @@ def corner_setup(folder, modulus=MODULUS, split=SPLIT, gains=None):
     setup["latency"] = -transit["close"]
     setup["gain"] = gain_code(setup["t_inv"], f_target, kdco)
     setup["lock_code"] = fine + (f_target - f_centre) / kdco
+    setup["trim"] = trim
     setup.update(ichg=trim["ichg"], idis=trim["idis"], fb_rise=trim["fb_rise_delay"], fb_fall=trim["fb_fall_delay"],
                  iref_v=trim["iref_v"])
     setup["model_rise"], setup["model_fall"] = setup["fb_rise"], setup["fb_fall"]
@@ -457,7 +469,7 @@ def settling(setup, folder, start=None):
                        vectors=["v(a_ck_model)", "v(fb)"])
     figures = loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF)
     if abs(figures["errors"][0]) < 3 * LOCK_TOLERANCE:
-        raise BenchError(f"the settling run started {figures['errors'][0]} codes from the set point, "
+        raise BenchError(f"the settling run started {figures['errors'][0]} half codes from the set point, "
                          f"{3 * LOCK_TOLERANCE} or more needed")
 
     # every FB period of the behavioural divider, counted from its first CK edge
@@ -548,9 +560,14 @@ def divider_counts(setup, result, run_folder):
 
 
 def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", name="transistor"):
-    """REF cycles on transistors started on the set point at the lock code, with the phase step at cycle 3."""
+    """REF cycles on transistors started on the set point at the lock code, with a step of STEP_CODES TDC
+    stages at cycle 3. The probe also gives the deck's DCO frequency at the preset, which the model takes."""
     vdd = setup["vdd"]
-    result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(setup, folder, name, cycles, dco)
+    probe = probe_dco(setup, folder, name, dco, setup["fine"], cycles=SPUR_PROBE_CYCLES)
+    f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, setup["modulus"])
+    step_ui = STEP_CODES * setup["t_inv"] * setup["f_target"]
+    result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(setup, folder, name, cycles, dco,
+                                                                       step_ui=step_ui, probe=probe)
     phases, count_errors, split_errors = divider_counts(setup, result, run_folder)
     records = cycle_records(read_log(run_folder), ref_first + 0.5 * T_REF, cycles)
     errors = [record["decoded"] for record in records]
@@ -560,7 +577,7 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "errors": errors,
                "fine": fine, "right_sign": measure.correction_sign_ok(errors, fine, setup["kdco"], STEP_CYCLE - 1),
                "power_w": power, "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps,
-               "ms_per_step": result.ms_per_step, "stop": stop}
+               "ms_per_step": result.ms_per_step, "stop": stop, "f_deck": f_deck}
     if cycles >= CYCLES:
         outcome.update(loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF))
     return outcome
@@ -599,57 +616,93 @@ def oscillator_tables(setup, folder, carry=True):
     setup["table_cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 
-def spur_trim(setup, folder):
-    """FDCC codes trimmed at the carry's frequency, as the divider calibration would set them there."""
-    import fdcc
+# the model beside the transistor runs
 
-    _, f_low, f_high = setup["carry"]
-    runs = []
-    trim = fdcc.trim(setup["header"], setup["netlist"], folder / "fdcc_spur", 0.5 * (f_low + f_high), *setup["split"], runs,
-                     check=False)
-    trim["cpu_s"] = sum(run.cpu_s for run in runs)
-    return trim
+QUIET = {"dco_pn_1mhz_dbc": -200.0, "dco_flicker_corner_hz": 0.0, "window_white_ps": 0.0, "window_flicker_ps": 0.0,
+         "supply_ps_per_mv": 0.0, "supply_noise_mv": 0.0, "fdcc_jitter_ps": 0.0}
 
 
-def spur_setup(setup, trim):
-    """The transistor run's setup moved onto the worst carry.
+def model_run(setup, cycles, start_code, start_phase, shift_hz, step_codes=0, gear=True, f_ref=F_REF):
+    """The noiseless model of a transistor run: the same fine table moved to the deck's DCO, the same G, FINE
+    preset, first sample and REF, and the same step."""
+    loop_model = model_fit.load_model("loop")
+    plant = model_plant(setup, setup["table"], setup["gain"], QUIET, f_ref)
+    modulation = numpy.zeros(cycles + 1)
+    modulation[STEP_CYCLE - 1:] = -step_codes * setup["t_inv"]
+    return loop_model.simulate(plant, cycles, start_phase, start_code, noise=False, modulation=modulation, gear=gear,
+                               lock_count=LOCK_COUNT, warmup=1, shift_hz=shift_hz)
 
-    REF is set so that N f_REF sits half-way between the carry's two codes, FINE starts on the lower
-    code and the loop runs the tracking gains from the start, as it does once locked. The TDC gain
-    normalisation follows the new DCO and REF periods."""
-    code, f_low, f_high = setup["carry"]
-    f_spur = 0.5 * (f_low + f_high)
+
+def agreement(setup, trans):
+    """The model's errors for the transistor run's start and step, and agree_pct from the step on."""
+    loop_model = model_fit.load_model("loop")
+    shift = trans["f_deck"] - table_frequency(setup, setup["fine"])
+    run = model_run(setup, len(trans["errors"]), setup["fine"], 0.5 * setup["t_inv"], shift, STEP_CODES)
+    model_errors = [half_error(int(count)) for count in run["p"]]
+    after = slice(STEP_CYCLE - 1, None)
+    figure = loop_model.agree_pct(model_errors[after], trans["errors"][after], step=2 * STEP_CODES)
+    return {"errors": model_errors, "fine": [int(code) for code in run["fine"]], "agree_pct": figure,
+            "shift_hz": shift}
+
+
+def steady_state(setup):
+    """The model's worst idle fraction across the code below the lock code, and its steady state there.
+
+    The noiseless model runs at each FINE fraction and the one with the largest idle tone is kept. The
+    transistor spur run starts from the last cycle of its record whose FINE is the nearest code to the
+    lock point, at that cycle's FB phase; the integrator starts from zero after LOAD, as in the RTL."""
+    loop_model = model_fit.load_model("loop")
+    plant = model_plant(setup, setup["table"], setup["gain"], QUIET)
+    tone = loop_model.idle_tone(plant, cycles=STEADY_CYCLES, noise=False, settle_cycles=STEADY_SETTLE)
+    code = int(numpy.floor(plant.lock_code))
+    fraction = tone["fraction"]
+    shift = loop_model.fraction_shift(plant, fraction, code)
+    preset = code if fraction < 0.5 else code + 1
+    run = loop_model.simulate(plant, STEADY_SETTLE, 0.0, preset, noise=False, shift_hz=shift)
+    visits = numpy.nonzero(run["fine"] == preset)[0]
+    if len(visits) == 0:
+        raise BenchError(f"the model's steady state at fraction {fraction:.3f} never holds FINE {preset}")
+    last = int(visits[-1])
+    f_lock = setup["f_target"] - shift
+    return {"fraction": fraction, "code": code, "preset": preset, "phase_s": float(run["phase_s"][last]),
+            "f_lock": f_lock, "tone_dbc": tone["tone_dbc"], "tone_mhz": tone["tone_mhz"],
+            "excursion_ps": tone["excursion_ps"]}
+
+
+def spur_setup(setup, steady, f_deck):
+    """The transistor run's setup moved to the model's steady state.
+
+    REF moves so that N f_REF sits at the model's worst fraction on the deck's own DCO, which runs
+    f_deck - (table at the preset) from the DCO bench, and the loop runs the tracking gains from the
+    start, as it does once locked. The TDC gain normalisation follows the new REF period."""
+    offset = f_deck - table_frequency(setup, steady["preset"])
+    f_spur = steady["f_lock"] + offset
     t_ref = setup["modulus"] / f_spur
     spur = dict(setup)
-    spur.update(f_target=f_spur, t_ref=t_ref, fine=code, f_centre=f_low, ichg=trim["ichg"], idis=trim["idis"],
+    spur.update(f_target=f_spur, t_ref=t_ref, fine=steady["preset"], f_centre=f_deck, deck_offset=offset,
                 gains={"alpha_shift": 0, "beta_shift": 0, **setup["gains"]},
                 gain=gain_code(setup["t_inv"], f_spur, setup["kdco"], t_ref))
     return spur
 
 
-def spur_run(spur, folder):
-    """Spur on CLKOUT at the far end of the spine, with the loop dithering across the worst carry."""
-    vdd = spur["vdd"]
-    code, f_low, f_high = spur["carry"]
+def spur_run(setup, folder):
+    """Spur on CLKOUT at the far end of the spine, started from the model's steady state at this corner."""
+    vdd = setup["vdd"]
+    steady = steady_state(setup)
     cycles = SPUR_SETTLE + SPUR_CYCLES
+    probe = probe_dco(setup, folder, "spur", fine=steady["preset"], cycles=SPUR_PROBE_CYCLES)
+    f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, setup["modulus"])
+    spur = spur_setup(setup, steady, f_deck)
+    t_ref = spur["t_ref"]
 
-    # The DCO in the loop deck runs a few MHz from the DCO bench, about a code, so the probe
-    # measures it at the lower carry code and REF moves by the difference.
-    probe = probe_dco(spur, folder, "spur", fine=code, cycles=SPUR_PROBE_CYCLES)
-    f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, spur["modulus"])
-    f_spur = spur["f_target"] + f_deck - f_low
-    t_ref = spur["modulus"] / f_spur
-    spur = dict(spur, f_target=f_spur, t_ref=t_ref, gain=gain_code(spur["t_inv"], f_spur, spur["kdco"], t_ref))
-
-    position = SPUR_POSITION if f_low > f_high else 1 - SPUR_POSITION
+    # the first REF sample where the model's FB edge sits, in stages into the set point's code
+    position = 1.0 - steady["phase_s"] / setup["t_inv"]
     result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(
-        spur, folder, "spur", cycles, fine=code, t_ref=t_ref, step_ui=0.0, position=position,
+        spur, folder, "spur", cycles, fine=steady["preset"], t_ref=t_ref, step_ui=0.0, position=position,
         vectors=("v(ckl)", "v(fb)", "v(rst)", "v(spine_far)"), probe=probe)
     phases, count_errors, split_errors = divider_counts(spur, result, run_folder)
 
-    # FINE of each REF cycle in the window is the one logged on its REF edge
     records = cycle_records(read_log(run_folder), ref_first + 0.5 * t_ref, cycles)
-    window_fine = [record["fine"] for record in records[SPUR_SETTLE - 1:SPUR_SETTLE - 1 + SPUR_CYCLES]]
     start = ref_first + SPUR_SETTLE * t_ref + CORE_DELAY
     edges = edge_times(result, "v(spine_far)", vdd)
     edges = edges[edges >= start][:SPUR_CYCLES * spur["modulus"]]
@@ -657,12 +710,15 @@ def spur_run(spur, folder):
         raise BenchError(f"CLKOUT at the spine's far end gave {len(edges)} edges in the spur window of {run_folder}, "
                          f"{SPUR_CYCLES * spur['modulus']} expected")
     level, offset, tones = measure.spur(edges, 1 / t_ref)
-    return {"dbc": level, "offset": offset, "tones": tones, "on_carry": set(window_fine) == {code, code + 1},
-            "deck_offset": f_deck - f_low,
+    model = model_run(spur, cycles, steady["preset"], steady["phase_s"], spur["deck_offset"], gear=False,
+                      f_ref=1 / t_ref)
+    return {"dbc": level, "offset": offset, "tones": tones, "steady": steady, "deck_offset": spur["deck_offset"],
             "fine": [record["fine"] for record in records], "errors": [record["decoded"] for record in records],
+            "model_fine": [int(code) for code in model["fine"]],
+            "model_errors": [half_error(int(count)) for count in model["p"]],
             "phases": phases, "count_errors": count_errors, "split_errors": split_errors,
             "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps, "ms_per_step": result.ms_per_step,
-            "f_ref": 1 / t_ref}
+            "f_ref": 1 / t_ref, "resolution_hz": 1 / (t_ref * SPUR_CYCLES)}
 
 
 def swaps(setup, folder):
@@ -687,6 +743,209 @@ def swaps(setup, folder):
               f"last error {run['last_error']} codes, {cpu:.0f} CPU s")
 
 
+# the model bench
+
+# FINE codes either side of the lock code in the model's fine table
+MODEL_SPAN = 8
+# the cold start's plant holds a second FDCC trim at the lowest output frequency
+LOW_SPLIT, F_LOW = (7, 7), 3.5e9
+# Supply noise on the TDC's REF path, stated as white over the integration band: an allowance, not a measurement
+SUPPLY_NOISE_MV = 1.0
+# REF modulation for the bandwidth, in TDC stages peak; the first is the row's figure
+MODEL_AMPLITUDES = (1.0, 3.0)
+SETTLE_BANDWIDTHS = (5.6, 10.4)
+
+
+def fine_step_at(table, code):
+    """The fine DAC's step between the codes either side of a fractional code, in Hz."""
+    low = int(numpy.floor(code))
+    if low not in table or low + 1 not in table:
+        raise BenchError(f"the fine table does not hold FINE {low} and {low + 1}")
+    return abs(table[low + 1] - table[low])
+
+
+def model_plant(setup, table, gain_code, noise_figures, f_ref=F_REF):
+    """The phase-domain model's plant at this corner: the measured table, the TDC, a G and the noise."""
+    loop_model = model_fit.load_model("loop")
+    gains = dict(logic_gains(), **setup["gains"])
+    codes = sorted(table)
+    kdco = (table[codes[-1]] - table[codes[0]]) / (codes[-1] - codes[0])
+    values = {"f_ref": f_ref, "modulus": setup["modulus"], "t_inv": setup["t_inv"], "offset": -setup["latency"],
+              "table": {str(code): value for code, value in table.items()}, "kdco": kdco,
+              "lock_code": table_lock_code(table, setup["modulus"] * f_ref), "gain_code": int(gain_code),
+              "alpha": gains["alpha"], "beta": gains["beta"], "alpha_shift": gains["alpha_shift"],
+              "beta_shift": gains["beta_shift"], "core_delay": CORE_DELAY + OUTPUT_DELAY, "noise": noise_figures}
+    try:
+        return loop_model.plant_from(values)
+    except loop_model.ModelError as problem:
+        raise BenchError(f"the model's plant: {problem}") from None
+
+
+def logic_gains():
+    """The tracking pair and the acquisition gear as rtl/gains.sv sets them."""
+    text = (ROOT / "rtl" / "gains.sv").read_text()
+    found = {}
+    for name, constant in GAIN_NAMES.items():
+        match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s+{constant}\s*=\s*\d+'d(\d+)", text)
+        if not match:
+            raise BenchError(f"rtl/gains.sv does not set {constant}")
+        found[name] = int(match.group(1))
+    return found
+
+
+def model_blocks(setup, folder):
+    """Block runs the model needs beyond the presets, side by side: the fine table about the lock code, three
+    tuning curves, the FDCC trim at the low split, the noise of the DCO, the TDC window and the FDCC's
+    retiming, and the DCO's drift sensitivities."""
+    import dco
+    import fdcc
+    import noise
+
+    before = os.times()
+    header, netlist, band = setup["header"], setup["netlist"], setup["band"]
+    centre = int(round(setup["lock_code"]))
+    codes = list(range(max(0, centre - MODEL_SPAN), min(511, centre + MODEL_SPAN) + 1))
+    temperature = model_fit.corner_temperature(header)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        jobs = {
+            "table": pool.submit(dco.fine_table, header, netlist, folder / "model_table", band, codes,
+                                 setup["f_target"]),
+            "dco_noise": pool.submit(noise.dco_noise, header, netlist, folder / "noise_dco", band, centre,
+                                     setup["f_target"]),
+            "curves": pool.submit(model_fit.band_curves, header, netlist, folder / "model_curves", 1),
+            "low_trim": pool.submit(fdcc.trim, header, netlist, folder / "model_fdcc", F_LOW, *LOW_SPLIT,
+                                    check=False),
+            "window": pool.submit(noise.window_noise, header, netlist, folder / "noise_window"),
+            "retiming": pool.submit(noise.retiming_noise, header, netlist, folder / "noise_fdcc"),
+            "drift": pool.submit(model_fit.sensitivities, header, netlist, folder / "model_drift", band, centre,
+                                 setup["f_target"], setup["vdd"], temperature),
+        }
+        blocks = {name: job.result() for name, job in jobs.items()}
+    blocks["table"] = checked_table(codes, blocks["table"])
+    after = os.times()
+    blocks["cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    blocks["temperature"] = temperature
+    return blocks
+
+
+def noise_inputs(blocks):
+    figures = {"supply_noise_mv": SUPPLY_NOISE_MV}
+    for part, keys in (("dco_noise", ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz")),
+                       ("window", ("window_white_ps", "window_flicker_ps", "supply_ps_per_mv")),
+                       ("retiming", ("fdcc_jitter_ps",))):
+        for key in keys:
+            if key not in blocks[part]:
+                raise BenchError(f"the noise run {part} gave no {key}")
+            figures[key] = float(blocks[part][key])
+    return figures
+
+
+def model_figures(setup, folder):
+    """Fit the model at this corner from its own block runs and the logic's cold start, then its figures."""
+    loop_model = model_fit.load_model("loop")
+    budget = model_fit.load_model("budget")
+    blocks = model_blocks(setup, folder)
+
+    # cold start: the RTL's sequencer around the plant fitted here
+    top, bottom = model_fit.curves_through(blocks["curves"])
+    trims = {setup["split"][0]: (setup["f_target"], setup["trim"]), LOW_SPLIT[0]: (F_LOW, blocks["low_trim"])}
+    plant_path = folder / "model_plant.toml"
+    plant_path.write_text(model_fit.plant_text(setup["corner"], top, bottom, trims, setup["t_inv"], -setup["latency"]))
+    start = model_fit.cold_start(folder / "cold_start", plant_path, setup["split"])
+
+    noise_figures = noise_inputs(blocks)
+    plant = model_plant(setup, blocks["table"], start["gain"], noise_figures)
+    quiet = model_plant(setup, blocks["table"], start["gain"], dict(noise_figures, dco_pn_1mhz_dbc=-200.0,
+                        window_white_ps=0.0, window_flicker_ps=0.0, supply_ps_per_mv=0.0, fdcc_jitter_ps=0.0))
+    model_before = os.times()
+    response = loop_model.closed_loop(plant, MODEL_AMPLITUDES)
+    tones = {label: loop_model.idle_tone(case) for label, case in (("noise on", plant), ("noise off", quiet))}
+    exact = loop_model.nominal_gain(plant)
+    linear = {"f_ref": F_REF, "modulus": setup["modulus"], "f_out": plant.f_out, "t_inv": setup["t_inv"],
+              "kdco_hz": plant.kdco, "gain_code": plant.gain_code, "alpha": plant.alpha, "beta": plant.beta,
+              "quantiser_gain": response["effective_gain"][0] / exact,
+              "fine_step_hz": fine_step_at(plant.table, plant.lock_code), "noise": noise_figures,
+              "core_delay": plant.core_delay, "fb_delay": plant.set_delay}
+    jitter = budget.jitter_budget(linear)
+    settles = {}
+    for sign in (1, -1):
+        phase, offset = loop_model.bench_start(plant, sign)
+        settles[("nominal", sign)] = loop_model.settle(plant, phase, offset)
+        for target in SETTLE_BANDWIDTHS:
+            scaled = loop_model.scaled_for_bandwidth(plant, target, response["effective_gain"][0])
+            settles[(target, sign)] = loop_model.settle(scaled, phase, offset)
+    drift = loop_model.drift(plant, blocks["drift"]["hz_per_v"], blocks["drift"]["hz_per_k"])
+    model_after = os.times()
+    return {"blocks": blocks, "start": start, "plant": plant, "response": response, "tones": tones,
+            "jitter": jitter, "settles": settles, "drift": drift, "linear": linear,
+            "model_cpu_s": (model_after.user + model_after.system) - (model_before.user + model_before.system),
+            "plant_path": plant_path}
+
+
+def print_model(setup, fit):
+    """The model bench's report: what was fitted, the figures, and the rows."""
+    blocks, plant, response, jitter = fit["blocks"], fit["plant"], fit["response"], fit["jitter"]
+    noise_figures = plant.noise
+    print(f"# model at {setup['corner']} ({blocks['temperature']:g} C), N = {setup['modulus']}: fitted from this "
+          f"run's block benches on the schematic (DCO band {setup['band']}, FINE {min(plant.table)} to "
+          f"{max(plant.table)} measured, lock code {plant.lock_code:.2f}, K_dco {plant.kdco / 1e6:+.3f} MHz a code, "
+          f"t_inv {plant.t_inv * 1e12:.3f} ps, TDC offset {plant.offset * 1e12:.1f} ps)")
+    print(f"# cold start: the RTL's sequencer around the plant fitted here ({fit['plant_path'].name}), "
+          f"lock in {fit['start']['lock_us']:.3f} us, G from the logic's own counts {plant.gain_code / 256:.3f} "
+          f"against {setup['gain'] / 256:.3f} from the block benches ({loop_model_gain(plant):.3f} of exact)")
+    print(f"# noise (estimates from simulated sensitivities and device noise): DCO "
+          f"{noise_figures['dco_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, flicker corner "
+          f"{noise_figures['dco_flicker_corner_hz'] / 1e3:.0f} kHz; TDC window {noise_figures['window_white_ps']:.2f} ps "
+          f"white a sample, {noise_figures['window_flicker_ps']:.2f} ps flicker, {noise_figures['supply_ps_per_mv']:.2f} ps/mV "
+          f"with a stated {SUPPLY_NOISE_MV:g} mV rms supply allowance; FDCC retiming {noise_figures['fdcc_jitter_ps']:.3f} ps")
+    for amplitude, bandwidth, peaking, scale in zip(response["amplitude_codes"], response["bw_mhz"],
+                                                    response["peaking_db"], response["gain_scale"]):
+        print(f"# closed loop, noise on, REF modulated {amplitude:g} TDC stages peak: {bandwidth:.2f} MHz, "
+              f"{peaking:.2f} dB peaking, gain scale to 8 MHz {scale:.2f}")
+    print(f"# jitter 10 kHz to 100 MHz (model estimate, quantiser gain {fit['linear']['quantiser_gain']:.2f} from the "
+          f"closed-loop run, fine step {fit['linear']['fine_step_hz'] / 1e6:.2f} MHz at the lock code): "
+          + ", ".join(f"{name} {value:.2f} ps ({100 * jitter['shares'][name]:.0f} %)"
+                      for name, value in jitter["sources"].items()))
+    for label, tone in fit["tones"].items():
+        print(f"# idle tone, {label}, {len(tone['runs'])} FINE fractions, 4096 REF cycles each after 1024: worst "
+              f"{tone['tone_dbc']:.1f} dBc at {tone['tone_mhz']:.2f} MHz (fraction {tone['fraction']:.3f}), FB "
+              f"excursion {tone['excursion_ps']:.2f} ps peak to peak")
+    for (case, sign), result in fit["settles"].items():
+        label = "logic's G" if case == "nominal" else f"G scaled to {case:g} MHz"
+        print(f"# settling start {sign * START_CODES:+d} codes, FINE {sign * FINE_OFFSET:+d}, {label}: locked "
+              f"{int(result['locked'])}, settled from cycle {result['lock_cycle']}, lock asserted at cycle "
+              f"{result['asserted']}")
+    drift = fit["drift"]
+    print(f"# drift after lock, supply +-35 mV and -40 to 125 C at {fit['blocks']['drift']['hz_per_v'] / 1e6:+.1f} "
+          f"MHz/V and {fit['blocks']['drift']['hz_per_k'] / 1e6:+.3f} MHz/K: FINE {drift['fine_min']} to "
+          f"{drift['fine_max']}, {drift['margin_codes']} codes from the rail limits, lock held {int(drift['locked'])}")
+    deterministic = fit["tones"]["noise off"]["excursion_ps"]
+    figures = {
+        "jitter_ps": f"{jitter['total_ps']:.3f}",
+        "deterministic_jitter_pp_ps": f"{deterministic:.2f}",
+        "bw_mhz": f"{response['bw_mhz'][0]:.3f}",
+        "bw_mhz_large": f"{response['bw_mhz'][1]:.3f}",
+        "peaking_db": f"{response['peaking_db'][0]:.3f}",
+        "peaking_db_large": f"{response['peaking_db'][1]:.3f}",
+        "lock_us": f"{fit['start']['lock_us']:.3f}",
+        "logic_gain": f"{plant.gain_code / 256:.4f}",
+        "idle_tone_dbc": f"{max(tone['tone_dbc'] for tone in fit['tones'].values()):.2f}",
+        "fb_excursion_ps": f"{max(tone['excursion_ps'] for tone in fit['tones'].values()):.2f}",
+        "settle_locked": int(all(result["locked"] for result in fit["settles"].values())),
+        "drift_margin_codes": drift["margin_codes"],
+        "drift_locked": int(drift["locked"]),
+        "blocks_cpu_s": f"{fit['blocks']['cpu_s']:.1f}",
+        "model_cpu_s": f"{fit['model_cpu_s']:.1f}",
+    }
+    for name, value in jitter["sources"].items():
+        figures[f"jitter_{name}_ps"] = f"{value:.3f}"
+    return figures
+
+
+def loop_model_gain(plant):
+    return model_fit.load_model("loop").nominal_gain(plant)
+
+
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--modulus", type=int, default=MODULUS, help="N, the DCO cycles in one REF cycle")
@@ -697,8 +956,9 @@ def arguments():
     parser.add_argument("--alpha-shift", type=int, help="acquisition gear's left shift of alpha, 0 to 7")
     parser.add_argument("--beta-shift", type=int, help="acquisition gear's left shift of beta, 0 to 7")
     parser.add_argument("--swaps", action="store_true", help="run the block-swap sequence instead")
-    parser.add_argument("--no-spur", action="store_true",
-                        help="leave out the carry search, its FDCC trim and the spur run")
+    parser.add_argument("--model", action="store_true",
+                        help="the model bench: fit the phase-domain model from the block benches and print its figures")
+    parser.add_argument("--no-spur", action="store_true", help="leave out the spur run")
     options = parser.parse_args()
     low, high = options.split
     if not (7 <= low <= 10 and 7 <= high <= 10 and low + high == options.modulus):
@@ -717,12 +977,16 @@ def main():
     options = arguments()
     folder = ngrun.work_folder("loop")
     setup = corner_setup(folder, options.modulus, options.split, options.gains)
+    if options.model:
+        figures = print_model(setup, model_figures(setup, folder))
+        print_figures(figures)
+        return
     if options.swaps:
         oscillator_tables(setup, folder, carry=False)
         swaps(setup, folder)
         return
     spur_on = not options.no_spur
-    oscillator_tables(setup, folder, carry=spur_on)
+    oscillator_tables(setup, folder, carry=False)
     modulus, (low, high) = setup["modulus"], setup["split"]
     print(f"# presets at {setup['corner']}, N = {modulus} = {low} + {high} (schematic, block benches): band {setup['band']}, "
           f"lock code {setup['lock_code']:.1f}, K_dco {setup['kdco'] / 1e6:+.3f} MHz a code, ICHG {setup['ichg']}, "
@@ -732,52 +996,52 @@ def main():
     print(f"# FDCC trim window at the codes: {setup['trim_window'][0]:+.2f} to {setup['trim_window'][1]:+.2f} %, "
           "predicted from the trim's read run (the transistor run counts every period at the codes)")
     table = setup["table"]
-    print(f"# settling oscillator: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
+    print(f"# settling oscillator and model: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
           f"{table[min(table)] / 1e9:.5f} to {table[max(table)] / 1e9:.5f} GHz, lock code {setup['lock_code']:.2f} "
           f"from the table")
-    if spur_on:
-        carry, f_low, f_high = setup["carry"]
-        print(f"# worst carry at band {setup['band']}: FINE {carry} -> {carry + 1}, {f_low / 1e9:.5f} -> "
-              f"{f_high / 1e9:.5f} GHz")
 
-    # The transistor and spur runs need the alignment's TDC latency and REF path delay, and the FDCC
-    # trim at the carry's frequency runs beside the alignment. Then the three runs are independent,
-    # so they run side by side, a ngspice process each.
+    # The transistor and spur runs need the alignment's TDC latency and REF path delay. Then the three
+    # runs are independent, so they run side by side, a ngspice process each.
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        start_job = pool.submit(settling_start, setup, folder)
-        trim_job = pool.submit(spur_trim, setup, folder) if spur_on else None
-        start = start_job.result()
-        trim = trim_job.result() if spur_on else {"cpu_s": 0.0}
+        start = settling_start(setup, folder)
         settle_job = pool.submit(settling, setup, folder, start)
         transistor_job = pool.submit(transistor_loop, setup, folder)
-        spur = spur_setup(setup, trim) if spur_on else None
-        spur_job = pool.submit(spur_run, spur, folder) if spur_on else None
+        spur_job = pool.submit(spur_run, setup, folder) if spur_on else None
         settle, trans = settle_job.result(), transistor_job.result()
         spurred = spur_job.result() if spur_on else None
     locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
+    agreed = agreement(setup, trans)
 
     print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "
-          f"FINE preset {settle['preset']}, first error {settle['errors'][0]} codes")
-    print(f"# settling run TDC errors: {' '.join(map(str, settle['errors']))}")
+          f"FINE preset {settle['preset']}, first error {settle['errors'][0]} half codes")
+    print(f"# settling run TDC errors (half codes about the set point): {' '.join(map(str, settle['errors']))}")
     print(f"# settling run FINE: {' '.join(map(str, settle['fine']))}")
     print(f"# settling run FB phases (DCO cycles low + high): {' '.join(f'{a}+{b}' for a, b in settle['phases'])}")
-    print(f"# transistor run: every block as transistors, {TRANSISTOR_CYCLES} REF cycles from the set point, "
-          f"step of {STEP_UI} T_dco at cycle {STEP_CYCLE}")
+    print(f"# transistor run: every block as transistors, {TRANSISTOR_CYCLES} REF cycles from the set point at FINE "
+          f"{setup['fine']}, step of {STEP_CODES} TDC stages ({STEP_CODES * setup['t_inv'] * 1e12:.1f} ps) at cycle "
+          f"{STEP_CYCLE}, the deck's DCO {agreed['shift_hz'] / 1e6:+.2f} MHz from the DCO bench at the preset")
     print(f"# transistor run FB phases from the RST release (DCO cycles low + high): "
           f"{' '.join(f'{a}+{b}' for a, b in trans['phases'])}")
     print(f"# transistor run TDC errors: {' '.join(map(str, trans['errors']))}; FINE: {' '.join(map(str, trans['fine']))}")
+    print(f"# model of the same run (noiseless, the DCO bench table moved to the deck's DCO, the same G and start): "
+          f"TDC errors {' '.join(map(str, agreed['errors']))}; FINE {' '.join(map(str, agreed['fine']))}")
     if spurred:
-        print(f"# spur run: every block as transistors, REF {spurred['f_ref'] / 1e6:.3f} MHz so that N f_REF sits "
-              f"half-way across the carry, the DCO in the deck {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench "
-              f"at FINE {carry}, FDCC trimmed there (ICHG {spur['ichg']}, IDIS {spur['idis']}), tracking gains, "
-              f"{SPUR_SETTLE} REF cycles to settle and {SPUR_CYCLES} measured on spine_far")
+        steady = spurred["steady"]
+        print(f"# spur run: every block as transistors, from the model's steady state at its worst FINE fraction "
+              f"{steady['fraction']:.3f} across {steady['code']} -> {steady['code'] + 1}: FINE {steady['preset']}, FB edge "
+              f"{steady['phase_s'] * 1e12:+.2f} ps from the set point, REF {spurred['f_ref'] / 1e6:.4f} MHz with the deck's "
+              f"DCO {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench, tracking gains, {SPUR_SETTLE} REF cycles "
+              f"to settle and {SPUR_CYCLES} measured on spine_far, resolving tones at multiples of "
+              f"{spurred['resolution_hz'] / 1e6:.2f} MHz")
         print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
+        print(f"# model of the spur run: FINE {' '.join(map(str, spurred['model_fine']))}; TDC errors "
+              f"{' '.join(map(str, spurred['model_errors']))}")
         print(f"# spur run tones (MHz: dBc): "
-              f"{', '.join(f'{offset / 1e6:.1f}: {level:.1f}' for offset, level in sorted(spurred['tones'].items()))}")
-        if not spurred["on_carry"]:
-            print(f"# spur run: FINE left or never crossed the carry {carry} -> {carry + 1} in the measured cycles, so "
-                  "its spur is not the carry's")
-    total = setup["cpu_s"] + setup["table_cpu_s"] + trim["cpu_s"] + settle["cpu_s"] + trans["cpu_s"]
+              f"{', '.join(f'{offset / 1e6:.2f}: {level:.1f}' for offset, level in sorted(spurred['tones'].items()))}")
+        print(f"# slower tones from the model (noiseless, {STEADY_CYCLES} REF cycles after {STEADY_SETTLE}, worst over "
+              f"the FINE fraction): {steady['tone_dbc']:.1f} dBc at {steady['tone_mhz']:.2f} MHz, FB excursion "
+              f"{steady['excursion_ps']:.2f} ps peak to peak")
+    total = setup["cpu_s"] + setup["table_cpu_s"] + settle["cpu_s"] + trans["cpu_s"]
     total += spurred["cpu_s"] if spurred else 0.0
     figures = {
         "locked": locked,
@@ -785,10 +1049,10 @@ def main():
         "lock_cycle": settle["lock_cycle"],
         "lock_asserted_cycle": settle["asserted"],
         "lock_earned": int(settle["earned"]),
-        "start_error_codes": settle["errors"][0],
+        "start_error_half_codes": settle["errors"][0],
         "start_fine_offset_codes": f"{settle['preset'] - setup['lock_code']:.1f}",
-        "last_error_codes": settle["last_error"],
-        "last_error_ps": f"{settle['last_error'] * setup['t_inv'] * 1e12:.2f}",
+        "last_error_half_codes": settle["last_error"],
+        "last_error_ps": f"{settle['last_error'] * setup['t_inv'] * 0.5e12:.2f}",
         "settle_count_errors": settle["count_errors"],
         "settle_split_errors": settle["split_errors"],
         "settle_fb_delay_ps": f"{settle['fb_rise'] * 1e12:.1f}",
@@ -796,6 +1060,7 @@ def main():
         "split_errors": trans["split_errors"],
         "first_period_cycles": sum(trans["phases"][0]),
         "correction_sign_ok": int(trans["right_sign"]),
+        "agree_pct": f"{agreed['agree_pct']:.2f}",
         "power_mw": f"{trans['power_w'] * 1e3:.3f}",
         "trim_window_low_pct": f"{setup['trim_window'][0]:.2f}",
         "trim_window_high_pct": f"{setup['trim_window'][1]:.2f}",
@@ -810,19 +1075,24 @@ def main():
     }
     if spurred:
         figures.update({
-            "spur_dbc": f"{spurred['dbc']:.2f}" if spurred["on_carry"] else None,
+            "spur_dbc": f"{spurred['dbc']:.2f}",
             "spur_offset_mhz": f"{spurred['offset'] / 1e6:.3f}",
-            "spur_carry_code": carry,
-            "spur_carry_step_mhz": f"{(f_high - f_low) / 1e6:+.3f}",
-            "spur_ref_mhz": f"{spurred['f_ref'] / 1e6:.3f}",
+            "spur_resolution_mhz": f"{spurred['resolution_hz'] / 1e6:.3f}",
+            "spur_model_tone_dbc": f"{spurred['steady']['tone_dbc']:.2f}",
+            "spur_model_tone_mhz": f"{spurred['steady']['tone_mhz']:.3f}",
+            "spur_fine_fraction": f"{spurred['steady']['fraction']:.3f}",
+            "spur_ref_mhz": f"{spurred['f_ref'] / 1e6:.4f}",
             "spur_count_errors": spurred["count_errors"],
             "spur_split_errors": spurred["split_errors"],
-            "spur_trim_cpu_s": f"{trim['cpu_s']:.1f}",
             "spur_cpu_s": f"{spurred['cpu_s']:.1f}",
             "spur_ms_per_step": f"{spurred['ms_per_step']:.3f}",
         })
     else:
         print("# spur run: left out (--no-spur)")
+    print_figures(figures)
+
+
+def print_figures(figures):
     for name, value in figures.items():
         if value is None:
             print(f"# {name}: none in this run")
@@ -833,6 +1103,10 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ngrun.SimulationError, measure.MeasureError) as problem:
+    except (BenchError, ngrun.SimulationError, measure.MeasureError, model_fit.FitError) as problem:
         print(f"loop bench stopped: {problem}", file=sys.stderr)
+        sys.exit(1)
+    except (RuntimeError, ValueError) as problem:
+        # the model's, the budget's and the noise runs' own errors
+        print(f"loop bench stopped: {type(problem).__name__}: {problem}", file=sys.stderr)
         sys.exit(1)

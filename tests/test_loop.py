@@ -49,7 +49,8 @@ def test_loop_figures_locks_and_takes_last_error(tmp_path):
     write_log(tmp_path, settling_log(errors + [0, 0], [0] * 19 + [1] * 23))
     figures = loop.loop_figures(loop.read_log(tmp_path), 2e-9)
     assert (figures["locked"], figures["lock_cycle"], figures["asserted"]) == (1, 4, 20)
-    assert figures["last_error"] == -1 and figures["errors"][0] == 15
+    # errors read as half codes about the edge between codes 24 and 25: count 24 - 1 is -3, 24 + 15 is 29
+    assert figures["last_error"] == -3 and figures["errors"][0] == 29
 
 
 def test_loop_figures_lock_before_the_count_is_not_earned(tmp_path):
@@ -207,14 +208,22 @@ def test_oscillator_tables_refuse_a_table_with_a_missing_code(tmp_path, monkeypa
                                tmp_path)
 
 
-def test_spur_setup_puts_ref_half_way_across_the_carry():
-    setup = {"carry": (255, 5.002e9, 4.998e9), "modulus": 20, "t_inv": 7e-12, "kdco": -1.6e6, "gains": {},
-             "ichg": 1, "idis": 2, "fine": 250, "f_centre": 5.01e9, "f_target": 5e9}
-    spur = loop.spur_setup(setup, {"ichg": 100, "idis": 200})
-    assert spur["t_ref"] == pytest.approx(4e-9) and spur["f_target"] == pytest.approx(5e9)
-    assert (spur["fine"], spur["f_centre"], spur["ichg"], spur["idis"]) == (255, 5.002e9, 100, 200)
-    assert spur["gains"] == {"alpha_shift": 0, "beta_shift": 0}
-    assert spur["gain"] == loop.gain_code(7e-12, 5e9, -1.6e6) and setup["fine"] == 250
+def test_spur_setup_moves_ref_by_the_deck_offset():
+    table = {code: 5.02e9 - 1.6e6 * (code - 240) for code in range(230, 271)}
+    setup = {"modulus": 20, "t_inv": 7e-12, "kdco": -1.6e6, "gains": {}, "fine": 250, "f_centre": 5.01e9,
+             "f_target": 5e9, "table": table}
+    steady = {"preset": 252, "f_lock": 5.0004e9}
+    # the deck's DCO runs 3 MHz above the DCO bench at the preset, so REF rises by 3 MHz / N
+    spur = loop.spur_setup(setup, steady, table[252] + 3e6)
+    assert spur["f_target"] == pytest.approx(5.0034e9)
+    assert spur["t_ref"] == pytest.approx(20 / 5.0034e9)
+    assert spur["deck_offset"] == pytest.approx(3e6)
+    assert (spur["fine"], spur["gains"]) == (252, {"alpha_shift": 0, "beta_shift": 0})
+    assert spur["gain"] == loop.gain_code(7e-12, 5.0034e9, -1.6e6, 20 / 5.0034e9) and setup["fine"] == 250
+
+
+def test_half_error_is_symmetric_about_the_code_edge():
+    assert [loop.half_error(count) for count in (24, 25, 20, 29, 0, 48)] == [-1, 1, -9, 9, -49, 47]
 
 
 # behavioural oscillator of the settling run, in Icarus
