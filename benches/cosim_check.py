@@ -1,6 +1,5 @@
-"""Run cosim_check.sp: loop_core under d_cosim must move FINE by the proportional step."""
+"""Run cosim_check.sp: loop_core under d_cosim must move FINE by the loop filter's first step."""
 
-import math
 import shutil
 import subprocess
 import sys
@@ -17,8 +16,11 @@ DECK = Path(__file__).with_name("cosim_check.sp")
 STOP = 40e-9
 
 # Core parameters for this check, and the thermometer position the deck drives
-PARAMETERS = {"G": 2048, "ALPHA": 36, "BETA": 10, "FINE_PRESET": 256, "SET_POINT": 24}
+PARAMETERS = {"G": 2048, "ALPHA": 36, "BETA": 10, "ALPHA_SHIFT": 0, "BETA_SHIFT": 0, "FINE_PRESET": 256,
+              "SET_POINT": 24}
 POSITION = 30
+# low byte of the filter's LFSR after its first REF cycle out of reset, from 0xACE1
+FIRST_DITHER = 0xE4
 
 FINE = [f"fine{bit}" for bit in range(9)]
 ERROR = [f"err{bit}" for bit in range(7)]
@@ -28,9 +30,14 @@ class CosimError(RuntimeError):
     pass
 
 
-def proportional_step(error):
-    """FINE step of the first sample after reset: round half up of alpha * G * e."""
-    return math.floor(error * PARAMETERS["G"] * PARAMETERS["ALPHA"] / 65536 + 0.5)
+def first_step(position):
+    """FINE step of the second update after reset. The first one holds the preset, because the gain
+    products start at 0; the second has the proportional term of the half-code error, one integral
+    step and the first dither, floored in Q.21."""
+    error = 2 * position - 2 * PARAMETERS["SET_POINT"] - 1
+    kp = PARAMETERS["G"] * PARAMETERS["ALPHA"]
+    ki = PARAMETERS["G"] * PARAMETERS["BETA"]
+    return (16 * error * kp + error * ki + (FIRST_DITHER << 13)) >> 21
 
 
 def build(folder):
@@ -62,20 +69,23 @@ def run(corner="tt", folder=None):
     time = data["time"]
 
     # The synchroniser lets the core out of reset at the second REF edge after release,
-    # which is where the first TDC sample is taken; FINE follows one edge later.
+    # which is where the first TDC sample is taken. The next edge makes the first update, which
+    # holds the preset, and the one after it the first step.
     edges = measure.crossings(time, data["ref_a"], vdd / 2, "rise")
     releases = measure.crossings(time, data["reset_a"], vdd / 2, "rise")
     if len(releases) != 1:
         raise CosimError(f"expected one reset release, found {len(releases)}")
     after = edges[edges > releases[0]]
-    if len(after) < 4:
+    if len(after) < 5:
         raise CosimError("the run holds too few REF edges after reset")
     period = after[1] - after[0]
-    first_sample, update = after[1], after[2]
+    first_sample, first_update, update = after[1], after[2], after[3]
 
+    held = numpy.searchsorted(time, first_update + period / 2)
     before = numpy.searchsorted(time, update - period / 2)
     later = numpy.searchsorted(time, update + period / 2)
     figures = {
+        "fine_first_update": word(data, FINE, held, vdd),
         "fine_before": word(data, FINE, before, vdd),
         "fine_after": word(data, FINE, later, vdd),
         "error_after": word(data, ERROR, later, vdd),
@@ -89,7 +99,8 @@ def run(corner="tt", folder=None):
     figures["step"] = figures["fine_after"] - figures["fine_before"]
 
     error = POSITION - PARAMETERS["SET_POINT"]
-    expected = {"fine_before": PARAMETERS["FINE_PRESET"], "error_after": error, "step": proportional_step(error)}
+    expected = {"fine_first_update": PARAMETERS["FINE_PRESET"], "fine_before": PARAMETERS["FINE_PRESET"],
+                "error_after": error, "step": first_step(POSITION)}
     misses = [f"{name} = {figures[name]}, expected {value}" for name, value in expected.items() if figures[name] != value]
     return figures, misses
 

@@ -20,7 +20,10 @@ VVP ?= $(BUILD)/loop_core.vvp
 COSIM_VVP ?= $(BUILD)/loop_core_cosim.vvp
 
 PARAMETER_NAMES := G FINE_PRESET SET_POINT LOCK_COUNT LOCK_TOL HALF_PERIOD
-PARAMETERS = $(foreach name,$(PARAMETER_NAMES),-P $(1).$(name)=$($(name)))
+# The gains default to the logic's own (rtl/gains.sv) and are passed only when given
+GAIN_NAMES := ALPHA BETA ALPHA_SHIFT BETA_SHIFT
+PARAMETERS = $(foreach name,$(PARAMETER_NAMES),-P $(1).$(name)=$($(name))) \
+	$(foreach name,$(GAIN_NAMES),$(if $($(name)),-P $(1).$(name)=$($(name))))
 
 IVERILOG := iverilog -g2012 -Wimplicit -I$(CURDIR) -I$(TESTBENCHES)
 

@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 
-// Lock is declared on the REF edge that decodes the lock_count-th consecutive error within
-// LOCK_TOL, and it is then held through ordinary errors. Only a loss event clears it: four
-// saturated TDC samples in a row, a jump between samples of more than half_period codes, or
-// FINE within 1/16 of a rail. A loss event also restarts the count while unlocked, and the
-// cause of the last loss of lock (1 saturated, 2 jump, 3 rail) is kept until reset.
+// Lock is declared on the REF edge that decodes the lock_count-th consecutive sample within LOCK_TOL
+// codes of the set point, judged on the half-code error so that the window is symmetric about the
+// code edge, and it is then held through ordinary errors. Only a loss event clears it: four
+// saturated TDC samples in a row, a jump between samples of more than half_period codes, or FINE
+// within 1/16 of a rail. A loss event also restarts the count while unlocked, and the cause of the
+// last loss of lock (1 saturated, 2 jump, 3 rail) is kept until reset.
 
 module lock_detect #(
     parameter int LOCK_TOL = 4
@@ -14,6 +15,7 @@ module lock_detect #(
     input  logic               clear,
     input  logic [5:0]         position,
     input  logic signed [6:0]  sample_error,
+    input  logic signed [6:0]  half_error,
     input  logic [8:0]         fine,
     input  logic [7:0]         lock_count,
     input  logic [5:0]         half_period,
@@ -52,9 +54,9 @@ module lock_detect #(
     assign loss = saturated_loss || jump_loss || rail_loss;
     assign cause = saturated_loss ? CAUSE_SATURATED : jump_loss ? CAUSE_JUMP : CAUSE_RAIL;
 
-    // Good samples
-    assign magnitude = sample_error[6] ? 7'(-sample_error) : 7'(sample_error);
-    assign good = magnitude <= 7'(LOCK_TOL);
+    // Good samples, |2p - 2 SET_POINT - 1| <= 2 LOCK_TOL + 1
+    assign magnitude = half_error[6] ? 7'(-half_error) : 7'(half_error);
+    assign good = magnitude <= 7'(2 * LOCK_TOL + 1);
     assign count_next = count == 8'd255 ? count : count + 8'd1;
 
     always_ff @(posedge ref_clk or negedge rst_n)

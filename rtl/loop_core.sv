@@ -30,6 +30,7 @@ module loop_core #(
 
     logic [5:0] position;
     logic signed [6:0] sample_error;
+    logic signed [6:0] half_error;
     logic signed [6:0] error;
     logic [8:0] fine;
     logic sat_high, sat_low, locked;
@@ -61,6 +62,7 @@ module loop_core #(
         .hold(1'b0),
         .position(position),
         .sample_error(sample_error),
+        .half_error(half_error),
         .error(error),
         .fine(fine),
         .sat_high(sat_high),
@@ -75,6 +77,7 @@ module loop_core #(
         .clear(1'b0),
         .position(position),
         .sample_error(sample_error),
+        .half_error(half_error),
         .fine(fine),
         .lock_count(LOCK_COUNT),
         .half_period(HALF_PERIOD),

@@ -46,7 +46,7 @@ module pll_logic (
         else
             reset_sync <= {reset_sync[0], 1'b1};
 
-    // TDC word, captured half a cycle after REF as in the loop filter
+    // TDC word for the normalisation and ALIGN's range test, captured half a cycle after REF
     logic [47:0] word;
 
     always_ff @(negedge ref_clk or negedge reset_n)
@@ -97,7 +97,7 @@ module pll_logic (
 
     // Loop
     logic [5:0] position;
-    logic signed [6:0] sample_error, error;
+    logic signed [6:0] sample_error, half_error, error;
     logic [8:0] loop_fine;
     logic detector_locked;
     logic [1:0] loss_cause;
@@ -292,6 +292,7 @@ module pll_logic (
         .hold(!tracking),
         .position(position),
         .sample_error(sample_error),
+        .half_error(half_error),
         .error(error),
         .fine(loop_fine),
         .sat_high(),
@@ -304,6 +305,7 @@ module pll_logic (
         .clear(!tracking),
         .position(position),
         .sample_error(sample_error),
+        .half_error(half_error),
         .fine(loop_fine),
         .lock_count(lock_count),
         .half_period(half_period),

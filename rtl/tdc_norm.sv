@@ -42,14 +42,13 @@ module tdc_norm #(
     logic [10:0] low_count;
     logic [11:0] mean_high;
 
+    logic [47:0] word_held;
     logic [5:0] high_length, low_length;
     logic [4:0] high_runs, low_runs;
-    logic [5:0] high_length_held, low_length_held;
-    logic [4:0] high_runs_held, low_runs_held;
     logic [26:0] product;
 
     run_length runs (
-        .word(word),
+        .word(word_held),
         .high_length(high_length),
         .low_length(low_length),
         .high_runs(high_runs),
@@ -72,20 +71,13 @@ module tdc_norm #(
         end
     end
 
-    // The word arrives half a cycle before the REF edge, so the runs are registered on that edge
-    // and summed on the next one.
+    // The word arrives half a cycle before the REF edge, so it is registered again on that edge and
+    // its runs are found and summed in the next full cycle.
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            high_length_held <= '0;
-            low_length_held <= '0;
-            high_runs_held <= '0;
-            low_runs_held <= '0;
-        end else begin
-            high_length_held <= high_length;
-            low_length_held <= low_length;
-            high_runs_held <= high_runs;
-            low_runs_held <= low_runs;
-        end
+        if (!rst_n)
+            word_held <= '0;
+        else
+            word_held <= word;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -132,10 +124,10 @@ module tdc_norm #(
                     end
 
                     SAMPLING: begin
-                        high_sum <= high_sum + 12'(high_length_held);
-                        low_sum <= low_sum + 12'(low_length_held);
-                        high_count <= high_count + 11'(high_runs_held);
-                        low_count <= low_count + 11'(low_runs_held);
+                        high_sum <= high_sum + 12'(high_length);
+                        low_sum <= low_sum + 12'(low_length);
+                        high_count <= high_count + 11'(high_runs);
+                        low_count <= low_count + 11'(low_runs);
                         timer <= timer + 7'd1;
                         if (timer == 7'(SNAPSHOTS - 1))
                             step <= CHECKING;

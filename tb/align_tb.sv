@@ -8,6 +8,10 @@ module align_tb;
     localparam int LIMIT = 200;
     localparam real FLL_CODE = 240.0;
     localparam real PERIOD_STAGES = 571.0;
+    // The set point is the edge between codes 24 and 25, at 25.0 stages here because a code counts
+    // whole stages, and a landing may miss it by 1.5 stages either way (in 1/10 stage).
+    localparam int LANDED_LOW = 235;
+    localparam int LANDED_HIGH = 264;
 
     `include "checks.svh"
 
@@ -115,7 +119,7 @@ module align_tb;
                         align(starts[s], cycles);
                         check_range({name, ": cycles"}, cycles, 30, 40);
                         check_range({name, ": first sample in TRACK, 1/10 stage"}, int'($floor(10.0 * landed)),
-                                    230, 259);
+                                    LANDED_LOW, LANDED_HIGH);
                         check_range({name, ": centre error, 1/10 code"}, int'($floor(10.0 * centre_error)),
                                     -15, 15);
                     end
@@ -126,7 +130,7 @@ module align_tb;
         residual = 0.8;
         late = 0.06;
         align(-12.0, cycles);
-        check_range("G = 3: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), 230, 259);
+        check_range("G = 3: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), LANDED_LOW, LANDED_HIGH);
         check_range("G = 3: centre error, 1/10 code", int'($floor(10.0 * centre_error)), -15, 15);
 
         // A large G, where the slewing code is clamped at FINE 0 and FB slews in more slowly
@@ -135,7 +139,7 @@ module align_tb;
         residual = -0.8;
         align(-12.0, cycles);
         check("G = 15: slewing code clamped", alignment.starting_fine, 0);
-        check_range("G = 15: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), 230, 259);
+        check_range("G = 15: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), LANDED_LOW, LANDED_HIGH);
         check_range("G = 15: centre error, 1/10 code", int'($floor(10.0 * centre_error)), -15, 15);
 
         // An edge that leaves the range in the first round sends the alignment back to slewing
@@ -167,7 +171,7 @@ module align_tb;
         enable = 1'b0;
         @(posedge ref_clk) #1;
         align(-10.0, cycles);
-        check_range("after a restart: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), 230, 259);
+        check_range("after a restart: first sample in TRACK, 1/10 stage", int'($floor(10.0 * landed)), LANDED_LOW, LANDED_HIGH);
 
         summary();
     end

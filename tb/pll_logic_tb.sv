@@ -155,12 +155,12 @@ module pll_logic_tb;
             $display("  %-8s %6.3f us", names[s], (entered[s + 1] - entered[s]) * PERIOD * 1.0e-6);
     endtask
 
-    // Error of the first TDC sample in TRACK
+    // Half-code error of the first TDC sample in TRACK
     always @(posedge ref_clk)
         if (state == ALIGN && bench.dut.load)
             track_error <= 999;
         else if (state == TRACK && track_error == 999)
-            track_error <= bench.dut.sample_error;
+            track_error <= bench.dut.half_error;
 
     initial begin
         rst_n = 1'b0;
@@ -171,7 +171,7 @@ module pll_logic_tb;
         settle(cycles);
         expect_lock("cold start 20 = 10 + 10", 10, 10, cycles);
         print_timeline();
-        check_range("first TRACK sample within 2 codes", track_error, -2, 2);
+        check_range("first TRACK sample within 2.5 codes of the set point, in half codes", track_error, -5, 5);
         check("no early output", early_output, 0);
 
         // N alone, or an illegal split, is refused and changes nothing

@@ -33,10 +33,10 @@ MIDDLE_HALF = (128, 383)
 BAND_COUNT_HZ = 4 * F_REF / 128
 NEARER_TOLERANCE_HZ = 2 * BAND_COUNT_HZ
 LOSS_CYCLES = 3
-# ALIGN hands over with the FB edge on the set point, to within the TDC's own rounding and the
-# error of G.
-SET_POINT = 24
-ALIGN_TOLERANCE = 2
+# ALIGN hands over with the FB edge on the set point, the edge between codes 24 and 25, to within
+# the TDC's own rounding and the error of G. Both are in half codes, e = 2 p - 49.
+SET_POINT_EDGE = 49
+ALIGN_TOLERANCE = 5
 # The register block takes writes from the third REF edge after rst_n rises, and a write
 # started one cycle after the release lands on it.
 RESET_SYNC_CYCLES = 1
@@ -166,15 +166,14 @@ def align_monitor():
 
 def check_align(outcome, seen, split):
     word = seen["word"]
+    name = f"first TDC word in TRACK within {ALIGN_TOLERANCE} half codes of the set point"
     if word is None:
-        outcome.check(f"first TDC word in TRACK within {ALIGN_TOLERANCE} codes of the set point", False,
-                      "TRACK never seen")
+        outcome.check(name, False, "TRACK never seen")
     else:
         count = ones(word)
         outcome.figures["track_first_code"] = count
         rising = word == sorted(word, reverse=True)
-        outcome.check(f"first TDC word in TRACK within {ALIGN_TOLERANCE} codes of the set point",
-                      abs(count - SET_POINT) <= ALIGN_TOLERANCE and rising,
+        outcome.check(name, abs(2 * count - SET_POINT_EDGE) <= ALIGN_TOLERANCE and rising,
                       f"{count} ones, {'rising' if rising else 'not a rising edge'}")
     first = seen["first"]
     outcome.check("first FB period after ALIGN counts i and k", first == [("charge", split[0]), ("discharge", split[1])],

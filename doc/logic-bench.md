@@ -64,7 +64,7 @@ between REF edges in time order.
 |---|---|
 | logic outputs read and applied to the plant | 1 ps, and again 1 ps after the falling edge |
 | TDC word driven, a bus write or read address set | 1.5 ns |
-| REF falling edge, where the logic captures the word | 2 ns |
+| REF falling edge, where the logic captures the word and its ones count | 2 ns |
 
 Registers are written one REF cycle before the edge that takes them and read back one cycle after the
 address, as the register block does. After reset the bench starts its write of N and its split one
@@ -75,7 +75,7 @@ at which the register block takes a write.
 
 | Case | Plant | Checks |
 |---|---|---|
-| cold start, N = 14 (7 + 7), 17 (7 + 10 and 10 + 7), 20 (10 + 10) | tt, ss and ff | LOCKED within 10 µs of the reset release, out_en low outside LOCKED, every FDCC phase of 24 REF cycles after lock equal to i or k, FINE in the middle half (128 to 383), the first TDC word in TRACK a rising edge within 2 codes of the set point (24), the first charge and discharge phases after ALIGN's release equal to i and k |
+| cold start, N = 14 (7 + 7), 17 (7 + 10 and 10 + 7), 20 (10 + 10) | tt, ss and ff | LOCKED within 10 µs of the reset release, out_en low outside LOCKED, every FDCC phase of 24 REF cycles after lock equal to i or k, FINE in the middle half (128 to 383), the first TDC word in TRACK a rising edge within 2.5 codes of the set point, the edge between codes 24 and 25 (\|2p − 49\| ≤ 5 for p ones), the first charge and discharge phases after ALIGN's release equal to i and k |
 | IREF absent | tt, IREF 0 | FAIL with cause 5 |
 | window beyond the DAC | tt with IREF × 0.1 or × 6, ss with C1 × 4 | FAIL with cause 6 |
 | wrong window | ss, locked at 8 + 9, then 7 + 10 written | re-lock within 10 µs with every phase 7 and 10 |
@@ -99,32 +99,33 @@ so the copy's two candidates there were bands 17 and 18. The copy is not kept in
 ## Results
 
 Every figure below is from the model, the plant fitted to the schematic benches, around the RTL in
-Icarus, in the logic bench run of this revision (`make logic`, about 80 s of CPU on one core).
+Icarus, in the logic bench run of this revision (`make logic`, about 50 s of CPU on one core).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Lock time, N = 14 (µs) | 5.30 | 5.29 | 5.30 |
-| Lock time, N = 17, 7 + 10 (µs) | 5.29 | 5.29 | 5.29 |
-| Lock time, N = 17, 10 + 7 (µs) | 5.31 | 5.30 | 5.36 |
-| Lock time, N = 20 (µs) | 5.25 | 5.28 | 5.31 |
-| First TDC code in TRACK (set point 24), N = 14, 17 (7 + 10), 17 (10 + 7), 20 | 24, 25, 24, 24 | 23, 24, 24, 24 | 24, 24, 24, 24 |
-| FINE after lock, N = 20 | 224 | 225 | 234 |
-| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 17 | 17 / 17 | 20 / 20 |
+| Lock time, N = 14 (µs) | 5.349 | 5.329 | 5.341 |
+| Lock time, N = 17, 7 + 10 (µs) | 5.285 | 5.285 | 5.293 |
+| Lock time, N = 17, 10 + 7 (µs) | 5.309 | 5.289 | 5.325 |
+| Lock time, N = 20 (µs) | 5.289 | 5.277 | 5.305 |
+| First TDC code in TRACK (set point between 24 and 25), N = 14, 17 (7 + 10), 17 (10 + 7), 20 | 25, 24, 25, 25 | 25, 25, 25, 24 | 24, 24, 25, 25 |
+| FINE after lock, N = 20 | 223 | 225 | 235 |
+| REF cycles from a 0.15 T_dco step to LOCKED, FB earlier / later | 17 / 17 | 17 / 17 | 20 / 19 |
 
-The longest cold start, 5.36 µs, leaves 4.64 µs to the specification's 10 µs. The fine band counts
+The longest cold start, 5.35 µs, leaves 4.65 µs to the specification's 10 µs. The fine band counts
 take about 1.1 µs of it and ALIGN's drift measurements about 0.1 µs.
 
 | Case | Result |
 |---|---|
 | IREF absent | FAIL, cause 5, after 4.61 µs |
-| window beyond the DAC | FAIL, cause 6, after 4.50 to 5.29 µs |
+| window beyond the DAC | FAIL, cause 6, after 4.50 to 5.31 µs |
 | wrong window, re-lock after 7 + 10 is written | 5.15 µs |
-| band gap | band 16 kept for steps 1 to 8 and band 17 for 9 to 16, FINE 214 to 297 |
+| band gap | band 16 kept for steps 1 to 8 and band 17 for 9 to 16, FINE 213 to 298 |
 | zero FLL residual | G 4.406 against 4.350 (+1.3 %), T_dco / t_inv 52.61 against 52.33 (+0.5 %) |
-| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 5.13 and 5.14 µs |
+| TDC jump, FDCC miscount | out_en low after 2 and 3 REF cycles, re-lock in 5.17 µs each |
 | every case | 44 cases, 0 failures, reset_unknown 0 |
 
-The step cases lock 16 REF cycles after the error is back within the lock tolerance of 4 codes, plus
-one cycle for the sequencer. At tt and ss the 0.15 T_dco step (4.3 and 3.2 stages) leaves the error
-within 4 codes or takes one cycle to get there. At ff the same step is 5.5 stages, and the
-proportional path in the acquisition gear takes 3 cycles to bring it inside, hence 20 cycles.
+The step cases lock 16 REF cycles after the sample is back within the lock window, 4.5 codes either
+side of the set point, plus one cycle for the sequencer. At tt and ss the 0.15 T_dco step (4.3 and
+3.2 stages) leaves the sample inside the window or takes one cycle to get there. At ff the same step
+is 5.5 stages, and the proportional path in the acquisition gear takes 2 or 3 cycles to bring it
+inside, hence 19 and 20 cycles.

@@ -21,7 +21,7 @@ N and split, or of the restart bit, starts it again.
 |---|---|---|---|
 | ref_clk | in | 1 | REF, 250 MHz |
 | rst_n | in | 1 | asynchronous reset request, active low, synchronised inside |
-| q | in | 48 | TDC word, Q0 = first stage, captured on the REF falling edge |
+| q | in | 48 | TDC word, Q0 = first stage, counted as it settles and captured on the REF falling edge |
 | prescaled | in | 1 | prescaler output (CKL/4 or CKL/8), the counter's clock |
 | fb | in | 1 | FDCC output, clocks the FB edge monitor |
 | i_count | in | 4 | FDCC charge-phase count, saturating at 15, asynchronous |
@@ -176,21 +176,25 @@ below the FLL code (clamped at 0), so FB runs ahead of REF by 16 TDC stages ever
 TDC words are watched for a rising edge in range: Q0 = 1 and Q47 = 0. A falling edge in range shows
 Q0 = 0 and Q47 = 1 and is not taken.
 
-From the first rising edge in range, phase_align (rtl/phase_align.sv) lands the edge on the set point
-and measures the frequency error that the FLL left. The latency matters here. A sample shows where the
-edge was one REF cycle before the FINE code set from it can act, so each landing allows for the drift
-d of that cycle. A landing is one REF cycle of
+From the first rising edge in range, phase_align (rtl/phase_align.sv) lands the edge on the set point,
+the edge between TDC codes 24 and 25, and measures the frequency error that the FLL left. The latency
+matters here. A sample shows where the edge was one REF cycle before the FINE code set from it can act,
+so each landing allows for the drift d of that cycle. A landing is one REF cycle of
 
-    FINE = C' + G (e − 24 + d)
+    FINE = C' + G (p − 24.5 + d)
 
-where e is the ones count of the sample, C' the new centre code and d in stages a cycle. While
+where p is the ones count of the sample, C' the new centre code and d in stages a cycle. While
 slewing, d is 15/16 of the slew, because the TDC window closes a few hundred ps after REF and part of
 each move already comes from the next code. After a landing FINE returns to the centre C and the ones
 count is followed for 8 cycles, then after a second landing for 16. A drift of D stages over M cycles
 is a frequency error of G D / M FINE codes, so the centre moves by that, C' = C + G D / M, and the
-landing uses d = D / M. After the second measurement the loop filter is loaded with C' as its preset
-and TRACK starts, with the first sample in TRACK on the set point. The preset stands in for a
-preloaded integrator, because the filter adds its base code and its integrator to FINE alike.
+landing uses d = D / M. The landing itself is the only product of the sample in the half cycle after
+the TDC capture, (2 rate + 8 e) G with the rate in 1/16 of a stage a cycle and e the half-code error
+of the loop filter below. The centre moves to C' one cycle later, from the rate registered at the
+landing, and FINE follows it. After the second measurement the loop filter is loaded with C' as its
+preset one cycle after that, and TRACK starts with the first sample in TRACK on the set point. The
+preset stands in for a preloaded integrator, because the filter adds its base code and its integrator
+to FINE alike.
 
 The measurement resolves 1/16 of a stage a cycle and a FINE code is 1/G of a stage a cycle (0.1 to
 0.25), so the centre lands within about a code of the frequency that holds N × REF. The proportional
@@ -201,14 +205,76 @@ the range during a measurement sends ALIGN back to slewing from the present cent
 64 cycles of the release is FAIL cause 5, and ALIGN not done within 256 cycles is FAIL cause 8.
 ALIGN takes about 50 REF cycles.
 
-TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. Until the detector
-declares lock the filter runs in an acquisition gear, with α and β shifted up by the shifts in register
-3 (×2 and ×16 by default, each held at 255), and from lock on it runs at the tracking pair. The tracking
+TRACK runs the loop filter with G, α and β and the lock detector with LOCK_COUNT. The detector counts a
+sample as good when it lies within 4.5 codes of the set point, |e| ≤ 2 LOCK_TOL + 1 = 9 half codes,
+the same on both sides of the code edge. Its jump test for loss of lock compares the whole-code errors
+p − 24 of successive samples. Until the detector declares lock the filter runs in an acquisition gear,
+with α and β shifted up by the shifts in register 3 (×2 and ×16 by default, each held at 255), and
+from lock on it runs at the tracking pair. The tracking
 pair sets the loop's bandwidth and peaking. The gear lets the same loop pull in a start error that the
 tracking pair would take 50 REF cycles or more to settle, for example after a re-acquisition or from
 the preset codes of the closed-loop decks, which use the same gear through loop_core. The proportional
-step at the gear change is at most (αacq − α) G × 4 codes / 256, about 4 FINE codes at tt. If TRACK does
-not lock within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
+step at the gear change is at most (αacq − α) G × 4.5 codes / 256, about 4 FINE codes at tt. If TRACK
+does not lock within 512 REF cycles, ALIGN runs again, and the third timeout is FAIL cause 9.
+
+### Loop filter
+
+The loop filter (rtl/loop_filter.sv) counts the ones p of the TDC word while the word settles and
+registers the count on the REF falling edge. Its set point is the edge between codes 24 and 25, and it
+works with the half-code error e = 2p − 49, which is odd (−49 to +47). A sample one code either side
+of the edge is therefore ±1 and not 0, so the loop has no dead zone at its set point. The gain products
+are registered on every REF rising edge, KP = G α and KI = G β, with α and β geared until lock. FINE
+on rising edge k is
+
+    S = 16 e KP + T + A
+    FINE = clamp(floor(S / 2^21), 0, 511)
+
+where e is the sample captured on the falling edge before edge k, T = e' KI is the integral step of
+the sample before that (e'), and A = I + 2^21 base + 2^13 u was registered on edge k − 1. I is the
+integrator, base is the preset of the last load and u the low byte of a 16-bit LFSR. After the update
+I takes T, e becomes e', and A is formed again with the next dither. In FINE codes this is
+
+    FINE(k) = clamp(base + floor(e KP / 2^17 + I + u / 256), 0, 511)
+
+with I in FINE codes, summed through the sample before e. A sample therefore moves FINE proportionally on the next
+rising edge and enters the integral one edge later, as in the filter before the code-edge set point.
+For example, at G = 5.5 (1408) and the tracking α of 37, KP is 52096 and a half code moves FINE by
+0.40 code. With β = 12 the integrator gains 0.008 code a half code on every sample.
+
+The dither replaces rounding on the whole proportional-plus-integral sum, because a dither on the
+integrator alone or a code-edge set point alone leaves an idle tone (the design review, R18 and R28).
+The LFSR is a Fibonacci register on x^16 + x^14 + x^13 + x^11 + 1, shifting towards bit 15 with
+s15 ⊕ s13 ⊕ s12 ⊕ s10 into bit 0. It starts at 0xACE1 and takes 8 steps on every REF rising edge, so
+each edge brings 8 new bits and u runs through 1/256-code steps of [0, 1). Its first low bytes after
+reset are 0xE4, 0x55 and 0xDD, and the sequence repeats after 65535 REF cycles. floor(x + u / 256) is
+the floor or the ceiling of x with a mean within 1/256 code of x. Its error takes two values, with a
+variance of f (1 − f) code², up to 1/4 code² for a fraction f of one half.
+
+Anti-windup drops T when the last update clipped at 511 and e' is positive, or clipped at 0 and e' is
+negative. The clip flags are registered, so the decision uses the previous update's clip. A load sets
+base and FINE to the preset, clears I, e' and the clip flags, and sets A = 2^21 base, so the first
+update after a load is undithered and purely proportional. HOLD freezes FINE, I, A, e' and the clip
+flags, while the gain products, the LFSR and the error output keep running. Reset loads FINE_PRESET
+and clears KP and KI, so the first update after reset holds the preset.
+
+| Quantity | Bits | Meaning |
+|---|---|---|
+| p | 6 | ones count, 0 to 48 |
+| e | 7, signed | half-code error 2p − 49 |
+| KP = G α | 20 | a half code moves FINE by KP / 2^17 codes |
+| KI = G β | 20 | a half code adds KI / 2^21 codes to I |
+| I | 33, signed | integrator in Q.21 FINE codes, ±2048 codes |
+| A, S | 34, signed | sums in Q.21 FINE codes |
+| u | 8 | dither, u / 256 code |
+
+At G = 4095 and α = β = 255 the proportional term reaches 390 codes and an integral step 24 codes,
+both well inside these widths.
+
+Only the proportional term, one add and the clamp lie in the half cycle after the falling-edge
+register. 16 e KP is formed as 32 p KP from six partial products that are summed with the rest in one
+carry-save tree, and the constant part 16 × 49 KP is taken off T + A, which come from registers and have
+a full cycle. The ones count lies between the settling of the TDC word (about 0.7 ns after REF at ss)
+and the falling edge. The figures of the timing trial are in the note on it, "Timing trial of the logic".
 
 ## FAIL causes
 
@@ -264,7 +330,7 @@ two-flop synchroniser from the same rst_n cannot write earlier than the third ed
 | 0 | modulus | [4:0] N, [8:5] i, [12:9] k | R/W | N 20, i 10, k 10 | Written together. Refused (old value kept, `refused` set) unless 7 ≤ i ≤ 10, 7 ≤ k ≤ 10 and i + k = N. An accepted write restarts from BAND with the output gated. |
 | 1 | control | [0] restart, [1] BAND override, [2] FINE override, [3] ICHG override, [4] IDIS override | R/W | 0 | Writing 1 to restart restarts the sequencer (reads 0). An override drives its output from registers 4 to 7 in every state. |
 | 2 | loop gains | [7:0] α (Q0.8), [15:8] β (Q0.12) | R/W | α 37, β 12 | Proportional and integral gains of the loop filter once locked (the tracking pair) |
-| 3 | lock | [7:0] LOCK_COUNT, [9:8] re-acquisition limit, [12:10] α shift, [15:13] β shift | R/W | 64, 3, 1, 4 | REF cycles with \|error\| ≤ 4 for lock, the losses allowed before FAIL 10, and the acquisition gear's left shifts of α and β until lock |
+| 3 | lock | [7:0] LOCK_COUNT, [9:8] re-acquisition limit, [12:10] α shift, [15:13] β shift | R/W | 64, 3, 1, 4 | REF cycles within 4.5 codes of the set point for lock, the losses allowed before FAIL 10, and the acquisition gear's left shifts of α and β until lock |
 | 4 | BAND value | [4:0] | R/W | 16 | BAND while overridden |
 | 5 | FINE value | [8:0] | R/W | 256 | FINE while overridden |
 | 6 | ICHG value | [12:0] | R/W | 0 | ICHG while overridden |
@@ -307,7 +373,7 @@ t_inv / (T_dco K_dco T_ref):
 
 | Clock | Rate | Contents |
 |---|---|---|
-| ref_clk | 250 MHz | everything else, with the TDC word captured on the falling edge |
+| ref_clk | 250 MHz | everything else, with the TDC word and its ones count captured on the falling edge |
 | prescaled | up to 1.33 GHz | free-running 12-bit counter, request synchroniser, capture register, acknowledge |
 | fb | f_CKL / (charge + discharge cycles), about 1 GHz at most in a trim | reset synchroniser and the four-bit Gray counter |
 
@@ -329,20 +395,20 @@ project's loop model nor a schematic, so the figures say what the logic does, no
 
 | Figure | Value | Run |
 |---|---|---|
-| Cold start to LOCKED at N = 20 (10 + 10) | 5.28 µs | pll_logic_tb |
-| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 1.88, 1.86, 0.46, 0.50, 0.20, 0.26 µs | pll_logic_tb |
-| Restart to LOCKED, N = 14, 17, 19 and 20 | 5.16 to 5.33 µs | pll_logic_tb |
-| First TDC sample in TRACK against the set point, cold start | 0 codes | pll_logic_tb |
-| G against the plant's own, all 11 lock cases | −1.8 % to +1.5 % | pll_logic_tb |
+| Cold start to LOCKED at N = 20 (10 + 10) | 5.30 µs | pll_logic_tb |
+| START, BAND, FLL, TDCNORM, TRIM, ALIGN, TRACK | 0.13, 1.88, 1.86, 0.46, 0.51, 0.20, 0.26 µs | pll_logic_tb |
+| Restart to LOCKED, N = 14, 17, 19 and 20 | 5.17 to 5.34 µs | pll_logic_tb |
+| First TDC sample in TRACK against the set point, cold start | +1 half code (25 ones) | pll_logic_tb |
+| G against the plant's own, all 11 lock cases | −1.8 % to +1.6 % | pll_logic_tb |
 | Band kept across a band gap swept in 40 steps (bands 2 % apart) | nearer band in all 33 steps where the distances differ by more than 15.6 MHz | band_search_tb |
-| First sample in TRACK, 83 alignments with residuals up to ±1.6 stages a cycle and G off by ±3 % | 23.8 to 25.1 stages | align_tb |
-| Centre code against the code that runs at N × REF, the same alignments | −0.9 to +1.0 code | align_tb |
+| First sample in TRACK, 83 alignments with residuals up to ±1.6 stages a cycle and G off by ±3 % | 24.4 to 25.6 stages (set point 25.0) | align_tb |
+| Centre code against the code that runs at N × REF, the same alignments | −0.9 to +0.8 code | align_tb |
 | K_dco count against the local slope, straight period | −2.0 % to +0.7 % | calibration_tb |
 | FLL frequency error, five targets | within 4.1 MHz | calibration_tb |
 | Trim readings and time, worst split | 14 readings, 126 REF cycles (0.50 µs) | trim_tb |
 | Least DAC margin to a window edge after trim, all 16 splits | 4.6 % | trim_tb |
 | Unknown output bits from reset on | 0 | pll_logic_reset_tb (`make -C rtl reset`) |
-| Yosys generic cells after `synth`, pll_logic | 14653 | `make -C rtl lint` |
+| Yosys generic cells after `synth`, pll_logic | 17127 | `make -C rtl lint` |
 
 Every FAIL cause is reached in pll_logic_tb: a dead prescaler (1), bands too slow for the target (2),
 a FINE span too small (3), a TDC too short for a whole run (4), IREF absent (5), a charge window
@@ -354,6 +420,8 @@ frozen 16 codes off the set point (9) and two losses of lock with the limit at 2
 | Testbench | What it checks |
 |---|---|
 | counter_tb | counts at 250 MHz to 1.33 GHz over 32 and 128 cycles, a dead clock, a clock stopping in the window, recovery |
+| loop_tb | the ones count with bubbles and the half-code error, the proportional step and its latency, the floor of the first update after a load, the dither's spread over 64 updates, the integrator and its one-update delay, both rails with the integral step dropped exactly as the registered clip and the last error say, HOLD and LOAD, the lock window on both sides of the code edge and every loss event, loop_core through its packed ports |
+| filter_vectors_tb | the loop filter cycle by cycle against a Python copy of its arithmetic in tests/test_filter_vectors.py: 264 seeded cycles with phase steps, both rails, HOLD, LOAD under HOLD, the largest gains and a reset, two hand-worked starts from reset, and copies of the filter with the proportional or integral sign swapped or KP or KI doubled, which must differ |
 | band_search_tb | every modulus against a table of band frequencies at two phases of each count, a target swept across a gap between bands 2 % apart where the coarse search often keeps the band above, targets at and beyond both end bands |
 | align_tb | alignment against an FB edge moved by FINE, with FLL residuals up to ±1.6 stages a cycle, G off by ±3 %, the sample window early and late, G of 3 and of 15 (slewing code clamped at 0), an edge leaving the range during a measurement |
 | calibration_tb | FLL code and K_dco against a DCO curve (straight and bent), the TDCNORM offset, P and G from synthetic snapshots, K_dco of the wrong sign or too small, targets off the FINE range, too few whole runs, G beyond Q4.8 |
