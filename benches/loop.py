@@ -630,7 +630,7 @@ def model_run(setup, cycles, start_code, start_phase, shift_hz, step_codes=0, ge
     modulation = numpy.zeros(cycles + 1)
     modulation[STEP_CYCLE - 1:] = -step_codes * setup["t_inv"]
     return loop_model.simulate(plant, cycles, start_phase, start_code, noise=False, modulation=modulation, gear=gear,
-                               lock_count=LOCK_COUNT, warmup=1, shift_hz=shift_hz)
+                               lock_count=LOCK_COUNT, warmup=1, shift_hz=shift_hz, from_reset=True)
 
 
 def agreement(setup, trans):

@@ -27,7 +27,8 @@ TONE_LIMIT_DBC = -35.0
 # the transistor loop bench's settling run
 BENCH_CYCLES = 40
 BENCH_LOCK_COUNT = 16
-SETTLE_TOLERANCE = 2
+# half codes about the set point's code edge, as the bench reads them
+SETTLE_TOLERANCE = 5
 SETTLE_TAIL = 8
 
 NOISE_KEYS = ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "window_white_ps", "window_flicker_ps",
@@ -648,8 +649,9 @@ def bench_start(plant, sign, start_codes=15, fine_offset=17):
 
 def lock_decision(locks, counts, by_cycle=BENCH_CYCLES, tolerance=SETTLE_TOLERANCE, tail=SETTLE_TAIL,
                   lock_count=BENCH_LOCK_COUNT):
-    """The loop bench's lock figures: (locked, cycle from which |p - 24| stays within tolerance, cycle of lock)."""
-    errors = [int(count) - SET_CODE for count in counts]
+    """The loop bench's lock figures: (locked, cycle from which the half-code error stays within tolerance,
+    cycle of lock)."""
+    errors = [half_error(count) for count in counts]
     locks = [bool(lock) for lock in locks]
     if len(errors) < max(by_cycle, tail) or len(locks) != len(errors):
         raise ModelError(f"{len(errors)} cycles for a lock decision over {by_cycle}")
@@ -663,7 +665,7 @@ def lock_decision(locks, counts, by_cycle=BENCH_CYCLES, tolerance=SETTLE_TOLERAN
     for index, lock in enumerate(locks):
         if lock and (index == 0 or not locks[index - 1]):
             window = errors[index + 1 - lock_count:index + 1] if index + 1 >= lock_count else None
-            earned = earned and window is not None and all(abs(2 * error - 1) <= 2 * LOCK_TOLERANCE + 1
+            earned = earned and window is not None and all(abs(error) <= 2 * LOCK_TOLERANCE + 1
                                                            for error in window)
     return held and quiet and earned, settled, asserted
 
@@ -676,17 +678,21 @@ def settle(plant, start_phase_s, start_fine_offset, cycles=BENCH_CYCLES, lock_co
                    lock_count=lock_count, warmup=1, from_reset=True)
     locked, settled, asserted = lock_decision(run["lock"], run["p"], cycles, lock_count=lock_count)
     return {"lock_cycle": settled, "locked": bool(locked), "asserted": asserted, "start_fine": start_fine,
-            "errors": (run["p"] - SET_CODE).tolist(), "fine": run["fine"].tolist()}
+            "errors": [half_error(count) for count in run["p"]], "fine": run["fine"].tolist()}
+
+
+def half_error(count):
+    return 2 * int(count) - 2 * SET_CODE - 1
 
 
 def step_response(plant, step_s, cycles=10, step_cycle=3, noise=False, seed=1, lock_count=BENCH_LOCK_COUNT):
-    """TDC errors (p - 24) of the transistor run's case: the first sample half a stage into code 24 at the lock
+    """TDC errors (half codes about the set point) of the transistor run's case: the first sample half a stage into code 24 at the lock
     code, REF earlier by step_s from its step_cycle-th edge on, the acquisition gear until lock."""
     modulation = numpy.zeros(cycles + 1)
     modulation[step_cycle - 1:] = -step_s
     run = simulate(plant, cycles, 0.5 * plant.t_inv, None, noise=noise, seed=seed, modulation=modulation, gear=True,
                    lock_count=lock_count, warmup=1, from_reset=True)
-    return (run["p"] - SET_CODE).tolist()
+    return [half_error(count) for count in run["p"]]
 
 
 def drift(plant, hz_per_v, hz_per_k, supply_mv=35, temperatures=(-40, 125), nominal_temperature=25,

@@ -316,3 +316,40 @@ def test_mean_frequency_needs_enough_edges():
 def test_mean_frequency_refuses_garbled_edges(clock):
     with pytest.raises(loop.BenchError, match="finite and strictly increasing"):
         loop.mean_frequency(clock, 0.0, 1)
+
+
+# the model beside the transistor runs
+
+def model_setup():
+    table = {code: 5.0e9 - 1.6e6 * (code - 240.3) for code in range(216, 265)}
+    return {"modulus": 20, "t_inv": 7.0e-12, "latency": 467e-12, "kdco": -1.6e6, "gains": {}, "fine": 240,
+            "f_centre": table[240], "f_target": 5e9, "table": table,
+            "gain": loop.gain_code(7.0e-12, 5e9, -1.6e6)}
+
+
+def test_agreement_of_the_model_with_itself_is_zero():
+    setup = model_setup()
+    run = loop.model_run(setup, loop.TRANSISTOR_CYCLES, 240, 0.5 * 7e-12, 2e6, loop.STEP_CODES)
+    trans = {"errors": [loop.half_error(int(count)) for count in run["p"]], "f_deck": setup["table"][240] + 2e6}
+    found = loop.agreement(setup, trans)
+    assert found["agree_pct"] == pytest.approx(0.0)
+    assert found["shift_hz"] == pytest.approx(2e6)
+    # REF comes earlier by the step, so the first sample after it falls by about 2 STEP_CODES half codes
+    assert found["errors"][loop.STEP_CYCLE - 1] - found["errors"][loop.STEP_CYCLE - 2] == pytest.approx(
+        -2 * loop.STEP_CODES, abs=3)
+
+
+def test_agreement_sees_a_response_of_the_wrong_sign():
+    setup = model_setup()
+    run = loop.model_run(setup, loop.TRANSISTOR_CYCLES, 240, 0.5 * 7e-12, 0.0, loop.STEP_CODES)
+    errors = [loop.half_error(int(count)) for count in run["p"]]
+    trans = {"errors": [-error for error in errors], "f_deck": setup["table"][240]}
+    # every error after the step of about 24 half codes is mirrored, so the rms difference is well over the step
+    assert loop.agreement(setup, trans)["agree_pct"] > 100
+
+
+def test_steady_state_holds_its_preset_on_the_edge():
+    steady = loop.steady_state(model_setup())
+    assert 0.0 <= steady["fraction"] < 1.0 and steady["preset"] in (240, 241)
+    assert abs(steady["phase_s"]) < 3 * 7e-12
+    assert steady["tone_dbc"] < -35
