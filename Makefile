@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
 	divider divider-splits divider-seeds divider-outside divider-ck-offset divider-drift \
-	divider-offsets wire-load tap clean FORCE
+	divider-offsets wire-load tap spur-dead-zone clean FORCE
 
 all: rtl
 
@@ -118,6 +118,16 @@ wire-load: deps rtl
 # CKL tap's duty, its shift per sigma of threshold offset and its edges into the loop's CKL load, at one corner
 tap: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/tap.py
+
+# the loop bench's spur figure on a scratch copy with the dead-zone set point of the design review (R18),
+# recorded outside CI; the copy's figure must miss the spur row
+DEAD_ZONE_DIR ?= build/spur-dead-zone
+spur-dead-zone: deps
+	rm -rf $(DEAD_ZONE_DIR) && mkdir -p $(DEAD_ZONE_DIR)/copy
+	git ls-files -z | xargs -0 cp --parents -t $(DEAD_ZONE_DIR)/copy
+	cd $(DEAD_ZONE_DIR)/copy && patch -s -p1 < tests/cases/rtl_dead_zone.patch && $(MAKE) -s rtl
+	cd $(DEAD_ZONE_DIR)/copy && SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(DEAD_ZONE_DIR))/run \
+		$(PYTHON) benches/loop.py | tee $(abspath $(DEAD_ZONE_DIR))/$(CORNER).log
 
 # block-swap runs, recorded outside CI
 swaps: deps rtl

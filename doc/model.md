@@ -67,7 +67,7 @@ The sequences are drawn by shaping Gaussian noise in the frequency domain, from 
 | `settle(plant, start_phase_s, start_fine_offset)` | `lock_cycle`, `locked`, `asserted`, and the errors and FINE of the 40 cycles |
 | `bench_start(plant, sign)` | the loop bench's start as (`start_phase_s`, `start_fine_offset`) |
 | `scaled_for_bandwidth(plant, target_mhz)` | the plant with G scaled to give the target bandwidth |
-| `step_response(plant, step_s)` | p − 24 over the transistor run's 10 cycles with REF stepped at cycle 3 |
+| `step_response(plant, step_s)` | the half-code error over the transistor run's 10 cycles with REF stepped at cycle 3 |
 | `drift(plant, hz_per_v, hz_per_k)` | `fine_min`, `fine_max`, `margin_codes`, `locked`, and each ramp's `cases` |
 | `agree_pct(model_phase, transistor_phase, step=None)` | agreement of two step responses, % |
 
@@ -109,8 +109,9 @@ bandwidth row, 5.6 and 10.4 MHz (`scaled_for_bandwidth`, for the design review's
 half a stage into its code, FINE preset 17 codes from the lock code on the same side, the acquisition
 gear, LOCK_COUNT 16 and 40 REF cycles. The first sample is taken but not used, as behind the loop
 core's reset synchroniser, and the first update runs on the gain registers that reset leaves at zero,
-so it holds the preset. `lock_cycle` is the bench's: the cycle from which |p − 24| stays within 2.
-`locked` is the bench's decision: lock asserted by cycle 40 and held, the last 8 errors within 2 codes,
+so it holds the preset. `lock_cycle` is the bench's: the cycle from which the half-code error stays
+within 5 (2.5 codes of the code edge). `locked` is the bench's decision: lock asserted by cycle 40 and
+held, the last 8 errors within 5 half codes,
 and every rise of lock preceded by 16 samples inside the lock detector's window.
 
 **Drift.** After 512 cycles of lock, the frequency of every code moves by hz_per_v ΔV + hz_per_k ΔT along
@@ -173,7 +174,7 @@ noise and the dither add their own share at 1 code. Every corner meets the bandw
 ff by only 0.1 to 0.2 MHz at 1 code. The z-domain model puts 5.6 MHz at 0.70 of the nominal loop gain
 and 10.4 MHz at 1.19, with 0.8 dB of peaking there. With G set for 5.6 MHz the settling run locks at
 every corner without noise but only just: with noise on and the start on the early side (the bench's
-sign at tt and ff), the error is still outside 2 codes at cycle 33, and the bench's rule for the last
+sign at tt and ff), the error is still outside 5 half codes at cycle 33, and the bench's rule for the last
 8 cycles fails. Note that lock_cycle moves by several cycles with a single late error of 3 codes (16
 at tt with the start on the late side).
 
