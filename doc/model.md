@@ -162,9 +162,9 @@ copies patched as in tests/test_loop_model.py and run through `idle_tone` on the
 | Peaking, 1 and 3 codes, noise on (dB) | 1.01, 0.88 | 0.60, 0.81 | 0.70, 0.79 |
 | Gain scale to 8 MHz, 1 and 3 codes | 0.88, 0.91 | 0.87, 0.93 | 0.82, 0.89 |
 | z-domain model, linear quantiser (MHz, dB) | 8.36, 0.92 | 8.31, 0.91 | 8.39, 0.92 |
-| Settling from the bench's start: lock_cycle, lock asserted | 23, 30 | 17, 31 | 22, 30 |
-| The same with G for 5.6 MHz | 32, 34 | 30, 34 | 32, 33 |
-| The same with G for 10.4 MHz | 15, 29 | 16, 29 | 15, 29 |
+| Settling from the bench's start: lock_cycle, lock asserted | 16, 30 | 17, 31 | 16, 30 |
+| The same with G for 5.6 MHz | 29, 34 | 30, 34 | 30, 33 |
+| The same with G for 10.4 MHz | 15, 29 | 15, 29 | 15, 29 |
 | Drift: FINE range, margin to the rail limits (codes) | 46 to 378, 14 | 47 to 380, 15 | 53 to 392, 21 |
 
 With records of 32768 cycles the bandwidths at 1 code are 9.74, 9.59 and 10.32 MHz, so the figures at
@@ -173,10 +173,10 @@ With records of 32768 cycles the bandwidths at 1 code are 9.74, 9.59 and 10.32 M
 noise and the dither add their own share at 1 code. Every corner meets the bandwidth and peaking rows,
 ff by only 0.1 to 0.2 MHz at 1 code. The z-domain model puts 5.6 MHz at 0.70 of the nominal loop gain
 and 10.4 MHz at 1.19, with 0.8 dB of peaking there. With G set for 5.6 MHz the settling run locks at
-every corner without noise but only just: with noise on and the start on the early side (the bench's
-sign at tt and ff), the error is still outside 5 half codes at cycle 33, and the bench's rule for the last
-8 cycles fails. Note that lock_cycle moves by several cycles with a single late error of 3 codes (16
-at tt with the start on the late side).
+every corner without noise but only just. With noise on and the start on the early side (the bench's
+sign at tt and ff) the error is still 7 to 9 half codes at cycle 33 at every corner, so the bench's rule
+for the last 8 cycles fails, and at ff on the late side lock never asserts within the 40 cycles. With G
+set for 10.4 MHz every start locks by cycle 30 with noise on.
 
 | Idle tone, noise off / on (dBc, model) | tt | ss | ff |
 |---|---|---|---|
