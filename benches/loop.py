@@ -770,7 +770,7 @@ def model_plant(setup, table, gain_code, noise_figures, f_ref=F_REF):
     gains = dict(logic_gains(), **setup["gains"])
     codes = sorted(table)
     kdco = (table[codes[-1]] - table[codes[0]]) / (codes[-1] - codes[0])
-    values = {"f_ref": f_ref, "modulus": setup["modulus"], "t_inv": setup["t_inv"], "offset": -setup["latency"],
+    values = {"f_ref": f_ref, "modulus": setup["modulus"], "t_inv": setup["t_inv"], "offset": setup["latency"],
               "table": {str(code): value for code, value in table.items()}, "kdco": kdco,
               "lock_code": table_lock_code(table, setup["modulus"] * f_ref), "gain_code": int(gain_code),
               "alpha": gains["alpha"], "beta": gains["beta"], "alpha_shift": gains["alpha_shift"],
@@ -850,7 +850,7 @@ def model_figures(setup, folder):
     top, bottom = model_fit.curves_through(blocks["curves"])
     trims = {setup["split"][0]: (setup["f_target"], setup["trim"]), LOW_SPLIT[0]: (F_LOW, blocks["low_trim"])}
     plant_path = folder / "model_plant.toml"
-    plant_path.write_text(model_fit.plant_text(setup["corner"], top, bottom, trims, setup["t_inv"], -setup["latency"]))
+    plant_path.write_text(model_fit.plant_text(setup["corner"], top, bottom, trims, setup["t_inv"], setup["latency"]))
     start = model_fit.cold_start(folder / "cold_start", plant_path, setup["split"])
 
     noise_figures = noise_inputs(blocks)

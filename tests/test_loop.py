@@ -322,7 +322,7 @@ def test_mean_frequency_refuses_garbled_edges(clock):
 
 def model_setup():
     table = {code: 5.0e9 - 1.6e6 * (code - 240.3) for code in range(216, 265)}
-    return {"modulus": 20, "t_inv": 7.0e-12, "latency": 467e-12, "kdco": -1.6e6, "gains": {}, "fine": 240,
+    return {"modulus": 20, "t_inv": 7.0e-12, "latency": -467e-12, "kdco": -1.6e6, "gains": {}, "fine": 240,
             "f_centre": table[240], "f_target": 5e9, "table": table,
             "gain": loop.gain_code(7.0e-12, 5e9, -1.6e6)}
 
