@@ -645,6 +645,53 @@ def agreement(setup, trans):
             "shift_hz": shift}
 
 
+def settle_model(setup, settle):
+    """The noiseless model of the settling run, from its preset and its first sample."""
+    plant = model_plant(setup, setup["table"], setup["gain"], QUIET)
+    loop_model = model_fit.load_model("loop")
+    start = -(settle["errors"][0] + 0.0) * 0.5 * setup["t_inv"]
+    return loop_model.simulate(plant, len(settle["errors"]), start, settle["preset"], noise=False, gear=True,
+                               lock_count=LOCK_COUNT, warmup=1, from_reset=True)
+
+
+def plot_transient(path, run, settle, settled_model, trans, agreed):
+    """The settling run and the transistor run's step against the model, a small PNG."""
+    import io
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from PIL import Image
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3.2), dpi=100)
+    try:
+        cycles = numpy.arange(1, len(settle["errors"]) + 1)
+        left.plot(cycles, settle["errors"], "o-", markersize=3, linewidth=1, label="settling run (TDC on transistors)")
+        left.plot(cycles, [half_error(int(count)) for count in settled_model["p"]], "s--", markersize=3,
+                  linewidth=1, label="model")
+        left.set_title("lock from the settling start", fontsize=8)
+        cycles = numpy.arange(1, len(trans["errors"]) + 1)
+        right.plot(cycles, trans["errors"], "o-", markersize=3, linewidth=1, label="every block on transistors")
+        right.plot(cycles, agreed["errors"], "s--", markersize=3, linewidth=1, label="model")
+        right.set_title(f"step of {STEP_CODES} stages at cycle {STEP_CYCLE}, agree_pct {agreed['agree_pct']:.1f}",
+                        fontsize=8)
+        for axes in (left, right):
+            axes.set_xlabel("REF cycle", fontsize=8)
+            axes.set_ylabel("TDC error (half codes)", fontsize=8)
+            axes.grid(True, linewidth=0.4)
+            axes.legend(fontsize=7)
+            axes.tick_params(labelsize=7)
+        figure.suptitle(run, fontsize=8)
+        figure.tight_layout()
+        buffer = io.BytesIO()
+        figure.savefig(buffer, format="png", dpi=100)
+    finally:
+        pyplot.close(figure)
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=32).save(path, format="PNG", optimize=True)
+
+
 def steady_state(setup):
     """The model's worst idle fraction across the code below the lock code, and its steady state there.
 
@@ -867,6 +914,7 @@ def model_figures(setup, folder):
               "fine_step_hz": fine_step_at(plant.table, plant.lock_code), "noise": noise_figures,
               "core_delay": plant.core_delay, "fb_delay": plant.set_delay}
     jitter = budget.jitter_budget(linear)
+    budget.plot_sources(jitter, folder / "phase_noise.png", f"model bench at {setup['corner']}, N = {setup['modulus']}")
     settles = {}
     for sign in (1, -1):
         phase, offset = loop_model.bench_start(plant, sign)
@@ -1011,12 +1059,18 @@ def main():
         spurred = spur_job.result() if spur_on else None
     locked = int(settle["locked"] and trans["count_errors"] == 0 and trans["split_errors"] == 0 and trans["right_sign"])
     agreed = agreement(setup, trans)
+    settled_model = settle_model(setup, settle)
+    plot_transient(folder / "lock_transient.png", f"loop bench at {setup['corner']}, N = {modulus}, schematic",
+                   settle, settled_model, trans, agreed)
 
     print(f"# settling run: behavioural DCO and divider fitted at this corner, TDC transistors, RTL loop filter, "
           f"FINE preset {settle['preset']}, first error {settle['errors'][0]} half codes")
     print(f"# settling run TDC errors (half codes about the set point): {' '.join(map(str, settle['errors']))}")
     print(f"# settling run FINE: {' '.join(map(str, settle['fine']))}")
     print(f"# settling run FB phases (DCO cycles low + high): {' '.join(f'{a}+{b}' for a, b in settle['phases'])}")
+    print(f"# model of the settling run (noiseless, the same table, G, preset and first sample): TDC errors "
+          f"{' '.join(str(half_error(int(count))) for count in settled_model['p'])}; lock asserted at cycle "
+          f"{settled_model['lock_cycle']}")
     print(f"# transistor run: every block as transistors, {TRANSISTOR_CYCLES} REF cycles from the set point at FINE "
           f"{setup['fine']}, step of {STEP_CODES} TDC stages ({STEP_CODES * setup['t_inv'] * 1e12:.1f} ps) at cycle "
           f"{STEP_CYCLE}, the deck's DCO {agreed['shift_hz'] / 1e6:+.2f} MHz from the DCO bench at the preset")
