@@ -922,12 +922,24 @@ def model_figures(setup, folder):
         for target in SETTLE_BANDWIDTHS:
             scaled = loop_model.scaled_for_bandwidth(plant, target, response["effective_gain"][0])
             settles[(target, sign)] = loop_model.settle(scaled, phase, offset)
-    drift = loop_model.drift(plant, blocks["drift"]["hz_per_v"], blocks["drift"]["hz_per_k"])
+    drift = loop_model.drift(plant, blocks["drift"]["hz_per_v"], blocks["drift"]["hz_per_k"],
+                             nominal_temperature=blocks["temperature"])
+    drift["survived"] = survived_drift(plant, blocks["drift"]["hz_per_v"], blocks["drift"]["hz_per_k"])
     model_after = os.times()
     return {"blocks": blocks, "start": start, "plant": plant, "response": response, "tones": tones,
             "jitter": jitter, "settles": settles, "drift": drift, "linear": linear,
             "model_cpu_s": (model_after.user + model_after.system) - (model_before.user + model_before.system),
             "plant_path": plant_path}
+
+
+def survived_drift(plant, hz_per_v, hz_per_k):
+    """Supply (mV) and temperature (K) moves, each alone, that keep FINE inside the lock detector's rail limits,
+    from the lock code's distance to them along the plant's K_dco."""
+    loop_model = model_fit.load_model("loop")
+    if not (hz_per_v and hz_per_k and numpy.isfinite(hz_per_v) and numpy.isfinite(hz_per_k)):
+        raise BenchError(f"the DCO's drift slopes {hz_per_v!r} Hz/V and {hz_per_k!r} Hz/K must be finite, not zero")
+    margin_hz = abs(plant.kdco) * min(plant.lock_code - loop_model.RAIL_LOW, loop_model.RAIL_HIGH - plant.lock_code)
+    return {"supply_mv": 1e3 * margin_hz / abs(hz_per_v), "temperature_k": margin_hz / abs(hz_per_k)}
 
 
 def print_model(setup, fit):
@@ -966,7 +978,9 @@ def print_model(setup, fit):
     drift = fit["drift"]
     print(f"# drift after lock, supply +-35 mV and -40 to 125 C at {fit['blocks']['drift']['hz_per_v'] / 1e6:+.1f} "
           f"MHz/V and {fit['blocks']['drift']['hz_per_k'] / 1e6:+.3f} MHz/K: FINE {drift['fine_min']} to "
-          f"{drift['fine_max']}, {drift['margin_codes']} codes from the rail limits, lock held {int(drift['locked'])}")
+          f"{drift['fine_max']}, {drift['margin_codes']} codes from the rail limits, lock held {int(drift['locked'])}; "
+          f"lock survives {drift['survived']['supply_mv']:.0f} mV of supply alone or {drift['survived']['temperature_k']:.0f} K "
+          f"alone from the lock point (K_dco line to the rail limits)")
     deterministic = fit["tones"]["noise off"]["excursion_ps"]
     figures = {
         "jitter_ps": f"{jitter['total_ps']:.3f}",
@@ -982,6 +996,8 @@ def print_model(setup, fit):
         "settle_locked": int(all(result["locked"] for result in fit["settles"].values())),
         "drift_margin_codes": drift["margin_codes"],
         "drift_locked": int(drift["locked"]),
+        "drift_survived_mv": f"{drift['survived']['supply_mv']:.1f}",
+        "drift_survived_k": f"{drift['survived']['temperature_k']:.1f}",
         "blocks_cpu_s": f"{fit['blocks']['cpu_s']:.1f}",
         "model_cpu_s": f"{fit['model_cpu_s']:.1f}",
     }

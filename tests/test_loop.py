@@ -353,3 +353,14 @@ def test_steady_state_holds_its_preset_on_the_edge():
     assert 0.0 <= steady["fraction"] < 1.0 and steady["preset"] in (240, 241)
     assert abs(steady["phase_s"]) < 3 * 7e-12
     assert steady["tone_dbc"] < -35
+
+
+def test_survived_drift_from_the_nearer_rail_limit():
+    setup = model_setup()
+    plant = loop.model_plant(setup, setup["table"], setup["gain"], loop.QUIET)
+    found = loop.survived_drift(plant, 8e9, -4e6)
+    # lock code 240.3 sits 208.3 codes from 32 and 238.7 from 479, at 1.6 MHz a code: 333 MHz
+    assert found["supply_mv"] == pytest.approx(333.3e6 / 8e9 * 1e3, rel=1e-3)
+    assert found["temperature_k"] == pytest.approx(333.3e6 / 4e6, rel=1e-3)
+    with pytest.raises(loop.BenchError):
+        loop.survived_drift(plant, 0.0, -4e6)
