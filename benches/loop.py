@@ -914,7 +914,7 @@ def model_figures(setup, folder):
               "fine_step_hz": fine_step_at(plant.table, plant.lock_code), "noise": noise_figures,
               "core_delay": plant.core_delay, "fb_delay": plant.set_delay}
     jitter = budget.jitter_budget(linear)
-    budget.plot_sources(jitter, folder / "phase_noise.png", f"model bench at {setup['corner']}, N = {setup['modulus']}")
+    budget.plot_sources(jitter, folder / "phase_noise.png", f"model bench, {setup['corner']}")
     settles = {}
     for sign in (1, -1):
         phase, offset = loop_model.bench_start(plant, sign)

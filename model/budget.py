@@ -380,7 +380,7 @@ def plot_sources(result, path, run):
         axes.set_xlim(f[0], f[-1])
         axes.set_xlabel("offset from the carrier (Hz)")
         axes.set_ylabel("L(f) (dBc/Hz)")
-        axes.set_title(title, fontsize=8)
+        axes.set_title(title, fontsize=7)
         axes.grid(True, which="major", linewidth=0.4)
         axes.legend(fontsize=6, loc="lower left")
         figure.tight_layout()
