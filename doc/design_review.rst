@@ -83,7 +83,9 @@ loop on transistors gave R11 to R17, in the second table.
        within 2 codes. The spur is taken from cycles 24 to 40.
      - Loop bench at tt, ss and ff (rows ``lock_typical`` and ``lock_corners``). Logic bench cases
        ``lock_after_step_*`` (LOCKED within 24 REF cycles of a 0.15 T_dco step, both directions,
-       every corner). The model runs at 5.6 and 10.4 MHz of bandwidth are pending.
+       every corner). The model bench (``model``) runs the settling start at each corner with the
+       logic's G and with G set for 5.6 and 10.4 MHz, both start signs, and prints the lock cycle of
+       each (doc/model.md).
    * - R7
      - Kit flip-flops as TDC samplers bring their extracted parasitics (about 7,000 nodes) and cost
        40 to 55 CPU minutes a corner. Replaying the trim search on transistors in CI would need about
@@ -124,8 +126,9 @@ loop on transistors gave R11 to R17, in the second table.
        a normal one.
      - FDCC bench prints the first period after RST, and the loop bench's transistor run counts CK
        cycles from the RST release. The logic bench checks the first TDC word in TRACK (within 2 codes
-       of the set point) and the first phases after ALIGN. The noise budget by source is pending
-       (model).
+       of the set point) and the first phases after ALIGN. The model bench prints the jitter budget by
+       source at every corner, with the fine DAC's term at the measured step of the lock code
+       (``jitter`` row at ss).
    * - S1
      - Counting CKL/4 over 128 REF cycles resolves 7.8 MHz, so the FLL code can be nearly 7.8 MHz off.
        At N = 14 an 8-code offset is only 6.6 MHz, so the DCO can sit exactly at 14 x REF during the
@@ -216,7 +219,9 @@ again by hand calculation, and each finding was checked against the files.
        jitter and supply sensitivity in the reference path outside the budget.
      - medium
      - The TDC bench measures the window's jitter and supply sensitivity, and the model carries them.
-     - Pending (TDC bench figures and the model).
+     - TDC bench (``window_white_ps``, ``window_flicker_ps``, ``supply_ps_per_mv``, estimates from
+       ``.noise`` along the window's edges and two supply runs) and the model bench's budget, which
+       takes the same figures with a stated 1 mV rms supply allowance.
    * - R16
      - The prescaler bench was not in the sign-off, so the /4 and /8 counts the band search needs were
        never checked at a corner.
@@ -258,8 +263,12 @@ gave R28 to R31.
      - high
      - Set point on a code edge with a dither of the whole P + I sum (R28), chosen on the model, and
        idle tones read from records of at least 2000 REF cycles.
-     - Pending: the model and its idle-tone figure, with the dead-zone set point as a case that must
-       fail it. The spur row's run is unchanged until then.
+     - Model bench row ``idle_tone`` (16 FINE fractions, 4096 REF cycles after 1024, noise on and off,
+       every corner), with the dead-zone set point as tests/cases/model_dead_zone.patch in
+       tests/test_loop_model.py, which must fail it. The loop bench's spur run starts from the
+       model's steady state and reads 8 REF cycles (tones at multiples of f_REF / 8), and prints the
+       model's slower tones beside it; ``make spur-dead-zone`` runs the same figure on a dead-zone
+       copy of the filter (doc/notes/loop-spur.md).
    * - R19
      - Under mismatch the divider bench predicted the trim path with the nominal code map, so a
        seed's large fine step beside an edge or a reach under 1 was invisible to it.
@@ -293,8 +302,10 @@ gave R28 to R31.
      - The loop filter's half-cycle path (ones count, G multiply, α and β multiplies, sum, clamp,
        integrator) misses timing at the slow corner by about 2 ns; phase_align has the same shape.
      - high
-     - Register the products of G with α and β, and update the integrator a cycle later.
-     - Pending: the retimed loop filter and the flow's timing at slow and fast corners.
+     - Register the products of G with α and β, and update the integrator a cycle later (as built,
+       with the changes of R39 and R40).
+     - Timing trial at SS and FF with the 5 % derate (doc/notes/logic-timing-trial.md): −2.357 ns
+       before, +0.288 ns after at SS. The flow's timing is pending (``flow``).
    * - R24
      - The count of re-acquisitions clears only on reset, so four clean re-locks over a chip's life
        end in FAIL, and the limit compares with ==.
@@ -327,7 +338,8 @@ gave R28 to R31.
      - high
      - Code-edge set point and a dither of the whole P + I sum, checked at the worst FINE fraction on
        records of at least 2000 REF cycles.
-     - Pending: the model's idle-tone figure with the single cures as cases that must fail it.
+     - Model bench row ``idle_tone``; tests/cases/model_edge_only.patch and model_dither_only.patch
+       in tests/test_loop_model.py must fail it where the model shows the miss (doc/model.md).
    * - R29
      - Near lock the TDC is a quantiser whose gain depends on the noise at its input, so bandwidth
        depends on noise as well as on G (9.9 to 11.7 MHz with a code-edge set point, 5.4 to 6.5 MHz
@@ -335,7 +347,8 @@ gave R28 to R31.
      - high
      - The model carries the quantiser and the estimated noise and measures bandwidth and peaking at
        a stated small amplitude.
-     - Pending: the model's bandwidth and peaking with noise on, at two amplitudes.
+     - Model bench rows ``bandwidth`` and ``peaking`` at every corner, with noise on, at 1 and 3 TDC
+       stages of REF modulation. No per-corner scale of α and β was needed (7.6 to 8.8 MHz).
    * - R30
      - Resistor-defined fine units lose their degeneration at the bottom of the 6 : 1 range, so at ss,
        −40 °C, low C1 a 1 % unit moves 22 to 32 % a sigma and 1 % steps reverse.
@@ -480,13 +493,14 @@ R39 to R46 were fixed in the plan before the RTL was written.
      - The model carries the quantiser and every noise source, the dither among them, and gives the
        bandwidth with noise on at two amplitudes. α and β are scaled from the logic's own period
        count if the rows need it.
-     - Model bandwidth and peaking at every corner.
+     - Model bench rows ``bandwidth`` and ``peaking`` at every corner, noise on; the quantiser's gain
+       came out 1.02 at ss, so no scale was needed.
    * - R43
      - floor(x + d) with a uniform dither gives a two-level error of variance f(1 − f), up to
        1/4 code², not 1/12: 1.71 ps rms at 2 MHz a code against the plan's 0.9 ps.
      - low
      - The budget carries 1/4 code² at the fine DAC's step.
-     - Model jitter budget by source.
+     - Model bench's jitter budget by source (``jitter_fine_dac_ps``).
    * - R44
      - The lock test on the integer error p − 24 is asymmetric about a set point at 24.5: −4.5 to
        +3.5 codes, and the loop bench's settled band of 2 codes becomes −2.5 to +1.5.
@@ -499,7 +513,7 @@ R39 to R46 were fixed in the plan before the RTL was written.
        the ±1330 that anti-windup allows.
      - low
      - I is 33 bits, A and the sum 34.
-     - Filter vector test against a bit-exact reference.
+     - tests/test_filter_vectors.py, the RTL against a bit-exact reference over 264 seeded cycles.
    * - R46
      - The plan quoted G as 1 to 3; the logic's own formula gives about 5.5 at 5 GHz (4.2 to 5.9 over
        the corners), so a half-code error moves the proportional term by about 0.4 of a code.
