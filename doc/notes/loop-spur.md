@@ -1,11 +1,55 @@
-# Reference spur at the fine DAC's worst carry
+# Reference spur from the model's steady state
 
 The reference spur is measured by the loop bench in a third run beside the settling run and the
-transistor run. Every block is on transistors, as in the transistor run, and the RTL loop core runs in
-Icarus. The run sits in lock on the fine DAC's worst carry, because a loop that dithers FINE across a
-large single-code step puts the most phase modulation on the output.
+transistor run. Every block is on transistors and the RTL loop core runs in Icarus. Since the loop
+filter's set point moved to a code edge and FINE is dithered (the design review, R18 and R28), the
+loop no longer sits on a carry in a fixed cycle, so the run starts from the steady state that the
+model gives at the corner instead of being forced onto the worst carry.
 
 ## The spur run
+
+The bench first runs the noiseless model (model/loop.py) on the DCO bench's fine table about the lock
+code, at the corner's t_inv, TDC offset and G, for 16 fractions of the way across the code below the
+lock code, 4096 REF cycles each after 1024 to settle, and keeps the fraction with the largest idle
+tone. The steady state is the last cycle of that record whose FINE is the code nearest the lock point,
+with its FB phase. The probe run then measures the deck's DCO at that code over one FB period, and REF
+is set so that N f_REF sits at the chosen fraction on the deck's own DCO. The run starts with FINE
+preset to that code and the first REF sample placed at the model's FB phase, with the tracking gains
+from the start, as once locked. The integrator starts from zero, as after any LOAD of the RTL. The
+first 2 REF cycles settle and the next 8 are measured on CLKOUT at the far end of the spine.
+
+The spur comes from the rising edges of those 8 cycles, with a straight line and the tones at
+k f_REF / 8 (k = 1 to 8) fitted together, so the record resolves tones at multiples of 31.25 MHz and
+`spur_dbc` is the worst of them. The model's own record gives the slower tones, printed beside it as
+`spur_model_tone_dbc`, and the model of the same 10 cycles is printed under the run's FINE and TDC
+errors.
+
+| Figure | Meaning |
+|---|---|
+| `spur_dbc`, `spur_offset_mhz` | worst tone of the 8 measured cycles, and its offset |
+| `spur_resolution_mhz` | f_REF / 8, the record's frequency resolution |
+| `spur_model_tone_dbc`, `spur_model_tone_mhz` | worst idle tone of the noiseless model over the FINE fraction |
+| `spur_fine_fraction` | the fraction at which the run sits |
+| `spur_ref_mhz` | REF of the spur run |
+| `spur_count_errors`, `spur_split_errors` | FB periods miscounted from the RST release |
+
+## Results of this revision
+
+A hand run of `benches/loop.py` at ss on 2026-12-24 (schematic, `SIGNOFF_CORNER=ss`) chose fraction
+0.875 across 266 → 267 and started at FINE 267 with the FB edge 0.77 ps ahead of the set point. FINE
+ran 267 267 268 267 267 266 267 267 267 267 and the model from the same start 267 267 268 267 267
+266 267 266 266 267. The tones were −40.8 dBc at 31.24 MHz, −49.1 dBc at 62.5 MHz and below −54 dBc
+above, so `spur_dbc` is −40.75 dBc against the specification's −35 dBc. The model's slower tones
+reached −41.3 dBc at 30.4 MHz. The spur run took 1214 CPU seconds.
+
+DEAD_ZONE_RESULT
+
+## The first spur run, on the worst carry
+
+The sections below record the earlier form of the run, which forced FINE onto the worst carry with
+REF half-way across it and read 4 REF cycles.
+
+### The carry run
 
 Before the run the loop bench asks the DCO bench, at its own corner and at the band the loop uses, for
 the carry c in FINE 128 to 383 whose step c → c + 1 is largest, and for the frequencies at c and c + 1.
@@ -46,7 +90,7 @@ else) over the 4 measured cycles, because otherwise it is not the carry's spur.
 | `spur_count_errors`, `spur_split_errors` | FB periods miscounted from the RST release |
 | `spur_cpu_s`, `spur_trim_cpu_s` | CPU of the run with its probe, and of the FDCC trim at the carry |
 
-## Results
+### Results
 
 Every run is a hand run of `benches/loop.py --modulus 20 --split 10 10` on 2026-12-22 on the schematic
 (cw = 0.15 fF), made with `SIGNOFF_CORNER` set to the corner and a run folder of its own. The first
@@ -76,12 +120,12 @@ minutes and 28 minutes of wall time. In both the settling run locked (lock from 
 cycle 30, last error 0 codes), the transistor run counted every FB period right and corrected the step
 the right way, and the power was 5.190 mW at tt and 4.628 mW at ss.
 
-## Spur run locked beside the carry
+### Spur run locked beside the carry
 
 In the first run FINE went from 255 to 257 within three cycles and stayed there, so the loop never
 dithered across the carry, and no spur figure was printed.
 
-### Cause
+#### Cause
 
 The DCO in the loop deck ran about 1.5 MHz above the DCO bench at FINE 255 (4.9299 GHz, from the
 run's CLKOUT edges over a REF cycle, against 4.92833 GHz). That is about one code, so with REF set from
@@ -89,13 +133,13 @@ the DCO bench alone the loop settled between 256 and 257. The same record shows 
 of that DAC. In the first REF cycle at 256 the DCO ran at 4.936 GHz, 6 MHz above the cycle before it,
 and only then fell to 4.925 GHz.
 
-### Fix
+#### Fix
 
 The spur run's probe measures the DCO in the deck at FINE c, and REF moves by its offset from the DCO
 bench (+0.50 MHz in the second run). The floating plates are gone from the redesigned DAC, whose
 cycles at 159 and 160 ran at 5.0947 to 5.0949 GHz and 5.0932 to 5.0934 GHz in the second run.
 
-## Limits of the measurement
+### Limits of the measurement
 
 The record holds 4 REF cycles, so tones below f_REF / 4 are not resolved. Where the phase lies on the
 set point's code at the start, the drift of about 0.6 ps a cycle at a 1.5 MHz carry takes several
