@@ -28,5 +28,5 @@ trial then gives +0.288 ns at SS and +0.565 ns at FF with RVT cells (doc/notes/l
 The budget's linear loop (model/budget.py) and the model (model/loop.py) both carry this latency. With
 it the z-domain loop gives 8.5 MHz and 0.92 dB at the nominal gain, and 5.6 and 10.4 MHz at 0.69 and
 1.17 of it, against the 0.71 to 1.20 that R29 quoted for the later integrator. The model bench's
-settling runs with G set for 5.6 MHz lock at cycle 21 to 30 at ss without noise (hand run of
-2026-12-24).
+settling runs with G set for 5.6 MHz settle from cycles 21 and 30 at ss without noise, with lock
+asserted at cycle 34 for both start signs (hand run of 2026-12-24).
