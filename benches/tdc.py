@@ -389,7 +389,20 @@ def main():
     print(f"stage_delay_mean_ps = {spread['mean'] * 1e12:.3f}")
     print(f"stage_delay_max_lsb = {spread['max_lsb']:.3f}")
     print(f"stage_delay_min_lsb = {spread['min_lsb']:.3f}")
-    print(f"cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
+
+    # sampling window noise, an estimate from .noise along its edges and two supply runs
+    import noise
+    try:
+        window = noise.window_noise(header, netlist, folder / "window", workers=len(RUNS))
+    except noise.NoiseError as problem:
+        raise BenchError(f"window noise: {problem}") from None
+    print(f"# window noise at {corner}: estimate from .noise at bias points along the window's edges (worst "
+          f"branch {window['branch']}), supply slope {window['supply_slope_ps_per_mv']:+.3f} ps/mV from runs at "
+          f"VDD +-{noise.SUPPLY_STEP * 1e3:g} mV, schematic")
+    print(f"window_white_ps = {window['window_white_ps']:.4g}")
+    print(f"window_flicker_ps = {window['window_flicker_ps']:.4g}")
+    print(f"supply_ps_per_mv = {window['supply_ps_per_mv']:.4g}")
+    print(f"cpu_s = {sum(result['cpu_s'] for result in results.values()) + window['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":
