@@ -69,46 +69,64 @@ instance of the block.
 | `prescaler_idle`: edges while EN is low | 0 | 0 | 0 | 0 | prescaler bench |
 | `prescaler_top_frequency`: top input frequency over the top band (%) | ≥ 100 | 350 | 300 | 400 | prescaler bench |
 | `lock_typical`, `lock_corners`: loop locked, N = 20 | 1 | 1 | 1 | 1 | loop bench, both runs |
-| Settling run's start: TDC error, FINE from the lock code (codes) | ≥ 12, ≥ 16 | +16, +16.7 | −14, −17.1 | +15, +17.0 | loop bench, settling run |
-| Lock cycle (error within 2 codes to the end) | — | 16 | 16 | 16 | loop bench, settling run |
-| Lock asserted (REF cycle) | by 40 | 30 | 30 | 30 | loop bench, settling run |
-| Last error (TDC codes) | within ±2 | −1 | 0 | 0 | loop bench, settling run |
+| Settling run's start: TDC error (half codes), FINE from the lock code (codes) | ≥ 24, ≥ 16 | +31, +16.7 | −29, −17.1 | +29, +17.0 | loop bench, settling run |
+| Lock cycle (error within 5 half codes to the end) | — | 17 | 17 | 16 | loop bench, settling run |
+| Lock asserted (REF cycle) | by 40 | 30 | 31 | 30 | loop bench, settling run |
+| Last error (half codes) | within ±5 | −1 | 1 | −1 | loop bench, settling run |
 | FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
-| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.160 | 4.613 | 5.974 | loop bench, transistor run |
-| `spur`: reference spur, FINE dithering across the worst carry (dBc) | ≤ −35 | −41.51 | −42.31 | −40.48 | loop bench, spur run |
+| `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.178 | 4.615 | 5.978 | loop bench, transistor run |
+| `agreement`: model against transistors on a 12-stage phase step (%) | ≤ 20 | 4.17 | 5.10 | 2.95 | loop bench, transistor run and model |
+| `spur`: reference spur from the model's steady state, 8 REF cycles (dBc) | ≤ −35 | −46.87 | −40.75 | −48.59 | loop bench, spur run |
+| Slower idle tones of the same steady state (dBc) | — | −46.50 | −41.32 | −43.00 | loop bench, model |
+| `bandwidth`: closed-loop bandwidth, noise on, 1 stage of REF modulation (MHz) | 5.6 to 10.4 | 7.625 | 8.363 | 8.803 | model bench |
+| `peaking`: closed-loop peaking, as above (dB) | ≤ 1.5 | 0.784 | 0.877 | 0.751 | model bench |
+| Bandwidth and peaking at 3 stages of modulation (MHz, dB) | — | 8.143, 0.941 | 8.167, 0.930 | 8.526, 0.862 | model bench |
+| `jitter`: integrated random jitter, 10 kHz to 100 MHz, estimate (ps rms) | ≤ 5 at ss | 1.665 | 1.838 | 1.319 | model bench |
+| `jitter_stretch`: the same against the stretch limit (ps rms) | ≤ 4 at ss | | 1.838 | | model bench |
+| Deterministic jitter of the steady state, noiseless FB excursion (ps peak to peak) | — | 5.63 | 6.63 | 5.81 | model bench |
+| `cold_start`: reset to lock, band search and trim included (µs) | ≤ 10 | 5.297 | 5.289 | 5.305 | model bench (the RTL around the plant fitted at the corner) |
+| `idle_tone`: worst idle tone at any offset and FINE fraction, noise on and off (dBc) | ≤ −35 | −44.30 | −40.54 | −42.50 | model bench |
+| Supply or temperature move alone that lock survives from the lock point (mV, K) | — | 38.1, 41.7 | 40.1, 67.1 | 54.6, 36.5 | model bench |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
 
 The FDCC bench's figures at ss and ff are from the sign-off run of revision c52acb6 (2026-12-22), with
 the FDCC's second DACs and the CKL tap as it was. The loop figures are hand runs of `benches/loop.py` at
-N = 20 on 2026-12-23 with the resistor-referenced DACs and the resized CKL tap: at tt with the FDCC's
-reset released 10 ns after power-up and both FDCC trims ending in a check run, at ss and ff as the
-bench stands now, with the release at 3 ns and the trims' windows predicted from their read runs
-(doc/notes/ci-time.md). The divider figures are hand runs of `benches/divider.py` at each corner on
+N = 20 on 2026-12-24 with the retimed loop filter, and the model figures hand runs of `benches/loop.py
+--model` of the same day, each with `SIGNOFF_CORNER` set and a run folder of its own. The divider figures are hand runs of `benches/divider.py` at each corner on
 2026-12-23 with the second probe a split (doc/divider.md). Every figure is from the schematic.
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
-column. Its cold starts lock in 5.25 to 5.36 µs from reset (model plant around the RTL), which is not
-the `cold_start` row: that row is the loop model's and stands pending.
+column. Its cold starts lock in 5.28 to 5.35 µs from reset (model plant around the RTL). The
+`cold_start` row is the model bench's, which runs the same RTL around a plant it fits from its own
+block runs at the corner.
 
 The loop bench runs the specification's two-run form, because the 40-cycle deck with every block on
 transistors costs about two CPU hours a corner (doc/notes/loop-cpu.md). The settling run closes the
 loop for 40 REF cycles with a behavioural DCO and divider fitted at the corner (N, its split and the
 CK-to-FB delays from the FDCC trim, K_dco with its sign), the TDC on transistors and the RTL loop core
-in Icarus through ngspice's d_cosim. It starts 14 to 16 TDC codes off the set point with FINE about 17
-codes from the lock code, so the loop must acquire: `locked` needs lock earned and asserted by cycle 40
-and held, and the error within 2 codes over the last 8 cycles. The transistor run puts every block on
-transistors, starts on the set point, applies a 0.15 T_dco phase step at cycle 3 and runs 10 REF
-cycles, counting DCO cycles in every FB period from the RST release and checking that FINE moves the
-right way. `lock_cycle` is the cycle from which the settling run's error stays within 2 codes to the
-end of the run. `make loop-splits` runs every N from 14 to 20 (both splits of 17) at every corner
+in Icarus through ngspice's d_cosim. The set point is the edge between TDC codes 24 and 25, and
+errors are read as the logic's half-code error, 2p − 49 for a ones count p. The run starts 14 to 16
+codes off the set point with FINE about 17 codes from the lock code, so the loop must acquire:
+`locked` needs lock earned and asserted by cycle 40 and held, and the error within 5 half codes
+(2.5 codes) over the last 8 cycles. The transistor run puts every block on transistors, starts on
+the set point, applies a phase step of 12 TDC stages at cycle 3 and runs 10 REF cycles, counting DCO
+cycles in every FB period from the RST release and checking that FINE moves the right way. The model
+runs the same case from the same start (the DCO bench's table moved to the deck's own DCO, the same G
+and preset), and `agree_pct` is the rms difference of the two error sequences from the step on, as a
+percentage of the step (doc/model.md). `lock_cycle` is the cycle from which the settling run's error
+stays within 5 half codes to the end of the run. `make loop-splits` runs every N from 14 to 20 (both splits of 17) at every corner
 outside CI, without the spur run, and doc/loop-splits.md records its results: on the present circuits
 every case locked, N = 14 to 19 at every corner with both splits of 17 (2026-12-23, schematic);
 N = 20 is the sign-off's own loop run.
 
 The loop filter runs an acquisition gear until lock (α and β shifted up by 1 and 4 bits) and the
-tracking pair (α 37, β 12) after it. The tracking pair alone cannot pull the settling run's start in
+tracking pair (α 37, β 12) after it. Its set point sits on a TDC code edge and an LFSR dither of up to
+one FINE code is added to the whole proportional-plus-integral sum before the floor, so the locked
+loop has no dead zone (the design review, R18 and R28; doc/logic.md). The ones count of the TDC word
+is formed before the falling-edge register and the gain products are registered, which meets timing
+at the SS and FF corners in a trial synthesis (doc/notes/logic-timing-trial.md). The tracking pair alone cannot pull the settling run's start in
 within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, run by hand on
 2026-12-22, gave `locked` 0 with lock never asserted and a last error of −13 codes
 (doc/notes/loop-acquisition.md).
@@ -125,12 +143,28 @@ trim with both seeds, `make divider-outside` a code one step past its window (wh
 `make divider-ck-offset` the trimmed codes with CK moved by ALIGN's slew.
 
 The loop bench's third run measures the reference spur (doc/notes/loop-spur.md): every block on
-transistors, in lock with no phase step, with REF set so that the loop's FINE dithers across the
-worst single-code carry the bench finds at its corner, and the spur read from 4 REF cycles of CLKOUT
-at the far end of the spine.
+transistors, started from the model's steady state at the corner's worst FINE fraction, and the spur
+read from 8 REF cycles of CLKOUT at the far end of the spine, which resolve tones at multiples of
+f_REF / 8. The model's own record of 4096 cycles gives the slower tones, printed beside it.
 
-Rows not listed here (jitter, bandwidth, peaking, the model's cold start, model agreement and the
-flow) are not built yet and stand on the pending list.
+The model bench (`benches/loop.py --model`, doc/model.md) measures the blocks at the corner through
+the sign-off's header and netlist: the fine table 8 codes either side of the lock code, three tuning
+curves, an FDCC trim at 3.5 GHz beside the presets' one at 5 GHz, the DCO's supply and temperature
+slopes, and the noise of the DCO, the TDC's sampling window and the FDCC's retiming (benches/noise.py,
+estimates from charge kicks and `.noise` at bias points). It fits the plant of the logic bench and
+runs the RTL's cold start around it, which gives `lock_us` and the logic's own G, and then runs the
+phase-domain model (model/loop.py) with that G for the bandwidth and peaking with noise on, the idle
+tone at 16 FINE fractions with noise on and off, the settling start at 5.6 and 10.4 MHz, a drift run,
+and the jitter budget by source (model/budget.py). The jitter is an estimate from simulated
+sensitivities and device noise, with a stated supply-noise allowance of 1 mV rms on the TDC's REF path
+and a clean reference. At ss it splits as fine DAC dither 1.28 ps, TDC quantisation 0.84 ps, window
+white jitter 0.82 ps, DCO 0.56 ps, window supply 0.24 ps, window flicker 0.03 ps and FDCC retiming
+0.04 ps. The model bench writes phase_noise.png (phase noise by source) and the loop bench
+lock_transient.png (the settling run and the transistor step against the model) into their run
+folders; doc/phase_noise_ss.png and doc/lock_transient_ff.png are copies from the hand runs at ss and
+ff named above.
+
+The flow's rows are not built yet and stand on the pending list.
 
 ## Layout of the repository
 
@@ -139,8 +173,9 @@ flow) are not built yet and stand on the pending list.
 | circuits/ | one hand-written SPICE subcircuit a block: dco, fdcc, tdc, prescaler, outbuf |
 | rtl/ | start-up logic (`pll_logic` and its parts), loop filter, lock detector, the cosimulated loop core |
 | tb/ | self-checking Icarus testbenches of the logic, the reset test, and the cocotb logic bench (tb/logic) |
-| model/ | the FDCC DAC code map, the logic's trim search in Python and the plant model of the blocks that the logic bench closes its loops around |
-| benches/ | block benches, the DAC and divider benches, the closed-loop bench, the logic bench, the wire-load report's generator and the behavioural blocks the loop swaps in |
+| flow/ | the trial synthesis and timing of the logic at the slow and fast corners |
+| model/ | the phase-domain loop model and its jitter budget, the FDCC DAC code map, the logic's trim search in Python and the plant model of the blocks that the logic bench closes its loops around |
+| benches/ | block benches, the DAC and divider benches, the noise bench, the closed-loop and model bench, the logic bench, the wire-load report's generator and the behavioural blocks the loop swaps in |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | start-up logic, logic bench, design review table, loop splits and notes on design failures |
 | tests/ | unit tests of the measurements, the plant model and the code map; plant fits in tests/cases |
@@ -157,10 +192,14 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
 `.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 83 and 95 minutes
 in two runs on revisions 9823269 and 4a1906f (2026-12-23, fresh clones with an empty HOME, the same
-benches), the sign-off's benches about 590 and 680 CPU minutes of them, above the 75 minutes asked of it (pending as `ci_time`, with the note on CI time).
+benches), the sign-off's benches about 590 and 680 CPU minutes of them, above the 80 minutes asked of it (pending as `ci_time`, with the note on CI time).
 Before the sign-off it prints the open items of signoff/pending. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
-the table of doc/loop-splits.md from their logs. `make tap CORNER=ss` measures the DCO's CKL tap
+the table of doc/loop-splits.md from their logs. `make spur-dead-zone CORNER=ss` runs the loop
+bench on a scratch copy whose filter has the dead-zone set point (tests/cases/rtl_dead_zone.patch)
+into build/spur-dead-zone. `python3 benches/noise.py` prints the noise figures of one corner, and
+`python3 flow/trial/timing_trial.py` the trial synthesis and timing of the logic at SS and FF.
+`make tap CORNER=ss` measures the DCO's CKL tap
 (duty, its shift per sigma of threshold offset, edges into the loop's CKL load). `make divider`, `make divider-splits`,
 `make divider-offsets` and `make divider-drift` run the divider bench into build/divider. `make wire-load` reruns
 every bench at every corner with the wire loads doubled and writes doc/wire-load-doubling.md

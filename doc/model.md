@@ -208,3 +208,29 @@ saturates the count rather than slipping a cycle. The filter's integers are Pyth
 register widths of the RTL are not modelled and the RTL must hold the ranges that the model reaches.
 The DCO follows a code change at once and its frequency does not depend on the previous code. The
 REF clock is clean.
+
+## The model bench
+
+`benches/loop.py --model` fits the model at a corner from its own block runs and prints the rows
+`bw_mhz`, `peaking_db`, `jitter_ps` and `lock_us` and the project's row `idle_tone_dbc` (README,
+Results). The fine table is the DCO bench's, 8 codes either side of the lock code, G is the one the
+logic computes in its own cold start around the plant fitted at the corner, and the noise figures are
+the noise bench's (benches/noise.py). The jitter budget takes the quantiser's gain from the
+closed-loop run and the fine DAC's step at the lock code from the table. Hand runs of 2026-12-24 on
+the schematic, each with `SIGNOFF_CORNER` set and a run folder of its own, gave:
+
+| Figure (model bench) | tt | ss | ff |
+|---|---|---|---|
+| Logic's G against the block benches' | 5.934 against 5.875 | 7.738 against 7.840 | 5.402 against 5.406 |
+| Bandwidth, peaking at 1 stage (MHz, dB) | 7.625, 0.784 | 8.363, 0.877 | 8.803, 0.751 |
+| Jitter 10 kHz to 100 MHz, estimate (ps rms) | 1.665 | 1.838 | 1.319 |
+| Fine DAC dither, TDC quantisation, window white, DCO (ps) | 1.37, 0.67, 0.44, 0.47 | 1.28, 0.84, 0.82, 0.56 | 1.14, 0.49, 0.27, 0.36 |
+| Idle tone, worst of noise on and off (dBc) | −44.30 | −40.54 | −42.50 |
+| Cold start (µs) | 5.297 | 5.289 | 5.305 |
+| Drift alone that lock survives, supply and temperature (mV, K) | 38.1, 41.7 | 40.1, 67.1 | 54.6, 36.5 |
+
+The whole range of supply and temperature after lock moves FINE onto its rails at every corner
+(about 5 to 8 MHz/K against 1.5 MHz a code), so the drift run reports lock lost, and the datasheet
+states the drift that lock survives. Two runs of the model bench at ss gave bandwidths of 8.340 and
+8.363 MHz and idle tones of −40.30 and −40.54 dBc, so the figures carry about that much scatter
+between runs.

@@ -40,9 +40,22 @@ A hand run of `benches/loop.py` at ss on 2026-12-24 (schematic, `SIGNOFF_CORNER=
 ran 267 267 268 267 267 266 267 267 267 267 and the model from the same start 267 267 268 267 267
 266 267 266 266 267. The tones were −40.8 dBc at 31.24 MHz, −49.1 dBc at 62.5 MHz and below −54 dBc
 above, so `spur_dbc` is −40.75 dBc against the specification's −35 dBc. The model's slower tones
-reached −41.3 dBc at 30.4 MHz. The spur run took 1214 CPU seconds.
+reached −41.3 dBc at 30.4 MHz. The spur run took 1214 CPU seconds. The hand run at ff of the same day
+chose fraction 0.938 across 254 → 255, ran FINE 255 255 255 254 255 254 255 254 254 255 and gave
+−48.59 dBc at 31.25 MHz, with the model's slower tones at −43.0 dBc (15.3 MHz). At tt it chose 0.562 across 208 → 209, ran
+FINE 209 209 209 208 209 208 209 208 208 208 and gave −46.87 dBc at 31.25 MHz, the model's slower
+tones −46.5 dBc at 31.5 MHz.
 
-DEAD_ZONE_RESULT
+A hand run of `make spur-dead-zone CORNER=ss` on 2026-12-24 ran the same bench on a copy whose filter
+has the dead zone of the design review, R18 (the mid-code set point and FINE rounded half up,
+tests/cases/rtl_dead_zone.patch). Its spur run started from the same steady state and gave FINE 267
+267 268 268 267 267 267 267 267 267, and `spur_dbc` was −40.38 dBc at 31.24 MHz, inside the
+specification's −35 dBc. So the transistor spur figure does not see the dead zone. The model puts the
+dead zone's cycle at 7.8 to 11.7 MHz (doc/model.md), below the record's 31.25 MHz resolution, and the
+copy's filter moved FINE by one code only once in the 10 cycles. The model's `idle_tone` row is what
+catches the case (tests/cases/model_dead_zone.patch, −23.1 to −26.6 dBc without noise). A transistor
+record of 32 REF cycles or more would resolve the cycle, at about 70 CPU minutes a corner at ss, and
+stands on the pending list as `spur_dead_zone_case`.
 
 ## The first spur run, on the worst carry
 
