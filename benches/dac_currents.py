@@ -266,6 +266,7 @@ def main():
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     try:
         main()
     except (DacError, ngrun.SimulationError, measure.MeasureError) as error:

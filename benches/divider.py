@@ -864,6 +864,7 @@ def main(argv=None):
     global RUNS
     options = arguments(argv)
     RUNS = threading.BoundedSemaphore(options.jobs)
+    ngrun.urgent = True
     corner = ngrun.corner_name()
     if options.ck_offset == -1.0:
         options.ck_offset = ck_offset_pct(corner)
@@ -936,6 +937,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     try:
         main()
     except (BenchError, ngrun.SimulationError, measure.MeasureError, dac_currents.DacError) as error:

@@ -366,4 +366,5 @@ def main():
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     main()

@@ -16,6 +16,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import ngrun  # noqa: E402
 TESTS = ROOT / "tb" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 TOP = "pll_logic"
@@ -162,6 +164,7 @@ def main():
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     try:
         main()
     except BenchError as problem:

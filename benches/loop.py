@@ -1039,6 +1039,8 @@ def arguments():
 
 def main():
     options = arguments()
+    # the loop bench is the sign-off's longest, so its runs go first
+    ngrun.urgent = not options.model
     folder = ngrun.work_folder("loop")
     setup = corner_setup(folder, options.modulus, options.split, options.gains)
     if options.model:
@@ -1171,6 +1173,7 @@ def print_figures(figures):
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     try:
         main()
     except (BenchError, ngrun.SimulationError, measure.MeasureError, model_fit.FitError) as problem:

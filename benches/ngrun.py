@@ -1,9 +1,16 @@
 """Run ngspice decks for the benches, by hand or under the sign-off tool."""
 
+import atexit
+import contextlib
+import fcntl
 import hashlib
 import os
 import re
+import resource
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -133,6 +140,56 @@ def offsets(text, subcircuit, shifts):
     return text[:start] + body + text[end:]
 
 
+# FinFET line split into its name, four terminals, model and parameters
+FINFET_WORDS = re.compile(r"(?i)^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s*(.*?)\s*(\$.*)?$")
+
+
+def _fins(value):
+    value = value.strip()
+    return value[1:-1] if value.startswith("{") and value.endswith("}") else value
+
+
+def merged(text):
+    """The netlist with the parallel copies of each FinFET (same scope, terminals, model and parameters but
+    nfin) joined into the first copy's line with their fins added, and the number of lines removed.
+
+    Only for runs without mismatch: each drawn copy would carry an offset of its own."""
+    if "delvtrand" in text:
+        raise SimulationError("a netlist with threshold offsets keeps its copies as drawn")
+    lines = text.split("\n")
+    groups, scope = {}, 0
+    for number, line in enumerate(lines):
+        if re.match(r"(?i)\s*\.(subckt|ends)\b", line):
+            scope += 1
+            continue
+        match = FINFET_WORDS.match(line)
+        if not match:
+            continue
+        name, drain, gate, source, bulk, model, rest, comment = match.groups()
+        parameters = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", rest))
+        if "nfin" not in {key.lower() for key in parameters} or re.sub(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", "", rest).strip():
+            continue
+        fins = next(value for key, value in parameters.items() if key.lower() == "nfin")
+        others = tuple(sorted((key.lower(), value.lower()) for key, value in parameters.items() if key.lower() != "nfin"))
+        key = (scope, drain.lower(), gate.lower(), source.lower(), bulk.lower(), model.lower(), others)
+        groups.setdefault(key, []).append((number, name, fins, comment))
+    removed = 0
+    for key, copies in groups.items():
+        if len(copies) < 2:
+            continue
+        values = [_fins(fins) for _, _, fins, _ in copies]
+        if all(re.fullmatch(r"\d+", value) for value in values):
+            total = str(sum(int(value) for value in values))
+        else:
+            total = "{" + "+".join(f"({value})" for value in values) + "}"
+        first = copies[0][0]
+        lines[first] = re.sub(r"(?i)\bnfin\s*=\s*(\{[^}]*\}|\S+)", lambda _: f"nfin={total}", lines[first], count=1)
+        for number, name, _, _ in copies[1:]:
+            lines[number] = f"* {name} merged into {copies[0][1]}"
+            removed += 1
+    return "\n".join(lines), removed
+
+
 def _instanced(body, names):
     """Subcircuits that the X lines of a subcircuit body instance, by lower-case name."""
     found = set()
@@ -244,6 +301,94 @@ def kit_cells(names, folder):
     return path
 
 
+# Run slots shared by every bench of a sign-off run, set as COUNT:FOLDER (make signoff sets one a core).
+# A bench on the longest path sets urgent: while one of its runs waits, no other bench takes a free slot.
+SLOTS = "ARKCLOCKDIV_RUN_SLOTS"
+POLL_S = 0.1
+urgent = False
+
+
+def slot_setting():
+    setting = os.environ.get(SLOTS, "")
+    if not setting:
+        return None
+    count, _, folder = setting.partition(":")
+    if not count.isdigit() or int(count) < 1 or not folder:
+        raise SimulationError(f"{SLOTS}={setting!r} is not COUNT:FOLDER")
+    return int(count), Path(folder)
+
+
+def _urgent_waiting(folder):
+    """True while an urgent run waits: its marker file stays locked until it has a slot or has died."""
+    for marker in folder.glob("waiting-*"):
+        try:
+            handle = open(marker, "a")
+        except FileNotFoundError:
+            continue
+        with handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(handle, fcntl.LOCK_UN)
+    return False
+
+
+def _take(folder, count):
+    for number in range(count):
+        handle = open(folder / f"slot{number}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def slot(first=None):
+    """Holds one of the shared run slots while a simulation runs; no limit when none is set.
+
+    first (default: the module's urgent) puts this run ahead of every run that is not urgent."""
+    setting = slot_setting()
+    if setting is None:
+        yield
+        return
+    count, folder = setting
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = None
+    if urgent if first is None else first:
+        marker = open(folder / f"waiting-{os.getpid()}-{threading.get_ident()}", "a")
+        fcntl.flock(marker, fcntl.LOCK_EX)
+    try:
+        while True:
+            handle = None if (marker is None and _urgent_waiting(folder)) else _take(folder, count)
+            if handle:
+                break
+            time.sleep(POLL_S)
+    finally:
+        if marker is not None:
+            Path(marker.name).unlink(missing_ok=True)
+            marker.close()
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def bench_cpu_s():
+    """CPU seconds of this process, its threads and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def log_cpu():
+    """Print the bench's whole CPU as its last line, also when it stops on an error."""
+    atexit.register(lambda: print(f"bench_cpu_s = {bench_cpu_s():.1f}", flush=True, file=sys.stdout))
+
+
 CONTROL = """
 .control
 set noaskquit
@@ -270,7 +415,7 @@ def run(deck, folder, stop, vectors=(), timeout_steps=None):
         write = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata " + str(folder / "vectors.txt") + " " + " ".join(vectors)
     (folder / "deck.sp").write_text(deck.rstrip() + "\n" + CONTROL.format(write=write))
     # The CPU time is this run's own, from wait4, so that runs in parallel threads keep theirs apart.
-    with open(folder / "run.log", "w") as log_file:
+    with slot(), open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
                                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
         _, status, usage = os.wait4(process.pid, 0)

@@ -145,4 +145,5 @@ def main():
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     main()

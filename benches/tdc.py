@@ -406,6 +406,7 @@ def main():
 
 
 if __name__ == "__main__":
+    ngrun.log_cpu()
     try:
         main()
     except (BenchError, ngrun.SimulationError, measure.MeasureError) as problem:

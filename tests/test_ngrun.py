@@ -124,3 +124,108 @@ X2 d2 g 0 sink
     assert abs(first[0] / first[1] - 1) > 1e-3
     with pytest.raises(ngrun.SimulationError):
         ngrun.seeded_header(header, 0, tmp_path)
+
+
+COPIES = """.subckt leg A Y VDD VSS nf=1
+Nw1 Y A VDD VDD pmos_lvt nfin=1 l=70n $ weak leg
+Nw2 Y A VDD VDD pmos_lvt nfin=1 l=70n
+Nw3 Y A VDD VDD pmos_lvt nfin=2 l=70n
+Ns1 Y A VDD VDD pmos_lvt nfin=1 l=21n
+Nn1 Y A VSS VSS nmos_lvt nfin={nf} l=21n
+Nn2 Y A VSS VSS nmos_lvt nfin={2*nf} l=21n
+Nd1 Y B VSS VSS nmos_lvt nfin=1 l=21n
+.ends leg
+.subckt other A Y VDD VSS
+Nw4 Y A VDD VDD pmos_lvt nfin=1 l=70n
+.ends other
+"""
+
+
+def test_merge_adds_the_fins_of_parallel_copies_only():
+    text, removed = ngrun.merged(COPIES)
+    assert removed == 3
+    assert "Nw1 Y A VDD VDD pmos_lvt nfin=4 l=70n $ weak leg" in text
+    assert "* Nw2 merged into Nw1" in text and "* Nw3 merged into Nw1" in text
+    # another length, another gate and another subcircuit stay apart
+    assert "Ns1 Y A VDD VDD pmos_lvt nfin=1 l=21n" in text
+    assert "Nd1 Y B VSS VSS nmos_lvt nfin=1 l=21n" in text
+    assert "Nw4 Y A VDD VDD pmos_lvt nfin=1 l=70n" in text
+    assert "Nn1 Y A VSS VSS nmos_lvt nfin={(nf)+(2*nf)} l=21n" in text
+
+
+def test_merge_refuses_a_netlist_with_offsets():
+    with pytest.raises(ngrun.SimulationError, match="offsets"):
+        ngrun.merged(ngrun.mismatch(COPIES, ["leg"]))
+
+
+def test_merged_copies_draw_the_same_current(tmp_path):
+    # three 1-fin sinks in parallel against their merged line: the same current to well under a part in 1e4
+    header = tmp_path / "header.spice"
+    header.write_text(ngrun.header_text("tt"))
+    cell = (".subckt sinks D G VSS\nNs1 D G VSS VSS nmos_lvt nfin=1 l=42n\nNs2 D G VSS VSS nmos_lvt nfin=1 l=42n\n"
+            "Ns3 D G VSS VSS nmos_lvt nfin=1 l=42n\n.ends sinks\n")
+    deck = f"copies\n.include {header}\nCELL\nVd d 0 0.35\nVg g 0 0.35\nX1 d g 0 sinks\n.tran 1p 2p\n" \
+           ".meas tran i1 find i(Vd) at=1p\n"
+    drawn = ngrun.run(deck.replace("CELL", cell), tmp_path / "drawn", 2e-12).measures["i1"]
+    text, removed = ngrun.merged(cell)
+    joined = ngrun.run(deck.replace("CELL", text), tmp_path / "merged", 2e-12).measures["i1"]
+    assert removed == 2
+    assert joined == pytest.approx(drawn, rel=1e-4)
+    assert abs(drawn) > 1e-6
+
+
+def test_run_slots_bound_the_runs_at_once(tmp_path, monkeypatch):
+    # six holders through two slots: never more than two at a time, and every one gets its turn
+    import concurrent.futures
+    import threading
+    import time
+    monkeypatch.setenv(ngrun.SLOTS, f"2:{tmp_path / 'slots'}")
+    busy, peak, done, lock = [0], [0], [0], threading.Lock()
+
+    def held(_):
+        with ngrun.slot():
+            with lock:
+                busy[0] += 1
+                peak[0] = max(peak[0], busy[0])
+            time.sleep(0.2)
+            with lock:
+                busy[0] -= 1
+                done[0] += 1
+
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
+        list(pool.map(held, range(6)))
+    assert peak[0] == 2 and done[0] == 6
+
+
+def test_garbled_slot_setting_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(ngrun.SLOTS, "eight")
+    with pytest.raises(ngrun.SimulationError, match="COUNT:FOLDER"):
+        ngrun.run(RC.format(stop="1n"), tmp_path, 1e-9)
+
+
+def test_urgent_run_takes_the_next_slot(tmp_path, monkeypatch):
+    # one slot held: a plain run waits, then an urgent one; the urgent one must get the slot first
+    import threading
+    import time
+    monkeypatch.setenv(ngrun.SLOTS, f"1:{tmp_path / 'slots'}")
+    order, release = [], threading.Event()
+
+    def holder():
+        with ngrun.slot(first=False):
+            release.wait(5)
+
+    def waiter(name, first):
+        with ngrun.slot(first=first):
+            order.append(name)
+
+    threads = [threading.Thread(target=holder)]
+    threads[0].start()
+    time.sleep(0.3)
+    for name, first in (("plain", False), ("urgent", True)):
+        threads.append(threading.Thread(target=waiter, args=(name, first)))
+        threads[-1].start()
+        time.sleep(0.3)
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert order == ["urgent", "plain"]
