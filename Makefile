@@ -29,14 +29,20 @@ reset-test:
 
 test: rtl lint unit rtl-test reset-test
 
-# whole sign-off; its last line is the verdict. The tool starts its bench runs in the order of the locked
-# rows, one a slot, so with a slot a core the loop at ff (the longest run) waits behind the DCO and divider
-# benches; four slots more than cores start every long run at once. The open items are printed first,
-# the project's own rows (no colon) among them, which the sign-off itself does not print.
-SIGNOFF_SLOTS ?= $(shell echo $$(( $$(nproc) + 4 )))
+# whole sign-off; its last line is the verdict. Every bench run starts at once, and the benches' ngspice
+# runs share one run slot a core (ARKCLOCKDIV_RUN_SLOTS), the loop and divider benches' runs first, so the
+# machine is never loaded past its cores and the longest bench is never kept waiting. The open items are
+# printed first, the project's own rows (no colon) among them, which the sign-off itself does not print.
+# The benches' CPU and wall time follow the verdict.
+SIGNOFF_SLOTS ?= 32
+RUN_SLOTS ?= $(shell nproc)
 signoff: rtl
 	@echo "Open items (signoff/pending):"; sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
-	signoff run -j $(SIGNOFF_SLOTS) signoff/arkclockdiv.toml
+	@rm -rf build/run-slots
+	@echo "signoff run -j $(SIGNOFF_SLOTS) signoff/arkclockdiv.toml ($(RUN_SLOTS) run slots)"; \
+		ARKCLOCKDIV_RUN_SLOTS=$(RUN_SLOTS):$(abspath build/run-slots) signoff run -j $(SIGNOFF_SLOTS) \
+		signoff/arkclockdiv.toml; status=$$?; \
+		$(PYTHON) benches/cpu_sum.py || { test $$status -ne 0 || status=1; }; exit $$status
 
 check: test signoff
 
