@@ -53,6 +53,12 @@ def read(folder, runs):
     times = {}
     for bench, corner in runs:
         place = Path(folder) / bench / (corner or "")
+        if corner is None:
+            # a bench with no corners runs once, in a corner's folder of the sign-off's choosing
+            logs = sorted(place.glob("*/command.log"))
+            if len(logs) != 1:
+                raise SumError(f"{place} holds {len(logs)} runs of a bench with no corners, one expected")
+            place = logs[0].parent
         log, command = place / "command.log", place / "command.log.cmd"
         if not log.is_file() or not command.is_file():
             raise SumError(f"{place} holds no command.log and command.log.cmd")

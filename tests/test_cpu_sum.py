@@ -26,7 +26,7 @@ def test_sign_off_runs_every_bench_at_every_corner():
 def test_sum_and_table_known_answer(tmp_path):
     write(tmp_path, "loop", "tt", "spur_dbc = -41\nbench_cpu_s = 1800.0\n", wall_s=600)
     write(tmp_path, "loop", "ff", "bench_cpu_s = 3000.0\n")
-    write(tmp_path, "logic", None, "bench_cpu_s = 60.0\n")
+    write(tmp_path, "logic", "tt", "bench_cpu_s = 60.0\n")
     times = cpu_sum.read(tmp_path, [("loop", "tt"), ("loop", "ff"), ("logic", None)])
     assert times[("loop", "tt")] == pytest.approx((1800.0, 600.0), abs=0.01)
     text, total = cpu_sum.table(times)
@@ -61,3 +61,10 @@ def test_a_missing_log_fails(tmp_path):
     with pytest.raises(cpu_sum.SumError, match="no command.log"):
         cpu_sum.read(tmp_path, [("dco", "tt"), ("dco", "ss")])
     assert cpu_sum.main([str(tmp_path)]) == 1
+
+
+def test_a_bench_with_no_corners_runs_once(tmp_path):
+    write(tmp_path, "logic", "tt", "bench_cpu_s = 60.0\n")
+    write(tmp_path, "logic", "ss", "bench_cpu_s = 60.0\n")
+    with pytest.raises(cpu_sum.SumError, match="2 runs"):
+        cpu_sum.read(tmp_path, [("logic", None)])
