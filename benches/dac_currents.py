@@ -14,6 +14,8 @@ import ngrun  # noqa: E402
 from fdcc_dac import COARSE_CODES, FINE_TOP, code, units  # noqa: E402
 
 DACS = {"chg": "ICHG", "dis": "IDIS"}
+# the fine tap each DAC's amplifier follows and the level node it holds there
+LEVEL_NODES = ("tap", "level")
 BITS = 13
 # The sign-off tool's netlist keeps no comments, so the DAC section is found by its devices: from the
 # first reference device to the trigger's instance, the discharge DAC from its first coarse device.
@@ -76,8 +78,9 @@ def visits():
     return sorted(codes)
 
 
-def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge):
-    """Both DACs at every code in turn, one operating point a code, their ramps held by sources.
+def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge, levels=False):
+    """Both DACs at every code in turn, one operating point a code, their ramps held by sources, and with
+    levels each DAC's fine tap and level node too.
 
     Operating points rather than one stepped transient: a transient through the codes stops on a time step
     too small at -40 C and with some seeds, even at a 10 ps step. The short transient at the end only gives
@@ -92,10 +95,14 @@ def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge):
                 state[pin] = value >> bit & 1
                 control.append(f"alter v{pin.lower()} dc = {vdd if state[pin] else 0:g}")
         control += ["op", f"let chg_{value} = i(vramp)", f"let dis_{value} = i(vramp_dis)"]
+        if levels:
+            control += [f"let {name}_{node}_{value} = v(xdac.{name}_{node})" for name in DACS for node in LEVEL_NODES]
     # Printed once every operating point is done, because the solver's notes go to stderr unbuffered and
     # can land inside a printed value.
     for index, value in enumerate(codes, start=1):
         control += [f"setplot op{index}", f"print chg_{value}", f"print dis_{value}"]
+        if levels:
+            control += [f"print {name}_{node}_{value}" for name in DACS for node in LEVEL_NODES]
     control.append(".endc")
     stop = 2e-12
     netlist = "\n".join([
@@ -116,8 +123,11 @@ def deck(header, dac_file, codes, vdd, ramp_charge, ramp_discharge):
     return netlist, stop
 
 
-def currents(header, netlist, folder, codes, ramps, seed=None, vdd=None):
-    """Output current of each DAC at every code, in amperes, from one ngspice run, and its CPU seconds."""
+def currents(header, netlist, folder, codes, ramps, seed=None, vdd=None, levels=False):
+    """Output current of each DAC at every code, in amperes, from one ngspice run, and its CPU seconds.
+
+    With levels the table also holds each DAC's fine tap voltage and its level node's offset above the
+    tap (chg_tap, chg_offset, dis_tap, dis_offset), in volts by code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
@@ -127,16 +137,28 @@ def currents(header, netlist, folder, codes, ramps, seed=None, vdd=None):
         text = ngrun.seeded_netlist(text, seed, ["fdcc"], ngrun.MISMATCH_SIGMA)
         header = ngrun.seeded_header(header, seed, folder)
     text = dac_lines(text)
+    if "delvtrand" not in text:
+        text = ngrun.merged(text)[0]
     dac_file = folder / "dac.spice"
     dac_file.write_text(text)
-    netlist_text, stop = deck(header, dac_file, codes, vdd or ngrun.corner_vdd(), *ramps)
+    netlist_text, stop = deck(header, dac_file, codes, vdd or ngrun.corner_vdd(), *ramps, levels=levels)
     result = ngrun.run(netlist_text, folder, stop)
-    return parse(result.measures, codes), result.cpu_s
+    return parse(result.measures, codes, levels), result.cpu_s
 
 
-def parse(measures, codes):
-    """Currents by DAC and code; every code of both DACs must have one."""
+def parse(measures, codes, levels=False):
+    """Currents by DAC and code, and with levels the tap and the level node's offset; every code of both
+    DACs must have each."""
     table = {}
+    if levels:
+        for name in DACS:
+            wanted = [f"{name}_{node}_{value}" for node in LEVEL_NODES for value in codes]
+            missing = [key for key in wanted if key not in measures]
+            if missing:
+                raise DacError(f"{len(missing)} {name} tap or level voltages are missing, the first {missing[0]}")
+            table[f"{name}_tap"] = {value: measures[f"{name}_tap_{value}"] for value in codes}
+            table[f"{name}_offset"] = {value: measures[f"{name}_level_{value}"] - measures[f"{name}_tap_{value}"]
+                                       for value in codes}
     for name in DACS:
         missing = [value for value in codes if f"{name}_{value}" not in measures]
         if missing:

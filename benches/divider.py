@@ -32,7 +32,10 @@ DACS = ("chg", "dis")
 SEEDED_CELLS = ["fdcc", "fdcc_trigger", "dco_tap"]
 EXTREME_SPLITS = [(7, 7), (10, 10), (7, 10), (10, 7)]
 EVERY_SPLIT = [(i, k) for i in range(7, 11) for k in range(7, 11)]
-IREF_STEPS = (1.00, 0.97, 1.03)
+# The checks' IREF steps are sized so that each DAC's current moves by at least this much. Only the tap
+# scales with IREF and the level node sits the amplifier's offset above it, so a plain 3 % IREF step
+# moves the current by 3 % x V_tap / (V_tap + V_os).
+CURRENT_STEP = 0.03
 # least distance (% of current) a trimmed code must keep from both edges of its window
 SPARE_PCT = 3.0
 PERIODS_A_STEP = 2
@@ -53,6 +56,7 @@ RESET_CYCLES = 5
 # A 4 ps cap reads the windows within 0.2 % of a 2 ps cap (tt, 10 + 10) for 60 % of the CPU, and a 6 ps
 # cap moves them by 1 %.
 MAX_STEP = 4e-12
+# the FDCC bench's cap, which every run at ff needs (doc/notes/divider-step-stall.md)
 RETRY_STEP = 2e-12
 
 # ALIGN slews FB by 16 TDC stages a REF cycle, so CK runs that far off the trim frequency
@@ -122,14 +126,17 @@ def sample_seed(sample):
 
 
 def sample_files(header, netlist, sample, folder):
-    """Header and netlist of one sample, written into folder where they differ from the corner's."""
+    """Header and netlist of one sample, written into folder: nominal devices with their parallel copies
+    merged, a trip case with its trigger offsets, a seed with its own offsets as drawn."""
     seed = sample_seed(sample)
-    if seed is None and sample not in TRIP_CASES:
-        return Path(header), Path(netlist)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells_sample.spice"
     text = Path(netlist).read_text()
+    if seed is None and sample not in TRIP_CASES:
+        # Nominal devices only: a seeded copy draws an offset of its own, so seeded samples keep theirs.
+        path.write_text(ngrun.merged(text)[0])
+        return Path(header), path
     if seed is None:
         path.write_text(ngrun.offsets(text, "fdcc_trigger", trigger_shifts(*TRIP_CASES[sample])))
         return Path(header), path
@@ -208,6 +215,7 @@ def ring_wave(header, netlist, folder, f_ck):
     folder = Path(folder) / f"ring_{f_ck / 1e6:.0f}MHz"
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / f_ck
+    # the DCO bench's own cap, so the ring runs at the frequency of its table
     step = min(dco.MAX_STEP, period / dco.STEPS_PER_CYCLE)
     stop = round(dco.EN_DELAY + 1.1 * (RING_CYCLES + 2) * period, 12)
     text = dco.deck(header, netlist, ngrun.kit_cells(dco.KIT, folder), band, fine, stop, step)
@@ -255,7 +263,8 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, ire
     else:
         ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
     reset = f"{{vdd}} {release:.6g} {{vdd}} {release + edge:.6g} 0" if release is not None else "{vdd}"
-    method = "trap" if release is not None else "gear"
+    # KLU on the clocked decks, where it takes 10 to 15 % off a step with the same edges
+    method = "trap klu" if release is not None else "gear"
     supply = f"0 0 {edge:.6g} {{vdd}}"
     if release is None:
         # ramp breakpoints every 2 ps hold the step short while the supplies rise, where a 10 ps step
@@ -445,11 +454,16 @@ def search(table, probe, window_for, target):
 
 def dac_table(setup, folder, codes):
     """The sample's DAC currents at the codes, read with each output at the trip level ending its phase."""
+    # The DAC section holds no trigger device, so every sample cuts it from the corner's netlist, and
+    # dac_currents merges it where it carries no offsets.
     seed = sample_seed(setup["sample"])
-    netlist = setup["netlist"] if seed is None else setup["corner_netlist"]
-    table, cpu = limited(dac_currents.currents, setup["corner_header"], netlist, folder, sorted(set(codes)),
-                         (setup["trip_high"], setup["trip_low"]), seed)
+    table, cpu = limited(dac_currents.currents, setup["corner_header"], setup["corner_netlist"], folder,
+                         sorted(set(codes)), (setup["trip_high"], setup["trip_low"]), seed, levels=True)
     setup["cpu"].append((f"DAC table, {len(set(codes))} codes", cpu))
+    voltages = setup.setdefault("level_nodes", {})
+    for dac in DACS:
+        for key in (f"{dac}_tap", f"{dac}_offset"):
+            voltages[key] = table[key] | voltages.get(key, {})
     return table
 
 
@@ -524,7 +538,7 @@ def outside_code(found):
 
 # check on transistors
 
-def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps=IREF_STEPS):
+def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps):
     """Every FB period with IREF stepped as given, and the window margins at the first step from the staircase."""
     vdd = ngrun.corner_vdd()
     period = 1 / f_ck
@@ -562,6 +576,37 @@ def window_margin(edges):
     if not (numpy.isfinite(low) and numpy.isfinite(high)) or low >= high:
         raise BenchError(f"window edges {low}, {high} % are not a window")
     return min(-low, high)
+
+
+def level_offsets(setup, ichg, idis):
+    """Tap voltage and level-node offset (V) of each DAC at the codes, from the sample's DAC runs."""
+    voltages = setup.get("level_nodes", {})
+    pairs = []
+    for dac, value in zip(DACS, (ichg, idis)):
+        try:
+            pairs.append((voltages[f"{dac}_tap"][value], voltages[f"{dac}_offset"][value]))
+        except KeyError:
+            raise BenchError(f"no level-node reading of the {dac} DAC at code {value}") from None
+    return tuple(pairs)
+
+
+def iref_step(levels, current_step=CURRENT_STEP):
+    """The IREF step that moves every DAC's current by at least current_step, from each DAC's tap voltage
+    and level-node offset."""
+    ratios = []
+    for tap, offset in levels:
+        if not (isinstance(tap, (int, float)) and isinstance(offset, (int, float))
+                and math.isfinite(tap) and math.isfinite(offset)) or tap <= 0 or tap + offset <= 0:
+            raise BenchError(f"tap {tap} V with level-node offset {offset} V is no DAC reading")
+        ratios.append((tap + offset) / tap)
+    if not ratios:
+        raise BenchError("no DAC reading to size the IREF step from")
+    return current_step * max(ratios)
+
+
+def current_step(step, tap, offset):
+    """The DAC current's relative step for an IREF step, with the level node offset from the scaled tap."""
+    return step * tap / (tap + offset)
 
 
 def ck_offset_pct(corner):
@@ -676,12 +721,16 @@ def sample_run(corner_setup, sample, splits, options):
             cases = [(f"CK {sign * options.ck_offset:+.2f} %", f_trim * (1 + sign * options.ck_offset / 100), (1.0,))
                      for sign in (-1, 1)]
         else:
-            cases = [("check", f_trim, IREF_STEPS)]
+            levels = level_offsets(setup, ichg, idis)
+            step = iref_step(levels)
+            cases = [("check", f_trim, (1.0, 1 - step, 1 + step))]
         checks = []
         for name, f_ck, steps in cases:
             result = check_run(setup, setup["folder"] / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz",
                                f_ck, i, k, ichg, idis, steps)
             result.update(name=name, ichg=ichg, idis=idis)
+            if len(steps) > 1:
+                result.update(levels=levels, iref_step=step)
             setup["cpu"].append((f"{name} {i} + {k}{retried(result['result'])}", result["result"].cpu_s))
             checks.append(result)
         return split, checks
@@ -790,6 +839,31 @@ def describe(found):
             f"{found['high_edge']})")
 
 
+def step_text(check):
+    """A check's level-node offsets, IREF step and the current steps they give, or nothing without steps."""
+    if "iref_step" not in check:
+        return ""
+    (chg_tap, chg_offset), (dis_tap, dis_offset) = check["levels"]
+    step = check["iref_step"]
+    return (f", level node {1e3 * chg_offset:+.1f} and {1e3 * dis_offset:+.1f} mV off the taps, IREF steps "
+            f"-/+{100 * step:.2f} %, current steps {100 * current_step(step, chg_tap, chg_offset):.2f} and "
+            f"{100 * current_step(step, dis_tap, dis_offset):.2f} %")
+
+
+def least_current_step(outcomes):
+    """The least current step (%) of either DAC over every check with IREF steps, None without one."""
+    least = None
+    for outcome in outcomes.values():
+        for checks in outcome["checks"].values():
+            for check in checks:
+                if "iref_step" not in check:
+                    continue
+                for tap, offset in check["levels"]:
+                    value = 100 * current_step(check["iref_step"], tap, offset)
+                    least = value if least is None else min(least, value)
+    return least
+
+
 def figures(outcomes):
     """Least margin, miscounts, failed trims and CPU over every sample, split and check, with a line for each."""
     worst = None
@@ -821,8 +895,8 @@ def figures(outcomes):
                 lines.append(f"  {check['name']} at ICHG {check['ichg']} IDIS {check['idis']}: charge "
                              f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
                              f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, margin "
-                             f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}, "
-                             f"phases {check['phases']}")
+                             f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}"
+                             f"{step_text(check)}, phases {check['phases']}")
     if worst is None and not failures:
         raise BenchError("no split was checked")
     return worst, errors, failures, cpu, lines
@@ -929,6 +1003,9 @@ def main(argv=None):
         print(f"worst margin at {worst[1]}, {worst[2]}, {worst[3]}, {worst[4]}")
         print(f"margin_pct = {worst[0]:.2f}")
     print(f"count_errors = {errors}")
+    least = least_current_step(outcomes)
+    if least is not None:
+        print(f"current_step_min_pct = {least:.2f}")
     print(f"trim_failures = {failures}")
     print(f"splits = {len(options.splits)}")
     print(f"cpu_s = {cpu + ring_cpu:.1f}")

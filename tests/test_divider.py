@@ -347,7 +347,11 @@ def test_seeded_samples_share_offsets_with_the_dac_bench(tmp_path):
     assert line in alone.splitlines()
     assert "delvtrand=" in next(line for line in text.splitlines() if line.startswith("Np1a mid RING"))
     assert ".option seed=11" in seeded_header.read_text()
-    assert divider.sample_files(header, netlist, "nominal", tmp_path / "nominal") == (header, netlist)
+    # nominal devices keep the corner's header and run on the netlist with parallel copies merged
+    nominal_header, nominal = divider.sample_files(header, netlist, "nominal", tmp_path / "nominal")
+    assert nominal_header == header and nominal != netlist
+    assert nominal.read_text() == ngrun.merged(CIRCUITS)[0]
+    assert "delvtrand" not in nominal.read_text()
 
 
 # drift record
@@ -470,3 +474,53 @@ def test_sample_trims_probe_at_its_codes_is_not_probed_again(monkeypatch):
     assert probes == [None]
     assert (found[(10, 10)]["chg"]["code"], found[(10, 10)]["dis"]["code"]) == centre
     assert setup["probes"][(10, 10)]["gaps"] == (0.0, 0.0) and "again" not in setup["probes"][(10, 10)]
+
+
+# IREF steps sized from the level-node offsets
+
+def test_iref_step_known_answer_and_offset_sign():
+    assert divider.iref_step([(0.13, 0.0088)]) == pytest.approx(0.03 * 0.1388 / 0.13, rel=1e-9)
+    assert divider.iref_step([(0.13, -0.0088)]) == pytest.approx(0.03 * 0.1212 / 0.13, rel=1e-9)
+    assert divider.iref_step([(0.13, 0.0)]) == pytest.approx(0.03)
+
+
+def test_iref_step_moves_every_dac_at_least_the_step_in_either_order():
+    high, low = (0.13, 0.0088), (0.12, -0.005)
+    for levels in ((high, low), (low, high)):
+        step = divider.iref_step(levels)
+        assert step == pytest.approx(0.03 * 0.1388 / 0.13, rel=1e-9)
+        assert divider.current_step(step, *high) == pytest.approx(0.03, rel=1e-9)
+        assert divider.current_step(step, *low) > 0.031
+
+
+@pytest.mark.parametrize("levels", [[(0.13, float("nan"))], [(0.13, None)], [(0.0, 0.001)], [(0.13, -0.13)],
+                                    [(float("inf"), 0.0)], []])
+def test_iref_step_refuses_a_missing_or_garbled_reading(levels):
+    with pytest.raises(divider.BenchError):
+        divider.iref_step(levels)
+
+
+def test_level_offsets_need_both_dacs_at_the_codes():
+    setup = {"level_nodes": {"chg_tap": {100: 0.13}, "chg_offset": {100: 0.002},
+                             "dis_tap": {200: 0.11}, "dis_offset": {200: -0.001}}}
+    assert divider.level_offsets(setup, 100, 200) == ((0.13, 0.002), (0.11, -0.001))
+    for codes in ((100, 201), (101, 200)):
+        with pytest.raises(divider.BenchError):
+            divider.level_offsets(setup, *codes)
+    with pytest.raises(divider.BenchError):
+        divider.level_offsets({}, 100, 200)
+
+
+def test_least_current_step_over_checks_in_either_order():
+    def sample(offset):
+        result = outcome({(7, 7): ((-5.0, 5.0), (-5.0, 5.0))})
+        check = result["checks"][(7, 7)][0]
+        check.update(levels=((0.13, offset), (0.13, 0.0)), iref_step=0.03)
+        return result
+    for order in ((0.013, 0.0), (0.0, 0.013)):
+        outcomes = {name: sample(offset) for name, offset in zip(("seed11", "seed29"), order)}
+        assert divider.least_current_step(outcomes) == pytest.approx(3.0 * 0.13 / 0.143)
+        text = "\n".join(divider.figures(outcomes)[4])
+        assert "level node +13.0 and +0.0 mV off the taps, IREF steps -/+3.00 %, current steps 2.73 and 3.00 %" in text
+        assert "level node +0.0 and +0.0 mV off the taps, IREF steps -/+3.00 %, current steps 3.00 and 3.00 %" in text
+    assert divider.least_current_step({"nominal": outcome({(7, 7): ((-5.0, 5.0), (-5.0, 5.0))})}) is None

@@ -340,6 +340,57 @@ def test_dac_bench_parse_needs_every_code():
     assert module.parse(measures, codes)["dis"] == {1280: 1e-5, 1311: 1.3e-5}
 
 
+def test_dac_bench_parse_reads_the_level_node_offsets():
+    module = bench()
+    codes = [code(40, 0), code(40, 31)]
+    measures = {"chg_1280": 1e-5, "chg_1311": 1.3e-5, "dis_1280": -1e-5, "dis_1311": -1.3e-5,
+                "chg_tap_1280": 0.1092, "chg_level_1280": 0.1180, "chg_tap_1311": 0.1495, "chg_level_1311": 0.1490,
+                "dis_tap_1280": 0.1092, "dis_level_1280": 0.1100, "dis_tap_1311": 0.1495, "dis_level_1311": 0.1495}
+    table = module.parse(measures, codes, levels=True)
+    assert table["chg_tap"] == {1280: 0.1092, 1311: 0.1495}
+    assert table["chg_offset"][1280] == pytest.approx(0.0088)
+    assert table["chg_offset"][1311] == pytest.approx(-0.0005)
+    assert table["dis_offset"][1280] == pytest.approx(0.0008)
+    assert "chg_offset" not in module.parse(measures, codes)
+    del measures["dis_level_1311"]
+    with pytest.raises(module.DacError, match="dis_level_1311"):
+        module.parse(measures, codes, levels=True)
+
+
+def test_dac_bench_deck_reads_the_levels_only_when_asked(tmp_path):
+    module = bench()
+    codes = [code(40, 0), code(40, 31)]
+    plain, _ = module.deck("header.spice", "dac.spice", codes, 0.7, 0.45, 0.25)
+    assert "chg_level" not in plain
+    text, _ = module.deck("header.spice", "dac.spice", codes, 0.7, 0.45, 0.25, levels=True)
+    for name in ("chg", "dis"):
+        assert f"let {name}_level_1311 = v(xdac.{name}_level)" in text
+        assert f"let {name}_tap_1280 = v(xdac.{name}_tap)" in text
+        assert f"print {name}_level_1280" in text
+
+
+def test_dac_bench_merges_the_nominal_dac_only(tmp_path, monkeypatch):
+    module = bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("Npo ramp chg_fine chg_src VDD pmos_lvt nfin=8 l=42n",
+                                       "Npo ramp chg_fine chg_src VDD pmos_lvt nfin=8 l=42n\n"
+                                       "Npo2 ramp chg_fine chg_src VDD pmos_lvt nfin=8 l=42n"))
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+
+    def stop(*_):
+        raise module.ngrun.SimulationError("not run")
+
+    monkeypatch.setattr(module.ngrun, "run", stop)
+    for seed, folder in ((None, "nominal"), (11, "seed11")):
+        with pytest.raises(module.ngrun.SimulationError):
+            module.currents(header, netlist, tmp_path / folder, [code(40, 0)], (0.45, 0.25), seed, vdd=0.7)
+    nominal = (tmp_path / "nominal" / "dac.spice").read_text()
+    assert "Npo ramp chg_fine chg_src VDD pmos_lvt nfin=16" in nominal and "\nNpo2 " not in nominal
+    seeded = (tmp_path / "seed11" / "dac.spice").read_text()
+    assert "\nNpo2 " in seeded and seeded.count("delvtrand=") >= 2
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_dac_bench_worst_of_runs_in_either_order(order):
     module = bench()

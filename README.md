@@ -57,7 +57,7 @@ instance of the block.
 | `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 1.022 (1.037) | 0.993 (1.026) | 1.020 (1.038) | DAC bench |
 | `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
 | `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.98 | 4.66 | 4.13 | divider bench, hand runs of 2026-12-23 |
-| `divider_count`: FB periods miscounted after trim at IREF 0.97, 1.00, 1.03, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-23 |
+| `divider_count`: FB periods miscounted after trim at IREF 1.00 and each DAC's current 3 % down and up, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-23 |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
@@ -136,7 +136,8 @@ seeds it seeds the FDCC and the DCO's CKL tap once (the same offsets in the DAC 
 through that tap at its real load, reads the sample's own DAC table along the searches' paths, aims one
 probe staircase at each of the four extreme splits, runs the logic's own search on the sample's table
 and the probe's windows, probes again at the codes found and searches again, and checks the codes in
-one transient a split with IREF at 1.00, 0.97 and 1.03. `make
+one transient a split with IREF at 1.00 and stepped down and up by 3 % of each DAC's current (the IREF
+step sized from the sample's measured level-node offsets, printed with each check). `make
 divider-splits` runs all sixteen splits, `make divider-seeds` four more seeds, `make divider-offsets`
 the trigger's trip levels moved by 3 sigma, `make divider-drift` the supply and temperature drift after
 trim with both seeds, `make divider-outside` a code one step past its window (which must miscount) and
@@ -209,7 +210,11 @@ makes the 1x runs too.
 ## Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's machines. `make signoff`
-runs `signoff run -j SLOTS signoff/arkclockdiv.toml` with four more slots than cores, whose last line is the verdict. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which
+runs `signoff run -j 32 signoff/arkclockdiv.toml`, whose last line is the verdict. Only SIGNOFF PASS is
+signed off. Every bench run starts at once, and their ngspice runs share one run slot a core
+(`ARKCLOCKDIV_RUN_SLOTS`, benches/ngrun.py), the loop and divider benches' runs first, so the machine
+is never loaded past its cores. After the verdict, benches/cpu_sum.py prints each bench run's CPU and
+wall time from the `bench_cpu_s` line that every bench prints as it ends, and their sum; a bench log
+without that line fails `make signoff`. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which
 also lists every row, block and fault of the specification that is not built yet, each with its
 reason.

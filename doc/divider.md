@@ -66,8 +66,9 @@ For every sample:
    probe would repeat, is it left out. The codes found are read in the table as well, since a search
    ends between the edges it read, and each split's line gives how far its probes sat from the codes
    found (% of the probe's current). This is the trim the bench checks.
-7. One check transient a split releases RST at the codes found, with IREF at 1.00, 0.97 and 1.03 of
-   nominal for two FB periods each.
+7. One check transient a split releases RST at the codes found, with IREF at 1.00, 1 − s and 1 + s of
+   nominal for two FB periods each. The step s is sized from the sample's own DAC runs so that each
+   DAC's current moves by at least 3 % (below).
 
 The probe must sit near the window. Part of each packet does not scale with the current (the kick of
 the over-charge switch, the charge left on the source node), so a window read through the DAC table
@@ -97,6 +98,15 @@ about half that far off, not the tenth a straight scaling of the 10 to 30 % case
 saving (a sixth of the bench's CPU at tt, a sixteenth at ff) costs up to 0.9 % of a seed's margin, a
 fault of the bench and not of the design. Every probe off its codes gets its second probe.
 
+Only the fine tap scales with IREF. The DAC's amplifier holds the level node at the tap plus its own
+offset, so a plain 3 % IREF step moves the current by 3 % × V_tap / (V_tap + V_os). Every DAC run of
+the bench therefore also reads each DAC's tap and level node at every code, and the check's step is
+s = 3 % × the larger of (V_tap + V_os) / V_tap over the two DACs at the codes found. The other DAC then
+moves by a little more than 3 %. For example a charge DAC at fine 16 (V_tap = 0.13 V) whose level node
+sits 8.8 mV high needs s = 3.20 %. Each check's line gives both offsets, s and the current step of each
+DAC, and `current_step_min_pct` is the least current step over every check. The current steps come
+from the measured offsets through the formula above; the mirror's bend is not in them.
+
 The margin of a phase is the lesser distance, in current, from the code's current to either edge of
 its window, read from the check's staircase in the second period (IREF 1.00). `margin_pct` is the least
 over splits, phases and samples, and `count_errors` counts every FB period of every check whose phases
@@ -105,9 +115,14 @@ are not (i, k). A period that has not ended a cycle after it should have counts 
 Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
 2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %. A run that stalls at the 4 ps cap
 ("timestep too small") is made again at 2 ps, and its CPU line says so; once a run of a sample has
-stalled, the sample's later clocked runs start at 2 ps. At ff every clocked run stalls at 4 ps, on a
-fast CK edge (ngspice names the ring node; gear, a 3 ps cap, more Newton iterations and a larger gmin
-stall as well). A stalled attempt's CPU is counted with the run that replaced it.
+stalled, the sample's later clocked runs start at 2 ps. At ff every clocked run stalls at 4 ps, after
+a step across a fast edge of CK or FB, with a NaN solution that no smaller step clears
+(doc/notes/divider-step-stall.md). A stalled attempt's CPU is counted with the run that replaced it.
+
+The clocked decks use KLU, which gave the same edges as the default solver within 1 fs for 10 % less
+CPU. The nominal sample runs on a netlist with the parallel copies of each FinFET merged into one line
+(`ngrun.merged`), and the DAC bench's run merges the DAC section the same way when it carries no
+offsets. A seeded sample keeps its copies as drawn, because each copy has an offset of its own.
 
 ## Other cases
 
@@ -177,6 +192,26 @@ margin of each sample over its four checks was, at tt, ss and ff: nominal 4.98, 
 So `divider_margin` and `divider_count` are met at every corner on these runs. The bench costs 40 to 67
 CPU minutes a corner, above the 25 it was aimed at: a check is 120 s at tt and 180 to 200 s at ff, where
 every clocked run takes the 2 ps step, and there are twelve checks and twenty-four probes a corner.
+
+With KLU, the merged nominal netlist and the IREF steps sized from the level-node offsets, a hand run
+at ff (`SIGNOFF_CORNER=ff python3 benches/divider.py`, 2026-12-24, schematic, with three other
+engineers' runs and a sign-off run on the machine) gave the same codes and figures as the runs above:
+margin_pct 4.13 % (seed 29, 10 + 7, charge, ICHG 2310 (72/6) at −6.31 and +4.13 %), count_errors 0 with
+all six periods of every check counted, and least margins of 4.47, 4.69 and 4.13 % for nominal devices,
+seed 11 and seed 29. It took 3296 CPU s (55 CPU minutes). The merged netlist shows in each sample's
+lines: a nominal check took 87 s against 126 to 162 s for a seeded one, a nominal probe 35 to 43 s
+against 64 to 78 s, and the nominal DAC run of 50 coarse levels 7 s against 34 to 39 s.
+
+| Sample | Level node off the tap, charge and discharge (mV) | IREF step (%) | Current steps (%) |
+|---|---|---|---|
+| nominal | −0.0, −0.0 | 3.00 | 3.00, 3.00 |
+| seed 11 | +7.6 to +7.8, −20.7 | 3.19 to 3.20 | 3.00, 3.84 to 3.88 |
+| seed 29 | +13.5 to +13.7, −7.2 to −7.3 | 3.32 to 3.35 | 3.00, 3.54 to 3.57 |
+
+Every check counted its periods right with these steps (`current_step_min_pct` 3.00). A short hand run
+at tt (`--split 10 7 --samples nominal seed29`, same day) gave the nominal sample's 4.98 % at ICHG 3111
+(97/7) as before, seed 29 5.42 % with its level nodes +15.4 and −6.8 mV off the taps (IREF steps
+3.39 %), no miscount, in 380 CPU s.
 
 ### A code one step outside its window
 
