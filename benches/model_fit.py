@@ -156,6 +156,38 @@ def cold_start_result(path):
     return {"lock_us": float(lock_us), "gain": gain, "missed": missed, "figures": figures}
 
 
+# noise figures
+
+DEVICE_NOISE = (("dco_noise", ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz")),
+                ("window", ("window_white_ps", "window_flicker_ps", "supply_ps_per_mv")),
+                ("retiming", ("fdcc_jitter_ps",)))
+
+
+def noise_inputs(blocks, density_v2_hz):
+    """Noise figures for the loop model and for the jitter budget from this corner's block runs.
+
+    The loop model's runs carry device noise alone. The budget also takes the supply density that the
+    TDC window and the DCO share, and the DCO's pushing from the drift run."""
+    device = {}
+    for part, keys in DEVICE_NOISE:
+        figures = blocks.get(part)
+        if not isinstance(figures, dict):
+            raise FitError(f"the noise run {part} gave no figures")
+        for key in keys:
+            value = figures.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not numpy.isfinite(value):
+                raise FitError(f"the noise run {part} gave {key} = {value!r}, not a finite number")
+            device[key] = float(value)
+    pushing = blocks.get("drift", {}).get("hz_per_v") if isinstance(blocks.get("drift"), dict) else None
+    if isinstance(pushing, bool) or not isinstance(pushing, (int, float)) or not numpy.isfinite(pushing) or pushing == 0:
+        raise FitError(f"the drift run gave the DCO's pushing as {pushing!r} Hz/V, not a finite number other than 0")
+    if isinstance(density_v2_hz, bool) or not isinstance(density_v2_hz, (int, float)) or not density_v2_hz >= 0:
+        raise FitError(f"the supply density {density_v2_hz!r} V^2/Hz must be a number, 0 or more")
+    loop = device | {"supply_noise_mv": 0.0}
+    budget = device | {"supply_density_v2_hz": float(density_v2_hz), "dco_supply_hz_per_v": float(pushing)}
+    return loop, budget
+
+
 # the model at this corner
 
 def corner_temperature(header):

@@ -385,7 +385,7 @@ def noise_point(deck, point, folder, limits, settings):
               f"noise v(sense_{sense}) {point['input'].lower()} {NOISE_SWEEP} 1", "setplot noise1",
               f"wrdata {folder / 'point.txt'} all"]
     (folder / "deck.sp").write_text(deck.rstrip() + "\n" + settings + "\n" + CONTROL.format(lines="\n".join(lines)))
-    with open(folder / "run.log", "w") as log_file:
+    with ngrun.slot(), open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
                                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
         _, status, usage = os.wait4(process.pid, 0)

@@ -505,8 +505,8 @@ R39 to R46 were fixed in the plan before the RTL was written.
      - The lock test on the integer error p − 24 is asymmetric about a set point at 24.5: −4.5 to
        +3.5 codes, and the loop bench's settled band of 2 codes becomes −2.5 to +1.5.
      - low
-     - Lock is judged on the half-code error, |e| ≤ 2·LOCK_TOL + 1, and the loop bench's settled
-       band on |e| ≤ 5.
+     - Lock is judged on the half-code error, ``|e| ≤ 2·LOCK_TOL + 1``, and the loop bench's settled
+       band on ``|e| ≤ 5``.
      - RTL unit tests of the lock detector and the loop bench's lock figure.
    * - R45
      - The plan gave no width for the integrator, and 32 bits in Q.21 hold only ±1024 codes against
@@ -520,3 +520,81 @@ R39 to R46 were fixed in the plan before the RTL was written.
      - low
      - The plan's figure corrected; the widths already take G up to 4095/256.
      - None needed beyond the filter vector test at G = 4095.
+
+Review of the resistor-referenced DACs, the retimed filter and the model
+========================================================================
+
+The landing with the resistor-referenced FDCC DACs, the resized CKL tap, the retimed loop filter and
+the phase-domain model was read by a reviewer with no part in it, from the netlists, the RTL, the
+benches and the model. R47 was measured with the project's own budget code and R48 with the
+project's own model. R49 came from operating points of the FDCC's charge output as drawn, and R50
+and R51 were worked by hand from the project's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R47
+     - The jitter budget gave the TDC window a 1 mV rms supply allowance (0.24 ps at ss) and the DCO,
+       on the same supply, none. The DCO moves 7.97 GHz/V at ss, 6.88 at tt and 5.20 at ff. The same
+       1 mV rms white over the REF band on the DCO gives 13.5 ps at ss from that term alone, against
+       the 5 ps limit.
+     - high
+     - One supply allowance, stated as a density of 8e-15 V²/Hz (89.4 nV/√Hz, white from 0 to
+       f_ref / 2), feeds the supply terms of both blocks. The DCO's term comes from the pushing that
+       the model bench's drift run measures. The ``jitter`` row keeps the simulated device noise with
+       the quantisation and dither, and the two supply terms stand beside it as project figures, with
+       the densities at which the total reaches 5 ps and 4 ps. The DCO's pushing misses the allowance
+       by a wide margin (the note on DCO supply pushing), and no regulation is built.
+     - tests/test_budget.py (``test_dco_supply_term_worked_by_hand``, 13 ± 1 ps at 8 GHz/V,
+       ``test_both_blocks_share_the_one_density``, ``test_density_reaching_the_limit_and_the_goal``,
+       the garbled and missing pushing cases), tests/test_model_fit.py (``noise_inputs``). The model
+       bench prints ``dco_pushing_mhz_per_mv``, ``jitter_dco_supply_ps``, ``jitter_window_supply_ps``
+       and the densities ``supply_density_at_limit_nv_rthz`` and ``supply_density_at_goal_nv_rthz`` at
+       every corner.
+   * - R48
+     - A supply step of about 1 % of VDD drops lock. On the model at every corner a 4 mV step keeps
+       lock and 6 mV loses it 7 to 14 REF cycles later, because the TDC saturates from about 8 mV at
+       ss (6 mV at tt and ff) and the loss-of-lock rule restarts the band search (about 5.3 µs).
+     - medium
+     - Open, not built, and held in signoff/pending (``supply_step_lock``): model cases with supply
+       steps at every corner that print the largest step keeping lock, and a loss-of-lock rule that
+       rides through a saturated transient.
+     - None yet.
+   * - R49
+     - The FDCC output mirrors (16 + 16 PMOS in weak inversion) are no common gain. One sigma of
+       group offset moves the charge gain +16/−14 % at 15.5 µA at ss, 125 °C, and +28/−23 % at
+       21 µA at ff, −40 °C. At about 2.7 sigma high on the discharge gain at ff, 7 + 10, no code is
+       left and the trim ends in FAIL. No row bounds the DAC's absolute gain.
+     - medium
+     - Open, not built, and held in signoff/pending (``fdcc_mirror_gain_spread``): the sinks' own
+       current steered into C1, or mirrors in strong inversion, with the gain spread carried in the
+       range budget and the code-map test.
+     - None yet.
+   * - R50
+     - The ``idle_tone`` row at ss read the largest line of a 4096-cycle record with noise on, which
+       was the noise in one bin (−40.5 dBc) and fell as the record grew, so any added noise would have
+       failed the row with no tone present.
+     - low
+     - A line counts as a tone when it stands 15 dB over the median of its neighbours, and reads as
+       its power less the local noise. The row reads the larger of the worst tone and the worst floor
+       (the least level that would stand out), over 65536-cycle records, so the floor sits at −44 to
+       −48 dBc with noise on and the figure still bounds every tone that the record could hide.
+     - tests/test_loop_model.py: ``test_tone_in_noise_reads_the_same_at_two_record_lengths``,
+       ``test_noise_alone_reads_no_tone``, ``test_loud_noise_cannot_clear_the_limit``,
+       ``test_tone_at_the_band_edges``, ``test_tone_garbled_record_raises``, and
+       ``test_patched_filter_misses_spur_row`` (the dead-zone, code-edge-only and dither-only copies).
+   * - R51
+     - The divider bench's ±3 % IREF steps move the DAC current by less than 3 % on a sample whose
+       level amplifier has an offset (3 % × V_tap / (V_tap + V_os), 2.8 to 2.9 % at ss, −40 °C,
+       seed 11), so ``divider_count`` alone did not show ±3 %.
+     - low
+     - Each sample's IREF step is sized from its measured level-node offset so that the DAC current
+       moves 3 %.
+     - Divider bench: each check's level-node offsets and effective current steps printed beside
+       ``count_errors``.

@@ -16,9 +16,16 @@ INTEGRAL_LAG = 1
 LOOP_KEYS = ("f_ref", "modulus", "f_out", "t_inv", "kdco_hz", "gain_code", "alpha", "beta", "quantiser_gain",
              "fine_step_hz")
 NOISE_KEYS = ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz", "window_white_ps", "window_flicker_ps",
-              "supply_ps_per_mv", "supply_noise_mv", "fdcc_jitter_ps")
-SOURCES = ("dco", "tdc_quantisation", "window_white", "window_flicker", "window_supply", "fine_dac",
-           "fdcc_retiming")
+              "supply_ps_per_mv", "supply_density_v2_hz", "fdcc_jitter_ps")
+SOURCES = ("dco", "tdc_quantisation", "window_white", "window_flicker", "fine_dac", "fdcc_retiming")
+SUPPLY_SOURCES = ("window_supply", "dco_supply")
+
+# The specification's jitter limit and its stretch goal, ps rms
+JITTER_LIMIT_PS, JITTER_GOAL_PS = 5.0, 4.0
+
+# Supply-noise allowance on the VDD that the DCO and the TDC share: white from 0 to f_ref / 2, the band
+# that the TDC's REF-rate samples see. 8e-15 V^2/Hz (89.4 nV/rtHz) is 1 mV rms over 125 MHz.
+SUPPLY_DENSITY_V2_HZ = 8e-15
 
 
 class BudgetError(ValueError):
@@ -89,7 +96,15 @@ def noise_figures(loop):
     figures["dco_pn_1mhz_dbc"] = _number(noise, "dco_pn_1mhz_dbc", "noise")
     if not figures["dco_pn_1mhz_dbc"] < 0:
         raise BudgetError(f"noise: dco_pn_1mhz_dbc = {figures['dco_pn_1mhz_dbc']} dBc/Hz must be negative")
+
+    # the DCO's pushing, Hz a volt of its supply, either sign
+    figures["dco_supply_hz_per_v"] = _number(noise, "dco_supply_hz_per_v", "noise")
     return figures
+
+
+def supply_rms_mv(density_v2_hz, f_ref):
+    """RMS of the supply allowance over its band, 0 to f_ref / 2, in mV."""
+    return math.sqrt(density_v2_hz * f_ref / 2) * 1e3
 
 
 # Loop gains
@@ -307,9 +322,26 @@ def source_spectra(loop, f):
             "tdc_quantisation": sampled(quantisation),
             "window_white": sampled((noise["window_white_ps"] * 1e-12) ** 2),
             "window_flicker": to_phase * flicker / (2 * f) * through_loop,
-            "window_supply": sampled((noise["supply_ps_per_mv"] * noise["supply_noise_mv"] * 1e-12) ** 2),
             "fine_dac": fine_dac,
             "fdcc_retiming": sampled((noise["fdcc_jitter_ps"] * 1e-12) ** 2)}
+
+
+def supply_spectra(loop, f):
+    """Output phase noise from the supply allowance through the TDC window and the DCO's pushing.
+
+    The window takes the supply's rms over the REF band on every sample. On the DCO a supply density S
+    is white FM, L(f) = K^2 S / (2 f^2) for a pushing of K Hz a volt, which the loop high-passes as it
+    does the DCO's own noise."""
+    figures = loop_figures(loop)
+    noise = noise_figures(loop)
+    f = np.asarray(f, dtype=float)
+    density = noise["supply_density_v2_hz"]
+    window_ps = noise["supply_ps_per_mv"] * supply_rms_mv(density, figures["f_ref"])
+    to_phase = (2 * np.pi * figures["f_out"]) ** 2
+    window = to_phase * (window_ps * 1e-12) ** 2 / figures["f_ref"] * np.abs(closed_loop(loop, f)) ** 2
+    inside = f <= figures["f_ref"] / 2
+    dco = np.where(inside, noise["dco_supply_hz_per_v"] ** 2 * density / (2 * f ** 2), 0.0)
+    return {"window_supply": window, "dco_supply": dco * np.abs(error_transfer(loop, f)) ** 2}
 
 
 def _decibels(spectrum):
@@ -317,7 +349,11 @@ def _decibels(spectrum):
 
 
 def jitter_budget(loop, f_low=BAND[0], f_high=BAND[1], points=2001):
-    """Integrated random jitter by source; the steady state's limit cycle is not part of it."""
+    """Integrated random jitter by source; the steady state's limit cycle is not part of it.
+
+    total_ps holds the device noise of the loop's blocks, its quantisation and dither. The supply terms
+    stand beside it at the stated density, with the densities at which the total with them reaches the
+    limit and the goal."""
     figures = loop_figures(loop)
     if f_high >= 0.5 * figures["f_ref"]:
         raise BudgetError(f"f_high = {f_high / 1e6:.1f} MHz must stay below f_ref / 2, where the sampled "
@@ -331,11 +367,33 @@ def jitter_budget(loop, f_low=BAND[0], f_high=BAND[1], points=2001):
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
     if not total > 0:
         raise BudgetError("every noise figure is zero, so there is no budget to share")
+
+    # Both supply terms grow as the density, so the density that brings the total with them to a
+    # limit follows from the terms at the stated density.
+    density = noise_figures(loop)["supply_density_v2_hz"]
+    supplies = supply_spectra(loop, f)
+    supply = {name: integrate_jitter(f, _decibels(spectrum), f_low, f_high, figures["f_out"])
+              for name, spectrum in supplies.items()}
+    if density > 0:
+        per_density = sum(value ** 2 for value in supply.values()) / density
+    else:
+        unit = supply_spectra(loop | {"noise": dict(loop["noise"], supply_density_v2_hz=1.0)}, f)
+        per_density = sum(integrate_jitter(f, _decibels(spectrum), f_low, f_high, figures["f_out"]) ** 2
+                          for spectrum in unit.values())
+    reaching = {}
+    for limit in (JITTER_LIMIT_PS, JITTER_GOAL_PS):
+        spare = limit ** 2 - total ** 2
+        reaching[limit] = max(spare, 0.0) / per_density if per_density > 0 else math.inf
     return {"total_ps": total,
             "sources": sources,
             "shares": {name: value ** 2 / total ** 2 for name, value in sources.items()},
+            "supply": supply,
+            "supply_density_v2_hz": density,
+            "total_with_supply_ps": math.sqrt(total ** 2 + sum(value ** 2 for value in supply.values())),
+            "density_reaching": reaching,
             "frequencies": f,
             "psd": psd,
+            "supply_psd": {name: _decibels(spectrum) for name, spectrum in supplies.items()},
             "total_psd": _decibels(sum(spectra.values()))}
 
 
@@ -343,7 +401,7 @@ def jitter_budget(loop, f_low=BAND[0], f_high=BAND[1], points=2001):
 
 LABELS = {"dco": "DCO", "tdc_quantisation": "TDC quantisation", "window_white": "TDC window, white",
           "window_flicker": "TDC window, flicker", "window_supply": "TDC window, supply",
-          "fine_dac": "fine DAC dither", "fdcc_retiming": "FDCC retiming"}
+          "fine_dac": "fine DAC dither", "fdcc_retiming": "FDCC retiming", "dco_supply": "DCO, supply"}
 
 
 def plot_sources(result, path, run):
@@ -354,7 +412,7 @@ def plot_sources(result, path, run):
         if key not in result:
             raise BudgetError(f"the budget result has no {key}")
     f = np.asarray(result["frequencies"], dtype=float)
-    curves = dict(result["psd"]) | {"total": result["total_psd"]}
+    curves = dict(result["psd"]) | dict(result.get("supply_psd", {})) | {"total": result["total_psd"]}
     for name, level in curves.items():
         level = np.asarray(level, dtype=float)
         if level.shape != f.shape or not np.all(np.isfinite(level)):
@@ -376,6 +434,12 @@ def plot_sources(result, path, run):
             axes.semilogx(f[keep], np.asarray(level)[keep], linewidth=1, label=label)
         axes.semilogx(f[keep], np.asarray(result["total_psd"])[keep], color="black", linewidth=1.6, label="total")
         top = float(np.max(result["total_psd"]))
+
+        # supply terms beside the total, at the stated density
+        for name, level in result.get("supply_psd", {}).items():
+            label = f"{LABELS.get(name, name)} {result['supply'][name]:.2f} ps (beside)"
+            axes.semilogx(f[keep], np.asarray(level)[keep], linewidth=1, linestyle="--", label=label)
+            top = max(top, float(np.max(level)))
         axes.set_ylim(top - 60, top + 5)
         axes.set_xlim(f[0], f[-1])
         axes.set_xlabel("offset from the carrier (Hz)")

@@ -23,6 +23,12 @@ TRACKING_LOCK_COUNT = 64
 BANDWIDTH_LOW_MHZ, BANDWIDTH_MHZ, BANDWIDTH_HIGH_MHZ = 5.6, 8.0, 10.4
 PEAKING_LIMIT_DB = 1.5
 TONE_LIMIT_DBC = -35.0
+# Idle tones: a line counts when it stands this far above its neighbours' median, which noise alone
+# reaches about once in 10^9 bins, and the records are long enough to put the floor under the limit.
+TONE_HEIGHT_DB = 15.0
+TONE_NEIGHBOURS = 32
+TONE_BAND_LOW_HZ = 0.2e6
+IDLE_CYCLES = 65536
 
 # the transistor loop bench's settling run
 BENCH_CYCLES = 40
@@ -450,23 +456,58 @@ def simulate(plant, cycles, start_phase_s=0.0, start_fine=None, noise=True, seed
 
 # idle tone
 
-def tone(phase_s, f_ref, f_out, guard_bins=3):
-    """Largest tone of an FB phase record: (dBc at the output carrier, MHz from it).
+def tone(phase_s, f_ref, f_out, band_low_hz=TONE_BAND_LOW_HZ, height_db=TONE_HEIGHT_DB, neighbours=TONE_NEIGHBOURS):
+    """Tones of an FB phase record, at the output carrier, from 0.2 MHz (band_low_hz) to f_ref / 2.
 
-    The record is windowed (Hann) and padded four times, and bins within guard_bins of DC are left out.
-    A phase of peak beta radians at the carrier gives 20 log10(beta / 2)."""
+    The record is windowed (Hann) and padded four times, so a phase of peak beta radians gives a line of
+    20 log10(beta / 2) dBc. A line counts as a tone when it stands height_db above the median of the
+    neighbouring bins either side of its own lobe, and its level is its power less the local noise.
+    Returns the largest tone (-inf and None when no line stands out), the floor (the least level that
+    stands out, worst over the band) and the largest line whatever its height."""
     phase_s = numpy.asarray(phase_s, dtype=float)
     if phase_s.ndim != 1 or len(phase_s) < 64 or not numpy.all(numpy.isfinite(phase_s)):
         raise ModelError("the phase record must hold 64 or more finite values")
+    for name, value in (("f_ref", f_ref), ("f_out", f_out), ("band_low_hz", band_low_hz)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ModelError(f"{name} = {value!r} must be a positive number")
+    length, pad, lobe = len(phase_s), 4, 2
+    bins = length // 2 + 1
+    first = max(1, math.ceil(band_low_hz * length / f_ref))
+    if bins - first < 2 * (neighbours + lobe) + 1:
+        raise ModelError(f"a record of {length} cycles holds too few bins above {band_low_hz / 1e6:g} MHz for "
+                         f"{neighbours} neighbours a side")
     radians = 2 * math.pi * f_out * (phase_s - phase_s.mean())
-    window = numpy.hanning(len(radians))
-    pad = 4
-    spectrum = numpy.abs(numpy.fft.rfft(radians * window, pad * len(radians))) * 2 / window.sum()
-    spectrum[:pad * guard_bins + 1] = 0
-    peak = int(numpy.argmax(spectrum))
-    if spectrum[peak] <= 0:
-        return -math.inf, 0.0
-    return 20 * math.log10(spectrum[peak] / 2), peak * f_ref / (pad * len(radians)) / 1e6
+    window = numpy.hanning(length)
+    power = (numpy.abs(numpy.fft.rfft(radians * window, pad * length)) / window.sum()) ** 2
+
+    # Local floor from the unpadded bins each side of the line's own lobe, shifted inward at the ends.
+    # The neighbours stay inside the band, because the in-band wander below it would raise the floor.
+    raw = power[::pad]
+    centre = numpy.arange(bins)
+    span = 2 * (neighbours + lobe) + 1
+    start = numpy.clip(centre - neighbours - lobe, first, bins - span)
+    index = start[:, None] + numpy.arange(span)
+    values = raw[index]
+    values[numpy.abs(index - centre[:, None]) <= lobe] = numpy.nan
+    median = numpy.nanmedian(values, axis=1)
+
+    # A bin of Gaussian noise is exponential in power, so its mean is the median / ln 2.
+    padded = median[numpy.minimum((numpy.arange(len(power)) + pad // 2) // pad, bins - 1)]
+    noise = padded / math.log(2)
+    stand = 10 ** (height_db / 10) * padded
+    band = numpy.zeros(len(power), dtype=bool)
+    band[pad * first:] = True
+    level = numpy.where(band & (power >= stand), power - noise, 0.0)
+    floor = float(numpy.max((stand - noise)[band]))
+    largest = int(numpy.argmax(numpy.where(band, power, 0.0)))
+    to_mhz = f_ref / (pad * length) / 1e6
+    result = {"floor_dbc": 10 * math.log10(floor) if floor > 0 else -math.inf,
+              "line_dbc": 10 * math.log10(power[largest]) if power[largest] > 0 else -math.inf,
+              "line_mhz": largest * to_mhz, "tone_dbc": -math.inf, "tone_mhz": None}
+    peak = int(numpy.argmax(level))
+    if level[peak] > 0:
+        result.update(tone_dbc=10 * math.log10(level[peak]), tone_mhz=peak * to_mhz)
+    return result
 
 
 def fraction_shift(plant, fraction, code=None):
@@ -478,27 +519,33 @@ def fraction_shift(plant, fraction, code=None):
     return plant.f_out - target
 
 
-def idle_tone(plant, cycles=4096, noise=True, fractions=16, settle_cycles=1024, seed=1, code=None):
-    """Worst idle tone and FB excursion over the lock code's fraction, swept in equal steps across one code."""
+def idle_tone(plant, cycles=IDLE_CYCLES, noise=True, fractions=16, settle_cycles=1024, seed=1, code=None):
+    """Worst idle tone and FB excursion over the lock code's fraction, swept in equal steps across one code.
+
+    tone_dbc is the larger of the largest tone and the worst floor, so it bounds every tone that the
+    records could hide."""
     if cycles < 2000:
         raise ModelError("idle tones need records of 2000 REF cycles or more")
     code = int(math.floor(plant.lock_code)) if code is None else code
-    worst = {"tone_dbc": -math.inf, "tone_mhz": 0.0, "excursion_ps": 0.0, "fraction": None}
     runs = []
     for index in range(fractions):
         fraction = index / fractions
         shift = fraction_shift(plant, fraction, code)
         run = simulate(plant, settle_cycles + cycles, 0.0, code, noise=noise, seed=seed + index, shift_hz=shift)
         record = run["phase_s"][settle_cycles:]
-        dbc, mhz = tone(record, plant.f_ref, plant.f_out)
+        lines = tone(record, plant.f_ref, plant.f_out)
         excursion = float(record.max() - record.min()) * 1e12
-        runs.append({"fraction": fraction, "tone_dbc": dbc, "tone_mhz": mhz, "excursion_ps": excursion,
-                     "fine": sorted(set(run["fine"][settle_cycles:].tolist()))})
-        if dbc > worst["tone_dbc"]:
-            worst.update(tone_dbc=dbc, tone_mhz=mhz, fraction=fraction)
-        worst["excursion_ps"] = max(worst["excursion_ps"], excursion)
-    worst["runs"] = runs
-    return worst
+        runs.append(lines | {"fraction": fraction, "excursion_ps": excursion,
+                             "fine": sorted(set(run["fine"][settle_cycles:].tolist()))})
+
+    # with no tone anywhere the largest line picks the fraction, as the spur run's start needs one
+    worst = max(runs, key=lambda run: (run["tone_dbc"], run["line_dbc"]))
+    floor = max(run["floor_dbc"] for run in runs)
+    mhz = worst["line_mhz"] if worst["tone_mhz"] is None else worst["tone_mhz"]
+    return {"tone_dbc": max(worst["tone_dbc"], floor), "tone_mhz": mhz, "fraction": worst["fraction"],
+            "standing": worst["tone_dbc"] > -math.inf, "standing_dbc": worst["tone_dbc"], "floor_dbc": floor,
+            "line_dbc": max(run["line_dbc"] for run in runs), "cycles": cycles,
+            "excursion_ps": max(run["excursion_ps"] for run in runs), "runs": runs}
 
 
 # closed loop

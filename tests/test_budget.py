@@ -15,7 +15,8 @@ T_REF = 1 / F_REF
 
 # Noise figures are stated round values at ss until the noise bench gives measured ones.
 ROUND_NOISE = {"dco_pn_1mhz_dbc": -95.0, "dco_flicker_corner_hz": 200e3, "window_white_ps": 2.0,
-               "window_flicker_ps": 1.0, "supply_ps_per_mv": 1.5, "supply_noise_mv": 1.0, "fdcc_jitter_ps": 0.2}
+               "window_flicker_ps": 1.0, "supply_ps_per_mv": 1.5, "supply_density_v2_hz": 8e-15,
+               "dco_supply_hz_per_v": 0.0, "fdcc_jitter_ps": 0.2}
 SILENT = {key: 0.0 for key in ROUND_NOISE} | {"dco_pn_1mhz_dbc": -400.0}
 
 
@@ -209,21 +210,81 @@ def test_budget_at_ss_with_round_figures():
     result = budget.jitter_budget(loop_at())
     sources = result["sources"]
     assert set(sources) == set(budget.SOURCES)
+    assert set(result["supply"]) == set(budget.SUPPLY_SOURCES)
     assert result["total_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in sources.values())))
     assert sum(result["shares"].values()) == pytest.approx(1.0)
 
-    # pinned from this model with the round figures above
-    assert result["total_ps"] == pytest.approx(2.29, abs=0.03)
+    # pinned from this model with the round figures above; 2.29 ps was the total when it held the
+    # window's supply term at 1 mV rms
+    assert result["total_with_supply_ps"] == pytest.approx(2.29, abs=0.03)
+    assert result["total_ps"] == pytest.approx(2.23, abs=0.03)
+    assert result["supply"]["window_supply"] == pytest.approx(0.48, abs=0.02)
     assert sources["tdc_quantisation"] == pytest.approx(0.86, abs=0.02)
     assert sources["fine_dac"] == pytest.approx(1.70, abs=0.03)
     assert sources["dco"] == pytest.approx(0.44, abs=0.02)
     assert result["total_ps"] < 4.0
 
 
+# Supply terms
+
+def test_dco_supply_term_worked_by_hand():
+    # 1 mV rms white over the REF band (0 to 125 MHz) is S = 1e-6 / 125e6 = 8e-15 V^2/Hz. On a DCO
+    # pushed 8 GHz/V it is white FM, S_phi = K^2 S / f^2 = 5.12e5 / f^2 rad^2/Hz. Taking 1 - H as a
+    # brick wall at fn = 8.5 MHz / 2.5 = 3.4 MHz, sigma_phi^2 = 5.12e5 / 3.4e6 = 0.151 rad^2, and
+    # 0.388 rad / (2 pi 5 GHz) = 12.4 ps. Twice the density or 1.4 times the pushing gives 17.5 ps.
+    loop = loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": 8e9})
+    assert budget.supply_rms_mv(loop["noise"]["supply_density_v2_hz"], F_REF) == pytest.approx(1.0)
+    result = budget.jitter_budget(loop)
+    assert result["supply"]["dco_supply"] == pytest.approx(13.0, abs=1.0)
+    assert result["total_with_supply_ps"] == pytest.approx(math.hypot(
+        result["total_ps"], *result["supply"].values()))
+
+    # the sign of the pushing does not matter
+    pulled = budget.jitter_budget(loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": -8e9}))
+    assert pulled["supply"]["dco_supply"] == pytest.approx(result["supply"]["dco_supply"], rel=1e-9)
+
+    # the supply terms stay out of the device total
+    assert result["total_ps"] == pytest.approx(budget.jitter_budget(loop_at())["total_ps"], rel=1e-12)
+
+
+def test_both_blocks_share_the_one_density():
+    base = ROUND_NOISE | {"dco_supply_hz_per_v": 8e9}
+    once = budget.jitter_budget(loop_at(noise=base))["supply"]
+    twice = budget.jitter_budget(loop_at(noise=base | {"supply_density_v2_hz": 16e-15}))["supply"]
+    for name in budget.SUPPLY_SOURCES:
+        assert twice[name] == pytest.approx(math.sqrt(2) * once[name], rel=1e-6)
+    silent = budget.jitter_budget(loop_at(noise=base | {"supply_density_v2_hz": 0.0}))["supply"]
+    assert max(silent.values()) < 1e-100
+
+
+def test_density_reaching_the_limit_and_the_goal():
+    result = budget.jitter_budget(loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": 8e9}))
+    reaching = result["density_reaching"]
+    assert reaching[budget.JITTER_GOAL_PS] < reaching[budget.JITTER_LIMIT_PS] < 8e-15
+    for limit, density in reaching.items():
+        again = budget.jitter_budget(loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": 8e9,
+                                                                  "supply_density_v2_hz": density}))
+        assert again["total_with_supply_ps"] == pytest.approx(limit, rel=1e-6)
+
+    # the same from a stated density of zero, and none left when the device noise alone is over
+    quiet = budget.jitter_budget(loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": 8e9,
+                                                              "supply_density_v2_hz": 0.0}))
+    assert quiet["density_reaching"][5.0] == pytest.approx(reaching[5.0], rel=1e-6)
+    loud = budget.jitter_budget(loop_at(noise=ROUND_NOISE | {"dco_supply_hz_per_v": 8e9, "dco_pn_1mhz_dbc": -70.0}))
+    assert loud["total_ps"] > 5 and loud["density_reaching"][5.0] == 0.0
+
+
 @pytest.mark.parametrize("change, message", [
     ({"noise": {key: value for key, value in ROUND_NOISE.items() if key != "window_white_ps"}},
      "window_white_ps is missing"),
-    ({"noise": ROUND_NOISE | {"supply_noise_mv": -1.0}}, "supply_noise_mv .* negative"),
+    ({"noise": ROUND_NOISE | {"supply_density_v2_hz": -8e-15}}, "supply_density_v2_hz .* negative"),
+    ({"noise": {key: value for key, value in ROUND_NOISE.items() if key != "supply_density_v2_hz"}},
+     "supply_density_v2_hz is missing"),
+    ({"noise": {key: value for key, value in ROUND_NOISE.items() if key != "dco_supply_hz_per_v"}},
+     "dco_supply_hz_per_v is missing"),
+    ({"noise": ROUND_NOISE | {"dco_supply_hz_per_v": "8 GHz/V"}}, "dco_supply_hz_per_v .* not a number"),
+    ({"noise": ROUND_NOISE | {"dco_supply_hz_per_v": float("inf")}}, "dco_supply_hz_per_v .* not finite"),
+    ({"noise": ROUND_NOISE | {"dco_supply_hz_per_v": True}}, "dco_supply_hz_per_v .* not a number"),
     ({"noise": ROUND_NOISE | {"dco_pn_1mhz_dbc": 95.0}}, "dco_pn_1mhz_dbc .* negative"),
     ({"noise": ROUND_NOISE | {"fdcc_jitter_ps": float("nan")}}, "not finite"),
     ({"noise": ROUND_NOISE | {"window_flicker_ps": "1 ps"}}, "not a number"),

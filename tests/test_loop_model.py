@@ -223,32 +223,90 @@ def test_dco_phase_increment_matches_phase_noise():
 
 # idle tone
 
+def sine_phase(cycles, f_out, lines, noise_rad=0.0, seed=7):
+    """FB phase (s) of sines given as (peak radians, cycles per REF cycle), with white phase noise."""
+    index = numpy.arange(cycles)
+    radians = sum(peak * numpy.sin(2 * math.pi * rate * index + 0.3) for peak, rate in lines)
+    radians = radians + noise_rad * numpy.random.default_rng(seed).standard_normal(cycles)
+    return radians / (2 * math.pi * f_out)
+
+
 def test_tone_reads_a_known_sine():
-    cycles = numpy.arange(4096)
-    f_out = 5e9
     beta = 0.02
-    phase = beta / (2 * math.pi * f_out) * numpy.sin(2 * math.pi * 0.0313 * cycles)
-    dbc, mhz = model.tone(phase, 250e6, f_out)
-    assert dbc == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
-    assert mhz == pytest.approx(0.0313 * 250, abs=0.05)
+    found = model.tone(sine_phase(4096, 5e9, [(beta, 0.0313)]), 250e6, 5e9)
+    assert found["tone_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
+    assert found["tone_mhz"] == pytest.approx(0.0313 * 250, abs=0.05)
 
 
 def test_tone_picks_the_larger_in_either_order():
-    cycles = numpy.arange(4096)
-    f_out = 5e9
-    scale = 1 / (2 * math.pi * f_out)
     for first, second in ((0.02, 0.005), (0.005, 0.02)):
-        phase = scale * (first * numpy.sin(2 * math.pi * 0.02 * cycles) + second * numpy.sin(2 * math.pi * 0.2 * cycles))
-        dbc, mhz = model.tone(phase, 250e6, f_out)
-        assert dbc == pytest.approx(-40.0, abs=0.3)
-        assert mhz == pytest.approx(5.0 if first > second else 50.0, abs=0.1)
+        found = model.tone(sine_phase(4096, 5e9, [(first, 0.02), (second, 0.2)]), 250e6, 5e9)
+        assert found["tone_dbc"] == pytest.approx(-40.0, abs=0.3)
+        assert found["tone_mhz"] == pytest.approx(5.0 if first > second else 50.0, abs=0.1)
+
+
+# White phase noise of sigma rad gives sigma^2 ENBW / N a bin with the Hann window (ENBW 1.5 bins), and
+# a line must stand 15 dB over the median, ln 2 of that mean, so 13.2 dB over the mean. The floor is
+# the worst over about 2000 local medians, which adds 2 to 3 dB. At sigma 0.074 rad the mean is
+# -57.3 dBc a bin at 4096 cycles and 9 dB lower at 32768.
+def test_tone_in_noise_reads_the_same_at_two_record_lengths():
+    readings = []
+    for cycles in (4096, 32768):
+        found = model.tone(sine_phase(cycles, 5e9, [(0.02, 0.0313)], noise_rad=0.074), 250e6, 5e9)
+        readings.append(found["tone_dbc"])
+        assert found["floor_dbc"] == pytest.approx(10 * math.log10(0.074**2 * 1.5 / cycles) + 15.6, abs=1.5)
+    # a reading set by the record would move 9 dB between the two
+    assert readings[0] == pytest.approx(-40.0, abs=0.5)
+    assert readings[1] == pytest.approx(readings[0], abs=0.5)
+
+
+def test_noise_alone_reads_no_tone():
+    for cycles, under in ((4096, 5), (65536, 15)):
+        found = model.tone(sine_phase(cycles, 5e9, [], noise_rad=0.074), 250e6, 5e9)
+        assert found["tone_dbc"] == -math.inf and found["tone_mhz"] is None
+        assert found["floor_dbc"] < model.TONE_LIMIT_DBC - under
+        # the largest line of the same record, the old reading, is noise that falls with the record
+        assert found["line_dbc"] < found["floor_dbc"]
+
+
+def test_loud_noise_cannot_clear_the_limit():
+    # 0.3 rad a sample puts the floor at -32 dBc at 4096 cycles, so the record cannot show a -35 dBc
+    # tone and idle_tone reads the floor
+    found = model.tone(sine_phase(4096, 5e9, [], noise_rad=0.3), 250e6, 5e9)
+    assert found["tone_dbc"] == -math.inf
+    assert found["floor_dbc"] > model.TONE_LIMIT_DBC
+
+
+def test_tone_at_the_band_edges():
+    cycles = 32768
+    low = model.tone(sine_phase(cycles, 5e9, [(0.02, 0.25e6 / 250e6)], noise_rad=0.01), 250e6, 5e9)
+    assert low["tone_dbc"] == pytest.approx(-40.0, abs=0.3)
+    assert low["tone_mhz"] == pytest.approx(0.25, abs=0.01)
+    high = model.tone(sine_phase(cycles, 5e9, [(0.02, 0.49)], noise_rad=0.01), 250e6, 5e9)
+    assert high["tone_dbc"] == pytest.approx(-40.0, abs=0.3)
+    assert high["tone_mhz"] == pytest.approx(122.5, abs=0.01)
+
+    # below the band a line is wander, not a tone
+    below = model.tone(sine_phase(cycles, 5e9, [(0.02, 0.1e6 / 250e6)], noise_rad=0.01), 250e6, 5e9)
+    assert below["tone_dbc"] == -math.inf
+
+    # A line at f_ref / 2 and its mirror add, so it reads up to 6 dB high and never low.
+    alternating = 0.02 * (-1.0) ** numpy.arange(cycles) / (2 * math.pi * 5e9)
+    nyquist = model.tone(alternating, 250e6, 5e9)
+    assert -40.1 < nyquist["tone_dbc"] < -33.9
+    assert nyquist["tone_mhz"] == pytest.approx(125.0, abs=0.01)
 
 
 def test_tone_garbled_record_raises():
-    with pytest.raises(model.ModelError):
-        model.tone([0.0] * 10, 250e6, 5e9)
-    with pytest.raises(model.ModelError):
-        model.tone([0.0] * 100 + [float("nan")], 250e6, 5e9)
+    for record in ([0.0] * 10, [0.0] * 100 + [float("nan")], numpy.zeros((2, 4096)), ["x"] * 4096):
+        with pytest.raises((model.ModelError, ValueError)):
+            model.tone(record, 250e6, 5e9)
+    for f_ref, f_out in ((0.0, 5e9), (250e6, float("nan")), (250e6, -5e9)):
+        with pytest.raises(model.ModelError):
+            model.tone(numpy.zeros(4096), f_ref, f_out)
+    # too few bins above the band's low edge for the neighbours
+    with pytest.raises(model.ModelError, match="too few bins"):
+        model.tone(numpy.zeros(4096), 250e6, 5e9, band_low_hz=124e6)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -257,6 +315,9 @@ def test_product_idle_tone_meets_spur_row(corner):
     for noise in (False, True):
         result = model.idle_tone(loaded, noise=noise)
         assert result["tone_dbc"] <= model.TONE_LIMIT_DBC, (corner, noise, result["tone_dbc"])
+        # the record resolves a tone well under the limit
+        assert result["floor_dbc"] <= model.TONE_LIMIT_DBC - 5, (corner, noise, result["floor_dbc"])
+        assert result["tone_dbc"] >= result["floor_dbc"]
         assert 0 < result["excursion_ps"] < 30
 
 

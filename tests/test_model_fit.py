@@ -142,3 +142,46 @@ def test_shifted_header_without_supply_fails(tmp_path):
     header.write_text("* corner\n.temp 25\n")
     with pytest.raises(model_fit.FitError, match="supply 0 times"):
         model_fit.shifted_header(header, tmp_path / "moved", vdd=0.7)
+
+
+# noise figures
+
+def noise_blocks(**drift):
+    return {"dco_noise": {"dco_pn_1mhz_dbc": -92.7, "dco_flicker_corner_hz": 230e3},
+            "window": {"window_white_ps": 2.6, "window_flicker_ps": 0.03, "supply_ps_per_mv": 0.75},
+            "retiming": {"fdcc_jitter_ps": 0.125}, "drift": {"hz_per_v": 7.97e9, "hz_per_k": -4.8e6} | drift}
+
+
+def test_noise_inputs_split_device_noise_from_the_supply():
+    loop, budget = model_fit.noise_inputs(noise_blocks(), 8e-15)
+    assert loop["supply_noise_mv"] == 0.0 and "dco_supply_hz_per_v" not in loop
+    assert budget["supply_density_v2_hz"] == 8e-15
+    assert budget["dco_supply_hz_per_v"] == 7.97e9
+    device = set(loop) - {"supply_noise_mv"}
+    assert device == set(budget) - {"supply_density_v2_hz", "dco_supply_hz_per_v"}
+    assert all(loop[key] == budget[key] for key in device)
+
+    # a DCO that speeds up with its supply keeps its sign
+    assert model_fit.noise_inputs(noise_blocks(hz_per_v=-5.2e9), 8e-15)[1]["dco_supply_hz_per_v"] == -5.2e9
+
+
+@pytest.mark.parametrize("pushing", [None, 0.0, math.nan, "8 GHz/V", True])
+def test_noise_inputs_without_a_pushing_fail(pushing):
+    blocks = noise_blocks()
+    if pushing is None:
+        del blocks["drift"]["hz_per_v"]
+    else:
+        blocks["drift"]["hz_per_v"] = pushing
+    with pytest.raises(model_fit.FitError, match="pushing"):
+        model_fit.noise_inputs(blocks, 8e-15)
+
+
+def test_noise_inputs_with_a_garbled_figure_fail():
+    blocks = noise_blocks()
+    blocks["window"]["window_white_ps"] = "2.6 ps"
+    with pytest.raises(model_fit.FitError, match="window_white_ps"):
+        model_fit.noise_inputs(blocks, 8e-15)
+    with pytest.raises(model_fit.FitError, match="retiming"):
+        model_fit.noise_inputs(noise_blocks() | {"retiming": None}, 8e-15)
+    with pytest.raises(model_fit.FitError, match="supply density"):
+        model_fit.noise_inputs(noise_blocks(), -1e-15)

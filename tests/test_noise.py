@@ -333,3 +333,32 @@ def test_point_that_fails_every_setting_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "noise_point", point)
     with pytest.raises(noise.NoiseError, match="bias point 0 has no sound operating point"):
         noise.run_noise("* deck", [{"set": {"V1": 0.1}, "sense": "V2", "input": "V1"}], tmp_path, LIMITS)
+
+
+def test_point_run_holds_a_shared_run_slot(tmp_path, monkeypatch):
+    import contextlib
+    import types
+
+    held = []
+
+    @contextlib.contextmanager
+    def slot(first=None):
+        held.append("taken")
+        yield
+        held.append("given back")
+
+    def popen(command, **options):
+        held.append(f"ngspice while {held[-1]}")
+        return types.SimpleNamespace(pid=12345)
+
+    usage = types.SimpleNamespace(ru_utime=1.5, ru_stime=0.5)
+    monkeypatch.setattr(noise.ngrun, "slot", slot)
+    monkeypatch.setattr(noise.subprocess, "Popen", popen)
+    monkeypatch.setattr(noise.os, "wait4", lambda pid, options: (pid, 0, usage))
+    bias = {"set": {"V1": 0.1}, "sense": "V2", "input": "V1"}
+
+    # the empty log then fails as an unfinished run, with its CPU kept
+    with pytest.raises(noise.NoiseError, match="did not reach its end") as failure:
+        noise.noise_point("* deck", bias, tmp_path / "point", LIMITS, noise.SETTINGS[0])
+    assert held == ["taken", "ngspice while taken", "given back"]
+    assert failure.value.cpu_s == pytest.approx(2.0)

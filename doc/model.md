@@ -51,10 +51,12 @@ error p − 24 by more than half a DCO period between samples, or FINE outside 3
 | dco_flicker_corner_hz | corner below which the DCO falls 30 dB a decade | flicker FM added to the white FM |
 | window_white_ps | white jitter of the TDC window a sample, ps rms | moves every sample instant |
 | window_flicker_ps | flicker of the window, ps rms of a 1/f spectrum over 10 kHz to 100 MHz | as above |
-| supply_ps_per_mv, supply_noise_mv | window sensitivity to supply and the supply noise allowance (mV rms, white) | their product, as white window jitter |
+| supply_ps_per_mv, supply_noise_mv | window sensitivity to supply and a supply noise (mV rms, white) | their product, as white window jitter |
 | fdcc_jitter_ps | FB edge jitter from the FDCC's retiming, ps rms | moves each FB edge on its own |
 
-The sequences are drawn by shaping Gaussian noise in the frequency domain, from a fixed seed.
+The sequences are drawn by shaping Gaussian noise in the frequency domain, from a fixed seed. The
+model bench runs the loop with device noise alone (supply_noise_mv = 0), and the supply allowance
+enters only the jitter budget, where the DCO and the TDC window share it (see The model bench).
 
 ## Functions
 
@@ -62,7 +64,8 @@ The sequences are drawn by shaping Gaussian noise in the frequency domain, from 
 |---|---|
 | `plant_from(dict)` | a `Plant`, or a `ModelError` naming the figure that is missing, not finite or of the wrong sign |
 | `simulate(plant, cycles, start_phase_s, start_fine, noise, seed, modulation, gear, lock_count)` | arrays a cycle: `p`, `e`, `fine`, `phase_s`, `lock`, and `lock_cycle` |
-| `idle_tone(plant, cycles=4096, noise)` | `tone_dbc`, `tone_mhz`, `excursion_ps`, `fraction`, and each fraction's `runs` |
+| `tone(phase_s, f_ref, f_out)` | `tone_dbc` and `tone_mhz` of the largest tone (−inf and None without one), `floor_dbc`, and `line_dbc` and `line_mhz` of the largest line |
+| `idle_tone(plant, cycles=65536, noise)` | `tone_dbc` (the row's reading), `standing_dbc`, `floor_dbc`, `line_dbc`, `tone_mhz`, `excursion_ps`, `fraction`, and each fraction's `runs` |
 | `closed_loop(plant, amplitude_codes=(1, 3), noise=True)` | lists, one entry an amplitude: `bw_mhz`, `peaking_db`, `gain_scale`, `effective_gain`, `response` |
 | `settle(plant, start_phase_s, start_fine_offset)` | `lock_cycle`, `locked`, `asserted`, and the errors and FINE of the 40 cycles |
 | `bench_start(plant, sign)` | the loop bench's start as (`start_phase_s`, `start_fine_offset`) |
@@ -83,14 +86,30 @@ another name (with importlib, as tests/test_loop_model.py does).
 ## Figures
 
 **Idle tone.** The lock point is put at 16 fractions of the way across the code below the lock code,
-by shifting the whole table, and the loop runs 1024 REF cycles to settle and 4096 more that are kept.
-The FB phase record, in radians of the output carrier, is windowed (Hann), padded four times, and the
-largest line more than 3 bins from DC is the tone. A phase of peak β radians gives 20 log10(β / 2) dBc,
-so 0.02 rad peak is −40 dBc. The figure is the worst fraction. The excursion is the peak-to-peak FB edge
-over the kept record, the largest over the fractions. With noise on, the largest line of a 4096-cycle
-record at the stated noise figures is the noise in one bin, about −40 dBc, and it falls as the record
-grows (−42.8 dBc at tt with 16384 cycles and 4 fractions, against −40.5 with 4096), so that figure bounds the
-tone from above.
+by shifting the whole table, and the loop runs 1024 REF cycles to settle and 65536 more that are kept.
+The FB phase record, in radians of the output carrier, is windowed (Hann) and padded four times, so a
+phase of peak β radians gives a line of 20 log10(β / 2) dBc (0.02 rad peak is −40 dBc). Lines from
+0.2 MHz to f_ref / 2 are read. Slower wander is not a tone.
+
+A line counts as a tone when it stands 15 dB over the median of its neighbours, 32 bins either side of
+its own lobe. Its level is its power less the local noise, which for Gaussian noise is the median
+divided by ln 2. Noise alone stands that high about once in 10⁹ bins, so a record of noise reads no
+tone at any length. The floor of a record is the least level that would stand out, the worst over the
+band. The reading is the larger of the worst tone and the worst floor over the fractions, so it bounds
+every tone that the records could hide, and a record too short or too noisy to show a tone at the
+limit reads above it. The excursion is the peak-to-peak FB edge over the kept record, the largest over
+the fractions.
+
+We chose the local median over reading the noise-off run alone, because the dither puts a floor of its
+own into the noise-off record as well, and a fixed height over a local median gives a reading that
+does not move with the record length once a tone stands out. The record length is what it costs: the
+floor falls about 3 dB for each doubling, and 65536 cycles put it at −44 to −48 dBc with noise on
+(the corner cases and the model bench's runs below), 9 to 13 dB under the limit, for about 7 s more
+CPU a corner than the 4096-cycle records took. Before this, the figure was
+the largest line of a 4096-cycle record, and with noise on that was the noise in one bin (about
+−40 dBc, falling as the record grew).
+
+A line at exactly f_ref / 2 and its mirror add, so it reads up to 6 dB high, never low.
 
 **Bandwidth and peaking.** REF carries a sine of 1 or 3 TDC stages peak at 20 frequencies from 0.3 to
 40 MHz, each moved to a whole number of periods in a record of at least 8192 cycles after 512 cycles
@@ -155,9 +174,8 @@ copies patched as in tests/test_loop_model.py and run through `idle_tone` on the
 
 | Figure (model) | tt | ss | ff |
 |---|---|---|---|
-| Idle tone, noise off (dBc at MHz) | −46.5 at 31.3 | −46.5 at 40.6 | −46.0 at 31.3 |
-| Idle tone, noise on (dBc at MHz) | −39.8 at 0.58 | −39.7 at 0.34 | −41.2 at 1.48 |
-| FB excursion, noise off / on (ps p-p) | 7.3 / 14.5 | 7.5 / 15.9 | 9.9 / 14.1 |
+| Idle tone reading, noise off / on (dBc) | −48.7 / −43.7 | −49.3 / −44.5 | −47.8 / −44.1 |
+| FB excursion, noise off / on (ps p-p) | 10.4 / 19.0 | 8.7 / 18.8 | 11.6 / 17.8 |
 | Bandwidth, 1 and 3 codes, noise on (MHz) | 9.38, 9.00 | 9.45, 8.75 | 10.24, 9.22 |
 | Peaking, 1 and 3 codes, noise on (dB) | 1.01, 0.88 | 0.60, 0.81 | 0.70, 0.79 |
 | Gain scale to 8 MHz, 1 and 3 codes | 0.88, 0.91 | 0.87, 0.93 | 0.82, 0.89 |
@@ -178,25 +196,31 @@ sign at tt and ff) the error is still 7 to 9 half codes at cycle 33 at every cor
 for the last 8 cycles fails, and at ff on the late side lock never asserts within the 40 cycles. With G
 set for 10.4 MHz every start locks by cycle 30 with noise on.
 
-| Idle tone, noise off / on (dBc, model) | tt | ss | ff |
+| Idle tone reading, noise off / on (dBc, model) | tt | ss | ff |
 |---|---|---|---|
-| Dead zone: mid-code set point, FINE rounded half up | −24.9 / −35.8 | −23.1 / −34.4 | −26.6 / −37.4 |
-| Code edge alone, FINE rounded half up | −27.1 / −37.0 | −31.6 / −40.4 | −26.8 / −39.0 |
-| Dither alone, mid-code set point | −36.8 / −38.6 | −32.2 / −37.6 | −38.9 / −40.8 |
+| Dead zone: mid-code set point, FINE rounded half up | −24.9 / −39.2 | −23.1 / −39.4 | −26.6 / −41.6 |
+| Code edge alone, FINE rounded half up | −27.1 / −38.2 | −31.6 / −44.4 | −26.8 / −42.1 |
+| Dither alone, mid-code set point | −39.6 / −44.0 | −33.9 / −42.4 | −43.3 / −43.5 |
 
 The test bugs tests/cases/model_dead_zone.patch, model_edge_only.patch and model_dither_only.patch make
 these changes to `filter_update`. Noise off, the dead zone and the code edge alone miss −35 dBc at every
-corner, as the design review finds (R18, R28). The dither alone misses it only at ss, where the review's
-replica had every corner between −25.7 and −30.5 dBc, and its tone lies at 1.3 to 1.7 MHz against the
-replica's 0.5 MHz. The product clears −35 dBc by 11 dB without noise, against the replica's −37.7 to
-−44.8 dBc. Noise blurs the dead zone, so with noise on only the dead zone at ss still misses.
+corner with tones that stand 18 dB or more over their floor (at 2 to 32 MHz), as the design review
+finds (R18, R28). The dither alone misses it only at ss, and there through its floor: its wander leaves
+no record of 65536 cycles able to show a tone at the limit, and its largest line is −42.0 dBc. The
+review's replica had every corner between −25.7 and −30.5 dBc with a tone at 0.5 MHz. The product
+clears −35 dBc by 13 to 14 dB without noise. With noise on none of the test bugs misses, because noise
+blurs the limit cycles into wander. The readings with noise on were −34.4 to −40.8 dBc when the
+figure was the largest line of a 4096-cycle record, which was the noise in one bin.
+
+The excursions grew with the records (from 4096 to 65536 cycles), because a longer record holds
+rarer peaks of the noise and the dither.
 
 ## CPU
 
 | Function | CPU on one core |
 |---|---|
 | `simulate` | about 4 µs a REF cycle |
-| `idle_tone`, 16 fractions of 5120 cycles | 0.2 to 0.4 s (0.5 to 0.6 s with noise on and off) |
+| `idle_tone`, 16 fractions of 66560 cycles | about 4.5 s (9 s with noise on and off) |
 | `closed_loop`, two amplitudes, 8192-cycle records | 1.3 to 2.1 s (5 to 8 s at 32768) |
 | `settle`, 40 cycles | under 1 ms |
 | `drift`, four ramps | 0.2 to 0.4 s |
@@ -216,21 +240,60 @@ REF clock is clean.
 Results). The fine table is the DCO bench's, 8 codes either side of the lock code, G is the one the
 logic computes in its own cold start around the plant fitted at the corner, and the noise figures are
 the noise bench's (benches/noise.py). The jitter budget takes the quantiser's gain from the
-closed-loop run and the fine DAC's step at the lock code from the table. Hand runs of 2026-12-24 on
-the schematic, each with `SIGNOFF_CORNER` set and a run folder of its own, gave:
+closed-loop run and the fine DAC's step at the lock code from the table.
+
+**Supply.** The DCO and the TDC share one VDD, and the budget gives both one supply-noise allowance,
+stated once in model/budget.py as a density: 8e-15 V²/Hz (89.4 nV/√Hz), white from 0 to f_ref / 2
+(125 MHz), which is 1 mV rms. The TDC window takes the allowance's rms on every sample through its
+measured sensitivity (ps/mV). On the DCO a white supply density S is white FM, L(f) = K² S / (2 f²)
+for a pushing of K Hz a volt, and the loop high-passes it as it does the DCO's own noise. K is the
+slope that the model bench's drift run measures at the lock code. For example, 1 mV rms on a DCO
+pushed 8 GHz/V gives about 13 ps on the ss loop, because the loop only removes the wander below
+about 3 MHz. The `jitter` row (`jitter_ps`) holds what it held before less the window's supply term:
+the simulated device noise of the DCO, the TDC and the FDCC, the TDC's quantisation and the fine
+DAC's dither. The supply terms are project figures printed beside it (`jitter_window_supply_ps`,
+`jitter_dco_supply_ps`, `jitter_with_supply_ps`), with the pushing (`dco_pushing_mhz_per_mv`) and the
+densities at which the total with both terms reaches the 5 ps limit and the 4 ps goal
+(`supply_density_at_limit_nv_rthz`, `supply_density_at_goal_nv_rthz`). The model's own runs
+(bandwidth, idle tones, settling) carry the device noise alone, so neither block gets an allowance
+that the other does not. At the stated density the DCO's term misses the limit at every corner
+(the note on DCO supply pushing against the supply allowance).
+
+Hand runs of 2026-12-24 on the schematic (`SIGNOFF_CORNER=tt|ss|ff SIGNOFF_DIR=/tmp/review/model-<corner>
+nice -n 5 python3 benches/loop.py --model`, with the working tree's DCO bench, which reads the fine
+table with the codes stepped in place) gave these model figures:
 
 | Figure (model bench) | tt | ss | ff |
 |---|---|---|---|
 | Logic's G against the block benches' | 5.934 against 5.875 | 7.738 against 7.840 | 5.402 against 5.406 |
-| Bandwidth, peaking at 1 stage (MHz, dB) | 7.625, 0.784 | 8.363, 0.877 | 8.803, 0.751 |
-| Jitter 10 kHz to 100 MHz, estimate (ps rms) | 1.665 | 1.838 | 1.319 |
-| Fine DAC dither, TDC quantisation, window white, DCO (ps) | 1.37, 0.67, 0.44, 0.47 | 1.28, 0.84, 0.82, 0.56 | 1.14, 0.49, 0.27, 0.36 |
-| Idle tone, worst of noise on and off (dBc) | −44.30 | −40.54 | −42.50 |
+| Fine step at the lock code (MHz) | 1.58 | 1.67 | 1.32 |
+| Bandwidth, peaking at 1 stage (MHz, dB) | 7.532, 0.756 | 7.728, 0.846 | 8.162, 0.720 |
+| Jitter 10 kHz to 100 MHz, estimate (ps rms, the `jitter` row) | 1.651 | 1.924 | 1.304 |
+| Fine DAC dither, TDC quantisation, window white, DCO (ps) | 1.36, 0.67, 0.44, 0.47 | 1.41, 0.86, 0.79, 0.57 | 1.11, 0.51, 0.26, 0.37 |
+| DCO pushing (MHz/mV) | 6.88 | 7.97 | 5.20 |
+| Supply terms at 89.4 nV/√Hz, TDC window and DCO (ps) | 0.15, 11.84 | 0.23, 13.52 | 0.08, 8.72 |
+| Total with both supply terms (ps) | 11.96 | 13.66 | 8.82 |
+| Density that brings the total to 5 ps and 4 ps (nV/√Hz) | 35.6, 27.5 | 30.5, 23.2 | 49.5, 38.8 |
+| Idle tone, noise on: floor (dBc), no tone stands out | −47.8 | −45.6 | −50.9 |
+| Idle tone, noise off: worst tone, floor (dBc) | −58.2, −49.6 | −60.2, −52.3 | −45.4 (15.6 MHz), −52.0 |
+| Idle tone reading, the row (dBc) | −47.80 | −45.56 | −45.43 |
 | Cold start (µs) | 5.297 | 5.289 | 5.305 |
-| Drift alone that lock survives, supply and temperature (mV, K) | 38.1, 41.7 | 40.1, 67.1 | 54.6, 36.5 |
+| Drift alone that lock survives, supply and temperature (mV, K) | 38.2, 41.8 | 40.0, 66.9 | 54.4, 36.4 |
+| Model CPU, bench CPU (s) | 9.4, 458 | 10.1, 469 | 11.4, 478 |
+
+Against the sign-off logs of the previous revision at each corner, the jitter row moved from 1.665,
+1.838 and 1.319 ps, and the idle tone from −44.30, −40.54 and −42.50 dBc, the largest line of a
+4096-cycle record. Only ff shows a tone that stands out (−45.4 dBc at 15.6 MHz without noise, where the
+largest line read −42.5 dBc at 15.3 MHz). The bandwidth at 1 stage moved from 7.625, 8.363 and
+8.803 MHz, mostly with the fine table, whose steps about the lock code now come from one run stepped in
+place (1.67 MHz at the lock code at ss against 1.55). On this run's own table at ss the model gives
+7.736 MHz with the window's 1 mV supply term in its noise and 7.689 MHz with device noise alone, so the
+device-noise-only runs account for about 0.05 MHz. The FB excursion grew by about 1 ps (to 9.5 to 14.6 ps)
+and the noise-off excursion (`deterministic_jitter_pp_ps`) by 0.3 to 2.6 ps, because a longer record
+holds rarer peaks. The model's own CPU rose from about 2.7 s to 9 to 11 s a corner
+with those records.
 
 The whole range of supply and temperature after lock moves FINE onto its rails at every corner
 (about 5 to 8 MHz/K against 1.5 MHz a code), so the drift run reports lock lost, and the datasheet
-states the drift that lock survives. Two runs of the model bench at ss gave bandwidths of 8.340 and
-8.363 MHz and idle tones of −40.30 and −40.54 dBc, so the figures carry about that much scatter
-between runs.
+states the drift that lock survives. Two runs of the model bench at ss of the previous revision gave
+bandwidths of 8.340 and 8.363 MHz, so the bandwidth carries about that much scatter between runs.
