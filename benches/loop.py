@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -50,6 +51,8 @@ SPINE = "Rspine clkout spine_far {40*rscale}\nCspine_near clkout 0 {0.5p*cscale}
 # The latches and flip-flops have no unique operating point at ff and -40 C, so every deck starts
 # from rest (uic) with its supplies ramped up over the first 50 ps.
 SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
+# KLU takes the same steps to the same edges as the default solver, at less CPU a step
+SOLVER = ".option klu"
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
 MODEL_OFF = 1.0
 MODEL_CK_FIRST = 0.3e-9
@@ -251,12 +254,13 @@ def settling_deck(setup, mode, ref_first, stop, cycles=CYCLES):
     fine_nodes = [f"fine_pin{bit}" for bit in range(8, -1, -1)]
     q_nodes = ["0"] * 48 if mode == "model" else [f"q{bit}" for bit in range(47, -1, -1)]
     lines = [f"arkclockdiv settling run ({mode})", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {setup['kit']}", *SUPPLIES, ref_path(ref_edges(ref_first, 0.0, cycles + 1), vdd),
+             f".include {setup['kit']}", SOLVER, *SUPPLIES, ref_path(ref_edges(ref_first, 0.0, cycles + 1), vdd),
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})", cosim_lines(vdd, q_nodes, fine_nodes),
              "* FINE drives the DCO's own load, the switch gates of its capacitor DAC", *fine_loads(),
              "xfbdrive1 0 vdd a_fb_model fb_bar INVx1_ASAP7_75t_L", "xfbdrive2 0 vdd fb_bar fb INVx2_ASAP7_75t_L"]
     if mode != "model":
         lines += [tie("tie_sel", "sel", 0), tie("tie_ckl", "ckl", 0), f"xtdc fb ckl sel ref {' '.join(q_nodes)} vdd 0 tdc"]
+    # step cap 0.45 t_inv, under 5 ps: at ff a 5 ps step lets the TDC latches close inside one step
     lines.append(f".tran 2p {stop:.6e} 0 {step_cap(setup['t_inv']) * 1e12:.2f}p uic")
     return "\n".join(lines) + "\n"
 
@@ -271,8 +275,8 @@ def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor", t
     q_nodes = [f"q{bit}" for bit in range(47, -1, -1)]
     counts = [f"i_count{bit}" for bit in range(3, -1, -1)] + [f"k_count{bit}" for bit in range(3, -1, -1)]
     step = step_ui / setup["f_target"]
-    lines = ["arkclockdiv closed loop on transistors", f".include {setup['header']}", f".include {setup['netlist']}",
-             f".include {setup['kit']}", *SUPPLIES,
+    lines = ["arkclockdiv closed loop on transistors", f".include {setup['header']}",
+             f".include {setup['deck_netlist']}", f".include {setup['kit']}", SOLVER, *SUPPLIES,
              ref_path(ref_edges(ref_first, step, cycles + 1, t_ref), vdd, t_ref) if ref_first else "Vrefsource ref 0 0",
              f"Vreset reset_n 0 PWL(0 0 0.2n 0 0.22n {vdd})",
              "* enable and divider reset, as the sequencer's outputs through kit inverters",
@@ -295,8 +299,20 @@ def transistor_deck(setup, ref_first, stop, cycles, release, dco="transistor", t
              "* the logic's inputs load the counts and the prescaler",
              *[f"xload_{node} 0 vdd {node} {node}_bar INVx1_ASAP7_75t_L" for node in counts + ["prescaled"]],
              cosim_lines(vdd, q_nodes, fine_nodes),
+             # step cap as the settling deck's, and no more than the DCO bench's 80 steps a cycle, because the
+             # deck's DCO is compared with that bench's table
              f".tran 1p {stop:.6e} 0 {step_cap(setup['t_inv'], setup['f_target']) * 1e12:.2f}p uic"]
     return "\n".join(lines) + "\n"
+
+
+def nominal_netlist(setup, folder):
+    """The corner's netlist for the loop decks, with the parallel FinFET copies merged: the loop runs carry no
+    mismatch."""
+    text, removed = ngrun.merged(Path(setup["netlist"]).read_text())
+    path = Path(folder) / "cells_merged.spice"
+    path.write_text(text)
+    setup.update(deck_netlist=path, merged_lines=removed)
+    return path
 
 
 def dco_lines(dco, band_nodes, fine_nodes):
@@ -508,6 +524,29 @@ def probe_dco(setup, folder, name, dco="transistor", fine=None, cycles=4):
             "fb_first": clock[releasing + low] + fb_delay}
 
 
+PROBES, PROBES_LOCK = {}, threading.Lock()
+
+
+def shared_probe(setup, folder, name, dco="transistor", fine=None, cycles=4):
+    """probe_dco, made once for one deck: the transistor and spur runs probe the same deck when the spur
+    run's preset is the lock code, and the second one waits for the first one's run and counts no CPU."""
+    fine = setup["fine"] if fine is None else fine
+    key = (str(folder), dco, int(fine), cycles)
+    with PROBES_LOCK:
+        job = PROBES.get(key)
+        first = job is None
+        if first:
+            job = PROBES[key] = concurrent.futures.Future()
+    if not first:
+        return dict(job.result(), cpu_s=0.0, shared=True)
+    try:
+        job.set_result(probe_dco(setup, folder, name, dco, fine, cycles))
+    except BaseException as problem:
+        job.set_exception(problem)
+        raise
+    return job.result()
+
+
 def mean_frequency(clock, start, cycles):
     """Mean frequency over a whole number of clock cycles from the first rising edge after start."""
     clock = numpy.asarray(clock, dtype=float)
@@ -563,7 +602,7 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     """REF cycles on transistors started on the set point at the lock code, with a step of STEP_CODES TDC
     stages at cycle 3. The probe also gives the deck's DCO frequency at the preset, which the model takes."""
     vdd = setup["vdd"]
-    probe = probe_dco(setup, folder, name, dco, setup["fine"], cycles=SPUR_PROBE_CYCLES)
+    probe = shared_probe(setup, folder, name, dco, setup["fine"], cycles=SPUR_PROBE_CYCLES)
     f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, setup["modulus"])
     step_ui = STEP_CODES * setup["t_inv"] * setup["f_target"]
     result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(setup, folder, name, cycles, dco,
@@ -577,7 +616,8 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "errors": errors,
                "fine": fine, "right_sign": measure.correction_sign_ok(errors, fine, setup["kdco"], STEP_CYCLE - 1),
                "power_w": power, "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps,
-               "ms_per_step": result.ms_per_step, "stop": stop, "f_deck": f_deck}
+               "ms_per_step": result.ms_per_step, "stop": stop, "f_deck": f_deck,
+               "probe_shared": probe.get("shared", False)}
     if cycles >= CYCLES:
         outcome.update(loop_figures(read_log(run_folder), ref_first + 0.5 * T_REF))
     return outcome
@@ -737,7 +777,7 @@ def spur_run(setup, folder):
     vdd = setup["vdd"]
     steady = steady_state(setup)
     cycles = SPUR_SETTLE + SPUR_CYCLES
-    probe = probe_dco(setup, folder, "spur", fine=steady["preset"], cycles=SPUR_PROBE_CYCLES)
+    probe = shared_probe(setup, folder, "spur", fine=steady["preset"], cycles=SPUR_PROBE_CYCLES)
     f_deck = mean_frequency(probe["clock"], SPUR_PROBE_START, setup["modulus"])
     spur = spur_setup(setup, steady, f_deck)
     t_ref = spur["t_ref"]
@@ -765,7 +805,7 @@ def spur_run(setup, folder):
             "model_errors": [half_error(int(count)) for count in model["p"]],
             "phases": phases, "count_errors": count_errors, "split_errors": split_errors,
             "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps, "ms_per_step": result.ms_per_step,
-            "f_ref": 1 / t_ref, "resolution_hz": 1 / (t_ref * SPUR_CYCLES)}
+            "f_ref": 1 / t_ref, "resolution_hz": 1 / (t_ref * SPUR_CYCLES), "probe_shared": probe.get("shared", False)}
 
 
 def swaps(setup, folder):
@@ -796,8 +836,6 @@ def swaps(setup, folder):
 MODEL_SPAN = 8
 # the cold start's plant holds a second FDCC trim at the lowest output frequency
 LOW_SPLIT, F_LOW = (7, 7), 3.5e9
-# Supply noise on the TDC's REF path, stated as white over the integration band: an allowance, not a measurement
-SUPPLY_NOISE_MV = 1.0
 # REF modulation for the bandwidth, in TDC stages peak; the first is the row's figure
 MODEL_AMPLITUDES = (1.0, 3.0)
 SETTLE_BANDWIDTHS = (5.6, 10.4)
@@ -875,18 +913,6 @@ def model_blocks(setup, folder):
     return blocks
 
 
-def noise_inputs(blocks):
-    figures = {"supply_noise_mv": SUPPLY_NOISE_MV}
-    for part, keys in (("dco_noise", ("dco_pn_1mhz_dbc", "dco_flicker_corner_hz")),
-                       ("window", ("window_white_ps", "window_flicker_ps", "supply_ps_per_mv")),
-                       ("retiming", ("fdcc_jitter_ps",))):
-        for key in keys:
-            if key not in blocks[part]:
-                raise BenchError(f"the noise run {part} gave no {key}")
-            figures[key] = float(blocks[part][key])
-    return figures
-
-
 def model_figures(setup, folder):
     """Fit the model at this corner from its own block runs and the logic's cold start, then its figures."""
     loop_model = model_fit.load_model("loop")
@@ -900,7 +926,10 @@ def model_figures(setup, folder):
     plant_path.write_text(model_fit.plant_text(setup["corner"], top, bottom, trims, setup["t_inv"], setup["latency"]))
     start = model_fit.cold_start(folder / "cold_start", plant_path, setup["split"])
 
-    noise_figures = noise_inputs(blocks)
+    try:
+        noise_figures, budget_noise = model_fit.noise_inputs(blocks, budget.SUPPLY_DENSITY_V2_HZ)
+    except model_fit.FitError as problem:
+        raise BenchError(str(problem)) from None
     plant = model_plant(setup, blocks["table"], start["gain"], noise_figures)
     quiet = model_plant(setup, blocks["table"], start["gain"], dict(noise_figures, dco_pn_1mhz_dbc=-200.0,
                         window_white_ps=0.0, window_flicker_ps=0.0, supply_ps_per_mv=0.0, fdcc_jitter_ps=0.0))
@@ -911,7 +940,7 @@ def model_figures(setup, folder):
     linear = {"f_ref": F_REF, "modulus": setup["modulus"], "f_out": plant.f_out, "t_inv": setup["t_inv"],
               "kdco_hz": plant.kdco, "gain_code": plant.gain_code, "alpha": plant.alpha, "beta": plant.beta,
               "quantiser_gain": response["effective_gain"][0] / exact,
-              "fine_step_hz": fine_step_at(plant.table, plant.lock_code), "noise": noise_figures,
+              "fine_step_hz": fine_step_at(plant.table, plant.lock_code), "noise": budget_noise,
               "core_delay": plant.core_delay, "fb_delay": plant.set_delay}
     jitter = budget.jitter_budget(linear)
     budget.plot_sources(jitter, folder / "phase_noise.png", f"model bench, {setup['corner']}")
@@ -957,7 +986,7 @@ def print_model(setup, fit):
           f"{noise_figures['dco_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, flicker corner "
           f"{noise_figures['dco_flicker_corner_hz'] / 1e3:.0f} kHz; TDC window {noise_figures['window_white_ps']:.2f} ps "
           f"white a sample, {noise_figures['window_flicker_ps']:.2f} ps flicker, {noise_figures['supply_ps_per_mv']:.2f} ps/mV "
-          f"with a stated {SUPPLY_NOISE_MV:g} mV rms supply allowance; FDCC retiming {noise_figures['fdcc_jitter_ps']:.3f} ps")
+          f"of supply; FDCC retiming {noise_figures['fdcc_jitter_ps']:.3f} ps; the loop's runs carry the device noise alone")
     for amplitude, bandwidth, peaking, scale in zip(response["amplitude_codes"], response["bw_mhz"],
                                                     response["peaking_db"], response["gain_scale"]):
         print(f"# closed loop, noise on, REF modulated {amplitude:g} TDC stages peak: {bandwidth:.2f} MHz, "
@@ -966,10 +995,22 @@ def print_model(setup, fit):
           f"closed-loop run, fine step {fit['linear']['fine_step_hz'] / 1e6:.2f} MHz at the lock code): "
           + ", ".join(f"{name} {value:.2f} ps ({100 * jitter['shares'][name]:.0f} %)"
                       for name, value in jitter["sources"].items()))
+    supply = fit["linear"]["noise"]
+    density = supply["supply_density_v2_hz"]
+    nanovolts = {limit: 1e9 * numpy.sqrt(value) for limit, value in jitter["density_reaching"].items()}
+    print(f"# supply beside the jitter row (project figures, model estimate): a stated allowance of {density:.3g} V^2/Hz "
+          f"({1e9 * numpy.sqrt(density):.1f} nV/rtHz) white from 0 to {F_REF / 2e6:g} MHz, "
+          f"{model_fit.load_model('budget').supply_rms_mv(density, F_REF):.2f} mV rms, on the VDD of the DCO and the TDC; "
+          f"DCO pushing {supply['dco_supply_hz_per_v'] / 1e9:+.2f} MHz/mV (drift run); TDC window supply "
+          f"{jitter['supply']['window_supply']:.2f} ps, DCO supply {jitter['supply']['dco_supply']:.2f} ps, total with both "
+          f"{jitter['total_with_supply_ps']:.2f} ps; the total reaches {budget_limit_text(nanovolts)}")
     for label, tone in fit["tones"].items():
-        print(f"# idle tone, {label}, {len(tone['runs'])} FINE fractions, 4096 REF cycles each after 1024: worst "
-              f"{tone['tone_dbc']:.1f} dBc at {tone['tone_mhz']:.2f} MHz (fraction {tone['fraction']:.3f}), FB "
-              f"excursion {tone['excursion_ps']:.2f} ps peak to peak")
+        height = model_fit.load_model("loop").TONE_HEIGHT_DB
+        standing = (f"largest tone {tone['standing_dbc']:.1f} dBc at {tone['tone_mhz']:.2f} MHz" if tone["standing"]
+                    else f"no line stands {height:g} dB over its neighbours (largest line {tone['line_dbc']:.1f} dBc)")
+        print(f"# idle tone, {label}, {len(tone['runs'])} FINE fractions, {tone['cycles']} REF cycles each after 1024: "
+              f"{standing}, floor {tone['floor_dbc']:.1f} dBc, reading {tone['tone_dbc']:.1f} dBc (fraction "
+              f"{tone['fraction']:.3f}), FB excursion {tone['excursion_ps']:.2f} ps peak to peak")
     for (case, sign), result in fit["settles"].items():
         label = "logic's G" if case == "nominal" else f"G scaled to {case:g} MHz"
         print(f"# settling start {sign * START_CODES:+d} codes, FINE {sign * FINE_OFFSET:+d}, {label}: locked "
@@ -992,6 +1033,7 @@ def print_model(setup, fit):
         "lock_us": f"{fit['start']['lock_us']:.3f}",
         "logic_gain": f"{plant.gain_code / 256:.4f}",
         "idle_tone_dbc": f"{max(tone['tone_dbc'] for tone in fit['tones'].values()):.2f}",
+        "idle_tone_floor_dbc": f"{max(tone['floor_dbc'] for tone in fit['tones'].values()):.2f}",
         "fb_excursion_ps": f"{max(tone['excursion_ps'] for tone in fit['tones'].values()):.2f}",
         "settle_locked": int(all(result["locked"] for result in fit["settles"].values())),
         "drift_margin_codes": drift["margin_codes"],
@@ -1003,7 +1045,19 @@ def print_model(setup, fit):
     }
     for name, value in jitter["sources"].items():
         figures[f"jitter_{name}_ps"] = f"{value:.3f}"
+    for name, value in jitter["supply"].items():
+        figures[f"jitter_{name}_ps"] = f"{value:.3f}"
+    figures["jitter_with_supply_ps"] = f"{jitter['total_with_supply_ps']:.3f}"
+    figures["dco_pushing_mhz_per_mv"] = f"{fit['linear']['noise']['dco_supply_hz_per_v'] / 1e9:+.3f}"
+    figures["supply_density_nv_rthz"] = f"{1e9 * numpy.sqrt(fit['linear']['noise']['supply_density_v2_hz']):.2f}"
+    budget = model_fit.load_model("budget")
+    for name, limit in (("limit", budget.JITTER_LIMIT_PS), ("goal", budget.JITTER_GOAL_PS)):
+        figures[f"supply_density_at_{name}_nv_rthz"] = f"{1e9 * numpy.sqrt(jitter['density_reaching'][limit]):.2f}"
     return figures
+
+
+def budget_limit_text(nanovolts):
+    return " and ".join(f"{limit:g} ps at {value:.1f} nV/rtHz" for limit, value in sorted(nanovolts.items(), reverse=True))
 
 
 def loop_model_gain(plant):
@@ -1047,6 +1101,7 @@ def main():
         figures = print_model(setup, model_figures(setup, folder))
         print_figures(figures)
         return
+    nominal_netlist(setup, folder)
     if options.swaps:
         oscillator_tables(setup, folder, carry=False)
         swaps(setup, folder)
@@ -1061,6 +1116,8 @@ def main():
           f"gains {gain_text(setup['gains'])}")
     print(f"# FDCC trim window at the codes: {setup['trim_window'][0]:+.2f} to {setup['trim_window'][1]:+.2f} %, "
           "predicted from the trim's read run (the transistor run counts every period at the codes)")
+    print(f"# transistor, probe and spur decks: {setup['merged_lines']} parallel FinFET copies merged into their first "
+          "line (no mismatch in the loop runs); every loop deck on KLU")
     table = setup["table"]
     print(f"# settling oscillator and model: DCO bench table at band {setup['band']}, FINE {min(table)} to {max(table)}, "
           f"{table[min(table)] / 1e9:.5f} to {table[max(table)] / 1e9:.5f} GHz, lock code {setup['lock_code']:.2f} "
@@ -1105,6 +1162,8 @@ def main():
               f"DCO {spurred['deck_offset'] / 1e6:+.2f} MHz from the DCO bench, tracking gains, {SPUR_SETTLE} REF cycles "
               f"to settle and {SPUR_CYCLES} measured on spine_far, resolving tones at multiples of "
               f"{spurred['resolution_hz'] / 1e6:.2f} MHz")
+        if spurred["probe_shared"] or trans["probe_shared"]:
+            print(f"# spur run: its DCO probe at FINE {steady['preset']} is the transistor run's own, one run")
         print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
         print(f"# model of the spur run: FINE {' '.join(map(str, spurred['model_fine']))}; TDC errors "
               f"{' '.join(map(str, spurred['model_errors']))}")

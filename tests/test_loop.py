@@ -364,3 +364,101 @@ def test_survived_drift_from_the_nearer_rail_limit():
     assert found["temperature_k"] == pytest.approx(333.3e6 / 4e6, rel=1e-3)
     with pytest.raises(loop.BenchError):
         loop.survived_drift(plant, 0.0, -4e6)
+
+
+# the loop decks' netlist, solver and probe
+
+DRAWN = """.subckt cell a y vdd vss
+Nn1 y a vss vss nmos_lvt l=20n nfin=2
+Nn2 y a vss vss nmos_lvt l=20n nfin=3
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def deck_setup(tmp_path):
+    drawn = tmp_path / "cells.spice"
+    drawn.write_text(DRAWN)
+    return {"vdd": 0.7, "f_target": 5e9, "header": tmp_path / "header.spice", "netlist": drawn,
+            "kit": tmp_path / "kit_cells.spice", "band": 16, "ichg": 100, "idis": 90, "iref_v": 0.3,
+            "t_inv": 5.5e-12, "modulus": 20, "f_centre": 5e9}
+
+
+def test_nominal_netlist_joins_the_parallel_copies(tmp_path):
+    setup = deck_setup(tmp_path)
+    path = loop.nominal_netlist(setup, tmp_path)
+    text = path.read_text()
+    assert setup["deck_netlist"] == path and setup["merged_lines"] == 1
+    assert "Nn1 y a vss vss nmos_lvt l=20n nfin=5" in text and "nfin=3" not in text
+    assert "Np1 y a vdd vdd pmos_lvt l=20n nfin=2" in text
+    assert setup["netlist"].read_text() == DRAWN
+
+
+def test_nominal_netlist_refuses_a_netlist_with_offsets(tmp_path):
+    setup = deck_setup(tmp_path)
+    setup["netlist"].write_text(DRAWN.replace("nfin=3", "nfin=3 delvtrand=0.01"))
+    with pytest.raises(loop.ngrun.SimulationError):
+        loop.nominal_netlist(setup, tmp_path)
+
+
+def test_transistor_deck_runs_the_merged_netlist_with_klu(tmp_path):
+    setup = deck_setup(tmp_path)
+    loop.nominal_netlist(setup, tmp_path)
+    deck = loop.transistor_deck(setup, 1e-9, 10e-9, 2, 3e-9)
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert str(setup["deck_netlist"]) in includes and str(setup["netlist"]) not in includes
+    assert deck.splitlines().count(".option klu") == 1
+
+
+def test_transistor_deck_needs_the_merged_netlist(tmp_path):
+    with pytest.raises(KeyError):
+        loop.transistor_deck(deck_setup(tmp_path), 1e-9, 10e-9, 2, 3e-9)
+
+
+def fake_probe(calls, fail=False):
+    def probe(setup, folder, name, dco="transistor", fine=None, cycles=4):
+        calls.append((name, fine, cycles))
+        if fail:
+            raise loop.BenchError("the probe ended early")
+        return {"cpu_s": 12.0, "clock": [fine], "release": 3e-9, "fb_first": 5e-9}
+    return probe
+
+
+def test_shared_probe_runs_one_deck_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "probe_dco", fake_probe(calls))
+    monkeypatch.setattr(loop, "PROBES", {})
+    setup = {"fine": 209}
+    first = loop.shared_probe(setup, tmp_path, "transistor", "transistor", 209, 6)
+    second = loop.shared_probe(setup, tmp_path, "spur", fine=209, cycles=6)
+    assert calls == [("transistor", 209, 6)]
+    assert (first["cpu_s"], second["cpu_s"]) == (12.0, 0.0) and second["clock"] == [209]
+
+
+def test_shared_probe_runs_each_code_and_length_of_its_own(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "probe_dco", fake_probe(calls))
+    monkeypatch.setattr(loop, "PROBES", {})
+    setup = {"fine": 209}
+    loop.shared_probe(setup, tmp_path, "transistor", "transistor", 209, 6)
+    spur = loop.shared_probe(setup, tmp_path, "spur", fine=210, cycles=6)
+    loop.shared_probe(setup, tmp_path, "short", fine=209, cycles=4)
+    assert calls == [("transistor", 209, 6), ("spur", 210, 6), ("short", 209, 4)]
+    assert spur["cpu_s"] == 12.0 and spur["clock"] == [210]
+
+
+def test_shared_probe_failure_reaches_every_caller(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "probe_dco", fake_probe(calls, fail=True))
+    monkeypatch.setattr(loop, "PROBES", {})
+    for name in ("transistor", "spur"):
+        with pytest.raises(loop.BenchError):
+            loop.shared_probe({"fine": 209}, tmp_path, name, fine=209, cycles=6)
+    assert len(calls) == 1
+
+
+def test_settling_deck_runs_klu_on_the_drawn_netlist(tmp_path):
+    setup = deck_setup(tmp_path)
+    deck = loop.settling_deck(setup, "transistor", 1e-9, 10e-9, cycles=2)
+    assert f".include {setup['netlist']}" in deck.splitlines()
+    assert deck.splitlines().count(".option klu") == 1

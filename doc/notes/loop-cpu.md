@@ -1,15 +1,77 @@
 # CPU of the closed-loop decks, and the two-run form
 
 The plan asked for 40 REF cycles of the whole loop on transistors at every corner. The deck with every
-block on transistors costs more than the specification's 30 minutes a corner (about two CPU hours,
-below), so the loop bench uses the specification's two-run form at every corner. A settling run with a
-behavioural DCO and divider, fitted to the DCO and FDCC benches at that corner, runs the 40 cycles
-with the transistor TDC and the RTL loop filter. A transistor run with every block on transistors
+block on transistors costs more than the specification's 30 minutes a corner (about two CPU hours
+on the default solver, and still 68 minutes at ff with the levers below), so the loop bench uses the
+specification's two-run form at every corner. A settling run with a behavioural DCO and divider,
+fitted to the DCO and FDCC benches at that corner, runs the 40 cycles with the transistor TDC and the
+RTL loop filter. A transistor run with every block on transistors
 starts on the set point and runs 10 REF cycles, long enough to show the phase step of 0.15 T_dco
 corrected in the right direction and every FB period counted from the RST release. `locked` is 1 only
 when both runs pass. The 40-cycle transistor deck stays available as the last stage of `make swaps`.
 
-## Figures
+## Solver, merged netlist and one probe
+
+Every loop deck runs on KLU (`.option klu`). The transistor, probe and spur decks include the corner's
+netlist with the parallel copies of each FinFET joined into one line with their fins added
+(`ngrun.merged`, 319 lines at present, 262 of them in the FDCC). The loop runs carry no mismatch, so
+the merged deck is the same circuit. The settling deck keeps the netlist as drawn, because its only
+transistor block is the TDC, where merging changed nothing (below). When the spur run's preset is the
+transistor run's FINE, as at tt and ss, both runs take their DCO edges from one probe run, and the bench
+prints that it did so. The step caps are unchanged.
+
+We measured each lever at tt on the bench's own decks (`transistor_deck` and `settling_deck` built from
+the tt presets of 2026-12-24 and run through `ngrun.run`, schematic), with the same probe, RST release
+and REF edges for every form, so that steps and Newton iterations compare as well as CPU. The first
+table is the transistor deck's first 10.6 ns (release at 3.0 ns and the first REF sample), all four
+forms at once beside other benches.
+
+| Transistor deck, first 10.6 ns | CPU | Steps | Newton iterations | CPU a step |
+|---|---|---|---|---|
+| netlist as drawn, default solver (before) | 231.4 s | 4672 | 19,590 | 49.5 ms |
+| KLU | 202.0 s (−13 %) | 4670 | 19,584 | 43.3 ms |
+| merged netlist | 200.2 s (−13 %) | 4669 | 19,593 | 42.9 ms |
+| KLU and merged netlist (now) | 165.7 s (−28 %) | 4671 | 19,594 | 35.5 ms |
+
+Every CK, FB and CLKOUT edge of the window stayed within 0.26 ps of the old form's, and CK within
+0.06 ps at its end, with the mean CK period within 2 ppm. The DCO does not drift, as it did by 600 ppm
+in a trial with a 4 ps cap. The TDC word and the supply power (5137.1 µW) were the same in every
+form. The whole transistor run (10 REF cycles, the same start for both forms) then took 1161.7 s,
+21,830 steps and 92,600 iterations before and 850.1 s, 21,825 steps and 92,508 iterations now
+(−27 %), with the same core log, FB phases, TDC errors and FINE, FB edges within 0.12 ps and power
+5.1801 mW both times.
+
+The settling deck's first 3.25 REF cycles took 57.9 s, 5338 steps and 14,000 iterations on the default
+solver and 52.2 s (−10 %), 5338 steps and 13,933 iterations on KLU, with FB and TDC edges within 0.01 fs.
+The merged netlist gave the same steps and iterations as the drawn one there, so the settling deck does
+not use it.
+
+## Figures of the present bench
+
+A hand run of the whole bench at ff (`SIGNOFF_CORNER=ff SIGNOFF_DIR=/tmp/loopcpu/ff-after nice -n 5
+python3 benches/loop.py`, schematic, 2026-12-24, with the shared run slots and other benches on the
+machine) against the sign-off run of revision 50a708c at ff, made on the same day under a heavier load:
+
+| Part at ff | 50a708c | Now | Steps of the run, before and now | Newton iterations, before and now |
+|---|---|---|---|---|
+| presets (`setup_cpu_s`) | 237.1 s | 132.4 s | | |
+| DCO table (`table_cpu_s`) | 423.0 s | 248.0 s | | |
+| settling run with its three alignment runs | 1054.3 s | 786.3 s | 72,875, 72,913 | 223,517, 210,841 |
+| transistor run with its probe | 1653.4 s | 1144.0 s | 24,534, 24,548 | 109,512, 109,616 |
+| spur run with its probe | 1606.3 s | 1119.9 s | 24,487, 24,472 | 109,133, 108,886 |
+| whole bench (`total_cpu_min`) | 82.9 min | 57.2 min | | |
+| 40-cycle deck on transistors, estimate | 97.0 min | 68.0 min | | |
+
+The presets and the DCO table come from the block benches, which run fewer decks now. The bench
+printed every figure of the settling and transistor runs as before (lock, lock and assertion cycles,
+errors, FINE, FB phases, every period counted, power 5.978 mW). The DCO in the transistor and spur
+probes ran within 3 ppm of the old probes at the same codes. The DCO bench's table itself moved by up
+to 0.3 MHz a code, so the model's inputs moved: `agree_pct` went from 2.95 to 0.00 (the deck's DCO
++0.03 MHz from the table at FINE 256 instead of +0.19 MHz), and the model's worst idle fraction from
+0.938 to 0.562, which moved the spur run's start and REF (250.0078 to 250.0268 MHz). The spur run
+from that start gave −48.30 dBc at 31.25 MHz against −48.59 dBc before.
+
+## Figures of 2026-12-22
 
 Each figure below is the loop bench's own print (`*_cpu_s`, `*_ms_per_step`, `total_cpu_min`,
 `full_deck_cpu_min`) in the hand runs of `benches/loop.py` at N = 20 = 10 + 10 on the schematic, with
@@ -47,13 +109,16 @@ other corners' hand runs.
 
 ## Where CPU can still be won
 
-- The FDCC trim ends with a check run of eight FB periods at the trimmed codes, about half of the
-  presets, which the transistor run repeats with its own count from the RST release.
-- The FDCC is the dearest block a step (384 FinFETs, 230 of them in the step counter, which is off in
-  the loop), so a leaner counter lowers the transistor run.
-- The step cap follows the stage delay (the note on the ff start-up), so the ff decks take the
-  smallest steps; a cap set per run from the measured edges would let the settling run's
-  behavioural blocks take longer steps.
+- The FDCC is still the dearest block a step after the merge (196 FinFET lines of the 458 drawn,
+  most of them in the step counter, which is off in the loop), so a leaner counter lowers the
+  transistor and spur runs.
+- The settling run runs at its step cap all the way (72,913 steps for 162 ns at ff), so the cap sets
+  its cost. The cap follows the stage delay (the note on the ff start-up); a cap set per run from the
+  measured edges would let its behavioural blocks take longer steps, but it needs a before-and-after
+  comparison of the settling figures at every corner, ff above all.
+- Each probe repeats the first 3 ns of its run before the RST release (about an eighth of the run).
+  The run's release and REF edges come from the probe's edges, and ngspice in batch mode cannot go on
+  from the end of a run with new sources, so the probe stays a run of its own.
 
 ## The spur run and the FDCC's bias
 

@@ -13,7 +13,9 @@ code, at the corner's t_inv, TDC offset and G, for 16 fractions of the way acros
 lock code, 4096 REF cycles each after 1024 to settle, and keeps the fraction with the largest idle
 tone. The steady state is the last cycle of that record whose FINE is the code nearest the lock point,
 with its FB phase. The probe run then measures the deck's DCO at that code over one FB period, and REF
-is set so that N f_REF sits at the chosen fraction on the deck's own DCO. The run starts with FINE
+is set so that N f_REF sits at the chosen fraction on the deck's own DCO. When that code is the
+transistor run's FINE (at tt and ss in the runs so far) the two runs would probe the same deck, so the
+spur run takes the transistor run's probe and counts none of its CPU. The run starts with FINE
 preset to that code and the first REF sample placed at the model's FB phase, with the tracking gains
 from the start, as once locked. The integrator starts from zero, as after any LOAD of the RTL. The
 first 2 REF cycles settle and the next 8 are measured on CLKOUT at the far end of the spine.
@@ -45,6 +47,13 @@ chose fraction 0.938 across 254 → 255, ran FINE 255 255 255 254 255 254 255 25
 −48.59 dBc at 31.25 MHz, with the model's slower tones at −43.0 dBc (15.3 MHz). At tt it chose 0.562 across 208 → 209, ran
 FINE 209 209 209 208 209 208 209 208 208 208 and gave −46.87 dBc at 31.25 MHz, the model's slower
 tones −46.5 dBc at 31.5 MHz.
+
+A later hand run at ff on the same day (`SIGNOFF_CORNER=ff benches/loop.py`, schematic), with the DCO
+bench's table up to 0.3 MHz a code away from the one above and the loop decks on KLU with the merged
+netlist, chose fraction 0.562 across 254 → 255 and REF 250.0268 MHz, ran FINE 255 255 255 254 255 254
+255 254 254 254 as the model did, and gave −48.30 dBc at 31.25 MHz, the model's slower tones −45.2 dBc
+at 31.23 MHz. The spur run with its probe took 1120 CPU seconds against 1606 in the sign-off run of
+the earlier revision at ff.
 
 A hand run of `make spur-dead-zone CORNER=ss` on 2026-12-24 ran the same bench on a copy whose filter
 has the dead zone of the design review, R18 (the mid-code set point and FINE rounded half up,
