@@ -22,12 +22,20 @@ RAMP = 50e-12
 EN_DELAY = 100e-12
 SKIP = 2
 CYCLES = 6
-# Single steps are a few hundred ppm of f, so their runs fit 16 cycles after 4 to settle.
+# Single steps are a few hundred ppm of f, so their runs fit 16 cycles after 4 to settle from rest.
+# A code stepped in place runs one slow period and then settles, so two edges are dropped after it.
 STEP_SKIP = 4
+STEP_SETTLE = 2
 STEP_CYCLES = 16
 STEPS_PER_CYCLE = 80
+# 2.5 ps, 80 steps a cycle at 5 GHz: the loop decks are compared with the fine tables at this cap
 MAX_STEP = 2.5e-12
 GUESS = 5e9
+
+# Codes stepped in place: a bit moves over 10 ps, and every window is sized for a frequency 8 % under
+# its guess so that a code a few percent slow still gets its cycles.
+CODE_EDGE = 10e-12
+WINDOW_SIZING = 0.92
 
 # Single steps are measured code by code on both sides of every carry into a multiple of 16 from
 # 128 to 384, the edges of the middle half included, plus a few plain LSB steps (even to odd codes).
@@ -53,7 +61,12 @@ def _bits(code, width, high, low):
 
 
 def deck(header, netlist, kit, band, fine, stop, step):
-    return f"""* DCO at band {band}, FINE {fine}
+    return _deck(f"* DCO at band {band}, FINE {fine}", header, netlist, kit, "",
+                 _bits(band, 5, "band_hi", "band_lo"), _bits(fine, 9, "fine_hi", "fine_lo"), stop, step)
+
+
+def _deck(title, header, netlist, kit, drivers, band_pins, fine_pins, stop, step):
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {kit}
@@ -68,12 +81,12 @@ Xband_hi 0 vdd_bench band_hi TIEHIx1_ASAP7_75t_L
 Xband_lo 0 vdd_bench band_lo TIELOx1_ASAP7_75t_L
 Xfine_hi 0 vdd_bench fine_hi TIEHIx1_ASAP7_75t_L
 Xfine_lo 0 vdd_bench fine_lo TIELOx1_ASAP7_75t_L
-
+{drivers}
 * enable step through a kit inverter, after the supplies are up
 Ven en_b 0 PWL(0 0 {RAMP} {{vdd}} {EN_DELAY} {{vdd}} {EN_DELAY + 10e-12} 0)
 Xen 0 vdd_bench en_b en INVx1_ASAP7_75t_L
 
-Xdco en {_bits(band, 5, "band_hi", "band_lo")} {_bits(fine, 9, "fine_hi", "fine_lo")} ckl cko vdd_dco 0 dco
+Xdco en {band_pins} {fine_pins} ckl cko vdd_dco 0 dco
 
 * Loads stand in for the next stages: three 4-fin inverters on CKL (FDCC, TDC and
 * prescaler inputs) and one on CKO (output buffer input). Each drives 1 fF, about two
@@ -110,13 +123,30 @@ Cw_fine_lo fine_lo 0 {{cw}}
 """
 
 
+_merged = {}
+
+
+def nominal_netlist(netlist, folder):
+    """The netlist with parallel FinFET copies merged, or as drawn when it carries threshold offsets."""
+    text = Path(netlist).read_text()
+    if "delvtrand" in text:
+        return netlist
+    key = (str(Path(netlist).resolve()), hash(text))
+    with _cpu_lock:
+        if key not in _merged:
+            path = Path(folder) / "cells_merged.spice"
+            path.write_text(ngrun.merged(text)[0])
+            _merged[key] = path
+        return _merged[key]
+
+
 def _run(header, netlist, folder, band, fine, guess, skip, cycles):
     folder = Path(folder) / f"b{band:02d}_f{fine:03d}"
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / guess
     step = min(MAX_STEP, period / STEPS_PER_CYCLE)
     stop = round(EN_DELAY + 1.1 * (skip + cycles + 2) * period, 12)
-    text = deck(header, netlist, ngrun.kit_cells(KIT, folder), band, fine, stop, step)
+    text = deck(header, nominal_netlist(netlist, folder), ngrun.kit_cells(KIT, folder), band, fine, stop, step)
     return ngrun.run(text, folder, stop, vectors=("v(ckl)", "i(vdco)"))
 
 
@@ -144,6 +174,98 @@ def frequency(header, netlist, folder, band, fine, guess=GUESS, skip=SKIP, cycle
     period = numpy.polyfit(numpy.arange(len(edges)), edges, 1)[0]
     power = measure.average_power(result.data["time"], -result.data["i(vdco)"], vdd, edges[0], edges[-1])
     return 1 / period, power
+
+
+def _drivers(points, starts):
+    """Band and FINE pins for codes stepped at the given times: a tie net for a bit that holds, else a
+    PWL through a kit inverter, one inverter for every bit that steps alike."""
+    lines, pins, driven = [], [], {}
+    for name, width, index in (("band", 5, 0), ("fine", 9, 1)):
+        words = []
+        for bit in reversed(range(width)):
+            levels = tuple(point[index] >> bit & 1 for point in points)
+            if len(set(levels)) == 1:
+                words.append(f"{name}_{'hi' if levels[0] else 'lo'}")
+                continue
+            if (name, levels) not in driven:
+                node = f"{name}{bit}"
+                drive = lambda level: "0" if level else "{vdd}"
+                corners = [f"0 0 {RAMP} {drive(levels[0])}"]
+                for start, before, after in zip(starts[1:], levels, levels[1:]):
+                    if before != after:
+                        corners.append(f"{start:.12g} {drive(before)} {start + CODE_EDGE:.12g} {drive(after)}")
+                lines += [f"V{node}_b {node}_b 0 PWL({' '.join(corners)})",
+                          f"X{node} 0 vdd_bench {node}_b {node} INVx1_ASAP7_75t_L",
+                          f"Cw_{node} {node} 0 {{cw}}"]
+                driven[(name, levels)] = node
+            words.append(driven[(name, levels)])
+        pins.append(" ".join(words))
+    drivers = "\n* codes that step, each through a kit inverter\n" + "\n".join(lines) + "\n" if lines else ""
+    return drivers, pins
+
+
+def window_readings(time, ckl, current, vdd, starts, skips, cycles):
+    """Frequency in Hz and power in W in each window between successive starts, from a straight-line fit
+    to exactly cycles CKL periods after the window's first rising edges (skips, one a window); None where
+    too few."""
+    if len(starts) < 2 or any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise DcoError("window starts must rise, two or more")
+    if len(skips) != len(starts) - 1:
+        raise DcoError(f"{len(skips)} skips for {len(starts) - 1} windows")
+    edges = measure.crossings(time, ckl, 0.5 * vdd, "rise", starts[0])
+    found = []
+    for begin, end, skip in zip(starts, starts[1:], skips):
+        inside = edges[(edges > begin) & (edges <= end)][skip:skip + cycles + 1]
+        if len(inside) < cycles + 1:
+            found.append(None)
+            continue
+        period = numpy.polyfit(numpy.arange(len(inside)), inside, 1)[0]
+        found.append((1 / period, measure.average_power(time, current, vdd, inside[0], inside[-1])))
+    return found
+
+
+def readings(header, netlist, folder, points, guesses, skip=STEP_SKIP, cycles=STEP_CYCLES, retried=False):
+    """CKL frequency in Hz and DCO supply power in W at each (band, FINE) point, the points stepped in
+    place in one transient, each held for its own window sized from its guess.
+
+    A point is read over exactly cycles CKL periods after the first skip rising edges of its window, or
+    STEP_SKIP in the first window, which starts from rest. A point whose window held too few edges is
+    read again in a run of its own."""
+    global cpu_seconds
+    points = [(int(band), int(fine)) for band, fine in points]
+    if not points or len(guesses) != len(points):
+        raise DcoError("every point needs a guess")
+    for band, fine in points:
+        _bits(band, 5, "", "")
+        _bits(fine, 9, "", "")
+    vdd = ngrun.corner_vdd()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    skips = [max(skip, STEP_SKIP)] + [skip] * (len(points) - 1)
+    windows = [(own + cycles + 1) / (WINDOW_SIZING * guess) for own, guess in zip(skips, guesses)]
+    starts = [EN_DELAY + sum(windows[:index]) for index in range(len(points) + 1)]
+    stop = round(starts[-1], 12)
+    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * max(guesses)))
+    drivers, (band_pins, fine_pins) = _drivers(points, starts)
+    title = f"* DCO stepped through {len(points)} codes, band {points[0][0]} FINE {points[0][1]} first"
+    text = _deck(title, header, nominal_netlist(netlist, folder), ngrun.kit_cells(KIT, folder), drivers,
+                 band_pins, fine_pins, stop, step)
+    result = ngrun.run(text, folder, stop, vectors=("v(ckl)", "i(vdco)"))
+    with _cpu_lock:
+        cpu_seconds += result.cpu_s
+    found = window_readings(result.data["time"], result.data["v(ckl)"], -result.data["i(vdco)"], vdd, starts,
+                            skips, cycles)
+    again = [index for index, value in enumerate(found) if value is None]
+    edges = measure.crossings(result.data["time"], result.data["v(ckl)"], 0.5 * vdd, "rise", EN_DELAY)
+    if again and retried:
+        raise DcoError(f"fewer than {cycles} CKL cycles at band {points[0][0]}, FINE {points[0][1]} in {folder}")
+    for index in again:
+        own = edges[(edges > starts[index]) & (edges <= starts[index + 1])]
+        rough = (len(own) - 1) / (own[-1] - own[0]) if len(own) > 2 else 0.5 * guesses[index]
+        band, fine = points[index]
+        found[index] = readings(header, netlist, folder / f"again_b{band:02d}_f{fine:03d}", [points[index]],
+                                [0.9 * min(rough, guesses[index])], skip, cycles, retried=True)[0]
+    return found
 
 
 def kdco(header, netlist, folder, band, fine, guess=GUESS):
@@ -222,24 +344,26 @@ def step_codes(carries=CARRIES, plain=PLAIN):
 
 
 def fine_table(header, netlist, folder, band, codes, guess=GUESS, workers=1):
-    """CKL frequency in Hz at each FINE code, one run a code, as {code: Hz}.
+    """CKL frequency in Hz at each FINE code, as {code: Hz}.
 
     header, netlist: the corner's header and the netlist holding the dco subcircuit
-    folder: a folder of the caller's own, one run folder a code is made inside it
+    folder: a folder of the caller's own, one run folder a group of codes is made inside it
     band: BAND code, 0 to 31
     codes: the FINE codes to measure
     guess: the expected frequency, which sets the run length
-    workers: ngspice runs at once"""
+    workers: ngspice runs at once, each stepping through its own share of the codes in order"""
     codes = sorted(set(codes))
     if not codes:
         raise DcoError("no FINE code to measure")
     for code in codes:
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FINE_TOP:
             raise DcoError(f"FINE code {code!r} is not a whole number from 0 to {FINE_TOP}")
+    groups = [list(part) for part in numpy.array_split(codes, min(workers, len(codes)))]
+    read = lambda group: readings(header, netlist, Path(folder) / f"b{band:02d}_f{group[0]:03d}-{group[-1]:03d}",
+                                  [(band, code) for code in group], [guess] * len(group), STEP_SETTLE, STEP_CYCLES)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        frequencies = pool.map(
-            lambda code: frequency(header, netlist, folder, band, code, guess, STEP_SKIP, STEP_CYCLES)[0], codes)
-        return dict(zip(codes, frequencies))
+        found = [frequency for group in pool.map(read, groups) for frequency, _ in group]
+    return dict(zip(codes, found))
 
 
 def single_steps(table, starts):

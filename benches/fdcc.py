@@ -8,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import dco  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from fdcc_dac import COARSE_CODES, code, code_for, units  # noqa: E402
@@ -37,12 +38,19 @@ Xck1 0 vbench ckp ck1 INVx2_ASAP7_75t_L
 Xck2 0 vbench ck1 ck INVx4_ASAP7_75t_L"""
 
 
-def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref=1.0):
+def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref=1.0, count_off=None):
     period = 1 / f_ck
     edge = 0.1 * period
+    # 2 ps, or 100 steps a CK period above 5 GHz: the staircase is read at each CK edge
     max_step = min(2e-12, period / 100)
     pins = " ".join("hi" if code >> bit & 1 else "lo" for code in (ichg, idis) for bit in range(12, -1, -1))
     enable = "hi" if count else "lo"
+    counter = ""
+    if count_off is not None:
+        enable = "cnt_en"
+        counter = (f"* step counter switched off for the power window\n"
+                   f"Vcnt cntp 0 pwl(0 0 {count_off} 0 {count_off + edge} {{vdd}})\n"
+                   f"Xcnt 0 vbench cntp cnt_en INVx2_ASAP7_75t_L\nCw_cnt_en cnt_en 0 {{cw}}\n")
     return f"""fdcc bench at {f_ck / 1e9:.3f} GHz, ICHG {ichg} IDIS {idis}
 .include {header}
 .include {netlist}
@@ -51,7 +59,7 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count=True, iref
 {supplies_and_clock(period)}
 Vrst rstp 0 pwl(0 0 {release} 0 {release + edge} {{vdd}})
 Xrst 0 vbench rstp rst INVx2_ASAP7_75t_L
-Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L
+{counter}Xhi 0 vbench hi TIEHIx1_ASAP7_75t_L
 Xlo 0 vbench lo TIELOx1_ASAP7_75t_L
 Iref vdut iref {{{iref:g}*10u/rscale}}
 
@@ -71,7 +79,7 @@ Xk2 0 vbench k2 k2l INVx1_ASAP7_75t_L
 Xk1 0 vbench k1 k1l INVx1_ASAP7_75t_L
 Xk0 0 vbench k0 k0l INVx1_ASAP7_75t_L
 
-.option method=trap
+.option method=trap klu
 .tran {max_step / 2} {stop} 0 {max_step} uic
 """
 
@@ -80,14 +88,24 @@ VECTORS = ["v(ck)", "v(fb)", "v(iref)", "v(xdut.ramp)", "v(xdut.stx)", "v(xdut.c
            "v(i3)", "v(i2)", "v(i1)", "v(i0)", "v(k3)", "v(k2)", "v(k1)", "v(k0)"]
 
 
-def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref=1.0):
-    """Reset for a few cycles, release it half a cycle from the CK rising edges and run on for cycles."""
+def release_time(f_ck):
+    """Reset release, half a cycle from the CK rising edges once the bias has settled."""
     period = 1 / f_ck
-    release = (math.ceil(BIAS_SETTLE / period) + 1.0) * period
+    return (math.ceil(BIAS_SETTLE / period) + 1.0) * period
+
+
+def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref=1.0, count_cycles=None):
+    """Reset for a few cycles, release it half a cycle from the CK rising edges and run on for cycles.
+
+    With count_cycles the step counter runs that many cycles after the release and is then switched off."""
+    period = 1 / f_ck
+    release = release_time(f_ck)
     stop = release + (cycles + 1) * period
+    count_off = None if count_cycles is None else release + count_cycles * period
     Path(folder).mkdir(parents=True, exist_ok=True)
     kit = ngrun.kit_cells(KIT, folder)
-    text = deck(header, netlist, kit, f_ck, ichg, idis, stop, release, count, iref)
+    text = deck(header, dco.nominal_netlist(netlist, folder), kit, f_ck, ichg, idis, stop, release, count, iref,
+                count_off)
     return ngrun.run(text, folder, stop, VECTORS)
 
 
@@ -147,13 +165,20 @@ def average_power(time, current, vdd, begin, end):
     return -vdd * numpy.trapezoid(i, t) / (end - begin)
 
 
-def power(result, vdd):
-    """Mean supply power over the whole FB periods after the reset release."""
+def power(result, vdd, after=None, periods=3):
+    """Mean supply power over the whole FB periods after the reset release, the first left out.
+
+    With after (s), over up to periods whole FB periods, from the second period that starts after it."""
     start, rises, falls, ck = phases(result, vdd)
     starts = numpy.concatenate(([start], falls[falls > start]))
+    t = result.data["time"]
+    if after is not None:
+        starts = starts[ck[starts] > after][:periods + 2]
+        if len(starts) < 4:
+            raise measure.MeasureError(f"{max(len(starts) - 2, 0)} whole periods after {after:.4g} s, "
+                                       f"2 needed for power")
     if len(starts) < 3:
         raise measure.MeasureError(f"the run holds {len(starts) - 1} whole periods, 2 needed for power")
-    t = result.data["time"]
     return average_power(t, result.data["i(vdut)"], vdd, ck[starts[1]], ck[starts[-1]])
 
 
@@ -212,9 +237,11 @@ def staircase(result, vdd, pair=1):
 def trips(header, netlist, folder, sweep=SWEEP):
     """Static trip levels of the trigger alone, from a slow triangle on its input."""
     stop = 2 * sweep + 1e-9
+    folder = Path(folder) / "trips"
+    folder.mkdir(parents=True, exist_ok=True)
     text = f"""fdcc trigger trip levels, {sweep * 1e9:g} ns each way
 .include {header}
-.include {netlist}
+.include {dco.nominal_netlist(netlist, folder)}
 
 * the trigger on its own, input swept slowly enough to read its static thresholds
 Vdd vdd 0 pwl(0 0 20p {{vdd}})
@@ -223,12 +250,13 @@ Xst in stx trig vdd 0 fdcc_trigger
 Cx stx 0 {{cw}}
 Cy trig 0 {{8*cw}}
 
+* 2 ps steps move the input by 0.04 mV, well inside the 2 mV the sweep reads to
 .option method=gear
 .tran 1p {stop} 0 2p uic
 .meas tran trip_high find v(in) when v(stx)='vdd/2' fall=1
 .meas tran trip_low find v(in) when v(stx)='vdd/2' rise=1 td={1e-9 + sweep}
 """
-    result = ngrun.run(text, Path(folder) / "trips", stop)
+    result = ngrun.run(text, folder, stop)
     return result.measures["trip_high"], result.measures["trip_low"], result
 
 
@@ -278,7 +306,7 @@ def probe_codes(f_ck, i, k):
     return code_for(charge * scale * 9.5 / (i - 0.5)), code_for(discharge * scale * 8.5 / (k - 1.5))
 
 
-def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
+def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True, power_cycles=0):
     """Codes centred in the i and k windows: one run reads the staircase and trips, a second checks the codes.
 
     Without the check (the loop bench, whose transistor run counts every period at the codes itself) the
@@ -288,7 +316,10 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
     The probe is aimed at the centre, so the parts of a packet that do not scale with current (the kick
     of the over-charge switch, the charge left on the source node) move the answer little. A probe far
     below the window, as at ss, leaves the charge code a few percent low because the charge current
-    sags near the upper trip."""
+    sags near the upper trip.
+
+    With power_cycles the check run goes on that many cycles with the step counter off. The count
+    latches hold through it, so the counts read at the end are those of the last counted phase."""
     vdd = ngrun.corner_vdd()
     runs = [] if runs is None else runs
     trip_high, trip_low, swept = trips(header, netlist, folder)
@@ -307,7 +338,9 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
                 "trip_high": trip_high, "trip_low": trip_low, "fb_rise_delay": rise_delay,
                 "fb_fall_delay": fall_delay, "iref_v": float(first.data["v(iref)"][-1])}
 
-    check = simulate(header, netlist, Path(folder) / "trim_check", f_ck, ichg, idis, 8 * (i + k) + 2)
+    counted_cycles = 8 * (i + k) + 2
+    check = simulate(header, netlist, Path(folder) / "trim_check", f_ck, ichg, idis, counted_cycles + power_cycles,
+                     count_cycles=counted_cycles if power_cycles else None)
     runs.append(check)
     counted = _periods(check, vdd)
     stairs = staircase(check, vdd)
@@ -315,7 +348,8 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True):
     rise_delay, fall_delay = fb_delays(check, vdd)
     return {"ichg": ichg, "idis": idis, "charge_pct": margins(charge), "discharge_pct": margins(discharge),
             "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low,
-            "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay, "iref_v": float(check.data["v(iref)"][-1])}
+            "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay, "iref_v": float(check.data["v(iref)"][-1]),
+            "count_off": release_time(f_ck) + counted_cycles / f_ck}
 
 
 def main():
@@ -324,7 +358,8 @@ def main():
     header, netlist = ngrun.corner_files(corner, folder)
     runs = []
 
-    trimmed = trim(header, netlist, folder, 5e9, 10, 10, runs)
+    # the check run goes on with the step counter off for the power, one period to settle and four to read
+    trimmed = trim(header, netlist, folder, 5e9, 10, 10, runs, power_cycles=5 * 20)
     counted = trimmed["counted"]
     lengths = counted["periods"][:8]
     if len(lengths) < 8:
@@ -338,10 +373,8 @@ def main():
     if not saturated["charge"] or saturated["charge"][0] < 16:
         raise measure.MeasureError(f"the slow charge phase lasted {saturated['charge']} cycles, 16 or more expected")
 
-    # power with the step counter off, over whole periods after the first
-    quiet = simulate(header, netlist, folder / "power", 5e9, trimmed["ichg"], trimmed["idis"], 4 * 20 + 2, count=False)
-    runs.append(quiet)
-    power_uw = 1e6 * power(quiet, ngrun.corner_vdd())
+    # power with the step counter off, over three whole periods from the second after it stopped
+    power_uw = 1e6 * power(counted["result"], ngrun.corner_vdd(), after=trimmed["count_off"])
 
     low = max(trimmed["charge_pct"][0], trimmed["discharge_pct"][0])
     high = min(trimmed["charge_pct"][1], trimmed["discharge_pct"][1])

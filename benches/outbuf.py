@@ -112,6 +112,7 @@ def main():
     # enabled, at 5 GHz into the spine
     stop = SETTLE + 10 * period
     enable = "Xen 0 vbench out_en TIEHIx1_ASAP7_75t_L"
+    # 1 ps, about 30 steps on a 20-80 % edge at the far end, for the slew
     steady = ngrun.run(deck(header, netlist, kit, enable, stop, 1e-12), folder / "power", stop,
                        ["v(cko)", "v(clkout)", "v(far)", "i(vdut)"])
     t = steady.data["time"]
@@ -126,6 +127,7 @@ def main():
 
     # OUT_EN toggled at every sixteenth of a CKO period
     enable, stop = toggling_enable()
+    # 2 ps against a runt limit of 80 ps
     toggled = ngrun.run(deck(header, netlist, kit, enable, stop, 2e-12), folder / "runts", stop, ["v(clkout)"])
     # count from half the settling time on, clear of the supply ramp
     t = toggled.data["time"]

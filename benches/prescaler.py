@@ -15,12 +15,17 @@ DCO_ON = 100e-12
 ENABLE_AT = 0.3e-9
 SETTLE_PERIODS = 2
 COUNTED_PERIODS = 7
+# Pulse runs step at 50 steps a CK cycle and at most 2 ps, where the TSPC stages switch in a few ps.
 MAX_STEP = 2e-12
+# DCO runs take 80 steps a cycle at the top frequency that sizes them, and at most the DCO bench's cap.
 STEPS_PER_CYCLE = 80
 
 # Ends of the range that the band search and the FLL drive the prescaler over: band, FINE and the
 # frequencies that size the first run (its length from the lower, its step from the upper).
 ENDS = {"low": (0, dco.FINE_TOP, 1.8e9, 3.5e9), "top": (dco.BANDS - 1, 0, 5.5e9, 10.0e9)}
+# Band 0, FINE 511 runs at about 2.5, 1.9 and 3.1 GHz at tt, ss and ff, so the low end's run is sized
+# for the corner's own floor rather than the slowest corner's. Below it the run is made again.
+LOW_END_FLOOR = {"tt": 2.3e9, "ss": 1.8e9, "ff": 2.2e9}
 
 POWER_CLOCK = 5.0e9
 SEARCH_CEILING = 100e9
@@ -63,7 +68,7 @@ Xen2 0 vbench en1 en INVx4_ASAP7_75t_L
 Cw_ck ck 0 {{cw}}
 Cw_en en 0 {{cw}}
 
-.option method=trap
+.option method=trap klu
 .tran {step / 2:.4g} {stop:.6e} 0 {step:.4g} uic
 """
 
@@ -166,7 +171,8 @@ class Bench:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         kit = ngrun.kit_cells(KIT, folder)
-        text = deck(f"prescaler bench, {name}", self.header, self.netlist, kit, clock, ratios, enable, stop, step)
+        netlist = dco.nominal_netlist(self.netlist, folder)
+        text = deck(f"prescaler bench, {name}", self.header, netlist, kit, clock, ratios, enable, stop, step)
         result = ngrun.run(text, folder, stop, vectors)
         self.runs[name] = result
         return result
@@ -185,11 +191,13 @@ class Bench:
     def dco_errors(self, end):
         """Miscounted Q periods at each ratio with the DCO at one end of its range, and the DCO frequency."""
         band, fine, f_low, f_high = ENDS[end]
+        if end == "low":
+            f_low = LOW_END_FLOOR.get(self.corner, f_low)
 
         # a second run when the DCO fell outside the frequencies that sized the first
         for _ in range(2):
             stop = ENABLE_AT + ((SETTLE_PERIODS + COUNTED_PERIODS + 2) * 8 + 2) / f_low
-            step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * f_high))
+            step = min(dco.MAX_STEP, 1 / (STEPS_PER_CYCLE * f_high))
             result = self._run(end, dco_clock(band, fine), [4, 8], True, stop, step, ["v(ck)", "v(q4)", "v(q8)"])
             t, ck = result.data["time"], trace(result, "v(ck)")
             f_ck = clock_frequency(t, ck, self.vdd, ENABLE_AT)

@@ -69,7 +69,7 @@ def deck(title, header, netlist, kit, sources, stop, max_step=MAX_STEP):
             "Vdd VDD 0 PWL(0 0 50p {vdd})\n"
             f"{sources}"
             f"Xtdc fb ckl sel ref {pins} VDD 0 tdc\n{loads}"
-            f".option method=trap\n.tran 0.5p {stop:.6e} 0 {max_step:.3e} uic\n")
+            f".option method=trap klu\n.tran 0.5p {stop:.6e} 0 {max_step:.3e} uic\n")
 
 
 def edges(data, node, edge, vdd, start=0.0):

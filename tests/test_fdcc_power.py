@@ -39,3 +39,37 @@ def test_power_outside_the_run_fails(span):
 def test_power_without_current_fails():
     with pytest.raises(measure.MeasureError):
         fdcc.average_power(numpy.linspace(0, 1e-9, 11), [], 0.7, 0, 1e-9)
+
+
+def fdcc_run(count_off, cycles=170, split=(10, 10)):
+    """A 5 GHz CK, the reset released at cycle 2 and FB of i + k cycles; the supply draws 100 uA
+    while the step counter runs and 60 uA once it is off."""
+    period = 200e-12
+    time = numpy.arange(0, cycles * period, 1e-12)
+    phase = time / period
+    ck = numpy.where(phase % 1 >= 0.5, 0.7, 0.0)
+    release = 2 * period
+    clear = numpy.where(time < release + 0.25 * period, 0.7, 0.0)
+    since = numpy.floor((time - release) / period)
+    fb = numpy.where((since >= 0) & (since % sum(split) >= split[0]), 0.7, 0.0)
+    current = numpy.where(time < count_off, -100e-6, -60e-6)
+    data = {"time": time, "v(ck)": ck, "v(xdut.clear)": clear, "v(fb)": fb, "i(vdut)": current}
+    return type("Run", (), {"data": data})()
+
+
+def test_power_after_the_counter_stops_reads_only_the_quiet_periods():
+    run = fdcc_run(count_off=2 * 200e-12 + 42 * 200e-12)
+    assert fdcc.power(run, 0.7, after=2 * 200e-12 + 42 * 200e-12) == pytest.approx(0.7 * 60e-6, rel=1e-3)
+    # without it the first periods, counter on, take part
+    assert fdcc.power(run, 0.7) > 0.7 * 65e-6
+
+
+def test_power_after_the_counter_stops_needs_its_periods():
+    run = fdcc_run(count_off=2 * 200e-12 + 42 * 200e-12, cycles=120)
+    with pytest.raises(measure.MeasureError):
+        fdcc.power(run, 0.7, after=2 * 200e-12 + 42 * 200e-12)
+
+
+def test_power_after_the_counter_stops_takes_two_periods_when_three_do_not_fit():
+    run = fdcc_run(count_off=2 * 200e-12 + 42 * 200e-12, cycles=125, split=(11, 11))
+    assert fdcc.power(run, 0.7, after=2 * 200e-12 + 42 * 200e-12) == pytest.approx(0.7 * 60e-6, rel=1e-3)

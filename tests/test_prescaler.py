@@ -145,3 +145,43 @@ def test_search_with_nothing_working_gives_zero():
 
 def test_search_stops_at_the_ceiling_with_the_last_good():
     assert prescaler.search_top(lambda f: True, 15e9) == pytest.approx(60e9)
+
+
+# low end run length
+
+def low_end_bench(monkeypatch, tmp_path, corner, f_dco):
+    """A bench whose DCO runs are synthetic: CK at f_dco, Q at CK / 4 and CK / 8, each run's stop kept."""
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    bench = prescaler.Bench()
+    stops = []
+
+    def run(name, clock, ratios, enable, stop, step, vectors):
+        stops.append((stop, step))
+        time = numpy.arange(0, stop, 2e-12)
+        ck = VDD * ((time * f_dco) % 1.0 < 0.5)
+        data = {"time": time, "v(ck)": ck}
+        for ratio in ratios:
+            data[f"v(q{ratio})"] = VDD * (((time * f_dco - 0.3) / ratio) % 1.0 < 0.5) * (time * f_dco > 0.3)
+        return ngrun.Result(data=data)
+
+    monkeypatch.setattr(bench, "_run", run)
+    return bench, stops
+
+
+def test_low_end_is_sized_for_the_corner_floor(monkeypatch, tmp_path):
+    bench, stops = low_end_bench(monkeypatch, tmp_path, "tt", 2.5e9)
+    errors, f_ck = bench.dco_errors("low")
+    assert errors == {4: 0, 8: 0} and f_ck == pytest.approx(2.5e9, rel=1e-3)
+    assert len(stops) == 1
+    assert stops[0][0] == pytest.approx(prescaler.ENABLE_AT + 90 / prescaler.LOW_END_FLOOR["tt"])
+    assert stops[0][1] == pytest.approx(2.5e-12)
+
+
+def test_low_end_below_the_floor_runs_again_longer(monkeypatch, tmp_path):
+    bench, stops = low_end_bench(monkeypatch, tmp_path, "tt", 2.0e9)
+    errors, f_ck = bench.dco_errors("low")
+    assert errors == {4: 0, 8: 0} and f_ck == pytest.approx(2.0e9, rel=1e-3)
+    assert len(stops) == 2 and stops[1][0] > stops[0][0]

@@ -23,7 +23,9 @@ the step there, so those bits carry 2 or 3 extra cap fins. They were set on the 
 The DCO bench measures single steps code by code on the band that holds 5.0 GHz nearest mid-range.
 It measures both sides of every carry into a multiple of 16 from 128 to 384 and three plain LSB steps,
 nominal and at two mismatch seeds with a 20 mV threshold sigma on every FinFET of the DCO. Each code
-is its own run with 16 cycles after 4 to settle. The step is f(c) − f(c + 1), positive when the DCO
+is read over 16 cycles. The figures below come from one run a code, 16 cycles after 4 to settle. The
+bench now steps the codes of a table in place, two runs a table, and drops two edges after each step
+(the note "CPU of the DCO, TDC, FDCC and prescaler benches" has the comparison). The step is f(c) − f(c + 1), positive when the DCO
 slows as FINE rises.
 
 The figures below are from the schematic, in hand runs of `SIGNOFF_CORNER=<corner> python3
