@@ -30,7 +30,7 @@ reset-test:
 test: rtl lint unit rtl-test reset-test
 
 # whole sign-off; its last line is the verdict. Every bench run starts at once, and the benches' ngspice
-# runs share one run slot a core (ARKCLOCKDIV_RUN_SLOTS), the loop and divider benches' runs first, so the
+# runs share one run slot a core (ARKCLOCKDIV_RUN_SLOTS), the loop, divider and DCO benches' runs first, so the
 # machine is never loaded past its cores and the longest bench is never kept waiting. The open items are
 # printed first, the project's own rows (no colon) among them, which the sign-off itself does not print.
 # The benches' CPU and wall time follow the verdict.

@@ -440,6 +440,8 @@ def figures(curves):
 
 def main():
     corner = ngrun.corner_name()
+    # its seeded tables run one after the other, so the bench goes first or it ends the sign-off
+    ngrun.urgent = True
     folder = ngrun.work_folder("dco")
     header, netlist = ngrun.corner_files(corner, folder)
 

@@ -41,7 +41,7 @@ instance of the block.
 | `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.536 | 1.936 | 3.154 | DCO bench |
 | `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.564 | 5.938 | 9.010 | DCO bench |
 | `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 68.27 | 69.1 | 64.9 | DCO bench |
-| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.675 | 1.911 | 1.660 | DCO bench |
+| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.713 | 1.909 | 1.669 | DCO bench, sign-off run of 82da934 |
 | `dco_fine_reversals`: FINE steps the wrong way, with mismatch | 0 | 0 | 0 | 0 | DCO bench |
 | `dco_fine_range`: least fine range of a band (%) | ≥ 12 | 13.78 | 14.5 | 12.1 | DCO bench |
 | `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
@@ -75,17 +75,19 @@ instance of the block.
 | Last error (half codes) | within ±5 | −1 | 1 | −1 | loop bench, settling run |
 | FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
 | `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.178 | 4.615 | 5.978 | loop bench, transistor run |
-| `agreement`: model against transistors on a 12-stage phase step (%) | ≤ 20 | 4.17 | 5.10 | 2.95 | loop bench, transistor run and model |
-| `spur`: reference spur from the model's steady state, 8 REF cycles (dBc) | ≤ −35 | −46.87 | −40.75 | −48.59 | loop bench, spur run |
-| Slower idle tones of the same steady state (dBc) | — | −46.50 | −41.32 | −43.00 | loop bench, model |
-| `bandwidth`: closed-loop bandwidth, noise on, 1 stage of REF modulation (MHz) | 5.6 to 10.4 | 7.625 | 8.363 | 8.803 | model bench |
-| `peaking`: closed-loop peaking, as above (dB) | ≤ 1.5 | 0.784 | 0.877 | 0.751 | model bench |
-| Bandwidth and peaking at 3 stages of modulation (MHz, dB) | — | 8.143, 0.941 | 8.167, 0.930 | 8.526, 0.862 | model bench |
-| `jitter`: integrated random jitter, 10 kHz to 100 MHz, estimate (ps rms) | ≤ 5 at ss | 1.665 | 1.838 | 1.319 | model bench |
-| `jitter_stretch`: the same against the stretch limit (ps rms) | ≤ 4 at ss | | 1.838 | | model bench |
-| Deterministic jitter of the steady state, noiseless FB excursion (ps peak to peak) | — | 5.63 | 6.63 | 5.81 | model bench |
+| `agreement`: model against transistors on a 12-stage phase step (%) | ≤ 20 | 4.17 | 5.10 | 0.00 | loop bench, transistor run and model, sign-off run of 82da934 |
+| `spur`: reference spur from the model's steady state, 8 REF cycles (dBc) | ≤ −35 | −44.98 | −43.42 | −48.30 | loop bench, spur run, sign-off run of 82da934 |
+| Slower idle tones of the same steady state (dBc) | — | −43.16 | −42.03 | −45.20 | loop bench, model, sign-off run of 82da934 |
+| `bandwidth`: closed-loop bandwidth, noise on, 1 stage of REF modulation (MHz) | 5.6 to 10.4 | 7.532 | 7.728 | 8.162 | model bench, sign-off run of 82da934 |
+| `peaking`: closed-loop peaking, as above (dB) | ≤ 1.5 | 0.756 | 0.846 | 0.720 | model bench, sign-off run of 82da934 |
+| Bandwidth and peaking at 3 stages of modulation (MHz, dB) | — | 7.991, 0.929 | 7.943, 0.974 | 8.763, 0.864 | model bench, sign-off run of 82da934 |
+| `jitter`: integrated random jitter from the DCO's and TDC's device noise, 10 kHz to 100 MHz, estimate (ps rms) | ≤ 5 at ss | 1.651 | 1.924 | 1.304 | model bench, sign-off run of 82da934 |
+| DCO pushing (MHz/mV) and the supply terms beside `jitter` under 89.4 nV/√Hz white to 125 MHz: TDC window, DCO, total with both (ps rms) | — | 6.88; 0.15, 11.84, 11.96 | 7.97; 0.23, 13.52, 13.66 | 5.20; 0.08, 8.72, 8.82 | model bench, sign-off run of 82da934 |
+| Supply-noise density at which the total with the supply terms reaches 5 ps and 4 ps (nV/√Hz) | — | 35.7, 27.5 | 30.5, 23.2 | 49.5, 38.8 | model bench, sign-off run of 82da934 |
+| `jitter_stretch`: the same against the stretch limit (ps rms) | ≤ 4 at ss | | 1.924 | | model bench, sign-off run of 82da934 |
+| Deterministic jitter of the steady state, noiseless FB excursion (ps peak to peak) | — | 8.21 | 6.94 | 6.44 | model bench, sign-off run of 82da934 |
 | `cold_start`: reset to lock, band search and trim included (µs) | ≤ 10 | 5.297 | 5.289 | 5.305 | model bench (the RTL around the plant fitted at the corner) |
-| `idle_tone`: worst idle tone at any offset and FINE fraction, noise on and off (dBc) | ≤ −35 | −44.30 | −40.54 | −42.50 | model bench |
+| `idle_tone`: worst idle tone above the local median of its neighbours, any offset and FINE fraction, noise on and off (dBc) | ≤ −35 | −47.80 | −45.56 | −45.43 | model bench, sign-off run of 82da934 |
 | Supply or temperature move alone that lock survives from the lock point (mV, K) | — | 38.1, 41.7 | 40.1, 67.1 | 54.6, 36.5 | model bench |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
@@ -157,10 +159,12 @@ runs the RTL's cold start around it, which gives `lock_us` and the logic's own G
 phase-domain model (model/loop.py) with that G for the bandwidth and peaking with noise on, the idle
 tone at 16 FINE fractions with noise on and off, the settling start at 5.6 and 10.4 MHz, a drift run,
 and the jitter budget by source (model/budget.py). The jitter is an estimate from simulated
-sensitivities and device noise, with a stated supply-noise allowance of 1 mV rms on the TDC's REF path
-and a clean reference. At ss it splits as fine DAC dither 1.28 ps, TDC quantisation 0.84 ps, window
-white jitter 0.82 ps, DCO 0.56 ps, window supply 0.24 ps, window flicker 0.03 ps and FDCC retiming
-0.04 ps. The model bench writes phase_noise.png (phase noise by source) and the loop bench
+sensitivities and device noise with a clean reference. At ss (sign-off run of 82da934) it splits as
+fine DAC dither 1.41 ps, TDC quantisation 0.86 ps, window white jitter 0.79 ps, DCO 0.57 ps, window
+flicker 0.03 ps and FDCC retiming 0.04 ps. The supply terms stand beside it under one stated
+allowance for the DCO and the TDC, 89.4 nV/√Hz white to 125 MHz (1 mV rms): the DCO's pushing makes
+it 13.5 ps at ss against 0.23 ps from the TDC's window, which is open on the pending list as
+`dco_supply_rejection`. The model bench writes phase_noise.png (phase noise by source) and the loop bench
 lock_transient.png (the settling run and the transistor step against the model) into their run
 folders; doc/phase_noise_ss.png and doc/lock_transient_ff.png are copies from the hand runs at ss and
 ff named above.
@@ -191,9 +195,10 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. On 8 cores it took 83 and 95 minutes
-in two runs on revisions 9823269 and 4a1906f (2026-12-23, fresh clones with an empty HOME, the same
-benches), the sign-off's benches about 590 and 680 CPU minutes of them, above the 80 minutes asked of it (pending as `ci_time`, with the note on CI time).
+`.ci/run` installs what the checks use and then calls `make check`. On revision 82da934 (2026-12-24,
+a fresh clone with an empty HOME, 8 cores, nothing else running) it passed in 61.2 minutes, the
+sign-off's benches 453 CPU minutes of them, against the 30 minutes the specification aims at (pending as
+`ci_time`, with the note on CI time, which gives each bench's CPU).
 Before the sign-off it prints the open items of signoff/pending. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
 the table of doc/loop-splits.md from their logs. `make spur-dead-zone CORNER=ss` runs the loop
@@ -212,9 +217,10 @@ makes the 1x runs too.
 The project needs the `signoff` tool, which is installed on the project's machines. `make signoff`
 runs `signoff run -j 32 signoff/arkclockdiv.toml`, whose last line is the verdict. Only SIGNOFF PASS is
 signed off. Every bench run starts at once, and their ngspice runs share one run slot a core
-(`ARKCLOCKDIV_RUN_SLOTS`, benches/ngrun.py), the loop and divider benches' runs first, so the machine
+(`ARKCLOCKDIV_RUN_SLOTS`, benches/ngrun.py), the loop, divider and DCO benches' runs first, so the machine
 is never loaded past its cores. After the verdict, benches/cpu_sum.py prints each bench run's CPU and
 wall time from the `bench_cpu_s` line that every bench prints as it ends, and their sum; a bench log
-without that line fails `make signoff`. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which
+without that line fails `make signoff`. `python3 benches/compare_runs.py BEFORE AFTER` prints every row's figure
+at each corner of two sign-off runs side by side, from their spec folders. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which
 also lists every row, block and fault of the specification that is not built yet, each with its
 reason.

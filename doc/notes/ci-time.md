@@ -206,3 +206,150 @@ same way right after it, passed in 5698 s (95 minutes) with `SIGNOFF OPEN` and t
 Unchanged benches moving by 10 to 25 % between two runs of one revision on one machine show that a
 run's CPU follows the machine's state as much as the benches, so the loop bench's figures do not show
 the change's saving, which is smaller than that spread. CI took 83 and 95 minutes against the 75 asked.
+
+
+## Run slots and cheaper decks (revision 82da934)
+
+The benches now share one ngspice run slot a core (`ARKCLOCKDIV_RUN_SLOTS`, set by `make signoff`),
+every bench run starts at once, and the loop and divider benches' runs take a free slot ahead of the
+others. The machine therefore carries about eight simulations at a time instead of 30 to 40, which
+took 10 to 25 % off the CPU of the same decks in the runs above. Every bench prints `bench_cpu_s` as
+it ends (its own process and every child it waited for), and benches/cpu_sum.py prints each bench
+run's CPU and wall time and their sum after the verdict.
+
+Inside the benches, no row, corner, sample, split or modulus left the sign-off and no step cap was
+changed. The levers, measured on single decks in hand runs of 2026-12-24 (schematic, a machine loaded
+to about 30 runs, so steps and Newton iterations are the fair comparison):
+
+| Lever | Where | Measured on one deck |
+|---|---|---|
+| `.option klu` | every loop deck, the divider's clocked decks, the FDCC, TDC and prescaler decks | loop transistor deck at tt, first 10.6 ns, −13 %; settling deck −10 %; divider probe at ff −10 % nominal and −14 % seeded; FDCC trim deck −8 %; TDC −4 %; prescaler −3 %; the same steps and iterations each time. Not kept on the DCO (2 %) and the output buffer (none) |
+| Parallel copies merged, runs without mismatch | loop transistor, probe and spur decks (319 lines fewer); divider nominal sample, bias run and DAC tables; FDCC; nominal DCO and prescaler runs | loop transistor deck −13 % alone and −28 % with KLU (10-cycle run 1161.7 s to 850.1 s, edges within 0.12 ps); divider nominal probe at ff 14.6 s to 7.4 s with KLU; DAC table of 50 codes 28.1 s to 7.0 s; divider bias run about 25 s to 5.5 s; FDCC trim deck 123.8 s to 78.5 s |
+| Codes stepped in place | DCO fine tables, in the DCO, loop and model benches | 79,840 to 66,824 steps a table (each code read over 16 periods after two dropped edges) |
+| A run folded into the one before it | FDCC power read on the check run's tail; the loop's spur probe shared with the transistor probe at one code | 38,994 to 35,177 steps for the FDCC's two runs; one probe run less at tt and ss |
+| Run sized to the corner | prescaler low end at each corner's own DCO floor | 25,177 to 15,799 steps |
+
+The notes on the loop's CPU, on the block benches' CPU and on the divider and DAC benches' CPU hold
+each trial. Two levers were tried and not kept. The divider's clocked decks at ff still stall at the
+4 ps cap (breakpoints at CK's edges only moved the stall, see the note on the divider's step stall),
+so ff keeps the 2 ps step. The divider check cannot continue the second probe's run, because in
+every sample at ff and tt the second search moved the codes by one or two fine steps from the
+probe's.
+
+### CPU by bench
+
+CPU minutes a corner (tt, ss, ff). Before is the fresh-clone run of 50a708c with 12 sign-off slots;
+after is `.ci/run` of 82da934 in a fresh clone with an empty HOME on 8 cores with nothing else
+running (2026-12-24), as benches/cpu_sum.py printed it, wall minutes from the bench's start.
+
+| Bench | before | after | after, wall minutes |
+|---|---|---|---|
+| loop | 76, 65, 95 | 48.6, 41.7, 59.2 | 31.1, 44.6, 37.8 |
+| divider | 55, 52, 92 | 38.6, 33.6, 57.3 | 23.3, 33.4, 34.0 |
+| DCO | 23, 23, 24 | 16.1, 15.8, 16.7 | 59.2, 58.6, 59.7 |
+| TDC | 24, 24, 22 | 15.3, 15.3, 14.5 | 49.2, 53.6, 49.7 |
+| FDCC | 17, 18, 17 | 7.2, 7.5, 6.9 | 51.4, 49.8, 48.4 |
+| DAC | 15, 14, 17 | 7.4, 8.0, 8.7 | 48.0, 41.1, 48.6 |
+| model | 8, 8, 8 | 7.8, 7.8, 8.1 | 52.7 each |
+| prescaler | 7, 6, 6 | 3.1, 3.4, 3.3 | 49.8, 49.4, 49.0 |
+| output buffer | — | 0.3 each | 33 to 39 |
+| logic (no corner) | — | 0.4 | 0.5 |
+| all | 715 | 453.1 | |
+
+The run passed in 61.2 minutes (3671 s, `SIGNOFF OPEN` with the same open items as before), its
+sign-off's spec group 3581 s. That is 37 % less CPU than before and 22 minutes less than the fastest
+earlier run, but above the 400 CPU minutes and the 55 minutes aimed at, so `ci_time` stays open.
+The loop and divider benches, which go first, were done by 45 minutes. The DCO bench went last: its
+runs waited for slots behind the loop and divider benches, and its seeded fine tables, which run one
+after the other, then held six of the eight cores for the last five minutes. The DCO bench
+now takes the slots first with the loop and divider benches (the run of the next section). The rest has to come out of the benches'
+CPU, the largest items being the loop's transistor and spur runs and settling run (now at their step
+caps), the divider at ff (2 ps step), and the DCO and TDC benches' seeded runs, which cannot merge.
+
+### The same figures
+
+Every row's figure at each corner in the sign-off run of 50a708c (2026-12-24, run in a fresh clone on
+a machine shared with development runs, `SIGNOFF OPEN`) and in the `.ci/run` above, both on the
+schematic. The table was generated by `python3 benches/compare_runs.py BEFORE AFTER` from the two
+runs' spec folders; the flow rows have no bench yet.
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| dco_low | 2.537 | 2.537 | 1.936 | 1.936 | 3.156 | 3.156 |
+| dco_high | 7.567 | 7.567 | 5.94 | 5.94 | 9.016 | 9.016 |
+| dco_overlap | 68.28 | 68.28 | 69.13 | 69.13 | 64.84 | 64.84 |
+| divider_margin | 4.98 | 4.98 | 4.66 | 4.66 | 4.13 | 4.13 |
+| divider_count | 0 | 0 | 0 | 0 | 0 | 0 |
+| jitter | 1.665 | 1.651 | 1.838 | 1.924 | 1.319 | 1.304 |
+| jitter_stretch | 1.665 | 1.651 | 1.838 | 1.924 | 1.319 | 1.304 |
+| bandwidth | 7.625 | 7.532 | 8.363 | 7.728 | 8.803 | 8.162 |
+| peaking | 0.784 | 0.756 | 0.877 | 0.846 | 0.751 | 0.720 |
+| cold_start | 5.297 | 5.297 | 5.289 | 5.289 | 5.305 | 5.305 |
+| lock_typical | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock_corners | 1 | 1 | 1 | 1 | 1 | 1 |
+| spur | -46.87 | -44.98 | -40.75 | -43.42 | -48.59 | -48.30 |
+| power | 5.178 | 5.178 | 4.615 | 4.615 | 5.978 | 5.978 |
+| agreement | 4.17 | 4.17 | 5.10 | 5.10 | 2.95 | 0.00 |
+| logic_cases | 44 | 44 | 44 | 44 | 44 | 44 |
+| logic_failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic_reset | 0 | 0 | 0 | 0 | 0 | 0 |
+| flow_routing | no log | no log | no log | no log | no log | no log |
+| flow_setup | no log | no log | no log | no log | no log | no log |
+| flow_hold | no log | no log | no log | no log | no log | no log |
+| idle_tone | -44.30 | -47.80 | -40.54 | -45.56 | -42.50 | -45.43 |
+| outbuf_runts | 0 | 0 | 0 | 0 | 0 | 0 |
+| dco_fine_step | 1.665 | 1.713 | 1.924 | 1.909 | 1.74 | 1.669 |
+| dco_fine_reversals | 0 | 0 | 0 | 0 | 0 | 0 |
+| dco_fine_range | 13.77 | 13.77 | 14.53 | 14.53 | 12.11 | 12.11 |
+| fdcc_count_saturates | 15 | 15 | 15 | 15 | 15 | 15 |
+| fdcc_first_period | 20 | 20 | 20 | 20 | 20 | 20 |
+| fdcc_count_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| fdcc_dac_fine_step_min | 0.776 | 0.776 | 0.729 | 0.729 | 0.749 | 0.749 |
+| fdcc_dac_fine_step_max | 1.482 | 1.482 | 1.506 | 1.506 | 1.465 | 1.465 |
+| fdcc_dac_fine_reversals | 0 | 0 | 0 | 0 | 0 | 0 |
+| fdcc_dac_coarse_step | 5.317 | 5.317 | 5.08 | 5.08 | 5.429 | 5.429 |
+| fdcc_dac_reach | 1.022 | 1.022 | 0.993 | 0.993 | 1.02 | 1.02 |
+| fdcc_dac_range | 7.481 | 7.481 | 7.613 | 7.613 | 6.94 | 6.94 |
+| tdc_span | 336.4 | 336.4 | 454.0 | 454.0 | 262.1 | 262.1 |
+| tdc_bubbles | 0 | 0 | 0 | 0 | 0 | 0 |
+| tdc_stage_delay_max | 1.325 | 1.325 | 1.303 | 1.303 | 1.303 | 1.303 |
+| tdc_stage_delay_min | 0.853 | 0.853 | 0.857 | 0.857 | 0.867 | 0.867 |
+| prescaler_div4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| prescaler_div8 | 0 | 0 | 0 | 0 | 0 | 0 |
+| prescaler_idle | 0 | 0 | 0 | 0 | 0 | 0 |
+| prescaler_top_frequency | 350 | 350 | 300 | 300 | 400 | 400 |
+
+Every figure of the DCO, FDCC, DAC, TDC, prescaler, output buffer, divider and logic rows is the same,
+as are the loop's lock, power and cold start. The figures that moved, and why:
+
+- `dco_fine_step` (up to 0.07 MHz). The fine tables are now read with the codes stepped in place. With
+  a 2.5 ps step against a period of about 200 ps, a reading of 16 to 19 periods lands up to 0.15 MHz
+  from a 150-period run, so a single step carries about ±0.3 MHz in the old and the new bench alike;
+  against those long runs the old steps missed by up to 0.21 MHz and the new by up to 0.30 (the note on
+  the block benches' CPU). Neither is the better one; both are inside that resolution.
+- `bandwidth`, `peaking` and `jitter` (model bench, ss bandwidth 8.363 to 7.728 MHz). The model's fine
+  step at the lock code comes from the same table (1.55 MHz before, 1.67 MHz now at ss), so these
+  figures carry the table's resolution. Rebuilt on the new table, the old model gave 7.736 MHz at ss,
+  so about 0.05 MHz of the move comes from the jitter budget's change (the loop's runs now carry device
+  noise alone) and the rest from the table. The `jitter` row no longer carries the TDC window's 1 mV
+  supply allowance, which stands beside it now with the DCO's supply term (below).
+- `idle_tone` (3 to 5 dB lower). The row now reads a tone by its height above the local median of its
+  neighbouring bins in records of 65,536 cycles, where it read the one-bin noise floor of a
+  4096-cycle record before (doc/model.md). The planted dead-zone case still fails it at every corner.
+- `spur` (tt −46.87 to −44.98, ss −40.75 to −43.42, ff −48.59 to −48.30 dBc) and `agreement` at ff
+  (2.95 to 0.00 %). The transistor runs are the same record for record (at ff every TDC error and
+  FINE code of the ten cycles is unchanged). The spur run starts from the model's worst FINE fraction,
+  which the new table and tone reading moved (tt 0.562 to 0.438, ss 0.875 to 0.062, ff 0.938 to
+  0.562), so it is another start, not the same run made cheaper. The agreement figure is the rms
+  difference of two integer sequences over eight cycles: the model's last error was 11 half codes
+  against the transistors' 9 before and is 9 now, which is one step of its resolution (2.95 %).
+
+### The jitter budget with the supply terms
+
+The supply-noise allowance is stated once as 8e-15 V²/Hz (89.4 nV/√Hz) white from 0 to 125 MHz
+(1 mV rms) on the supply of both the DCO and the TDC. In the `.ci/run` above (model bench, schematic
+fits), at ss the `jitter` row reads 1.924 ps from device noise; the TDC window's supply term adds
+0.23 ps and the DCO's, from its pushing of 7.97 MHz/mV, 13.52 ps, for 13.66 ps in all. The total
+reaches the specification's 5 ps limit at 30.5 nV/√Hz and the 4 ps goal at 23.2 nV/√Hz (tt 35.7 and
+27.5, ff 49.5 and 38.8 nV/√Hz). The DCO's supply rejection is open on the pending list
+(`dco_supply_rejection`, the note on DCO supply pushing).

@@ -132,7 +132,8 @@ The rebuilt FDCC DACs hold about 100 fF of unit gates on the IREF node, which ta
 settle from power-up. The FDCC bench therefore holds RST for 10 ns, and so do the loop's transistor and
 spur runs, which adds about 9 ns of the whole deck on transistors to each (doc/notes/loop-fdcc-start.md).
 With the resistor-referenced DACs the release is back at 3 ns, the loop's two FDCC trims skip their
-check runs, and the DCO table and carry search run two codes at a time each (doc/notes/ci-time.md).
+check runs, and the DCO table and carry search ran two codes at a time each (doc/notes/ci-time.md);
+they now read their codes stepped in place in two transients a table (the note on the block benches' CPU).
 Hand runs at N = 20 on 2026-12-23, with other benches beside them: 54.3 CPU minutes at ss and 80.4 at
 ff, of which the DCO table and carry search 657 and 857 s, the settling run 448 and 932 s, the
 transistor run 1052 and 1585 s and the spur run 733 and 1072 s.
