@@ -266,6 +266,29 @@ now takes the slots first with the loop and divider benches (the run of the next
 CPU, the largest items being the loop's transistor and spur runs and settling run (now at their step
 caps), the divider at ff (2 ps step), and the DCO and TDC benches' seeded runs, which cannot merge.
 
+### The DCO bench first as well
+
+In the run of 82da934 the DCO bench ended the sign-off, so its runs now take the slots first with the
+loop and divider benches. `.ci/run` of 2d3bd18 (fresh clone, empty HOME, 8 cores, nothing else running,
+2026-12-24) passed in 60.3 minutes (3621 s) with `SIGNOFF OPEN` and the same open items, for 456.0 CPU
+minutes of benches, every row's figure the same as in the run of 82da934. The DCO bench was done by 45
+minutes, and the model and TDC benches, whose runs now waited longest, ended the run at 58 minutes.
+So the order gains about a minute. With the benches' CPU at about 455 minutes the run cannot go under
+57 minutes on 8 cores, and the rest has to come out of the benches' CPU.
+
+| Bench | CPU minutes a corner (tt, ss, ff), run of 2d3bd18 | wall minutes |
+|---|---|---|
+| loop | 46.6, 39.5, 57.2 | 24.2, 28.9, 35.7 |
+| divider | 38.6, 34.6, 58.3 | 36.0, 33.0, 40.1 |
+| DCO | 17.2, 16.5, 17.7 | 43.7, 42.8, 45.2 |
+| TDC | 15.5, 16.4, 15.4 | 58.2, 55.9, 55.4 |
+| FDCC | 7.5, 7.6, 7.1 | 51.4, 57.3, 55.9 |
+| DAC | 7.6, 7.7, 9.5 | 54.2, 56.0, 50.5 |
+| model | 7.9, 7.9, 8.1 | 58.3, 58.9, 58.2 |
+| prescaler | 3.3, 3.6, 3.4 | 55.7, 55.1, 55.6 |
+| output buffer | 0.3 each | 41.3, 39.4, 41.9 |
+| logic (no corner) | 0.4 | 0.5 |
+
 ### The same figures
 
 Every row's figure at each corner in the sign-off run of 50a708c (2026-12-24, run in a fresh clone on
