@@ -56,8 +56,17 @@ RESET_CYCLES = 5
 # A 4 ps cap reads the windows within 0.2 % of a 2 ps cap (tt, 10 + 10) for 60 % of the CPU, and a 6 ps
 # cap moves them by 1 %.
 MAX_STEP = 4e-12
-# the FDCC bench's cap, which every run at ff needs (doc/notes/divider-step-stall.md)
+# At ff every clocked deck stalls at the 4 ps cap, and all twelve checks stalled at 3.5 ps within 7 ns,
+# while at 2.5 ps all twelve (three samples, four splits) ran through, for 12 % less CPU than at 2 ps
+# (doc/notes/divider-step-stall.md). So ff starts at 2.5 ps, finer than the other corners' 4 ps.
+FIRST_STEP = {"ff": 2.5e-12}
+# the FDCC bench's cap, which a run that stalls is made again at
 RETRY_STEP = 2e-12
+
+
+def first_step():
+    """The cap a clocked run of this corner is tried at first."""
+    return FIRST_STEP.get(ngrun.corner_name(), MAX_STEP)
 
 # ALIGN slews FB by 16 TDC stages a REF cycle, so CK runs that far off the trim frequency
 ALIGN_SLEW_STAGES = 16
@@ -256,7 +265,7 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, ire
     if release is None:
         max_step = max_step or BIAS_STEP
     else:
-        max_step = min(max_step or MAX_STEP, period / 50)
+        max_step = min(max_step or first_step(), period / 50)
     if release is None:
         # held low by the source alone, because the RC node stalls a step over 10 ps
         ring_lines = "Vring ring 0 0"
@@ -339,8 +348,8 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     arguments = (setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release, setup["rings"].get(f_ck),
                  setup["loads"], iref_points, bias)
     retry_step = RETRY_STEP if release is not None else BIAS_RETRY_STEP
-    # A deck can stall on a fast CK edge at the 4 ps cap (every run at ff so far), so it is run again at
-    # the FDCC bench's 2 ps; once one run of a sample has stalled, its later clocked runs start at 2 ps.
+    # A deck can stall on a fast CK edge at its first cap, so it is run again at the FDCC bench's 2 ps;
+    # once one run of a sample has stalled, its later clocked runs start at 2 ps.
     lost = 0.0
     direct = release is not None and setup.get("short_step")
     if not direct:
@@ -366,7 +375,7 @@ def retried(result):
     if not step:
         return ""
     if getattr(result, "first_try", False):
-        return f", at a {step * 1e12:g} ps step since an earlier run of the sample stalled at {MAX_STEP * 1e12:g} ps"
+        return f", at a {step * 1e12:g} ps step since an earlier run of the sample stalled at {first_step() * 1e12:g} ps"
     return f", run again at a {step * 1e12:g} ps step"
 
 

@@ -422,6 +422,8 @@ def run(deck, folder, stop, vectors=(), timeout_steps=None):
     process.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text(errors="replace")
     result = Result(log=log, cpu_s=usage.ru_utime + usage.ru_stime)
+    # each run folder keeps its own CPU, so a bench's CPU can be read run by run afterwards
+    (folder / "cpu_s.txt").write_text(f"{result.cpu_s:.2f}\n")
     try:
         return _finished(result, folder, stop, vectors, process.returncode)
     except SimulationError as failure:

@@ -524,3 +524,10 @@ def test_least_current_step_over_checks_in_either_order():
         assert "level node +13.0 and +0.0 mV off the taps, IREF steps -/+3.00 %, current steps 2.73 and 3.00 %" in text
         assert "level node +0.0 and +0.0 mV off the taps, IREF steps -/+3.00 %, current steps 3.00 and 3.00 %" in text
     assert divider.least_current_step({"nominal": outcome({(7, 7): ((-5.0, 5.0), (-5.0, 5.0))})}) is None
+
+
+@pytest.mark.parametrize("corner, step", [("ff", 2.5e-12), ("tt", 4e-12), ("ss", 4e-12)])
+def test_clocked_runs_start_at_the_corner_cap(monkeypatch, corner, step):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert divider.first_step() == step
+    assert divider.RETRY_STEP < divider.first_step()

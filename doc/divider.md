@@ -117,7 +117,16 @@ Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's wind
 ("timestep too small") is made again at 2 ps, and its CPU line says so; once a run of a sample has
 stalled, the sample's later clocked runs start at 2 ps. At ff every clocked run stalls at 4 ps, after
 a step across a fast edge of CK or FB, with a NaN solution that no smaller step clears
-(doc/notes/divider-step-stall.md). A stalled attempt's CPU is counted with the run that replaced it.
+(doc/notes/divider-step-stall.md), and all twelve checks stalled at 3.5 ps, so ff runs start at 2.5 ps,
+where all twelve checks ran through. A stalled attempt's CPU is counted with the run that replaced it.
+
+A hand run of the bench at ff with the 2.5 ps first cap (2026-12-25, schematic) took 3188 CPU s against
+3498 in the sign-off run of 2d3bd18 at 2 ps; one run (seed 11's second probe at 7 + 10) still stalled
+and was made again at 2 ps, so that sample's checks ran at 2 ps. Against that sign-off run, window
+edges at the same codes moved by up to 0.37 % (nominal 7 + 7, charge, +6.61 to +6.98 %), two searches
+ended on other codes (nominal 10 + 10 IDIS 2504 to 2505; seed 11 10 + 10 IDIS 3400 to 3557, margin 5.36
+to 5.10 %), every count stayed (i, k) with no miscount, and margin_pct went from 4.13 to 4.10 % (seed 29,
+10 + 7, charge). The 2 ps reading is the finer one.
 
 The clocked decks use KLU, which gave the same edges as the default solver within 1 fs for 10 % less
 CPU. The nominal sample runs on a netlist with the parallel copies of each FinFET merged into one line

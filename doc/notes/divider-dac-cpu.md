@@ -42,3 +42,23 @@ coarse gap 5.429 %, reach 1.020, range 6.94).
   searches ended on its probe's codes (each moved by one or two fine steps), so there was no run to
   continue and nothing was built.
 - Breakpoints at CK's edges against the stall at 4 ps at ff (doc/notes/divider-step-stall.md).
+- The DAC table read along one DC sweep of an index through the codes (by hand, 2026-12-25, schematic),
+  where a code took one operating point solved from nothing, ending in gmin stepping (216 Newton
+  iterations a code nominal, 482 with seed 11, at tt). Each code pin followed its bit from code to code
+  over 16 sweep points, 80 % of them in the middle 3/7 of the swing, so each point started from its
+  neighbour's solution. On the DAC bench's 250 codes at tt this took 10.5 CPU s against 42.5 nominal,
+  and 39 s against 185 for seed 11 with a source a pin. It was also closer to the answer: code 1118 of
+  the nominal discharge DAC read 2.612115e-5 A along the sweep and 2.613002e-5 A by its operating
+  point, against 2.612116e-5 A at a tolerance of 1e-6, so the operating point's 3.4e-4 error had put
+  the least fine step at 0.786 % where the sweep gives 0.820 %. In the bench, with one source a bit
+  driving both DACs' pins, the ss run took 101 CPU s against 462 in the sign-off run of 2d3bd18, with
+  every figure within 0.012 points of it; at ff both seeds' sweeps stopped between codes 2112 and 2143
+  (fine 0 to 31 with all five fine bits at mid-supply: gmin stepping, source stepping and the
+  transient operating point all failed, ngspice naming the IREF node) and seed 11's again between 3872
+  and 3903, and with a new sweep from the first code not read the figures came out as in the sign-off
+  run for 491 CPU s against 570. At tt the same bench's seeds then took over 9 CPU minutes each, with
+  20 to 23 failed gmin steppings, against 185 s by operating points, and were stopped. Nudging one bit at
+  a time between codes took three times the points and failed more often (37 s nominal at tt), and 8
+  points a step stopped short. The DAC has more than one operating point at some codes (the noopiter
+  trial above), and a sweep follows its branch until the branch ends, so its CPU hangs on the path and
+  the corner; the bench keeps one operating point a code.

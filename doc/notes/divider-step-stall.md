@@ -43,7 +43,18 @@ So breakpoints would have to cover every edge that CK launches, which costs most
 saves.
 
 The same deck also stalled at exactly 150.571 ps with `itl4` of 4 and 6 and with `.option newtrunc`.
-ff therefore keeps the 2 ps step.
+ff therefore kept the 2 ps step.
+
+## A finer first cap at ff
+
+The twelve check decks of the sign-off run of 2d3bd18 at ff (three samples, four splits, 28 to 29 ns
+each, KLU, merged netlist for the nominal sample) were run again by hand on 2026-12-25 with only the
+cap changed. At 3.5 ps every one stalled, between 0.44 and 6.6 ns. At 2.5 ps every one ran to its end,
+in 71 to 77 CPU s nominal and 124 to 153 s with a seed, against 79 to 93 and 144 to 161 s in the
+sign-off run at 2 ps (whose figures include each sample's stalled 4 ps attempt). So a clocked run at
+ff now starts at 2.5 ps, finer than the 4 ps of the other corners, and a run that still stalls is made
+again at 2 ps as before. The windows read at 2.5 ps lie between those at 2 ps and the 4 ps that reads
+within 0.2 % of 2 ps at tt.
 
 The remaining lead is the NaN itself. ngspice's OSDI load routine evaluates every BSIM-CMG instance at
 the previous Newton iterate in every mode, where ngspice's own MOSFET models take the first iterate of
