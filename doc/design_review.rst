@@ -291,7 +291,11 @@ gave R28 to R31.
        fins added for 0.15 fF, so with doubled wire loads the largest step goes from 1.68 to 5.51 MHz.
      - medium
      - Every weight from one unit cell, or plate loads in proportion to the weight.
-     - Pending: the DCO fine DAC rebuild and the wire-load report.
+     - Mended with plate wiring and its cap fins in proportion to each cell's codes, and a fin a cell
+       for the pass gate (doc/notes/dco-fine-dac.md): hand runs of the DCO bench gave the largest
+       step 1.595, 1.758 and 1.733 MHz at tt, ss and ff, and 1.556, 1.717 and 1.698 MHz with cw
+       doubled, no reversal; rows ``dco_fine_step`` and ``dco_fine_reversals`` at every corner in the sign-off.
+       The wire-load report over every bench stays pending.
    * - R22
      - The drift record claimed the whole temperature range, but the 3 % allowance is gone between 50
        and 85 °C and near +40 mV, and the 85 °C margin is worse than the 125 °C one.

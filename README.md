@@ -41,7 +41,7 @@ instance of the block.
 | `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.536 | 1.936 | 3.154 | DCO bench |
 | `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.564 | 5.938 | 9.010 | DCO bench |
 | `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 68.27 | 69.1 | 64.9 | DCO bench |
-| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.713 | 1.909 | 1.669 | DCO bench, sign-off run of 82da934 |
+| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.595 | 1.758 | 1.733 | DCO bench, hand runs of 2026-12-25 with the plate wiring in proportion to each fine cell (1.556 at tt with cw doubled) |
 | `dco_fine_reversals`: FINE steps the wrong way, with mismatch | 0 | 0 | 0 | 0 | DCO bench |
 | `dco_fine_range`: least fine range of a band (%) | ≥ 12 | 13.78 | 14.5 | 12.1 | DCO bench |
 | `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
@@ -195,9 +195,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. On revision 2d3bd18 (2026-12-24,
-a fresh clone with an empty HOME, 8 cores, nothing else running) it passed in 60.3 minutes, the
-sign-off's benches 456 CPU minutes of them, against the 30 minutes the specification aims at (pending as
+`.ci/run` installs what the checks use and then calls `make check`. On revision 952127d (2026-12-25,
+a fresh clone with an empty HOME, 8 cores, nothing else running) it passed in 65.0 minutes, the
+sign-off's benches 471 CPU minutes of them, against the 30 minutes the specification aims at (pending as
 `ci_time`, with the note on CI time, which gives each bench's CPU).
 Before the sign-off it prints the open items of signoff/pending. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`

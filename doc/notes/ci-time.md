@@ -367,6 +367,56 @@ as are the loop's lock, power and cold start. The figures that moved, and why:
   difference of two integer sequences over eight cycles: the model's last error was 11 half codes
   against the transistors' 9 before and is 9 now, which is one step of its resolution (2.95 %).
 
+### A finer first cap at ff, and the spread of a bench's CPU (revision 952127d)
+
+Three more levers were tried by hand on 2026-12-24 and 2026-12-25 (schematic). Each ngspice run now
+writes its own CPU into its folder (`cpu_s.txt`), so a bench's CPU can be read run by run; the hand runs
+of the DAC, DCO, TDC, FDCC, prescaler and model benches at tt gave, for example, the TDC bench's two
+seeded sweeps at 400 of its 832 CPU s and its nominal sweep at 352, the DCO bench's seeded fine tables
+at 509 of 935, and the DAC bench's seeded operating points at 372 of 417.
+
+- The divider's clocked runs at ff start at a 2.5 ps cap instead of 4 ps (every ff run stalled at 4 ps
+  and was made again at 2 ps; all twelve checks stalled at 3.5 ps, and ran through at 2.5 ps). A hand
+  run of the bench at ff took 3188 CPU s against 3498 in the run of 2d3bd18, and moved `divider_margin`
+  at ff from 4.13 to 4.10 % (the note on the divider's step stall and doc/divider.md). Kept.
+- The DAC tables read along one DC sweep through the codes: 4 to 5 times cheaper at tt and ss where the
+  sweep runs through, but at some codes the DAC has more than one operating point, and the sweep's CPU
+  then hangs on the path (over 9 CPU minutes for one seed's table at tt, against 185 s by operating
+  points). Not kept (the note on the divider and DAC benches' CPU).
+- Solver settings on the loop's transistor deck (its 6.2 ns probe at tt, 3421 timepoints, 12432 Newton
+  iterations, 95 CPU s, 87 % of it loading the devices): `bypass=1`, `abstol=1e-10`, `vntol=1e-5` and
+  `trtol=3` changed neither the iterations nor the CPU; gear took 15872 iterations and 128 s, and
+  `chgtol=1e-16` 34317 iterations. Not kept.
+
+`.ci/run` of 952127d (fresh clone, empty HOME, 8 cores, nothing else running, 2026-12-25) passed in
+65.0 minutes (3899 s) with `SIGNOFF OPEN` and the same open items, for 471.4 CPU minutes of benches.
+Every row's figure is the same as in the run of 2d3bd18 except `divider_margin` at ff, 4.13 to 4.10 %
+(`benches/compare_runs.py` against the run of 50a708c, whose table is above). The CPU of benches whose
+code did not change moved from run to run by more than the lever saved: the loop bench took 51.0, 46.1
+and 63.0 CPU minutes against 46.6, 39.5 and 57.2, the divider at tt 43.1 against 38.6, while the FDCC
+bench at ff took 5.5 against 7.1. The same decks on the same machine therefore spread by about 10 %
+between runs, and a bench's CPU in one run is good to about that.
+
+| Bench | CPU minutes a corner (tt, ss, ff), run of 952127d | wall minutes |
+|---|---|---|
+| loop | 51.0, 46.1, 63.0 | 42.8, 29.6, 46.5 |
+| divider | 43.1, 38.5, 56.8 | 39.6, 41.0, 42.8 |
+| DCO | 17.4, 17.0, 17.8 | 52.8, 48.7, 50.6 |
+| TDC | 14.7, 14.9, 14.3 | 59.4, 63.0, 59.4 |
+| FDCC | 7.5, 6.7, 5.5 | 50.6, 60.6, 62.6 |
+| DAC | 6.5, 7.2, 9.1 | 59.3, 57.6, 55.9 |
+| model | 7.4, 7.3, 7.9 | 61.8, 61.8, 61.4 |
+| prescaler | 3.5, 3.5, 3.3 | 57.7, 58.3, 56.6 |
+| output buffer | 0.3, 0.3, 0.4 | 52.9, 51.9, 55.2 |
+| logic (no corner) | 0.5 | 0.7 |
+
+So the sign-off's benches stay near 450 to 470 CPU minutes and `.ci/run` near 60 to 65 minutes on 8
+cores, above the 400 CPU minutes and 55 minutes asked; this is the fifth recorded attempt, and
+`ci_time` stays on the pending list with these figures. What is left is in the decks that carry the
+sign-off's checks: the loop's transistor, spur and settling runs at their step caps (about 95 of the
+loop's 160 CPU minutes), the divider's twelve checks a corner, and the seeded runs of the DCO, TDC and
+DAC benches, none of which can be merged or shortened without leaving out a check.
+
 ### The jitter budget with the supply terms
 
 The supply-noise allowance is stated once as 8e-15 V²/Hz (89.4 nV/√Hz) white from 0 to 125 MHz

@@ -8,7 +8,7 @@ cells. Bits 0 to 5 are single cells scaled from them.
 
 | Part of a cell | Size | Why |
 |---|---|---|
-| capacitor | 13 fins a code, 7 more a cell | the 7 fins make up the plate's own wiring, which loads r3 only while the cell is off |
+| capacitor | 13 fins a code, 6 more a 64 codes and 1 more a cell | the 6 fins a 64 codes make up the plate's own wiring, whose load grows with the cell and loads r3 only while the cell is off; the fin a cell makes up the pass gate's own charge |
 | shunt | a fin for every 6 cap fins | holds the plate, so its threshold moves a cell by 0.024 % |
 | pass gate | a fin for every 32 codes, at least one | its channel charge while off is the largest mismatch term |
 | buffer | 1/16 of the shunt | static, it only sets how fast a cell turns on |
@@ -95,8 +95,39 @@ ss, where the steps are largest.
 
 With cw doubled (`signoff sim signoff/arkclockdiv.toml dco --corner tt --at cw=0.3e-15`, 2026-12-22)
 the largest single step over the middle half grew from 1.675 MHz to 5.509 MHz, while the band rows moved
-little (overlap 68.27 to 67.87 %, fine range 13.78 to 13.59 %). Each binary cell (bits 0 to 5) carries
-extra fins sized for 0.15 fF on its plate, which no longer match at 0.3 fF, so the carries into the
-multiples of 16 and 32 step unevenly. The three upper bits, built of identical 64-code cells, are not
-affected. Making the lower bits of identical cells too, or sizing the plate's correction from the
-cell's own capacitance, would take the wire load out of the carries. It stays open on the pending list.
+little (overlap 68.27 to 67.87 %, fine range 13.78 to 13.59 %). Each cell carried 7 extra fins for one
+wire load (0.15 fF) on its plate, whatever its size, so at 0.3 fF every cell lost the same amount of
+capacitance, and a carry into a multiple of 64, which swaps one 64-code cell for the six cells of bits
+0 to 5, lost five of those amounts.
+
+### Fix: plate wiring in proportion to the cell
+
+The plate's wiring runs the length of its cell, so its load is now cw times the cell's codes / 64 (one
+wire load on a 64-code cell, 1/64 of one on the 1-code cell), and the cap fins that make up for it are
+in the same proportion. Every cell then loses the same share of its step to the plate wiring at any cw,
+and the carries do not move with it.
+
+The first sizing took the old 7 fins a cell as the plate's wire load, so 13 fins a code plus 7 a 64
+codes, with bits 0 to 3 keeping their 2 or 3 fins for the pass gate. Every carry came out heavy (DCO
+bench by hand, `SIGNOFF_CORNER=tt python3 benches/dco.py` with the corner's header and the circuits of
+the working tree, schematic, 2026-12-25): the largest step was 2.23 MHz at c = 127 at tt (2.20 at ff,
+2.18 at ss, up to 2.56 with a seed), against 1.66 before. The carries' growth gives the plate's wire
+load at about 6 fins: the carry into 160 grew by 0.41 MHz, and removing about 4.5 wire loads and 28
+fins from bits 0 to 4 against 0.5 and 4 from bit 5 gives 0.45 MHz at 5.9 fins a wire load. The other
+fin of the old 7 was each cell's own, the pass gate's charge, which the one fin of bits 4 and 5 had
+carried unnoticed. With 13 fins a code, 6 a 64 codes and 1 a cell (bits 0 to 5: 17, 30, 56, 108, 211,
+420; the 64-code cell keeps 839), the same hand runs gave:
+
+| Corner, cw | Largest step (nominal, seed11, seed29) | Least step | Reversals | Fine range | Overlap | CPU |
+|---|---|---|---|---|---|---|
+| tt, 1× | 1.595 MHz at 127, 1.587 at 200, 1.567 at 200 | 0.915 MHz | 0 | 13.80 % | 68.32 % | 956 s |
+| ss, 1× | 1.718 MHz at 200, 1.758 at 200, 1.664 at 200 | 0.906 MHz | 0 | 14.56 % | 69.22 % | 926 s |
+| ff, 1× | 1.517 MHz at 223, 1.733 at 127, 1.678 at 127 | 1.028 MHz | 0 | 12.13 % | 64.89 % | 982 s |
+| tt, 2× | 1.534 MHz at 200, 1.556 at 159, 1.547 at 127 | 0.953 MHz | 0 | 13.68 % | 68.14 % | 941 s |
+| ss, 2× | 1.717 MHz at 200, 1.672 at 200, 1.624 at 200 | 0.985 MHz | 0 | 14.43 % | 68.97 % | 883 s |
+| ff, 2× | 1.531 MHz at 223, 1.698 at 159, 1.663 at 127 | 1.050 MHz | 0 | 12.04 % | 64.68 % | 937 s |
+
+At 2× the runs took a header with cw doubled. Against 1.713, 1.909 and 1.669 MHz in the sign-off run of
+952127d, the largest step at ss now sits on a plain step (c = 200, bit 0 alone), so the carries are
+level with the LSB there; a doubled cw moves the largest step by at most 0.06 MHz at any corner, where it
+moved 3.8 MHz at tt before.
