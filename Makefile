@@ -115,11 +115,14 @@ divider-offsets: deps
 
 # every row's margin with the wire loads doubled, outside CI, into doc/wire-load-doubling.md. VALUES is
 # spec/values.csv of this revision's sign-off run; without it the 1x runs are made too. JOBS counts benches
-# at once; the loop and TDC benches run three ngspice runs each, the DCO bench two.
-JOBS ?= 2
+# at once; their ngspice runs share RUN_SLOTS run slots, as in the sign-off, so the machine is never loaded
+# past them.
+JOBS ?= 32
 VALUES ?=
 wire-load: deps rtl
-	$(PYTHON) benches/wire_load.py --jobs $(JOBS)$(if $(VALUES), --values $(VALUES))
+	@rm -rf build/wire-load-slots
+	ARKCLOCKDIV_RUN_SLOTS=$(RUN_SLOTS):$(abspath build/wire-load-slots) \
+		$(PYTHON) benches/wire_load.py --jobs $(JOBS)$(if $(VALUES), --values $(VALUES))
 
 # CKL tap's duty, its shift per sigma of threshold offset and its edges into the loop's CKL load, at one corner
 tap: deps

@@ -17,6 +17,8 @@ import sys
 import threading
 import tomllib
 
+import cpu_sum
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GENERATOR = "benches/wire_load.py"
 CONFIG = "signoff/arkclockdiv.toml"
@@ -205,7 +207,23 @@ def table(found):
     return lines
 
 
-def document(plan, found, runs, command, netlist):
+def cpu_table(cpu):
+    """CPU minutes of each bench at each corner and load, and the sum of each load."""
+    benches = sorted({bench for bench, _, _ in cpu})
+    corners = sorted({corner for _, corner, _ in cpu})
+    loads = sorted({load for _, _, load in cpu})
+    columns = [(corner, load) for load in loads for corner in corners]
+    lines = ["| Bench | " + " | ".join(f"{corner} {load}" for corner, load in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for bench in benches:
+        cells = [f"{cpu[bench, corner, load] / 60:.1f}" if (bench, corner, load) in cpu else "" for corner, load in columns]
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    totals = [sum(seconds for (_, _, each), seconds in cpu.items() if each == load) / 60 for load in loads]
+    lines += ["", "In all: " + ", ".join(f"{total:.1f} CPU minutes at {load}" for load, total in zip(loads, totals)) + "."]
+    return lines
+
+
+def document(plan, found, runs, command, netlist, cpu):
     cw = sorted(set(plan.loads.values()))
     loads = " and ".join(f"{value * 1e15:g} fF" for value in cw)
     failing = [f"{row.name} at {place}" for row, place, single, double in found
@@ -224,7 +242,12 @@ def document(plan, found, runs, command, netlist):
               else [f"With doubled wire loads these rows fail: {', '.join(failing)}."])
     lines += ["", "## Runs", "", "| Load | Command | Date | Revision |", "|---|---|---|---|"]
     lines += [f"| {load} | {text} | {date} | {revision} |" for load, text, date, revision in runs]
-    lines += ["", "## Rows", ""] + table(found)
+    lines += ["", "The model bench fits its phase-domain model from its own runs of the block decks at the bench's "
+              "load (the DCO's fine table, tuning curves, noise and drift, the FDCC trim and retiming noise, the "
+              "TDC window's noise), so its rows at 2x come from blocks refitted with doubled wire loads.",
+              "", "## Rows", ""] + table(found)
+    lines += ["", "## CPU", "", "Each bench's CPU minutes, from the bench_cpu_s line of its log, for the runs made "
+              "here (a 1x column appears only when the 1x runs were made here too).", ""] + cpu_table(cpu)
     if plan.quiet:
         lines += ["", "## Not affected", "",
                   "These benches simulate no transistor corner, so they carry no wire load and are not rerun.", "",
@@ -255,8 +278,21 @@ def sim_command(config, bench, corner, cw, folder):
     return command + (["--at", f"cw={cw:g}"] if cw is not None else [])
 
 
+def run_cpu_s(folder, place):
+    """The bench's CPU seconds from the one bench log of a sim run's folder."""
+    logs = sorted(pathlib.Path(folder).glob("spec/*/*/command.log"))
+    if len(logs) != 1:
+        raise WireLoadError(f"{place}: {len(logs)} bench logs in {folder}, one expected")
+    try:
+        return cpu_sum.cpu_s(logs[0].read_text())
+    except cpu_sum.SumError as error:
+        raise WireLoadError(f"{place}: {error} in {logs[0]}") from None
+
+
 def run_all(plan, config, out, jobs, doubled_only):
-    """Run every bench at every corner, longest first, at most jobs at once; {load: path of each values.csv}."""
+    """Run every bench at every corner, longest first, at most jobs at once.
+
+    Returns {load: path of each values.csv} and {(bench, corner, load): CPU seconds}."""
     work = [(bench, corner, load) for bench, corner in plan.runs
             for load in (("2x",) if doubled_only else ("1x", "2x"))]
     work.sort(key=lambda item: -plan.minutes.get(item[0], 0))
@@ -276,21 +312,22 @@ def run_all(plan, config, out, jobs, doubled_only):
         values = folder / "spec" / "values.csv"
         if not values.is_file():
             raise WireLoadError(f"{bench} at {corner}, {load}: {values} is missing")
-        return load, values
+        return (bench, corner, load), values, run_cpu_s(folder, f"{bench} at {corner}, {load}")
 
-    found = {"1x": [], "2x": []}
+    found, cpu = {"1x": [], "2x": []}, {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = [pool.submit(one, *item) for item in work]
         try:
             for future in concurrent.futures.as_completed(futures):
-                load, values = future.result()
-                found[load].append(values)
+                key, values, seconds = future.result()
+                found[key[2]].append(values)
+                cpu[key] = seconds
         except BaseException:
             stop.set()
             for future in futures:
                 future.cancel()
             raise
-    return found
+    return found, cpu
 
 
 def merge(paths, loads, doubled):
@@ -379,7 +416,7 @@ def main(argv=None):
 
         args.out.mkdir(parents=True, exist_ok=True)
         started = datetime.datetime.now(datetime.timezone.utc)
-        paths = run_all(work, args.config, args.out, args.jobs, args.values is not None)
+        paths, cpu = run_all(work, args.config, args.out, args.jobs, args.values is not None)
         date = f"{started:%Y-%m-%d %H:%M} UTC"
         sim = f"`signoff sim {args.config} BENCH --corner C{{}}` for every bench and corner, each in its own folder"
         if not args.values:
@@ -393,7 +430,7 @@ def main(argv=None):
 
         found = pairs(work.rows, single, doubled)
         args.doc.parent.mkdir(parents=True, exist_ok=True)
-        args.doc.write_text(document(work, found, [first, second], command, netlist_of(netlists, work)))
+        args.doc.write_text(document(work, found, [first, second], command, netlist_of(netlists, work), cpu))
     except (WireLoadError, OSError, subprocess.CalledProcessError) as error:
         sys.exit(f"wire load: {error}")
     print(f"wrote {args.doc}")

@@ -101,7 +101,7 @@ def document():
     found = wire_load.pairs(ROWS, values("wire_load_1x.csv", False), values("wire_load_2x.csv", True))
     plan = wire_load.Plan(ROWS, LOADS, [], [("logic", "no transistor corner")], ["jitter"], [], {}, "schematic")
     runs = [("1x", "one", "2025-01-01 00:00 UTC", "abc"), ("2x", "two", "2025-01-01 00:00 UTC", "abc")]
-    return wire_load.document(plan, found, runs, "python3 benches/wire_load.py --jobs 2", "schematic")
+    return wire_load.document(plan, found, runs, "python3 benches/wire_load.py --jobs 2", "schematic", {("tdc", "tt", "2x"): 60.0})
 
 
 def test_header_names_the_generator_and_command():
@@ -200,12 +200,15 @@ def test_included_rows_and_corners_add_up(tmp_path):
     assert plan.runs == [("loop", "tt")]
 
 
-def fake_sim(returncode, stdout, write_values):
+def fake_sim(returncode, stdout, write_values, log="bench_cpu_s = 12.0\nbench_cpu_s = 90.0\n"):
     def run(command, **_):
         folder = Path(command[command.index("--out") + 1])
         if write_values:
             (folder / "spec").mkdir(parents=True)
             (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+        if log is not None:
+            (folder / "spec" / "tdc" / "tt").mkdir(parents=True, exist_ok=True)
+            (folder / "spec" / "tdc" / "tt" / "command.log").write_text(log)
         return subprocess.CompletedProcess(command, returncode, stdout, "")
     return run
 
@@ -224,7 +227,25 @@ def test_each_run_has_its_own_folder_and_doubled_load(tmp_path, monkeypatch):
     seen = []
     run = fake_sim(0, "row tdc_span, met on the schematic\n", True)
     monkeypatch.setattr(wire_load.subprocess, "run", lambda command, **options: seen.append(command) or run(command))
-    found = wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 2, False)
+    found, cpu = wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 2, False)
+    assert cpu == {("tdc", "tt", "1x"): 90.0, ("tdc", "tt", "2x"): 90.0}
     assert sorted(map(str, found["1x"] + found["2x"])) == [str(tmp_path / f"tdc-tt-{load}/spec/values.csv") for load in ("1x", "2x")]
     doubled = [command for command in seen if "--at" in command]
     assert len(seen) == 2 and doubled[0][-1] == "cw=3e-16"
+
+
+@pytest.mark.parametrize("log, says", [(None, "0 bench logs"), ("tdc tt: span_ps=190\n", "no bench_cpu_s"),
+                                       ("bench_cpu_s = many\n", "not a number")])
+def test_run_without_a_readable_cpu_fails(tmp_path, monkeypatch, log, says):
+    monkeypatch.setattr(wire_load.subprocess, "run", fake_sim(0, "row tdc_span, met on the schematic\n", True, log))
+    with pytest.raises(wire_load.WireLoadError, match=says):
+        wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 1, True)
+
+
+def test_cpu_table_sums_each_load_in_minutes():
+    lines = wire_load.cpu_table({("loop", "tt", "2x"): 3000.0, ("loop", "ss", "2x"): 2400.0,
+                                 ("tdc", "tt", "2x"): 900.0, ("tdc", "tt", "1x"): 600.0})
+    assert lines[0] == "| Bench | ss 1x | tt 1x | ss 2x | tt 2x |"
+    assert lines[2] == "| loop |  |  | 40.0 | 50.0 |"
+    assert lines[3] == "| tdc |  | 10.0 |  | 15.0 |"
+    assert lines[-1] == "In all: 10.0 CPU minutes at 1x, 105.0 CPU minutes at 2x."
