@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all deps rtl lint test unit rtl-test reset-test signoff loop loop-splits splits-table swaps logic \
 	divider divider-splits divider-seeds divider-outside divider-ck-offset divider-drift \
-	divider-offsets wire-load tap spur-dead-zone clean FORCE
+	divider-offsets divider-reset-plant wire-load tap spur-dead-zone clean FORCE
 
 all: rtl
 
@@ -80,7 +80,7 @@ logic: deps
 # splits with nominal devices and seeds 11 and 29 at each corner, which `divider` repeats.
 DIVIDER_DIR ?= build/divider
 DIVIDER_JOBS ?= 3
-DIVIDER_SEEDS ?= seed3 seed5 seed7 seed13
+DIVIDER_SEEDS ?= seed3 seed5 seed7 seed13 seed17 seed19 seed23 seed31
 DIVIDER_RUN = log=$(DIVIDER_DIR)/$$case-$$corner.log; mkdir -p $(DIVIDER_DIR); \
 	SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(abspath $(DIVIDER_DIR))/$$case-$$corner $(PYTHON) benches/divider.py \
 	$$arguments --jobs $(DIVIDER_JOBS) > $$log 2>&1 || echo "divider bench exit $$?" >> $$log; tail -n 7 $$log
@@ -92,9 +92,13 @@ divider: deps
 divider-splits: deps
 	case=splits; arguments=--every-split; for corner in tt ss ff; do $(DIVIDER_RUN); done
 
-# the extreme splits with more seeds
+# the extreme splits with eight more seeds, the three corners at once on shared run slots
+divider-seeds: DIVIDER_JOBS = $(RUN_SLOTS)
 divider-seeds: deps
-	case=seeds; arguments="--samples $(DIVIDER_SEEDS)"; for corner in tt ss ff; do $(DIVIDER_RUN); done
+	@rm -rf build/divider-slots
+	case=seeds; arguments="--samples $(DIVIDER_SEEDS)"; \
+	export ARKCLOCKDIV_RUN_SLOTS=$(RUN_SLOTS):$(abspath build/divider-slots); \
+	for corner in tt ss ff; do ( $(DIVIDER_RUN) ) & done; wait
 
 # the case that must fail: ICHG one fine step past its window, at tt, 10 + 10, nominal devices
 divider-outside: deps
@@ -137,6 +141,17 @@ spur-dead-zone: deps
 	cd $(DEAD_ZONE_DIR)/copy && patch -s -p1 < tests/cases/rtl_dead_zone.patch && $(MAKE) -s rtl
 	cd $(DEAD_ZONE_DIR)/copy && SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(DEAD_ZONE_DIR))/run \
 		$(PYTHON) benches/loop.py | tee $(abspath $(DEAD_ZONE_DIR))/$(CORNER).log
+
+# the divider bench's reset case at ff, 7 + 10, nominal devices, on a scratch copy whose over-charge
+# pull-down holds nothing in reset while the trigger is high (tests/cases/fdcc_reset_float.patch),
+# recorded outside CI; the copy must count reset errors
+RESET_PLANT_DIR ?= build/divider-reset-plant
+divider-reset-plant: deps
+	rm -rf $(RESET_PLANT_DIR) && mkdir -p $(RESET_PLANT_DIR)/copy
+	git ls-files -z | xargs -0 cp --parents -t $(RESET_PLANT_DIR)/copy
+	cd $(RESET_PLANT_DIR)/copy && patch -s -p1 < tests/cases/fdcc_reset_float.patch
+	cd $(RESET_PLANT_DIR)/copy && SIGNOFF_CORNER=ff SIGNOFF_DIR=$(abspath $(RESET_PLANT_DIR))/run \
+		$(PYTHON) benches/divider.py --split 7 10 --samples nominal --jobs 2 | tee $(abspath $(RESET_PLANT_DIR))/ff.log
 
 # block-swap runs, recorded outside CI
 swaps: deps rtl

@@ -68,6 +68,14 @@ def first_step():
     """The cap a clocked run of this corner is tried at first."""
     return FIRST_STEP.get(ngrun.corner_name(), MAX_STEP)
 
+# reset case
+# RST is raised again 2 to 3 cycles into the charge phase after the first period, and after every other
+# release in the discharge phase of the second period instead, where the trigger is high and C1 is up.
+RESET_PHASES = 8
+RESET_SPLIT = (7, 10)
+RESET_RUN_EXTRA = 3
+RESET_HOLD_CYCLES = 3
+
 # ALIGN slews FB by 16 TDC stages a REF cycle, so CK runs that far off the trim frequency
 ALIGN_SLEW_STAGES = 16
 REF_PERIOD = 4e-9
@@ -255,9 +263,34 @@ def ring_source(levels, f_ck, lead=RING_SOURCE_OHMS * RING_LOAD, harmonics=RING_
 
 # decks
 
+def supply_ramp(f_ck):
+    """Time the clocked decks' supplies take to rise from zero, a tenth of the CK period."""
+    return 0.1 / f_ck
+
+
+def supply_up(f_ck):
+    """Time from which FB and RST are judged. The deck's ramp is far faster than a real supply's, so
+    nodes still settling from it get one CK period after the ramp before a crossing counts as an edge."""
+    return supply_ramp(f_ck) + 1 / f_ck
+
+
+def reset_source(release, holds, edge):
+    """PWL points of the RST source: high from the start, falling at release, then high again over each
+    (rise, fall) hold."""
+    points = f"{{vdd}} {release:.6g} {{vdd}} {release + edge:.6g} 0"
+    last = release + edge
+    for rise, fall in holds:
+        if not (math.isfinite(rise) and math.isfinite(fall) and last < rise and rise + edge < fall):
+            raise BenchError(f"RST hold from {rise!r} to {fall!r} s does not follow the release before it")
+        points += f" {rise:.9g} 0 {rise + edge:.9g} {{vdd}} {fall:.9g} {{vdd}} {fall + edge:.9g} 0"
+        last = fall + edge
+    return points
+
+
 def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, iref_points=None, bias=None,
-         max_step=None):
-    """The FDCC clocked through the CKL tap at its real load, RST released once, IREF as given.
+         max_step=None, holds=()):
+    """The FDCC clocked through the CKL tap at its real load, RST released once, or again after each
+    (rise, fall) hold of holds, IREF as given.
 
     Without a release time RST stays high and the ring node stays low, so the bias settles at a long step."""
     period = 1 / f_ck
@@ -271,10 +304,10 @@ def deck(header, netlist, kit, f_ck, ichg, idis, stop, release, ring, loads, ire
         ring_lines = "Vring ring 0 0"
     else:
         ring_lines = ring_source(ring, f_ck) + f"\nRring ringp ring {RING_SOURCE_OHMS}\nCring ring 0 {RING_LOAD:g}"
-    reset = f"{{vdd}} {release:.6g} {{vdd}} {release + edge:.6g} 0" if release is not None else "{vdd}"
+    reset = reset_source(release, holds, edge) if release is not None else "{vdd}"
     # KLU on the clocked decks, where it takes 10 to 15 % off a step with the same edges
     method = "trap klu" if release is not None else "gear"
-    supply = f"0 0 {edge:.6g} {{vdd}}"
+    supply = f"0 0 {supply_ramp(f_ck):.6g} {{vdd}}"
     if release is None:
         # ramp breakpoints every 2 ps hold the step short while the supplies rise, where a 10 ps step
         # already loses convergence, and points every 5 ps up to 0.5 ns keep it short while the CKL tap's
@@ -338,8 +371,11 @@ def release_time(f_ck, settle):
     return (max(RESET_CYCLES, math.ceil(settle / period)) + 0.5) * period
 
 
-def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=None):
-    """One release of RST at the given codes and the CK cycles after it, or with no cycles the bias alone."""
+def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=None, holds=()):
+    """One release of RST at the given codes and the CK cycles after it, or with no cycles the bias alone.
+
+    With holds, RST is raised and released again over each (rise, fall) pair, and the cycles count from
+    the first release. A clocked run carries the end of its deck's supply ramp as supply_up."""
     release = release_time(f_ck, SETTLE) if cycles else None
     stop = release + (cycles + 0.5) / f_ck if cycles else BIAS_SETTLE
     folder = Path(folder)
@@ -347,6 +383,14 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     kit = ngrun.kit_cells(KIT, folder)
     arguments = (setup["header"], setup["netlist"], kit, f_ck, ichg, idis, stop, release, setup["rings"].get(f_ck),
                  setup["loads"], iref_points, bias)
+    result = fdcc_attempts(setup, folder, arguments, release, stop, holds)
+    if release is not None:
+        result.supply_up = supply_up(f_ck)
+    return result
+
+
+def fdcc_attempts(setup, folder, arguments, release, stop, holds):
+    """The run of a deck at its first cap, made again at the retry cap should it stall."""
     retry_step = RETRY_STEP if release is not None else BIAS_RETRY_STEP
     # A deck can stall on a fast CK edge at its first cap, so it is run again at the FDCC bench's 2 ps;
     # once one run of a sample has stalled, its later clocked runs start at 2 ps.
@@ -354,7 +398,7 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
     direct = release is not None and setup.get("short_step")
     if not direct:
         try:
-            return limited(ngrun.run, deck(*arguments), folder, stop, VECTORS)
+            return limited(ngrun.run, deck(*arguments, holds=holds), folder, stop, VECTORS)
         except ngrun.SimulationError as failure:
             if "timestep too small" not in str(failure).lower():
                 raise
@@ -362,7 +406,7 @@ def fdcc_run(setup, folder, f_ck, ichg, idis, cycles, iref_points=None, bias=Non
         if release is not None:
             setup["short_step"] = True
         folder = folder / "retry"
-    retry = limited(ngrun.run, deck(*arguments, max_step=retry_step), folder, stop, VECTORS)
+    retry = limited(ngrun.run, deck(*arguments, max_step=retry_step, holds=holds), folder, stop, VECTORS)
     retry.retried = retry_step
     retry.first_try = bool(direct)
     # the stalled run's CPU is counted with the run that replaced it
@@ -561,22 +605,172 @@ def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps):
                       setup["bias"])
     data = result.data
     t = data["time"]
+    # FB and RST are judged once the supplies are up; FB must not move from then until the release
+    up = supply_up(f_ck)
     ck = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
-    released = measure.crossings(t, data["v(rst)"], vdd / 2, "fall")
+    released = measure.edges_after(t, data["v(rst)"], vdd / 2, up)[1]
     if len(released) != 1:
         raise BenchError(f"RST fell {len(released)} times in {folder}, once expected")
-    rises = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    falls = measure.crossings(t, data["v(fb)"], vdd / 2, "fall")
+    held = measure.held_moves(t, data["v(fb)"], vdd / 2, up, released[0])
+    rises, falls = measure.edges_after(t, data["v(fb)"], vdd / 2, released[0])
     phases = measure.phase_counts(ck, released[0], rises, falls) if len(rises) else []
     whole = len(iref_steps) * PERIODS_A_STEP
-    # The run allows a cycle more a period, so a period that has not ended by then miscounted.
-    errors = max(0, whole - len(phases))
+    # The run allows a cycle more a period, so a period that has not ended by then miscounted, and
+    # each move of FB while RST was held is a miscount too.
+    errors = max(0, whole - len(phases)) + held
     if phases:
         errors += measure.period_errors(phases, i, k)[1]
     stairs = fdcc.staircase(result, vdd, pair=1)
     charge, discharge = fdcc.windows(stairs, setup["trip_low"], i, k)
-    return {"phases": phases, "count_errors": errors, "charge_pct": fdcc.margins(charge),
+    return {"phases": phases, "count_errors": errors, "held_moves": held, "charge_pct": fdcc.margins(charge),
             "discharge_pct": fdcc.margins(discharge), "result": result}
+
+
+# RST released at every phase of CK
+
+def reset_schedule(f_ck, i, k, phases=RESET_PHASES, hold=RESET_HOLD_CYCLES):
+    """The reset case's first RST release (the PWL source's, as release_time gives it), the (rise, fall)
+    times of each later hold, and the CK cycles from the first release to the end of the run.
+
+    Each release comes a whole number of CK periods and 1 / phases of a period after the one before, so
+    the releases step once round the CK period."""
+    period = 1 / f_ck
+    first = release_time(f_ck, SETTLE)
+    run = i + k + RESET_RUN_EXTRA
+    holds, release = [], first
+    for n in range(phases - 1):
+        rise = release + (run + (i if n % 2 else 0)) * period
+        release = rise + (hold + 1 / phases) * period
+        holds.append((rise, release))
+    return first, holds, (release - first) / period + run
+
+
+def _edges(name, times):
+    times = numpy.asarray(times, dtype=float)
+    if times.ndim != 1 or not numpy.all(numpy.isfinite(times)) or numpy.any(numpy.diff(times) <= 0):
+        raise BenchError(f"{name} edges must be finite and strictly increasing")
+    return times
+
+
+def reset_judgement(ck_rises, ck_falls, up, rst_falls, rst_rises, clear_falls, fb_rises, fb_falls, i, k):
+    """Every release of the reset case judged from the edges after the supplies are up (at time up).
+
+    For each RST pin fall: the fall as a share of the CK period after the rising edge before it; the CK
+    rising edge after it that the fall of clear followed (1 or 2, None if clear did not fall once);
+    whether clear fell in a CK low half; the phases of the first whole FB period counted from that edge
+    (None if there is none); FB's moves while RST was held before it (from up, or from the RST rise
+    before it); and the errors: every move, a clear that did not fall once in a high half after the
+    first or second edge, and a first period that is missing or not (i, k)."""
+    ck_rises, ck_falls = _edges("CK rising", ck_rises), _edges("CK falling", ck_falls)
+    rst_falls, rst_rises = _edges("RST falling", rst_falls), _edges("RST rising", rst_rises)
+    clear_falls = _edges("clear falling", clear_falls)
+    fb_rises, fb_falls = _edges("FB rising", fb_rises), _edges("FB falling", fb_falls)
+    if not (isinstance(i, int) and isinstance(k, int) and i > 0 and k > 0):
+        raise BenchError(f"split {i!r} + {k!r} is not two whole counts")
+    if not (numpy.isfinite(up) and len(rst_falls) and len(rst_rises) == len(rst_falls) - 1):
+        raise BenchError(f"RST fell {len(rst_falls)} and rose {len(rst_rises)} times after the supplies were up, "
+                         "a fall after each rise and one first")
+    order = numpy.empty(2 * len(rst_falls) - 1)
+    order[0::2], order[1::2] = rst_falls, rst_rises
+    if not (up < order[0] and numpy.all(numpy.diff(order) > 0)):
+        raise BenchError("RST's edges do not alternate from a first fall after the supplies are up")
+    if not len(ck_rises) or ck_rises[0] >= rst_falls[0] or ck_rises[-1] <= rst_falls[-1]:
+        raise BenchError("the CK record does not hold every RST release")
+    fb = numpy.concatenate((fb_rises, fb_falls))
+    rising = numpy.concatenate((numpy.ones(len(fb_rises), bool), numpy.zeros(len(fb_falls), bool)))
+    rising, fb = rising[numpy.argsort(fb)], numpy.sort(fb)
+    if len(fb) and numpy.any(numpy.diff(fb) <= 0):
+        raise BenchError("FB rises and falls at the same time")
+    launch = lambda time: int(numpy.searchsorted(ck_rises, time)) - 1
+    settle = float(numpy.median(numpy.diff(ck_rises))) if len(ck_rises) > 1 else 0.0
+    rows = []
+    for n, release in enumerate(rst_falls):
+        # a raise in the discharge phase takes FB down, which is allowed one CK period
+        begin = up if n == 0 else rst_rises[n - 1] + settle
+        end = rst_rises[n] if n < len(rst_rises) else numpy.inf
+        moves = int(numpy.count_nonzero((fb > begin) & (fb <= release)))
+        earlier = rising[fb <= begin]
+        if len(earlier) and earlier[-1] or n == 0 and len(fb) and not rising[0]:
+            # FB still high when the hold is judged from
+            moves += 1
+        before = launch(release)
+        phase = (release - ck_rises[before]) / (ck_rises[before + 1] - ck_rises[before])
+        row = {"phase": float(phase), "edge": None, "low_half": False, "phases": None, "moves": moves}
+        cleared = clear_falls[(clear_falls > release) & (clear_falls < end)]
+        clear_error = 1
+        if len(cleared) == 1:
+            edge = launch(cleared[0])
+            row["edge"] = edge - before
+            following = ck_falls[ck_falls > ck_rises[edge]]
+            row["low_half"] = not (len(following) and following[0] > cleared[0])
+            clear_error = int(row["edge"] not in (1, 2) or row["low_half"])
+            # the first whole period from the edge that released clear: a rise, then a fall, after clear
+            inside = (fb > release) & (fb < end)
+            times, kinds = fb[inside], rising[inside]
+            if len(times) >= 2 and times[0] > cleared[0] and kinds[0] and not kinds[1]:
+                row["phases"] = (launch(times[0]) - edge, launch(times[1]) - launch(times[0]))
+        row["errors"] = moves + clear_error + int(row["phases"] != (i, k))
+        rows.append(row)
+    return rows
+
+
+def reset_line(n, row):
+    """One release of the reset case as printed."""
+    edge = {1: "the first edge", 2: "the second edge"}.get(row["edge"], "no edge" if row["edge"] is None
+                                                            else f"edge {row['edge']}")
+    half = " in a CK low half" if row["low_half"] else ""
+    period = "none whole" if row["phases"] is None else f"{row['phases'][0]} + {row['phases'][1]}"
+    return (f"  release {n}: RST fell {row['phase']:.3f} of a CK period after a rising edge, clear after "
+            f"{edge}{half}, first period {period}, FB moves while RST held {row['moves']}, errors {row['errors']}")
+
+
+def reset_split(splits, found):
+    """The split the reset case runs: 7 + 10 when it is run and trimmed, else the first split trimmed,
+    None without one."""
+    trimmed = [split for split in splits if not any("failed" in found[split][dac] for dac in DACS)]
+    if RESET_SPLIT in trimmed:
+        return RESET_SPLIT
+    return trimmed[0] if trimmed else None
+
+
+def reset_run(setup, folder, i, k, ichg, idis):
+    """The reset case at the codes, with CK at 250 MHz (i + k) and IREF at 1.00, judged release by release."""
+    vdd = ngrun.corner_vdd()
+    f_ck = 250e6 * (i + k)
+    _, holds, cycles = reset_schedule(f_ck, i, k)
+    result = fdcc_run(setup, folder, f_ck, ichg, idis, cycles, bias=setup["bias"], holds=holds)
+    data, up = result.data, supply_up(f_ck)
+    edges = {name: measure.edges_after(data["time"], data[name], vdd / 2, up)
+             for name in ("v(ck)", "v(rst)", "v(xdut.clear)", "v(fb)")}
+    rows = reset_judgement(*edges["v(ck)"], up, edges["v(rst)"][1], edges["v(rst)"][0], edges["v(xdut.clear)"][1],
+                           *edges["v(fb)"], i, k)
+    if len(rows) != RESET_PHASES:
+        raise BenchError(f"the reset case in {folder} released RST {len(rows)} times, {RESET_PHASES} expected")
+    return {"split": (i, k), "ichg": ichg, "idis": idis, "f_ck": f_ck, "releases": rows, "result": result}
+
+
+def reset_figures(outcomes):
+    """reset_errors over every sample and release, and the lines of each; None where no sample ran the case.
+
+    A sample that had the case to run but no trimmed split counts every release as an error."""
+    errors, lines = None, []
+    for sample, outcome in outcomes.items():
+        if "reset" not in outcome:
+            continue
+        errors = errors or 0
+        case = outcome["reset"]
+        if case is None:
+            errors += RESET_PHASES
+            lines.append(f"{sample} reset case: no trimmed split to run it at, {RESET_PHASES} errors")
+            continue
+        i, k = case["split"]
+        lines.append(f"{sample} reset case at {i} + {k}, {case['f_ck'] / 1e9:.4f} GHz, ICHG {case['ichg']} IDIS "
+                     f"{case['idis']}, IREF 1.00, RST released at {RESET_PHASES} phases of CK"
+                     f"{retried(case['result'])}:")
+        for n, row in enumerate(case["releases"], 1):
+            errors += row["errors"]
+            lines.append(reset_line(n, row))
+    return errors, lines
 
 
 def window_margin(edges):
@@ -744,10 +938,24 @@ def sample_run(corner_setup, sample, splits, options):
             checks.append(result)
         return split, checks
 
-    with ThreadPoolExecutor(len(splits)) as pool:
+    def reset(split):
+        i, k = split
+        case = reset_run(setup, setup["folder"] / f"reset_{i}_{k}", i, k, found[split]["chg"]["code"],
+                         found[split]["dis"]["code"])
+        setup["cpu"].append((f"reset case {i} + {k}{retried(case['result'])}", case["result"].cpu_s))
+        return case
+
+    # RST released at every phase of CK, except in the cases that move the codes or CK off the trim
+    resetting = not options.outside and options.ck_offset is None
+    reset_at = reset_split(splits, found) if resetting else None
+    with ThreadPoolExecutor(len(splits) + 1) as pool:
+        reset_job = pool.submit(reset, reset_at) if reset_at else None
         checks = dict(pool.map(check, splits))
-    return {"found": found, "checks": checks, "cpu": setup["cpu"], "trips": (setup["trip_high"], setup["trip_low"]),
-            "probes": setup.get("probes", {})}
+        outcome = {"found": found, "checks": checks, "cpu": setup["cpu"],
+                   "trips": (setup["trip_high"], setup["trip_low"]), "probes": setup.get("probes", {})}
+        if resetting:
+            outcome["reset"] = reset_job.result() if reset_job else None
+    return outcome
 
 
 # drift after trim: supply steps (V) and temperatures (C) from the tt corner
@@ -904,8 +1112,8 @@ def figures(outcomes):
                 lines.append(f"  {check['name']} at ICHG {check['ichg']} IDIS {check['idis']}: charge "
                              f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
                              f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, margin "
-                             f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}"
-                             f"{step_text(check)}, phases {check['phases']}")
+                             f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}, FB moves while "
+                             f"RST held {check['held_moves']}{step_text(check)}, phases {check['phases']}")
     if worst is None and not failures:
         raise BenchError("no split was checked")
     return worst, errors, failures, cpu, lines
@@ -986,6 +1194,7 @@ def main(argv=None):
         outcomes = {sample: job.result() for sample, job in jobs.items()}
 
     worst, errors, failures, cpu, lines = figures(outcomes)
+    reset_errors, reset_lines = reset_figures(outcomes)
     ring_cpu = sum(ring["result"].cpu_s for ring in rings.values())
     for f, ring in rings.items():
         print(f"ring node at {f / 1e9:.4f} GHz: DCO band {ring['band']} FINE {ring['fine']} ran at "
@@ -998,7 +1207,7 @@ def main(argv=None):
         print(f"{sample}: trips {1e3 * high:.1f} and {1e3 * low:.1f} mV")
         for name, seconds in outcome["cpu"]:
             print(f"  CPU {name}: {seconds:.1f} s")
-    for line in lines:
+    for line in lines + reset_lines:
         print(line)
     seeds = [sample for sample in options.samples if sample_seed(sample)]
     if seeds:
@@ -1012,6 +1221,8 @@ def main(argv=None):
         print(f"worst margin at {worst[1]}, {worst[2]}, {worst[3]}, {worst[4]}")
         print(f"margin_pct = {worst[0]:.2f}")
     print(f"count_errors = {errors}")
+    if reset_errors is not None:
+        print(f"reset_errors = {reset_errors}")
     least = least_current_step(outcomes)
     if least is not None:
         print(f"current_step_min_pct = {least:.2f}")

@@ -24,13 +24,25 @@ GUESS = {"tt": (94, 89), "ss": (111, 93), "ff": (85, 86)}
 SWEEP = 40e-9
 
 
+def supply_ramp(period):
+    """Time the FDCC decks' supplies take to rise from zero, a tenth of the CK period."""
+    return 0.1 * period
+
+
+def supply_up(period):
+    """Time from which FB is judged, one CK period after the ramp, which is far faster than a real
+    supply's, so nodes still settling from it make no FB edge."""
+    return supply_ramp(period) + period
+
+
 def supplies_and_clock(period):
     """Supplies ramped from zero and CK through two kit inverters, the lines every FDCC deck opens with."""
     edge = 0.1 * period
+    ramp = supply_ramp(period)
     return f"""* supplies ramp up from zero, the block on its own
 * Starting from rest avoids the operating point, which does not converge at -40 C.
-Vdut vdut 0 pwl(0 0 {edge} {{vdd}})
-Vbench vbench 0 pwl(0 0 {edge} {{vdd}})
+Vdut vdut 0 pwl(0 0 {ramp} {{vdd}})
+Vbench vbench 0 pwl(0 0 {ramp} {{vdd}})
 
 * clock, reset and codes through kit cells
 Vck ckp 0 pulse(0 {{vdd}} {period / 2} {edge} {edge} {period / 2 - edge} {period})
@@ -106,7 +118,9 @@ def simulate(header, netlist, folder, f_ck, ichg, idis, cycles, count=True, iref
     kit = ngrun.kit_cells(KIT, folder)
     text = deck(header, dco.nominal_netlist(netlist, folder), kit, f_ck, ichg, idis, stop, release, count, iref,
                 count_off)
-    return ngrun.run(text, folder, stop, VECTORS)
+    result = ngrun.run(text, folder, stop, VECTORS)
+    result.supply_up = supply_up(period)
+    return result
 
 
 def _word(data, names, vdd):
@@ -114,18 +128,39 @@ def _word(data, names, vdd):
     return int("".join(str(level) for level in levels), 2)
 
 
+def judged_from(result):
+    """The end of the supply ramp of the deck that made a run, which the deck's maker records on it."""
+    up = getattr(result, "supply_up", None)
+    if up is None or not numpy.isfinite(up) or up < 0:
+        raise measure.MeasureError("the run carries no time at which its supplies are up")
+    return up
+
+
+def _release(result, vdd):
+    data = result.data
+    released = measure.edges_after(data["time"], data["v(xdut.clear)"], vdd / 2, judged_from(result))[1]
+    if len(released) != 1:
+        raise measure.MeasureError(f"reset fell {len(released)} times, once expected")
+    return released[0]
+
+
+def held_moves(result, vdd):
+    """FB's moves while the FDCC is held in reset, from the supply ramp's end to the fall of clear."""
+    data = result.data
+    return measure.held_moves(data["time"], data["v(fb)"], vdd / 2, judged_from(result), _release(result, vdd))
+
+
 def phases(result, vdd):
-    """CK edge indices of the reset release and of every FB edge, with the CK rising edges."""
+    """CK edge indices of the reset release and of every FB edge after it, with the CK rising edges.
+
+    FB is judged once the supplies are up; its moves before the release are held_moves', not edges here."""
     data = result.data
     t = data["time"]
     ck = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
-    released = measure.crossings(t, data["v(xdut.clear)"], vdd / 2, "fall")
-    if len(released) != 1:
-        raise measure.MeasureError(f"reset fell {len(released)} times, once expected")
-    rises = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    falls = measure.crossings(t, data["v(fb)"], vdd / 2, "fall")
+    released = _release(result, vdd)
+    rises, falls = measure.edges_after(t, data["v(fb)"], vdd / 2, released)
     launch = lambda times: numpy.searchsorted(ck, times) - 1
-    return launch(released)[0], launch(rises), launch(falls), ck
+    return launch([released])[0], launch(rises), launch(falls), ck
 
 
 def periods(header, netlist, folder, f_ck, ichg, idis, cycles):
@@ -146,6 +181,7 @@ def _periods(result, vdd):
         "discharge": discharge,
         "i_count": _word(result.data, ["i3", "i2", "i1", "i0"], vdd),
         "k_count": _word(result.data, ["k3", "k2", "k1", "k0"], vdd),
+        "held_moves": held_moves(result, vdd),
         "result": result,
     }
 
@@ -327,6 +363,9 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True, power_cycle
     probe = probe_codes(f_ck, i, k)
     first = simulate(header, netlist, Path(folder) / "trim_read", f_ck, *probe, int(2.6 * (i + k)) + 4)
     runs.append(first)
+    moved = held_moves(first, vdd)
+    if moved:
+        raise measure.MeasureError(f"FB moved {moved} times while RST was held in the trim's read run")
     charge, discharge = windows(staircase(first, vdd), trip_low, i, k)
     ichg = code_for(units(probe[0]) * sum(charge) / 2)
     idis = code_for(units(probe[1]) * sum(discharge) / 2)
@@ -372,6 +411,8 @@ def main():
     runs.append(saturated["result"])
     if not saturated["charge"] or saturated["charge"][0] < 16:
         raise measure.MeasureError(f"the slow charge phase lasted {saturated['charge']} cycles, 16 or more expected")
+    if saturated["held_moves"]:
+        raise measure.MeasureError(f"FB moved {saturated['held_moves']} times while RST was held in the saturating run")
 
     # power with the step counter off, over three whole periods from the second after it stopped
     power_uw = 1e6 * power(counted["result"], ngrun.corner_vdd(), after=trimmed["count_off"])
@@ -383,7 +424,8 @@ def main():
         "idis_code": trimmed["idis"],
         "window_low_pct": round(low, 2),
         "window_high_pct": round(high, 2),
-        "count_errors": sum(1 for length in lengths if length != 20),
+        # a move of FB while RST is held counts as a miscount
+        "count_errors": sum(1 for length in lengths if length != 20) + counted["held_moves"],
         "first_period_cycles": lengths[0],
         "i_count": counted["i_count"],
         "k_count": counted["k_count"],
@@ -394,6 +436,7 @@ def main():
         "power_uw": round(power_uw, 1),
         "cpu_s": round(sum(run.cpu_s for run in runs), 1),
     }
+    print(f"FB moves while RST held: {counted['held_moves']}")
     for name, value in figures.items():
         print(f"{name} = {value}")
 

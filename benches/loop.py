@@ -49,8 +49,11 @@ FINE_OFFSET = 17
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 SPINE = "Rspine clkout spine_far {40*rscale}\nCspine_near clkout 0 {0.5p*cscale}\nCspine_far spine_far 0 {0.5p*cscale}\n"
 # The latches and flip-flops have no unique operating point at ff and -40 C, so every deck starts
-# from rest (uic) with its supplies ramped up over the first 50 ps.
-SUPPLIES = ["Vdd vdd 0 PWL(0 0 50p {vdd})", "Vddb vddb 0 PWL(0 0 50p {vdd})"]
+# from rest (uic) with its supplies ramped up over the first 50 ps. FB and RST are judged from 0.2 ns
+# after the ramp, a CK period at 5 GHz, so nodes still settling from so fast a ramp make no edge.
+SUPPLY_RAMP = 50e-12
+SUPPLY_UP = SUPPLY_RAMP + 0.2e-9
+SUPPLIES = [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})", f"Vddb vddb 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})"]
 # KLU takes the same steps to the same edges as the default solver, at less CPU a step
 SOLVER = ".option klu"
 KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L"]
@@ -585,17 +588,24 @@ def on_transistors(setup, folder, name, cycles, dco="transistor", fine=None, t_r
 
 
 def divider_counts(setup, result, run_folder):
-    """Phases of every FB period from the RST release, after checking the release sat clear of CK edges."""
+    """Phases of every FB period from the RST release, after checking the release sat clear of CK edges;
+    the miscounts, with FB's moves while RST was held (from the supply ramp's end to the release) among
+    them; the periods of the wrong split; and those moves.
+
+    FB and RST are judged once the supplies are up, so a crossing while they ramp is no edge."""
     vdd = setup["vdd"]
+    t, fb = result.data["time"], result.data["v(fb)"]
     clock = edge_times(result, "v(ckl)", vdd)
-    released = edge_times(result, "v(rst)", vdd, "fall")
+    released = measure.edges_after(t, result.data["v(rst)"], 0.5 * vdd, SUPPLY_UP)[1]
     if len(released) != 1:
         raise BenchError(f"RST fell {len(released)} times in {run_folder}, once expected")
     margin = numpy.min(numpy.abs(clock - released[0])) * setup["f_centre"]
     if margin < 0.2:
         raise BenchError(f"RST fell {margin:.2f} of a CK period from a CK rising edge in {run_folder}")
-    phases = measure.phase_counts(clock, released[0], edge_times(result, "v(fb)", vdd), edge_times(result, "v(fb)", vdd, "fall"))
-    return (phases, *measure.period_errors(phases, *setup["split"]))
+    moves = measure.held_moves(t, fb, 0.5 * vdd, SUPPLY_UP, released[0])
+    phases = measure.phase_counts(clock, released[0], *measure.edges_after(t, fb, 0.5 * vdd, released[0]))
+    count_errors, split_errors = measure.period_errors(phases, *setup["split"])
+    return phases, count_errors + moves, split_errors, moves
 
 
 def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", name="transistor"):
@@ -607,13 +617,14 @@ def transistor_loop(setup, folder, cycles=TRANSISTOR_CYCLES, dco="transistor", n
     step_ui = STEP_CODES * setup["t_inv"] * setup["f_target"]
     result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(setup, folder, name, cycles, dco,
                                                                        step_ui=step_ui, probe=probe)
-    phases, count_errors, split_errors = divider_counts(setup, result, run_folder)
+    phases, count_errors, split_errors, held = divider_counts(setup, result, run_folder)
     records = cycle_records(read_log(run_folder), ref_first + 0.5 * T_REF, cycles)
     errors = [record["decoded"] for record in records]
     fine = [record["fine"] for record in records]
     window = (ref_first + STEP_CYCLE * T_REF, ref_first + cycles * T_REF)
     power = measure.average_power(result.data["time"], -result.data["i(vdd)"], vdd, *window)
-    outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "errors": errors,
+    outcome = {"phases": phases, "count_errors": count_errors, "split_errors": split_errors, "held_moves": held,
+               "errors": errors,
                "fine": fine, "right_sign": measure.correction_sign_ok(errors, fine, setup["kdco"], STEP_CYCLE - 1),
                "power_w": power, "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps,
                "ms_per_step": result.ms_per_step, "stop": stop, "f_deck": f_deck,
@@ -787,7 +798,7 @@ def spur_run(setup, folder):
     result, probe_cpu, _, ref_first, stop, run_folder = on_transistors(
         spur, folder, "spur", cycles, fine=steady["preset"], t_ref=t_ref, step_ui=0.0, position=position,
         vectors=("v(ckl)", "v(fb)", "v(rst)", "v(spine_far)"), probe=probe)
-    phases, count_errors, split_errors = divider_counts(spur, result, run_folder)
+    phases, count_errors, split_errors, held = divider_counts(spur, result, run_folder)
 
     records = cycle_records(read_log(run_folder), ref_first + 0.5 * t_ref, cycles)
     start = ref_first + SPUR_SETTLE * t_ref + CORE_DELAY
@@ -803,7 +814,7 @@ def spur_run(setup, folder):
             "fine": [record["fine"] for record in records], "errors": [record["decoded"] for record in records],
             "model_fine": [int(code) for code in model["fine"]],
             "model_errors": [half_error(int(count)) for count in model["p"]],
-            "phases": phases, "count_errors": count_errors, "split_errors": split_errors,
+            "phases": phases, "count_errors": count_errors, "split_errors": split_errors, "held_moves": held,
             "cpu_s": result.cpu_s + probe_cpu, "steps": result.steps, "ms_per_step": result.ms_per_step,
             "f_ref": 1 / t_ref, "resolution_hz": 1 / (t_ref * SPUR_CYCLES), "probe_shared": probe.get("shared", False)}
 
@@ -1151,6 +1162,7 @@ def main():
           f"{STEP_CYCLE}, the deck's DCO {agreed['shift_hz'] / 1e6:+.2f} MHz from the DCO bench at the preset")
     print(f"# transistor run FB phases from the RST release (DCO cycles low + high): "
           f"{' '.join(f'{a}+{b}' for a, b in trans['phases'])}")
+    print(f"# transistor run FB moves while RST held: {trans['held_moves']} (counted in count_errors)")
     print(f"# transistor run TDC errors: {' '.join(map(str, trans['errors']))}; FINE: {' '.join(map(str, trans['fine']))}")
     print(f"# model of the same run (noiseless, the DCO bench table moved to the deck's DCO, the same G and start): "
           f"TDC errors {' '.join(map(str, agreed['errors']))}; FINE {' '.join(map(str, agreed['fine']))}")
@@ -1165,6 +1177,7 @@ def main():
         if spurred["probe_shared"] or trans["probe_shared"]:
             print(f"# spur run: its DCO probe at FINE {steady['preset']} is the transistor run's own, one run")
         print(f"# spur run FINE: {' '.join(map(str, spurred['fine']))}; TDC errors: {' '.join(map(str, spurred['errors']))}")
+        print(f"# spur run FB moves while RST held: {spurred['held_moves']} (counted in spur_count_errors)")
         print(f"# model of the spur run: FINE {' '.join(map(str, spurred['model_fine']))}; TDC errors "
               f"{' '.join(map(str, spurred['model_errors']))}")
         print(f"# spur run tones (MHz: dBc): "

@@ -34,6 +34,40 @@ def crossings(t, v, level, edge="rise", start=0.0):
     return times[times >= start]
 
 
+def _strict(t, v):
+    t, v = _checked(t, v)
+    if numpy.any(numpy.diff(t) <= 0):
+        raise MeasureError("time must be strictly increasing")
+    return t, v
+
+
+def edges_after(t, v, level, after):
+    """Rising and falling crossings of level after the time after, the end of a deck's supply ramp.
+
+    A crossing while the supplies ramp is no edge of the signal."""
+    t, v = _strict(t, v)
+    if not (numpy.isfinite(after) and t[0] <= after < t[-1]):
+        raise MeasureError(f"the time {after!r} after which edges count lies outside the record")
+    rises, falls = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    return rises[rises > after], falls[falls > after]
+
+
+def crossings_within(t, v, level, begin, end):
+    """Crossings of level either way inside the span from begin to end."""
+    t, v = _strict(t, v)
+    if not (numpy.isfinite(begin) and numpy.isfinite(end) and t[0] <= begin < end <= t[-1]):
+        raise MeasureError(f"span {begin!r} to {end!r} is not an increasing span inside the record")
+    times = numpy.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall")))
+    return int(numpy.count_nonzero((times > begin) & (times <= end)))
+
+
+def held_moves(t, v, level, begin, end):
+    """Moves of a signal held low from begin to end: its crossings of level inside the span, and one
+    more when it is already above level at begin, so a pulse counts two whether or not it began before."""
+    moves = crossings_within(t, v, level, begin, end)
+    return moves + int(numpy.interp(begin, *_strict(t, v)) > level)
+
+
 def periods(t, v, level, start=0.0, edge="rise"):
     return numpy.diff(crossings(t, v, level, edge, start))
 

@@ -35,7 +35,7 @@ Cw_mid mid VSS {cw}
 * The plate's wiring runs the length of the cell, so its load is in proportion to the cell's codes:
 * a 64-code cell carries one wire load. Every cell then loses the same share of its step to it, at
 * any wire load, and no carry depends on how many cells it swaps.
-.subckt dco_fine_bit NODE FINE VDD VSS cap=13 shunt=2 pass=1 buffer=1 codes=1
+.subckt dco_fine_bit NODE FINE VDD VSS cap=17 shunt=2 pass=1 buffer=1 codes=1
 * local buffer, FINE to fine_b to on
 Nbp fine_b FINE VDD VDD pmos_lvt nfin={buffer} l=21n
 Nbn fine_b FINE VSS VSS nmos_lvt nfin={buffer} l=21n

@@ -55,6 +55,18 @@ Cw_m m VSS {cw}
 Cw_n n VSS {cw}
 .ends fdcc_aoi21
 
+* Y = not ((A or B) and C), sized for the over-charge pull-down
+.subckt fdcc_oai21 A B C Y VDD VSS
+Npa m A VDD VDD pmos_lvt nfin=10 l=21n $ 10 fins: two in series, as the NOR2 it replaced
+Npb Y B m VDD pmos_lvt nfin=10 l=21n
+Npc Y C VDD VDD pmos_lvt nfin=2 l=21n $ 2 fins: reset only
+Nna n A VSS VSS nmos_lvt nfin=20 l=21n $ 20 fins: two in series let go of C1 as fast as one of 10
+Nnb n B VSS VSS nmos_lvt nfin=20 l=21n
+Nnc Y C n VSS nmos_lvt nfin=20 l=21n
+Cw_m m VSS {cw}
+Cw_n n VSS {cw}
+.ends fdcc_oai21
+
 * Y = not (A and B or C and D)
 .subckt fdcc_aoi22 A B C D Y VDD VSS
 Npa m A VDD VDD pmos_lvt nfin=1 l=21n
@@ -698,7 +710,11 @@ Xst ramp stx trig VDD VSS fdcc_trigger
 
 * over-charge to the rail until the phase has turned
 Xpull trig fbd_n pull_up VDD VSS fdcc_nand2 nf=10 $ 10 fins: 15 ps into the 96-fin gate
-Xdrop trig fb_n drop VDD VSS fdcc_nor2 nf=10
+* The over-charge pull-down also holds C1 in reset, whatever state the trigger was left in, so the
+* first charge phase starts as every later one does, from this device letting go after a CK rising edge.
+* Its reset leg waits for the pull-up to be off, which a reset raised mid over-charge would otherwise fight.
+Xholdn clear pull_up hold_n VDD VSS fdcc_nand2 nf=4 $ 4 fins: the 20-fin leg that lets go of C1
+Xdrop trig fb_n hold_n drop VDD VSS fdcc_oai21
 Npoc ramp pull_up VDD VDD pmos_lvt nfin=96 l=21n $ 96 fins: within 1 % of VDD 92 ps after the trip at ss
 Nnoc ramp drop VSS VSS nmos_lvt nfin=72 l=21n $ 72 fins: within 1 % of VSS 86 ps after the trip at ss
 
@@ -712,7 +728,6 @@ Xdisi dis_onb dis_on VDD VSS fdcc_inv nf=4 $ 4 fins: 24-fin switch gate in 8 ps
 Xsync RST CK RST clear_z VDD VSS fdcc_dffs
 Xclear clear_z clear VDD VSS fdcc_inv nf=2
 Xclearn clear clear_n VDD VSS fdcc_inv nf=2
-Nclr ramp clear VSS VSS nmos_lvt nfin=4 l=21n $ 4 fins: nothing else drives C1 in reset
 
 * resynchroniser and its one-cycle delay
 * The delayed copy is set in reset, which keeps the over-charge off while C1 is cleared.
@@ -944,6 +959,7 @@ Cw_fbd_n fbd_n VSS {cw}
 Cw_pull_up pull_up VSS {cw}
 Cw_fb_n fb_n VSS {cw}
 Cw_drop drop VSS {cw}
+Cw_hold_n hold_n VSS {cw}
 Cw_clear clear VSS {cw}
 Cw_chg_on chg_on VSS {cw}
 Cw_fbd fbd VSS {cw}

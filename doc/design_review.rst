@@ -602,3 +602,35 @@ and R51 were worked by hand from the project's figures.
        moves 3 %.
      - Divider bench: each check's level-node offsets and effective current steps printed beside
        ``count_errors``.
+
+Review of the FDCC's reset
+==========================
+
+Holding C1 in reset with the over-charge pull-down, so that the first charge phase starts as every
+later one does (doc/notes/fdcc-first-charge-phase.md), was read by a reviewer with no part in it. The
+reviewer ran seven decks at ff, tt, ss and ss at −40 °C, each with RST raised again while the FDCC ran
+at 7 + 10 and 4.25 GHz, and checked power-up, contention of the two over-charge devices, and the
+over-charge timing in normal operation. Power-up, a reset raised in a charge phase, contention and
+timing were clean. R52 was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R52
+     - With the pull-down gated as NOR2(trig, NOR2(FB, clear)), a reset raised while the trigger is
+       high (from the upper trip to the end of the discharge phase, 58 to 61 % of a period at
+       7 + 10) left C1 floating at 0.27 to 0.75 V through the whole reset, and FB rose on the CK edge
+       that released it, seven cycles early, at ff, tt and ss. The start-up logic raises RST for two
+       REF cycles at any point of a period before ALIGN.
+     - high
+     - The pull-down's gate is an OAI21 of trig, fb_n and a reset term, so it holds C1 in reset whatever
+       state the trigger is in. The reset term is NAND2(clear, pull_up), because a plain clear_n leg
+       overlapped the over-charge pull-up for 18 to 28 ps when RST rose mid over-charge at ff.
+     - The divider bench's reset case (row ``divider_reset``) releases RST eight times a sample and
+       corner, and the reviewer's decks rerun on the OAI21 (doc/notes/fdcc-first-charge-phase.md).

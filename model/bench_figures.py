@@ -61,14 +61,16 @@ def fdcc_figures(folder, i, k, vdd):
             raise FigureError(f"{path} is missing")
     f_ghz, ichg, idis = deck_codes(deck.read_text().split("\n", 1)[0])
     result = ngrun.Result(data=ngrun.read_vectors(vectors))
+    result.supply_up = fdcc.supply_up(1 / (f_ghz * 1e9))
     charge, discharge = fdcc.windows(fdcc.staircase(result, vdd), trip_low(log.read_text()), i, k)
     counted = fdcc._periods(result, vdd)
     if counted["charge"][:4] != [i] * 4 or counted["discharge"][:4] != [k] * 4:
         raise FigureError(f"the check run counted {counted['charge'][:4]} and {counted['discharge'][:4]}")
+    if counted["held_moves"]:
+        raise FigureError(f"FB moved {counted['held_moves']} times while RST was held in the check run")
     data = result.data
     ck = measure.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
-    rises = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    falls = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "fall")
+    rises, falls = measure.edges_after(data["time"], data["v(fb)"], vdd / 2, result.supply_up)
     return {"f_ghz": f_ghz, "ichg": ichg, "idis": idis, "charge_pct": fdcc.margins(charge), "discharge_pct": fdcc.margins(discharge),
             "rise_delay_ps": 1e12 * float(numpy.mean(edge_delays(ck, rises))),
             "fall_delay_ps": 1e12 * float(numpy.mean(edge_delays(ck, falls)))}

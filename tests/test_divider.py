@@ -35,7 +35,8 @@ def outcome(margins, errors=0):
     found = {split: {"chg": {"code": 100, "coarse": 3, "low_edge": 2, "high_edge": 8},
                      "dis": {"code": 200, "coarse": 6, "low_edge": 4, "high_edge": 12}} for split in margins}
     checks = {split: [{"name": "check", "ichg": 100, "idis": 200, "charge_pct": charge, "discharge_pct": discharge,
-                       "count_errors": errors, "phases": []}] for split, (charge, discharge) in margins.items()}
+                       "count_errors": errors, "held_moves": 0, "phases": []}]
+              for split, (charge, discharge) in margins.items()}
     return {"found": found, "checks": checks, "cpu": [("probe", 1.0), ("check", 2.0)]}
 
 
@@ -531,3 +532,220 @@ def test_clocked_runs_start_at_the_corner_cap(monkeypatch, corner, step):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     assert divider.first_step() == step
     assert divider.RETRY_STEP < divider.first_step()
+
+
+# RST released at every phase of CK
+
+F_RESET = 4.25e9
+T_RESET = 1 / F_RESET
+
+
+def reset_case(i=7, k=10, second=(), low=(), shift=(), pulses=(), no_fall=(), early=(), stuck=()):
+    """Edges of an ideal reset case at 4.25 GHz on the bench's own schedule: CK rising at whole periods,
+    clear falling 30 ps after the first CK rising edge after each RST fall (the second for releases in
+    second, in the low half for those in low), FB rising i and falling i + k cycles after that edge, 25 ps
+    late. After every other release FB rises again in the second period and falls 40 ps after RST is raised
+    in its discharge phase (never, for those in stuck). shift moves a release's FB rise by whole cycles,
+    pulses are FB (rise, fall) pairs added, no_fall leaves a release's FB fall out and early puts a
+    release's FB rise before clear falls."""
+    first, holds, cycles = divider.reset_schedule(F_RESET, i, k)
+    falls = [first] + [fall for _, fall in holds]
+    rises = [rise for rise, _ in holds]
+    count = int((first + (cycles + 1) * T_RESET) / T_RESET) + 2
+    ck_rises = T_RESET * numpy.arange(1, count)
+    ck_falls = ck_rises + T_RESET / 2
+    clear, fb_rises, fb_falls = [], [], []
+    for n, release in enumerate(falls):
+        edge = int(numpy.searchsorted(ck_rises, release)) + (n in second)
+        clear.append(ck_rises[edge] + (0.6 * T_RESET if n in low else 30e-12))
+        rise = ck_rises[edge + i + dict(shift).get(n, 0)] + 25e-12
+        fb_rises.append(clear[-1] - 5e-12 if n in early else rise)
+        if n not in no_fall:
+            fb_falls.append(ck_rises[edge + i + k] + 25e-12)
+        if n % 2 and n < len(rises):
+            # the second period's charge phase, cut in its discharge by the raise, which takes FB down
+            fb_rises.append(ck_rises[edge + 2 * i + k] + 25e-12)
+            if n not in stuck:
+                fb_falls.append(rises[n] + 40e-12)
+    for rise, fall in pulses:
+        fb_rises.append(rise)
+        fb_falls.append(fall)
+    return [ck_rises, ck_falls, 0.1 * T_RESET, falls, rises, clear, sorted(fb_rises), sorted(fb_falls), i, k]
+
+
+def test_reset_schedule_steps_once_round_the_ck_period():
+    first, holds, cycles = divider.reset_schedule(F_RESET, 7, 10)
+    falls = numpy.array([first] + [fall for _, fall in holds])
+    assert first == divider.release_time(F_RESET, divider.SETTLE) and len(falls) == 8
+    # each release an eighth of a period later in phase, after a whole FB period, 3 cycles and a hold,
+    # every other one after the second period's charge phase as well
+    steps = numpy.diff(falls) / T_RESET
+    assert steps == pytest.approx([7 + 10 + 3 + 3 + 0.125 + (7 if n % 2 else 0) for n in range(7)])
+    assert sorted((falls / T_RESET) % 1) == pytest.approx(sorted((0.5 + numpy.arange(8) / 8) % 1))
+    assert [(fall - rise) / T_RESET for rise, fall in holds] == pytest.approx([3.125] * 7)
+    assert cycles == pytest.approx((falls[-1] - first) / T_RESET + 20)
+
+
+def test_reset_source_holds_rst_between_releases():
+    first, holds, _ = divider.reset_schedule(F_RESET, 7, 10)
+    text = divider.reset_source(first, holds, 0.1 * T_RESET)
+    values = text.split()
+    assert values[0] == "{vdd}" and len(values) == 5 + 8 * len(holds)
+    assert [float(value) for value in values[1::2]] == sorted(float(value) for value in values[1::2])
+    loads = ({"pmos": 2, "nmos": 2}, {"pmos": 1, "nmos": 2})
+    deck = divider.deck("h.spice", "c.spice", "k.spice", F_RESET, 3000, 3000, 60e-9, first, numpy.ones(64) * 0.35,
+                        loads, holds=holds)
+    assert f"Vrst rstp 0 pwl(0 {text})" in deck
+    for garbled in ([(first - 1e-9, first + 1e-9)], [(first + 1e-9, first + 1e-9)], [(float("nan"), 3e-9)],
+                    [holds[1], holds[0]]):
+        with pytest.raises(divider.BenchError):
+            divider.reset_source(first, garbled, 0.1 * T_RESET)
+
+
+def test_reset_judgement_normal_releases_count_from_the_clear_edge():
+    rows = divider.reset_judgement(*reset_case())
+    assert [row["phases"] for row in rows] == [(7, 10)] * 8
+    assert [row["edge"] for row in rows] == [1] * 8 and [row["errors"] for row in rows] == [0] * 8
+    assert not any(row["low_half"] or row["moves"] for row in rows)
+    # the RST pin's phase after the CK rising edge before it, an eighth of a period apart
+    assert sorted(row["phase"] for row in rows) == pytest.approx(sorted((0.5 + numpy.arange(8) / 8) % 1))
+    assert "release 3: RST fell" in divider.reset_line(3, rows[2])
+    assert "clear after the first edge, first period 7 + 10, FB moves while RST held 0, errors 0" in \
+        divider.reset_line(3, rows[2])
+    rows = divider.reset_judgement(*reset_case(10, 7))
+    assert [row["phases"] for row in rows] == [(10, 7)] * 8 and sum(row["errors"] for row in rows) == 0
+
+
+def test_reset_judgement_allows_the_second_edge():
+    rows = divider.reset_judgement(*reset_case(second=(2, 5)))
+    assert [row["edge"] for row in rows] == [1, 1, 2, 1, 1, 2, 1, 1]
+    assert [row["phases"] for row in rows] == [(7, 10)] * 8 and sum(row["errors"] for row in rows) == 0
+    assert "clear after the second edge" in divider.reset_line(3, rows[2])
+
+
+def test_reset_judgement_clear_in_a_low_half_is_an_error():
+    rows = divider.reset_judgement(*reset_case(low=(4,)))
+    assert rows[4]["low_half"] and rows[4]["errors"] == 1
+    assert "in a CK low half" in divider.reset_line(5, rows[4])
+    assert sum(row["errors"] for row in rows) == 1
+
+
+def test_reset_judgement_clear_after_a_third_edge_is_an_error():
+    case = reset_case()
+    clear = list(case[5])
+    clear[6] += 2 * T_RESET
+    case[5] = clear
+    rows = divider.reset_judgement(*case)
+    assert rows[6]["edge"] == 3 and rows[6]["errors"] >= 1
+
+
+def test_reset_judgement_a_short_or_long_first_period_is_an_error():
+    rows = divider.reset_judgement(*reset_case(shift=((1, -1),)))
+    assert rows[1]["phases"] == (6, 11) and rows[1]["errors"] == 1
+    rows = divider.reset_judgement(*reset_case(shift=((0, -1),)))
+    assert rows[0]["phases"] == (6, 11) and sum(row["errors"] for row in rows) == 1
+    # a (6, 10) period: the first rise one cycle early and the fall with it
+    case = reset_case()
+    release = case[3][3]
+    for edges in (6, 7):
+        first = next(index for index, time in enumerate(case[edges]) if time > release)
+        case[edges] = [time - T_RESET if index == first else time for index, time in enumerate(case[edges])]
+    rows = divider.reset_judgement(*case)
+    assert rows[3]["phases"] == (6, 10) and rows[3]["errors"] == 1
+
+
+def test_reset_judgement_counts_fb_moves_while_rst_is_held():
+    first, holds, _ = divider.reset_schedule(F_RESET, 7, 10)
+    rise, fall = holds[2]
+    rows = divider.reset_judgement(*reset_case(pulses=[(rise + 1.3 * T_RESET, rise + 1.8 * T_RESET)]))
+    assert rows[3]["moves"] == 2 and rows[3]["errors"] == 2 and rows[3]["phases"] == (7, 10)
+    assert sum(row["errors"] for row in rows) == 2
+    # before the first release, from the supplies' ramp on
+    rows = divider.reset_judgement(*reset_case(pulses=[(1e-9, 1.1e-9)]))
+    assert rows[0]["moves"] == 2 and sum(row["errors"] for row in rows) == 2
+    # high when the supplies came up, falling while RST is held
+    case = reset_case()
+    case[7] = [0.5e-9] + list(case[7])
+    rows = divider.reset_judgement(*case)
+    assert rows[0]["moves"] == 2 and rows[0]["errors"] == 2
+
+
+def test_reset_judgement_a_release_without_a_whole_period_is_an_error():
+    rows = divider.reset_judgement(*reset_case(no_fall=(5,)))
+    assert rows[5]["phases"] is None and rows[5]["errors"] == 1
+    assert "first period none whole" in divider.reset_line(6, rows[5])
+    rows = divider.reset_judgement(*reset_case(early=(2,)))
+    assert rows[2]["phases"] is None and rows[2]["errors"] == 1
+    # clear that never falls leaves no edge and no period
+    case = reset_case()
+    case[5] = [time for index, time in enumerate(case[5]) if index != 7]
+    rows = divider.reset_judgement(*case)
+    assert rows[7]["edge"] is None and rows[7]["phases"] is None and rows[7]["errors"] == 2
+
+
+@pytest.mark.parametrize("garble", ["ck_order", "ck_nan", "fb_nan", "rst_count", "rst_order", "before_up",
+                                    "same_time", "split", "no_ck"])
+def test_reset_judgement_refuses_garbled_input(garble):
+    case = reset_case()
+    if garble == "ck_order":
+        case[0] = case[0][::-1]
+    elif garble == "ck_nan":
+        case[0] = numpy.where(numpy.arange(len(case[0])) == 40, numpy.nan, case[0])
+    elif garble == "fb_nan":
+        case[6] = list(case[6][:-1]) + [float("nan")]
+    elif garble == "rst_count":
+        case[4] = case[4][:-1]
+    elif garble == "rst_order":
+        case[4] = [time + 30 * T_RESET for time in case[4]]
+    elif garble == "before_up":
+        case[2] = case[3][0] + 1e-12
+    elif garble == "same_time":
+        case[7] = sorted(list(case[7]) + [case[6][0]])
+    elif garble == "split":
+        case[8] = 7.0
+    elif garble == "no_ck":
+        case[0] = case[0][case[0] > case[3][0]]
+    with pytest.raises(divider.BenchError):
+        divider.reset_judgement(*case)
+
+
+def test_reset_split_prefers_7_10_then_the_first_trimmed():
+    good = {"chg": {"code": 1}, "dis": {"code": 2}}
+    failed = {"chg": {"failed": "no window"}, "dis": {"code": 2}}
+    splits = [(10, 10), (7, 10)]
+    assert divider.reset_split(splits, {(10, 10): good, (7, 10): good}) == (7, 10)
+    assert divider.reset_split(splits, {(10, 10): good, (7, 10): failed}) == (10, 10)
+    assert divider.reset_split([(10, 7), (7, 7)], {(10, 7): good, (7, 7): good}) == (10, 7)
+    assert divider.reset_split(splits, {(10, 10): failed, (7, 10): failed}) is None
+
+
+def test_reset_figures_sum_every_release_and_count_a_case_that_could_not_run():
+    rows = divider.reset_judgement(*reset_case(low=(4,), shift=((1, -1),)))
+    case = {"split": (7, 10), "ichg": 1, "idis": 2, "f_ck": F_RESET, "releases": rows, "result": object()}
+    errors, lines = divider.reset_figures({"nominal": {"reset": case}, "seed11": {"reset": None},
+                                           "seed29": {"checks": {}}})
+    assert errors == 2 + divider.RESET_PHASES
+    assert len(lines) == 1 + 8 + 1 and lines[0].startswith("nominal reset case at 7 + 10, 4.2500 GHz")
+    assert divider.reset_figures({"nominal": {"checks": {}}}) == (None, [])
+
+
+def test_reset_judgement_sees_swapped_edges():
+    case = reset_case()
+    # FB's rises taken for its falls: no period starts with a rise after clear
+    swapped = list(case)
+    swapped[6], swapped[7] = case[7], case[6]
+    rows = divider.reset_judgement(*swapped)
+    assert all(row["phases"] is None and row["errors"] >= 1 for row in rows)
+    # CK's falls taken for its rises: clear then falls in what reads as a low half
+    swapped = list(case)
+    swapped[0], swapped[1] = case[1], case[0]
+    rows = divider.reset_judgement(*swapped)
+    assert all(row["low_half"] and row["errors"] >= 1 for row in rows)
+
+
+def test_reset_judgement_counts_fb_left_high_by_a_raise():
+    clean = divider.reset_judgement(*reset_case())
+    assert [row["moves"] for row in clean] == [0] * 8 and sum(row["errors"] for row in clean) == 0
+    rows = divider.reset_judgement(*reset_case(stuck=(3,)))
+    assert rows[4]["moves"] == 1 and rows[4]["errors"] >= 1
+    assert [row["errors"] for n, row in enumerate(rows) if n != 4] == [0] * 7

@@ -462,3 +462,41 @@ def test_settling_deck_runs_klu_on_the_drawn_netlist(tmp_path):
     deck = loop.settling_deck(setup, "transistor", 1e-9, 10e-9, cycles=2)
     assert f".include {setup['netlist']}" in deck.splitlines()
     assert deck.splitlines().count(".option klu") == 1
+
+
+def divider_run(pulses=(), vdd=0.7, period=200e-12, release=1.03e-9, split=(7, 10), stop=12e-9):
+    """CKL from 0.1 ns, RST held until release (rising with the supply), FB of the split from the first
+    CK rising edge after the release, and FB driven high over the given (start, stop) pulses."""
+    time = numpy.arange(0, stop, 1e-12)
+    ramp = numpy.clip(time / loop.SUPPLY_RAMP, 0, 1)
+    ckl = numpy.where((time > 0.1e-9) & (((time - 0.1e-9) / period) % 1 < 0.5), vdd, 0.0)
+    rst = numpy.where(time < release, vdd * ramp, 0.0)
+    first = 0.1e-9 + period * numpy.ceil((release - 0.1e-9) / period)
+    since = numpy.floor((time - first - 25e-12) / period)
+    fb = numpy.where((since >= 0) & (since % sum(split) >= split[0]), vdd, 0.0)
+    for start, end in pulses:
+        fb = numpy.where((time >= start) & (time < end), vdd, fb)
+    data = {"time": time, "v(ckl)": ckl, "v(rst)": rst, "v(fb)": fb}
+    return type("Run", (), {"data": data})(), {"vdd": vdd, "f_centre": 1 / period, "split": split}
+
+
+def test_divider_counts_ignore_a_glitch_while_the_supply_ramps():
+    run, setup = divider_run(pulses=[(20e-12, 30e-12)])
+    phases, count_errors, split_errors, moves = loop.divider_counts(setup, run, "run")
+    assert phases == [(7, 10)] * 3 and (count_errors, split_errors, moves) == (0, 0, 0)
+
+
+def test_divider_counts_take_a_move_while_rst_is_held_as_miscounts():
+    run, setup = divider_run(pulses=[(0.5e-9, 0.6e-9)])
+    phases, count_errors, split_errors, moves = loop.divider_counts(setup, run, "run")
+    assert phases == [(7, 10)] * 3 and (count_errors, split_errors, moves) == (2, 0, 2)
+    # FB high as the supplies come up and falling while RST is held
+    run, setup = divider_run(pulses=[(20e-12, 300e-12)])
+    assert loop.divider_counts(setup, run, "run")[1:] == (2, 0, 2)
+
+
+def test_divider_counts_need_one_release_after_the_supplies_are_up():
+    run, setup = divider_run()
+    run.data["v(rst)"] = numpy.where((run.data["time"] > 2e-9) & (run.data["time"] < 2.1e-9), 0.7, run.data["v(rst)"])
+    with pytest.raises(loop.BenchError):
+        loop.divider_counts(setup, run, "run")

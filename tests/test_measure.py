@@ -372,3 +372,81 @@ def test_transition_times_flat_or_garbled_waveform_fails():
         measure.transition_times(t, numpy.zeros_like(t), 0.7)
     with pytest.raises(measure.MeasureError):
         measure.transition_times(t, numpy.full_like(t, numpy.nan), 0.7)
+
+
+# FB judged once the supplies are up
+
+RAMP = 23.5e-12
+
+
+def held_fb(pulses, stop=3e-9, step=0.5e-12, vdd=0.7):
+    """FB low but for the given (start, stop) pulses to the supply, each with 2 ps edges."""
+    t = numpy.arange(0, stop, step)
+    v = numpy.zeros_like(t)
+    for start, end in pulses:
+        v = numpy.maximum(v, vdd * numpy.clip(numpy.minimum((t - start) / 2e-12, (end - t) / 2e-12), 0, 1))
+    return t, v
+
+
+def test_edges_after_known_answer():
+    t, v = held_fb([(1e-9, 1.5e-9), (2e-9, 2.5e-9)])
+    rises, falls = measure.edges_after(t, v, 0.35, RAMP)
+    assert rises == pytest.approx([1.001e-9, 2.001e-9], abs=1e-14)
+    assert falls == pytest.approx([1.499e-9, 2.499e-9], abs=1e-14)
+    # edges at or before the time given are left out, later ones kept
+    rises, falls = measure.edges_after(t, v, 0.35, 1.2e-9)
+    assert rises == pytest.approx([2.001e-9], abs=1e-14) and falls == pytest.approx([1.499e-9, 2.499e-9], abs=1e-14)
+
+
+def test_a_glitch_while_the_supply_ramps_is_no_edge_and_no_move():
+    # FB just above mid-supply 20 ps into the ramp, back down before the ramp ends
+    t, v = held_fb([(18e-12, 22e-12), (1e-9, 1.5e-9)])
+    assert len(measure.crossings(t, v, 0.35, "rise")) == 2
+    rises, falls = measure.edges_after(t, v, 0.35, RAMP)
+    assert len(rises) == 1 and rises[0] == pytest.approx(1.001e-9, abs=1e-14) and len(falls) == 1
+    assert measure.held_moves(t, v, 0.35, RAMP, 0.9e-9) == 0
+
+
+def test_a_move_while_held_is_counted():
+    t, v = held_fb([(0.5e-9, 0.6e-9), (1e-9, 1.5e-9)])
+    assert measure.crossings_within(t, v, 0.35, RAMP, 0.9e-9) == 2
+    assert measure.held_moves(t, v, 0.35, RAMP, 0.9e-9) == 2
+    # a rise alone inside the span is one move, and the edges after the span are not its own
+    assert measure.held_moves(t, v, 0.35, RAMP, 0.55e-9) == 1
+    assert measure.crossings_within(t, v, 0.35, 0.9e-9, 2e-9) == 2
+    # high when the span begins and falling inside it counts two, as a pulse wholly inside does
+    t, v = held_fb([(18e-12, 40e-12)])
+    assert measure.crossings_within(t, v, 0.35, RAMP, 0.9e-9) == 1
+    assert measure.held_moves(t, v, 0.35, RAMP, 0.9e-9) == 2
+
+
+@pytest.mark.parametrize("case", ["backwards", "repeated", "nan", "reversed", "outside", "nan_time", "length"])
+def test_held_fb_measures_refuse_garbled_input(case):
+    t, v = held_fb([(1e-9, 1.5e-9)])
+    begin, end = RAMP, 0.9e-9
+    if case == "backwards":
+        t = t.copy()
+        t[100], t[101] = t[101], t[100]
+    elif case == "repeated":
+        t = t.copy()
+        t[101] = t[100]
+    elif case == "nan":
+        v = v.copy()
+        v[50] = float("nan")
+    elif case == "reversed":
+        begin, end = end, begin
+    elif case == "outside":
+        end = 4e-9
+    elif case == "nan_time":
+        begin = float("nan")
+    elif case == "length":
+        v = v[:-1]
+    for call in (lambda: measure.crossings_within(t, v, 0.35, begin, end),
+                 lambda: measure.held_moves(t, v, 0.35, begin, end)):
+        with pytest.raises(measure.MeasureError):
+            call()
+    if case not in ("reversed", "outside"):
+        with pytest.raises(measure.MeasureError):
+            measure.edges_after(t, v, 0.35, begin)
+    with pytest.raises(measure.MeasureError):
+        measure.edges_after(t, v, 0.35, 3e-9 if case in ("reversed", "outside") else float("inf"))

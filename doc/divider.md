@@ -3,7 +3,8 @@
 The divider bench (`benches/divider.py`) shows that the FDCC counts its split after the logic's trim,
 with its DAC currents 3 % off either way, on transistors, at each corner, with nominal devices and
 with mismatch. It runs in the sign-off as the command bench `divider` at tt, ss and ff, where it holds
-the rows `divider_margin` (at least 3 %) and `divider_count` (no miscounted period). Each corner runs
+the rows `divider_margin` (at least 3 %), `divider_count` (no miscounted period) and `divider_reset` (no
+wrong first period after RST at any phase of CK, no move of FB while RST is held). Each corner runs
 the four extreme splits, 7 + 7, 10 + 10, 7 + 10 and 10 + 7, for three samples: nominal devices and
 seeds 11 and 29.
 
@@ -112,6 +113,12 @@ its window, read from the check's staircase in the second period (IREF 1.00). `m
 over splits, phases and samples, and `count_errors` counts every FB period of every check whose phases
 are not (i, k). A period that has not ended a cycle after it should have counts as one miscount.
 
+FB is judged only once the supplies are up. Every clocked deck ramps its supplies from zero over a
+tenth of a CK period, far faster than a real supply, and a sample's FB can pass mid-supply for a moment
+while they rise. FB and RST are therefore judged from one CK period after the ramp (`supply_up`). From
+then until the release FB must stay low, and each crossing counts as a miscount of that check (its
+line gives them as `FB moves while RST held`).
+
 Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
 2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %. A run that stalls at the 4 ps cap
 ("timestep too small") is made again at 2 ps, and its CPU line says so; once a run of a sample has
@@ -133,16 +140,53 @@ CPU. The nominal sample runs on a netlist with the parallel copies of each FinFE
 (`ngrun.merged`), and the DAC bench's run merges the DAC section the same way when it carries no
 offsets. A seeded sample keeps its copies as drawn, because each copy has an offset of its own.
 
+## RST released at every phase of CK
+
+RST comes from the REF domain, so it falls at any phase of CK, and the reset flip-flop takes it on a CK
+rising edge. In reset the over-charge pull-down holds C1, so the first charge phase starts from the
+level every later one starts from (doc/notes/fdcc-first-charge-phase.md). The reset case checks this
+for every sample at every corner, at the sample's trimmed 7 + 10 codes at 4.25 GHz with IREF at 1.00
+(or the first split trimmed when 7 + 10 is not run). It is left out of the `--outside`, `--ck-offset`
+and `--drift` runs.
+
+One deck a sample releases RST eight times, each release an eighth of a CK period later in phase than
+the one before. After a release the FDCC runs a whole FB period and 3 cycles more, so RST rises again
+early in the next charge phase. After every other release it runs on through the next charge phase
+too, so RST rises in the discharge phase, with the trigger high and C1 up. RST is then held for
+3 1/8 cycles. Each release is judged on three things, and each failure is an error:
+
+- FB stays low while RST is held, from one CK period after RST rises (a raise in the discharge phase
+  takes FB down) to the release, and from the supplies' ramp to the first release.
+- `clear` falls in a CK high half after the first or the second CK rising edge after the RST pin falls,
+  never in a low half, where it would let part of a packet into C1.
+- The first whole FB period, counted from the CK rising edge that released `clear`, is exactly (i, k).
+
+`reset_errors` sums the errors over samples and releases. The bench prints each release with the RST
+pin's fall as a share of the CK period, the edge `clear` followed, the first period and its errors.
+
+The flip-flop takes the next edge when RST falls inside its setup time, so the first FB edge may come
+a cycle later. That cycle is allowed because the logic's alignment takes the first FB edge at whatever
+latency the FDCC has, and the trim reads its counts only after three FB rising edges on new codes
+(Start-up logic, sections FDCC trim and Alignment, tracking and lock).
+
+`make divider-reset-plant` runs the case at ff, 7 + 10, nominal devices, on a copy whose pull-down
+holds nothing in reset while the trigger is high (tests/cases/fdcc_reset_float.patch, the first try of
+the design review's R52). The copy must count reset errors. Run by hand on 2026-12-25 (the command's
+steps on a copy of the working tree that became this revision), it counted `reset_errors = 4`: after
+four of the raises C1 was left up and the first period read 0 + 10, while the same run on the
+product counted none (reset case 140 and 142 CPU s, schematic).
+
 ## Other cases
 
 | Target | Runs |
 |---|---|
 | `make divider` | the sign-off's runs by hand at tt, ss and ff |
 | `make divider-splits` | all sixteen splits at every corner, nominal and both seeds |
-| `make divider-seeds` | the extreme splits with seeds 3, 5, 7 and 13 (`DIVIDER_SEEDS`) |
+| `make divider-seeds` | the extreme splits with seeds 3, 5, 7, 13, 17, 19, 23 and 31 (`DIVIDER_SEEDS`), the three corners at once |
 | `make divider-outside` | `--outside` at tt: ICHG one fine step past its window's high edge, IREF at 1.00, which must miscount |
 | `make divider-ck-offset` | `--ck-offset` at ss: the trimmed codes with CK moved both ways by ALIGN's slew, IREF at 1.00 |
 | `make divider-offsets` | both trips of the trigger moved by 3 sigma up and down, 7 + 10 and 10 + 7, ss and ff |
+| `make divider-reset-plant` | the reset case at ff, 7 + 10, nominal devices, on a copy with the over-charge pull-down of R52's first try, which must count reset errors |
 | `make divider-drift` | `--drift` at 10 + 10: trim at tt, then the supply in 10 mV steps to ±50 mV and the temperature to −40, 0, 50, 85 and 125 °C with the codes held |
 
 ALIGN slews FB by 16 TDC stages a REF cycle (rtl/phase_align.sv). With the TDC bench's mean stage delay

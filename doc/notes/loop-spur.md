@@ -171,3 +171,28 @@ second run the first crossing came in the fourth cycle.
 The tt and ss figures above were made with the FDCC before its DAC redesign. The first hand run with
 the rebuilt FDCC, at ff, lost its spur figure to a first FB period one cycle short
 (doc/notes/loop-fdcc-start.md).
+
+### Spur figure 4 to 6 dB higher after the fine DAC resizing
+
+After the DCO's fine cells were resized (plate wiring in proportion to each cell's codes), the
+sign-off run of 4f09259 read the spur at −38.79, −39.66 and −42.29 dBc at tt, ss and ff, against
+−44.98, −43.42 and −48.30 dBc in the run of 952127d. The limit is −35 dBc, so the least margin fell
+from 8.4 to 3.8 dB. The model's tone at the worst FINE fraction barely moved (−43.16 to −43.32 dBc at
+tt, from the same runs).
+
+#### Cause
+
+The new table moved each corner's worst fraction and lock code (tt 208/209 to 210/211, ss 266/267
+to 268/269, ff 254/255 to 257/258), so each run started from a different steady state. The record is
+8 REF cycles, and its lowest bin, 31.25 MHz, holds any pattern that does not repeat within the
+record. In the tt run the transistor TDC read −1 where the model read +1 in the second cycle (the FB
+edge started 0.14 ps from the set point) and the loop visited FINE 209 once, outside the model's
+210/211 dither. At ff the run held 257 for four cycles before it dithered. Both raise the 31.25 MHz
+bin, which was the worst tone at every corner in both runs.
+
+#### What stands
+
+The figure is the worst bin of one deterministic 8-cycle record, so a change of start state can move
+it by about 6 dB. The model's tone, which averages over the FINE fraction, is the steadier measure.
+A longer transistor record would resolve both (the pending row `spur_dead_zone_case` gives about
+70 CPU minutes a corner at ss for 32 REF cycles), and it is not built. No circuit was changed for it.
