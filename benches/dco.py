@@ -38,10 +38,12 @@ CODE_EDGE = 10e-12
 WINDOW_SIZING = 0.92
 
 # Single steps are measured code by code on both sides of every carry into a multiple of 16 from
-# 128 to 384, the edges of the middle half included, plus a few plain LSB steps (even to odd codes).
+# 128 to 384, the edges of the middle half included, plus every step from 128 to 137 and a few plain
+# LSB steps higher up. A code's step grows as the frequency squared, so the steps at the bottom of the
+# middle half are the largest, and the carries into 2, 4 and 8 are read there.
 MIDDLE = (128, 383)
 CARRIES = tuple(range(MIDDLE[0] - 1, MIDDLE[1] + 1, 16))
-PLAIN = (200, 264, 330)
+PLAIN = (*range(MIDDLE[0], MIDDLE[0] + 9), 200, 264, 330)
 # Mismatch: every FinFET instance of the DCO draws its own threshold offset, sigma 20 mV
 MISMATCH_CELLS = ("dco", "dco_leg", "dco_band_enable", "dco_fine_bit", "dco_tap", "dco_tap_out")
 WORKERS = 2
@@ -160,7 +162,7 @@ def frequency(header, netlist, folder, band, fine, guess=GUESS, skip=SKIP, cycle
         result = _run(header, netlist, folder, band, fine, guess, skip, cycles)
         with _cpu_lock:
             cpu_seconds += result.cpu_s
-        edges = measure.crossings(result.data["time"], result.data["v(ckl)"], 0.5 * vdd, "rise", EN_DELAY)
+        edges = measure.cubic_crossings(result.data["time"], result.data["v(ckl)"], 0.5 * vdd, "rise", EN_DELAY)
         if len(edges) > skip + cycles:
             break
         if len(edges) < 2:
@@ -212,7 +214,7 @@ def window_readings(time, ckl, current, vdd, starts, skips, cycles):
         raise DcoError("window starts must rise, two or more")
     if len(skips) != len(starts) - 1:
         raise DcoError(f"{len(skips)} skips for {len(starts) - 1} windows")
-    edges = measure.crossings(time, ckl, 0.5 * vdd, "rise", starts[0])
+    edges = measure.cubic_crossings(time, ckl, 0.5 * vdd, "rise", starts[0])
     found = []
     for begin, end, skip in zip(starts, starts[1:], skips):
         inside = edges[(edges > begin) & (edges <= end)][skip:skip + cycles + 1]

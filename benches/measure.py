@@ -34,6 +34,33 @@ def crossings(t, v, level, edge="rise", start=0.0):
     return times[times >= start]
 
 
+def cubic_crossings(t, v, level, edge="rise", start=0.0):
+    """Times at which v crosses level, from the cubic through the two points either side of each crossing.
+
+    A straight line between two points misplaces a crossing by a share of the step that repeats from
+    edge to edge when the period is close to a whole number of steps, which biases a frequency read over
+    a few cycles. A crossing at either end of the record, or whose cubic has no root between its two
+    points, falls back to the straight line."""
+    linear = crossings(t, v, level, edge)
+    t, v = _checked(t, v)
+    above = v > level
+    pick = (~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:])
+    found = []
+    for index, guess in zip(numpy.nonzero(pick)[0], linear):
+        if index == 0 or index + 2 >= len(t):
+            found.append(guess)
+            continue
+        times = t[index - 1:index + 3] - t[index]
+        values = v[index - 1:index + 3] - level
+        scale = times[2] if times[2] > 0 else 1.0
+        roots = numpy.roots(numpy.polyfit(times / scale, values, 3))
+        inside = [root.real * scale for root in roots
+                  if abs(root.imag) < 1e-9 and -1e-12 <= root.real * scale <= times[2] * (1 + 1e-12)]
+        found.append(t[index] + min(inside, key=lambda root: abs(t[index] + root - guess)) if inside else guess)
+    found = numpy.array(found, dtype=float)
+    return found[found >= start]
+
+
 def _strict(t, v):
     t, v = _checked(t, v)
     if numpy.any(numpy.diff(t) <= 0):

@@ -32,10 +32,7 @@ Cw_mid mid VSS {cw}
 * A gate capacitor in inversion moves by about 4 % of its value for 20 mV of threshold, and a
 * large bit is one instance. The overlap capacitance does not move with the threshold, and the
 * shunt and pass gate together move a 64-code cell by about 0.05 %.
-* The plate's wiring runs the length of the cell, so its load is in proportion to the cell's codes:
-* a 64-code cell carries one wire load. Every cell then loses the same share of its step to it, at
-* any wire load, and no carry depends on how many cells it swaps.
-.subckt dco_fine_bit NODE FINE VDD VSS cap=17 shunt=2 pass=1 buffer=1 codes=1
+.subckt dco_fine_bit NODE FINE VDD VSS cap=23 shunt=2 pass=1 buffer=1
 * local buffer, FINE to fine_b to on
 Nbp fine_b FINE VDD VDD pmos_lvt nfin={buffer} l=21n
 Nbn fine_b FINE VSS VSS nmos_lvt nfin={buffer} l=21n
@@ -52,7 +49,7 @@ Ncap plate NODE plate plate pmos_lvt nfin={cap} l=42n
 
 Cw_fine_b fine_b VSS {cw}
 Cw_on on VSS {cw}
-Cw_plate plate VSS {cw*codes/64}
+Cw_plate plate VSS {cw}
 .ends dco_fine_bit
 
 .subckt dco_tap RING OUT VDD VSS
@@ -181,27 +178,26 @@ Nc3n VSS r3 VSS VSS nmos_lvt nfin=1170 l=42n
 Nc3p VDD r3 VDD VDD pmos_lvt nfin=1170 l=42n
 
 * fine DAC on r3
-* Bits 6 to 8 are one, two and four identical 64-code cells, so every carry into a multiple of
-* 64 is exact by construction. Cap fins are 13 a code, 6 a 64 codes for the cell's own plate
-* wiring, which loads the ring node only while the cell is off and grows with the cell, and one a
-* cell for its pass gate's charge, rounded to whole fins (a wire load on a plate weighs about 6
-* fins: doc/notes/dco-fine-dac.md). The shunt has a fin for about 6.5 cap fins, and the pass gate
-* a fin for every 32 codes (at least one).
-Xf8a r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ 64 codes; buffer 1/16 of the shunt
-Xf8b r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf8c r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf8d r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf7a r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf7b r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf6a r3 FINE6 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 codes=64 $ as Xf8a
-Xf5 r3 FINE5 VDD VSS dco_fine_bit cap=420 shunt=64 pass=1 buffer=4 codes=32 $ 32 codes, 3 fins of plate wiring
-Xf4 r3 FINE4 VDD VSS dco_fine_bit cap=211 shunt=32 pass=1 buffer=2 codes=16 $ 16 codes, 2 fins of plate wiring
+* Bits 6 to 8 are one, two and four identical 64-code cells, so a carry into a multiple of 64
+* weighs one 64-code cell against bits 0 to 5. Cap fins are 13 a code plus 7 a cell for the cell's
+* own plate wiring, which loads the ring node only while the cell is off. That balance holds at one
+* wire load only, because bits 0 to 5 carry six plates against one.
+* The shunt has a fin for about 6.5 cap fins, and the pass gate a fin for every 32 codes (at least one).
+Xf8a r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ 64 codes; buffer 1/16 of the shunt
+Xf8b r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf8c r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf8d r3 FINE8 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf7a r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf7b r3 FINE7 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf6a r3 FINE6 VDD VSS dco_fine_bit cap=839 shunt=128 pass=2 buffer=8 $ as Xf8a
+Xf5 r3 FINE5 VDD VSS dco_fine_bit cap=423 shunt=64 pass=1 buffer=4 $ 32 codes
+Xf4 r3 FINE4 VDD VSS dco_fine_bit cap=215 shunt=32 pass=1 buffer=2 $ 16 codes
 * The pass gate cannot shrink below one fin, and in bits 0 to 3 its charge while off takes
 * a little of the step, so these bits carry 2 or 3 more cap fins, set on the carry steps at tt.
-Xf3 r3 FINE3 VDD VSS dco_fine_bit cap=108 shunt=16 pass=1 buffer=1 codes=8 $ 8 codes, 1 fin of plate wiring, 2 added
-Xf2 r3 FINE2 VDD VSS dco_fine_bit cap=56 shunt=8 pass=1 buffer=1 codes=4 $ 4 codes, 3 fins added
-Xf1 r3 FINE1 VDD VSS dco_fine_bit cap=30 shunt=4 pass=1 buffer=1 codes=2 $ 2 codes, 3 fins added
-Xf0 r3 FINE0 VDD VSS dco_fine_bit cap=17 shunt=2 pass=1 buffer=1 codes=1 $ 1 code, 3 fins added
+Xf3 r3 FINE3 VDD VSS dco_fine_bit cap=113 shunt=16 pass=1 buffer=1 $ 8 codes, 2 fins added
+Xf2 r3 FINE2 VDD VSS dco_fine_bit cap=62 shunt=8 pass=1 buffer=1 $ 4 codes, 3 fins added
+Xf1 r3 FINE1 VDD VSS dco_fine_bit cap=36 shunt=4 pass=1 buffer=1 $ 2 codes, 3 fins added
+Xf0 r3 FINE0 VDD VSS dco_fine_bit cap=23 shunt=2 pass=1 buffer=1 $ 1 code, 3 fins added
 
 * CKL tap on r1
 Xtl r1 CKL VDD VSS dco_tap

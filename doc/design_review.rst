@@ -291,11 +291,10 @@ gave R28 to R31.
        fins added for 0.15 fF, so with doubled wire loads the largest step goes from 1.68 to 5.51 MHz.
      - medium
      - Every weight from one unit cell, or plate loads in proportion to the weight.
-     - Mended with plate wiring and its cap fins in proportion to each cell's codes, and a fin a cell
-       for the pass gate (doc/notes/dco-fine-dac.md): hand runs of the DCO bench gave the largest
-       step 1.595, 1.758 and 1.733 MHz at tt, ss and ff, and 1.556, 1.717 and 1.698 MHz with cw
-       doubled, no reversal; rows ``dco_fine_step`` and ``dco_fine_reversals`` at every corner in the sign-off.
-       The wire-load report over every bench stays pending.
+     - Open. Plate wiring in proportion to each cell's codes held the carries at 1× and 2× in hand
+       runs, but gave the small cells' plates less than the specification's wire load (R53), so it was
+       withdrawn. A design with 0.15 fF a code on every plate and a band plan centred again is not
+       built, and the step at 2× stays on the pending list (``wire_load_doubling``).
    * - R22
      - The drift record claimed the whole temperature range, but the 3 % allowance is gone between 50
        and 85 °C and near +40 mV, and the 85 °C margin is worse than the 125 °C one.
@@ -634,3 +633,55 @@ timing were clean. R52 was found.
        overlapped the over-charge pull-up for 18 to 28 ps when RST rose mid over-charge at ff.
      - The divider bench's reset case (row ``divider_reset``) releases RST eight times a sample and
        corner, and the reviewer's decks rerun on the OAI21 (doc/notes/fdcc-first-charge-phase.md).
+
+
+Review of the DCO fine DAC's plate wiring
+=========================================
+
+The fine DAC with its plate wiring in proportion to each cell's codes (the R21 fix of revision
+4f09259) was read by a reviewer with no part in it. The reviewer ran a charge test of the fine cells at
+tt, ss and ff (each cell's charge per edge at 5 GHz, FINE on against off), one ring run at ss with seed
+11 through the DCO bench's own reading, and compared the bench's straight-line edges with cubic ones on
+every step waveform of the sign-off run of 4f09259.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R53
+     - The specification puts 0.15 fF on every local net, and the plate of bit 0 carried 2.3 aF. With
+       0.15 fF on every plate and that sizing, a carry into a multiple of 64 read 3.6 codes (5 to
+       6 MHz) at every corner, so the balance rested on the lighter wiring.
+     - high
+     - Withdrawn: the fine cells went back to one wire load a plate (doc/notes/dco-fine-dac.md), which
+       meets the rows at 1× and leaves R21 open.
+     - Rows ``dco_fine_step`` and ``dco_fine_reversals`` at 1×; the 2× step on the pending list.
+   * - R54
+     - At ss the steps grow toward the bottom of the middle half, where the bench reads no plain step:
+       seed 11 read 1.83 MHz on average from code 128 to 137, with two single steps at 2.20 and
+       2.02 MHz (1.70 and 2.03 MHz with cubic edges), against 2 MHz.
+     - medium
+     - The bench reads every step from 128 to 137 as well, where the carries into 2, 4 and 8 lie.
+     - Row ``dco_fine_step``; hand runs of the DCO bench (doc/notes/dco-fine-dac.md) put the largest
+       step there at tt and ss (1.978 MHz at ss, seed 11, code 131).
+   * - R55
+     - The comments in the DCO netlist said that no carry depends on how many cells it swaps, and the
+       note called the ss carries level with the LSB, while the pass gates' fixed share moves with
+       the corner (plain step against the carry into 64: 1.11 to 1.21 at tt, 1.22 to 1.38 at ss).
+     - low
+     - The withdrawn sizing's comments went with it, and the 64-code comment now says the balance
+       holds at one wire load only.
+     - Reading of circuits/dco.sp.
+   * - R56
+     - The bench's straight-line edge crossings misread a step by 0.089 MHz rms where the DCO period is
+       close to a whole number of 2.5 ps time steps (5.0 and 5.33 GHz among them), against 0.020 MHz
+       elsewhere; one step read 1.733 MHz against 1.892 MHz with cubic edges.
+     - medium
+     - The DCO bench reads its frequencies from cubic edge crossings (``measure.cubic_crossings``).
+     - tests/test_measure.py: a coarse sine read within a femtosecond where the straight line misses
+       by about 10 fs, and garbled records refused.

@@ -48,6 +48,8 @@ def test_step_codes_hold_both_sides_of_each_carry():
         assert start in codes and start + 1 in codes
     assert {127, 128, 255, 256, 383, 384} <= set(codes)
     assert all((start + 1) % 16 == 0 for start in dco.CARRIES)
+    # every step at the bottom of the middle half, where a code moves the frequency most
+    assert set(range(128, 138)) <= set(codes)
 
 
 @pytest.mark.parametrize("table", [

@@ -450,3 +450,37 @@ def test_held_fb_measures_refuse_garbled_input(case):
             measure.edges_after(t, v, 0.35, begin)
     with pytest.raises(measure.MeasureError):
         measure.edges_after(t, v, 0.35, 3e-9 if case in ("reversed", "outside") else float("inf"))
+
+
+def test_cubic_crossings_read_a_coarse_sine_within_a_femtosecond():
+    step = 2.5e-12
+    time = numpy.arange(0, 2e-9, step)
+    period = 201.3e-12
+    wave = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * time / period)
+    # a level above the middle, where the wave bends as it crosses
+    offset = period * numpy.arcsin(0.15 / 0.35) / (2 * numpy.pi)
+    rises = measure.cubic_crossings(time, wave, 0.5, "rise", 1e-11)
+    falls = measure.cubic_crossings(time, wave, 0.5, "fall", 1e-11)
+    assert numpy.allclose(rises, offset + period * numpy.arange(len(rises)), rtol=0, atol=1e-15)
+    assert numpy.allclose(falls, period / 2 - offset + period * numpy.arange(len(falls)), rtol=0, atol=1e-15)
+    # the straight line misses by about 10 fs on the same record
+    linear = measure.crossings(time, wave, 0.5, "rise", 1e-11)
+    assert numpy.max(numpy.abs(linear - rises)) > 5e-15
+
+
+def test_cubic_crossings_keep_the_straight_line_at_the_record_ends():
+    time = numpy.array([0.0, 1.0, 2.0])
+    wave = numpy.array([-1.0, 1.0, 2.0])
+    assert measure.cubic_crossings(time, wave, 0.0) == pytest.approx([0.5])
+
+
+@pytest.mark.parametrize("time, wave", [([0.0, 1.0, 0.5, 2.0], [0.0, 1.0, 0.0, 1.0]),
+                                        ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0])])
+def test_cubic_crossings_refuse_a_garbled_record(time, wave):
+    with pytest.raises(measure.MeasureError):
+        measure.cubic_crossings(time, wave, 0.5)
+
+
+def test_cubic_crossings_take_the_edge_asked_for():
+    with pytest.raises(measure.MeasureError):
+        measure.cubic_crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")

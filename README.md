@@ -41,7 +41,7 @@ instance of the block.
 | `dco_low`: lowest DCO frequency (GHz) | ≤ 3.5 | 2.536 | 1.936 | 3.154 | DCO bench |
 | `dco_high`: highest DCO frequency (GHz) | ≥ 5.0 | 7.564 | 5.938 | 9.010 | DCO bench |
 | `dco_overlap`: least overlap of adjacent bands (%) | ≥ 20 | 68.27 | 69.1 | 64.9 | DCO bench |
-| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.595 | 1.758 | 1.733 | DCO bench, hand runs of 2026-12-25 with the plate wiring in proportion to each fine cell (1.556 at tt with cw doubled) |
+| `dco_fine_step`: largest single FINE step over the middle half at 5 GHz, with mismatch (MHz) | ≤ 2 | 1.766 | 1.978 | 1.714 | DCO bench, hand runs of 2026-12-25 reading every step from 128 to 137 with cubic edges (5.51 at tt with cw doubled, design review R21 and R53) |
 | `dco_fine_reversals`: FINE steps the wrong way, with mismatch | 0 | 0 | 0 | 0 | DCO bench |
 | `dco_fine_range`: least fine range of a band (%) | ≥ 12 | 13.78 | 14.5 | 12.1 | DCO bench |
 | `fdcc_count_errors`: FB periods miscounted, N = 20, trimmed | 0 | 0 | 0 | 0 | FDCC bench |
@@ -75,20 +75,20 @@ instance of the block.
 | Last error (half codes) | within ±5 | −1 | 1 | −1 | loop bench, settling run |
 | FB periods miscounted from the RST release, first period (CK cycles) | 0, 20 | 0, 20 | 0, 20 | 0, 20 | loop bench, transistor run |
 | `power`: power at 5.0 GHz (mW) | ≤ 32 at tt | 5.178 | 4.615 | 5.978 | loop bench, transistor run |
-| `agreement`: model against transistors on a 12-stage phase step (%) | ≤ 20 | 2.95 | 4.17 | 0.00 | loop bench, transistor run and model, sign-off run of 4f09259 |
-| `spur`: reference spur from the model's steady state, 8 REF cycles (dBc) | ≤ −35 | −38.79 | −39.66 | −42.29 | loop bench, spur run, sign-off run of 4f09259 |
-| Slower idle tones of the same steady state (dBc) | — | −43.32 | −43.53 | −43.46 | loop bench, model, sign-off run of 4f09259 |
-| `bandwidth`: closed-loop bandwidth, noise on, 1 stage of REF modulation (MHz) | 5.6 to 10.4 | 7.722 | 7.789 | 7.968 | model bench, sign-off run of 4f09259 |
-| `peaking`: closed-loop peaking, as above (dB) | ≤ 1.5 | 0.755 | 0.870 | 0.695 | model bench, sign-off run of 4f09259 |
-| Bandwidth and peaking at 3 stages of modulation (MHz, dB) | — | 8.520, 0.943 | 8.113, 0.954 | 8.266, 0.896 | model bench, sign-off run of 4f09259 |
-| `jitter`: integrated random jitter from the DCO's and TDC's device noise, 10 kHz to 100 MHz, estimate (ps rms) | ≤ 5 at ss | 1.567 | 1.829 | 1.360 | model bench, sign-off run of 4f09259 |
-| DCO pushing (MHz/mV) and the supply terms beside `jitter` under 89.4 nV/√Hz white to 125 MHz: TDC window, DCO, total with both (ps rms) | — | 6.89; 0.15, 11.74, 11.84 | 7.97; 0.23, 13.48, 13.61 | 5.20; 0.08, 8.79, 8.90 | model bench, sign-off run of 4f09259 |
-| Supply-noise density at which the total with the supply terms reaches 5 ps and 4 ps (nV/√Hz) | — | 36.2, 28.0 | 30.9, 23.6 | 49.0, 38.3 | model bench, sign-off run of 4f09259 |
-| `jitter_stretch`: the same against the stretch limit (ps rms) | ≤ 4 at ss | | 1.829 | | model bench, sign-off run of 4f09259 |
-| Deterministic jitter of the steady state, noiseless FB excursion (ps peak to peak) | — | 6.91 | 7.12 | 6.43 | model bench, sign-off run of 4f09259 |
+| `agreement`: model against transistors on a 12-stage phase step (%) | ≤ 20 | 4.17 | 5.10 | 0.00 | loop bench, transistor run and model, sign-off run of 82da934 |
+| `spur`: reference spur from the model's steady state, 8 REF cycles (dBc) | ≤ −35 | −44.98 | −43.42 | −48.30 | loop bench, spur run, sign-off run of 82da934 |
+| Slower idle tones of the same steady state (dBc) | — | −43.16 | −42.03 | −45.20 | loop bench, model, sign-off run of 82da934 |
+| `bandwidth`: closed-loop bandwidth, noise on, 1 stage of REF modulation (MHz) | 5.6 to 10.4 | 7.532 | 7.728 | 8.162 | model bench, sign-off run of 82da934 |
+| `peaking`: closed-loop peaking, as above (dB) | ≤ 1.5 | 0.756 | 0.846 | 0.720 | model bench, sign-off run of 82da934 |
+| Bandwidth and peaking at 3 stages of modulation (MHz, dB) | — | 7.991, 0.929 | 7.943, 0.974 | 8.763, 0.864 | model bench, sign-off run of 82da934 |
+| `jitter`: integrated random jitter from the DCO's and TDC's device noise, 10 kHz to 100 MHz, estimate (ps rms) | ≤ 5 at ss | 1.651 | 1.924 | 1.304 | model bench, sign-off run of 82da934 |
+| DCO pushing (MHz/mV) and the supply terms beside `jitter` under 89.4 nV/√Hz white to 125 MHz: TDC window, DCO, total with both (ps rms) | — | 6.88; 0.15, 11.84, 11.96 | 7.97; 0.23, 13.52, 13.66 | 5.20; 0.08, 8.72, 8.82 | model bench, sign-off run of 82da934 |
+| Supply-noise density at which the total with the supply terms reaches 5 ps and 4 ps (nV/√Hz) | — | 35.7, 27.5 | 30.5, 23.2 | 49.5, 38.8 | model bench, sign-off run of 82da934 |
+| `jitter_stretch`: the same against the stretch limit (ps rms) | ≤ 4 at ss | | 1.924 | | model bench, sign-off run of 82da934 |
+| Deterministic jitter of the steady state, noiseless FB excursion (ps peak to peak) | — | 8.21 | 6.94 | 6.44 | model bench, sign-off run of 82da934 |
 | `cold_start`: reset to lock, band search and trim included (µs) | ≤ 10 | 5.297 | 5.289 | 5.305 | model bench (the RTL around the plant fitted at the corner) |
-| `idle_tone`: worst idle tone above the local median of its neighbours, any offset and FINE fraction, noise on and off (dBc) | ≤ −35 | −47.94 | −45.39 | −51.15 | model bench, sign-off run of 4f09259 |
-| Supply or temperature move alone that lock survives from the lock point (mV, K) | — | 38.7, 42.3 | 39.8, 66.6 | 54.5, 36.4 | model bench, sign-off run of 4f09259 |
+| `idle_tone`: worst idle tone above the local median of its neighbours, any offset and FINE fraction, noise on and off (dBc) | ≤ −35 | −47.80 | −45.56 | −45.43 | model bench, sign-off run of 82da934 |
+| Supply or temperature move alone that lock survives from the lock point (mV, K) | — | 38.1, 41.7 | 40.1, 67.1 | 54.6, 36.5 | model bench |
 | `logic_cases`: self-checking cases around the model | ≥ 6 | 44 | | | logic bench, no corner |
 | `logic_failures`: failed cases | 0 | 0 | | | logic bench, no corner |
 | `logic_reset`: outputs unknown after reset | 0 | 0 | | | logic bench, no corner |
@@ -159,8 +159,8 @@ runs the RTL's cold start around it, which gives `lock_us` and the logic's own G
 phase-domain model (model/loop.py) with that G for the bandwidth and peaking with noise on, the idle
 tone at 16 FINE fractions with noise on and off, the settling start at 5.6 and 10.4 MHz, a drift run,
 and the jitter budget by source (model/budget.py). The jitter is an estimate from simulated
-sensitivities and device noise with a clean reference. At ss (sign-off run of 4f09259) it splits as
-fine DAC dither 1.27 ps, TDC quantisation 0.88 ps, window white jitter 0.79 ps, DCO 0.57 ps, window
+sensitivities and device noise with a clean reference. At ss (sign-off run of 82da934) it splits as
+fine DAC dither 1.41 ps, TDC quantisation 0.86 ps, window white jitter 0.79 ps, DCO 0.57 ps, window
 flicker 0.03 ps and FDCC retiming 0.04 ps. The supply terms stand beside it under one stated
 allowance for the DCO and the TDC, 89.4 nV/√Hz white to 125 MHz (1 mV rms): the DCO's pushing makes
 it 13.5 ps at ss against 0.23 ps from the TDC's window, which is open on the pending list as

@@ -117,7 +117,9 @@ FB is judged only once the supplies are up. Every clocked deck ramps its supplie
 tenth of a CK period, far faster than a real supply, and a sample's FB can pass mid-supply for a moment
 while they rise. FB and RST are therefore judged from one CK period after the ramp (`supply_up`). From
 then until the release FB must stay low, and each crossing counts as a miscount of that check (its
-line gives them as `FB moves while RST held`).
+line gives them as `FB moves while RST held`). The FDCC bench and the loop bench's transistor and spur
+runs judge FB the same way, from one CK period after their own supply ramps, and count the moves with
+their miscounts. The DAC bench runs the DACs alone and has no FB to judge.
 
 Runs cap the time step at 4 ps. At tt, 10 + 10, a 4 ps cap read the probe's windows within 0.2 % of a
 2 ps cap for 60 % of the CPU, and a 6 ps cap moved them by 1 %. A run that stalls at the 4 ps cap

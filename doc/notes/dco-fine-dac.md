@@ -131,3 +131,42 @@ At 2× the runs took a header with cw doubled. Against 1.713, 1.909 and 1.669 MH
 952127d, the largest step at ss now sits on a plain step (c = 200, bit 0 alone), so the carries are
 level with the LSB there; a doubled cw moves the largest step by at most 0.06 MHz at any corner, where it
 moved 3.8 MHz at tt before.
+
+### Withdrawn: the plate wiring fell below the specification's wire load
+
+The design review of that sizing (R53) pointed out that the specification puts 0.15 fF on every local
+net, and each cell's plate is a local net of its own. The proportional sizing gave the plate of bit 0
+only 1/64 of that (2.3 aF), and the carries balanced only because of it. With one wire load on every
+plate and that sizing, the reviewer's charge test of the cells (5 GHz, 40 ps edges) read a carry into a
+multiple of 64 at about 3.6 codes, 5 to 6 MHz, at every corner. The fine cells went back to the sizing
+above (one wire load a plate, 7 fins a cell to make up for it), which meets the rows at 1× and fails
+the step at 2× (5.51 MHz at tt).
+
+In this cell the plate's wiring to VSS loads the ring node only while the cell is off, so it takes its
+own capacitance off the step. A carry can hold at any wire load only if that wiring grows with the
+cell's codes, and with 0.15 fF on the plate of bit 0 that is 0.15 fF a code, about half of a code's
+0.275 fF. A cell of 20 fins a code would then step as now at 1×, step about half as far at 2× with
+every carry still in place, and put about 75 fF more on r3 at mid-code, so the band plan would have to
+be centred again. That design is not built (signoff/pending, `wire_load_doubling`).
+
+The review also found that the bench reads plain steps only at codes 200, 264 and 330, while at ss the
+steps grow toward the bottom of the middle half (1.83 MHz on average from 128 to 137 with seed 11, with
+two single steps read at 2.2 and 2.0 MHz there), and that its straight-line edges misread a step by
+about 0.09 MHz rms where the DCO period is close to a whole number of 2.5 ps time steps (5.0 and
+5.33 GHz among them) (design review, R54 and R56).
+
+### The sizing of one wire load a plate, read again
+
+With those two findings mended in the bench (cubic edge crossings, and every step from 128 to 137
+read as well), hand runs of the DCO bench with the fine cells back at one wire load a plate
+(`SIGNOFF_CORNER=c python3 benches/dco.py`, 2026-12-25, schematic, 1×) gave:
+
+| Corner | Largest step (nominal, seed11, seed29) | Least step | Reversals | Fine range | Overlap |
+|---|---|---|---|---|---|
+| tt | 1.708 MHz at 128, 1.766 at 129, 1.662 at 131 | 1.073 MHz | 0 | 13.77 % | 68.28 % |
+| ss | 1.817 MHz at 131, 1.978 at 131, 1.899 at 127 | 1.157 MHz | 0 | 14.53 % | 69.13 % |
+| ff | 1.620 MHz at 159, 1.714 at 159, 1.620 at 131 | 1.012 MHz | 0 | 12.11 % | 64.83 % |
+
+The largest step now sits at the bottom of the middle half at tt and ss, on steps the bench did not
+read before, and at ss it leaves 1 % of the 2 MHz limit. The sign-off run of 82da934 on the same cells read 1.713,
+1.909 and 1.669 MHz.
