@@ -116,9 +116,51 @@ def test_document_lists_failures_and_benches_without_corners():
     assert "jitter" in text.split("## Not yet measured")[1]
 
 
-def test_unmeasured_row_fails_the_run():
+def test_unmeasured_row_fails_the_run_at_1x_and_is_kept_at_2x():
     with pytest.raises(wire_load.WireLoadError, match="not measured"):
-        wire_load.judge_run(1, "row tdc_span, not measured: the bench stopped\n", "tdc at tt, 2x")
+        wire_load.judge_run(1, "row tdc_span, not measured: the bench stopped\n", "tdc at tt, 1x")
+    text = "row tdc_span, not measured: the bench stopped\nrow tdc_bubbles, met on the schematic: 0\n"
+    assert wire_load.judge_run(1, text, "tdc at tt, 2x", doubled=True) == ["tdc_span"]
+    with pytest.raises(wire_load.WireLoadError, match="exited 2"):
+        wire_load.judge_run(2, "SIGNOFF ERROR: no such bench\n", "tdcx at tt, 2x", doubled=True)
+
+
+def test_row_not_measured_at_2x_is_listed_with_its_reason():
+    one = values("wire_load_1x.csv", False)
+    two = {key: value for key, value in values("wire_load_2x.csv", True).items() if key[:2] != ("tdc_span", "ss")}
+    with pytest.raises(wire_load.WireLoadError, match="tdc_span at ss is missing at 2x"):
+        wire_load.pairs(ROWS, one, two)
+    found = wire_load.pairs(ROWS, one, two, {("tdc_span", "ss"): "tdc: the sweep stopped"})
+    lines = {line.split(" | ")[:2][0][2:] + " " + line.split(" | ")[1]: line for line in wire_load.table(found)[2:]}
+    assert lines["tdc_span ss"].endswith("| 176 | +5 |  |  |  | not measured at 2x (tdc: the sweep stopped) |")
+    plan = wire_load.Plan(ROWS, LOADS, [], [], [], [], {}, "schematic")
+    page = wire_load.document(plan, found, [("1x", "a", "d", "r"), ("2x", "b", "d", "r")], "python3 x", "schematic", {})
+    assert "the bench stopped before these rows were measured, which counts as a failure: tdc_span at ss" in page
+
+
+def test_exit_status_read_from_a_log():
+    assert wire_load.exit_status("row tdc_span, met on the schematic: 190 ps\n") == 0
+    assert wire_load.exit_status("row tdc_span, missed on the schematic: 168 ps\n") == 1
+    assert wire_load.exit_status("row tdc_span, not measured: 1 of 1 runs gave no value\n") == 1
+    assert wire_load.exit_status("SIGNOFF ERROR: no such bench\n") == 2
+
+
+def test_stop_reason_is_the_benchs_last_words(tmp_path):
+    log = tmp_path / "spec" / "divider" / "ss_cw_3e-16" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ring node at 4.25 GHz\ndivider: FB moved before the reset release\nbench_cpu_s = 2038.7\n")
+    assert wire_load.stop_reason(tmp_path, "divider at ss, 2x") == "divider: FB moved before the reset release"
+    log.write_text("bench_cpu_s = 3.0\n")
+    with pytest.raises(wire_load.WireLoadError, match="says nothing"):
+        wire_load.stop_reason(tmp_path, "divider at ss, 2x")
+
+
+def test_reuse_reads_earlier_runs_without_running(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire_load.subprocess, "run", fake_sim(0, "row tdc_span, met on the schematic\n", True))
+    wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 1, True)
+    monkeypatch.setattr(wire_load.subprocess, "run", lambda *arguments, **options: pytest.fail("ran again"))
+    found, cpu, unmeasured = wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 1, True, reuse=True)
+    assert found["2x"] == [tmp_path / "tdc-tt-2x" / "spec" / "values.csv"] and cpu == {("tdc", "tt", "2x"): 90.0}
 
 
 def test_exit_1_passes_only_with_a_missed_row():
@@ -227,7 +269,8 @@ def test_each_run_has_its_own_folder_and_doubled_load(tmp_path, monkeypatch):
     seen = []
     run = fake_sim(0, "row tdc_span, met on the schematic\n", True)
     monkeypatch.setattr(wire_load.subprocess, "run", lambda command, **options: seen.append(command) or run(command))
-    found, cpu = wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 2, False)
+    found, cpu, unmeasured = wire_load.run_all(small_plan(), "signoff/arkclockdiv.toml", tmp_path, 2, False)
+    assert unmeasured == {}
     assert cpu == {("tdc", "tt", "1x"): 90.0, ("tdc", "tt", "2x"): 90.0}
     assert sorted(map(str, found["1x"] + found["2x"])) == [str(tmp_path / f"tdc-tt-{load}/spec/values.csv") for load in ("1x", "2x")]
     doubled = [command for command in seen if "--at" in command]

@@ -417,6 +417,32 @@ sign-off's checks: the loop's transistor, spur and settling runs at their step c
 loop's 160 CPU minutes), the divider's twelve checks a corner, and the seeded runs of the DCO, TDC and
 DAC benches, none of which can be merged or shortened without leaving out a check.
 
+### The run of 4f09259, and the checks added after it
+
+`.ci/run` of 4f09259 (fresh clone, empty HOME, 8 cores, nothing else running, 2026-12-25) passed in
+61.9 minutes (3717 s) for 458.6 CPU minutes of benches, with `SIGNOFF OPEN` and the same open items.
+
+| Bench | CPU minutes a corner (tt, ss, ff), run of 4f09259 |
+|---|---|
+| loop | 48.6, 42.2, 58.5 |
+| divider | 43.8, 35.8, 51.6 |
+| DCO | 16.1, 15.8, 16.5 |
+| TDC | 15.7, 16.4, 15.2 |
+| FDCC | 7.2, 7.6, 7.0 |
+| DAC | 7.5, 7.7, 9.4 |
+| model | 8.2, 8.1, 8.3 |
+| prescaler | 3.2, 3.3, 3.4 |
+| output buffer | 0.3, 0.3, 0.4 |
+| logic (no corner) | 0.5 |
+
+Two checks were added after it. The divider bench's reset case (one deck a sample, RST released at
+eight phases of CK) took 142 of 333 CPU s in a hand run at ff with nominal devices at 7 + 10 alone, so
+with three samples it adds about 7 to 12 CPU minutes a corner, the seeded samples running their copies
+as drawn. The DCO bench reads nine more codes in each of its three fine tables, about a fifth more
+table. Hand runs of the DCO bench took 1490, 1443 and 1548 CPU s at tt, ss and ff against 967 s at tt in
+the run of 4f09259, on a machine that was running two other long jobs past its cores, so those runs
+do not give the added codes' cost apart from the load.
+
 ### The jitter budget with the supply terms
 
 The supply-noise allowance is stated once as 8e-15 V²/Hz (89.4 nV/√Hz) white from 0 to 125 MHz
