@@ -58,6 +58,7 @@ instance of the block.
 | `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
 | `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.98 | 4.66 | 4.13 | divider bench, hand runs of 2026-12-23 |
 | `divider_count`: FB periods miscounted after trim at IREF 1.00 and each DAC's current 3 % down and up, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-23 |
+| `divider_reset`: first FB periods after RST released at 8 phases of CK that are not i + k, and FB moves while RST is held | 0 | | | 0 | divider bench, hand run at ff of 2026-12-25, nominal devices and seeds 11 and 29 at 7 + 10 |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
@@ -207,10 +208,13 @@ into build/spur-dead-zone. `python3 benches/noise.py` prints the noise figures o
 `python3 flow/trial/timing_trial.py` the trial synthesis and timing of the logic at SS and FF.
 `make tap CORNER=ss` measures the DCO's CKL tap
 (duty, its shift per sigma of threshold offset, edges into the loop's CKL load). `make divider`, `make divider-splits`,
-`make divider-offsets` and `make divider-drift` run the divider bench into build/divider. `make wire-load` reruns
+`make divider-seeds`, `make divider-offsets` and `make divider-drift` run the divider bench into build/divider,
+and `make divider-reset-plant` runs its reset case on a copy whose over-charge pull-down holds nothing in
+reset while the trigger is high, which must count errors. `make wire-load` reruns
 every bench at every corner with the wire loads doubled and writes doc/wire-load-doubling.md
 (benches/wire_load.py); give it `VALUES=` the spec/values.csv of this revision's sign-off run, or it
-makes the 1x runs too.
+makes the 1x runs too. The page of revision cc6e1a4 lists the rows that fail at 2x, and the pending list
+says why it has to be made again.
 
 ## Sign-off
 

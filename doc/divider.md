@@ -207,6 +207,25 @@ resistor-referenced DACs and the CKL tap built for its load, run by hand on 2026
 8 cores. The margins are the code's distances from its window's low and high edges, in % of current,
 read from the check's staircase.
 
+### Eight more seeds
+
+`make divider-seeds` (seeds 3, 5, 7, 13, 17, 19, 23 and 31 at the four extreme splits, the three
+corners at once on five run slots) ran on revision c9c84dd on 2026-12-25, with the FDCC's new reset and
+the reset case (its DCO, whose ring the bench copies, still had the fine cells that were withdrawn after it):
+
+| Corner | Least margin | Miscounts | Reset errors | Trim failures | CPU minutes |
+|---|---|---|---|---|---|
+| tt | 4.56 % (seed 13, 10 + 7, charge) | 0 | 0 | 0 | 162 |
+| ss | 4.61 % (seed 5, 10 + 7, charge) | 3 | 0 | 0 | 132 |
+| ff | 3.98 % (seed 19, 10 + 7, charge) | 0 | 0 | 0 | 205 |
+
+The three miscounts at ss are at 10 + 10 (5 GHz), for seeds 7, 19 and 31, one period each while IREF
+was stepped (a (10, 11) or a (9, 10) period). Those samples' level nodes sat 19 to 36 mV below the
+taps, so the IREF step sized for a 3 % move of the worse DAC moved the charge current by 3.73 to
+4.20 %, inside the 5.41 to 5.51 % margins that the staircase read at IREF 1.00. The windows therefore
+move with IREF by more than the staircase at 1.00 shows, at least at the top of the charge DAC (coarse
+codes 231 to 255). They stay a listed miss of these seeds (signoff/pending, `divider_every_split`).
+
 ### The four extreme splits
 
 The extreme splits are judged by the sign-off run itself; the hand runs below are records. On the FDCC's second DACs and the CKL tap as it was, the bench's sign-off run at
