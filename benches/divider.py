@@ -468,11 +468,21 @@ def probe_run(setup, folder, f_ck, i, k, levels, codes=None):
     for cycles in (int(2.6 * (i + k)) + 4, 4 * (i + k) + 8):
         runs.append(fdcc_run(setup, Path(folder) / f"{cycles}_cycles", f_ck, *probe, cycles, bias=setup["bias"]))
         try:
-            return probe, fdcc.staircase(runs[-1], ngrun.corner_vdd()), runs
+            stairs = fdcc.staircase(runs[-1], ngrun.corner_vdd())
         except measure.MeasureError as problem:
             if "whole periods" not in str(problem):
                 raise
+            continue
+        stairs["decision"] = decision(setup, Path(folder) / "decision", runs[-1], stairs)
+        runs.append(stairs["decision"]["run"])
+        return probe, stairs, runs
     raise BenchError(f"the probe at {i} + {k} holds too few periods in {4 * (i + k) + 8} cycles")
+
+
+def decision(setup, folder, result, stairs):
+    """The discharge's decision level for a run of the sample (fdcc.decision_level)."""
+    return limited(fdcc.decision_level, setup["header"], setup["netlist"], folder, result, ngrun.corner_vdd(), stairs,
+                   setup["trip_low"])
 
 
 def table_count(table, probe, window_for, value):
@@ -494,10 +504,12 @@ def table_count(table, probe, window_for, value):
     return 15
 
 
-def window_functions(stairs, trip_low):
-    """Charge and discharge windows of any count from one staircase, as ratios of its own current."""
-    return {"chg": lambda count: fdcc.windows(stairs, trip_low, count, 10)[0],
-            "dis": lambda count: fdcc.windows(stairs, trip_low, 10, count)[1]}
+def window_functions(stairs):
+    """Charge and discharge windows of any count from one staircase and its decision level, as ratios of
+    its own current."""
+    level = stairs["decision"]["level"]
+    return {"chg": lambda count: fdcc.windows(stairs, level, count, 10)[0],
+            "dis": lambda count: fdcc.windows(stairs, level, 10, count)[1]}
 
 
 def search(table, probe, window_for, target):
@@ -559,7 +571,7 @@ def trim(setup, probes, splits, levels, rounds=8):
     on the measured table filled in by prediction, so the searches' paths are measured a few codes a
     round; once a round leaves no code unread, each search runs on the measured table alone. A code
     read twice keeps its first reading, so every search sees one set of levels."""
-    windows = {split: window_functions(probes[split][1], setup["trip_low"]) for split in splits}
+    windows = {split: window_functions(probes[split][1]) for split in splits}
     # the sample's measured table, kept between trims of the sample
     tables = setup.setdefault("tables", {dac: dict(levels[dac]) for dac in DACS})
     for round in range(rounds + 1):
@@ -591,8 +603,10 @@ def outside_code(found):
 
 # check on transistors
 
-def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps):
-    """Every FB period with IREF stepped as given, and the window margins at the first step from the staircase."""
+def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps, decided=None):
+    """Every FB period with IREF stepped as given, and the window margins at the first step from the
+    staircase, read against the decision level given (a probe's of the same sample and split) or else
+    against the check run's own."""
     vdd = ngrun.corner_vdd()
     period = 1 / f_ck
     release = release_time(f_ck, SETTLE)
@@ -621,9 +635,13 @@ def check_run(setup, folder, f_ck, i, k, ichg, idis, iref_steps):
     if phases:
         errors += measure.period_errors(phases, i, k)[1]
     stairs = fdcc.staircase(result, vdd, pair=1)
-    charge, discharge = fdcc.windows(stairs, setup["trip_low"], i, k)
+    own = decided is None
+    if own:
+        decided = decision(setup, Path(folder) / "decision", result, stairs)
+    charge, discharge = fdcc.windows(stairs, decided["level"], i, k)
     return {"phases": phases, "count_errors": errors, "held_moves": held, "charge_pct": fdcc.margins(charge),
-            "discharge_pct": fdcc.margins(discharge), "result": result}
+            "discharge_pct": fdcc.margins(discharge), "decision": decided["level"], "result": result,
+            "decision_cpu_s": decided["run"].cpu_s if own else 0.0}
 
 
 # RST released at every phase of CK
@@ -874,12 +892,15 @@ def sample_trims(setup, splits):
         codes, stairs, runs = probe_run(setup, setup["folder"] / f"{stage}_{i}_{k}", 250e6 * (i + k), i, k, levels,
                                         codes)
         for run in runs:
-            setup["cpu"].append((f"{stage} {i} + {k}{retried(run)}", run.cpu_s))
+            decided = run is stairs["decision"]["run"]
+            setup["cpu"].append((f"{stage} {i} + {k}{' decision' if decided else retried(run)}", run.cpu_s))
         return codes, stairs
 
     levels = dac_table(setup, setup["folder"] / "dac_levels", [code(coarse, 0) for coarse in COARSE_CODES])
     with ThreadPoolExecutor(len(splits)) as pool:
         probes = dict(zip(splits, pool.map(probe, splits)))
+    # the check at a split's codes reads its windows against the decision level of the split's last probe
+    setup["decisions"] = {split: probes[split][1]["decision"] for split in splits}
     first = trim(setup, probes, splits, levels)
     tables = measured_codes(setup, first)
     setup["probes"] = {}
@@ -896,6 +917,7 @@ def sample_trims(setup, splits):
         seconds = pool.map(lambda split: probe(split, "reprobe", tuple(first[split][dac]["code"] for dac in DACS)),
                            again)
         probes = dict(zip(again, seconds))
+    setup["decisions"].update({split: probes[split][1]["decision"] for split in again})
     second = trim(setup, probes, again, levels)
     tables = measured_codes(setup, second)
     for split in again:
@@ -929,12 +951,16 @@ def sample_run(corner_setup, sample, splits, options):
             cases = [("check", f_trim, (1.0, 1 - step, 1 + step))]
         checks = []
         for name, f_ck, steps in cases:
+            # a CK moved off the trim frequency has its own decision level, as it has its own half cycle
+            decided = setup["decisions"][split] if f_ck == f_trim else None
             result = check_run(setup, setup["folder"] / f"{name.split()[0].lower()}_{i}_{k}_{f_ck / 1e6:.0f}MHz",
-                               f_ck, i, k, ichg, idis, steps)
+                               f_ck, i, k, ichg, idis, steps, decided)
             result.update(name=name, ichg=ichg, idis=idis)
             if len(steps) > 1:
                 result.update(levels=levels, iref_step=step)
             setup["cpu"].append((f"{name} {i} + {k}{retried(result['result'])}", result["result"].cpu_s))
+            if result["decision_cpu_s"]:
+                setup["cpu"].append((f"{name} {i} + {k} decision", result["decision_cpu_s"]))
             checks.append(result)
         return split, checks
 
@@ -1111,7 +1137,8 @@ def figures(outcomes):
                         worst = (margins[phase], sample, f"{i} + {k}", phase, check["name"])
                 lines.append(f"  {check['name']} at ICHG {check['ichg']} IDIS {check['idis']}: charge "
                              f"{check['charge_pct'][0]:+.2f} {check['charge_pct'][1]:+.2f} %, discharge "
-                             f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} %, margin "
+                             f"{check['discharge_pct'][0]:+.2f} {check['discharge_pct'][1]:+.2f} % (decision level "
+                             f"{1e3 * check['decision']:.1f} mV), margin "
                              f"{min(margins.values()):.2f} %, miscounts {check['count_errors']}, FB moves while "
                              f"RST held {check['held_moves']}{step_text(check)}, phases {check['phases']}")
     if worst is None and not failures:

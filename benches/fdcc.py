@@ -232,6 +232,16 @@ def fb_delays(result, vdd):
     return tuple(delays)
 
 
+def period_edges(result, vdd, pair):
+    """The CK rising edges, and the indices of the edges that begin pair's period, raise FB in it and end it."""
+    start, rises, falls, ck = phases(result, vdd)
+    starts = numpy.concatenate(([start], falls[falls > start]))
+    if len(starts) < pair + 2:
+        raise measure.MeasureError(f"the run holds {len(starts) - 1} whole periods, {pair + 1} needed")
+    begin, end = starts[pair], starts[pair + 1]
+    return ck, begin, rises[rises > begin][0], end
+
+
 def staircase(result, vdd, pair=1):
     """Ramp travel after each packet of one charge and discharge phase, sampled at the deadline of each CK edge.
 
@@ -242,13 +252,7 @@ def staircase(result, vdd, pair=1):
     t = data["time"]
     ramp = data["v(xdut.ramp)"]
     stx = data["v(xdut.stx)"]
-    start, rises, falls, ck = phases(result, vdd)
-    starts = numpy.concatenate(([start], falls[falls > start]))
-    if len(starts) < pair + 2:
-        raise measure.MeasureError(f"the run holds {len(starts) - 1} whole periods, {pair + 1} needed")
-    begin = starts[pair]
-    rise = rises[rises > begin][0]
-    end = starts[pair + 1]
+    ck, begin, rise, end = period_edges(result, vdd, pair)
 
     # trip levels, and how long the flip-flop input stage takes to follow the trigger
     t_high = measure.crossings(t, stx, vdd / 2, "fall", ck[begin])[0]
@@ -268,6 +272,160 @@ def staircase(result, vdd, pair=1):
     discharge = numpy.array([top - at(rise + 1 + n) for n in range(1, end - rise - 1)])
     return {"charge": charge, "discharge": discharge, "rise": trip_high - base, "top": top,
             "trip_high": trip_high, "trip_low": trip_low, "resolve": resolve}
+
+
+# The discharge decision. The last discharge packet ends half a CK cycle before FB samples the trigger,
+# and a level a few mV past the slow-sweep lower trip can take the trigger longer than that half cycle
+# to decide (at ss, 5 GHz: 11 to 13 mV, doc/notes/fdcc-discharge-decision.md). Copies of the trigger, with the
+# gates it drives in the FDCC and the FB flip-flop, are fed the run's last discharge packets with the
+# travel from the top scaled so that each ends at its own level; the level that FB still follows at the
+# next CK edge is the trip the discharge window is read against.
+DECISION_BELOW = 0.030  # V below the slow-sweep lower trip, the lowest copy's level
+DECISION_ABOVE = 0.004  # V above it, the highest copy's level
+DECISION_STEP = 0.002  # V between copies, 0.5 % of the discharge travel
+# The copies' input rises with the supply to the top, above both trips, and holds there until the packets
+# begin, so each trigger starts in its discharge state.
+DECISION_LEAD = 100e-12
+DECISION_POINTS = 400
+
+
+def decision_levels(trip_low):
+    """The copies' levels, from DECISION_BELOW under the slow-sweep lower trip to DECISION_ABOVE over it."""
+    count = round((DECISION_BELOW + DECISION_ABOVE) / DECISION_STEP) + 1
+    return trip_low - DECISION_BELOW + DECISION_STEP * numpy.arange(count)
+
+
+def decision_edge(levels, followed):
+    """The level midway between the highest that FB followed at the edge and the next one up.
+
+    Levels must rise. FB must follow below the edge and not above it, but for the copies either side of
+    the edge, whose flip-flops may resolve either way; the edge must leave two copies on each side."""
+    levels = numpy.asarray(levels, dtype=float)
+    followed = numpy.asarray(followed)
+    if levels.ndim != 1 or len(levels) != len(followed) or not numpy.all(numpy.isfinite(levels)):
+        raise measure.MeasureError("the decision copies' levels and outcomes do not pair up")
+    if followed.dtype != bool:
+        raise measure.MeasureError("a decision copy's outcome is not a yes or no")
+    if numpy.any(numpy.diff(levels) <= 0):
+        raise measure.MeasureError("the decision copies' levels do not rise")
+    count = int(numpy.count_nonzero(followed))
+    if count < 2 or len(levels) - count < 2:
+        raise measure.MeasureError(f"FB followed at {count} of {len(levels)} decision levels, so the edge is "
+                                   f"outside {1e3 * levels[0]:.1f} to {1e3 * levels[-1]:.1f} mV")
+    ideal = numpy.arange(len(levels)) < count
+    wrong = numpy.flatnonzero(ideal != followed)
+    if numpy.any((wrong < count - 1) | (wrong > count)):
+        raise measure.MeasureError("FB followed at decision levels that are not all below those it did not")
+    return float((levels[count - 1] + levels[count]) / 2)
+
+
+def _pwl(times, values):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6f}" for time, value in zip(times, values)) + ")"
+
+
+def decision_segment(result, vdd, resolve, pair=1):
+    """The run's ramp and CK around the end of the discharge of pair's period, for the decision copies.
+
+    The copies decide at the CK edge before the one at which FB fell: the ramp is taken from two CK
+    edges before it, so it holds the last two packets the trigger did not follow, and is held flat from
+    that edge on, where the next packet would begin. A level is the ramp's at the edge's deadline,
+    resolve before it, as the staircase reads it. Times are counted from DECISION_LEAD before the first
+    of those edges."""
+    data = result.data
+    t = data["time"]
+    ramp = data["v(xdut.ramp)"]
+    ck, begin, rise, end = period_edges(result, vdd, pair)
+    if end - 3 < rise + 2 or end + 1 > len(ck):
+        raise measure.MeasureError("the discharge is too short for the decision copies")
+    origin = ck[end - 3] - DECISION_LEAD
+    decide, judge = ck[end - 1], ck[end]
+    inside = (t >= ck[end - 3]) & (t <= decide)
+    if numpy.count_nonzero(inside) < 4:
+        raise measure.MeasureError("too few ramp samples before the decision edge")
+    ramp_t = t[inside][::max(1, numpy.count_nonzero(inside) // DECISION_POINTS)]
+    ramp_v = numpy.interp(ramp_t, t, ramp)
+    ck_inside = (t >= origin) & (t <= judge + 0.1 * (judge - decide))
+    ck_t = t[ck_inside][::max(1, numpy.count_nonzero(ck_inside) // DECISION_POINTS)]
+    return {"origin": origin, "ramp_t": ramp_t - origin, "ramp_v": ramp_v, "ck_t": ck_t - origin,
+            "ck_v": numpy.interp(ck_t, t, data["v(ck)"]), "decide": decide - origin, "judge": judge - origin,
+            "held": float(numpy.interp(decide, t, ramp)), "level": float(numpy.interp(decide - resolve, t, ramp))}
+
+
+def decision_deck(header, netlist, segment, top, levels, shunt=False):
+    """Copies of the trigger, its loads and the FB flip-flop, each fed the segment's ramp with its travel
+    from top scaled to end at its level. In the discharge FB and its delayed copy are high and clear is
+    low, so the pull-up NAND's other input is low and the pull-down OAI's are low and high.
+
+    The supply, the top and the ramp rise together from zero, as in every FDCC deck: at ff the operating
+    point with the input at the top did not converge. Each copy's input is driven through 100 ohm, which
+    against the trigger's few fF is well under a picosecond, because a source straight on the input
+    stalled at ss. With shunt every node has 1 Tohm to ground, for a run made again after a stall."""
+    stop = segment["judge"] + 2e-12
+    rise = DECISION_LEAD / 5
+    lead = [0.0, rise, DECISION_LEAD / 2]
+    ramp = _pwl(numpy.concatenate((lead, segment["ramp_t"], [stop])),
+                numpy.concatenate(([0.0, top, top], segment["ramp_v"], [segment["held"]])))
+    lines = [f"fdcc discharge decision, {len(levels)} copies",
+             f".include {header}", f".include {netlist}", "",
+             f"Vdd vdd 0 pwl(0 0 {rise:.6g} {{vdd}})", f"Vck ck 0 {_pwl(segment['ck_t'], segment['ck_v'])}",
+             f"Vrec rec 0 {ramp}", f"Vtop top 0 pwl(0 0 {rise:.6g} {top:.6f})"]
+    for n, level in enumerate(levels):
+        scale = (top - level) / (top - segment["level"])
+        lines += ["", f"* copy {n}: the ramp ends at {1e3 * level:.1f} mV",
+                  f"E{n} src{n} top rec top {scale:.6f}",
+                  f"Rin{n} src{n} in{n} 100",
+                  f"Xst{n} in{n} stx{n} trig{n} vdd 0 fdcc_trigger",
+                  f"Xpull{n} trig{n} 0 pull{n} vdd 0 fdcc_nand2 nf=10",
+                  f"Xdrop{n} trig{n} 0 vdd drop{n} vdd 0 fdcc_oai21",
+                  f"Npoc{n} in{n} pull{n} vdd vdd pmos_lvt nfin=96 l=21n",
+                  f"Nnoc{n} in{n} drop{n} 0 0 nmos_lvt nfin=72 l=21n",
+                  f"Xff{n} trig{n} ck vdd z{n} vdd 0 fdcc_dffr",
+                  f"Xfb{n} z{n} fb{n} vdd 0 fdcc_inv nf=4",
+                  f"Cs{n} stx{n} 0 {{cw}}", f"Ct{n} trig{n} 0 {{cw}}", f"Cp{n} pull{n} 0 {{cw}}",
+                  f"Cd{n} drop{n} 0 {{cw}}"]
+    # 2 ps steps at most: the outcome read at 1 ps and at 4 ps was the same at ss
+    lines += [""] + ([".option rshunt=1e12"] if shunt else [])
+    lines += [".option method=gear klu", f".tran 1e-12 {stop:.6g} 0 2e-12 uic"]
+    return "\n".join(lines) + "\n", stop
+
+
+def decision_outcomes(data, segment, count, vdd):
+    """Whether each copy's FB fell between the decision edge and the next, from its vectors."""
+    t = data["time"]
+    before = segment["decide"] - 0.2 * (segment["judge"] - segment["decide"])
+    followed = []
+    for n in range(count):
+        fb = data.get(f"v(fb{n})")
+        if fb is None or len(fb) != len(t):
+            raise measure.MeasureError(f"decision copy {n} left no FB record")
+        if not numpy.interp(before, t, fb) > vdd / 2:
+            raise measure.MeasureError(f"decision copy {n}'s FB is not high before the decision edge")
+        fell = measure.crossings(t, fb, vdd / 2, "fall", segment["decide"])
+        followed.append(bool(len(fell) and fell[0] < segment["judge"]))
+    return numpy.array(followed)
+
+
+def decision_level(header, netlist, folder, result, vdd, stairs, trip_low, pair=1):
+    """The discharge's decision level for a run and its staircase, with the copies' levels, outcomes and
+    their own run."""
+    segment = decision_segment(result, vdd, stairs["resolve"], pair)
+    top = stairs["top"]
+    levels = decision_levels(trip_low)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vectors = [f"v(fb{n})" for n in range(len(levels))]
+    netlist = dco.nominal_netlist(netlist, folder)
+    try:
+        run = ngrun.run(decision_deck(header, netlist, segment, top, levels)[0], folder, segment["judge"], vectors)
+    except ngrun.SimulationError as failure:
+        # a stalled run is made once more with every node shunted; its CPU stays counted
+        if "timestep too small" not in str(failure).lower():
+            raise
+        run = ngrun.run(decision_deck(header, netlist, segment, top, levels, shunt=True)[0], folder / "shunt",
+                        segment["judge"], vectors)
+        run.cpu_s += getattr(failure, "cpu_s", 0.0)
+    followed = decision_outcomes(run.data, segment, len(levels), vdd)
+    return {"level": decision_edge(levels, followed), "levels": levels, "followed": followed, "run": run}
 
 
 def trips(header, netlist, folder, sweep=SWEEP):
@@ -314,14 +472,15 @@ def window(samples, travel, packets):
     return travel / step(samples, packets), travel / step(samples, packets - 1)
 
 
-def windows(stairs, trip_low, i, k):
+def windows(stairs, decision, i, k):
     """Charge window for i cycles and discharge window for k cycles, whose first cycle carries no packet.
 
     The charge trips while the ramp still moves and the flip-flop samples straight after, so the level
     the ramp passes is the dynamic one from the run. A discharge packet ends half a cycle before FB is
-    sampled, so there the level is the slow-sweep trip of the trigger."""
+    sampled and the ramp then stands still, so there the level is the decision level, the lowest level
+    the trigger and flip-flop still take half a cycle to follow (decision_level)."""
     charge = window(stairs["charge"], stairs["rise"], i)
-    discharge = window(stairs["discharge"], stairs["top"] - trip_low, k - 1)
+    discharge = window(stairs["discharge"], stairs["top"] - decision, k - 1)
     return charge, discharge
 
 
@@ -366,7 +525,10 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True, power_cycle
     moved = held_moves(first, vdd)
     if moved:
         raise measure.MeasureError(f"FB moved {moved} times while RST was held in the trim's read run")
-    charge, discharge = windows(staircase(first, vdd), trip_low, i, k)
+    stairs = staircase(first, vdd)
+    decided = decision_level(header, netlist, Path(folder) / "trim_read_decision", first, vdd, stairs, trip_low)
+    runs.append(decided["run"])
+    charge, discharge = windows(stairs, decided["level"], i, k)
     ichg = code_for(units(probe[0]) * sum(charge) / 2)
     idis = code_for(units(probe[1]) * sum(discharge) / 2)
     if not check:
@@ -374,8 +536,8 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True, power_cycle
         rise_delay, fall_delay = fb_delays(first, vdd)
         return {"ichg": ichg, "idis": idis, "charge_pct": margins(scaled(charge, ichg, probe[0])),
                 "discharge_pct": margins(scaled(discharge, idis, probe[1])),
-                "trip_high": trip_high, "trip_low": trip_low, "fb_rise_delay": rise_delay,
-                "fb_fall_delay": fall_delay, "iref_v": float(first.data["v(iref)"][-1])}
+                "trip_high": trip_high, "trip_low": trip_low, "decision": decided["level"],
+                "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay, "iref_v": float(first.data["v(iref)"][-1])}
 
     counted_cycles = 8 * (i + k) + 2
     check = simulate(header, netlist, Path(folder) / "trim_check", f_ck, ichg, idis, counted_cycles + power_cycles,
@@ -383,10 +545,13 @@ def trim(header, netlist, folder, f_ck, i, k, runs=None, check=True, power_cycle
     runs.append(check)
     counted = _periods(check, vdd)
     stairs = staircase(check, vdd)
-    charge, discharge = windows(stairs, trip_low, i, k)
+    decided = decision_level(header, netlist, Path(folder) / "trim_check_decision", check, vdd, stairs, trip_low)
+    runs.append(decided["run"])
+    charge, discharge = windows(stairs, decided["level"], i, k)
     rise_delay, fall_delay = fb_delays(check, vdd)
     return {"ichg": ichg, "idis": idis, "charge_pct": margins(charge), "discharge_pct": margins(discharge),
             "counted": counted, "stairs": stairs, "trip_high": trip_high, "trip_low": trip_low,
+            "decision": decided["level"],
             "fb_rise_delay": rise_delay, "fb_fall_delay": fall_delay, "iref_v": float(check.data["v(iref)"][-1]),
             "count_off": release_time(f_ck) + counted_cycles / f_ck}
 

@@ -35,6 +35,7 @@ def outcome(margins, errors=0):
     found = {split: {"chg": {"code": 100, "coarse": 3, "low_edge": 2, "high_edge": 8},
                      "dis": {"code": 200, "coarse": 6, "low_edge": 4, "high_edge": 12}} for split in margins}
     checks = {split: [{"name": "check", "ichg": 100, "idis": 200, "charge_pct": charge, "discharge_pct": discharge,
+                       "decision": 0.2266,
                        "count_errors": errors, "held_moves": 0, "phases": []}]
               for split, (charge, discharge) in margins.items()}
     return {"found": found, "checks": checks, "cpu": [("probe", 1.0), ("check", 2.0)]}
@@ -134,7 +135,7 @@ def trim_on(table, monkeypatch, low):
 
     monkeypatch.setattr(divider, "dac_table", reading)
     window = lambda count: (10.0 / count, 10.0 / (count - 1))
-    monkeypatch.setattr(divider, "window_functions", lambda stairs, trip: {"chg": window, "dis": window})
+    monkeypatch.setattr(divider, "window_functions", lambda stairs: {"chg": window, "dis": window})
     levels = {dac: {value: table[value] for value in table if value & fdcc_dac.FINE_TOP == 0} for dac in ("chg", "dis")}
     setup = {"folder": Path("unused"), "trip_low": 0.25}
     found = divider.trim(setup, {(10, 10): ((PROBE, low), None)}, [(10, 10)], levels)
@@ -403,6 +404,10 @@ def test_bias_deck_needs_no_ring_waveform():
         divider.deck("h.spice", "c.spice", "k.spice", 4.25e9, 3000, 3000, 30e-9, 2e-9, None, loads)
 
 
+# a probe's decision level as the sample trims carry it to the check
+DECIDED = {"level": 0.2266}
+
+
 def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
     # the first probe's windows read 3 % off; the probe at the first codes reads them true, and the
     # codes come from the second search
@@ -413,13 +418,13 @@ def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
 
     def probe_run(setup, folder, f_ck, i, k, levels, codes=None):
         probes.append(codes)
-        return (codes or (PROBE, PROBE)), ("true" if codes else "shifted"), []
+        return (codes or (PROBE, PROBE)), {"kind": "true" if codes else "shifted", "decision": DECIDED}, []
 
     monkeypatch.setattr(divider, "probe_run", probe_run)
     monkeypatch.setattr(divider, "dac_table",
                         lambda setup, folder, codes: {dac: {value: table[value] for value in codes} for dac in ("chg", "dis")})
     monkeypatch.setattr(divider, "window_functions",
-                        lambda stairs, trip: {dac: true if stairs == "true" else shifted for dac in ("chg", "dis")})
+                        lambda stairs: {dac: true if stairs["kind"] == "true" else shifted for dac in ("chg", "dis")})
     setup = {"folder": Path("unused"), "trip_low": 0.25, "cpu": []}
     found = divider.sample_trims(setup, [(10, 10)])
     first = divider.search(table, PROBE, shifted, 10)["code"]
@@ -453,10 +458,11 @@ def test_sample_trims_probe_at_its_codes_is_not_probed_again(monkeypatch):
 
         def probe_run(setup, folder, f_ck, i, k, levels, given=None):
             probes.append(given)
-            return given or codes, table[(given or codes)[0]], []
+            return given or codes, {"current": table[(given or codes)[0]], "decision": DECIDED}, []
 
-        def window_functions(stairs, trip):
-            window = lambda count: (10.0 / count * base / stairs, 10.0 / (count - 1) * base / stairs)
+        def window_functions(stairs):
+            current = stairs["current"]
+            window = lambda count: (10.0 / count * base / current, 10.0 / (count - 1) * base / current)
             return {"chg": window, "dis": window}
 
         monkeypatch.setattr(divider, "probe_run", probe_run)

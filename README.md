@@ -56,9 +56,9 @@ instance of the block.
 | `fdcc_dac_coarse_step`: largest coarse table gap, with mismatch (nominal) (%) | ≤ 6 | 5.32 (4.94) | 5.08 (4.82) | 5.43 (4.95) | DAC bench |
 | `fdcc_dac_reach`: least reach of a fine sweep past the next level, with mismatch (nominal) | ≥ 1 | 1.022 (1.037) | 0.993 (1.026) | 1.020 (1.038) | DAC bench |
 | `fdcc_dac_range`: top over bottom current, with mismatch (nominal) | ≥ 6 | 7.48 (9.17) | 7.61 (8.69) | 6.94 (9.16) | DAC bench |
-| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.98 | 4.66 | 4.13 | divider bench, hand runs of 2026-12-23 |
-| `divider_count`: FB periods miscounted after trim at IREF 1.00 and each DAC's current 3 % down and up, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-23 |
-| `divider_reset`: first FB periods after RST released at 8 phases of CK that are not i + k, and FB moves while RST is held | 0 | | | 0 | divider bench, hand run at ff of 2026-12-25, nominal devices and seeds 11 and 29 at 7 + 10 |
+| `divider_margin`: least distance of a trimmed code from its window's edges, extreme splits, with mismatch (% of current) | ≥ 3 | 4.68 | 5.09 | 3.94 | divider bench, hand runs of 2026-12-25, discharge read against the measured decision level |
+| `divider_count`: FB periods miscounted after trim at IREF 1.00 and each DAC's current 3 % down and up, with mismatch | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-25 |
+| `divider_reset`: first FB periods after RST released at 8 phases of CK that are not i + k, and FB moves while RST is held | 0 | 0 | 0 | 0 | divider bench, hand runs of 2026-12-25, nominal devices and seeds 11 and 29 at 7 + 10 |
 | `tdc_span`: span of the 48 stages (ps) | ≥ 171 | 336.4 | 454.0 | 262.1 | TDC bench |
 | `tdc_bubbles`: bubbles over the transfer sweep, with mismatch | 0 | 0 | 0 | 0 | TDC bench |
 | `tdc_stage_delay_max`, `_min`: longest and shortest stage, with mismatch (LSB) | ≤ 1.5, ≥ 0.5 | 1.325, 0.853 | 1.303, 0.857 | 1.303, 0.867 | TDC bench |
@@ -98,7 +98,8 @@ The FDCC bench's figures at ss and ff are from the sign-off run of revision c52a
 the FDCC's second DACs and the CKL tap as it was. The loop figures are hand runs of `benches/loop.py` at
 N = 20 on 2026-12-24 with the retimed loop filter, and the model figures hand runs of `benches/loop.py
 --model` of the same day, each with `SIGNOFF_CORNER` set and a run folder of its own. The divider figures are hand runs of `benches/divider.py` at each corner on
-2026-12-23 with the second probe a split (doc/divider.md). Every figure is from the schematic.
+2026-12-25, with the second probe a split and the discharge read against the measured decision level
+(doc/divider.md). Every figure is from the schematic.
 
 The logic bench carries the tt, ss and ff plant fits in its cases, so its figures stand in the tt
 column. Its cold starts lock in 5.28 to 5.35 µs from reset (model plant around the RTL). The
@@ -137,11 +138,12 @@ within 40 cycles: the loop bench at tt with `--alpha-shift 0 --beta-shift 0`, ru
 The divider bench (doc/divider.md) is in the sign-off at every corner. For nominal devices and two
 seeds it seeds the FDCC and the DCO's CKL tap once (the same offsets in the DAC bench), clocks the FDCC
 through that tap at its real load, reads the sample's own DAC table along the searches' paths, aims one
-probe staircase at each of the four extreme splits, runs the logic's own search on the sample's table
-and the probe's windows, probes again at the codes found and searches again, and checks the codes in
+probe staircase at each of the four extreme splits, reads each probe's discharge against the level that
+copies of the trigger and FB flip-flop still follow at the next CK edge (doc/notes/fdcc-discharge-decision.md),
+runs the logic's own search on the sample's table and the probe's windows, probes again at the codes found and searches again, and checks the codes in
 one transient a split with IREF at 1.00 and stepped down and up by 3 % of each DAC's current (the IREF
 step sized from the sample's measured level-node offsets, printed with each check). `make
-divider-splits` runs all sixteen splits, `make divider-seeds` four more seeds, `make divider-offsets`
+divider-splits` runs all sixteen splits, `make divider-seeds` eight more seeds, `make divider-offsets`
 the trigger's trip levels moved by 3 sigma, `make divider-drift` the supply and temperature drift after
 trim with both seeds, `make divider-outside` a code one step past its window (which must miscount) and
 `make divider-ck-offset` the trimmed codes with CK moved by ALIGN's slew.

@@ -19,8 +19,10 @@ that `fdcc` repeats (gates, flip-flops, latches) keep ngspice's own draw an inst
 a given seed the DAC bench and the divider bench read the same DAC.
 
 The trigger carries fixed offsets too, so that the slow sweep of the trigger alone shows the sample's
-own static trips. The discharge window is read against the static lower trip, because a discharge is
-decided half a cycle after its last packet.
+own static trips. The discharge window is read against a decision level that copies of the trigger
+and the FB flip-flop read from each probe run (`fdcc.decision_level`): the lowest level that FB follows
+at the CK edge half a cycle after the last packet. At ss and 5 GHz it lies 11 to 13 mV below the static
+lower trip (doc/notes/fdcc-discharge-decision.md).
 
 ## CK through the CKL tap
 
@@ -69,7 +71,9 @@ For every sample:
    found (% of the probe's current). This is the trim the bench checks.
 7. One check transient a split releases RST at the codes found, with IREF at 1.00, 1 − s and 1 + s of
    nominal for two FB periods each. The step s is sized from the sample's own DAC runs so that each
-   DAC's current moves by at least 3 % (below).
+   DAC's current moves by at least 3 % (below). The check's windows at IREF 1.00 are read against the
+   decision level of the split's last probe, which ran at the same codes or within a few percent of
+   them; a check with CK off the trim frequency reads its own.
 
 The probe must sit near the window. Part of each packet does not scale with the current (the kick of
 the over-charge switch, the charge left on the source node), so a window read through the DAC table
@@ -225,6 +229,25 @@ taps, so the IREF step sized for a 3 % move of the worse DAC moved the charge cu
 4.20 %, inside the 5.41 to 5.51 % margins that the staircase read at IREF 1.00. The windows therefore
 move with IREF by more than the staircase at 1.00 shows, at least at the top of the charge DAC (coarse
 codes 231 to 255). They stay a listed miss of these seeds (signoff/pending, `divider_every_split`).
+
+The sign-off run of 18f3359 then miscounted seed 11 at ss, 10 + 10, in the discharge, and the cause was
+the discharge window's trip (doc/notes/fdcc-discharge-decision.md). With the window read against the
+measured decision level, a hand run of the three seeds at ss, 10 + 10 (`SIGNOFF_CORNER=ss python3
+benches/divider.py --jobs 4 --samples seed7 seed19 seed31 --split 10 10`, schematic, 2026-12-25,
+1436 CPU s) gave:
+
+| Seed | ICHG | IDIS | Decision level | Charge | Discharge | Current steps | Miscounts |
+|---|---|---|---|---|---|---|---|
+| 7 | 7397 | 6118 | 225.1 mV | −5.34 +5.78 % | −6.47 +5.89 % | 3.73 and 3.00 % | 0 |
+| 19 | 8166 | 4263 | 223.3 mV | −5.46 +5.56 % | −6.48 +5.78 % | 4.20 and 3.00 % | 0 |
+| 31 | 7749 | 5322 | 215.9 mV | −5.43 +5.65 % | −6.70 +5.54 % | 4.09 and 3.00 % | 1 |
+
+Seed 31 counted its last period 9 + 10, the second at IREF +3.04 %. That period's own staircase put it
+1.21 % inside the charge window's high edge. The trigger's output crossed mid-supply 18 ps before the
+CK edge, 11 ps after the deadline that the staircase reads the charge at (the edge less the flip-flop's
+resolve time, 28.6 ps, measured where the trigger switched early in a low half), and the flip-flop
+still took it. The charge side's deadline is therefore some 10 ps too early near the high edge at ss.
+A measured decision for the charge, as for the discharge, would mend it and is not built.
 
 ### The four extreme splits
 

@@ -443,6 +443,14 @@ table. Hand runs of the DCO bench took 1490, 1443 and 1548 CPU s at tt, ss and f
 the run of 4f09259, on a machine that was running two other long jobs past its cores, so those runs
 do not give the added codes' cost apart from the load.
 
+The run of 18f3359 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25) took 67.6
+minutes and 501.5 CPU minutes, with these two checks in: loop 49.6, 40.8, 59.9; divider 45.1, 41.6,
+64.0; DCO 20.4, 19.2, 20.4; TDC 17.1, 17.4, 16.6; FDCC 8.2, 8.2, 7.6; DAC 8.3, 8.5, 9.4; model 9.2, 8.8,
+9.2; prescaler 3.5 a corner (tt, ss, ff). It was red on a divider miscount, which the discharge decision
+mended (the note on the discharge decision). The decision decks then added 24 runs of 9 to 18 CPU s to
+each corner of the divider bench, 300 CPU s in a hand run at ss, and two runs to each FDCC trim, in the
+FDCC bench and in the loop and model benches' presets.
+
 ### The jitter budget with the supply terms
 
 The supply-noise allowance is stated once as 8e-15 V²/Hz (89.4 nV/√Hz) white from 0 to 125 MHz

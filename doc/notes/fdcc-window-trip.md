@@ -11,3 +11,9 @@ half a CK cycle after its last packet.
 
 The trim takes the lower trip from a 40 ns sweep of the trigger alone. The charge side keeps the trip
 from the moving ramp plus the measured flip-flop resolve time (15 to 30 ps).
+
+## Later
+
+Half a cycle is not always long enough: at ss and 5 GHz the trigger needs 9 to 13 mV past the static
+lower trip to be followed at the next edge, and the discharge window is now read against a measured
+decision level (doc/notes/fdcc-discharge-decision.md).
