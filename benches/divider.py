@@ -892,8 +892,8 @@ def sample_trims(setup, splits):
         codes, stairs, runs = probe_run(setup, setup["folder"] / f"{stage}_{i}_{k}", 250e6 * (i + k), i, k, levels,
                                         codes)
         for run in runs:
-            decided = run is stairs["decision"]["run"]
-            setup["cpu"].append((f"{stage} {i} + {k}{' decision' if decided else retried(run)}", run.cpu_s))
+            copies = run is stairs["decision"]["run"]
+            setup["cpu"].append((f"{stage} {i} + {k}{' decision' if copies else retried(run)}", run.cpu_s))
         return codes, stairs
 
     levels = dac_table(setup, setup["folder"] / "dac_levels", [code(coarse, 0) for coarse in COARSE_CODES])

@@ -369,6 +369,8 @@ def decision_deck(header, netlist, segment, top, levels, shunt=False):
              f".include {header}", f".include {netlist}", "",
              f"Vdd vdd 0 pwl(0 0 {rise:.6g} {{vdd}})", f"Vck ck 0 {_pwl(segment['ck_t'], segment['ck_v'])}",
              f"Vrec rec 0 {ramp}", f"Vtop top 0 pwl(0 0 {rise:.6g} {top:.6f})"]
+    # the trigger's loads are the lines Xpull, Xdrop, Npoc, Nnoc, Xfbff and Xfb of circuits/fdcc.sp, with
+    # their wire loads; tests/test_fdcc_decision.py holds the two together
     for n, level in enumerate(levels):
         scale = (top - level) / (top - segment["level"])
         lines += ["", f"* copy {n}: the ramp ends at {1e3 * level:.1f} mV",
@@ -379,7 +381,7 @@ def decision_deck(header, netlist, segment, top, levels, shunt=False):
                   f"Xdrop{n} trig{n} 0 vdd drop{n} vdd 0 fdcc_oai21",
                   f"Npoc{n} in{n} pull{n} vdd vdd pmos_lvt nfin=96 l=21n",
                   f"Nnoc{n} in{n} drop{n} 0 0 nmos_lvt nfin=72 l=21n",
-                  f"Xff{n} trig{n} ck vdd z{n} vdd 0 fdcc_dffr",
+                  f"Xfbff{n} trig{n} ck vdd z{n} vdd 0 fdcc_dffr",
                   f"Xfb{n} z{n} fb{n} vdd 0 fdcc_inv nf=4",
                   f"Cs{n} stx{n} 0 {{cw}}", f"Ct{n} trig{n} 0 {{cw}}", f"Cp{n} pull{n} 0 {{cw}}",
                   f"Cd{n} drop{n} 0 {{cw}}"]

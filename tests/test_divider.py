@@ -416,9 +416,12 @@ def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
     shifted = lambda count: (0.97 * 10.0 / count, 0.97 * 10.0 / (count - 1))
     probes = []
 
+    second = {"level": 0.2246}
+
     def probe_run(setup, folder, f_ck, i, k, levels, codes=None):
         probes.append(codes)
-        return (codes or (PROBE, PROBE)), {"kind": "true" if codes else "shifted", "decision": DECIDED}, []
+        return (codes or (PROBE, PROBE)), {"kind": "true" if codes else "shifted",
+                                           "decision": second if codes else DECIDED}, []
 
     monkeypatch.setattr(divider, "probe_run", probe_run)
     monkeypatch.setattr(divider, "dac_table",
@@ -432,6 +435,8 @@ def test_sample_trims_search_again_on_a_probe_at_the_first_codes(monkeypatch):
     # the second search reads its windows relative to the first code, where the second probe ran
     assert found[(10, 10)]["chg"] == divider.search(table, first, true, 10)
     assert found[(10, 10)]["chg"]["code"] != first
+    # the check reads its windows against the decision level of the split's last probe
+    assert setup["decisions"][(10, 10)] is second
 
 
 def test_probe_gaps_known_answer_both_orders():

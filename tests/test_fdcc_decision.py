@@ -98,3 +98,23 @@ def test_deck_scales_each_copy_to_its_level():
     assert text.rstrip().endswith("uic") and "rshunt" not in text
     assert "rshunt=1e12" in fdcc.decision_deck("h.spice", "c.spice", segment, 0.70, [0.25, 0.16], shunt=True)[0]
     assert text.count("fdcc_trigger") == 2 and text.count("fdcc_dffr") == 2
+
+
+def test_copies_carry_the_fdcc_trigger_loads_as_drawn():
+    # every load the copies give the trigger is a line of the FDCC with the same cell and size
+    drawn = {}
+    for line in (ROOT / "circuits" / "fdcc.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in ("Xst", "Xpull", "Xdrop", "Npoc", "Nnoc", "Xfbff", "Xfb"):
+            drawn[words[0]] = " ".join(word for word in words[1:] if word.startswith(("fdcc_", "nf=", "nfin=", "pmos", "nmos")))
+    segment = {"ramp_t": numpy.array([100e-12, 200e-12]), "ramp_v": numpy.array([0.30, 0.25]),
+               "ck_t": numpy.array([0.0, 300e-12]), "ck_v": numpy.array([0.0, 0.7]), "decide": 200e-12,
+               "judge": 300e-12, "held": 0.25, "level": 0.25}
+    text = fdcc.decision_deck("h.spice", "c.spice", segment, 0.70, [0.25])[0]
+    copied = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].rstrip("0123456789") in drawn:
+            copied[words[0].rstrip("0123456789")] = " ".join(
+                word for word in words[1:] if word.startswith(("fdcc_", "nf=", "nfin=", "pmos", "nmos")))
+    assert len(drawn) == 7 and copied == drawn
