@@ -198,9 +198,9 @@ Everything CI checks (build, unit tests, logic tests, then the whole sign-off):
 
     make check
 
-`.ci/run` installs what the checks use and then calls `make check`. On revision 4f09259 (2026-12-25,
-a fresh clone with an empty HOME, 8 cores, nothing else running) it passed in 61.9 minutes, the
-sign-off's benches 459 CPU minutes of them, against the 30 minutes the specification aims at (pending as
+`.ci/run` installs what the checks use and then calls `make check`. On revision 8335371 (2026-12-25,
+a fresh clone with an empty HOME, 8 cores, nothing else running) it passed in 65.4 minutes, the
+sign-off's benches 498 CPU minutes of them, against the 30 minutes the specification aims at (pending as
 `ci_time`, with the note on CI time, which gives each bench's CPU).
 Before the sign-off it prints the open items of signoff/pending. `make logic` runs the logic
 bench alone, `make loop-splits` the loop at every modulus, and `make splits-table`
